@@ -1,1 +1,19 @@
+// ---------------------------------------------------------------------------
+// lib.rs : measurements, arcs, grids and Monte Carlo for cumdelay
+// ---------------------------------------------------------------------------
 
+pub mod cell;
+pub mod config;
+pub mod leakage;
+pub mod lef;
+pub mod logic;
+pub mod montecarlo;
+pub mod nominal;
+pub mod pincap;
+pub mod setup;
+pub mod table;
+pub mod transient;
+
+pub use cell::{ArcSpec, Cell};
+pub use config::{Config, Corner};
+pub use setup::{Setup, Thresholds};

@@ -1,1 +1,119 @@
-fn main() {}
+// ---------------------------------------------------------------------------
+// main.rs : the cumdelay command line
+// ---------------------------------------------------------------------------
+
+mod char;
+mod context;
+mod fit;
+mod mc;
+mod pending;
+mod report;
+mod write;
+
+use clap::{Parser, Subcommand};
+use std::path::PathBuf;
+use std::process::ExitCode;
+
+#[derive(Parser)]
+#[command(name = "cumdelay", about = "sky130 delay characterisation with inverse Gaussian fits")]
+struct Cli {
+    /// Configuration file
+    #[arg(long, global = true, default_value = "config/cumdelay.toml")]
+    config: PathBuf,
+
+    /// Parallel ngspice runs
+    #[arg(long, global = true)]
+    jobs: Option<usize>,
+
+    /// Build folder
+    #[arg(long, global = true, default_value = "build")]
+    build: PathBuf,
+
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Nominal NLDM tables, pin capacitance and leakage from ngspice
+    Char(CornerArgs),
+    /// Mismatch samples at each arc's reference point
+    Mc(McArgs),
+    /// IG, normal and lognormal fits with their CDF figures
+    Fit(FitArgs),
+    /// Liberty library and IG file
+    Lib(CornerArgs),
+    /// Short report of the reference-point statistics
+    Report(ReportArgs),
+    /// char, mc, fit, lib and report in turn
+    Flow(McArgs),
+}
+
+#[derive(clap::Args, Clone)]
+pub struct CornerArgs {
+    /// Corner name from the configuration
+    #[arg(long, default_value = "tt_025C_0v30")]
+    corner: String,
+}
+
+#[derive(clap::Args, Clone)]
+pub struct McArgs {
+    #[command(flatten)]
+    corner: CornerArgs,
+    /// Seeds 1 to N
+    #[arg(long, default_value_t = 50)]
+    samples: u64,
+}
+
+#[derive(clap::Args, Clone)]
+pub struct FitArgs {
+    #[command(flatten)]
+    corner: CornerArgs,
+    /// Fail when an IG fit misses its bound and is not on signoff/pending
+    #[arg(long)]
+    check: bool,
+}
+
+#[derive(clap::Args, Clone)]
+pub struct ReportArgs {
+    #[command(flatten)]
+    corner: CornerArgs,
+    /// Markdown file to write
+    #[arg(long)]
+    out: PathBuf,
+}
+
+fn main() -> ExitCode {
+    let cli = Cli::parse();
+    if let Some(jobs) = cli.jobs {
+        if let Err(e) = rayon::ThreadPoolBuilder::new().num_threads(jobs).build_global() {
+            eprintln!("cumdelay: {e}");
+            return ExitCode::FAILURE;
+        }
+    }
+    let result = match &cli.command {
+        Command::Char(args) => char::run(&cli.config, &cli.build, &args.corner),
+        Command::Mc(args) => mc::run(&cli.config, &cli.build, &args.corner.corner, args.samples),
+        Command::Fit(args) => fit::run(&cli.config, &cli.build, &args.corner.corner, args.check),
+        Command::Lib(args) => write::run(&cli.config, &cli.build, &args.corner),
+        Command::Report(args) => report::run(&cli.config, &cli.build, &args.corner.corner, &args.out),
+        Command::Flow(args) => flow(&cli, args),
+    };
+    match result {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(e) => {
+            eprintln!("cumdelay: {e}");
+            ExitCode::FAILURE
+        }
+    }
+}
+
+fn flow(cli: &Cli, args: &McArgs) -> Result<(), String> {
+    let corner = &args.corner.corner;
+    char::run(&cli.config, &cli.build, corner)?;
+    mc::run(&cli.config, &cli.build, corner, args.samples)?;
+    fit::run(&cli.config, &cli.build, corner, false)?;
+    write::run(&cli.config, &cli.build, corner)?;
+    let out = cli.build.join("reports").join(format!("first_cells_{corner}.md"));
+    report::run(&cli.config, &cli.build, corner, &out)
+}

@@ -1,1 +1,28 @@
+// ============================================================================
+// lib.rs  Delay distribution fits and CDF figures
+// ============================================================================
 
+//! Fits of inverse Gaussian, normal and lognormal delay distributions.
+
+mod error;
+mod figures;
+mod floors;
+mod ig;
+mod moments;
+mod normal;
+mod rng;
+mod sample;
+
+pub use error::StatsError;
+pub use figures::{
+    average_passes, cdf_figures, worst_figure, CdfFigures, AVERAGE_DEVIATION_BOUND,
+    QUANTILE_PERCENTS,
+};
+pub use floors::{
+    sampling_floors, BootstrapPlan, FigureFloor, FittedModel, SamplingFloors,
+    DEFAULT_REPLICATES, FLOOR_SEED,
+};
+pub use ig::{fit_ig, fit_ig_offset, ig_cdf, ig_pdf, IgFit};
+pub use moments::{sample_moments, Moments};
+pub use normal::{erfcx, fit_lognormal, fit_normal, normal_cdf, LognormalFit, NormalFit};
+pub use rng::Rng;

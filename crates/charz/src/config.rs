@@ -1,0 +1,237 @@
+// ---------------------------------------------------------------------------
+// config.rs : kit paths, corners and cells from the configuration file
+// ---------------------------------------------------------------------------
+
+use serde::Deserialize;
+use std::path::{Path, PathBuf};
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Kit {
+    pub models:  String,
+    pub netlist: String,
+    pub liberty: String,
+    pub lef:     String,
+    pub prefix:  String,
+}
+
+/// One process, voltage and temperature point with its table axes.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Corner {
+    pub name:                 String,
+    pub process:              String,
+    pub vdd:                  f64,
+    pub temp:                 f64,
+    pub section:              String,
+    pub mismatch:             String,
+    pub transitions:          Vec<f64>,
+    pub loads:                Vec<f64>,
+    pub window_base:          f64,
+    pub window_per_farad:     f64,
+    pub reference_transition: f64,
+    pub reference_fanout:     u32,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct CellConfig {
+    pub name:     String,
+    pub function: String,
+    pub output:   String,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Config {
+    pub kit:    Kit,
+    pub corner: Vec<Corner>,
+    pub cell:   Vec<CellConfig>,
+}
+
+impl Config {
+    /// Reads and checks a configuration file.
+    pub fn read(path: &Path) -> Result<Config, String> {
+        let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
+        Config::parse(&text).map_err(|e| format!("{}: {e}", path.display()))
+    }
+
+    /// Parses and checks configuration text.
+    pub fn parse(text: &str) -> Result<Config, String> {
+        let config: Config = toml::from_str(text).map_err(|e| e.to_string())?;
+        for corner in &config.corner {
+            corner.check()?;
+        }
+        if config.cell.is_empty() {
+            return Err("no [[cell]] is listed".to_string());
+        }
+        Ok(config)
+    }
+
+    /// The corner of that name; an unknown name lists the known ones.
+    pub fn corner(&self, name: &str) -> Result<&Corner, String> {
+        self.corner.iter().find(|c| c.name == name).ok_or_else(|| {
+            let known: Vec<&str> = self.corner.iter().map(|c| c.name.as_str()).collect();
+            format!("unknown corner '{name}'; the configuration has {}", known.join(", "))
+        })
+    }
+
+    /// A kit path with $PDK_ROOT expanded; the file must exist.
+    pub fn kit_file(&self, template: &str) -> Result<PathBuf, String> {
+        let path = expand(template)?;
+        if !path.is_file() {
+            return Err(format!("kit file {} does not exist", path.display()));
+        }
+        Ok(path)
+    }
+
+    pub fn models(&self) -> Result<PathBuf, String> {
+        self.kit_file(&self.kit.models)
+    }
+    pub fn netlist(&self) -> Result<PathBuf, String> {
+        self.kit_file(&self.kit.netlist)
+    }
+    pub fn liberty(&self) -> Result<PathBuf, String> {
+        self.kit_file(&self.kit.liberty).map_err(|e| format!("kit Liberty: {e}"))
+    }
+    pub fn lef(&self) -> Result<PathBuf, String> {
+        self.kit_file(&self.kit.lef)
+    }
+}
+
+impl Corner {
+    fn check(&self) -> Result<(), String> {
+        let name = &self.name;
+        if !(self.vdd > 0.0 && self.vdd.is_finite()) {
+            return Err(format!("corner {name}: supply {} V is not a positive voltage", self.vdd));
+        }
+        if !(-60.0..=175.0).contains(&self.temp) {
+            return Err(format!("corner {name}: temperature {} C is out of range", self.temp));
+        }
+        for (axis, values) in [("transitions", &self.transitions), ("loads", &self.loads)] {
+            if values.len() < 2 {
+                return Err(format!("corner {name}: {axis} needs at least two values"));
+            }
+            if values.iter().any(|v| !(*v > 0.0 && v.is_finite())) {
+                return Err(format!("corner {name}: {axis} holds a value that is not positive"));
+            }
+            if values.windows(2).any(|w| w[1] <= w[0]) {
+                return Err(format!("corner {name}: {axis} are not strictly increasing"));
+            }
+        }
+        if self.window_base <= 0.0 || self.window_per_farad < 0.0 {
+            return Err(format!("corner {name}: the observation window must be positive"));
+        }
+        if self.reference_transition <= 0.0 || self.reference_fanout == 0 {
+            return Err(format!("corner {name}: the reference point must be positive"));
+        }
+        Ok(())
+    }
+
+    /// Observation window after each input edge for a load and a full ramp.
+    pub fn window(&self, load: f64, ramp: f64) -> f64 {
+        (self.window_base + self.window_per_farad * load).max(ramp)
+    }
+}
+
+/// Expands $NAME and ${NAME} from the environment; an unset name is an error.
+pub fn expand(template: &str) -> Result<PathBuf, String> {
+    let mut out = String::new();
+    let mut rest = template;
+    while let Some(at) = rest.find('$') {
+        out.push_str(&rest[..at]);
+        let after = &rest[at + 1..];
+        let (name, tail) = if let Some(inner) = after.strip_prefix('{') {
+            let end = inner.find('}').ok_or(format!("unclosed ${{ in {template}"))?;
+            (&inner[..end], &inner[end + 1..])
+        } else {
+            let end = after.find(|c: char| !(c.is_ascii_alphanumeric() || c == '_')).unwrap_or(after.len());
+            (&after[..end], &after[end..])
+        };
+        let value = std::env::var(name).map_err(|_| format!("{template}: ${name} is not set"))?;
+        out.push_str(&value);
+        rest = tail;
+    }
+    out.push_str(rest);
+    Ok(PathBuf::from(out))
+}
+
+// ---------------------------------------------------------------------------
+// Tests
+// ---------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const TEXT: &str = r#"
+[kit]
+models  = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+netlist = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+liberty = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+lef     = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
+prefix  = "sky130_fd_sc_hd__"
+
+[[corner]]
+name        = "tt_025C_0v30"
+process     = "tt"
+vdd         = 0.3
+temp        = 25
+section     = "tt"
+mismatch    = "tt_mm"
+transitions = [1e-6, 5e-6]
+loads       = [0.5e-15, 2e-15]
+window_base = 40e-6
+window_per_farad = 5e10
+reference_transition = 5e-6
+reference_fanout     = 4
+
+[[cell]]
+name     = "inv_2"
+function = "(!A)"
+output   = "Y"
+"#;
+
+    #[test]
+    fn corner_is_read_from_configuration() {
+        let config = Config::parse(TEXT).unwrap();
+        let corner = config.corner("tt_025C_0v30").unwrap();
+        assert_eq!(corner.vdd, 0.3);
+        assert_eq!(corner.window(1e-15, 1e-6), 40e-6 + 5e-5);
+    }
+
+    #[test]
+    fn unknown_corner_fails() {
+        let config = Config::parse(TEXT).unwrap();
+        let error = config.corner("nokit_corner").unwrap_err();
+        assert!(error.contains("unknown corner 'nokit_corner'"), "{error}");
+    }
+
+    #[test]
+    fn zero_supply_fails() {
+        let error = Config::parse(&TEXT.replace("vdd         = 0.3", "vdd = 0.0")).unwrap_err();
+        assert!(error.contains("not a positive voltage"), "{error}");
+    }
+
+    #[test]
+    fn missing_kit_liberty_fails() {
+        let text = TEXT.replace("sky130_fd_sc_hd__tt_025C_1v80.lib", "nokit__tt_025C_1v80.lib");
+        let config = Config::parse(&text).unwrap();
+        if std::env::var("PDK_ROOT").is_ok() {
+            let error = config.liberty().unwrap_err();
+            assert!(error.contains("kit Liberty") && error.contains("does not exist"), "{error}");
+        }
+    }
+
+    #[test]
+    fn garbled_axes_and_keys_fail() {
+        assert!(Config::parse(&TEXT.replace("[1e-6, 5e-6]", "[5e-6, 1e-6]")).is_err());
+        assert!(Config::parse(&TEXT.replace("[0.5e-15, 2e-15]", "[0.5e-15]")).is_err());
+        assert!(Config::parse(&TEXT.replace("output   = \"Y\"", "output = \"Y\"\ncolour = 1")).is_err());
+    }
+
+    #[test]
+    fn unset_variable_fails() {
+        assert!(expand("$CUMDELAY_NOT_SET_ANYWHERE/x").is_err());
+    }
+}

@@ -1,0 +1,386 @@
+// ---------------------------------------------------------------------------
+// nominal.rs : NLDM grids from ngspice, refined until midpoints agree
+// ---------------------------------------------------------------------------
+
+use crate::cell::{ArcSpec, Cell};
+use crate::setup::Setup;
+use crate::table::{bilinear, relative_error};
+use crate::transient::{alter_lines, measure_lines, read_measures, source_lines, EdgePair, Reading, Stimulus};
+use rayon::prelude::*;
+use serde::{Deserialize, Serialize};
+use std::collections::BTreeMap;
+
+/// Bilinear interpolation at every cell midpoint must be within this share of ngspice.
+pub const MIDPOINT_BOUND: f64 = 0.03;
+
+/// Refinement rounds, window doublings, points per deck and axis length, all counts.
+pub const MAX_ROUNDS:    usize = 6;
+pub const MAX_DOUBLINGS: usize = 6;
+pub const POINTS_PER_DECK: usize = 12;
+pub const MAX_AXIS:      usize = 24;
+
+/// The four table quantities, in Liberty's names.
+pub const QUANTITIES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
+
+fn quantity(pair: &EdgePair, k: usize) -> f64 {
+    match k {
+        0 => pair.rise.delay,
+        1 => pair.fall.delay,
+        2 => pair.rise.slew,
+        _ => pair.fall.slew,
+    }
+}
+
+/// A midpoint whose bilinear estimate is checked against ngspice.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct Midpoint {
+    pub transition: f64,
+    pub load:       f64,
+    pub quantity:   String,
+    pub table:      f64,
+    pub ngspice:    f64,
+    pub error:      f64,
+}
+
+/// One arc's nominal tables and the record of its refinement.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct ArcTable {
+    pub pin:          String,
+    pub label:        String,
+    pub when:         Option<String>,
+    pub sense:        String,
+    pub transitions:  Vec<f64>,
+    pub loads:        Vec<f64>,
+    pub values:       Vec<Vec<EdgePair>>,
+    pub windows:      Vec<Vec<f64>>,
+    pub rounds:       usize,
+    pub midpoints:    usize,
+    pub worst:        Midpoint,
+    pub misses:       Vec<Midpoint>,
+}
+
+impl ArcTable {
+    /// Values of one quantity as [transition][load].
+    pub fn grid(&self, k: usize) -> Vec<Vec<f64>> {
+        self.values.iter().map(|row| row.iter().map(|p| quantity(p, k)).collect()).collect()
+    }
+
+    pub fn passed(&self) -> bool {
+        self.misses.is_empty()
+    }
+
+    /// Bilinear estimate of quantity k at a point.
+    pub fn interpolate(&self, k: usize, transition: f64, load: f64) -> Result<f64, String> {
+        bilinear(&self.transitions, &self.loads, &self.grid(k), transition, load)
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Simulation of a set of points
+// ---------------------------------------------------------------------------
+
+type Key = (u64, u64);
+
+fn key(transition: f64, load: f64) -> Key {
+    (transition.to_bits(), load.to_bits())
+}
+
+/// Deck for several points of one arc, one transient each.
+pub fn nominal_deck(setup: &Setup, cell: &Cell, arc: &ArcSpec, points: &[Stimulus]) -> Result<String, String> {
+    let corner = &setup.corner;
+    let mut analyses = Vec::new();
+    for (k, stimulus) in points.iter().enumerate() {
+        if k > 0 {
+            analyses.extend(alter_lines(setup, cell, arc, stimulus));
+        }
+        analyses.push(stimulus.tran());
+        analyses.extend(measure_lines(setup, cell, arc, stimulus, &format!("p{k}")));
+    }
+    let template = setup.template("nominal.sp")?;
+    spice::fill(
+        &template,
+        &[
+            ("cell", cell.name.clone()),
+            ("arc", arc.label()),
+            ("corner", corner.name.clone()),
+            ("models", setup.models.display().to_string()),
+            ("section", corner.section.clone()),
+            ("netlist", setup.netlist.display().to_string()),
+            ("temp", format!("{}", corner.temp)),
+            ("vdd", format!("{}", corner.vdd)),
+            ("sources", source_lines(setup, cell, arc, &points[0])),
+            ("connections", cell.connections()),
+            ("subckt", cell.full.clone()),
+            ("output", cell.output.to_ascii_lowercase()),
+            ("load", crate::setup::num(points[0].load)),
+            ("analyses", analyses.join("\n")),
+        ],
+    )
+    .map_err(|e| e.to_string())
+}
+
+/// ngspice values at each (transition, load), the window doubled where an edge has not settled.
+pub fn simulate(
+    setup: &Setup,
+    cell: &Cell,
+    arc: &ArcSpec,
+    points: &[(f64, f64)],
+) -> Result<Vec<(EdgePair, f64)>, String> {
+    let mut pending: Vec<Stimulus> = points
+        .iter()
+        .map(|&(t, c)| {
+            let ramp = setup.ramp(t);
+            Stimulus::new(setup, t, c, setup.corner.window(c, ramp))
+        })
+        .collect();
+    let mut found: BTreeMap<Key, (EdgePair, f64)> = BTreeMap::new();
+
+    for _ in 0..=MAX_DOUBLINGS {
+        if pending.is_empty() {
+            break;
+        }
+        let chunks: Vec<&[Stimulus]> = pending.chunks(POINTS_PER_DECK).collect();
+        let readings: Vec<Result<Vec<(Stimulus, Reading)>, String>> = chunks
+            .par_iter()
+            .map(|chunk| {
+                let deck = nominal_deck(setup, cell, arc, chunk)?;
+                let tag  = format!("nominal-{}-{}-{}", setup.corner.name, cell.name, arc.label());
+                let out  = setup.runner.run(&tag, &deck).map_err(|e| e.to_string())?;
+                chunk
+                    .iter()
+                    .enumerate()
+                    .map(|(k, s)| Ok((*s, read_measures(setup, arc, &out, &format!("p{k}"))?)))
+                    .collect()
+            })
+            .collect();
+
+        let mut next = Vec::new();
+        for chunk in readings {
+            for (stimulus, reading) in chunk? {
+                match reading {
+                    Reading::Done(pair) => {
+                        found.insert(key(stimulus.transition, stimulus.load), (pair, stimulus.window));
+                    }
+                    Reading::Unsettled { .. } => {
+                        next.push(Stimulus::new(setup, stimulus.transition, stimulus.load, 2.0 * stimulus.window));
+                    }
+                }
+            }
+        }
+        pending = next;
+    }
+
+    if let Some(s) = pending.first() {
+        return Err(format!(
+            "{} {} at {:e} s, {:e} F: output not settled after {} window doublings (window {:e} s)",
+            cell.name,
+            arc.label(),
+            s.transition,
+            s.load,
+            MAX_DOUBLINGS,
+            s.window
+        ));
+    }
+    points
+        .iter()
+        .map(|&(t, c)| found.get(&key(t, c)).copied().ok_or_else(|| format!("point {t:e}, {c:e} missing")))
+        .collect()
+}
+
+// ---------------------------------------------------------------------------
+// Refinement
+// ---------------------------------------------------------------------------
+
+fn midpoint(axis: &[f64], i: usize) -> f64 {
+    0.5 * (axis[i] + axis[i + 1])
+}
+
+/// Characterises one arc on the corner's axes, adding points until every midpoint agrees.
+pub fn characterise_arc(setup: &Setup, cell: &Cell, arc: &ArcSpec) -> Result<ArcTable, String> {
+    let mut transitions = setup.corner.transitions.clone();
+    let mut loads       = setup.corner.loads.clone();
+    let mut known: BTreeMap<Key, (EdgePair, f64)> = BTreeMap::new();
+    let mut rounds = 0;
+
+    loop {
+        rounds += 1;
+
+        // grid points and cell midpoints not yet simulated
+        let mut wanted = Vec::new();
+        for &t in &transitions {
+            for &c in &loads {
+                wanted.push((t, c));
+            }
+        }
+        for i in 0..transitions.len() - 1 {
+            for j in 0..loads.len() - 1 {
+                wanted.push((midpoint(&transitions, i), midpoint(&loads, j)));
+            }
+        }
+        wanted.retain(|&(t, c)| !known.contains_key(&key(t, c)));
+        let results = simulate(setup, cell, arc, &wanted)?;
+        for (&(t, c), result) in wanted.iter().zip(results) {
+            known.insert(key(t, c), result);
+        }
+
+        // bilinear against ngspice at every midpoint
+        let values: Vec<Vec<EdgePair>> =
+            transitions.iter().map(|&t| loads.iter().map(|&c| known[&key(t, c)].0).collect()).collect();
+        let mut misses = Vec::new();
+        let mut worst: Option<Midpoint> = None;
+        let mut split_t = vec![false; transitions.len() - 1];
+        let mut split_c = vec![false; loads.len() - 1];
+        for i in 0..transitions.len() - 1 {
+            for j in 0..loads.len() - 1 {
+                let (t, c) = (midpoint(&transitions, i), midpoint(&loads, j));
+                let reference = known[&key(t, c)].0;
+                for k in 0..4 {
+                    let grid: Vec<Vec<f64>> =
+                        values.iter().map(|row| row.iter().map(|p| quantity(p, k)).collect()).collect();
+                    let table = bilinear(&transitions, &loads, &grid, t, c)?;
+                    let ngspice = quantity(&reference, k);
+                    let error = relative_error(table, ngspice);
+                    let point = Midpoint { transition: t, load: c, quantity: QUANTITIES[k].to_string(), table, ngspice, error };
+                    if worst.as_ref().map_or(true, |w| error > w.error) {
+                        worst = Some(point.clone());
+                    }
+                    if !(error <= MIDPOINT_BOUND) {
+                        misses.push(point);
+                        split_t[i] = true;
+                        split_c[j] = true;
+                    }
+                }
+            }
+        }
+
+        let done = misses.is_empty()
+            || rounds >= MAX_ROUNDS
+            || transitions.len() + split_t.iter().filter(|s| **s).count() > MAX_AXIS
+            || loads.len() + split_c.iter().filter(|s| **s).count() > MAX_AXIS;
+        if done {
+            let windows = transitions.iter().map(|&t| loads.iter().map(|&c| known[&key(t, c)].1).collect()).collect();
+            let midpoints = (transitions.len() - 1) * (loads.len() - 1);
+            return Ok(ArcTable {
+                pin: arc.pin.clone(),
+                label: arc.label(),
+                when: arc.when(),
+                sense: arc.sense.liberty().to_string(),
+                transitions,
+                loads,
+                values,
+                windows,
+                rounds,
+                midpoints,
+                worst: worst.expect("a grid has at least one cell"),
+                misses,
+            });
+        }
+
+        transitions = refine(&transitions, &split_t);
+        loads       = refine(&loads, &split_c);
+    }
+}
+
+/// The axis with the midpoint of every marked interval added.
+fn refine(axis: &[f64], split: &[bool]) -> Vec<f64> {
+    let mut out = Vec::new();
+    for i in 0..axis.len() {
+        out.push(axis[i]);
+        if i < split.len() && split[i] {
+            out.push(midpoint(axis, i));
+        }
+    }
+    out
+}
+
+/// Largest load at which no output slew of these arcs passes the last transition index.
+pub fn max_capacitance(tables: &[&ArcTable], last_transition: f64) -> Result<f64, String> {
+    let mut limit = f64::INFINITY;
+    for table in tables {
+        let worst: Vec<f64> = (0..table.loads.len())
+            .map(|j| table.values.iter().map(|row| row[j].rise.slew.max(row[j].fall.slew)).fold(0.0, f64::max))
+            .collect();
+        let over = worst.iter().position(|s| *s > last_transition);
+        let cap = match over {
+            None => *table.loads.last().unwrap(),
+            Some(0) => {
+                return Err(format!(
+                    "arc {}: the output slew passes the last transition index even at the smallest load",
+                    table.label
+                ))
+            }
+            Some(j) => {
+                let (c0, c1) = (table.loads[j - 1], table.loads[j]);
+                let (s0, s1) = (worst[j - 1], worst[j]);
+                c0 + (c1 - c0) * (last_transition - s0) / (s1 - s0)
+            }
+        };
+        limit = limit.min(cap);
+    }
+    if !limit.is_finite() {
+        return Err("no arc to set max_capacitance from".to_string());
+    }
+    Ok(limit)
+}
+
+// ---------------------------------------------------------------------------
+// Tests
+// ---------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::transient::Edge;
+
+    fn table(slews: &[[f64; 3]; 2]) -> ArcTable {
+        let edge = |s: f64| Edge { delay: 1.0, slew: s };
+        ArcTable {
+            pin: "A".into(),
+            label: "A".into(),
+            when: None,
+            sense: "negative_unate".into(),
+            transitions: vec![1.0, 2.0],
+            loads: vec![1.0, 2.0, 4.0],
+            values: slews
+                .iter()
+                .map(|row| row.iter().map(|&s| EdgePair { rise: edge(s), fall: edge(s / 2.0) }).collect())
+                .collect(),
+            windows: vec![vec![1.0; 3]; 2],
+            rounds: 1,
+            midpoints: 2,
+            worst: Midpoint { transition: 1.5, load: 1.5, quantity: "cell_rise".into(), table: 1.0, ngspice: 1.0, error: 0.0 },
+            misses: vec![],
+        }
+    }
+
+    #[test]
+    fn refine_adds_marked_midpoints() {
+        assert_eq!(refine(&[1.0, 2.0, 4.0], &[false, true]), vec![1.0, 2.0, 3.0, 4.0]);
+    }
+
+    #[test]
+    fn max_capacitance_interpolates_where_slew_passes_the_limit() {
+        let t = table(&[[0.5, 1.0, 3.0], [0.6, 1.2, 2.2]]);
+        // worst slews 0.6, 1.2, 3.0; the limit 2.1 lies half way from 1.2 to 3.0
+        assert!((max_capacitance(&[&t], 2.1).unwrap() - 3.0).abs() < 1e-12);
+        assert_eq!(max_capacitance(&[&t], 3.0).unwrap(), 4.0);
+        assert!(max_capacitance(&[&t], 0.55).is_err());
+    }
+
+    #[test]
+    fn max_capacitance_takes_the_least_of_two_arcs_in_both_orders() {
+        let a = table(&[[0.5, 1.0, 3.0], [0.6, 1.2, 2.2]]);
+        let b = table(&[[0.5, 2.1, 3.0], [0.6, 2.1, 2.2]]);
+        let one = max_capacitance(&[&a, &b], 2.1).unwrap();
+        let two = max_capacitance(&[&b, &a], 2.1).unwrap();
+        assert_eq!(one, 2.0);
+        assert_eq!(one, two);
+    }
+
+    #[test]
+    fn midpoint_bound_is_three_percent() {
+        assert!(relative_error(1.0301, 1.0) > MIDPOINT_BOUND);
+        assert!(relative_error(1.0299, 1.0) <= MIDPOINT_BOUND);
+        assert!(relative_error(0.9699, 1.0) > MIDPOINT_BOUND);
+    }
+}

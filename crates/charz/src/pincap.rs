@@ -1,0 +1,106 @@
+// ---------------------------------------------------------------------------
+// pincap.rs : input pin capacitance as charge over swing
+// ---------------------------------------------------------------------------
+
+use crate::cell::Cell;
+use crate::nominal::MAX_DOUBLINGS;
+use crate::setup::{num, Setup};
+use crate::transient::{Stimulus, SETTLE_SHARE};
+use serde::{Deserialize, Serialize};
+
+/// Charge drawn from an input's source over its rising and falling ramps, over the swing.
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+pub struct PinCap {
+    pub rise:       f64,
+    pub fall:       f64,
+    pub transition: f64,
+    pub window:     f64,
+}
+
+impl PinCap {
+    pub fn mean(&self) -> f64 {
+        0.5 * (self.rise + self.fall)
+    }
+}
+
+/// Deck that ramps `pin` up and down with the output unloaded, side inputs sensitising.
+pub fn pincap_deck(setup: &Setup, cell: &Cell, pin: &str, stimulus: &Stimulus) -> Result<String, String> {
+    let corner = &setup.corner;
+    let arc = cell.arcs_of(pin).into_iter().next().ok_or(format!("{}: pin {pin} has no arc", cell.name))?;
+    let vdd = corner.vdd;
+    let sources: Vec<String> = cell
+        .inputs
+        .iter()
+        .map(|p| {
+            let net = p.to_ascii_lowercase();
+            let shape = if p == pin {
+                stimulus.pulse(vdd)
+            } else {
+                let high = arc.side.iter().any(|(s, v)| s == p && *v);
+                stimulus.level(if high { vdd } else { 0.0 })
+            };
+            format!("v{net} {net} 0 pulse({shape})")
+        })
+        .collect();
+    let net    = pin.to_ascii_lowercase();
+    let output = cell.output.to_ascii_lowercase();
+    let analyses = [
+        stimulus.tran(),
+        format!("meas tran q_rise integ i(v{net}) from=0 to={}", num(stimulus.second_edge())),
+        format!("meas tran q_fall integ i(v{net}) from={} to={}", num(stimulus.second_edge()), num(stimulus.last_reading())),
+        format!("meas tran y1 find v({output}) at={}", num(stimulus.second_edge())),
+        format!("meas tran y2 find v({output}) at={}", num(stimulus.last_reading())),
+    ];
+    let template = setup.template("pincap.sp")?;
+    spice::fill(
+        &template,
+        &[
+            ("cell", cell.name.clone()),
+            ("pin", pin.to_string()),
+            ("corner", corner.name.clone()),
+            ("models", setup.models.display().to_string()),
+            ("section", corner.section.clone()),
+            ("netlist", setup.netlist.display().to_string()),
+            ("temp", format!("{}", corner.temp)),
+            ("vdd", format!("{vdd}")),
+            ("sources", sources.join("\n")),
+            ("connections", cell.connections()),
+            ("subckt", cell.full.clone()),
+            ("analyses", analyses.join("\n")),
+        ],
+    )
+    .map_err(|e| e.to_string())
+}
+
+/// Pin capacitance of `pin` at the corner's reference transition.
+pub fn pin_capacitance(setup: &Setup, cell: &Cell, pin: &str) -> Result<PinCap, String> {
+    let corner = &setup.corner;
+    let transition = corner.reference_transition;
+    let mut window = corner.window(0.0, setup.ramp(transition));
+    let arc = cell.arcs_of(pin).into_iter().next().ok_or(format!("{}: pin {pin} has no arc", cell.name))?;
+    let rail_one = if arc.output_starts_high() { 0.0 } else { corner.vdd };
+
+    for _ in 0..=MAX_DOUBLINGS {
+        let stimulus = Stimulus::new(setup, transition, 0.0, window);
+        let deck = pincap_deck(setup, cell, pin, &stimulus)?;
+        let out = setup
+            .runner
+            .run(&format!("pincap-{}-{}-{pin}", corner.name, cell.name), &deck)
+            .map_err(|e| e.to_string())?;
+        let get = |name: &str| out.get(name).map_err(|e| e.to_string());
+        let (y1, y2) = (get("y1")?, get("y2")?);
+        let tol = SETTLE_SHARE * corner.vdd;
+        if (y1 - rail_one).abs() > tol || (y2 - (corner.vdd - rail_one)).abs() > tol {
+            window *= 2.0;
+            continue;
+        }
+        // the source's current is negative while it charges the pin
+        let rise = -get("q_rise")? / corner.vdd;
+        let fall = get("q_fall")? / corner.vdd;
+        if !(rise > 0.0 && fall > 0.0) {
+            return Err(format!("{} pin {pin}: charge over swing {rise:e}, {fall:e} F is not positive", cell.name));
+        }
+        return Ok(PinCap { rise, fall, transition, window });
+    }
+    Err(format!("{} pin {pin}: output not settled after {MAX_DOUBLINGS} window doublings", cell.name))
+}

@@ -1,0 +1,204 @@
+// ---------------------------------------------------------------------------
+// transient.rs : ramp stimulus, measurements and their decks
+// ---------------------------------------------------------------------------
+
+use crate::cell::{ArcSpec, Cell};
+use crate::setup::{num, Setup};
+use ngspice::Output;
+use serde::{Deserialize, Serialize};
+
+/// Settled output must lie within this share of the supply from its rail.
+pub const SETTLE_SHARE: f64 = 0.01;
+
+/// Internal time steps per transient, at the least.
+pub const STEPS_PER_TRANSIENT: f64 = 1000.0;
+
+/// Delay and slew of one output edge, in seconds.
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+pub struct Edge {
+    pub delay: f64,
+    pub slew:  f64,
+}
+
+/// Both output edges at one stimulus point.
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+pub struct EdgePair {
+    pub rise: Edge,
+    pub fall: Edge,
+}
+
+/// Input ramp and window of one transient: the related input rises, then falls.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Stimulus {
+    pub transition: f64,
+    pub load:       f64,
+    pub window:     f64,
+    pub ramp:       f64,
+}
+
+impl Stimulus {
+    pub fn new(setup: &Setup, transition: f64, load: f64, window: f64) -> Stimulus {
+        Stimulus { transition, load, window, ramp: setup.ramp(transition) }
+    }
+
+    pub fn lead(&self) -> f64 {
+        self.window / 20.0
+    }
+
+    /// Start of the second (falling) input ramp.
+    pub fn second_edge(&self) -> f64 {
+        self.lead() + self.ramp + self.window
+    }
+
+    pub fn stop(&self) -> f64 {
+        self.second_edge() + self.ramp + self.window
+    }
+
+    /// Time of the final level reading, just inside the transient's end.
+    pub fn last_reading(&self) -> f64 {
+        self.stop() - self.window / 1000.0
+    }
+
+    /// ngspice pulse vector for the related input.
+    pub fn pulse(&self, vdd: f64) -> String {
+        format!(
+            "0 {} {} {} {} {} {}",
+            num(vdd),
+            num(self.lead()),
+            num(self.ramp),
+            num(self.ramp),
+            num(self.window),
+            num(2.0 * self.stop())
+        )
+    }
+
+    /// A constant level in the same pulse form, for side inputs that alter may switch later.
+    pub fn level(&self, value: f64) -> String {
+        format!(
+            "{v} {v} {} {} {} {} {}",
+            num(self.lead()),
+            num(self.ramp),
+            num(self.ramp),
+            num(self.window),
+            num(2.0 * self.stop()),
+            v = num(value)
+        )
+    }
+
+    /// The tran line, with its largest internal step.
+    pub fn tran(&self) -> String {
+        let step = self.stop() / STEPS_PER_TRANSIENT;
+        format!("tran {} {} 0 {}", num(step), num(self.stop()), num(step))
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Measurement lines
+// ---------------------------------------------------------------------------
+
+fn direction(rising: bool) -> &'static str {
+    if rising { "rise" } else { "fall" }
+}
+
+/// .meas lines for one transient, all names starting with `prefix`.
+pub fn measure_lines(setup: &Setup, cell: &Cell, arc: &ArcSpec, stimulus: &Stimulus, prefix: &str) -> Vec<String> {
+    let vdd    = setup.corner.vdd;
+    let input  = arc.pin.to_ascii_lowercase();
+    let output = cell.output.to_ascii_lowercase();
+    let half   = num(vdd * setup.thresholds.delay);
+    let low    = num(vdd * setup.thresholds.slew_low);
+    let high   = num(vdd * setup.thresholds.slew_high);
+    let first_rises = !arc.output_starts_high();
+
+    let mut lines = Vec::new();
+    for (edge, input_rises, output_rises) in [(1, true, first_rises), (2, false, !first_rises)] {
+        let (i, o) = (direction(input_rises), direction(output_rises));
+        lines.push(format!(
+            "meas tran {prefix}_d{edge} trig v({input}) val={half} {i}=1 targ v({output}) val={half} {o}=1"
+        ));
+        let (from, to) = if output_rises { (&low, &high) } else { (&high, &low) };
+        lines.push(format!(
+            "meas tran {prefix}_s{edge} trig v({output}) val={from} {o}=1 targ v({output}) val={to} {o}=1"
+        ));
+    }
+    lines.push(format!("meas tran {prefix}_y1 find v({output}) at={}", num(stimulus.second_edge())));
+    lines.push(format!("meas tran {prefix}_y2 find v({output}) at={}", num(stimulus.last_reading())));
+    lines
+}
+
+/// Outcome of one transient's measurements.
+#[derive(Debug, Clone, PartialEq)]
+pub enum Reading {
+    /// Both edges measured and settled.
+    Done(EdgePair),
+    /// An edge did not settle in the window; the level it reached is given.
+    Unsettled { edge: u8, level: f64 },
+}
+
+/// Reads the measurements written by `measure_lines`.
+pub fn read_measures(setup: &Setup, arc: &ArcSpec, output: &Output, prefix: &str) -> Result<Reading, String> {
+    let vdd  = setup.corner.vdd;
+    let tol  = SETTLE_SHARE * vdd;
+    let y1   = output.get(&format!("{prefix}_y1")).map_err(|e| e.to_string())?;
+    let y2   = output.get(&format!("{prefix}_y2")).map_err(|e| e.to_string())?;
+    let first_rises = !arc.output_starts_high();
+    let rail = |rises: bool| if rises { vdd } else { 0.0 };
+
+    if (y1 - rail(first_rises)).abs() > tol {
+        return Ok(Reading::Unsettled { edge: 1, level: y1 });
+    }
+    if (y2 - rail(!first_rises)).abs() > tol {
+        return Ok(Reading::Unsettled { edge: 2, level: y2 });
+    }
+
+    let value = |name: String| output.get(&name).map_err(|e| e.to_string());
+    let one = Edge { delay: value(format!("{prefix}_d1"))?, slew: value(format!("{prefix}_s1"))? };
+    let two = Edge { delay: value(format!("{prefix}_d2"))?, slew: value(format!("{prefix}_s2"))? };
+    for edge in [one, two] {
+        if !(edge.slew > 0.0) || !edge.delay.is_finite() {
+            return Err(format!("{}: measured edge {:?} is not a transition", output.tag, edge));
+        }
+    }
+    let pair = if first_rises { EdgePair { rise: one, fall: two } } else { EdgePair { rise: two, fall: one } };
+    Ok(Reading::Done(pair))
+}
+
+// ---------------------------------------------------------------------------
+// Source lines
+// ---------------------------------------------------------------------------
+
+/// Pulse vector of each input: the related pin ramps, side pins hold their level.
+fn input_shapes(setup: &Setup, cell: &Cell, arc: &ArcSpec, stimulus: &Stimulus) -> Vec<(String, String)> {
+    let vdd = setup.corner.vdd;
+    cell.inputs
+        .iter()
+        .map(|pin| {
+            let shape = if *pin == arc.pin {
+                stimulus.pulse(vdd)
+            } else {
+                let high = arc.side.iter().any(|(p, v)| p == pin && *v);
+                stimulus.level(if high { vdd } else { 0.0 })
+            };
+            (pin.to_ascii_lowercase(), shape)
+        })
+        .collect()
+}
+
+/// One pulse source per input, for the netlist.
+pub fn source_lines(setup: &Setup, cell: &Cell, arc: &ArcSpec, stimulus: &Stimulus) -> String {
+    input_shapes(setup, cell, arc, stimulus)
+        .iter()
+        .map(|(net, shape)| format!("v{net} {net} 0 pulse({shape})"))
+        .collect::<Vec<_>>()
+        .join("\n")
+}
+
+/// alter lines that set every input source and the load for a new transient.
+pub fn alter_lines(setup: &Setup, cell: &Cell, arc: &ArcSpec, stimulus: &Stimulus) -> Vec<String> {
+    let mut lines: Vec<String> = input_shapes(setup, cell, arc, stimulus)
+        .iter()
+        .map(|(net, shape)| format!("alter @v{net}[pulse] = [ {shape} ]"))
+        .collect();
+    lines.push(format!("alter @cload[capacitance] = {}", num(stimulus.load)));
+    lines
+}

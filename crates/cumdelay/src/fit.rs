@@ -1,0 +1,200 @@
+// ---------------------------------------------------------------------------
+// fit.rs : IG, normal and lognormal fits of the reference-point samples
+// ---------------------------------------------------------------------------
+
+use crate::context::{load, save, Context};
+use crate::mc::McCell;
+use crate::pending::{ig_key, read_keys};
+use charz::montecarlo::{ArcSample, EdgeSample};
+use serde::{Deserialize, Serialize};
+use stats::{
+    average_passes, cdf_figures, fit_ig_offset, fit_lognormal, fit_normal, sample_moments, sampling_floors,
+    BootstrapPlan, CdfFigures, FittedModel, AVERAGE_DEVIATION_BOUND,
+};
+use std::path::Path;
+
+/// Three CDF figures of one fit with the sampling floors of the same family at the same n.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct Judged {
+    pub average:        f64,
+    pub pointwise:      [f64; 5],
+    pub pointwise_max:  f64,
+    pub ks:             f64,
+    pub average_floor:  f64,
+    pub average_p95:    f64,
+    pub pointwise_floor: f64,
+    pub ks_floor:       f64,
+    pub ks_p95:         f64,
+}
+
+/// All fits of one arc's output edge.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct EdgeFit {
+    pub cell:          String,
+    pub label:         String,
+    pub pin:           String,
+    pub when:          Option<String>,
+    pub output_edge:   String,
+    pub transition:    f64,
+    pub load:          f64,
+    pub window:        f64,
+    pub nominal:       f64,
+    pub typical:       f64,
+    pub n:             usize,
+    pub non_switching: usize,
+    pub levels:        Vec<f64>,
+    pub offset:        f64,
+    pub sample_mean:   f64,
+    pub sample_sd:     f64,
+    pub sample_skew:   f64,
+    pub mu:            f64,
+    pub lambda:        f64,
+    pub normal_mean:   f64,
+    pub normal_sd:     f64,
+    pub lognormal_mu:  f64,
+    pub lognormal_sigma: f64,
+    pub ig:            Judged,
+    pub normal:        Judged,
+    pub lognormal:     Judged,
+    pub passed:        bool,
+}
+
+impl EdgeFit {
+    /// IG mean less the nominal delay, as a share of the nominal delay.
+    pub fn mean_shift(&self) -> f64 {
+        (self.mu - self.offset - self.nominal) / self.nominal
+    }
+
+    /// Skewness of the fitted IG, 3 sqrt(mu/lambda).
+    pub fn ig_skewness(&self) -> f64 {
+        3.0 * (self.mu / self.lambda).sqrt()
+    }
+}
+
+fn judge(samples: &[f64], model: &FittedModel, shift: f64) -> Result<Judged, String> {
+    let figures: CdfFigures = cdf_figures(samples, &|x| model.cdf(x + shift)).map_err(|e| e.to_string())?;
+    let floors = sampling_floors(model, samples.len(), &BootstrapPlan::default()).map_err(|e| e.to_string())?;
+    Ok(Judged {
+        average:         figures.average,
+        pointwise:       figures.pointwise,
+        pointwise_max:   figures.pointwise_max,
+        ks:              figures.ks,
+        average_floor:   floors.average.median,
+        average_p95:     floors.average.p95,
+        pointwise_floor: floors.pointwise.median,
+        ks_floor:        floors.ks.median,
+        ks_p95:          floors.ks.p95,
+    })
+}
+
+/// Fits one output edge's switched samples; `offset` moves the origin to the ramp's start.
+pub fn fit_edge(delays: &[f64], ramp_offset: f64) -> Result<(f64, stats::IgFit, stats::NormalFit, stats::LognormalFit), String> {
+    // an IG exists only for positive times, so non-positive delays are timed from the ramp's start
+    let offset = if delays.iter().all(|d| *d > 0.0) { 0.0 } else { ramp_offset };
+    let ig = fit_ig_offset(delays, offset).map_err(|e| e.to_string())?;
+    let normal = fit_normal(delays).map_err(|e| e.to_string())?;
+    let shifted: Vec<f64> = delays.iter().map(|d| d + offset).collect();
+    let lognormal = fit_lognormal(&shifted).map_err(|e| e.to_string())?;
+    Ok((offset, ig, normal, lognormal))
+}
+
+fn edge_of(sample: &ArcSample, rise: bool) -> EdgeSample {
+    if rise { sample.rise } else { sample.fall }
+}
+
+pub fn run(config: &Path, build: &Path, corner: &str, check: bool) -> Result<(), String> {
+    let context = Context::new(config, build, corner)?;
+    let setup = &context.setup;
+    let mut fits = Vec::new();
+
+    for cell in &context.cells {
+        let mc: McCell = load(&context.file("mc", &cell.name), "mc")?;
+        for (k, point) in mc.points.iter().enumerate() {
+            for (edge, rise) in [("rise", true), ("fall", false)] {
+                let mut delays = Vec::new();
+                let mut levels = Vec::new();
+                for sample in &mc.samples {
+                    match edge_of(&sample.arcs[k], rise) {
+                        EdgeSample::Switched(e) => delays.push(e.delay),
+                        EdgeSample::NotSwitched { level } => levels.push(level),
+                    }
+                }
+                let typical = match edge_of(&mc.typical.arcs[k], rise) {
+                    EdgeSample::Switched(e) => e.delay,
+                    EdgeSample::NotSwitched { level } => {
+                        return Err(format!("{} {} {edge}: the typical sample did not switch (level {level} V)", cell.name, point.label))
+                    }
+                };
+                let nominal = if rise { point.table.rise.delay } else { point.table.fall.delay };
+                let ramp_offset = setup.thresholds.delay * setup.ramp(point.transition);
+                let (offset, ig, normal, lognormal) = fit_edge(&delays, ramp_offset)
+                    .map_err(|e| format!("{} {} {edge}: {e}", cell.name, point.label))?;
+                let moments = sample_moments(&delays).map_err(|e| e.to_string())?;
+                let ig_judged = judge(&delays, &FittedModel::InverseGaussian(ig.clone()), 0.0)?;
+                let fit = EdgeFit {
+                    cell: cell.name.clone(),
+                    label: point.label.clone(),
+                    pin: point.pin.clone(),
+                    when: point.when.clone(),
+                    output_edge: edge.to_string(),
+                    transition: point.transition,
+                    load: point.load,
+                    window: point.window,
+                    nominal,
+                    typical,
+                    n: delays.len(),
+                    non_switching: levels.len(),
+                    levels,
+                    offset,
+                    sample_mean: moments.mean,
+                    sample_sd: moments.sd,
+                    sample_skew: moments.skewness,
+                    mu: ig.mu,
+                    lambda: ig.lambda,
+                    normal_mean: normal.mean,
+                    normal_sd: normal.sd,
+                    lognormal_mu: lognormal.mu_log,
+                    lognormal_sigma: lognormal.sigma_log,
+                    passed: average_passes(ig_judged.average),
+                    ig: ig_judged,
+                    normal: judge(&delays, &FittedModel::Normal(normal), 0.0)?,
+                    lognormal: judge(&delays, &FittedModel::Lognormal(lognormal), offset)?,
+                };
+                println!(
+                    "fit {corner} {} {:<4} {edge}: n {} (not switched {}), mu {:.4e} s, lambda {:.4e} s, average IG {:.4} normal {:.4} lognormal {:.4} (floor {:.4}), {}",
+                    fit.cell,
+                    fit.label,
+                    fit.n,
+                    fit.non_switching,
+                    fit.mu,
+                    fit.lambda,
+                    fit.ig.average,
+                    fit.normal.average,
+                    fit.lognormal.average,
+                    fit.ig.average_floor,
+                    if fit.passed { "pass" } else { "MISS" }
+                );
+                fits.push(fit);
+            }
+        }
+    }
+    save(&context.file("fit", "fits"), &fits)?;
+
+    if check {
+        let listed = read_keys(Path::new("signoff/pending"))?;
+        let unlisted: Vec<String> = fits
+            .iter()
+            .filter(|f| !f.passed)
+            .map(|f| ig_key(&f.cell, &f.label, &f.output_edge))
+            .filter(|key| !listed.contains(key))
+            .collect();
+        if !unlisted.is_empty() {
+            return Err(format!(
+                "IG fit misses the average deviation bound {AVERAGE_DEVIATION_BOUND} and is not pending: {}",
+                unlisted.join(", ")
+            ));
+        }
+        println!("fit {corner}: every IG fit within {AVERAGE_DEVIATION_BOUND} or pending");
+    }
+    Ok(())
+}

@@ -1,0 +1,130 @@
+// ---------------------------------------------------------------------------
+// mc.rs : mismatch Monte Carlo at each arc's reference point
+// ---------------------------------------------------------------------------
+
+use crate::char::CellChar;
+use crate::context::{load, save, Context};
+use charz::montecarlo::{run_sample, ArcPoint, Sample, WINDOW_FACTOR};
+use charz::transient::{EdgePair, Stimulus};
+use rayon::prelude::*;
+use serde::{Deserialize, Serialize};
+use std::path::Path;
+use std::time::Instant;
+
+/// Cell whose input pin sets the reference load.
+pub const FANOUT_CELL: &str = "inv_2";
+pub const FANOUT_PIN:  &str = "A";
+
+/// An arc's reference point and its nominal values there.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct RefPoint {
+    pub label:      String,
+    pub pin:        String,
+    pub when:       Option<String>,
+    pub transition: f64,
+    pub load:       f64,
+    pub window:     f64,
+    pub table:      EdgePair,
+}
+
+/// Samples of one cell.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct McCell {
+    pub cell:     String,
+    pub section:  String,
+    pub points:   Vec<RefPoint>,
+    pub typical:  Sample,
+    pub samples:  Vec<Sample>,
+}
+
+fn nearest(axis: &[f64], target: f64) -> usize {
+    let distance = |x: f64| (x / target).ln().abs();
+    (0..axis.len()).min_by(|&a, &b| distance(axis[a]).total_cmp(&distance(axis[b]))).expect("axis is not empty")
+}
+
+pub fn run(config: &Path, build: &Path, corner: &str, samples: u64) -> Result<(), String> {
+    let context = Context::new(config, build, corner)?;
+    let setup = &context.setup;
+    let started = Instant::now();
+
+    let fanout: CellChar = load(&context.file("char", FANOUT_CELL), "char")?;
+    let pin_cap = fanout.pincap.get(FANOUT_PIN).ok_or("the fanout cell has no pin capacitance")?.mean();
+    let reference_load = setup.corner.reference_fanout as f64 * pin_cap;
+    println!(
+        "mc {corner}: reference point near {:.3e} s and {} x {:.3e} F = {:.3e} F",
+        setup.corner.reference_transition, setup.corner.reference_fanout, pin_cap, reference_load
+    );
+
+    // reference points on each arc's own grid
+    let mut plans = Vec::new();
+    for cell in &context.cells {
+        let char: CellChar = load(&context.file("char", &cell.name), "char")?;
+        let mut points = Vec::new();
+        let mut arc_points = Vec::new();
+        for (spec, table) in cell.arcs.iter().zip(&char.arcs) {
+            let i = nearest(&table.transitions, setup.corner.reference_transition);
+            let j = nearest(&table.loads, reference_load);
+            let window = WINDOW_FACTOR * table.windows[i][j];
+            let stimulus = Stimulus::new(setup, table.transitions[i], table.loads[j], window);
+            arc_points.push(ArcPoint { arc: spec.clone(), stimulus });
+            points.push(RefPoint {
+                label: table.label.clone(),
+                pin: table.pin.clone(),
+                when: table.when.clone(),
+                transition: table.transitions[i],
+                load: table.loads[j],
+                window,
+                table: table.values[i][j],
+            });
+        }
+        plans.push((cell, points, arc_points));
+    }
+
+    // the typical deck of each cell, then every seed of every cell
+    let mut jobs: Vec<(usize, String, u64)> = Vec::new();
+    for (k, _) in plans.iter().enumerate() {
+        jobs.push((k, setup.corner.section.clone(), 0));
+        for seed in 1..=samples {
+            jobs.push((k, setup.corner.mismatch.clone(), seed));
+        }
+    }
+    let results: Vec<Result<(usize, Sample), String>> = jobs
+        .par_iter()
+        .map(|(k, section, seed)| {
+            let (cell, _, arc_points) = &plans[*k];
+            run_sample(setup, cell, arc_points, section, *seed).map(|s| (*k, s))
+        })
+        .collect();
+
+    let mut per_cell: Vec<Vec<Sample>> = vec![Vec::new(); plans.len()];
+    for result in results {
+        let (k, sample) = result?;
+        per_cell[k].push(sample);
+    }
+    for ((cell, points, _), mut list) in plans.into_iter().zip(per_cell) {
+        let typical = list.remove(0);
+        let switched = list
+            .iter()
+            .flat_map(|s| s.arcs.iter())
+            .flat_map(|a| [a.rise, a.fall])
+            .filter(|e| matches!(e, charz::montecarlo::EdgeSample::Switched(_)))
+            .count();
+        println!(
+            "mc {corner} {}: {} samples, {} of {} edges switched",
+            cell.name,
+            list.len(),
+            switched,
+            2 * list.len() * points.len()
+        );
+        let result = McCell {
+            cell: cell.name.clone(),
+            section: setup.corner.mismatch.clone(),
+            points,
+            typical,
+            samples: list,
+        };
+        save(&context.file("mc", &cell.name), &result)?;
+    }
+    println!("mc {corner}: done in {:.0} s", started.elapsed().as_secs_f64());
+    Ok(())
+}

@@ -1,0 +1,52 @@
+// ---------------------------------------------------------------------------
+// pending.rs : rows of signoff/pending
+// ---------------------------------------------------------------------------
+
+use std::path::Path;
+
+/// The pending list's keys, in order; a row without a reason is an error.
+pub fn read_keys(path: &Path) -> Result<Vec<String>, String> {
+    let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
+    let mut keys = Vec::new();
+    for (n, line) in text.lines().enumerate() {
+        let line = line.trim();
+        if line.is_empty() || line.starts_with('#') {
+            continue;
+        }
+        let mut words = line.splitn(2, char::is_whitespace);
+        let key = words.next().unwrap_or("");
+        let reason = words.next().unwrap_or("").trim();
+        if reason.is_empty() {
+            return Err(format!("{}:{}: row {key} has no reason", path.display(), n + 1));
+        }
+        keys.push(key.to_string());
+    }
+    Ok(keys)
+}
+
+/// Key of an IG fit that misses its bound.
+pub fn ig_key(cell: &str, label: &str, edge: &str) -> String {
+    format!("cumdelay:ig:{cell}/{label}/{edge}")
+}
+
+/// Key of an NLDM arc left out of a library.
+pub fn arc_key(library: &str, cell: &str, label: &str) -> String {
+    format!("cumdelay:nldm:{library}/{cell}/{label}")
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn rows_need_reasons() {
+        let dir = std::env::temp_dir().join(format!("cumdelay-pending-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let path = dir.join("pending");
+        std::fs::write(&path, "# list\ncumdelay:cells:and2_4  not built yet\n\n").unwrap();
+        assert_eq!(read_keys(&path).unwrap(), ["cumdelay:cells:and2_4"]);
+        std::fs::write(&path, "cumdelay:cells:and2_4\n").unwrap();
+        assert!(read_keys(&path).is_err());
+        assert!(read_keys(&dir.join("missing")).is_err());
+    }
+}

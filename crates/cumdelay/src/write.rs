@@ -1,0 +1,222 @@
+// ---------------------------------------------------------------------------
+// write.rs : Liberty library and IG file of one corner
+// ---------------------------------------------------------------------------
+
+use crate::char::CellChar;
+use crate::context::{load, Context};
+use crate::fit::{EdgeFit, Judged};
+use crate::mc::McCell;
+use crate::pending::{arc_key, ig_key, read_keys};
+use charz::nominal::{max_capacitance, ArcTable};
+use liberty::{Arc, Cell, Corner, Figures, IgArc, IgFile, InputPin, Leakage, LeftOut, Library, OutputPin, Table};
+use std::path::Path;
+
+fn table(arc: &ArcTable, k: usize) -> Table {
+    Table { index_1: arc.transitions.clone(), index_2: arc.loads.clone(), values: arc.grid(k) }
+}
+
+fn liberty_arc(arc: &ArcTable, when: Option<String>) -> Arc {
+    Arc {
+        related_pin:     arc.pin.clone(),
+        timing_sense:    arc.sense.clone(),
+        when,
+        cell_rise:       table(arc, 0),
+        cell_fall:       table(arc, 1),
+        rise_transition: table(arc, 2),
+        fall_transition: table(arc, 3),
+    }
+}
+
+/// Mean of both delay tables, to rank side states.
+fn mean_delay(arc: &ArcTable) -> f64 {
+    let cells = (arc.transitions.len() * arc.loads.len()) as f64;
+    arc.values.iter().flatten().map(|p| p.rise.delay + p.fall.delay).sum::<f64>() / (2.0 * cells)
+}
+
+/// Timing groups of one cell: a pin with several side states gets one conditioned group each
+/// and an unconditioned group holding the slowest.
+fn timing_groups(arcs: &[&ArcTable]) -> Vec<Arc> {
+    let mut pins: Vec<&str> = arcs.iter().map(|a| a.pin.as_str()).collect();
+    pins.dedup();
+    let mut groups = Vec::new();
+    for pin in pins {
+        let states: Vec<&&ArcTable> = arcs.iter().filter(|a| a.pin == pin).collect();
+        if states.len() == 1 {
+            groups.push(liberty_arc(states[0], None));
+            continue;
+        }
+        for state in &states {
+            groups.push(liberty_arc(state, state.when.clone()));
+        }
+        let slowest = states.iter().max_by(|a, b| mean_delay(a).total_cmp(&mean_delay(b))).expect("states");
+        groups.push(liberty_arc(slowest, None));
+    }
+    groups
+}
+
+fn figures(judged: &Judged) -> Figures {
+    Figures {
+        average:       judged.average,
+        pointwise:     judged.pointwise,
+        pointwise_max: judged.pointwise_max,
+        ks:            judged.ks,
+        average_floor: judged.average_floor,
+        ks_floor:      judged.ks_floor,
+    }
+}
+
+fn ig_arc(fit: &EdgeFit, output: &str) -> IgArc {
+    IgArc {
+        cell:             fit.cell.clone(),
+        related_pin:      fit.pin.clone(),
+        output:           output.to_string(),
+        when:             fit.when.clone(),
+        output_edge:      fit.output_edge.clone(),
+        input_transition: fit.transition,
+        load:             fit.load,
+        nominal_delay:    fit.nominal,
+        n:                fit.n as u64,
+        non_switching:    fit.non_switching as u64,
+        window:           fit.window,
+        offset:           fit.offset,
+        mu:               fit.mu,
+        lambda:           fit.lambda,
+        normal_mean:      fit.normal_mean,
+        normal_sd:        fit.normal_sd,
+        lognormal_mu:     fit.lognormal_mu,
+        lognormal_sigma:  fit.lognormal_sigma,
+        ig:               figures(&fit.ig),
+        normal:           figures(&fit.normal),
+        lognormal:        figures(&fit.lognormal),
+    }
+}
+
+pub fn run(config: &Path, build: &Path, corner: &str) -> Result<(), String> {
+    let context = Context::new(config, build, corner)?;
+    let setup   = &context.setup;
+    let name    = context.library_name();
+    let pending = read_keys(Path::new("signoff/pending"))?;
+    let fits: Vec<EdgeFit> = load(&context.file("fit", "fits"), "fit")?;
+    let mut unlisted = Vec::new();
+    let mut cells = Vec::new();
+    let mut seeds = Vec::new();
+    let mut section = String::new();
+
+    for spec in &context.cells {
+        let char: CellChar = load(&context.file("char", &spec.name), "char")?;
+        let mc: McCell = load(&context.file("mc", &spec.name), "mc")?;
+        seeds = mc.samples.iter().map(|s| s.seed).collect();
+        section = mc.section.clone();
+
+        // arcs whose midpoints miss stay out of the library and must be pending
+        let mut kept = Vec::new();
+        for arc in &char.arcs {
+            if arc.passed() {
+                kept.push(arc);
+            } else {
+                let key = arc_key(&name, &char.cell, &arc.label);
+                println!("lib {corner}: left out {key}, worst midpoint {:.2}%", 100.0 * arc.worst.error);
+                if !pending.contains(&key) {
+                    unlisted.push(key);
+                }
+            }
+        }
+        if kept.is_empty() {
+            continue;
+        }
+        let last_transition = *setup.corner.transitions.last().expect("axis");
+        let outputs = vec![OutputPin {
+            name:            char.output.clone(),
+            function:        char.function.clone(),
+            max_capacitance: max_capacitance(&kept, last_transition)?,
+            max_transition:  last_transition,
+            arcs:            timing_groups(&kept),
+        }];
+        let inputs = spec
+            .inputs
+            .iter()
+            .map(|pin| {
+                let cap = char.pincap.get(pin).ok_or(format!("{}: no capacitance for {pin}", spec.name))?;
+                Ok(InputPin {
+                    name:             pin.clone(),
+                    rise_capacitance: cap.rise,
+                    fall_capacitance: cap.fall,
+                    max_transition:   last_transition,
+                })
+            })
+            .collect::<Result<Vec<_>, String>>()?;
+        cells.push(Cell {
+            name:      char.full.clone(),
+            area:      char.area,
+            footprint: None,
+            leakage:   char.leakage.iter().map(|s| Leakage { when: Some(s.when.clone()), power: s.power }).collect(),
+            inputs,
+            outputs,
+        });
+    }
+
+    let samples = seeds.len();
+    let run = format!("cumdelay flow --corner {corner} --samples {samples}");
+    let corner_model = Corner {
+        name:    corner.to_string(),
+        vdd:     setup.corner.vdd,
+        temp:    setup.corner.temp,
+        process: 1.0,
+    };
+    let library = Library {
+        name:    name.clone(),
+        corner:  corner_model.clone(),
+        comment: format!("Generated by cumdelay lib from the run '{run}': ngspice 45, nominal tables from section {}, statistics in {name}.ig.json", setup.corner.section),
+        cells,
+    };
+    let text = liberty::write_library(&library, &context.header).map_err(|e| e.to_string())?;
+
+    // IG file: fits within the bound; the rest listed with their figure
+    let mut arcs = Vec::new();
+    let mut left_out = Vec::new();
+    for fit in &fits {
+        let output = context.cells.iter().find(|c| c.name == fit.cell).map(|c| c.output.clone()).unwrap_or_default();
+        if fit.passed {
+            arcs.push(ig_arc(fit, &output));
+        } else {
+            let key = ig_key(&fit.cell, &fit.label, &fit.output_edge);
+            println!("lib {corner}: IG fit left out {key}, average deviation {:.4}", fit.ig.average);
+            if !pending.contains(&key) {
+                unlisted.push(key);
+            }
+            left_out.push(LeftOut {
+                cell:        fit.cell.clone(),
+                related_pin: fit.pin.clone(),
+                output,
+                output_edge: fit.output_edge.clone(),
+                reason:      format!("IG average CDF deviation above {}", stats::AVERAGE_DEVIATION_BOUND),
+                average:     fit.ig.average,
+            });
+        }
+    }
+    let ig = IgFile {
+        units: Default::default(),
+        library: name.clone(),
+        corner: corner_model,
+        generator: "cumdelay lib".to_string(),
+        run,
+        engine: "ngspice".to_string(),
+        seeds,
+        section,
+        arcs,
+        left_out,
+    };
+    let ig_text = liberty::write_ig_file(&ig).map_err(|e| e.to_string())?;
+
+    let folder = build.join("lib");
+    let lib_path = folder.join(format!("{name}.lib"));
+    let ig_path = folder.join(format!("{name}.ig.json"));
+    ngspice::cache::write_atomic(&lib_path, &text).map_err(|e| e.to_string())?;
+    ngspice::cache::write_atomic(&ig_path, &ig_text).map_err(|e| e.to_string())?;
+    println!("lib {corner}: wrote {} and {} ({samples} samples)", lib_path.display(), ig_path.display());
+
+    if !unlisted.is_empty() {
+        return Err(format!("left out but not on signoff/pending: {}", unlisted.join(", ")));
+    }
+    Ok(())
+}

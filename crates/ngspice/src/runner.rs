@@ -1,0 +1,68 @@
+// ---------------------------------------------------------------------------
+// runner.rs : one ngspice batch process per deck, one thread, own folder
+// ---------------------------------------------------------------------------
+
+use crate::cache::{deck_key, write_atomic, Cache};
+use crate::output::{parse, Output};
+use crate::Error;
+use std::fs;
+use std::path::PathBuf;
+use std::process::Command;
+
+/// Runs decks through ngspice, each in its own folder, reusing cached output.
+#[derive(Debug, Clone)]
+pub struct Runner {
+    pub program:  String,
+    pub run_root: PathBuf,
+    pub cache:    Cache,
+}
+
+impl Runner {
+    pub fn new(run_root: impl Into<PathBuf>, cache_root: impl Into<PathBuf>) -> Self {
+        Runner {
+            program:  "ngspice".to_string(),
+            run_root: run_root.into(),
+            cache:    Cache::new(cache_root),
+        }
+    }
+
+    /// Output of `deck`, from the cache or from a new batch run.
+    pub fn run(&self, tag: &str, deck: &str) -> Result<Output, Error> {
+        if let Some(text) = self.cache.load(deck)? {
+            return parse(tag, &text);
+        }
+        let text   = self.simulate(tag, deck)?;
+        let output = parse(tag, &text)?;
+        self.cache.store(deck, &text)?;
+        Ok(output)
+    }
+
+    fn simulate(&self, tag: &str, deck: &str) -> Result<String, Error> {
+        let key    = deck_key(deck);
+        let folder = self.run_root.join(format!("{tag}-{}", &key[..12]));
+        let _ = fs::remove_dir_all(&folder);
+        fs::create_dir_all(&folder).map_err(|e| Error::Io(format!("{}: {e}", folder.display())))?;
+        write_atomic(&folder.join("deck.sp"), deck)?;
+
+        let result = Command::new(&self.program)
+            .arg("-b")
+            .arg("deck.sp")
+            .current_dir(&folder)
+            .env("OMP_NUM_THREADS", "1")
+            .output()
+            .map_err(|e| Error::Io(format!("cannot start {}: {e}", self.program)))?;
+
+        let mut text = String::from_utf8_lossy(&result.stdout).into_owned();
+        text.push_str(&String::from_utf8_lossy(&result.stderr));
+        let _ = fs::write(folder.join("deck.log"), &text);
+
+        if !result.status.success() {
+            let last = text.lines().rev().find(|l| !l.trim().is_empty()).unwrap_or("");
+            return Err(Error::Simulator {
+                tag:  tag.to_string(),
+                line: format!("exit status {}; last line: {last}", result.status),
+            });
+        }
+        Ok(text)
+    }
+}

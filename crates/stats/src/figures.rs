@@ -1,0 +1,97 @@
+// ============================================================================
+// figures.rs  CDF deviation figures, gate and worst pick
+// ============================================================================
+
+use crate::sample::check_finite;
+use crate::StatsError;
+
+// ---- Limits ----------------------------------------------------------------
+
+/// Bound on the average CDF deviation of a fit against its own samples.
+pub const AVERAGE_DEVIATION_BOUND: f64 = 0.05;
+
+/// Quantile levels, in percent, of the pointwise deviation.
+pub const QUANTILE_PERCENTS: [usize; 5] = [10, 25, 50, 75, 90];
+
+// ---- Figures ---------------------------------------------------------------
+
+/// Deviation of a fitted CDF from a sample, as absolute probabilities.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct CdfFigures {
+    /// Mean of |F(x_i) - (i - 0.5)/n| over the sorted sample.
+    pub average:       f64,
+    /// |F(q) - F_n(q)| at the quantiles of QUANTILE_PERCENTS.
+    pub pointwise:     [f64; 5],
+    /// Largest of the five pointwise values.
+    pub pointwise_max: f64,
+    /// Kolmogorov-Smirnov distance, sup |F - F_n|.
+    pub ks:            f64,
+    /// Sample count.
+    pub n:             usize,
+}
+
+/// Average, pointwise and KS deviation of `cdf` from the sample.
+pub fn cdf_figures(samples: &[f64], cdf: &dyn Fn(f64) -> f64) -> Result<CdfFigures, StatsError> {
+    check_finite(samples, 1)?;
+
+    let mut sorted = samples.to_vec();
+    sorted.sort_by(f64::total_cmp);
+    let n = sorted.len();
+    let count = n as f64;
+
+    // CDF at every sample point
+    let mut fitted = Vec::with_capacity(n);
+    for &x in &sorted {
+        let value = cdf(x);
+        if !(0.0..=1.0).contains(&value) {
+            return Err(StatsError::CdfOutOfRange { x, value });
+        }
+        fitted.push(value);
+    }
+
+    // Average and KS
+    let mut total = 0.0;
+    let mut ks: f64 = 0.0;
+    for (i, &f) in fitted.iter().enumerate() {
+        let rank = (i + 1) as f64;
+        total += (f - (rank - 0.5) / count).abs();
+        ks = ks.max((f - rank / count).abs()).max((f - (rank - 1.0) / count).abs());
+    }
+    let average = total / count;
+
+    // Pointwise, q = x_k with k = ceil(p n) taken in integers to avoid rounding
+    let mut pointwise = [0.0; 5];
+    for (slot, &percent) in pointwise.iter_mut().zip(QUANTILE_PERCENTS.iter()) {
+        let k = ((percent * n).div_ceil(100)).max(1);
+        let quantile = sorted[k - 1];
+        let at_or_below = sorted.partition_point(|&x| x <= quantile);
+        *slot = (fitted[k - 1] - at_or_below as f64 / count).abs();
+    }
+    let pointwise_max = pointwise.iter().copied().fold(0.0, f64::max);
+
+    Ok(CdfFigures { average, pointwise, pointwise_max, ks, n })
+}
+
+// ---- Gate ------------------------------------------------------------------
+
+/// True when the average deviation is within AVERAGE_DEVIATION_BOUND; NaN fails.
+pub fn average_passes(average: f64) -> bool {
+    average <= AVERAGE_DEVIATION_BOUND
+}
+
+// ---- Worst figure ----------------------------------------------------------
+
+/// Entry with the largest figure, the first of equals; NaN or infinity is an error.
+pub fn worst_figure<N: AsRef<str>>(entries: &[(N, f64)]) -> Result<&(N, f64), StatsError> {
+    if let Some((name, value)) = entries.iter().find(|(_, value)| !value.is_finite()) {
+        return Err(StatsError::NonFiniteFigure { name: name.as_ref().to_string(), value: *value });
+    }
+
+    let mut worst = entries.first().ok_or(StatsError::NoFigures)?;
+    for entry in &entries[1..] {
+        if entry.1 > worst.1 {
+            worst = entry;
+        }
+    }
+    Ok(worst)
+}

@@ -1,0 +1,129 @@
+// ============================================================================
+// ig.rs  Inverse Gaussian density, CDF and fit
+// ============================================================================
+
+use crate::normal::{erfcx, normal_cdf};
+use crate::sample::{check_finite, check_fitted, check_positive, check_spread, mean};
+use crate::StatsError;
+use std::f64::consts::{FRAC_1_SQRT_2, PI};
+
+// ---- Density and CDF -------------------------------------------------------
+
+/// True when mu and lambda are positive finite numbers.
+fn valid_parameters(mu: f64, lambda: f64) -> bool {
+    mu.is_finite() && mu > 0.0 && lambda.is_finite() && lambda > 0.0
+}
+
+/// IG density with mean mu and shape lambda, zero for x <= 0 and NaN for bad parameters.
+pub fn ig_pdf(x: f64, mu: f64, lambda: f64) -> f64 {
+    if !valid_parameters(mu, lambda) || x.is_nan() {
+        return f64::NAN;
+    }
+    if x <= 0.0 || x.is_infinite() {
+        return 0.0;
+    }
+
+    // Taken through logs so that x^3 cannot underflow for tiny x
+    let log_density = 0.5 * libm::log(lambda / (2.0 * PI))
+        - 1.5 * libm::log(x)
+        - lambda * (x - mu) * (x - mu) / (2.0 * mu * mu * x);
+    libm::exp(log_density)
+}
+
+/// IG CDF with mean mu and shape lambda, zero for x <= 0 and NaN for bad parameters.
+pub fn ig_cdf(x: f64, mu: f64, lambda: f64) -> f64 {
+    if !valid_parameters(mu, lambda) || x.is_nan() {
+        return f64::NAN;
+    }
+    if x <= 0.0 {
+        return 0.0;
+    }
+    if x.is_infinite() {
+        return 1.0;
+    }
+
+    let root = (lambda / x).sqrt();
+    let a = root * (x / mu - 1.0);
+    let t = root * (x / mu + 1.0) * FRAC_1_SQRT_2;
+
+    // exp(2 lambda/mu) Phi(-b) with b = t sqrt(2) overflows for large lambda/mu.
+    // Since 2 lambda/mu - t^2 = -a^2/2, it equals erfcx(t) exp(-a^2/2) / 2.
+    let lower = normal_cdf(a);
+    let upper = 0.5 * erfcx(t) * libm::exp(-0.5 * a * a);
+    (lower + upper).min(1.0)
+}
+
+// ---- Fit -------------------------------------------------------------------
+
+/// IG maximum-likelihood fit to x + offset.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct IgFit {
+    /// Mean of the shifted values.
+    pub mu:     f64,
+    /// Shape parameter.
+    pub lambda: f64,
+    /// Offset added to every sample before the fit.
+    pub offset: f64,
+    /// Sample count.
+    pub n:      usize,
+}
+
+impl IgFit {
+    /// Fitted CDF at x, that is ig_cdf(x + offset).
+    pub fn cdf(&self, x: f64) -> f64 {
+        ig_cdf(x + self.offset, self.mu, self.lambda)
+    }
+
+    /// Fitted density at x, that is ig_pdf(x + offset).
+    pub fn pdf(&self, x: f64) -> f64 {
+        ig_pdf(x + self.offset, self.mu, self.lambda)
+    }
+
+    /// Mean on the caller's time axis, mu - offset.
+    pub fn mean(&self) -> f64 {
+        self.mu - self.offset
+    }
+
+    /// Standard deviation, sqrt(mu^3/lambda).
+    pub fn sd(&self) -> f64 {
+        (self.mu * self.mu * self.mu / self.lambda).sqrt()
+    }
+
+    /// Skewness, 3 sqrt(mu/lambda).
+    pub fn skewness(&self) -> f64 {
+        3.0 * self.cv()
+    }
+
+    /// Coefficient of variation of the shifted values, sqrt(mu/lambda).
+    pub fn cv(&self) -> f64 {
+        (self.mu / self.lambda).sqrt()
+    }
+}
+
+/// Fit an IG to the sample by maximum likelihood.
+pub fn fit_ig(samples: &[f64]) -> Result<IgFit, StatsError> {
+    fit_ig_offset(samples, 0.0)
+}
+
+/// Fit an IG to x_i + offset by maximum likelihood.
+pub fn fit_ig_offset(samples: &[f64], offset: f64) -> Result<IgFit, StatsError> {
+    if !offset.is_finite() {
+        return Err(StatsError::NonFiniteOffset { offset });
+    }
+    check_finite(samples, 2)?;
+    check_positive(samples, offset)?;
+
+    // Spread is checked after the shift because a large offset can round
+    // nearby values together
+    let shifted: Vec<f64> = samples.iter().map(|x| x + offset).collect();
+    check_spread(&shifted)?;
+
+    let mu = check_fitted("IG mu", mean(&shifted))?;
+    let inverse_mu = 1.0 / mu;
+    let inverse_lambda = shifted.iter().map(|x| 1.0 / x - inverse_mu).sum::<f64>()
+        / shifted.len() as f64;
+    let inverse_lambda = check_fitted("IG 1/lambda", inverse_lambda)?;
+    let lambda = check_fitted("IG lambda", 1.0 / inverse_lambda)?;
+
+    Ok(IgFit { mu, lambda, offset, n: samples.len() })
+}

@@ -1,0 +1,105 @@
+// ============================================================================
+// figures.rs  CDF figure, gate and worst-pick tests
+// ============================================================================
+
+use stats::{average_passes, cdf_figures, worst_figure, StatsError, AVERAGE_DEVIATION_BOUND};
+
+/// CDF of the uniform distribution on [0, 1].
+fn uniform_cdf(x: f64) -> f64 {
+    x.clamp(0.0, 1.0)
+}
+
+fn close(a: f64, b: f64) -> bool {
+    (a - b).abs() < 1e-12
+}
+
+// ---- Figures ---------------------------------------------------------------
+
+#[test]
+fn figures_of_four_points_against_uniform_cdf() {
+    // Sorted 0.1, 0.3, 0.6, 0.9 against plotting positions 0.125, 0.375, 0.625, 0.875:
+    // average = (0.025 + 0.075 + 0.025 + 0.025)/4 = 0.0375
+    // KS      = |0.3 - 2/4| = 0.2
+    // k = ceil(p 4) = 1, 1, 2, 3, 4, so pointwise = |0.1 - 1/4|, |0.1 - 1/4|, |0.3 - 2/4|,
+    //           |0.6 - 3/4|, |0.9 - 4/4|
+    let figures = cdf_figures(&[0.6, 0.1, 0.9, 0.3], &uniform_cdf).unwrap();
+    assert!(close(figures.average, 0.0375), "{figures:?}");
+    assert!(close(figures.ks, 0.2), "{figures:?}");
+    let expected = [0.15, 0.15, 0.2, 0.15, 0.1];
+    for (got, want) in figures.pointwise.iter().zip(expected) {
+        assert!(close(*got, want), "{figures:?}");
+    }
+    assert!(close(figures.pointwise_max, 0.2));
+    assert_eq!(figures.n, 4);
+}
+
+#[test]
+fn pointwise_uses_right_continuous_empirical_cdf_on_ties() {
+    // Sorted 0.2, 0.5, 0.5, 0.8: F_n(0.5) = 3/4 at both the 50% and 75% quantiles
+    let figures = cdf_figures(&[0.5, 0.8, 0.2, 0.5], &uniform_cdf).unwrap();
+    let expected = [0.05, 0.05, 0.25, 0.25, 0.2];
+    for (got, want) in figures.pointwise.iter().zip(expected) {
+        assert!(close(*got, want), "{figures:?}");
+    }
+    assert!(close(figures.ks, 0.25));
+    assert!(close(figures.average, 0.1));
+}
+
+#[test]
+fn figures_fail_on_bad_cdf_values_and_bad_samples() {
+    assert_eq!(
+        cdf_figures(&[0.2, 0.4], &|_| 1.5),
+        Err(StatsError::CdfOutOfRange { x: 0.2, value: 1.5 })
+    );
+    assert!(matches!(
+        cdf_figures(&[0.2, 0.4], &|_| f64::NAN),
+        Err(StatsError::CdfOutOfRange { value, .. }) if value.is_nan()
+    ));
+    assert!(matches!(
+        cdf_figures(&[0.2, 0.4], &|x| x - 0.3),
+        Err(StatsError::CdfOutOfRange { .. })
+    ));
+    assert_eq!(cdf_figures(&[], &uniform_cdf), Err(StatsError::TooFewSamples { needed: 1, found: 0 }));
+    assert!(matches!(
+        cdf_figures(&[0.2, f64::NAN], &uniform_cdf),
+        Err(StatsError::NonFiniteSample { index: 1, .. })
+    ));
+}
+
+// ---- Gate ------------------------------------------------------------------
+
+#[test]
+fn gate_just_either_side_of_the_bound() {
+    assert_eq!(AVERAGE_DEVIATION_BOUND, 0.05);
+    assert!(!average_passes(0.0501));
+    assert!(average_passes(0.0499));
+    assert!(average_passes(AVERAGE_DEVIATION_BOUND));
+    assert!(!average_passes(f64::NAN));
+}
+
+// ---- Worst figure ----------------------------------------------------------
+
+#[test]
+fn worst_is_the_largest_in_either_order() {
+    let forward = [("a", 0.02), ("b", 0.07)];
+    let reverse = [("b", 0.07), ("a", 0.02)];
+    assert_eq!(worst_figure(&forward).unwrap(), &("b", 0.07));
+    assert_eq!(worst_figure(&reverse).unwrap(), &("b", 0.07));
+}
+
+#[test]
+fn worst_takes_the_first_of_equals() {
+    let entries = [("a", 0.01), ("b", 0.04), ("c", 0.04)];
+    assert_eq!(worst_figure(&entries).unwrap().0, "b");
+}
+
+#[test]
+fn worst_fails_on_nan_and_on_an_empty_list() {
+    let entries = [("a", 0.02), ("b", f64::NAN)];
+    let error = worst_figure(&entries).unwrap_err();
+    assert!(matches!(&error, StatsError::NonFiniteFigure { name, .. } if name == "b"));
+    assert_eq!(error.to_string(), "figure 'b' is NaN, not a finite number");
+
+    let empty: [(&str, f64); 0] = [];
+    assert_eq!(worst_figure(&empty), Err(StatsError::NoFigures));
+}

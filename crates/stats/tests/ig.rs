@@ -1,0 +1,122 @@
+// ============================================================================
+// ig.rs  Inverse Gaussian CDF and fit tests
+// ============================================================================
+
+use stats::{erfcx, fit_ig, fit_ig_offset, ig_cdf, ig_pdf, StatsError};
+
+/// Composite Simpson rule over [a, b] with an even number of intervals.
+fn simpson(f: impl Fn(f64) -> f64, a: f64, b: f64, intervals: usize) -> f64 {
+    let h = (b - a) / intervals as f64;
+    let mut sum = f(a) + f(b);
+    for i in 1..intervals {
+        let weight = if i % 2 == 1 { 4.0 } else { 2.0 };
+        sum += weight * f(a + i as f64 * h);
+    }
+    sum * h / 3.0
+}
+
+// ---- CDF -------------------------------------------------------------------
+
+#[test]
+fn cdf_matches_integrated_density() {
+    let (mu, lambda, x) = (3.0, 8.0, 2.5);
+    let integral = simpson(|t| ig_pdf(t, mu, lambda), 0.0, x, 20_000);
+    let cdf = ig_cdf(x, mu, lambda);
+    assert!((cdf - integral).abs() < 1e-6, "cdf {cdf}, integral {integral}");
+}
+
+#[test]
+fn cdf_stays_finite_where_exp_2_lambda_over_mu_overflows() {
+    // exp(2 lambda/mu) = exp(2000) overflows f64
+    let (mu, lambda, x) = (1.0, 1000.0, 1.02);
+    let integral = simpson(|t| ig_pdf(t, mu, lambda), 0.5, x, 20_000);
+    let cdf = ig_cdf(x, mu, lambda);
+    assert!((cdf - integral).abs() < 1e-6, "cdf {cdf}, integral {integral}");
+}
+
+#[test]
+fn cdf_is_zero_at_and_below_zero_and_nan_for_bad_parameters() {
+    assert_eq!(ig_cdf(0.0, 3.0, 8.0), 0.0);
+    assert_eq!(ig_cdf(-1.0, 3.0, 8.0), 0.0);
+    assert_eq!(ig_cdf(f64::INFINITY, 3.0, 8.0), 1.0);
+    assert!(ig_cdf(1.0, 0.0, 8.0).is_nan());
+    assert!(ig_cdf(1.0, 3.0, -8.0).is_nan());
+    assert!(ig_cdf(f64::NAN, 3.0, 8.0).is_nan());
+}
+
+#[test]
+fn erfcx_matches_reference_values_either_side_of_its_series_switch() {
+    // exp(t^2) erfc(t) evaluated with 30 significant digits, rounded to f64
+    let reference = [
+        (1.0,  0.427_583_576_155_807),
+        (5.0,  0.110_704_637_733_068_63),
+        (24.5, 0.023_009_011_874_778_183),
+        (25.0, 0.022_549_572_432_641_36),
+        (25.5, 0.022_108_108_052_519_827),
+        (40.0, 0.014_100_335_983_377_814),
+    ];
+    for (t, want) in reference {
+        let got = erfcx(t);
+        assert!((got / want - 1.0).abs() < 1e-13, "erfcx({t}) = {got}, want {want}");
+    }
+}
+
+// ---- Fit -------------------------------------------------------------------
+
+#[test]
+fn fit_matches_hand_computation_on_one_to_five() {
+    // mu = 15/5 = 3
+    // 1/lambda = (1 + 1/2 + 1/3 + 1/4 + 1/5)/5 - 1/3 = (137/60)/5 - 1/3 = 137/300 - 100/300 = 37/300
+    let fit = fit_ig(&[1.0, 2.0, 3.0, 4.0, 5.0]).unwrap();
+    assert!((fit.mu - 3.0).abs() < 1e-12);
+    assert!((fit.lambda - 300.0 / 37.0).abs() < 1e-12);
+    assert_eq!(fit.n, 5);
+    assert_eq!(fit.offset, 0.0);
+
+    // sd = sqrt(27 * 37/300), cv = sqrt(3 * 37/300), skewness = 3 cv
+    assert!((fit.sd() - (27.0 * 37.0 / 300.0_f64).sqrt()).abs() < 1e-12);
+    assert!((fit.cv() - (3.0 * 37.0 / 300.0_f64).sqrt()).abs() < 1e-12);
+    assert!((fit.skewness() - 3.0 * fit.cv()).abs() < 1e-12);
+    assert!((fit.mean() - 3.0).abs() < 1e-12);
+}
+
+#[test]
+fn fit_rejects_zero_negative_nan_single_and_empty_samples() {
+    assert_eq!(
+        fit_ig(&[1.0, 0.0, 2.0]),
+        Err(StatsError::NonPositiveSample { index: 1, value: 0.0, offset: 0.0 })
+    );
+    assert_eq!(
+        fit_ig(&[1.0, 2.0, -0.5]),
+        Err(StatsError::NonPositiveSample { index: 2, value: -0.5, offset: 0.0 })
+    );
+    assert!(matches!(
+        fit_ig(&[1.0, f64::NAN, 2.0]),
+        Err(StatsError::NonFiniteSample { index: 1, .. })
+    ));
+    assert_eq!(fit_ig(&[1.0]), Err(StatsError::TooFewSamples { needed: 2, found: 1 }));
+    assert_eq!(fit_ig(&[]), Err(StatsError::TooFewSamples { needed: 2, found: 0 }));
+    assert_eq!(fit_ig(&[2.0, 2.0, 2.0]), Err(StatsError::ZeroSpread));
+}
+
+#[test]
+fn offset_fit_accepts_a_negative_delay_and_keeps_the_sample_mean() {
+    let samples = [-0.5, 0.2, 1.0, 1.7];
+    let plain_mean = samples.iter().sum::<f64>() / samples.len() as f64;
+
+    let fit = fit_ig_offset(&samples, 1.0).unwrap();
+    assert!((fit.mean() - plain_mean).abs() < 1e-12);
+    assert!((fit.mu - (plain_mean + 1.0)).abs() < 1e-12);
+    assert_eq!(fit.cdf(-1.0), 0.0);
+    assert!((fit.cdf(0.3) - ig_cdf(1.3, fit.mu, fit.lambda)).abs() < 1e-15);
+
+    // Offset just too small for the negative value
+    assert_eq!(
+        fit_ig_offset(&samples, 0.5),
+        Err(StatsError::NonPositiveSample { index: 0, value: -0.5, offset: 0.5 })
+    );
+    assert_eq!(
+        fit_ig_offset(&samples, f64::NAN).unwrap_err().to_string(),
+        "offset is NaN, not a finite number"
+    );
+}
