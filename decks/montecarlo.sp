@@ -14,7 +14,7 @@ vgnd vgnd 0 0
 x1 {{connections}} {{subckt}}
 cload {{output}} 0 {{load}}
 
-* sources and load change by alter only: reset or alterparam would draw a new sample
+* sources and load change by alter only, and every analysis prints delvto
 .control
 set num_threads=1
 {{analyses}}

@@ -14,10 +14,13 @@ use std::collections::BTreeMap;
 pub const MIDPOINT_BOUND: f64 = 0.03;
 
 /// Refinement rounds, window doublings, points per deck and axis length, all counts.
-pub const MAX_ROUNDS:    usize = 6;
-pub const MAX_DOUBLINGS: usize = 6;
-pub const POINTS_PER_DECK: usize = 12;
-pub const MAX_AXIS:      usize = 24;
+pub const MAX_ROUNDS:      usize = 8;
+pub const MAX_DOUBLINGS:   usize = 6;
+pub const MAX_AXIS:        usize = 32;
+
+/// Loading the kit's models takes about 12 s and a transient about 20 ms, so each
+/// refinement round puts all of an arc's new points into as few decks as this allows.
+pub const POINTS_PER_DECK: usize = 400;
 
 /// The four table quantities, in Liberty's names.
 pub const QUANTITIES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
@@ -95,6 +98,7 @@ pub fn nominal_deck(setup: &Setup, cell: &Cell, arc: &ArcSpec, points: &[Stimulu
         }
         analyses.push(stimulus.tran());
         analyses.extend(measure_lines(setup, cell, arc, stimulus, &format!("p{k}")));
+        analyses.push("destroy all".to_string());
     }
     let template = setup.template("nominal.sp")?;
     spice::fill(
@@ -246,13 +250,31 @@ pub fn characterise_arc(setup: &Setup, cell: &Cell, arc: &ArcSpec) -> Result<Arc
                     }
                     if !(error <= MIDPOINT_BOUND) {
                         misses.push(point);
-                        split_t[i] = true;
-                        split_c[j] = true;
+                        let (along_t, along_c) = curvature_terms(&transitions, &loads, &grid, i, j);
+                        split_t[i] |= along_t >= 0.5 * along_c;
+                        split_c[j] |= along_c >= 0.5 * along_t;
                     }
                 }
             }
         }
 
+        eprintln!(
+            "  {} {} round {rounds}: grid {}x{}, {} midpoint misses, worst {:.2}% {} at {:.3e} s {:.3e} F ({:.4e} against {:.4e})",
+            cell.name,
+            arc.label(),
+            transitions.len(),
+            loads.len(),
+            misses.len(),
+            100.0 * worst.as_ref().map_or(0.0, |w| w.error),
+            worst.as_ref().map_or("", |w| w.quantity.as_str()),
+            worst.as_ref().map_or(0.0, |w| w.transition),
+            worst.as_ref().map_or(0.0, |w| w.load),
+            worst.as_ref().map_or(0.0, |w| w.table),
+            worst.as_ref().map_or(0.0, |w| w.ngspice),
+        );
+        for m in misses.iter().take(12) {
+            eprintln!("     miss {} {:.3e} s {:.3e} F: {:.2}% ({:.4e} against {:.4e})", m.quantity, m.transition, m.load, 100.0*m.error, m.table, m.ngspice);
+        }
         let done = misses.is_empty()
             || rounds >= MAX_ROUNDS
             || transitions.len() + split_t.iter().filter(|s| **s).count() > MAX_AXIS
@@ -279,6 +301,46 @@ pub fn characterise_arc(setup: &Setup, cell: &Cell, arc: &ArcSpec) -> Result<Arc
         transitions = refine(&transitions, &split_t);
         loads       = refine(&loads, &split_c);
     }
+}
+
+/// Second divided difference of three values on an axis, times two: the second derivative.
+fn second_derivative(x: [f64; 3], f: [f64; 3]) -> f64 {
+    let left  = (f[1] - f[0]) / (x[1] - x[0]);
+    let right = (f[2] - f[1]) / (x[2] - x[1]);
+    2.0 * (right - left) / (x[2] - x[0])
+}
+
+/// Three consecutive indices of an axis that hold interval i.
+fn stencil(len: usize, i: usize) -> Option<[usize; 3]> {
+    if len < 3 {
+        None
+    } else if i + 2 < len {
+        Some([i, i + 1, i + 2])
+    } else {
+        Some([i - 1, i, i + 1])
+    }
+}
+
+/// Bilinear error at the centre of cell (i, j) due to curvature along each axis,
+/// h^2 |f''| / 8, estimated from the neighbouring grid points.
+pub fn curvature_terms(xs: &[f64], ys: &[f64], grid: &[Vec<f64>], i: usize, j: usize) -> (f64, f64) {
+    let along_x = match stencil(xs.len(), i) {
+        None => f64::INFINITY,
+        Some(s) => {
+            let d = |col: usize| second_derivative([xs[s[0]], xs[s[1]], xs[s[2]]], [grid[s[0]][col], grid[s[1]][col], grid[s[2]][col]]);
+            let h = xs[i + 1] - xs[i];
+            h * h * 0.5 * (d(j).abs() + d(j + 1).abs()) / 8.0
+        }
+    };
+    let along_y = match stencil(ys.len(), j) {
+        None => f64::INFINITY,
+        Some(s) => {
+            let d = |row: usize| second_derivative([ys[s[0]], ys[s[1]], ys[s[2]]], [grid[row][s[0]], grid[row][s[1]], grid[row][s[2]]]);
+            let h = ys[j + 1] - ys[j];
+            h * h * 0.5 * (d(i).abs() + d(i + 1).abs()) / 8.0
+        }
+    };
+    (along_x, along_y)
 }
 
 /// The axis with the midpoint of every marked interval added.
@@ -351,6 +413,21 @@ mod tests {
             worst: Midpoint { transition: 1.5, load: 1.5, quantity: "cell_rise".into(), table: 1.0, ngspice: 1.0, error: 0.0 },
             misses: vec![],
         }
+    }
+
+    #[test]
+    fn curvature_points_at_the_curved_axis_in_both_orders() {
+        // f = x^2 + y is curved along x only; f = x + y^2 along y only
+        let xs = [1.0, 2.0, 3.0, 5.0];
+        let ys = [0.0, 1.0, 4.0];
+        let along_x: Vec<Vec<f64>> = xs.iter().map(|x| ys.iter().map(|y| x * x + y).collect()).collect();
+        let along_y: Vec<Vec<f64>> = xs.iter().map(|x| ys.iter().map(|y| x + y * y).collect()).collect();
+        let (tx, ty) = curvature_terms(&xs, &ys, &along_x, 1, 0);
+        assert!((tx - 0.25).abs() < 1e-12 && ty == 0.0, "{tx} {ty}");
+        let (tx, ty) = curvature_terms(&xs, &ys, &along_y, 2, 1);
+        assert!(tx == 0.0 && (ty - 9.0 / 4.0).abs() < 1e-12, "{tx} {ty}");
+        let (tx, ty) = curvature_terms(&xs[..2], &ys, &along_x[..2].to_vec(), 0, 0);
+        assert!(tx.is_infinite() && ty == 0.0);
     }
 
     #[test]

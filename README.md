@@ -1,0 +1,70 @@
+# cumdelay
+
+cumdelay characterises sky130 hd logic cells at sub-threshold and nominal supplies and
+models their delay distributions with the inverse Gaussian (IG). It runs ngspice 45 in
+batch mode on the kit's own device models and cell netlists, writes Liberty libraries
+(NLDM tables of the nominal device) that OpenSTA and Yosys read, and writes an IG
+parameter file beside each library with the Monte Carlo fits.
+
+## 1. Commands
+
+Two commands do all set-up on a fresh machine. The first runs the main job on the
+embedded default (inv_2 and nand2_1 at `tt_025C_0v30`, 50 mismatch samples) and writes
+`build/lib/cumdelay__tt_025C_0v30.lib` and its IG file. The second runs the tests.
+
+    cargo run --release -p cumdelay -- flow
+    cargo test --release --workspace
+
+The flow is split into subcommands, which read and write `build/`:
+
+| subcommand | reads | writes |
+|---|---|---|
+| `cumdelay char` | kit models and netlists | nominal tables, pin capacitance and leakage in `build/char/CORNER/` |
+| `cumdelay mc` | `build/char/` | mismatch samples at each arc's reference point in `build/mc/CORNER/` |
+| `cumdelay fit` | `build/mc/` | IG, normal and lognormal fits with their CDF figures in `build/fit/CORNER/` |
+| `cumdelay lib` | all of the above, the kit's hd Liberty header | `build/lib/cumdelay__CORNER.lib` and `.ig.json` |
+| `cumdelay report` | `build/fit/` | a markdown report |
+
+`--corner` selects a corner of `config/cumdelay.toml`, `--samples` the seed count and
+`--jobs` the number of parallel ngspice runs. Every ngspice result is cached under
+`build/cache/` by the hash of its deck text, so a repeated run simulates nothing again.
+
+## 2. Required tools
+
+| tool | use |
+|---|---|
+| ngspice 45 | every simulation, in batch mode with one thread per run |
+| the sky130A kit in `$PDK_ROOT` | `libs.tech/combined/sky130.lib.spice`, the hd SPICE netlists, LEF and the shipped `tt_025C_1v80` Liberty header |
+| Rust (cargo) | the `cumdelay` program |
+| OpenSTA (`sta`) and Yosys | read the written Liberty in the tests |
+| `signoff` | the project's sign-off of every library |
+
+`signoff run signoff/cumdelay_0v30.toml` re-simulates the written library and judges it.
+Only a run whose last line is SIGNOFF PASS is signed off. `signoff/pending` lists every
+figure, cell, corner, study and fault of the specification that is not met or not built
+yet, and CI prints it.
+
+## 3. Crates
+
+Every crate named by the specification is served by crates.io: clap, nom, rayon, serde
+and serde_json. nalgebra is named for the solver, which is not built yet. The workspace
+also uses sha2 (deck keys), toml (configuration) and libm (the error function, so that
+fitted figures are the same on every machine).
+
+## 4. Layout
+
+| path | contents |
+|---|---|
+| `crates/spice` | kit subcircuit reader (nom) and deck templates |
+| `crates/ngspice` | batch runner, output parser, deck-key cache |
+| `crates/charz` | measurements, arcs, grids, pin capacitance, leakage, Monte Carlo |
+| `crates/stats` | IG, normal and lognormal fits, CDF figures, sampling floors |
+| `crates/liberty` | Liberty reader and writer, IG file |
+| `crates/cumdelay` | the command-line program |
+| `decks/` | SPICE deck templates |
+| `config/` | kit paths, corners and cells |
+| `signoff/` | signoff configurations, locked limits, `pending` |
+| `lib/` | committed sample libraries and IG files |
+| `reports/` | short reports, each naming its run |
+| `doc/` | `design_review.rst` |
+| `tests/faults/` | deliberate test bug patches |
