@@ -4,7 +4,7 @@
 
 use crate::cell::{ArcSpec, Cell};
 use crate::setup::Setup;
-use crate::transient::{alter_lines, measure_lines, source_lines, Edge, Stimulus, SETTLE_SHARE};
+use crate::transient::{alter_lines, measure_lines, source_lines, Edge, Stimulus};
 use ngspice::{Error as SpiceError, Output};
 use rayon::prelude::*;
 use serde::{Deserialize, Serialize};
@@ -24,7 +24,7 @@ pub struct ArcPoint {
 #[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
 pub enum EdgeSample {
     Switched(Edge),
-    /// The output did not settle at the new rail inside the window; the level it reached.
+    /// The output did not pass both slew thresholds inside the window; its level at the end.
     NotSwitched { level: f64 },
 }
 
@@ -119,30 +119,26 @@ fn measured(output: &Output, name: &str) -> Result<Option<f64>, String> {
     }
 }
 
-/// Both edges of one arc; an edge whose output has not reached its new rail did not switch.
-pub fn read_arc(setup: &Setup, arc: &ArcSpec, output: &Output, prefix: &str) -> Result<ArcSample, String> {
-    let vdd = setup.corner.vdd;
-    let tol = SETTLE_SHARE * vdd;
+/// Both edges of one arc; an edge whose output has not passed both slew thresholds inside
+/// the window did not switch, and its level at the window's end is kept.
+pub fn read_arc(arc: &ArcSpec, output: &Output, prefix: &str) -> Result<ArcSample, String> {
     let first_rises = !arc.output_starts_high();
-    let rail = |rises: bool| if rises { vdd } else { 0.0 };
     let level = |name: &str| output.get(&format!("{prefix}_{name}")).map_err(|e| e.to_string());
     let (y1, y2) = (level("y1")?, level("y2")?);
 
-    let edge = |n: u8, y: f64, rises: bool| -> Result<EdgeSample, String> {
+    let edge = |n: u8, y: f64| -> Result<EdgeSample, String> {
         let delay = measured(output, &format!("{prefix}_d{n}"))?;
         let slew  = measured(output, &format!("{prefix}_s{n}"))?;
         match (delay, slew) {
-            (Some(delay), Some(slew)) if (y - rail(rises)).abs() <= tol && slew > 0.0 => {
-                Ok(EdgeSample::Switched(Edge { delay, slew }))
-            }
+            (Some(delay), Some(slew)) if slew > 0.0 => Ok(EdgeSample::Switched(Edge { delay, slew })),
             _ => Ok(EdgeSample::NotSwitched { level: y }),
         }
     };
-    let one = edge(1, y1, first_rises)?;
+    let one = edge(1, y1)?;
     // the second edge starts from the first one's rail, so it is not measured when that failed
     let two = match one {
         EdgeSample::NotSwitched { .. } => EdgeSample::NotSwitched { level: y2 },
-        EdgeSample::Switched(_) => edge(2, y2, !first_rises)?,
+        EdgeSample::Switched(_) => edge(2, y2)?,
     };
     Ok(if first_rises { ArcSample { rise: one, fall: two } } else { ArcSample { rise: two, fall: one } })
 }
@@ -152,12 +148,11 @@ pub fn run_sample(setup: &Setup, cell: &Cell, points: &[ArcPoint], section: &str
     let deck = sample_deck(setup, cell, points, section, seed)?;
     let tag  = format!("mc-{}-{}-{section}-{seed}", setup.corner.name, cell.name);
     let out  = setup.runner.run(&tag, &deck).map_err(|e| e.to_string())?;
-    read_sample(setup, cell, points, section, seed, &out)
+    read_sample(cell, points, section, seed, &out)
 }
 
 /// Reads a finished sample deck's output.
 pub fn read_sample(
-    setup: &Setup,
     cell: &Cell,
     points: &[ArcPoint],
     section: &str,
@@ -168,7 +163,7 @@ pub fn read_sample(
     let arcs = points
         .iter()
         .enumerate()
-        .map(|(k, p)| read_arc(setup, &p.arc, out, &format!("a{k}")))
+        .map(|(k, p)| read_arc(&p.arc, out, &format!("a{k}")))
         .collect::<Result<Vec<_>, _>>()?;
     Ok(Sample { section: section.to_string(), seed, arcs, delvto })
 }
@@ -179,4 +174,53 @@ pub fn run_samples(setup: &Setup, cell: &Cell, points: &[ArcPoint], seeds: &[u64
         .par_iter()
         .map(|&seed| run_sample(setup, cell, points, &setup.corner.mismatch, seed))
         .collect()
+}
+
+// ---------------------------------------------------------------------------
+// Tests
+// ---------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::logic::Sense;
+
+    fn inverter_arc() -> ArcSpec {
+        ArcSpec { pin: "A".into(), side: vec![], sense: Sense::Negative }
+    }
+
+    fn output(lines: &str) -> Output {
+        ngspice::parse("t", &format!("{lines}@END\n")).unwrap()
+    }
+
+    const BOTH: &str = "a0_d1 = 7.8e-06\na0_s1 = 7.7e-06\na0_d2 = 2.1e-04\na0_s2 = 2.8e-04\na0_y1 = 2.9e-03\na0_y2 = 2.99e-01\n";
+
+    #[test]
+    fn both_edges_switched() {
+        let arc = read_arc(&inverter_arc(), &output(BOTH), "a0").unwrap();
+        assert_eq!(arc.fall, EdgeSample::Switched(Edge { delay: 7.8e-6, slew: 7.7e-6 }));
+        assert_eq!(arc.rise, EdgeSample::Switched(Edge { delay: 2.1e-4, slew: 2.8e-4 }));
+    }
+
+    #[test]
+    fn failed_slew_is_not_switched_and_keeps_its_level() {
+        let text = BOTH.replace("a0_s2 = 2.8e-04\n", " meas tran a0_s2 trig v(y) val=0.06 rise=1 targ v(y) val=0.24 rise=1 failed!\n");
+        let arc = read_arc(&inverter_arc(), &output(&text), "a0").unwrap();
+        assert_eq!(arc.rise, EdgeSample::NotSwitched { level: 0.299 });
+        assert!(matches!(arc.fall, EdgeSample::Switched(_)));
+    }
+
+    #[test]
+    fn second_edge_is_not_measured_after_a_failed_first() {
+        let text = BOTH.replace("a0_d1 = 7.8e-06\n", " meas tran a0_d1 trig v(a) val=0.15 rise=1 targ v(y) val=0.15 fall=1 failed!\n");
+        let arc = read_arc(&inverter_arc(), &output(&text), "a0").unwrap();
+        assert_eq!(arc.fall, EdgeSample::NotSwitched { level: 2.9e-3 });
+        assert_eq!(arc.rise, EdgeSample::NotSwitched { level: 0.299 });
+    }
+
+    #[test]
+    fn missing_level_is_an_error() {
+        let text = BOTH.replace("a0_y2 = 2.99e-01\n", "");
+        assert!(read_arc(&inverter_arc(), &output(&text), "a0").is_err());
+    }
 }

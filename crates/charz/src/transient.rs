@@ -10,8 +10,11 @@ use serde::{Deserialize, Serialize};
 /// Settled output must lie within this share of the supply from its rail.
 pub const SETTLE_SHARE: f64 = 0.01;
 
-/// Internal time steps per transient, at the least.
-pub const STEPS_PER_TRANSIENT: f64 = 1000.0;
+/// The largest internal step is this share of the observation window. Measured on inv_2
+/// at 0.3 V, 5 us and 11 fF: a step of 1/500 of the window moved the fall delay by 0.8%
+/// and one of 1/2000 by 0.04%. The input ramp needs no step limit of its own, because
+/// its corners are breakpoints and it is straight between them.
+pub const STEPS_PER_WINDOW: f64 = 2000.0;
 
 /// Delay and slew of one output edge, in seconds.
 #[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
@@ -34,11 +37,19 @@ pub struct Stimulus {
     pub load:       f64,
     pub window:     f64,
     pub ramp:       f64,
+    pub max_step:   f64,
 }
 
 impl Stimulus {
     pub fn new(setup: &Setup, transition: f64, load: f64, window: f64) -> Stimulus {
-        Stimulus { transition, load, window, ramp: setup.ramp(transition) }
+        let ramp = setup.ramp(transition);
+        let max_step = window / STEPS_PER_WINDOW;
+        Stimulus { transition, load, window, ramp, max_step }
+    }
+
+    /// The same point with a longer window and the same largest step.
+    pub fn widened(&self, factor: f64) -> Stimulus {
+        Stimulus { window: factor * self.window, ..*self }
     }
 
     pub fn lead(&self) -> f64 {
@@ -87,8 +98,7 @@ impl Stimulus {
 
     /// The tran line, with its largest internal step.
     pub fn tran(&self) -> String {
-        let step = self.stop() / STEPS_PER_TRANSIENT;
-        format!("tran {} {} 0 {}", num(step), num(self.stop()), num(step))
+        format!("tran {} {} 0 {}", num(self.max_step), num(self.stop()), num(self.max_step))
     }
 }
 

@@ -180,6 +180,11 @@ pub fn run(config: &Path, build: &Path, corner: &str, check: bool) -> Result<(),
     }
     save(&context.file("fit", "fits"), &fits)?;
 
+    let figures: Vec<(String, f64)> =
+        fits.iter().map(|f| (format!("{} {} {}", f.cell, f.label, f.output_edge), f.ig.average)).collect();
+    let (name, worst) = stats::worst_figure(&figures).map_err(|e| e.to_string())?;
+    println!("fit {corner}: worst IG average deviation {worst:.4} ({name}), bound {AVERAGE_DEVIATION_BOUND}");
+
     if check {
         let listed = read_keys(Path::new("signoff/pending"))?;
         let unlisted: Vec<String> = fits
@@ -197,4 +202,32 @@ pub fn run(config: &Path, build: &Path, corner: &str, check: bool) -> Result<(),
         println!("fit {corner}: every IG fit within {AVERAGE_DEVIATION_BOUND} or pending");
     }
     Ok(())
+}
+
+// ---------------------------------------------------------------------------
+// Tests
+// ---------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn positive_delays_keep_the_vdd_half_origin() {
+        let (offset, ig, normal, _) = fit_edge(&[1.0, 2.0, 3.0, 4.0, 5.0], 10.0).unwrap();
+        assert_eq!(offset, 0.0);
+        assert!((ig.mu - 3.0).abs() < 1e-12 && (normal.mean - 3.0).abs() < 1e-12);
+    }
+
+    #[test]
+    fn a_negative_delay_moves_the_origin_to_the_ramp_start() {
+        let delays = [-0.5, 0.25, 1.0, 2.0, 3.0];
+        let (offset, ig, _, lognormal) = fit_edge(&delays, 1.25).unwrap();
+        assert_eq!(offset, 1.25);
+        assert!(ig.lambda > 0.0);
+        assert!((ig.mean() - 1.15).abs() < 1e-12);
+        assert!(lognormal.sigma_log > 0.0);
+        assert!(fit_edge(&delays, 0.4).is_err(), "an offset short of the earliest delay must fail");
+        assert!(fit_edge(&[0.0, 1.0, 2.0], 0.0).is_err());
+    }
 }

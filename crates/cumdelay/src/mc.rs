@@ -64,8 +64,9 @@ pub fn run(config: &Path, build: &Path, corner: &str, samples: u64) -> Result<()
         for (spec, table) in cell.arcs.iter().zip(&char.arcs) {
             let i = nearest(&table.transitions, setup.corner.reference_transition);
             let j = nearest(&table.loads, reference_load);
-            let window = WINDOW_FACTOR * table.windows[i][j];
-            let stimulus = Stimulus::new(setup, table.transitions[i], table.loads[j], window);
+            // the sample window is wider than the nominal one, but its edges need the same step
+            let stimulus = Stimulus::new(setup, table.transitions[i], table.loads[j], table.windows[i][j]).widened(WINDOW_FACTOR);
+            let window = stimulus.window;
             arc_points.push(ArcPoint { arc: spec.clone(), stimulus });
             points.push(RefPoint {
                 label: table.label.clone(),

@@ -62,23 +62,34 @@ pub fn run(config: &Path, build: &Path, corner: &str, out: &Path) -> Result<(), 
     }
 
     let _ = writeln!(w, "\n## 2. Reference point\n");
-    let _ = writeln!(w, "The nominal delay is the table value at the reference point. The mean shift is the IG mean less the nominal delay. The skewness is that of the fitted IG, 3 sqrt(mu/lambda).\n");
-    let _ = writeln!(w, "| cell | arc | output | transition | load (fF) | nominal | mu | lambda | n | not switched | mean shift | IG skewness |");
-    let _ = writeln!(w, "|---|---|---|---|---|---|---|---|---|---|---|---|");
+    let _ = writeln!(
+        w,
+        "Every arc is sampled at the grid point nearest a {} us input transition and {} inv_2 input loads. \
+         The nominal delay is the table value there, and the typical deck is the same point rerun in the sample deck with section `{}` \
+         (a second simulation of the nominal delay). The mean shift is the IG mean less the nominal delay. \
+         The skewness is that of the fitted IG, 3 sqrt(mu/lambda). A sample counts as switched when its output passes both slew thresholds inside the window.\n",
+        context.setup.corner.reference_transition * 1e6,
+        context.setup.corner.reference_fanout,
+        context.setup.corner.section
+    );
+    let _ = writeln!(w, "| cell | arc | output | transition | load (fF) | nominal | typical deck | mu | lambda | n | not switched | window | mean shift | IG skewness |");
+    let _ = writeln!(w, "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|");
     for f in &fits {
         let _ = writeln!(
             w,
-            "| {} | {} | {} | {} | {:.2} | {} | {} | {} | {} | {} | {:+.1}% | {:.2} |",
+            "| {} | {} | {} | {} | {:.2} | {} | {} | {} | {} | {} | {} | {} | {:+.1}% | {:.2} |",
             f.cell,
             f.label,
             f.output_edge,
             us(f.transition),
             f.load * 1e15,
             us(f.nominal),
+            us(f.typical),
             us(f.mu - f.offset),
             us(f.lambda),
             f.n,
             f.non_switching,
+            us(f.window),
             100.0 * f.mean_shift(),
             f.ig_skewness()
         );

@@ -1,0 +1,140 @@
+=====================================
+cumdelay design review: findings table
+=====================================
+
+1. Scope
+========
+
+This table carries every finding of the design review of the architecture (findings R1 to
+R10 and B1 to B5) and the cases of the second review of the architecture (C1 and C2). For each it
+gives the failing case in brief, its severity, the fix or the reason for none, and the
+test or run that covers it, or the part of the work that will. A run named here is one of
+the runs listed in section 3.
+
+2. Findings
+===========
+
+The findings are listed below in the review's order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - ngspice's default gmin of 1e-12 S is larger than the sub-threshold leakage and moved
+       levels and delays by up to a factor of seven.
+     - high
+     - Every deck template sets ``gmin=1e-18``, and the locked signoff limits pass the same
+       value in ``[spice] options``.
+     - ``crates/charz/tests/decks.rs`` (every template carries the option); the signoff run
+       re-simulates arcs, capacitance and leakage at the configured gmin.
+   * - R2
+     - ``set rndseed`` inside ``.control`` did not fix the mismatch draw.
+     - high
+     - The seed is ``.option seed=N`` in the netlist of each sample deck.
+     - ``delvto.rs``: seed 7 of inv_2 run twice in two folders gives the same four
+       ``delvto`` values.
+   * - R3
+     - ``reset`` drew a new mismatch sample inside one sample's deck.
+     - high
+     - Sample decks change sources and the load with ``alter`` only, print ``delvto`` of
+       every device after every analysis, and the run fails when a value changes.
+     - ``delvto.rs``: a deck whose ``delvto`` is altered between analyses fails. The case
+       itself did not reproduce: with ``.option seed=7`` ngspice 45 reloads the circuit on
+       ``reset`` with the same draws, so ``delvto_changed_by_reset_fails`` stands as an
+       ignored known miss. ``decks.rs`` requires that no template holds ``reset`` or
+       ``alterparam``.
+   * - R4
+     - The paired replay applied the nominal ``delvto`` twice.
+     - high
+     - The replay shift is the sample's ``delvto`` less the same instance's value at
+       ``tt``; the tables carry a threshold-shift axis.
+     - ``cumdelay mc`` records every instance's ``delvto`` at ``tt`` (the typical deck) and
+       in every sample. The replay comes with the solver (pending ``cumdelay:solver``).
+   * - R5
+     - Tables of terminal drain current break the log transform.
+     - high
+     - Channel current, junction currents and terminal charges are tabulated apart.
+     - Device tables, pending ``cumdelay:tables``.
+   * - R6
+     - Table ranges too small at the grid edges and for mismatch.
+     - high
+     - Full range to 2.3 V, threshold-shift axis to 6 sigma, lookups outside fail.
+     - Device tables, pending ``cumdelay:tables``.
+   * - R7
+     - A CDF not fitted to the 50 samples that judge it fails a perfect model.
+     - high
+     - Each fit is judged against its own samples; every figure is printed with its
+       sampling floor; cross-engine figures gate nothing.
+     - ``cumdelay fit`` and ``reports/first_cells_0v30.md``; ``crates/stats/tests``
+       (figures, floors, gate just past 0.05).
+   * - R8
+     - Chain increments from ramp-driven stages are biased.
+     - high
+     - Increments from a short chain of real cells.
+     - Chains, pending ``cumdelay:chains``.
+   * - R9
+     - The doubled-length nfet is a weak fault at 0.3 V.
+     - high
+     - The chain study also runs at 1.8 V; the fault's entry names the check it fails.
+     - Chains, pending ``cumdelay:faults:nfet_length_doubled``.
+   * - R10
+     - Solver values plus interpolation could miss signoff's 5%.
+     - medium
+     - NLDM tables are written from ngspice with signoff's simulator settings
+       (``method=gear``, ``reltol=1e-3``, ``chgtol=1e-16``, ``gmin=1e-18``).
+     - ``decks.rs``; the signoff run's arcs check.
+   * - B1
+     - One ngspice deck cannot hold the solver's extra draws.
+     - high
+     - One deck per sample with one instance; extra draws in Rust from measured
+       ``delvto`` statistics.
+     - ``montecarlo.rs`` builds one deck per seed; the statistics come with the device
+       tables (pending ``cumdelay:tables``).
+   * - B2
+     - At 50 samples the 0.05 gate sits at the noise floor of unfitted figures.
+     - high
+     - As R7.
+     - As R7.
+   * - B3
+     - The clean 7 inv_2 chain already misses the composition bound.
+     - high
+     - None to the bound; the chain stands pending with its figure.
+     - Chains, pending ``cumdelay:chains``.
+   * - B4
+     - Device tables give NaN at Vds = 0 and were too narrow for mismatch.
+     - high
+     - The Vds = 0 row holds its limit; shift axis over 0.35 V.
+     - Device tables, pending ``cumdelay:tables``.
+   * - B5
+     - CI overran its 60 minutes; the inv_2 rise slew at 60 fF passed the transition axis.
+     - high
+     - Process-section chains and the 16-bit adder in the release run only; budgets
+       confirmed by timed runs; ``max_capacitance`` keeps slews inside the axis.
+     - ``.ci/run`` prints each step's time. The transition axis ends at 1 ms (see C1), and
+       ``max_capacitance`` is computed from the measured slews (``nominal.rs`` tests).
+   * - C1
+     - At slow input edges the Vdd/2 delay is negative, where an IG does not exist.
+     - high
+     - Where any sample is zero or negative, the IG is fitted to the time from the input
+       ramp's start; the offset is stored in the IG file and taken off the mean.
+     - Holds: ``negative_delay.rs`` measures the inv_2 fall delay at 1.8 V, 1.5 ns and
+       0.5 fF as -77.5 ps, and at 0.3 V the same delay crosses zero near 1.26 ms at 0.5 fF.
+       ``fit_edge`` and ``negative_delay.rs`` cover the offset fit. At 0.3 V the relative
+       3% midpoint bound cannot be met at that zero crossing, so the transition axis ends
+       at 1 ms and stands pending (``cumdelay:grid:tt_025C_0v30:transition_axis``). IG fits
+       at every grid point come with the solver.
+   * - C2
+     - IG skewness at CV 0.71 is about 2.1, beyond the 0.995 a skew-normal can have, so
+       OpenSTA's skew_normal mode cannot match the LVF moments.
+     - high
+     - An arc whose fitted skewness passes the skew-normal limit, or whose OpenSTA early and
+       late delays miss the Monte Carlo quantiles, is left out of the LVF tables and listed.
+     - Holds: ``reports/first_cells_0v30.md`` prints the fitted skewness of every arc
+       against 0.995. LVF is not written yet; the rule stands in the pending row
+       ``cumdelay:lvf``.
