@@ -55,24 +55,9 @@ pub fn leakage_deck(setup: &Setup, cell: &Cell) -> Result<String, String> {
         analyses.push(format!("let leak{k} = -({power})"));
         analyses.push(format!("print leak{k}"));
     }
-    let template = setup.template("leakage.sp")?;
-    spice::fill(
-        &template,
-        &[
-            ("cell", cell.name.clone()),
-            ("corner", corner.name.clone()),
-            ("models", setup.models.display().to_string()),
-            ("section", corner.section.clone()),
-            ("netlist", setup.netlist.display().to_string()),
-            ("temp", format!("{}", corner.temp)),
-            ("vdd", format!("{vdd}")),
-            ("sources", sources.join("\n")),
-            ("connections", cell.connections()),
-            ("subckt", cell.full.clone()),
-            ("analyses", analyses.join("\n")),
-        ],
-    )
-    .map_err(|e| e.to_string())
+    let mut values = setup.deck_values(cell, &corner.section);
+    values.extend([("sources", sources.join("\n")), ("analyses", analyses.join("\n"))]);
+    spice::fill(&setup.template("leakage.sp")?, &values).map_err(|e| e.to_string())
 }
 
 /// Leakage power in every input state.

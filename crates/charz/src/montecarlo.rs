@@ -55,7 +55,6 @@ pub fn delvto_vector(path: &str) -> String {
 
 /// One deck: every arc and edge of one sample, changed by alter only.
 pub fn sample_deck(setup: &Setup, cell: &Cell, points: &[ArcPoint], section: &str, seed: u64) -> Result<String, String> {
-    let corner = &setup.corner;
     let first = points.first().ok_or("no arc to sample")?;
     let prints: Vec<String> =
         cell.subckt.devices.iter().map(|d| format!("print {}", delvto_vector(&d.instance_path("x1")))).collect();
@@ -67,27 +66,15 @@ pub fn sample_deck(setup: &Setup, cell: &Cell, points: &[ArcPoint], section: &st
         analyses.extend(measure_lines(setup, cell, &point.arc, &point.stimulus, &format!("a{k}")));
         analyses.extend(prints.iter().cloned());
     }
-    let template = setup.template("montecarlo.sp")?;
-    spice::fill(
-        &template,
-        &[
-            ("seed", seed.to_string()),
-            ("cell", cell.name.clone()),
-            ("corner", corner.name.clone()),
-            ("models", setup.models.display().to_string()),
-            ("section", section.to_string()),
-            ("netlist", setup.netlist.display().to_string()),
-            ("temp", format!("{}", corner.temp)),
-            ("vdd", format!("{}", corner.vdd)),
-            ("sources", source_lines(setup, cell, &first.arc, &first.stimulus)),
-            ("connections", cell.connections()),
-            ("subckt", cell.full.clone()),
-            ("output", cell.output.to_ascii_lowercase()),
-            ("load", crate::setup::num(first.stimulus.load)),
-            ("analyses", analyses.join("\n")),
-        ],
-    )
-    .map_err(|e| e.to_string())
+    let mut values = setup.deck_values(cell, section);
+    values.extend([
+        ("seed", seed.to_string()),
+        ("sources", source_lines(setup, cell, &first.arc, &first.stimulus)),
+        ("output", cell.output.to_ascii_lowercase()),
+        ("load", crate::setup::num(first.stimulus.load)),
+        ("analyses", analyses.join("\n")),
+    ]);
+    spice::fill(&setup.template("montecarlo.sp")?, &values).map_err(|e| e.to_string())
 }
 
 // ---------------------------------------------------------------------------

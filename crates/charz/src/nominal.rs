@@ -100,27 +100,15 @@ pub fn nominal_deck(setup: &Setup, cell: &Cell, arc: &ArcSpec, points: &[Stimulu
         analyses.extend(measure_lines(setup, cell, arc, stimulus, &format!("p{k}")));
         analyses.push("destroy all".to_string());
     }
-    let template = setup.template("nominal.sp")?;
-    spice::fill(
-        &template,
-        &[
-            ("cell", cell.name.clone()),
-            ("arc", arc.label()),
-            ("corner", corner.name.clone()),
-            ("models", setup.models.display().to_string()),
-            ("section", corner.section.clone()),
-            ("netlist", setup.netlist.display().to_string()),
-            ("temp", format!("{}", corner.temp)),
-            ("vdd", format!("{}", corner.vdd)),
-            ("sources", source_lines(setup, cell, arc, &points[0])),
-            ("connections", cell.connections()),
-            ("subckt", cell.full.clone()),
-            ("output", cell.output.to_ascii_lowercase()),
-            ("load", crate::setup::num(points[0].load)),
-            ("analyses", analyses.join("\n")),
-        ],
-    )
-    .map_err(|e| e.to_string())
+    let mut values = setup.deck_values(cell, &corner.section);
+    values.extend([
+        ("arc", arc.label()),
+        ("sources", source_lines(setup, cell, arc, &points[0])),
+        ("output", cell.output.to_ascii_lowercase()),
+        ("load", crate::setup::num(points[0].load)),
+        ("analyses", analyses.join("\n")),
+    ]);
+    spice::fill(&setup.template("nominal.sp")?, &values).map_err(|e| e.to_string())
 }
 
 /// ngspice values at each (transition, load), the window doubled where an edge has not settled.

@@ -5,7 +5,7 @@
 use crate::cell::Cell;
 use crate::nominal::MAX_DOUBLINGS;
 use crate::setup::{num, Setup};
-use crate::transient::{Stimulus, SETTLE_SHARE};
+use crate::transient::{source_lines, Stimulus, SETTLE_SHARE};
 use serde::{Deserialize, Serialize};
 
 /// Charge drawn from an input's source over its rising and falling ramps, over the swing.
@@ -27,21 +27,6 @@ impl PinCap {
 pub fn pincap_deck(setup: &Setup, cell: &Cell, pin: &str, stimulus: &Stimulus) -> Result<String, String> {
     let corner = &setup.corner;
     let arc = cell.arcs_of(pin).into_iter().next().ok_or(format!("{}: pin {pin} has no arc", cell.name))?;
-    let vdd = corner.vdd;
-    let sources: Vec<String> = cell
-        .inputs
-        .iter()
-        .map(|p| {
-            let net = p.to_ascii_lowercase();
-            let shape = if p == pin {
-                stimulus.pulse(vdd)
-            } else {
-                let high = arc.side.iter().any(|(s, v)| s == p && *v);
-                stimulus.level(if high { vdd } else { 0.0 })
-            };
-            format!("v{net} {net} 0 pulse({shape})")
-        })
-        .collect();
     let net    = pin.to_ascii_lowercase();
     let output = cell.output.to_ascii_lowercase();
     let analyses = [
@@ -51,25 +36,13 @@ pub fn pincap_deck(setup: &Setup, cell: &Cell, pin: &str, stimulus: &Stimulus) -
         format!("meas tran y1 find v({output}) at={}", num(stimulus.second_edge())),
         format!("meas tran y2 find v({output}) at={}", num(stimulus.last_reading())),
     ];
-    let template = setup.template("pincap.sp")?;
-    spice::fill(
-        &template,
-        &[
-            ("cell", cell.name.clone()),
-            ("pin", pin.to_string()),
-            ("corner", corner.name.clone()),
-            ("models", setup.models.display().to_string()),
-            ("section", corner.section.clone()),
-            ("netlist", setup.netlist.display().to_string()),
-            ("temp", format!("{}", corner.temp)),
-            ("vdd", format!("{vdd}")),
-            ("sources", sources.join("\n")),
-            ("connections", cell.connections()),
-            ("subckt", cell.full.clone()),
-            ("analyses", analyses.join("\n")),
-        ],
-    )
-    .map_err(|e| e.to_string())
+    let mut values = setup.deck_values(cell, &corner.section);
+    values.extend([
+        ("pin", pin.to_string()),
+        ("sources", source_lines(setup, cell, arc, stimulus)),
+        ("analyses", analyses.join("\n")),
+    ]);
+    spice::fill(&setup.template("pincap.sp")?, &values).map_err(|e| e.to_string())
 }
 
 /// Pin capacitance of `pin` at the corner's reference transition.

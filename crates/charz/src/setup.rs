@@ -43,6 +43,21 @@ impl Setup {
         &self.models
     }
 
+    /// Template values every deck shares: corner, kit files, supply and the cell instance.
+    pub fn deck_values(&self, cell: &crate::cell::Cell, section: &str) -> Vec<(&'static str, String)> {
+        vec![
+            ("cell", cell.name.clone()),
+            ("corner", self.corner.name.clone()),
+            ("models", self.models.display().to_string()),
+            ("section", section.to_string()),
+            ("netlist", self.netlist.display().to_string()),
+            ("temp", format!("{}", self.corner.temp)),
+            ("vdd", format!("{}", self.corner.vdd)),
+            ("connections", cell.connections()),
+            ("subckt", cell.full.clone()),
+        ]
+    }
+
     /// Full ramp time of an input whose slew-threshold time is `transition`.
     pub fn ramp(&self, transition: f64) -> f64 {
         transition / self.thresholds.slew_share()

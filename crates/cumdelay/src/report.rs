@@ -65,12 +65,13 @@ pub fn run(config: &Path, build: &Path, corner: &str, out: &Path) -> Result<(), 
     let _ = writeln!(
         w,
         "Every arc is sampled at the grid point nearest a {} us input transition and {} inv_2 input loads. \
-         The nominal delay is the table value there, and the typical deck is the same point rerun in the sample deck with section `{}` \
-         (a second simulation of the nominal delay). The mean shift is the IG mean less the nominal delay. \
+         The nominal delay is the table value there, and the typical deck is the same point rerun in the sample deck \
+         with section `{}` and a window {} times longer. The mean shift is the IG mean less the nominal delay. \
          The skewness is that of the fitted IG, 3 sqrt(mu/lambda). A sample counts as switched when its output passes both slew thresholds inside the window.\n",
         context.setup.corner.reference_transition * 1e6,
         context.setup.corner.reference_fanout,
-        context.setup.corner.section
+        context.setup.corner.section,
+        charz::montecarlo::WINDOW_FACTOR
     );
     let _ = writeln!(w, "| cell | arc | output | transition | load (fF) | nominal | typical deck | mu | lambda | n | not switched | window | mean shift | IG skewness |");
     let _ = writeln!(w, "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|");

@@ -10,28 +10,28 @@ Each arc's grid was refined until bilinear interpolation at every cell midpoint 
 |---|---|---|---|---|---|
 | inv_2 | A | 17 x 13 | 192 | 2.10% | cell_fall |
 | nand2_1 | A | 12 x 12 | 121 | 2.87% | rise_transition |
-| nand2_1 | B | 13 x 12 | 132 | 2.44% | fall_transition |
+| nand2_1 | B | 13 x 12 | 132 | 2.43% | fall_transition |
 
 Pin capacitance is the charge drawn over each input ramp divided by the supply, with the output unloaded.
 
 | cell | pin | rise (fF) | fall (fF) |
 |---|---|---|---|
-| inv_2 | A | 2.779 | 2.782 |
-| nand2_1 | A | 1.390 | 1.390 |
-| nand2_1 | B | 1.336 | 1.315 |
+| inv_2 | A | 2.781 | 2.781 |
+| nand2_1 | A | 1.391 | 1.391 |
+| nand2_1 | B | 1.337 | 1.315 |
 
 ## 2. Reference point
 
-Every arc is sampled at the grid point nearest a 5 us input transition and 4 inv_2 input loads. The nominal delay is the table value there, and the typical deck is the same point rerun in the sample deck with section `tt` (a second simulation of the nominal delay). The mean shift is the IG mean less the nominal delay. The skewness is that of the fitted IG, 3 sqrt(mu/lambda). A sample counts as switched when its output passes both slew thresholds inside the window.
+Every arc is sampled at the grid point nearest a 5 us input transition and 4 inv_2 input loads. The nominal delay is the table value there, and the typical deck is the same point rerun in the sample deck with section `tt` and a window 8 times longer. The mean shift is the IG mean less the nominal delay. The skewness is that of the fitted IG, 3 sqrt(mu/lambda). A sample counts as switched when its output passes both slew thresholds inside the window.
 
 | cell | arc | output | transition | load (fF) | nominal | typical deck | mu | lambda | n | not switched | window | mean shift | IG skewness |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| inv_2 | A | rise | 5.00 | 11.00 | 193.12 | 192.33 | 185.67 | 2574.00 | 50 | 0 | 4720.00 | -3.9% | 0.81 |
-| inv_2 | A | fall | 5.00 | 11.00 | 24.18 | 23.39 | 21.91 | 63.96 | 50 | 0 | 4720.00 | -9.4% | 1.76 |
-| nand2_1 | A | rise | 5.00 | 11.00 | 361.51 | 361.28 | 410.45 | 1971.99 | 50 | 0 | 9440.00 | +13.5% | 1.37 |
-| nand2_1 | A | fall | 5.00 | 11.00 | 104.84 | 104.71 | 137.62 | 426.12 | 50 | 0 | 9440.00 | +31.3% | 1.70 |
-| nand2_1 | B | rise | 5.00 | 11.00 | 377.55 | 377.44 | 442.58 | 2410.72 | 50 | 0 | 9440.00 | +17.2% | 1.29 |
-| nand2_1 | B | fall | 5.00 | 11.00 | 106.64 | 106.50 | 139.29 | 434.75 | 50 | 0 | 9440.00 | +30.6% | 1.70 |
+| inv_2 | A | rise | 5.00 | 11.00 | 193.36 | 193.36 | 186.72 | 2621.03 | 50 | 0 | 4720.00 | -3.4% | 0.80 |
+| inv_2 | A | fall | 5.00 | 11.00 | 24.37 | 24.37 | 22.86 | 73.87 | 50 | 0 | 4720.00 | -6.2% | 1.67 |
+| nand2_1 | A | rise | 5.00 | 11.00 | 362.13 | 362.13 | 411.32 | 1988.95 | 50 | 0 | 9440.00 | +13.6% | 1.36 |
+| nand2_1 | A | fall | 5.00 | 11.00 | 105.23 | 105.23 | 138.15 | 431.85 | 50 | 0 | 9440.00 | +31.3% | 1.70 |
+| nand2_1 | B | rise | 5.00 | 11.00 | 378.37 | 378.37 | 443.58 | 2430.73 | 50 | 0 | 9440.00 | +17.2% | 1.28 |
+| nand2_1 | B | fall | 5.00 | 11.00 | 107.25 | 107.25 | 140.23 | 439.45 | 50 | 0 | 9440.00 | +30.8% | 1.69 |
 
 ## 3. CDF figures
 
@@ -39,12 +39,12 @@ Each fit is judged against the samples it was fitted to. The floor is the median
 
 | cell | arc | output | IG average (floor) | IG pointwise (floor) | IG KS (floor) | normal average | normal pointwise | normal KS | lognormal average | gate |
 |---|---|---|---|---|---|---|---|---|---|---|
-| inv_2 | A | rise | 0.0275 (0.0262) | 0.0497 (0.0532) | 0.0845 (0.0869) | 0.0349 | 0.0520 | 0.1021 | 0.0251 | pass |
-| inv_2 | A | fall | 0.0297 (0.0265) | 0.0675 (0.0542) | 0.0902 (0.0885) | 0.0780 | 0.1428 | 0.1934 | 0.0299 | pass |
-| nand2_1 | A | rise | 0.0187 (0.0263) | 0.0401 (0.0544) | 0.0601 (0.0884) | 0.0506 | 0.0683 | 0.1271 | 0.0169 | pass |
-| nand2_1 | A | fall | 0.0215 (0.0263) | 0.0550 (0.0543) | 0.0742 (0.0882) | 0.0610 | 0.1266 | 0.1503 | 0.0229 | pass |
-| nand2_1 | B | rise | 0.0267 (0.0264) | 0.0519 (0.0538) | 0.0996 (0.0879) | 0.0424 | 0.0986 | 0.0986 | 0.0256 | pass |
-| nand2_1 | B | fall | 0.0208 (0.0262) | 0.0540 (0.0542) | 0.0675 (0.0881) | 0.0622 | 0.1249 | 0.1559 | 0.0224 | pass |
+| inv_2 | A | rise | 0.0273 (0.0262) | 0.0492 (0.0532) | 0.0842 (0.0870) | 0.0350 | 0.0516 | 0.1018 | 0.0250 | pass |
+| inv_2 | A | fall | 0.0315 (0.0263) | 0.0761 (0.0543) | 0.0919 (0.0885) | 0.0783 | 0.1449 | 0.1903 | 0.0314 | pass |
+| nand2_1 | A | rise | 0.0186 (0.0264) | 0.0400 (0.0546) | 0.0600 (0.0884) | 0.0506 | 0.0683 | 0.1270 | 0.0168 | pass |
+| nand2_1 | A | fall | 0.0216 (0.0262) | 0.0559 (0.0542) | 0.0746 (0.0881) | 0.0609 | 0.1269 | 0.1489 | 0.0230 | pass |
+| nand2_1 | B | rise | 0.0267 (0.0264) | 0.0519 (0.0538) | 0.0996 (0.0879) | 0.0424 | 0.0983 | 0.0983 | 0.0256 | pass |
+| nand2_1 | B | fall | 0.0208 (0.0262) | 0.0551 (0.0542) | 0.0673 (0.0881) | 0.0622 | 0.1250 | 0.1568 | 0.0223 | pass |
 
 The reference deliverable reports CDF errors under 2% for its own 45 nm model. That figure comes from another process and another sample size, so it is printed here only as a comparison and judges nothing.
 
