@@ -218,8 +218,7 @@ pub fn characterise_arc(setup: &Setup, cell: &Cell, arc: &ArcSpec) -> Result<Arc
         // bilinear against ngspice at every midpoint
         let values: Vec<Vec<EdgePair>> =
             transitions.iter().map(|&t| loads.iter().map(|&c| known[&key(t, c)].0).collect()).collect();
-        let mut misses = Vec::new();
-        let mut worst: Option<Midpoint> = None;
+        let mut checked = Vec::new();
         let mut split_t = vec![false; transitions.len() - 1];
         let mut split_c = vec![false; loads.len() - 1];
         for i in 0..transitions.len() - 1 {
@@ -232,37 +231,30 @@ pub fn characterise_arc(setup: &Setup, cell: &Cell, arc: &ArcSpec) -> Result<Arc
                     let table = bilinear(&transitions, &loads, &grid, t, c)?;
                     let ngspice = quantity(&reference, k);
                     let error = relative_error(table, ngspice);
-                    let point = Midpoint { transition: t, load: c, quantity: QUANTITIES[k].to_string(), table, ngspice, error };
-                    if worst.as_ref().map_or(true, |w| error > w.error) {
-                        worst = Some(point.clone());
-                    }
                     if !(error <= MIDPOINT_BOUND) {
-                        misses.push(point);
                         let (along_t, along_c) = curvature_terms(&transitions, &loads, &grid, i, j);
                         split_t[i] |= along_t >= 0.5 * along_c;
                         split_c[j] |= along_c >= 0.5 * along_t;
                     }
+                    checked.push(Midpoint { transition: t, load: c, quantity: QUANTITIES[k].to_string(), table, ngspice, error });
                 }
             }
         }
-
+        let worst = worst_midpoint(&checked)?;
+        let misses: Vec<Midpoint> = checked.into_iter().filter(|m| !(m.error <= MIDPOINT_BOUND)).collect();
         eprintln!(
-            "  {} {} round {rounds}: grid {}x{}, {} midpoint misses, worst {:.2}% {} at {:.3e} s {:.3e} F ({:.4e} against {:.4e})",
+            "  {} {} round {rounds}: grid {}x{}, {} midpoint misses, worst {:.2}% {} at {:.3e} s {:.3e} F",
             cell.name,
             arc.label(),
             transitions.len(),
             loads.len(),
             misses.len(),
-            100.0 * worst.as_ref().map_or(0.0, |w| w.error),
-            worst.as_ref().map_or("", |w| w.quantity.as_str()),
-            worst.as_ref().map_or(0.0, |w| w.transition),
-            worst.as_ref().map_or(0.0, |w| w.load),
-            worst.as_ref().map_or(0.0, |w| w.table),
-            worst.as_ref().map_or(0.0, |w| w.ngspice),
+            100.0 * worst.error,
+            worst.quantity,
+            worst.transition,
+            worst.load,
         );
-        for m in misses.iter().take(12) {
-            eprintln!("     miss {} {:.3e} s {:.3e} F: {:.2}% ({:.4e} against {:.4e})", m.quantity, m.transition, m.load, 100.0*m.error, m.table, m.ngspice);
-        }
+
         let done = misses.is_empty()
             || rounds >= MAX_ROUNDS
             || transitions.len() + split_t.iter().filter(|s| **s).count() > MAX_AXIS
@@ -281,7 +273,7 @@ pub fn characterise_arc(setup: &Setup, cell: &Cell, arc: &ArcSpec) -> Result<Arc
                 windows,
                 rounds,
                 midpoints,
-                worst: worst.expect("a grid has at least one cell"),
+                worst,
                 misses,
             });
         }
@@ -329,6 +321,21 @@ pub fn curvature_terms(xs: &[f64], ys: &[f64], grid: &[Vec<f64>], i: usize, j: u
         }
     };
     (along_x, along_y)
+}
+
+/// The midpoint with the greatest error; one whose error is not a number counts as greatest.
+pub fn worst_midpoint(checked: &[Midpoint]) -> Result<Midpoint, String> {
+    let mut worst: Option<&Midpoint> = None;
+    for m in checked {
+        let greater = match worst {
+            None => true,
+            Some(w) => m.error.is_nan() && !w.error.is_nan() || m.error > w.error,
+        };
+        if greater {
+            worst = Some(m);
+        }
+    }
+    worst.cloned().ok_or_else(|| "no midpoint was checked".to_string())
 }
 
 /// The axis with the midpoint of every marked interval added.
@@ -416,6 +423,19 @@ mod tests {
         assert!(tx == 0.0 && (ty - 9.0 / 4.0).abs() < 1e-12, "{tx} {ty}");
         let (tx, ty) = curvature_terms(&xs[..2], &ys, &along_x[..2].to_vec(), 0, 0);
         assert!(tx.is_infinite() && ty == 0.0);
+    }
+
+    fn point(error: f64) -> Midpoint {
+        Midpoint { transition: 1.0, load: 1.0, quantity: "cell_rise".into(), table: 1.0, ngspice: 1.0, error }
+    }
+
+    #[test]
+    fn worst_midpoint_in_both_orders() {
+        assert_eq!(worst_midpoint(&[point(0.01), point(0.04)]).unwrap().error, 0.04);
+        assert_eq!(worst_midpoint(&[point(0.04), point(0.01)]).unwrap().error, 0.04);
+        assert!(worst_midpoint(&[point(0.04), point(f64::NAN)]).unwrap().error.is_nan());
+        assert!(worst_midpoint(&[point(f64::NAN), point(0.04)]).unwrap().error.is_nan());
+        assert!(worst_midpoint(&[]).is_err());
     }
 
     #[test]

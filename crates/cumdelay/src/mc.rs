@@ -37,6 +37,7 @@ pub struct McCell {
     pub samples:  Vec<Sample>,
 }
 
+/// Index of the axis value nearest `target` on a log scale; the first of equals.
 fn nearest(axis: &[f64], target: f64) -> usize {
     let distance = |x: f64| (x / target).ln().abs();
     (0..axis.len()).min_by(|&a, &b| distance(axis[a]).total_cmp(&distance(axis[b]))).expect("axis is not empty")
@@ -128,4 +129,22 @@ pub fn run(config: &Path, build: &Path, corner: &str, samples: u64) -> Result<()
     }
     println!("mc {corner}: done in {:.0} s", started.elapsed().as_secs_f64());
     Ok(())
+}
+
+// ---------------------------------------------------------------------------
+// Tests
+// ---------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::nearest;
+
+    #[test]
+    fn nearest_on_a_log_scale_in_both_orders() {
+        // 11.1 lies nearer 11 than 7 or 16; 5 is nearer 4 (ratio 1.25) than 7 (1.4)
+        assert_eq!(nearest(&[7.0, 11.0, 16.0], 11.1), 1);
+        assert_eq!(nearest(&[16.0, 11.0, 7.0], 11.1), 1);
+        assert_eq!(nearest(&[4.0, 7.0], 5.0), 0);
+        assert_eq!(nearest(&[7.0, 4.0], 5.0), 1);
+    }
 }

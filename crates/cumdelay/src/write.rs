@@ -220,3 +220,52 @@ pub fn run(config: &Path, build: &Path, corner: &str) -> Result<(), String> {
     }
     Ok(())
 }
+
+// ---------------------------------------------------------------------------
+// Tests
+// ---------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use charz::nominal::Midpoint;
+    use charz::transient::{Edge, EdgePair};
+
+    fn table(label: &str, when: &str, delay: f64) -> ArcTable {
+        let pair = EdgePair { rise: Edge { delay, slew: 1.0 }, fall: Edge { delay, slew: 1.0 } };
+        ArcTable {
+            pin: "A".into(),
+            label: label.into(),
+            when: Some(when.into()),
+            sense: "positive_unate".into(),
+            transitions: vec![1.0, 2.0],
+            loads: vec![1.0, 2.0],
+            values: vec![vec![pair; 2]; 2],
+            windows: vec![vec![1.0; 2]; 2],
+            rounds: 1,
+            midpoints: 1,
+            worst: Midpoint { transition: 1.5, load: 1.5, quantity: "cell_rise".into(), table: 1.0, ngspice: 1.0, error: 0.0 },
+            misses: vec![],
+        }
+    }
+
+    #[test]
+    fn unconditioned_group_holds_the_slowest_side_state_in_both_orders() {
+        let fast = table("A_B0", "!B", 1.0);
+        let slow = table("A_B1", "B", 2.0);
+        for arcs in [vec![&fast, &slow], vec![&slow, &fast]] {
+            let groups = timing_groups(&arcs);
+            assert_eq!(groups.len(), 3);
+            let open = groups.iter().find(|g| g.when.is_none()).unwrap();
+            assert_eq!(open.cell_rise.values[0][0], 2.0);
+        }
+    }
+
+    #[test]
+    fn a_single_side_state_needs_no_when() {
+        let only = table("A", "B", 1.0);
+        let groups = timing_groups(&[&only]);
+        assert_eq!(groups.len(), 1);
+        assert!(groups[0].when.is_none());
+    }
+}
