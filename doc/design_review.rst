@@ -138,3 +138,51 @@ The findings are listed below in the review's order.
      - Holds: ``reports/first_cells_0v30.md`` prints the fitted skewness of every arc
        against 0.995. LVF is not written yet; the rule stands in the pending row
        ``cumdelay:lvf``.
+
+3. Findings of the first two libraries
+======================================
+
+The cases below were met while building the 0.3 V and 1.8 V libraries. Each names the run
+or test that showed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - finding
+     - case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - A relative midpoint bound has no meaning where a delay crosses zero. At 1.8 V the
+       inv_2 fall delay at the kit's 1.5 ns row is negative, and with a relative 3% alone
+       the refinement of ``cumdelay char --corner tt_025C_1v80`` still missed by 11% after
+       five rounds on a 28 by 31 grid.
+     - high
+     - A midpoint passes within 3% of ngspice or within 2 ps, whichever is larger, the
+       absolute floor that the specification pairs with its own 5% arc bound. At 1.8 V all
+       three arcs then pass in three rounds. At 0.3 V the floor changes nothing, so the
+       transition axis there ends at 1 ms (see C1).
+     - ``nominal.rs`` test ``midpoint_bound_is_three_percent`` (cases just past 3% and just
+       past 2 ps); pending row ``cumdelay:grid:tt_025C_0v30:transition_axis``.
+   * - D2
+     - Loading the kit's models through ``combined/sky130.lib.spice`` took 11.8 s per
+       ngspice process on this machine, against 4.7 s in the architecture's unit costs,
+       while a 0.3 V transient took tens of milliseconds.
+     - medium
+     - Each refinement round puts all of an arc's new points into one deck; Monte Carlo
+       keeps one deck per sample as required.
+     - The CI step times printed by ``.ci/run``.
+   * - D3
+     - A largest step of 1/500 of the window moved the inv_2 fall delay at 0.3 V, 5 us and
+       11 fF by 0.8%, and the eight-times-longer sample window by 3.8%.
+     - medium
+     - The largest step is 1/2000 of the nominal window, in sample decks too (0.04%).
+     - The typical-deck column of ``reports/first_cells_0v30.md`` equals the table value.
+   * - D4
+     - At 1.8 V our cell_rise tables lie about 12% above the kit's, though plain netlists
+       are expected to be faster than the kit's extracted ones.
+     - low
+     - None yet. The median of all entries, 6.05%, is inside the 25% bound.
+     - ``reports/kit_comparison_1v80.md``.

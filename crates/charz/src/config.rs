@@ -25,12 +25,24 @@ pub struct Corner {
     pub temp:                 f64,
     pub section:              String,
     pub mismatch:             String,
+    #[serde(default)]
     pub transitions:          Vec<f64>,
+    #[serde(default)]
     pub loads:                Vec<f64>,
+    /// Kit Liberty whose index values are each cell's starting axes, in place of the lists.
+    #[serde(default)]
+    pub kit_axes:             Option<String>,
+    /// Whether the corner gets mismatch Monte Carlo and an IG file.
+    #[serde(default = "yes")]
+    pub monte_carlo:          bool,
     pub window_base:          f64,
     pub window_per_farad:     f64,
     pub reference_transition: f64,
     pub reference_fanout:     u32,
+}
+
+fn yes() -> bool {
+    true
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -108,16 +120,12 @@ impl Corner {
         if !(-60.0..=175.0).contains(&self.temp) {
             return Err(format!("corner {name}: temperature {} C is out of range", self.temp));
         }
-        for (axis, values) in [("transitions", &self.transitions), ("loads", &self.loads)] {
-            if values.len() < 2 {
-                return Err(format!("corner {name}: {axis} needs at least two values"));
+        match (&self.kit_axes, self.transitions.is_empty() && self.loads.is_empty()) {
+            (Some(_), false) => {
+                return Err(format!("corner {name}: give either kit_axes or transitions and loads, not both"))
             }
-            if values.iter().any(|v| !(*v > 0.0 && v.is_finite())) {
-                return Err(format!("corner {name}: {axis} holds a value that is not positive"));
-            }
-            if values.windows(2).any(|w| w[1] <= w[0]) {
-                return Err(format!("corner {name}: {axis} are not strictly increasing"));
-            }
+            (Some(_), true) => {}
+            (None, _) => check_axes(name, &self.transitions, &self.loads)?,
         }
         if self.window_base <= 0.0 || self.window_per_farad < 0.0 {
             return Err(format!("corner {name}: the observation window must be positive"));
@@ -132,6 +140,22 @@ impl Corner {
     pub fn window(&self, load: f64, ramp: f64) -> f64 {
         (self.window_base + self.window_per_farad * load).max(ramp)
     }
+}
+
+/// Both table axes: at least two values each, positive and strictly increasing.
+pub fn check_axes(name: &str, transitions: &[f64], loads: &[f64]) -> Result<(), String> {
+    for (axis, values) in [("transitions", transitions), ("loads", loads)] {
+        if values.len() < 2 {
+            return Err(format!("corner {name}: {axis} needs at least two values"));
+        }
+        if values.iter().any(|v| !(*v > 0.0 && v.is_finite())) {
+            return Err(format!("corner {name}: {axis} holds a value that is not positive"));
+        }
+        if values.windows(2).any(|w| w[1] <= w[0]) {
+            return Err(format!("corner {name}: {axis} are not strictly increasing"));
+        }
+    }
+    Ok(())
 }
 
 /// Expands $NAME and ${NAME} from the environment; an unset name is an error.
@@ -228,6 +252,17 @@ output   = "Y"
         assert!(Config::parse(&TEXT.replace("[1e-6, 5e-6]", "[5e-6, 1e-6]")).is_err());
         assert!(Config::parse(&TEXT.replace("[0.5e-15, 2e-15]", "[0.5e-15]")).is_err());
         assert!(Config::parse(&TEXT.replace("output   = \"Y\"", "output = \"Y\"\ncolour = 1")).is_err());
+    }
+
+    #[test]
+    fn kit_axes_stand_in_for_the_lists_but_not_beside_them() {
+        let kit = "kit_axes = \"$PDK_ROOT/nokit.lib\"\nwindow_base";
+        let without = TEXT.replace("transitions = [1e-6, 5e-6]\nloads       = [0.5e-15, 2e-15]\n", "").replacen("window_base", kit, 1);
+        let config = Config::parse(&without).unwrap();
+        assert!(config.corner[0].kit_axes.is_some() && config.corner[0].transitions.is_empty());
+        let both = TEXT.replacen("window_base", kit, 1);
+        assert!(Config::parse(&both).unwrap_err().contains("not both"));
+        assert!(config.corner[0].monte_carlo);
     }
 
     #[test]

@@ -4,14 +4,24 @@
 
 use crate::cell::{ArcSpec, Cell};
 use crate::setup::Setup;
-use crate::table::{bilinear, relative_error};
+use crate::table::bilinear;
 use crate::transient::{alter_lines, measure_lines, read_measures, source_lines, EdgePair, Reading, Stimulus};
 use rayon::prelude::*;
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 
-/// Bilinear interpolation at every cell midpoint must be within this share of ngspice.
+/// Bilinear interpolation at every cell midpoint must be within this share of ngspice,
+/// or within the specification's absolute floor of 2 ps where that is larger. A delay
+/// that crosses zero at slow input edges has no relative error there, and the
+/// specification pairs its own 5% arc bound with the same floor.
 pub const MIDPOINT_BOUND: f64 = 0.03;
+pub const MIDPOINT_FLOOR: f64 = 2e-12;
+
+/// Midpoint error as a share of the ngspice value, whose magnitude is taken as at least
+/// MIDPOINT_FLOOR / MIDPOINT_BOUND; it passes at MIDPOINT_BOUND or less.
+pub fn midpoint_error(table: f64, ngspice: f64) -> f64 {
+    (table - ngspice).abs() / ngspice.abs().max(MIDPOINT_FLOOR / MIDPOINT_BOUND)
+}
 
 /// Refinement rounds, window doublings, points per deck and axis length, all counts.
 pub const MAX_ROUNDS:      usize = 8;
@@ -187,10 +197,16 @@ fn midpoint(axis: &[f64], i: usize) -> f64 {
     0.5 * (axis[i] + axis[i + 1])
 }
 
-/// Characterises one arc on the corner's axes, adding points until every midpoint agrees.
-pub fn characterise_arc(setup: &Setup, cell: &Cell, arc: &ArcSpec) -> Result<ArcTable, String> {
-    let mut transitions = setup.corner.transitions.clone();
-    let mut loads       = setup.corner.loads.clone();
+/// Characterises one arc from its starting axes, adding points until every midpoint agrees.
+pub fn characterise_arc(
+    setup: &Setup,
+    cell: &Cell,
+    arc: &ArcSpec,
+    start: &(Vec<f64>, Vec<f64>),
+) -> Result<ArcTable, String> {
+    crate::config::check_axes(&setup.corner.name, &start.0, &start.1)?;
+    let mut transitions = start.0.clone();
+    let mut loads       = start.1.clone();
     let mut known: BTreeMap<Key, (EdgePair, f64)> = BTreeMap::new();
     let mut rounds = 0;
 
@@ -230,7 +246,7 @@ pub fn characterise_arc(setup: &Setup, cell: &Cell, arc: &ArcSpec) -> Result<Arc
                         values.iter().map(|row| row.iter().map(|p| quantity(p, k)).collect()).collect();
                     let table = bilinear(&transitions, &loads, &grid, t, c)?;
                     let ngspice = quantity(&reference, k);
-                    let error = relative_error(table, ngspice);
+                    let error = midpoint_error(table, ngspice);
                     if !(error <= MIDPOINT_BOUND) {
                         let (along_t, along_c) = curvature_terms(&transitions, &loads, &grid, i, j);
                         split_t[i] |= along_t >= 0.5 * along_c;
@@ -464,8 +480,16 @@ mod tests {
 
     #[test]
     fn midpoint_bound_is_three_percent() {
-        assert!(relative_error(1.0301, 1.0) > MIDPOINT_BOUND);
-        assert!(relative_error(1.0299, 1.0) <= MIDPOINT_BOUND);
-        assert!(relative_error(0.9699, 1.0) > MIDPOINT_BOUND);
+        // relative above 66.7 ps, absolute 2 ps below
+        let big = 1e-9;
+        assert!(midpoint_error(1.0301 * big, big) > MIDPOINT_BOUND);
+        assert!(midpoint_error(1.0299 * big, big) <= MIDPOINT_BOUND);
+        assert!(midpoint_error(0.9699 * big, big) > MIDPOINT_BOUND);
+        let small = 10e-12;
+        assert!(midpoint_error(small + 2.01e-12, small) > MIDPOINT_BOUND);
+        assert!(midpoint_error(small + 1.99e-12, small) <= MIDPOINT_BOUND);
+        assert!(midpoint_error(-1.99e-12, 0.0) <= MIDPOINT_BOUND);
+        assert!(midpoint_error(-2.01e-12, 0.0) > MIDPOINT_BOUND);
+        assert!(!(midpoint_error(f64::NAN, small) <= MIDPOINT_BOUND));
     }
 }

@@ -32,11 +32,6 @@ pub fn bilinear(x_axis: &[f64], y_axis: &[f64], values: &[Vec<f64>], x: f64, y: 
     Ok(value)
 }
 
-/// Relative error of `estimate` against `reference`.
-pub fn relative_error(estimate: f64, reference: f64) -> f64 {
-    ((estimate - reference) / reference).abs()
-}
-
 // ---------------------------------------------------------------------------
 // Tests
 // ---------------------------------------------------------------------------

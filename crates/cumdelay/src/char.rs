@@ -38,9 +38,10 @@ pub fn run(config: &Path, build: &Path, corner: &str) -> Result<(), String> {
         .enumerate()
         .flat_map(|(c, cell)| (0..cell.arcs.len()).map(move |a| (c, a)))
         .collect();
+    let starts = context.starting_axes()?;
     let tables: Vec<Result<ArcTable, String>> = jobs
         .par_iter()
-        .map(|&(c, a)| characterise_arc(setup, &context.cells[c], &context.cells[c].arcs[a]))
+        .map(|&(c, a)| characterise_arc(setup, &context.cells[c], &context.cells[c].arcs[a], &starts[c][a]))
         .collect();
     let mut tables = tables.into_iter();
 

@@ -66,6 +66,53 @@ impl Context {
     pub fn library_name(&self) -> String {
         format!("cumdelay__{}", self.corner_name())
     }
+
+    /// Starting axes of every arc of every cell, in the order of `cells` and their arcs:
+    /// the corner's own lists, or the index values of the cell's table in the kit Liberty.
+    pub fn starting_axes(&self) -> Result<Vec<Vec<(Vec<f64>, Vec<f64>)>>, String> {
+        let corner = &self.setup.corner;
+        let Some(kit) = &corner.kit_axes else {
+            return Ok(self
+                .cells
+                .iter()
+                .map(|c| c.arcs.iter().map(|_| (corner.transitions.clone(), corner.loads.clone())).collect())
+                .collect());
+        };
+        let path = self.config.kit_file(kit).map_err(|e| format!("kit axes of {}: {e}", corner.name))?;
+        let library = liberty::read_file(&path).map_err(|e| e.to_string())?;
+        let header = liberty::Header::from_group(&library).map_err(|e| e.to_string())?;
+        let (time, cap) = (header.units.time_unit.si, header.units.capacitive_load_unit.si);
+        self.cells
+            .iter()
+            .map(|cell| {
+                cell.arcs
+                    .iter()
+                    .map(|arc| {
+                        let axes = kit_index(&library, &cell.full, &cell.output, &arc.pin)
+                            .map_err(|e| format!("{}: {e}", path.display()))?;
+                        Ok((axes.0.iter().map(|t| t * time).collect(), axes.1.iter().map(|c| c * cap).collect()))
+                    })
+                    .collect()
+            })
+            .collect()
+    }
+}
+
+/// index_1 and index_2 of the kit's cell_rise table for one arc, in the file's units.
+pub fn kit_index(library: &liberty::Group, cell: &str, output: &str, pin: &str) -> Result<(Vec<f64>, Vec<f64>), String> {
+    let cell_group = library.group("cell", cell).ok_or(format!("no cell {cell}"))?;
+    let pin_group = cell_group.group("pin", output).ok_or(format!("{cell} has no pin {output}"))?;
+    let timing = pin_group
+        .groups("timing")
+        .find(|t| t.optional_text("related_pin").as_deref() == Some(pin))
+        .ok_or(format!("{cell}/{output} has no timing group from {pin}"))?;
+    let table = timing.groups("cell_rise").next().ok_or(format!("{cell} {pin}: no cell_rise table"))?;
+    let index = |name: &str| -> Result<Vec<f64>, String> {
+        let complex = table.require_complex(name).map_err(|e| e.to_string())?;
+        let value = complex.single().map_err(|e| e.to_string())?;
+        value.numbers(complex.line).map_err(|e| e.to_string())
+    };
+    Ok((index("index_1")?, index("index_2")?))
 }
 
 /// Writes JSON through a temporary file and a rename.
@@ -79,4 +126,46 @@ pub fn load<T: DeserializeOwned>(path: &Path, step: &str) -> Result<T, String> {
     let text = std::fs::read_to_string(path)
         .map_err(|e| format!("{}: {e} (run `cumdelay {step}` first)", path.display()))?;
     serde_json::from_str(&text).map_err(|e| format!("{}: {e}", path.display()))
+}
+
+// ---------------------------------------------------------------------------
+// Tests
+// ---------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::kit_index;
+
+    const KIT: &str = r#"library ("nokit") {
+  cell ("c") {
+    pin ("Y") {
+      timing () {
+        related_pin : "B";
+        cell_rise ("t") { index_1 ("0.1, 0.2"); index_2 ("0.001, 0.004, 0.01"); values ("1, 2, 3", "4, 5, 6"); }
+      }
+      timing () {
+        related_pin : "A";
+        cell_rise ("t") { index_1 ("0.01, 0.05, 1.5"); index_2 ("0.0005, 0.3"); values ("1, 2", "3, 4", "5, 6"); }
+      }
+    }
+  }
+}
+"#;
+
+    #[test]
+    fn index_values_of_the_arc_s_own_table() {
+        let library = liberty::parse_str(KIT).unwrap();
+        assert_eq!(kit_index(&library, "c", "Y", "A").unwrap(), (vec![0.01, 0.05, 1.5], vec![0.0005, 0.3]));
+        assert_eq!(kit_index(&library, "c", "Y", "B").unwrap().1, vec![0.001, 0.004, 0.01]);
+    }
+
+    #[test]
+    fn missing_cell_pin_or_arc_fails() {
+        let library = liberty::parse_str(KIT).unwrap();
+        assert!(kit_index(&library, "d", "Y", "A").unwrap_err().contains("no cell d"));
+        assert!(kit_index(&library, "c", "Z", "A").is_err());
+        assert!(kit_index(&library, "c", "Y", "C").unwrap_err().contains("no timing group from C"));
+        let garbled = liberty::parse_str(&KIT.replace("0.05, 1.5", "0.05, x")).unwrap();
+        assert!(kit_index(&garbled, "c", "Y", "A").is_err());
+    }
 }

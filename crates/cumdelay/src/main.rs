@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 
 mod char;
+mod compare;
 mod context;
 mod fit;
 mod mc;
@@ -47,6 +48,20 @@ enum Command {
     Report(ReportArgs),
     /// char, mc, fit, lib and report in turn
     Flow(McArgs),
+    /// Our tables against the kit's, from signoff's reference CSV
+    Compare(CompareArgs),
+}
+
+#[derive(clap::Args, Clone)]
+pub struct CompareArgs {
+    #[command(flatten)]
+    corner: CornerArgs,
+    /// signoff's models/reference.CORNER.csv
+    #[arg(long)]
+    csv: PathBuf,
+    /// Markdown file to write
+    #[arg(long)]
+    out: PathBuf,
 }
 
 #[derive(clap::Args, Clone)]
@@ -98,6 +113,7 @@ fn main() -> ExitCode {
         Command::Lib(args) => write::run(&cli.config, &cli.build, &args.corner),
         Command::Report(args) => report::run(&cli.config, &cli.build, &args.corner.corner, &args.out),
         Command::Flow(args) => flow(&cli, args),
+        Command::Compare(args) => compare::run(&args.corner.corner, &args.csv, &args.out),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,
@@ -110,7 +126,12 @@ fn main() -> ExitCode {
 
 fn flow(cli: &Cli, args: &McArgs) -> Result<(), String> {
     let corner = &args.corner.corner;
+    let monte_carlo = charz::Config::read(&cli.config)?.corner(corner)?.monte_carlo;
     char::run(&cli.config, &cli.build, corner)?;
+    if !monte_carlo {
+        println!("flow {corner}: the corner has monte_carlo = false, so mc, fit and report are not run");
+        return write::run(&cli.config, &cli.build, corner);
+    }
     mc::run(&cli.config, &cli.build, corner, args.samples)?;
     fit::run(&cli.config, &cli.build, corner, false)?;
     write::run(&cli.config, &cli.build, corner)?;

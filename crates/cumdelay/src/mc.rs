@@ -47,6 +47,9 @@ pub fn run(config: &Path, build: &Path, corner: &str, samples: u64) -> Result<()
     let context = Context::new(config, build, corner)?;
     let setup = &context.setup;
     let started = Instant::now();
+    if !setup.corner.monte_carlo {
+        return Err(format!("corner {corner} has monte_carlo = false in the configuration"));
+    }
 
     let fanout: CellChar = load(&context.file("char", FANOUT_CELL), "char")?;
     let pin_cap = fanout.pincap.get(FANOUT_PIN).ok_or("the fanout cell has no pin capacitance")?.mean();

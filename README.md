@@ -15,6 +15,10 @@ embedded default (inv_2 and nand2_1 at `tt_025C_0v30`, 50 mismatch samples) and 
     cargo run --release -p cumdelay -- flow
     cargo test --release --workspace
 
+The 1.8 V library, whose starting axes are the index values of the kit's own
+`tt_025C_1v80` tables, is written by `cargo run --release -p cumdelay -- flow --corner
+tt_025C_1v80`. That corner has no Monte Carlo yet, so it gets no IG file.
+
 The flow is split into subcommands, which read and write `build/`:
 
 | subcommand | reads | writes |
@@ -24,6 +28,7 @@ The flow is split into subcommands, which read and write `build/`:
 | `cumdelay fit` | `build/mc/` | IG, normal and lognormal fits with their CDF figures in `build/fit/CORNER/` |
 | `cumdelay lib` | all of the above, the kit's hd Liberty header | `build/lib/cumdelay__CORNER.lib` and `.ig.json` |
 | `cumdelay report` | `build/fit/` | a markdown report |
+| `cumdelay compare` | signoff's `models/reference.CORNER.csv` | a markdown comparison with the kit's tables |
 
 `--corner` selects a corner of `config/cumdelay.toml`, `--samples` the seed count and
 `--jobs` the number of parallel ngspice runs. Every ngspice result is cached under
@@ -39,7 +44,8 @@ The flow is split into subcommands, which read and write `build/`:
 | OpenSTA (`sta`) and Yosys | read the written Liberty in the tests |
 | `signoff` | the project's sign-off of every library |
 
-`signoff run signoff/cumdelay_0v30.toml` re-simulates the written library and judges it.
+`signoff run signoff/cumdelay_0v30.toml` (and `cumdelay_1v80.toml`) re-simulates the
+written library and judges it.
 Only a run whose last line is SIGNOFF PASS is signed off. `signoff/pending` lists every
 figure, cell, corner, study and fault of the specification that is not met or not built
 yet, and CI prints it.
