@@ -6,7 +6,6 @@ use crate::cell::{ArcSpec, Cell};
 use crate::setup::Setup;
 use crate::table::bilinear;
 use crate::transient::{alter_lines, measure_lines, read_measures, source_lines, EdgePair, Reading, Stimulus};
-use rayon::prelude::*;
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 
@@ -142,8 +141,9 @@ pub fn simulate(
             break;
         }
         let chunks: Vec<&[Stimulus]> = pending.chunks(POINTS_PER_DECK).collect();
+        // decks of one arc run in turn; callers run arcs in parallel
         let readings: Vec<Result<Vec<(Stimulus, Reading)>, String>> = chunks
-            .par_iter()
+            .iter()
             .map(|chunk| {
                 let deck = nominal_deck(setup, cell, arc, chunk)?;
                 let tag  = format!("nominal-{}-{}-{}", setup.corner.name, cell.name, arc.label());

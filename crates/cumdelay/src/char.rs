@@ -31,36 +31,58 @@ pub fn run(config: &Path, build: &Path, corner: &str) -> Result<(), String> {
     let lef     = std::fs::read_to_string(context.config.lef()?).map_err(|e| e.to_string())?;
     let started = Instant::now();
 
-    // every arc of every cell in parallel; each arc's decks run in parallel too
-    let jobs: Vec<(usize, usize)> = context
-        .cells
-        .iter()
-        .enumerate()
-        .flat_map(|(c, cell)| (0..cell.arcs.len()).map(move |a| (c, a)))
-        .collect();
+    // every arc, pin and leakage deck of every cell in one parallel list
+    enum Task {
+        Arc(usize, usize),
+        Pin(usize, usize),
+        Leak(usize),
+    }
+    enum Done {
+        Arc(ArcTable),
+        Pin(String, PinCap),
+        Leak(Vec<LeakageState>),
+    }
+    let mut tasks = Vec::new();
+    for (c, cell) in context.cells.iter().enumerate() {
+        tasks.extend((0..cell.arcs.len()).map(|a| Task::Arc(c, a)));
+        tasks.extend((0..cell.inputs.len()).map(|p| Task::Pin(c, p)));
+        tasks.push(Task::Leak(c));
+    }
     let starts = context.starting_axes()?;
-    let tables: Vec<Result<ArcTable, String>> = jobs
+    let cells = &context.cells;
+    let done: Vec<Result<Done, String>> = tasks
         .par_iter()
-        .map(|&(c, a)| characterise_arc(setup, &context.cells[c], &context.cells[c].arcs[a], &starts[c][a]))
+        .map(|task| match *task {
+            Task::Arc(c, a) => characterise_arc(setup, &cells[c], &cells[c].arcs[a], &starts[c][a]).map(Done::Arc),
+            Task::Pin(c, p) => {
+                let pin = &cells[c].inputs[p];
+                pin_capacitance(setup, &cells[c], pin).map(|cap| Done::Pin(pin.clone(), cap))
+            }
+            Task::Leak(c) => leakage(setup, &cells[c]).map(Done::Leak),
+        })
         .collect();
-    let mut tables = tables.into_iter();
+    let mut done = done.into_iter();
 
     for cell in &context.cells {
-        let pincap = cell
-            .inputs
-            .par_iter()
-            .map(|pin| pin_capacitance(setup, cell, pin).map(|c| (pin.clone(), c)))
-            .collect::<Result<BTreeMap<_, _>, _>>()?;
-        let result = CellChar {
+        let mut result = CellChar {
             cell:     cell.name.clone(),
             full:     cell.full.clone(),
             area:     charz::lef::macro_area(&lef, &cell.full)?,
             function: cell.function_text.clone(),
             output:   cell.output.clone(),
-            pincap,
-            leakage:  leakage(setup, cell)?,
-            arcs:     tables.by_ref().take(cell.arcs.len()).collect::<Result<Vec<_>, _>>()?,
+            pincap:   BTreeMap::new(),
+            leakage:  Vec::new(),
+            arcs:     Vec::new(),
         };
+        for _ in 0..cell.arcs.len() + cell.inputs.len() + 1 {
+            match done.next().ok_or("a task has no result")?? {
+                Done::Arc(table) => result.arcs.push(table),
+                Done::Pin(pin, cap) => {
+                    result.pincap.insert(pin, cap);
+                }
+                Done::Leak(states) => result.leakage = states,
+            }
+        }
 
         for arc in &result.arcs {
             let w = &arc.worst;

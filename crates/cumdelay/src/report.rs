@@ -97,28 +97,30 @@ pub fn run(config: &Path, build: &Path, corner: &str, out: &Path) -> Result<(), 
     }
 
     let _ = writeln!(w, "\n## 3. CDF figures\n");
-    let _ = writeln!(w, "Each fit is judged against the samples it was fitted to. The floor is the median of the same figure for the same family fitted to its own draws of the same size (parametric bootstrap, 400 replicates, fixed seed). The IG average deviation is gated at 0.05. The normal and lognormal columns are comparisons.\n");
-    let _ = writeln!(w, "| cell | arc | output | IG average (floor) | IG pointwise (floor) | IG KS (floor) | normal average | normal pointwise | normal KS | lognormal average | gate |");
-    let _ = writeln!(w, "|---|---|---|---|---|---|---|---|---|---|---|");
+    let _ = writeln!(w, "Each fit is judged against the samples it was fitted to. The floor is the median of the same figure for the same family fitted to its own draws of the same size (parametric bootstrap, 400 replicates, fixed seed). The IG average deviation is gated at 0.05. The normal and lognormal rows are comparisons.\n");
+    let _ = writeln!(w, "| cell | arc | output | fit | average (floor) | pointwise (floor) | KS (floor) | gate |");
+    let _ = writeln!(w, "|---|---|---|---|---|---|---|---|");
     for f in &fits {
-        let _ = writeln!(
-            w,
-            "| {} | {} | {} | {:.4} ({:.4}) | {:.4} ({:.4}) | {:.4} ({:.4}) | {:.4} | {:.4} | {:.4} | {:.4} | {} |",
-            f.cell,
-            f.label,
-            f.output_edge,
-            f.ig.average,
-            f.ig.average_floor,
-            f.ig.pointwise_max,
-            f.ig.pointwise_floor,
-            f.ig.ks,
-            f.ig.ks_floor,
-            f.normal.average,
-            f.normal.pointwise_max,
-            f.normal.ks,
-            f.lognormal.average,
-            if f.passed { "pass" } else { "miss" }
-        );
+        for (family, judged) in [("IG", &f.ig), ("normal", &f.normal), ("lognormal", &f.lognormal)] {
+            let gate = match (family, f.passed) {
+                ("IG", true) => "pass",
+                ("IG", false) => "miss",
+                _ => "comparison",
+            };
+            let _ = writeln!(
+                w,
+                "| {} | {} | {} | {family} | {:.4} ({:.4}) | {:.4} ({:.4}) | {:.4} ({:.4}) | {gate} |",
+                f.cell,
+                f.label,
+                f.output_edge,
+                judged.average,
+                judged.average_floor,
+                judged.pointwise_max,
+                judged.pointwise_floor,
+                judged.ks,
+                judged.ks_floor,
+            );
+        }
     }
     let _ = writeln!(
         w,

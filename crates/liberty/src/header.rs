@@ -96,17 +96,20 @@ pub fn read_header(path: impl AsRef<Path>) -> Result<Header, LibertyError> {
     Header::from_group(&library).map_err(|error| error.in_file(path))
 }
 
+/// Name of the top-level `library` group; any other group is an error.
+pub fn library_name(library: &Group) -> Result<&str, LibertyError> {
+    if library.kind != "library" {
+        return Err(LibertyError::value(
+            library.line,
+            format!("top-level group is `{}`, not `library`", library.kind),
+        ));
+    }
+    library.name().ok_or_else(|| LibertyError::value(library.line, "library group has no name"))
+}
+
 impl Header {
     pub fn from_group(library: &Group) -> Result<Header, LibertyError> {
-        if library.kind != "library" {
-            return Err(LibertyError::value(
-                library.line,
-                format!("top-level group is `{}`, not `library`", library.kind),
-            ));
-        }
-        let name = library
-            .name()
-            .ok_or_else(|| LibertyError::value(library.line, "library group has no name"))?;
+        let name = library_name(library)?;
 
         let technology = match (library.complex("technology"), library.simple("technology")) {
             (Some(complex), _) => complex.single()?.text.clone(),

@@ -24,16 +24,7 @@ pub fn read_tables(path: impl AsRef<Path>) -> Result<Library, LibertyError> {
 }
 
 pub fn library_from_group(library: &Group) -> Result<Library, LibertyError> {
-    if library.kind != "library" {
-        return Err(LibertyError::value(
-            library.line,
-            format!("top-level group is `{}`, not `library`", library.kind),
-        ));
-    }
-    let name = library
-        .name()
-        .ok_or_else(|| LibertyError::value(library.line, "library group has no name"))?
-        .to_string();
+    let name = crate::header::library_name(library)?.to_string();
 
     let units = Units::from_group(library)?;
     let scale = Scale {

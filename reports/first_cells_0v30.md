@@ -35,16 +35,28 @@ Every arc is sampled at the grid point nearest a 5 us input transition and 4 inv
 
 ## 3. CDF figures
 
-Each fit is judged against the samples it was fitted to. The floor is the median of the same figure for the same family fitted to its own draws of the same size (parametric bootstrap, 400 replicates, fixed seed). The IG average deviation is gated at 0.05. The normal and lognormal columns are comparisons.
+Each fit is judged against the samples it was fitted to. The floor is the median of the same figure for the same family fitted to its own draws of the same size (parametric bootstrap, 400 replicates, fixed seed). The IG average deviation is gated at 0.05. The normal and lognormal rows are comparisons.
 
-| cell | arc | output | IG average (floor) | IG pointwise (floor) | IG KS (floor) | normal average | normal pointwise | normal KS | lognormal average | gate |
-|---|---|---|---|---|---|---|---|---|---|---|
-| inv_2 | A | rise | 0.0273 (0.0262) | 0.0492 (0.0532) | 0.0842 (0.0870) | 0.0350 | 0.0516 | 0.1018 | 0.0250 | pass |
-| inv_2 | A | fall | 0.0315 (0.0263) | 0.0761 (0.0543) | 0.0919 (0.0885) | 0.0783 | 0.1449 | 0.1903 | 0.0314 | pass |
-| nand2_1 | A | rise | 0.0186 (0.0264) | 0.0400 (0.0546) | 0.0600 (0.0884) | 0.0506 | 0.0683 | 0.1270 | 0.0168 | pass |
-| nand2_1 | A | fall | 0.0216 (0.0262) | 0.0559 (0.0542) | 0.0746 (0.0881) | 0.0609 | 0.1269 | 0.1489 | 0.0230 | pass |
-| nand2_1 | B | rise | 0.0267 (0.0264) | 0.0519 (0.0538) | 0.0996 (0.0879) | 0.0424 | 0.0983 | 0.0983 | 0.0256 | pass |
-| nand2_1 | B | fall | 0.0208 (0.0262) | 0.0551 (0.0542) | 0.0673 (0.0881) | 0.0622 | 0.1250 | 0.1568 | 0.0223 | pass |
+| cell | arc | output | fit | average (floor) | pointwise (floor) | KS (floor) | gate |
+|---|---|---|---|---|---|---|---|
+| inv_2 | A | rise | IG | 0.0273 (0.0262) | 0.0492 (0.0532) | 0.0842 (0.0870) | pass |
+| inv_2 | A | rise | normal | 0.0350 (0.0255) | 0.0516 (0.0514) | 0.1018 (0.0843) | comparison |
+| inv_2 | A | rise | lognormal | 0.0250 (0.0255) | 0.0472 (0.0514) | 0.0824 (0.0843) | comparison |
+| inv_2 | A | fall | IG | 0.0315 (0.0263) | 0.0761 (0.0543) | 0.0919 (0.0885) | pass |
+| inv_2 | A | fall | normal | 0.0783 (0.0255) | 0.1449 (0.0514) | 0.1903 (0.0843) | comparison |
+| inv_2 | A | fall | lognormal | 0.0314 (0.0255) | 0.0762 (0.0514) | 0.0890 (0.0843) | comparison |
+| nand2_1 | A | rise | IG | 0.0186 (0.0264) | 0.0400 (0.0546) | 0.0600 (0.0884) | pass |
+| nand2_1 | A | rise | normal | 0.0506 (0.0255) | 0.0683 (0.0514) | 0.1270 (0.0843) | comparison |
+| nand2_1 | A | rise | lognormal | 0.0168 (0.0255) | 0.0363 (0.0514) | 0.0541 (0.0843) | comparison |
+| nand2_1 | A | fall | IG | 0.0216 (0.0262) | 0.0559 (0.0542) | 0.0746 (0.0881) | pass |
+| nand2_1 | A | fall | normal | 0.0609 (0.0255) | 0.1269 (0.0514) | 0.1489 (0.0843) | comparison |
+| nand2_1 | A | fall | lognormal | 0.0230 (0.0255) | 0.0583 (0.0514) | 0.0771 (0.0843) | comparison |
+| nand2_1 | B | rise | IG | 0.0267 (0.0264) | 0.0519 (0.0538) | 0.0996 (0.0879) | pass |
+| nand2_1 | B | rise | normal | 0.0424 (0.0255) | 0.0983 (0.0514) | 0.0983 (0.0843) | comparison |
+| nand2_1 | B | rise | lognormal | 0.0256 (0.0255) | 0.0511 (0.0514) | 0.0982 (0.0843) | comparison |
+| nand2_1 | B | fall | IG | 0.0208 (0.0262) | 0.0551 (0.0542) | 0.0673 (0.0881) | pass |
+| nand2_1 | B | fall | normal | 0.0622 (0.0255) | 0.1250 (0.0514) | 0.1568 (0.0843) | comparison |
+| nand2_1 | B | fall | lognormal | 0.0223 (0.0255) | 0.0574 (0.0514) | 0.0698 (0.0843) | comparison |
 
 The reference deliverable reports CDF errors under 2% for its own 45 nm model. That figure comes from another process and another sample size, so it is printed here only as a comparison and judges nothing.
 
