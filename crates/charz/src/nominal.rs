@@ -80,11 +80,6 @@ impl ArcTable {
     pub fn passed(&self) -> bool {
         self.misses.is_empty()
     }
-
-    /// Bilinear estimate of quantity k at a point.
-    pub fn interpolate(&self, k: usize, transition: f64, load: f64) -> Result<f64, String> {
-        bilinear(&self.transitions, &self.loads, &self.grid(k), transition, load)
-    }
 }
 
 // ---------------------------------------------------------------------------
@@ -234,6 +229,9 @@ pub fn characterise_arc(
         // bilinear against ngspice at every midpoint
         let values: Vec<Vec<EdgePair>> =
             transitions.iter().map(|&t| loads.iter().map(|&c| known[&key(t, c)].0).collect()).collect();
+        let grids: Vec<Vec<Vec<f64>>> = (0..QUANTITIES.len())
+            .map(|k| values.iter().map(|row| row.iter().map(|p| quantity(p, k)).collect()).collect())
+            .collect();
         let mut checked = Vec::new();
         let mut split_t = vec![false; transitions.len() - 1];
         let mut split_c = vec![false; loads.len() - 1];
@@ -241,14 +239,12 @@ pub fn characterise_arc(
             for j in 0..loads.len() - 1 {
                 let (t, c) = (midpoint(&transitions, i), midpoint(&loads, j));
                 let reference = known[&key(t, c)].0;
-                for k in 0..4 {
-                    let grid: Vec<Vec<f64>> =
-                        values.iter().map(|row| row.iter().map(|p| quantity(p, k)).collect()).collect();
-                    let table = bilinear(&transitions, &loads, &grid, t, c)?;
+                for (k, grid) in grids.iter().enumerate() {
+                    let table = bilinear(&transitions, &loads, grid, t, c)?;
                     let ngspice = quantity(&reference, k);
                     let error = midpoint_error(table, ngspice);
                     if !(error <= MIDPOINT_BOUND) {
-                        let (along_t, along_c) = curvature_terms(&transitions, &loads, &grid, i, j);
+                        let (along_t, along_c) = curvature_terms(&transitions, &loads, grid, i, j);
                         split_t[i] |= along_t >= 0.5 * along_c;
                         split_c[j] |= along_c >= 0.5 * along_t;
                     }

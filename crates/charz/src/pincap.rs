@@ -5,7 +5,7 @@
 use crate::cell::Cell;
 use crate::nominal::MAX_DOUBLINGS;
 use crate::setup::{num, Setup};
-use crate::transient::{source_lines, Stimulus, SETTLE_SHARE};
+use crate::transient::{level_lines, source_lines, unsettled, Stimulus};
 use serde::{Deserialize, Serialize};
 
 /// Charge drawn from an input's source over its rising and falling ramps, over the swing.
@@ -33,9 +33,8 @@ pub fn pincap_deck(setup: &Setup, cell: &Cell, pin: &str, stimulus: &Stimulus) -
         stimulus.tran(),
         format!("meas tran q_rise integ i(v{net}) from=0 to={}", num(stimulus.second_edge())),
         format!("meas tran q_fall integ i(v{net}) from={} to={}", num(stimulus.second_edge()), num(stimulus.last_reading())),
-        format!("meas tran y1 find v({output}) at={}", num(stimulus.second_edge())),
-        format!("meas tran y2 find v({output}) at={}", num(stimulus.last_reading())),
     ];
+    let analyses: Vec<String> = analyses.into_iter().chain(level_lines(&output, stimulus, "pin")).collect();
     let mut values = setup.deck_values(cell, &corner.section);
     values.extend([
         ("pin", pin.to_string()),
@@ -51,7 +50,6 @@ pub fn pin_capacitance(setup: &Setup, cell: &Cell, pin: &str) -> Result<PinCap, 
     let transition = corner.reference_transition;
     let mut window = corner.window(0.0, setup.ramp(transition));
     let arc = cell.arcs_of(pin).into_iter().next().ok_or(format!("{}: pin {pin} has no arc", cell.name))?;
-    let rail_one = if arc.output_starts_high() { 0.0 } else { corner.vdd };
 
     for _ in 0..=MAX_DOUBLINGS {
         let stimulus = Stimulus::new(setup, transition, 0.0, window);
@@ -60,13 +58,11 @@ pub fn pin_capacitance(setup: &Setup, cell: &Cell, pin: &str) -> Result<PinCap, 
             .runner
             .run(&format!("pincap-{}-{}-{pin}", corner.name, cell.name), &deck)
             .map_err(|e| e.to_string())?;
-        let get = |name: &str| out.get(name).map_err(|e| e.to_string());
-        let (y1, y2) = (get("y1")?, get("y2")?);
-        let tol = SETTLE_SHARE * corner.vdd;
-        if (y1 - rail_one).abs() > tol || (y2 - (corner.vdd - rail_one)).abs() > tol {
+        if unsettled(setup, arc, &out, "pin")?.is_some() {
             window *= 2.0;
             continue;
         }
+        let get = |name: &str| out.get(name).map_err(|e| e.to_string());
         // the source's current is negative while it charges the pin
         let rise = -get("q_rise")? / corner.vdd;
         let fall = get("q_fall")? / corner.vdd;

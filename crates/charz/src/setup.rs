@@ -4,7 +4,7 @@
 
 use crate::config::Corner;
 use ngspice::Runner;
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 
 /// Delay and slew thresholds as shares of the supply, from the Liberty header.
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -37,10 +37,6 @@ impl Setup {
     pub fn template(&self, name: &str) -> Result<String, String> {
         let path = self.decks.join(name);
         std::fs::read_to_string(&path).map_err(|e| format!("deck template {}: {e}", path.display()))
-    }
-
-    pub fn models_path(&self) -> &Path {
-        &self.models
     }
 
     /// Template values every deck shares: corner, kit files, supply and the cell instance.

@@ -131,9 +131,34 @@ pub fn measure_lines(setup: &Setup, cell: &Cell, arc: &ArcSpec, stimulus: &Stimu
             "meas tran {prefix}_s{edge} trig v({output}) val={from} {o}=1 targ v({output}) val={to} {o}=1"
         ));
     }
-    lines.push(format!("meas tran {prefix}_y1 find v({output}) at={}", num(stimulus.second_edge())));
-    lines.push(format!("meas tran {prefix}_y2 find v({output}) at={}", num(stimulus.last_reading())));
+    lines.extend(level_lines(&output, stimulus, prefix));
     lines
+}
+
+/// .meas lines of the output level where the second edge starts and at the end.
+pub fn level_lines(output: &str, stimulus: &Stimulus, prefix: &str) -> [String; 2] {
+    [
+        format!("meas tran {prefix}_y1 find v({output}) at={}", num(stimulus.second_edge())),
+        format!("meas tran {prefix}_y2 find v({output}) at={}", num(stimulus.last_reading())),
+    ]
+}
+
+/// The first output edge not within SETTLE_SHARE of its new rail, from `level_lines`.
+pub fn unsettled(setup: &Setup, arc: &ArcSpec, output: &Output, prefix: &str) -> Result<Option<Reading>, String> {
+    let vdd = setup.corner.vdd;
+    let tol = SETTLE_SHARE * vdd;
+    let y1  = output.get(&format!("{prefix}_y1")).map_err(|e| e.to_string())?;
+    let y2  = output.get(&format!("{prefix}_y2")).map_err(|e| e.to_string())?;
+    let first_rises = !arc.output_starts_high();
+    let rail = |rises: bool| if rises { vdd } else { 0.0 };
+
+    if (y1 - rail(first_rises)).abs() > tol {
+        return Ok(Some(Reading::Unsettled { edge: 1, level: y1 }));
+    }
+    if (y2 - rail(!first_rises)).abs() > tol {
+        return Ok(Some(Reading::Unsettled { edge: 2, level: y2 }));
+    }
+    Ok(None)
 }
 
 /// Outcome of one transient's measurements.
@@ -147,19 +172,10 @@ pub enum Reading {
 
 /// Reads the measurements written by `measure_lines`.
 pub fn read_measures(setup: &Setup, arc: &ArcSpec, output: &Output, prefix: &str) -> Result<Reading, String> {
-    let vdd  = setup.corner.vdd;
-    let tol  = SETTLE_SHARE * vdd;
-    let y1   = output.get(&format!("{prefix}_y1")).map_err(|e| e.to_string())?;
-    let y2   = output.get(&format!("{prefix}_y2")).map_err(|e| e.to_string())?;
+    if let Some(reading) = unsettled(setup, arc, output, prefix)? {
+        return Ok(reading);
+    }
     let first_rises = !arc.output_starts_high();
-    let rail = |rises: bool| if rises { vdd } else { 0.0 };
-
-    if (y1 - rail(first_rises)).abs() > tol {
-        return Ok(Reading::Unsettled { edge: 1, level: y1 });
-    }
-    if (y2 - rail(!first_rises)).abs() > tol {
-        return Ok(Reading::Unsettled { edge: 2, level: y2 });
-    }
 
     let value = |name: String| output.get(&name).map_err(|e| e.to_string());
     let one = Edge { delay: value(format!("{prefix}_d1"))?, slew: value(format!("{prefix}_s1"))? };

@@ -38,10 +38,6 @@ impl Device {
     pub fn instance_path(&self, x: &str) -> String {
         format!("m.{}.{}.m{}", x.to_ascii_lowercase(), self.name.to_ascii_lowercase(), self.model)
     }
-
-    pub fn is_pfet(&self) -> bool {
-        self.model.contains("pfet")
-    }
 }
 
 /// A subcircuit: its ports in order and its transistors.
