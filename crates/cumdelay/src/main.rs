@@ -9,6 +9,7 @@ mod fit;
 mod mc;
 mod pending;
 mod report;
+mod tables;
 mod write;
 
 use clap::{Parser, Subcommand};
@@ -50,6 +51,24 @@ enum Command {
     Flow(McArgs),
     /// Our tables against the kit's, from signoff's reference CSV
     Compare(CompareArgs),
+    /// Device tables from ngspice sweeps, and their check against operating points
+    Tables(TablesCli),
+}
+
+#[derive(clap::Args, Clone)]
+pub struct TablesCli {
+    /// Corners whose temperature and range need tables (default: every configured corner)
+    #[arg(long = "corner")]
+    corners: Vec<String>,
+    /// Kit cells whose device sizes need tables (default: the configured cells)
+    #[arg(long = "cell")]
+    cells: Vec<String>,
+    /// Compare lookups with ngspice operating points at the committed check points
+    #[arg(long)]
+    check: bool,
+    /// Markdown report to write
+    #[arg(long)]
+    report: Option<PathBuf>,
 }
 
 #[derive(clap::Args, Clone)]
@@ -114,6 +133,16 @@ fn main() -> ExitCode {
         Command::Report(args) => report::run(&cli.config, &cli.build, &args.corner.corner, &args.out),
         Command::Flow(args) => flow(&cli, args),
         Command::Compare(args) => compare::run(&args.corner.corner, &args.csv, &args.out),
+        Command::Tables(args) => tables::run(
+            &cli.config,
+            &cli.build,
+            &tables::TablesArgs {
+                corners: &args.corners,
+                cells:   &args.cells,
+                check:   args.check,
+                report:  args.report.as_deref(),
+            },
+        ),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,

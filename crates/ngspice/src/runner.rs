@@ -31,13 +31,20 @@ impl Runner {
         if let Some(text) = self.cache.load(deck)? {
             return parse(tag, &text);
         }
-        let text   = self.simulate(tag, deck)?;
+        let (text, _) = self.simulate(tag, deck)?;
         let output = parse(tag, &text)?;
         self.cache.store(deck, &text)?;
         Ok(output)
     }
 
-    fn simulate(&self, tag: &str, deck: &str) -> Result<String, Error> {
+    /// Output of a new batch run that is not cached, with the run's folder, for decks
+    /// whose results are files the run writes there.
+    pub fn run_in_folder(&self, tag: &str, deck: &str) -> Result<(Output, PathBuf), Error> {
+        let (text, folder) = self.simulate(tag, deck)?;
+        Ok((parse(tag, &text)?, folder))
+    }
+
+    fn simulate(&self, tag: &str, deck: &str) -> Result<(String, PathBuf), Error> {
         let key    = deck_key(deck);
         let folder = self.run_root.join(format!("{tag}-{}", &key[..12]));
         let _ = fs::remove_dir_all(&folder);
@@ -63,6 +70,6 @@ impl Runner {
                 line: format!("exit status {}; last line: {last}", result.status),
             });
         }
-        Ok(text)
+        Ok((text, folder))
     }
 }

@@ -1,0 +1,273 @@
+// ---------------------------------------------------------------------------
+// tables.rs : device tables of the listed cells and their check
+// ---------------------------------------------------------------------------
+
+use crate::pending::read_keys;
+use charz::Config;
+use devtab::check::{read_points, Checked, Quantity, BINS};
+use devtab::{DeviceSize, Range, Store, TableSpec};
+use ngspice::Runner;
+use rayon::prelude::*;
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+
+/// What `cumdelay tables` was asked for.
+pub struct TablesArgs<'a> {
+    pub corners: &'a [String],
+    pub cells:   &'a [String],
+    pub check:   bool,
+    pub report:  Option<&'a Path>,
+}
+
+/// Key of a table whose check misses a bound.
+pub fn table_key(spec: &TableSpec) -> String {
+    let d = &spec.device;
+    let short = d.model.trim_start_matches("sky130_fd_pr__");
+    format!(
+        "cumdelay:tables:{short}_{}_{}/{}C/{}",
+        devtab::table::microns(d.w),
+        devtab::table::microns(d.l),
+        spec.temp,
+        spec.range.name()
+    )
+}
+
+/// Every distinct device size of the named kit cells, in model, W, L order.
+pub fn device_sizes(config: &Config, cells: &[String]) -> Result<Vec<DeviceSize>, String> {
+    let netlist = config.netlist()?;
+    let text = std::fs::read_to_string(&netlist).map_err(|e| format!("{}: {e}", netlist.display()))?;
+    let mut sizes: Vec<DeviceSize> = Vec::new();
+    for cell in cells {
+        let full = format!("{}{cell}", config.kit.prefix);
+        let subckt = spice::read_subckt(&text, &full).map_err(|e| e.to_string())?;
+        for device in &subckt.devices {
+            let size = DeviceSize { model: device.model.clone(), w: device.w * 1e-6, l: device.l * 1e-6 };
+            if !sizes.contains(&size) {
+                sizes.push(size);
+            }
+        }
+    }
+    sizes.sort_by(|a, b| (&a.model, a.w, a.l).partial_cmp(&(&b.model, b.w, b.l)).expect("finite sizes"));
+    Ok(sizes)
+}
+
+pub fn run(config_path: &Path, build: &Path, args: &TablesArgs) -> Result<(), String> {
+    let config = Config::read(config_path)?;
+    let cells: Vec<String> = if args.cells.is_empty() {
+        config.cell.iter().map(|c| c.name.clone()).collect()
+    } else {
+        args.cells.to_vec()
+    };
+    let corners: Vec<String> = if args.corners.is_empty() {
+        config.corner.iter().map(|c| c.name.clone()).collect()
+    } else {
+        args.corners.to_vec()
+    };
+    let sizes = device_sizes(&config, &cells)?;
+
+    // one table per size, temperature, section and range
+    let mut specs: Vec<TableSpec> = Vec::new();
+    for name in &corners {
+        let corner = config.corner(name)?;
+        for device in &sizes {
+            let spec = TableSpec {
+                device:  device.clone(),
+                temp:    corner.temp,
+                section: corner.section.clone(),
+                range:   Range::for_supply(corner.vdd),
+            };
+            if !specs.contains(&spec) {
+                specs.push(spec);
+            }
+        }
+    }
+
+    let runner = Runner::new(build.join("run"), build.join("cache"));
+    let store = Store::new(&config.models()?, Path::new("decks"), runner, &build.join("cache").join("tables"));
+    println!("tables: {} tables for {} sizes of {}", specs.len(), sizes.len(), cells.join(", "));
+
+    let results: Vec<Result<Row, String>> = specs
+        .par_iter()
+        .map(|spec| {
+            let built = store.table(spec).map_err(|e| e.to_string())?;
+            println!(
+                "tables: {} {} points, {:.1} s sweep{}, {:.1} MB",
+                spec.label(),
+                built.table.points(),
+                built.seconds,
+                if built.swept { "" } else { " (from the cache)" },
+                built.bytes as f64 / 1e6
+            );
+            let checked = if args.check {
+                let points = read_points(&check_points(spec.range)).map_err(|e| e.to_string())?;
+                let checked = store.check(&built.table, &points).map_err(|e| e.to_string())?;
+                if built.table.outside_count() > 0 {
+                    return Err(format!("{}: {} lookups fell outside the table", spec.label(), built.table.outside_count()));
+                }
+                Some(checked)
+            } else {
+                None
+            };
+            Ok(Row { spec: spec.clone(), points: built.table.points(), seconds: built.seconds, bytes: built.bytes, checked })
+        })
+        .collect();
+    let rows: Vec<Row> = results.into_iter().collect::<Result<_, _>>()?;
+
+    let mut text = String::new();
+    for row in &rows {
+        if let Some(checked) = &row.checked {
+            text.push_str(&check_text(checked));
+        }
+    }
+    print!("{text}");
+    if let Some(path) = args.report {
+        let report = report(&rows, &cells, &corners, args.check);
+        ngspice::cache::write_atomic(path, &report).map_err(|e| e.to_string())?;
+        println!("tables: wrote {}", path.display());
+    }
+
+    // a miss fails unless its table stands on the pending list by name
+    if args.check {
+        let pending = read_keys(Path::new("signoff/pending"))?;
+        let mut unlisted = Vec::new();
+        for row in &rows {
+            let checked = row.checked.as_ref().expect("checked");
+            let key = table_key(&row.spec);
+            if !checked.passes() {
+                if pending.contains(&key) {
+                    println!("tables: {key} misses and stands on signoff/pending");
+                } else {
+                    unlisted.push(key);
+                }
+            } else if pending.contains(&key) {
+                return Err(format!("{key} passes; remove its row from signoff/pending"));
+            }
+        }
+        if !unlisted.is_empty() {
+            return Err(format!("table check misses its bounds: {}", unlisted.join(", ")));
+        }
+        println!("tables: every table check passes or stands on signoff/pending");
+    }
+    Ok(())
+}
+
+/// Committed check points of a range.
+pub fn check_points(range: Range) -> PathBuf {
+    PathBuf::from("tests/cases/tables").join(format!("check_{}.csv", range.name()))
+}
+
+struct Row {
+    spec:    TableSpec,
+    points:  usize,
+    seconds: f64,
+    bytes:   u64,
+    checked: Option<Checked>,
+}
+
+fn bin_labels() -> Vec<String> {
+    let mut labels = Vec::new();
+    let mut low = 0.0;
+    for edge in BINS {
+        labels.push(format!("{low}-{edge}"));
+        low = edge;
+    }
+    labels.push(format!(">{low}"));
+    labels
+}
+
+fn quantity_line(q: &Quantity) -> String {
+    let (worst, at) = q.worst();
+    let counts: Vec<String> = q.histogram().iter().map(|c| c.to_string()).collect();
+    format!(
+        "  {:<6} worst {:>9.4}% {:<8} (bound {}%, point {at:>3})  histogram {}  {}\n",
+        q.name,
+        100.0 * worst,
+        q.scale,
+        100.0 * q.bound,
+        counts.join(" "),
+        if q.passes() { "pass" } else { "MISS" }
+    )
+}
+
+fn check_text(checked: &Checked) -> String {
+    let mut text = format!(
+        "table check {}: {} points, histogram bins in multiples of the bound: {}\n",
+        checked.label,
+        checked.points.len(),
+        bin_labels().join(", ")
+    );
+    for q in &checked.quantities {
+        text.push_str(&quantity_line(q));
+    }
+    let worst_cgg = checked.cgg.iter().cloned().fold(0.0, f64::max);
+    let _ = writeln!(text, "  cgg    worst {:>9.4}% of value (from the gate charge's slope, printed only)", 100.0 * worst_cgg);
+    text
+}
+
+fn report(rows: &[Row], cells: &[String], corners: &[String], checked: bool) -> String {
+    let mut text = String::new();
+    let command = format!(
+        "cumdelay tables --check --cell {} --corner {}",
+        cells.join(" --cell "),
+        corners.join(" --corner ")
+    );
+    let _ = writeln!(text, "# Device tables\n");
+    let _ = writeln!(
+        text,
+        "This report was written by `{command} --report reports/device_tables.md`. Sweep times are \
+         wall times of one ngspice process each, with the model load, measured when the table was \
+         swept. Errors compare cubic table lookups with ngspice operating points at the committed \
+         check points of each range, which lie off every axis and off its half step.\n"
+    );
+    let _ = writeln!(text, "## 1. Tables\n\nThe table below lists every table with its size and cost.\n");
+    let _ = writeln!(text, "| device | temperature | range | points | sweep time | file size |");
+    let _ = writeln!(text, "|---|---|---|---|---|---|");
+    for row in rows {
+        let _ = writeln!(
+            text,
+            "| {} | {} C | {} | {} | {:.1} s | {:.1} MB |",
+            row.spec.device.label(),
+            row.spec.temp,
+            row.spec.range.name(),
+            row.points,
+            row.seconds,
+            row.bytes as f64 / 1e6
+        );
+    }
+    if !checked {
+        return text;
+    }
+    let _ = writeln!(
+        text,
+        "\n## 2. Worst errors\n\nThe table below gives the worst error of each quantity over the check points. \
+         Currents (id, ibd, ibs) are judged as a share of ngspice's value against 1%, and charges (qg, qd, qs) \
+         as a share of the charge's range over the table against 0.5%. The junction capacitances (capbd, capbs), \
+         the slopes of the integrated junction charges, are judged as a share of ngspice's value against 0.5%.\n"
+    );
+    let names: Vec<String> = rows[0].checked.as_ref().map(|c| c.quantities.iter().map(|q| q.name.clone()).collect()).unwrap_or_default();
+    let _ = writeln!(text, "| device | range | {} | verdict |", names.join(" | "));
+    let _ = writeln!(text, "|---|---|{}---|", "---|".repeat(names.len()));
+    for row in rows {
+        let checked = row.checked.as_ref().expect("checked");
+        let cells: Vec<String> = checked.quantities.iter().map(|q| format!("{:.3}%", 100.0 * q.worst().0)).collect();
+        let _ = writeln!(
+            text,
+            "| {} | {} | {} | {} |",
+            row.spec.device.label(),
+            row.spec.range.name(),
+            cells.join(" | "),
+            if checked.passes() { "pass" } else { "miss" }
+        );
+    }
+    let _ = writeln!(
+        text,
+        "\n## 3. Histograms\n\nEach line counts the check points whose error falls in the bins {} of the bound.\n",
+        bin_labels().join(", ")
+    );
+    let _ = writeln!(text, "```");
+    for row in rows {
+        text.push_str(&check_text(row.checked.as_ref().expect("checked")));
+    }
+    let _ = writeln!(text, "```");
+    text
+}

@@ -1,0 +1,434 @@
+// ---------------------------------------------------------------------------
+// table.rs : device tables, cubic lookup and terminal evaluation
+// ---------------------------------------------------------------------------
+
+use crate::axis::{Axis, Weights};
+use crate::range::Range;
+use crate::Error;
+use std::sync::atomic::{AtomicU64, Ordering};
+
+// ---------------------------------------------------------------------------
+// Columns
+// ---------------------------------------------------------------------------
+
+/// Quantities stored at every point of the four axes, in file order.
+pub const COLUMNS: [&str; 7] = ["idn", "isub", "ibd", "ibs", "qg", "qd", "qs"];
+pub const UNITS:   [&str; 7] = ["A", "A", "A", "A", "C", "C", "C"];
+pub const WIDTH:   usize     = COLUMNS.len();
+
+/// Quantities stored at every node of the two junction axes, in file order.
+pub const JUNCTION_COLUMNS: [&str; 4] = ["ibd", "ibs", "qjd", "qjs"];
+pub const JUNCTION_UNITS:   [&str; 4] = ["A", "A", "C", "C"];
+pub const JUNCTION_WIDTH:   usize     = JUNCTION_COLUMNS.len();
+
+pub const ID:   usize = 0;
+pub const ISUB: usize = 1;
+pub const IBD:  usize = 2;
+pub const IBS:  usize = 3;
+pub const QG:   usize = 4;
+pub const QD:   usize = 5;
+pub const QS:   usize = 6;
+
+/// Terminal order of every four-element array: drain, gate, source, bulk.
+pub const DRAIN:  usize = 0;
+pub const GATE:   usize = 1;
+pub const SOURCE: usize = 2;
+pub const BULK:   usize = 3;
+
+// ---------------------------------------------------------------------------
+// Request
+// ---------------------------------------------------------------------------
+
+/// One transistor model and size; W and L in metres.
+#[derive(Debug, Clone, PartialEq)]
+pub struct DeviceSize {
+    pub model: String,
+    pub w:     f64,
+    pub l:     f64,
+}
+
+impl DeviceSize {
+    pub fn is_pfet(&self) -> bool {
+        self.model.contains("pfet")
+    }
+
+    /// +1 for an nfet, -1 for a pfet.
+    pub fn polarity(&self) -> f64 {
+        if self.is_pfet() {
+            -1.0
+        } else {
+            1.0
+        }
+    }
+
+    /// Short name, e.g. nfet_01v8 0.65/0.15.
+    pub fn label(&self) -> String {
+        let short = self.model.strip_prefix("sky130_fd_pr__").unwrap_or(&self.model);
+        format!("{short} {}/{}", microns(self.w), microns(self.l))
+    }
+}
+
+/// A length in metres as microns, e.g. 0.65.
+pub fn microns(metres: f64) -> String {
+    let um = (metres * 1e6 * 1e6).round() / 1e6;
+    format!("{um}")
+}
+
+/// What one table is built for.
+#[derive(Debug, Clone, PartialEq)]
+pub struct TableSpec {
+    pub device:  DeviceSize,
+    pub temp:    f64,
+    pub section: String,
+    pub range:   Range,
+}
+
+impl TableSpec {
+    pub fn label(&self) -> String {
+        format!("{} {} C {} {}", self.device.label(), self.temp, self.section, self.range.name())
+    }
+
+    /// kT/q at the table's temperature, with ngspice's constants.
+    pub fn thermal_voltage(&self) -> f64 {
+        const BOLTZMANN: f64 = 1.38064852e-23;
+        const CHARGE:    f64 = 1.6021766208e-19;
+        BOLTZMANN * (self.temp + 273.15) / CHARGE
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Table
+// ---------------------------------------------------------------------------
+
+/// One piece of the junction tables: drain and source junction currents and charges
+/// against the junction's own voltage (bulk minus drain or source, nfet signs).
+#[derive(Debug, Clone, PartialEq)]
+pub struct Junction {
+    pub axis:   Axis,
+    /// JUNCTION_WIDTH values per node.
+    pub values: Vec<f64>,
+}
+
+/// A device table in memory. Column `ID` holds ln(idn); columns `IBD` and `IBS` hold
+/// each junction's own voltage, at which the junction curve gives the stored current;
+/// the other columns hold their SI values.
+#[derive(Debug)]
+pub struct Table {
+    pub spec:     TableSpec,
+    pub key:      String,
+    pub thermal:  f64,
+    pub axes:     [Axis; 4],
+    /// WIDTH values per point, vgs fastest, then vds, vbs and the shift.
+    pub data:     Vec<f64>,
+    /// Reverse piece (up to 0 V) and forward piece (from 0 V).
+    pub junction: [Junction; 2],
+    outside:      AtomicU64,
+}
+
+/// Values and voltage gradients at one bias, in table orientation (vds >= 0, nfet signs).
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Point {
+    /// id, isub, ibd, ibs, qg, qd, qs
+    pub value: [f64; WIDTH],
+    /// d/dvgs, d/dvds, d/dvbs of each value
+    pub grad:  [[f64; 3]; WIDTH],
+}
+
+/// Currents into the device and terminal charges, with their Jacobians by terminal voltage.
+#[derive(Debug, Clone, Copy, PartialEq, Default)]
+pub struct Terminals {
+    pub current:  [f64; 4],
+    pub charge:   [f64; 4],
+    pub dcurrent: [[f64; 4]; 4],
+    pub dcharge:  [[f64; 4]; 4],
+}
+
+impl Table {
+    /// Table from stored columns, which are transformed for interpolation: idn to its log
+    /// and each junction current to the junction voltage that gives it.
+    pub fn new(
+        spec: TableSpec,
+        key: String,
+        thermal: f64,
+        axes: [Axis; 4],
+        mut data: Vec<f64>,
+        junction: [Junction; 2],
+    ) -> Result<Table, Error> {
+        let points: usize = axes.iter().map(Axis::len).product();
+        if data.len() != points * WIDTH {
+            return Err(Error::Table(format!("{}: {} values for {} points", spec.label(), data.len(), points)));
+        }
+        for piece in &junction {
+            if piece.values.len() != piece.axis.len() * JUNCTION_WIDTH {
+                return Err(Error::Table(format!(
+                    "{}: {} junction values for {} nodes",
+                    spec.label(),
+                    piece.values.len(),
+                    piece.axis.len()
+                )));
+            }
+        }
+        let junction_values = junction.iter().flat_map(|j| j.values.iter());
+        if let Some(k) = data.iter().chain(junction_values).position(|v| !v.is_finite()) {
+            return Err(Error::Table(format!("{}: value {k} is not a number", spec.label())));
+        }
+
+        // drain and source exchange assumes one junction curve for both
+        for piece in &junction {
+            for row in piece.values.chunks_exact(JUNCTION_WIDTH) {
+                if (row[0] - row[1]).abs() > 1e-9 * row[0].abs().max(1e-30) || (row[2] - row[3]).abs() > 1e-9 * row[2].abs().max(1e-30) {
+                    return Err(Error::Table(format!(
+                        "{}: drain and source junctions differ ({:e} A against {:e} A), so drain and source cannot be exchanged",
+                        spec.label(),
+                        row[0],
+                        row[1]
+                    )));
+                }
+            }
+        }
+
+        let mut table = Table { spec, key, thermal, axes, data: Vec::new(), junction, outside: AtomicU64::new(0) };
+        for (k, row) in data.chunks_exact_mut(WIDTH).enumerate() {
+            let [g, d, b, s] = point_indices(&table.axes, k);
+            let (vgs, vds, vbs) = (table.axes[0].values[g], table.axes[1].values[d], table.axes[2].values[b]);
+            let at = || format!("vgs {vgs} vds {vds} vbs {vbs} shift {}", table.axes[3].values[s]);
+            if row[ID] <= 0.0 {
+                return Err(Error::Table(format!(
+                    "{}: channel current {:e} A is not positive at {}",
+                    table.spec.label(),
+                    row[ID],
+                    at()
+                )));
+            }
+            row[ID] = row[ID].ln();
+            row[IBD] = table.junction_voltage(row[IBD], vbs - vds).map_err(|e| Error::Table(format!("{e} at {}", at())))?;
+            row[IBS] = table.junction_voltage(row[IBS], vbs).map_err(|e| Error::Table(format!("{e} at {}", at())))?;
+        }
+        table.data = data;
+        Ok(table)
+    }
+
+    pub fn points(&self) -> usize {
+        self.axes.iter().map(Axis::len).product()
+    }
+
+    /// Lookups that fell outside the table since it was loaded.
+    pub fn outside_count(&self) -> u64 {
+        self.outside.load(Ordering::Relaxed)
+    }
+
+    /// Stored columns with the transforms undone, for writing.
+    pub fn stored_columns(&self) -> Result<Vec<f64>, Error> {
+        let mut data = self.data.clone();
+        for row in data.chunks_exact_mut(WIDTH) {
+            row[ID] = row[ID].exp();
+            row[IBD] = self.junction(row[IBD])?.0[0];
+            row[IBS] = self.junction(row[IBS])?.0[0];
+        }
+        Ok(data)
+    }
+
+    fn outside_error(&self, what: &str, value: f64, low: f64, high: f64) -> Error {
+        self.outside.fetch_add(1, Ordering::Relaxed);
+        Error::Outside(format!("{}: {what} {value} V lies outside {low} .. {high} V", self.spec.label()))
+    }
+
+    /// Cubic lookup at vds >= 0 in table orientation; outside the table it counts and fails.
+    /// Columns `IBD` and `IBS` return junction voltages, not currents.
+    pub fn lookup(&self, vgs: f64, vds: f64, vbs: f64, shift: f64) -> Result<Point, Error> {
+        let at = [vgs, vds, vbs, shift];
+        let mut w = [Weights { start: 0, value: [0.0; 4], slope: [0.0; 4] }; 4];
+        for i in 0..4 {
+            let axis = &self.axes[i];
+            w[i] = match axis.weights(at[i]) {
+                Some(weights) => weights,
+                None => return Err(self.outside_error(&axis.name, at[i], axis.first(), axis.last())),
+            };
+        }
+
+        let n = [self.axes[0].len(), self.axes[1].len(), self.axes[2].len()];
+        let stride = [WIDTH, WIDTH * n[0], WIDTH * n[0] * n[1], WIDTH * n[0] * n[1] * n[2]];
+        let mut value = [0.0; WIDTH];
+        let mut grad  = [[0.0; 3]; WIDTH];
+
+        for a in 0..4 {
+            let wa = w[3].value[a];
+            if wa == 0.0 {
+                continue;
+            }
+            for b in 0..4 {
+                let wab = wa * w[2].value[b];
+                let dab = wa * w[2].slope[b];
+                for c in 0..4 {
+                    let wabc   = wab * w[1].value[c];
+                    let dabc_d = wab * w[1].slope[c];
+                    let dabc_b = dab * w[1].value[c];
+                    let base = (w[3].start + a) * stride[3]
+                        + (w[2].start + b) * stride[2]
+                        + (w[1].start + c) * stride[1]
+                        + w[0].start * stride[0];
+                    for d in 0..4 {
+                        let row = &self.data[base + d * WIDTH..base + (d + 1) * WIDTH];
+                        let wv = wabc * w[0].value[d];
+                        let wg = wabc * w[0].slope[d];
+                        let wd = dabc_d * w[0].value[d];
+                        let wb = dabc_b * w[0].value[d];
+                        for q in 0..WIDTH {
+                            value[q]   += wv * row[q];
+                            grad[q][0] += wg * row[q];
+                            grad[q][1] += wd * row[q];
+                            grad[q][2] += wb * row[q];
+                        }
+                    }
+                }
+            }
+        }
+
+        // channel current from its transform
+        let idn    = value[ID].exp();
+        let decay  = (-vds / self.thermal).exp();
+        let id     = idn * (1.0 - decay);
+        let dln    = grad[ID];
+        value[ID]  = id;
+        grad[ID]   = [id * dln[0], id * dln[1] + idn * decay / self.thermal, id * dln[2]];
+        Ok(Point { value, grad })
+    }
+
+    /// Junction quantities (ibd, ibs, qjd, qjs) and their slopes at the junction's own
+    /// voltage `vj` (bulk minus drain or source, nfet signs); the sign of `vj` picks the piece.
+    pub fn junction(&self, vj: f64) -> Result<([f64; JUNCTION_WIDTH], [f64; JUNCTION_WIDTH]), Error> {
+        let piece = if vj <= 0.0 { &self.junction[0] } else { &self.junction[1] };
+        let Some(w) = piece.axis.weights(vj) else {
+            return Err(self.outside_error("junction voltage", vj, self.junction[0].axis.first(), self.junction[1].axis.last()));
+        };
+        let mut value = [0.0; JUNCTION_WIDTH];
+        let mut slope = [0.0; JUNCTION_WIDTH];
+        for i in 0..4 {
+            let row = &piece.values[(w.start + i) * JUNCTION_WIDTH..(w.start + i + 1) * JUNCTION_WIDTH];
+            for q in 0..JUNCTION_WIDTH {
+                value[q] += w.value[i] * row[q];
+                slope[q] += w.slope[i] * row[q];
+            }
+        }
+        Ok((value, slope))
+    }
+
+    /// Capacitance of the drain (0) or source (1) junction at its own voltage `vj`.
+    pub fn junction_capacitance(&self, vj: f64, junction: usize) -> Result<f64, Error> {
+        Ok(-self.junction(vj)?.1[2 + junction])
+    }
+
+    /// Junction voltage at which the junction curve carries `current`, by Newton steps
+    /// from `guess` kept inside a bracket that halves when a step leaves it.
+    pub fn junction_voltage(&self, current: f64, guess: f64) -> Result<f64, Error> {
+        let (mut low, mut high) = (self.junction[0].axis.first(), self.junction[1].axis.last());
+        let at = |v: f64| self.junction(v).map(|(value, slope)| (value[0] - current, slope[0]));
+        if at(low)?.0 > 0.0 || at(high)?.0 < 0.0 {
+            return Err(Error::Table(format!(
+                "{}: junction current {current:e} A lies outside the junction curve",
+                self.spec.label()
+            )));
+        }
+        let mut v = guess.clamp(low, high);
+        for _ in 0..200 {
+            let (f, slope) = at(v)?;
+            if f == 0.0 {
+                return Ok(v);
+            }
+            if f < 0.0 {
+                low = v;
+            } else {
+                high = v;
+            }
+            let newton = v - f / slope;
+            let next = if slope > 0.0 && newton > low && newton < high { newton } else { 0.5 * (low + high) };
+            if (next - v).abs() < 1e-13 || high - low < 1e-13 {
+                return Ok(next);
+            }
+            v = next;
+        }
+        Err(Error::Table(format!("{}: junction voltage for {current:e} A did not converge", self.spec.label())))
+    }
+
+    /// Currents into each terminal and terminal charges at terminal voltages `v`
+    /// (drain, gate, source, bulk) with the delvto shift `shift`. A pfet is evaluated on
+    /// negated voltages; negative vds exchanges drain and source.
+    pub fn terminals(&self, v: [f64; 4], shift: f64) -> Result<Terminals, Error> {
+        let p = self.spec.device.polarity();
+        let u = v.map(|x| p * x);
+        let (d, s) = if u[DRAIN] >= u[SOURCE] { (DRAIN, SOURCE) } else { (SOURCE, DRAIN) };
+        let point = self.lookup(u[GATE] - u[s], u[d] - u[s], u[BULK] - u[s], shift)?;
+
+        let mut out = Terminals::default();
+        let [id, isub, _, _, qg, qd, qs] = point.value;
+        let g = point.grad;
+
+        // table gradients by (vgs, vds, vbs) onto terminal voltages, source as reference
+        let onto = |grad: [f64; 3]| -> [f64; 4] {
+            let mut row = [0.0; 4];
+            row[GATE] = grad[0];
+            row[d]    = grad[1];
+            row[BULK] = grad[2];
+            row[s]    = -(grad[0] + grad[1] + grad[2]);
+            row
+        };
+        let add = |target: &mut [f64; 4], row: [f64; 4], scale: f64| {
+            for (t, r) in target.iter_mut().zip(row) {
+                *t += scale * r;
+            }
+        };
+
+        // channel current d to s, substrate current d to bulk
+        out.current[d]    = id + isub;
+        out.current[s]    = -id;
+        out.current[BULK] = -isub;
+        add(&mut out.dcurrent[d], onto(g[ID]), 1.0);
+        add(&mut out.dcurrent[d], onto(g[ISUB]), 1.0);
+        add(&mut out.dcurrent[s], onto(g[ID]), -1.0);
+        add(&mut out.dcurrent[BULK], onto(g[ISUB]), -1.0);
+
+        // intrinsic charges; bulk holds minus their sum
+        out.charge[GATE] = qg;
+        out.charge[d]    = qd;
+        out.charge[s]    = qs;
+        out.charge[BULK] = -(qg + qd + qs);
+        add(&mut out.dcharge[GATE], onto(g[QG]), 1.0);
+        add(&mut out.dcharge[d], onto(g[QD]), 1.0);
+        add(&mut out.dcharge[s], onto(g[QS]), 1.0);
+        for k in [QG, QD, QS] {
+            add(&mut out.dcharge[BULK], onto(g[k]), -1.0);
+        }
+
+        // junctions at their own voltages: current from bulk out at the terminal, and
+        // the terminal's junction charge
+        for (terminal, column) in [(d, IBD), (s, IBS)] {
+            let (value, slope) = self.junction(point.value[column])?;
+            let dv = onto(g[column]);
+            out.current[terminal] -= value[0];
+            out.current[BULK]     += value[0];
+            out.charge[terminal]  += value[2];
+            out.charge[BULK]      -= value[2];
+            add(&mut out.dcurrent[terminal], dv, -slope[0]);
+            add(&mut out.dcurrent[BULK], dv, slope[0]);
+            add(&mut out.dcharge[terminal], dv, slope[2]);
+            add(&mut out.dcharge[BULK], dv, -slope[2]);
+        }
+
+        // pfet: values change sign, the Jacobian does not
+        if p < 0.0 {
+            out.current = out.current.map(|x| -x);
+            out.charge  = out.charge.map(|x| -x);
+        }
+        Ok(out)
+    }
+}
+
+/// Axis indices (vgs, vds, vbs, shift) of point number `k`.
+pub fn point_indices(axes: &[Axis; 4], k: usize) -> [usize; 4] {
+    let g = k % axes[0].len();
+    let rest = k / axes[0].len();
+    let d = rest % axes[1].len();
+    let rest = rest / axes[1].len();
+    let b = rest % axes[2].len();
+    [g, d, b, rest / axes[2].len()]
+}
