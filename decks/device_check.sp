@@ -5,7 +5,7 @@
 
 * terminal sources; a pfet is biased on negated voltages
 vd d 0 0
-vg g 0 0
+vg g 0 dc 0 ac 1
 vs s 0 0
 vb b 0 0
 

@@ -5,7 +5,7 @@
 
 * terminal sources; a pfet is swept on negated voltages
 vd d 0 0
-vg g 0 0
+vg g 0 dc 0 ac 1
 vs s 0 0
 vb b 0 0
 
@@ -13,7 +13,7 @@ vb b 0 0
 xm d g s b {{model}} w={{w}} l={{l}}
 
 * one dc plot per shift, bulk voltage and sweep segment, appended to sweep.raw;
-* then the junction sweep into junction.raw
+* then the junction sweep into junction.raw, and an ac point per overlap voltage
 .control
 set num_threads=1
 set filetype=binary

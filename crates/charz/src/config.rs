@@ -39,6 +39,8 @@ pub struct Corner {
     pub window_per_farad:     f64,
     pub reference_transition: f64,
     pub reference_fanout:     u32,
+    /// Step attempts the solver may take in one transient.
+    pub solver_steps:         usize,
 }
 
 fn yes() -> bool {
@@ -209,6 +211,7 @@ window_base = 40e-6
 window_per_farad = 5e10
 reference_transition = 5e-6
 reference_fanout     = 4
+solver_steps         = 100000
 
 [[cell]]
 name     = "inv_2"

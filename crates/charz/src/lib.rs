@@ -3,7 +3,9 @@
 // ---------------------------------------------------------------------------
 
 pub mod cell;
+pub mod chain;
 pub mod config;
+pub mod engine;
 pub mod leakage;
 pub mod lef;
 pub mod logic;

@@ -3,7 +3,9 @@
 // ---------------------------------------------------------------------------
 
 use crate::cell::{ArcSpec, Cell};
+use crate::engine::{solve, Engine};
 use crate::setup::Setup;
+use rayon::prelude::*;
 use crate::table::bilinear;
 use crate::transient::{alter_lines, measure_lines, read_measures, source_lines, EdgePair, Reading, Stimulus};
 use serde::{Deserialize, Serialize};
@@ -135,21 +137,28 @@ pub fn simulate(
         if pending.is_empty() {
             break;
         }
-        let chunks: Vec<&[Stimulus]> = pending.chunks(POINTS_PER_DECK).collect();
-        // decks of one arc run in turn; callers run arcs in parallel
-        let readings: Vec<Result<Vec<(Stimulus, Reading)>, String>> = chunks
-            .iter()
-            .map(|chunk| {
-                let deck = nominal_deck(setup, cell, arc, chunk)?;
-                let tag  = format!("nominal-{}-{}-{}", setup.corner.name, cell.name, arc.label());
-                let out  = setup.runner.run(&tag, &deck).map_err(|e| e.to_string())?;
-                chunk
-                    .iter()
-                    .enumerate()
-                    .map(|(k, s)| Ok((*s, read_measures(setup, arc, &out, &format!("p{k}"))?)))
+        let readings: Vec<Result<Vec<(Stimulus, Reading)>, String>> = match &setup.engine {
+            Engine::Ngspice => {
+                // decks of one arc run in turn; callers run arcs in parallel
+                pending
+                    .chunks(POINTS_PER_DECK)
+                    .map(|chunk| {
+                        let deck = nominal_deck(setup, cell, arc, chunk)?;
+                        let tag  = format!("nominal-{}-{}-{}", setup.corner.name, cell.name, arc.label());
+                        let out  = setup.runner.run(&tag, &deck).map_err(|e| e.to_string())?;
+                        chunk
+                            .iter()
+                            .enumerate()
+                            .map(|(k, s)| Ok((*s, read_measures(setup, arc, &out, &format!("p{k}"))?)))
+                            .collect()
+                    })
                     .collect()
-            })
-            .collect();
+            }
+            Engine::Solver(tables) => vec![pending
+                .par_iter()
+                .map(|s| solve(setup, tables, cell, arc, s).map(|(reading, _)| (*s, reading)))
+                .collect()],
+        };
 
         let mut next = Vec::new();
         for chunk in readings {

@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 
 use crate::config::Corner;
+use crate::engine::Engine;
 use ngspice::Runner;
 use std::path::PathBuf;
 
@@ -21,7 +22,7 @@ impl Thresholds {
     }
 }
 
-/// Corner, kit files, deck templates and runner of one characterisation.
+/// Corner, kit files, deck templates, runner and engine of one characterisation.
 #[derive(Debug, Clone)]
 pub struct Setup {
     pub corner:     Corner,
@@ -30,6 +31,7 @@ pub struct Setup {
     pub decks:      PathBuf,
     pub thresholds: Thresholds,
     pub runner:     Runner,
+    pub engine:     Engine,
 }
 
 impl Setup {

@@ -6,6 +6,7 @@ use crate::cell::{ArcSpec, Cell};
 use crate::setup::{num, Setup};
 use ngspice::Output;
 use serde::{Deserialize, Serialize};
+use solver::Waveform;
 
 /// Settled output must lie within this share of the supply from its rail.
 pub const SETTLE_SHARE: f64 = 0.01;
@@ -81,6 +82,18 @@ impl Stimulus {
             num(self.window),
             num(2.0 * self.stop())
         )
+    }
+
+    /// The related input's waveform for the solver, with the deck's rounded values.
+    pub fn waveform(&self, vdd: f64) -> Waveform {
+        Waveform::Pulse {
+            low:   0.0,
+            high:  rounded(vdd),
+            delay: rounded(self.lead()),
+            rise:  rounded(self.ramp),
+            fall:  rounded(self.ramp),
+            width: rounded(self.window),
+        }
     }
 
     /// A constant level in the same pulse form, for side inputs that alter may switch later.
@@ -208,6 +221,28 @@ fn input_shapes(setup: &Setup, cell: &Cell, arc: &ArcSpec, stimulus: &Stimulus) 
             (pin.to_ascii_lowercase(), shape)
         })
         .collect()
+}
+
+/// Waveform of each input for the solver: the related pin ramps, side pins hold their level.
+pub fn input_waveforms(setup: &Setup, cell: &Cell, arc: &ArcSpec, stimulus: &Stimulus) -> Vec<(String, Waveform)> {
+    let vdd = setup.corner.vdd;
+    cell.inputs
+        .iter()
+        .map(|pin| {
+            let waveform = if *pin == arc.pin {
+                stimulus.waveform(vdd)
+            } else {
+                let high = arc.side.iter().any(|(p, v)| p == pin && *v);
+                Waveform::Dc(if high { rounded(vdd) } else { 0.0 })
+            };
+            (pin.to_ascii_lowercase(), waveform)
+        })
+        .collect()
+}
+
+/// A value as the decks print it, so that both engines see the same number.
+pub fn rounded(value: f64) -> f64 {
+    num(value).parse().expect("num prints a number")
 }
 
 /// One pulse source per input, for the netlist.

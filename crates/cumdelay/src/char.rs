@@ -25,6 +25,51 @@ pub struct CellChar {
     pub arcs:     Vec<ArcTable>,
 }
 
+/// NLDM tables of every arc from the table-driven solver, by the same stimulus, refinement
+/// and measurements as the ngspice engine, into build/char_solver/CORNER. Pin capacitance
+/// and leakage come from ngspice only.
+pub fn run_solver(config: &Path, build: &Path, corner: &str) -> Result<(), String> {
+    let mut context = Context::new(config, build, corner)?;
+    let names: Vec<String> = context.cells.iter().map(|c| c.name.clone()).collect();
+    let tables = crate::tables::table_set(&context.config, build, &context.setup.corner, &names)?;
+    context.setup.engine = charz::engine::Engine::Solver(std::sync::Arc::new(tables));
+    let started = Instant::now();
+    let starts = context.starting_axes()?;
+    let lef = std::fs::read_to_string(context.config.lef()?).map_err(|e| e.to_string())?;
+
+    for (c, cell) in context.cells.iter().enumerate() {
+        let arcs: Vec<ArcTable> = (0..cell.arcs.len())
+            .into_par_iter()
+            .map(|a| characterise_arc(&context.setup, cell, &cell.arcs[a], &starts[c][a]))
+            .collect::<Result<_, _>>()?;
+        for arc in &arcs {
+            println!(
+                "char {corner} solver {} {:<6} grid {}x{} in {} rounds, worst {} {:.2}%",
+                cell.name,
+                arc.label,
+                arc.transitions.len(),
+                arc.loads.len(),
+                arc.rounds,
+                arc.worst.quantity,
+                100.0 * arc.worst.error
+            );
+        }
+        let result = CellChar {
+            cell:     cell.name.clone(),
+            full:     cell.full.clone(),
+            area:     charz::lef::macro_area(&lef, &cell.full)?,
+            function: cell.function_text.clone(),
+            output:   cell.output.clone(),
+            pincap:   BTreeMap::new(),
+            leakage:  Vec::new(),
+            arcs,
+        };
+        save(&context.file("char_solver", &cell.name), &result)?;
+    }
+    println!("char {corner} solver: done in {:.0} s", started.elapsed().as_secs_f64());
+    Ok(())
+}
+
 pub fn run(config: &Path, build: &Path, corner: &str) -> Result<(), String> {
     let context = Context::new(config, build, corner)?;
     let setup   = &context.setup;

@@ -50,6 +50,7 @@ impl Context {
             decks: PathBuf::from("decks"),
             thresholds,
             runner,
+            engine: charz::engine::Engine::Ngspice,
         };
         Ok(Context { config, setup, header, cells, build: build.to_path_buf() })
     }

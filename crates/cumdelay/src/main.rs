@@ -5,9 +5,11 @@
 mod char;
 mod compare;
 mod context;
+mod delvto;
 mod fit;
 mod mc;
 mod pending;
+mod proof;
 mod report;
 mod tables;
 mod write;
@@ -37,8 +39,8 @@ struct Cli {
 
 #[derive(Subcommand)]
 enum Command {
-    /// Nominal NLDM tables, pin capacitance and leakage from ngspice
-    Char(CornerArgs),
+    /// Nominal NLDM tables, pin capacitance and leakage from ngspice, or tables from the solver
+    Char(CharArgs),
     /// Mismatch samples at each arc's reference point
     Mc(McArgs),
     /// IG, normal and lognormal fits with their CDF figures
@@ -53,6 +55,20 @@ enum Command {
     Compare(CompareArgs),
     /// Device tables from ngspice sweeps, and their check against operating points
     Tables(TablesCli),
+    /// The solver against ngspice at stimulus points off every grid, and on a chain
+    Proof(ProofCli),
+    /// Mean and standard deviation of the mismatch delvto per device size, from ngspice draws
+    Delvto(delvto::DelvtoArgs),
+}
+
+#[derive(clap::Args, Clone)]
+pub struct ProofCli {
+    /// Corners to prove (default: tt_025C_0v30 and tt_025C_1v80)
+    #[arg(long = "corner")]
+    corners: Vec<String>,
+    /// Markdown report to write
+    #[arg(long)]
+    report: Option<PathBuf>,
 }
 
 #[derive(clap::Args, Clone)]
@@ -91,6 +107,15 @@ pub struct CornerArgs {
 }
 
 #[derive(clap::Args, Clone)]
+pub struct CharArgs {
+    #[command(flatten)]
+    corner: CornerArgs,
+    /// Simulator of the arcs: ngspice, or the table-driven solver (arcs only, into build/char_solver)
+    #[arg(long, default_value = "ngspice", value_parser = ["ngspice", "solver"])]
+    engine: String,
+}
+
+#[derive(clap::Args, Clone)]
 pub struct McArgs {
     #[command(flatten)]
     corner: CornerArgs,
@@ -126,13 +151,22 @@ fn main() -> ExitCode {
         }
     }
     let result = match &cli.command {
-        Command::Char(args) => char::run(&cli.config, &cli.build, &args.corner),
+        Command::Char(args) if args.engine == "solver" => char::run_solver(&cli.config, &cli.build, &args.corner.corner),
+        Command::Char(args) => char::run(&cli.config, &cli.build, &args.corner.corner),
         Command::Mc(args) => mc::run(&cli.config, &cli.build, &args.corner.corner, args.samples),
         Command::Fit(args) => fit::run(&cli.config, &cli.build, &args.corner.corner, args.check),
         Command::Lib(args) => write::run(&cli.config, &cli.build, &args.corner),
         Command::Report(args) => report::run(&cli.config, &cli.build, &args.corner.corner, &args.out),
         Command::Flow(args) => flow(&cli, args),
         Command::Compare(args) => compare::run(&args.corner.corner, &args.csv, &args.out),
+        Command::Proof(args) => {
+            let corners = if args.corners.is_empty() {
+                vec!["tt_025C_0v30".to_string(), "tt_025C_1v80".to_string()]
+            } else {
+                args.corners.clone()
+            };
+            proof::run(&cli.config, &cli.build, &corners, args.report.as_deref())
+        }
         Command::Tables(args) => tables::run(
             &cli.config,
             &cli.build,
@@ -143,6 +177,7 @@ fn main() -> ExitCode {
                 report:  args.report.as_deref(),
             },
         ),
+        Command::Delvto(args) => delvto::run(&cli.config, &cli.build, args),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,

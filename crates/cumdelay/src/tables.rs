@@ -199,8 +199,6 @@ fn check_text(checked: &Checked) -> String {
     for q in &checked.quantities {
         text.push_str(&quantity_line(q));
     }
-    let worst_cgg = checked.cgg.iter().cloned().fold(0.0, f64::max);
-    let _ = writeln!(text, "  cgg    worst {:>9.4}% of value (from the gate charge's slope, printed only)", 100.0 * worst_cgg);
     text
 }
 
@@ -242,7 +240,10 @@ fn report(rows: &[Row], cells: &[String], corners: &[String], checked: bool) -> 
         "\n## 2. Worst errors\n\nThe table below gives the worst error of each quantity over the check points. \
          Currents (id, ibd, ibs) are judged as a share of ngspice's value against 1%, and charges (qg, qd, qs) \
          as a share of the charge's range over the table against 0.5%. The junction capacitances (capbd, capbs), \
-         the slopes of the integrated junction charges, are judged as a share of ngspice's value against 0.5%.\n"
+         the slopes of the integrated junction charges, and the overlap capacitances (cgdo, cgso), the slopes of the \
+         integrated overlap charges, are judged as a share of ngspice's value against 0.5%. ngspice's overlap \
+         capacitance is its small-signal capacitance at 1 MHz less the intrinsic cdg or csg, taken with drain, \
+         source and bulk at 0 V at each check point's vgs and vgd (400 points per table).\n"
     );
     let names: Vec<String> = rows[0].checked.as_ref().map(|c| c.quantities.iter().map(|q| q.name.clone()).collect()).unwrap_or_default();
     let _ = writeln!(text, "| device | range | {} | verdict |", names.join(" | "));
@@ -270,4 +271,24 @@ fn report(rows: &[Row], cells: &[String], corners: &[String], checked: bool) -> 
     }
     let _ = writeln!(text, "```");
     text
+}
+
+/// Tables of every device size of `cells` at `corner`, read from the cache or swept.
+pub fn table_set(config: &Config, build: &Path, corner: &charz::Corner, cells: &[String]) -> Result<solver::TableSet, String> {
+    let runner = Runner::new(build.join("run"), build.join("cache"));
+    let store = Store::new(&config.models()?, Path::new("decks"), runner, &build.join("cache").join("tables"));
+    let specs: Vec<TableSpec> = device_sizes(config, cells)?
+        .into_iter()
+        .map(|device| TableSpec {
+            device,
+            temp:    corner.temp,
+            section: corner.section.clone(),
+            range:   Range::for_supply(corner.vdd),
+        })
+        .collect();
+    let tables: Vec<std::sync::Arc<devtab::Table>> = specs
+        .par_iter()
+        .map(|spec| store.table(spec).map(|built| std::sync::Arc::new(built.table)).map_err(|e| e.to_string()))
+        .collect::<Result<_, _>>()?;
+    Ok(solver::TableSet { tables })
 }

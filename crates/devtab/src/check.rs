@@ -3,7 +3,7 @@
 // ---------------------------------------------------------------------------
 
 use crate::axis::round_volts;
-use crate::sweep::{deck_values, instance};
+use crate::sweep::{deck_values, instance, OVERLAP_FREQUENCY};
 use crate::table::{Table, TableSpec, IBD, IBS, ID, ISUB, QD, QG, QS};
 use crate::Error;
 use ngspice::Output;
@@ -19,8 +19,13 @@ pub const LEAST_POINTS: usize = 200;
 /// Upper edges of the histogram bins, as shares of the bound; the last bin is open.
 pub const BINS: [f64; 4] = [0.1, 0.25, 0.5, 1.0];
 
-/// ngspice operating-point values compared, in this order.
+/// ngspice operating-point values read at every check point, in this order.
 pub const COMPARED: [&str; 9] = ["id", "isub", "ibd", "ibs", "qg", "qd", "qs", "capbd", "capbs"];
+
+/// Gate voltages of the overlap points: each check point's vgs, then its vgd.
+pub fn overlap_voltages(points: &[CheckPoint]) -> Vec<f64> {
+    points.iter().map(|p| p[0]).chain(points.iter().map(|p| p[0] - p[1])).collect()
+}
 
 /// One bias in table orientation: vgs, vds, vbs and the delvto shift.
 pub type CheckPoint = [f64; 4];
@@ -56,16 +61,26 @@ pub fn parse_points(text: &str) -> Result<Vec<CheckPoint>, String> {
 pub fn deck(template: &str, spec: &TableSpec, models: &str, points: &[CheckPoint]) -> Result<String, Error> {
     let p = spec.device.polarity();
     let inst = instance(&spec.device.model);
-    let prints: Vec<String> = COMPARED.iter().chain(["cgg"].iter()).map(|q| format!("{inst}[{q}]")).collect();
+    let prints: Vec<String> = COMPARED.iter().map(|q| format!("{inst}[{q}]")).collect();
     let mut text = String::new();
     for [vgs, vds, vbs, shift] in points {
         text.push_str(&format!(
-            "alter vg dc = {}\nalter vd dc = {}\nalter vb dc = {}\nalter {inst}[delvto] = shift0 + ({})\nop\nprint {}\n",
+            "alter vg dc = {}\nalter vd dc = {}\nalter vb dc = {}\nalter {inst}[delvto] = shift0 + ({})\nop\nprint {}\ndestroy all\n",
             round_volts(p * vgs),
             round_volts(p * vds),
             round_volts(p * vbs),
             round_volts(*shift),
             prints.join(" ")
+        ));
+    }
+
+    // overlaps at each point's vgs and vgd, with drain, source and bulk at 0 V as in the sweep
+    text.push_str(&format!("alter vd dc = 0\nalter vb dc = 0\nalter {inst}[delvto] = shift0\n"));
+    for v in overlap_voltages(points) {
+        text.push_str(&format!(
+            "alter vg dc = {}\nop\nprint {inst}[cdg] {inst}[csg]\nac lin 1 {f} {f}\nlet ovd = imag(i(vd))\nlet ovs = imag(i(vs))\nprint ovd ovs\ndestroy all\n",
+            round_volts(p * v),
+            f = OVERLAP_FREQUENCY
         ));
     }
     let mut values = deck_values(spec, models);
@@ -122,8 +137,6 @@ pub struct Checked {
     pub label:      String,
     pub points:     Vec<CheckPoint>,
     pub quantities: Vec<Quantity>,
-    /// Gate capacitance from the table's gate charge against ngspice's cgg, share of cgg.
-    pub cgg:        Vec<f64>,
 }
 
 impl Checked {
@@ -162,7 +175,17 @@ pub fn compare(table: &Table, points: &[CheckPoint], output: &Output) -> Result<
         Ok(values)
     };
     let reference: Vec<Vec<f64>> = COMPARED.iter().map(|q| printed(q)).collect::<Result<_, _>>()?;
-    let cgg = printed("cgg")?;
+    let voltages = overlap_voltages(points);
+    let overlap_printed = |name: String| -> Result<Vec<f64>, Error> {
+        let values = output.all(&name);
+        if values.len() != voltages.len() {
+            return Err(Error::Check(format!("{}: {} values of {name} for {} overlap points", table.spec.label(), values.len(), voltages.len())));
+        }
+        Ok(values)
+    };
+    let omega = 2.0 * std::f64::consts::PI * OVERLAP_FREQUENCY;
+    let (cdg, csg) = (overlap_printed(format!("{inst}[cdg]"))?, overlap_printed(format!("{inst}[csg]"))?);
+    let (ovd, ovs) = (overlap_printed("ovd".into())?, overlap_printed("ovs".into())?);
 
     let ranges = [QG, QD, QS].map(|c| column_range(table, c));
     let share = |name: &str, bound: f64, scale: &'static str| Quantity {
@@ -181,8 +204,9 @@ pub fn compare(table: &Table, points: &[CheckPoint], output: &Output) -> Result<
         share("qs", CHARGE_BOUND, "of range"),
         share("capbd", CHARGE_BOUND, "of value"),
         share("capbs", CHARGE_BOUND, "of value"),
+        share("cgdo", CHARGE_BOUND, "of value"),
+        share("cgso", CHARGE_BOUND, "of value"),
     ];
-    let mut cgg_errors = Vec::new();
 
     for (k, [vgs, vds, vbs, shift]) in points.iter().enumerate() {
         let point = table.lookup(*vgs, *vds, *vbs, *shift)?;
@@ -198,10 +222,18 @@ pub fn compare(table: &Table, points: &[CheckPoint], output: &Output) -> Result<
         }
         quantities[7].errors.push(relative(table.junction_capacitance(point.value[IBD], 0)?, reference[7][k]));
         quantities[8].errors.push(relative(table.junction_capacitance(point.value[IBS], 1)?, reference[8][k]));
-        cgg_errors.push(relative(point.grad[QG][0], cgg[k]));
+
+
     }
 
-    Ok(Checked { label: table.spec.label(), points: points.to_vec(), quantities, cgg: cgg_errors })
+    // overlap capacitances: ngspice's small-signal capacitance less its intrinsic part
+    for (k, v) in voltages.iter().enumerate() {
+        let (_, slope) = table.overlap(*v)?;
+        quantities[9].errors.push(relative(slope[0], cdg[k] + ovd[k] / omega));
+        quantities[10].errors.push(relative(slope[1], csg[k] + ovs[k] / omega));
+    }
+
+    Ok(Checked { label: table.spec.label(), points: points.to_vec(), quantities })
 }
 
 /// abs(found - wanted) / abs(wanted); a zero reference with a nonzero value is infinite.

@@ -4,7 +4,10 @@
 
 use crate::axis::Axis;
 use crate::range::Range;
-use crate::table::{Junction, Table, TableSpec, COLUMNS, JUNCTION_COLUMNS, JUNCTION_UNITS, JUNCTION_WIDTH, UNITS, WIDTH};
+use crate::table::{
+    Curve, Table, TableSpec, COLUMNS, JUNCTION_COLUMNS, JUNCTION_UNITS, JUNCTION_WIDTH, OVERLAP_COLUMNS, OVERLAP_WIDTH, UNITS,
+    WIDTH,
+};
 use crate::Error;
 use std::fs;
 use std::path::Path;
@@ -34,8 +37,10 @@ pub fn header_text(table: &Table) -> String {
     for piece in &table.junction {
         line(format!("junction {} V {}", piece.axis.name, join(&piece.axis.values)));
     }
+    line(format!("overlap {} V {}", table.overlap.axis.name, join(&table.overlap.axis.values)));
     line(format!("columns {}", columns(&COLUMNS, &UNITS)));
     line(format!("junction_columns {}", columns(&JUNCTION_COLUMNS, &JUNCTION_UNITS)));
+    line(format!("overlap_columns {}", columns(&OVERLAP_COLUMNS, &["C", "C"])));
     line(format!("points {}", table.points()));
     line(format!("key {}", table.key));
     line(DATA_MARK.to_string());
@@ -54,7 +59,7 @@ fn join(values: &[f64]) -> String {
 pub fn write(path: &Path, table: &Table) -> Result<(), Error> {
     let mut bytes = header_text(table).into_bytes();
     let junction = table.junction.iter().flat_map(|j| j.values.iter());
-    for v in table.stored_columns()?.iter().chain(junction) {
+    for v in table.stored_columns()?.iter().chain(junction).chain(table.overlap.values.iter()) {
         bytes.extend_from_slice(&v.to_le_bytes());
     }
     let folder = path.parent().unwrap_or(Path::new("."));
@@ -66,14 +71,21 @@ pub fn write(path: &Path, table: &Table) -> Result<(), Error> {
 }
 
 /// Reads a table file and checks its header against the request, its axes and its key.
-pub fn load(path: &Path, spec: &TableSpec, axes: &[Axis; 4], junction: &[Axis; 2], key: &str) -> Result<Table, Error> {
+pub fn load(path: &Path, spec: &TableSpec, axes: &[Axis; 4], junction: &[Axis; 2], overlap: &Axis, key: &str) -> Result<Table, Error> {
     let bytes = fs::read(path).map_err(|e| Error::Io(format!("{}: {e}", path.display())))?;
     let at = |e: Error| Error::File(format!("{}: {e}", path.display()));
-    read(&bytes, spec, axes, junction, key).map_err(at)
+    read(&bytes, spec, axes, junction, overlap, key).map_err(at)
 }
 
 /// Table from file bytes; any header field that differs from the request fails.
-pub fn read(bytes: &[u8], spec: &TableSpec, axes: &[Axis; 4], junction: &[Axis; 2], key: &str) -> Result<Table, Error> {
+pub fn read(
+    bytes: &[u8],
+    spec: &TableSpec,
+    axes: &[Axis; 4],
+    junction: &[Axis; 2],
+    overlap: &Axis,
+    key: &str,
+) -> Result<Table, Error> {
     let mark = format!("\n{DATA_MARK}\n");
     let split = bytes
         .windows(mark.len())
@@ -146,6 +158,7 @@ pub fn read(bytes: &[u8], spec: &TableSpec, axes: &[Axis; 4], junction: &[Axis; 
     }
     let reverse = read_axis(next("junction")?, &junction[0])?;
     let forward = read_axis(next("junction")?, &junction[1])?;
+    let overlap = read_axis(next("overlap")?, overlap)?;
 
     let found = next("columns")?.join(" ");
     if found != columns(&COLUMNS, &UNITS) {
@@ -154,6 +167,10 @@ pub fn read(bytes: &[u8], spec: &TableSpec, axes: &[Axis; 4], junction: &[Axis; 
     let found = next("junction_columns")?.join(" ");
     if found != columns(&JUNCTION_COLUMNS, &JUNCTION_UNITS) {
         return Err(differ("junction columns", &found, &columns(&JUNCTION_COLUMNS, &JUNCTION_UNITS)));
+    }
+    let found = next("overlap_columns")?.join(" ");
+    if found != columns(&OVERLAP_COLUMNS, &["C", "C"]) {
+        return Err(differ("overlap columns", &found, &columns(&OVERLAP_COLUMNS, &["C", "C"])));
     }
     let points = number(&next("points")?, "points")? as usize;
     let found_key = next("key")?.join(" ");
@@ -166,17 +183,19 @@ pub fn read(bytes: &[u8], spec: &TableSpec, axes: &[Axis; 4], junction: &[Axis; 
     if points != expected {
         return Err(Error::Header(format!("points {points}, the axes hold {expected}")));
     }
-    let split = [points * WIDTH, reverse.len() * JUNCTION_WIDTH];
-    let size = (split[0] + split[1] + forward.len() * JUNCTION_WIDTH) * 8;
+    let split = [points * WIDTH, reverse.len() * JUNCTION_WIDTH, forward.len() * JUNCTION_WIDTH];
+    let size = (split.iter().sum::<usize>() + overlap.len() * OVERLAP_WIDTH) * 8;
     if body.len() != size {
         return Err(Error::File(format!("{} data bytes, the header asks for {size}", body.len())));
     }
     let values: Vec<f64> = body.chunks_exact(8).map(|c| f64::from_le_bytes(c.try_into().expect("eight"))).collect();
     let (data, rest) = values.split_at(split[0]);
-    let (reverse_values, forward_values) = rest.split_at(split[1]);
+    let (reverse_values, rest) = rest.split_at(split[1]);
+    let (forward_values, overlap_values) = rest.split_at(split[2]);
     let junction = [
-        Junction { axis: reverse, values: reverse_values.to_vec() },
-        Junction { axis: forward, values: forward_values.to_vec() },
+        Curve { axis: reverse, values: reverse_values.to_vec() },
+        Curve { axis: forward, values: forward_values.to_vec() },
     ];
-    Table::new(spec.clone(), found_key, thermal, axes, data.to_vec(), junction)
+    let overlap = Curve { axis: overlap, values: overlap_values.to_vec() };
+    Table::new(spec.clone(), found_key, thermal, axes, data.to_vec(), junction, overlap)
 }

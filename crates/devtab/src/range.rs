@@ -69,6 +69,14 @@ impl Range {
         }
     }
 
+    /// Overlap voltage axis (gate to drain or source) covering every vgs and vgs - vds.
+    pub fn overlap_axis(&self) -> Axis {
+        let [vgs, vds, _, _] = self.axes();
+        let low  = vgs.first() - vds.last();
+        let count = ((vgs.last() - low) / JUNCTION_STEP).round() as usize + 1;
+        Axis::uniform("vov", low, JUNCTION_STEP, count)
+    }
+
     /// Junction voltage axes (bulk to drain or source) covering every vbs - vds of the
     /// axes: the reverse piece ends at 0 V and the forward piece starts there, because
     /// BSIM4's junction capacitance jumps at 0 V.
@@ -108,6 +116,15 @@ mod tests {
         let [reverse, forward] = Range::Full.junction_axes();
         assert_eq!((reverse.first(), reverse.last(), forward.first(), forward.last()), (-4.85, 0.0, 0.0, 0.7));
         assert_eq!(reverse.len(), 971);
+    }
+
+    #[test]
+    fn overlap_axis_spans_every_gate_bias() {
+        let axis = Range::Low.overlap_axis();
+        assert_eq!((axis.first(), axis.last()), (-1.0, 0.5));
+        let axis = Range::Full.overlap_axis();
+        assert_eq!((axis.first(), axis.last()), (-4.6, 2.3));
+        assert!(axis.values.contains(&0.0));
     }
 
     #[test]

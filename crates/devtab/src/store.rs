@@ -46,7 +46,8 @@ impl Store {
     pub fn sweep_deck(&self, spec: &TableSpec) -> Result<String, Error> {
         let axes = spec.range.axes();
         let junction = spec.range.junction_axes();
-        sweep::deck(&self.template("device_sweep.sp")?, spec, &self.models.display().to_string(), &axes, &junction)
+        let overlap = spec.range.overlap_axis();
+        sweep::deck(&self.template("device_sweep.sp")?, spec, &self.models.display().to_string(), &axes, &junction, &overlap)
     }
 
     pub fn path(&self, key: &str) -> PathBuf {
@@ -64,9 +65,10 @@ impl Store {
         let path = self.path(&key);
         let axes = spec.range.axes();
         let junction = spec.range.junction_axes();
+        let overlap = spec.range.overlap_axis();
 
         if path.exists() {
-            let table = file::load(&path, spec, &axes, &junction, &key)?;
+            let table = file::load(&path, spec, &axes, &junction, &overlap, &key)?;
             let seconds = fs::read_to_string(self.info_path(&key))
                 .ok()
                 .and_then(|t| t.trim().parse::<f64>().ok())
@@ -79,7 +81,7 @@ impl Store {
         let tag = format!("table-{}", spec.label().replace([' ', '/'], "_"));
         let (output, folder) = self.runner.run_in_folder(&tag, &deck)?;
         let read = |name: &str| fs::read(folder.join(name)).map_err(|e| Error::Io(format!("{}: {e}", folder.join(name).display())));
-        let table = sweep::assemble(spec, &key, axes, junction, &output, &read("sweep.raw")?, &read("junction.raw")?)?;
+        let table = sweep::assemble(spec, &key, axes, junction, overlap, &output, &read("sweep.raw")?, &read("junction.raw")?)?;
         file::write(&path, &table)?;
         let seconds = started.elapsed().as_secs_f64();
         ngspice::cache::write_atomic(&self.info_path(&key), &format!("{seconds:.1}\n"))?;

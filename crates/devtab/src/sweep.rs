@@ -4,7 +4,7 @@
 
 use crate::axis::{round_volts, Axis};
 use crate::raw::{self, Plot};
-use crate::table::{microns, Junction, Table, TableSpec, JUNCTION_WIDTH, WIDTH};
+use crate::table::{microns, Curve, Table, TableSpec, JUNCTION_WIDTH, WIDTH};
 use crate::Error;
 use ngspice::Output;
 
@@ -17,6 +17,9 @@ pub const JUNCTION_SAVED: [&str; 4] = ["ibd", "ibs", "capbd", "capbs"];
 /// Offset from 0 V at which each junction piece samples its end node, so that each
 /// side of the capacitance step at 0 V is sampled by its own formula.
 pub const JUNCTION_EDGE: f64 = 1e-9;
+
+/// Frequency of the small-signal points that give the overlap capacitances.
+pub const OVERLAP_FREQUENCY: f64 = 1e6;
 
 /// ngspice path of the BSIM4 instance inside the kit's device subcircuit.
 pub fn instance(model: &str) -> String {
@@ -63,14 +66,21 @@ fn volts(v: f64) -> String {
 }
 
 /// The sweep deck of one table.
-pub fn deck(template: &str, spec: &TableSpec, models: &str, axes: &[Axis; 4], junction: &[Axis; 2]) -> Result<String, Error> {
+pub fn deck(
+    template: &str,
+    spec: &TableSpec,
+    models: &str,
+    axes: &[Axis; 4],
+    junction: &[Axis; 2],
+    overlap: &Axis,
+) -> Result<String, Error> {
     let p = spec.device.polarity();
     let inst = instance(&spec.device.model);
     let saves: Vec<String> = SAVED
         .iter()
         .chain(["capbs"].iter())
         .map(|q| format!("{inst}[{q}]"))
-        .chain(["v(d)".into(), "v(b)".into()])
+        .chain(["v(d)", "v(b)", "i(vd)", "i(vs)"].map(String::from))
         .collect();
 
     let mut text = String::new();
@@ -105,6 +115,16 @@ pub fn deck(template: &str, spec: &TableSpec, models: &str, axes: &[Axis; 4], ju
         let edge = count == 1;
         let line = if edge { format!("{} {} 1", p * first, p * first) } else { sweep((first, round_volts(step), count)) };
         text.push_str(&format!("dc vb {line}\nwrite junction.raw\ndestroy\n"));
+    }
+
+    // overlap points: gate over drain, source and bulk at 0 V; the ac currents of drain
+    // and source less the intrinsic cdg and csg leave the overlap capacitances
+    for &v in &overlap.values {
+        text.push_str(&format!(
+            "alter vg dc = {}\nop\nprint {inst}[cdg] {inst}[csg]\nac lin 1 {f} {f}\nlet ovd = imag(i(vd))\nlet ovs = imag(i(vs))\nprint ovd ovs\ndestroy all\n",
+            volts(p * v),
+            f = OVERLAP_FREQUENCY
+        ));
     }
 
     let mut values = deck_values(spec, models);
@@ -145,6 +165,7 @@ pub fn assemble(
     key: &str,
     axes: [Axis; 4],
     junction: [Axis; 2],
+    overlap: Axis,
     output: &Output,
     sweep_raw: &[u8],
     junction_raw: &[u8],
@@ -153,11 +174,12 @@ pub fn assemble(
     let thermal = spec.thermal_voltage();
     let inst = instance(&spec.device.model);
 
-    // every shift must have reached the instance
+    // every shift must have reached the instance; ngspice prints seven digits, and a
+    // missed alter would be off by a whole step
     let nominal = output.get("shift0").map_err(|e| Error::Raw(e.to_string()))?;
     let applied = output.all(&format!("{inst}[delvto]"));
     let wanted: Vec<f64> = axes[3].values.iter().map(|s| nominal + s).collect();
-    if applied.len() != wanted.len() || applied.iter().zip(&wanted).any(|(a, w)| (a - w).abs() > 1e-9) {
+    if applied.len() != wanted.len() || applied.iter().zip(&wanted).any(|(a, w)| (a - w).abs() > 1e-6) {
         return Err(Error::Raw(format!("delvto printed {applied:?}, expected {wanted:?}")));
     }
 
@@ -237,7 +259,7 @@ pub fn assemble(
     expect_values(&nodes[..split], &reverse.values, "reverse junction sweep")?;
     expect_values(&nodes[split..], &forward.values, "forward junction sweep")?;
 
-    let piece = |axis: Axis, range: std::ops::Range<usize>, zero: usize| -> Junction {
+    let piece = |axis: Axis, range: std::ops::Range<usize>, zero: usize| -> Curve {
         let x = &axis.values;
         let qjd = integrate_from(x, &columns[2][range.clone()], zero);
         let qjs = integrate_from(x, &columns[3][range.clone()], zero);
@@ -246,13 +268,35 @@ pub fn assemble(
             // junction charge on the terminal side: minus the integral of its capacitance
             values.extend([columns[0][node], columns[1][node], -qjd[k], -qjs[k]]);
         }
-        Junction { axis, values }
+        Curve { axis, values }
     };
     let total = vj.len();
     let reverse = piece(reverse, 0..split, split - 1);
     let forward = piece(forward, split..total, 0);
 
-    Table::new(spec.clone(), key.to_string(), thermal, axes, data, [reverse, forward])
+    // overlap charges: the integral of each overlap capacitance from 0 V
+    let printed = |name: String| -> Result<Vec<f64>, Error> {
+        let values = output.all(&name);
+        if values.len() != overlap.len() {
+            return Err(Error::Raw(format!("{} values of {name} for {} overlap points", values.len(), overlap.len())));
+        }
+        Ok(values)
+    };
+    let omega = 2.0 * std::f64::consts::PI * OVERLAP_FREQUENCY;
+    let (cdg, csg) = (printed(format!("{inst}[cdg]"))?, printed(format!("{inst}[csg]"))?);
+    let (ovd, ovs) = (printed("ovd".into())?, printed("ovs".into())?);
+    let cgdo: Vec<f64> = cdg.iter().zip(&ovd).map(|(c, i)| c + i / omega).collect();
+    let cgso: Vec<f64> = csg.iter().zip(&ovs).map(|(c, i)| c + i / omega).collect();
+    let zero = overlap
+        .values
+        .iter()
+        .position(|v| *v == 0.0)
+        .ok_or_else(|| Error::Raw("the overlap axis has no node at 0 V".into()))?;
+    let qgdo = integrate_from(&overlap.values, &cgdo, zero);
+    let qgso = integrate_from(&overlap.values, &cgso, zero);
+    let overlap = Curve { values: qgdo.iter().zip(&qgso).flat_map(|(d, s)| [*d, *s]).collect(), axis: overlap };
+
+    Table::new(spec.clone(), key.to_string(), thermal, axes, data, [reverse, forward], overlap)
 }
 
 /// Trapezoidal integral of `y` over `x`, zero at node `zero`.

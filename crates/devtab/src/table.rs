@@ -21,6 +21,11 @@ pub const JUNCTION_COLUMNS: [&str; 4] = ["ibd", "ibs", "qjd", "qjs"];
 pub const JUNCTION_UNITS:   [&str; 4] = ["A", "A", "C", "C"];
 pub const JUNCTION_WIDTH:   usize     = JUNCTION_COLUMNS.len();
 
+/// Overlap charges stored at every node of the overlap axis: the gate's share of the
+/// gate-drain and gate-source overlap charge against vgd or vgs.
+pub const OVERLAP_COLUMNS: [&str; 2] = ["qgdo", "qgso"];
+pub const OVERLAP_WIDTH:   usize     = OVERLAP_COLUMNS.len();
+
 pub const ID:   usize = 0;
 pub const ISUB: usize = 1;
 pub const IBD:  usize = 2;
@@ -100,13 +105,30 @@ impl TableSpec {
 // Table
 // ---------------------------------------------------------------------------
 
-/// One piece of the junction tables: drain and source junction currents and charges
-/// against the junction's own voltage (bulk minus drain or source, nfet signs).
+/// Quantities of one two-terminal part against its own voltage (nfet signs): a piece of
+/// the junction tables, or the overlap charges.
 #[derive(Debug, Clone, PartialEq)]
-pub struct Junction {
+pub struct Curve {
     pub axis:   Axis,
-    /// JUNCTION_WIDTH values per node.
+    /// A fixed number of values per node.
     pub values: Vec<f64>,
+}
+
+impl Curve {
+    /// Values and slopes of the N columns at `x`; None outside the axis.
+    fn at<const N: usize>(&self, x: f64) -> Option<([f64; N], [f64; N])> {
+        let w = self.axis.weights(x)?;
+        let mut value = [0.0; N];
+        let mut slope = [0.0; N];
+        for i in 0..4 {
+            let row = &self.values[(w.start + i) * N..(w.start + i + 1) * N];
+            for q in 0..N {
+                value[q] += w.value[i] * row[q];
+                slope[q] += w.slope[i] * row[q];
+            }
+        }
+        Some((value, slope))
+    }
 }
 
 /// A device table in memory. Column `ID` holds ln(idn); columns `IBD` and `IBS` hold
@@ -121,7 +143,8 @@ pub struct Table {
     /// WIDTH values per point, vgs fastest, then vds, vbs and the shift.
     pub data:     Vec<f64>,
     /// Reverse piece (up to 0 V) and forward piece (from 0 V).
-    pub junction: [Junction; 2],
+    pub junction: [Curve; 2],
+    pub overlap:  Curve,
     outside:      AtomicU64,
 }
 
@@ -152,7 +175,8 @@ impl Table {
         thermal: f64,
         axes: [Axis; 4],
         mut data: Vec<f64>,
-        junction: [Junction; 2],
+        junction: [Curve; 2],
+        overlap: Curve,
     ) -> Result<Table, Error> {
         let points: usize = axes.iter().map(Axis::len).product();
         if data.len() != points * WIDTH {
@@ -168,8 +192,16 @@ impl Table {
                 )));
             }
         }
+        if overlap.values.len() != overlap.axis.len() * OVERLAP_WIDTH {
+            return Err(Error::Table(format!(
+                "{}: {} overlap values for {} nodes",
+                spec.label(),
+                overlap.values.len(),
+                overlap.axis.len()
+            )));
+        }
         let junction_values = junction.iter().flat_map(|j| j.values.iter());
-        if let Some(k) = data.iter().chain(junction_values).position(|v| !v.is_finite()) {
+        if let Some(k) = data.iter().chain(junction_values).chain(overlap.values.iter()).position(|v| !v.is_finite()) {
             return Err(Error::Table(format!("{}: value {k} is not a number", spec.label())));
         }
 
@@ -187,7 +219,7 @@ impl Table {
             }
         }
 
-        let mut table = Table { spec, key, thermal, axes, data: Vec::new(), junction, outside: AtomicU64::new(0) };
+        let mut table = Table { spec, key, thermal, axes, data: Vec::new(), junction, overlap, outside: AtomicU64::new(0) };
         for (k, row) in data.chunks_exact_mut(WIDTH).enumerate() {
             let [g, d, b, s] = point_indices(&table.axes, k);
             let (vgs, vds, vbs) = (table.axes[0].values[g], table.axes[1].values[d], table.axes[2].values[b]);
@@ -298,19 +330,17 @@ impl Table {
     /// voltage `vj` (bulk minus drain or source, nfet signs); the sign of `vj` picks the piece.
     pub fn junction(&self, vj: f64) -> Result<([f64; JUNCTION_WIDTH], [f64; JUNCTION_WIDTH]), Error> {
         let piece = if vj <= 0.0 { &self.junction[0] } else { &self.junction[1] };
-        let Some(w) = piece.axis.weights(vj) else {
-            return Err(self.outside_error("junction voltage", vj, self.junction[0].axis.first(), self.junction[1].axis.last()));
-        };
-        let mut value = [0.0; JUNCTION_WIDTH];
-        let mut slope = [0.0; JUNCTION_WIDTH];
-        for i in 0..4 {
-            let row = &piece.values[(w.start + i) * JUNCTION_WIDTH..(w.start + i + 1) * JUNCTION_WIDTH];
-            for q in 0..JUNCTION_WIDTH {
-                value[q] += w.value[i] * row[q];
-                slope[q] += w.slope[i] * row[q];
-            }
-        }
-        Ok((value, slope))
+        piece.at::<JUNCTION_WIDTH>(vj).ok_or_else(|| {
+            self.outside_error("junction voltage", vj, self.junction[0].axis.first(), self.junction[1].axis.last())
+        })
+    }
+
+    /// Gate-side overlap charges (qgdo, qgso) and their slopes at gate voltage `vov` over
+    /// the drain or the source (nfet signs).
+    pub fn overlap(&self, vov: f64) -> Result<([f64; OVERLAP_WIDTH], [f64; OVERLAP_WIDTH]), Error> {
+        self.overlap
+            .at::<OVERLAP_WIDTH>(vov)
+            .ok_or_else(|| self.outside_error("overlap voltage", vov, self.overlap.axis.first(), self.overlap.axis.last()))
     }
 
     /// Capacitance of the drain (0) or source (1) junction at its own voltage `vj`.
@@ -412,6 +442,19 @@ impl Table {
             add(&mut out.dcurrent[BULK], dv, slope[0]);
             add(&mut out.dcharge[terminal], dv, slope[2]);
             add(&mut out.dcharge[BULK], dv, -slope[2]);
+        }
+
+        // overlaps of the physical drain and source: charge on the gate, its opposite on
+        // the terminal, both functions of gate minus terminal
+        for (terminal, column) in [(DRAIN, 0), (SOURCE, 1)] {
+            let (value, slope) = self.overlap(u[GATE] - u[terminal])?;
+            let mut dv = [0.0; 4];
+            dv[GATE] = 1.0;
+            dv[terminal] = -1.0;
+            out.charge[GATE]     += value[column];
+            out.charge[terminal] -= value[column];
+            add(&mut out.dcharge[GATE], dv, slope[column]);
+            add(&mut out.dcharge[terminal], dv, -slope[column]);
         }
 
         // pfet: values change sign, the Jacobian does not

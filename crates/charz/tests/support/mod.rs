@@ -76,6 +76,7 @@ pub fn setup(config: &Config, corner: Corner, test: &str) -> Setup {
         decks:      PathBuf::from(DECKS),
         thresholds: thresholds(config),
         runner:     Runner::new(folder.join("run"), folder.join("cache")),
+        engine:     charz::engine::Engine::Ngspice,
     }
 }
 
