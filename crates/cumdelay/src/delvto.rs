@@ -18,8 +18,8 @@ pub const CELLS: [&str; 6] = ["inv_2", "nand2_1", "and2_4", "maj3_1", "xor3_1", 
 /// Deck template of both the draw decks and the nominal deck.
 pub const TEMPLATE: &str = "decks/delvto_draws.sp";
 
-/// Standard deviations measured in planning, by size label, in mV.
-pub const PLANNING: [(&str, &str); 5] = [
+/// Standard deviations given in the cumdelay architecture, section 3, by size label, in mV.
+pub const ARCHITECTURE: [(&str, &str); 5] = [
     ("nfet_01v8 0.42/0.15", "54"),
     ("nfet_01v8 0.65/0.15", "32.6"),
     ("pfet_01v8_hvt 0.63/0.15", "17 to 19"),
@@ -147,9 +147,9 @@ fn command_line() -> String {
     words.join(" ")
 }
 
-fn planning(device: &DeviceSize) -> &'static str {
+fn architecture(device: &DeviceSize) -> &'static str {
     let label = device.label();
-    PLANNING.iter().find(|(l, _)| *l == label).map(|(_, v)| *v).unwrap_or("")
+    ARCHITECTURE.iter().find(|(l, _)| *l == label).map(|(_, v)| *v).unwrap_or("")
 }
 
 fn short(device: &DeviceSize) -> &str {
@@ -164,7 +164,7 @@ fn millivolts(volts: f64) -> String {
 fn table(rows: &[Row]) -> String {
     let mut text = format!(
         "{:<15} {:>10} {:>6} {:>9} {:>8} {:>9} {:>9} {:>10}\n",
-        "model", "W/L um", "draws", "mean mV", "sd mV", "se sd mV", "tt mV", "planning"
+        "model", "W/L um", "draws", "mean mV", "sd mV", "se sd mV", "tt mV", "architecture"
     );
     for row in rows {
         let s = &row.summary;
@@ -178,7 +178,7 @@ fn table(rows: &[Row]) -> String {
             millivolts(s.sd),
             millivolts(s.sd_error),
             millivolts(row.nominal),
-            planning(&row.device)
+            architecture(&row.device)
         );
     }
     text
@@ -208,10 +208,10 @@ fn report(rows: &[Row], plan: &Plan) -> String {
         "The table below gives, for each model and size, the number of draws, their mean and \
          sample standard deviation (with n - 1), the standard error of that standard deviation \
          (sd / sqrt(2 (n - 1)), for normal draws), the nominal delvto under `{}`, and the standard \
-         deviation measured in planning where one exists. Values are in mV; W and L are in microns.\n",
+         deviation that the cumdelay architecture gives in section 3, where it gives one. Values are in mV; W and L are in microns.\n",
         plan.section
     );
-    let _ = writeln!(text, "| model | W/L | draws | mean | standard deviation | standard error | nominal ({}) | planning sd |", plan.section);
+    let _ = writeln!(text, "| model | W/L | draws | mean | standard deviation | standard error | nominal ({}) | architecture sd |", plan.section);
     let _ = writeln!(text, "|---|---|---|---|---|---|---|---|");
     for row in rows {
         let s = &row.summary;
@@ -226,13 +226,52 @@ fn report(rows: &[Row], plan: &Plan) -> String {
             millivolts(s.sd),
             millivolts(s.sd_error),
             millivolts(row.nominal),
-            planning(&row.device)
+            architecture(&row.device)
         );
     }
     let _ = writeln!(
         text,
         "\nEvery deck runs the same seeds in the same order, so the sizes draw from one random \
-         stream and their sampling errors move together rather than independently."
+         stream and their sampling errors move together rather than independently.\n"
     );
+
+    let _ = writeln!(
+        text,
+        "The kit's mismatch expression gives the standard deviation by hand for two sizes. For \
+         nfet_01v8 it is 3.356 mV / sqrt(W L) times the size factors (0.064 / L + 0.992), \
+         (0.245 / W + 0.965) and (0.056 / (W L) + 0.999); for pfet_01v8_hvt it is 5.5 mV / sqrt(W L), \
+         with W and L in microns. The table below sets them beside the draws.\n"
+    );
+    let _ = writeln!(text, "| model | W/L | kit expression | draws | difference in standard errors |");
+    let _ = writeln!(text, "|---|---|---|---|---|");
+    for row in rows {
+        let Some(hand) = kit_sigma(&row.device) else { continue };
+        let s = &row.summary;
+        let _ = writeln!(
+            text,
+            "| {} | {}/{} | {:.2} | {} | {:+.1} |",
+            short(&row.device),
+            microns(row.device.w),
+            microns(row.device.l),
+            hand * 1e3,
+            millivolts(s.sd),
+            (s.sd - hand) / s.sd_error
+        );
+    }
     text
+}
+
+/// Standard deviation of delvto by the kit's own mismatch expression, for the sizes the
+/// report compares by hand.
+fn kit_sigma(device: &DeviceSize) -> Option<f64> {
+    let (w, l) = (device.w * 1e6, device.l * 1e6);
+    let root = (w * l).sqrt();
+    match device.label().as_str() {
+        "nfet_01v8 0.65/0.15" => {
+            let factors = (0.008 * 8.0 / l + 0.992) * (0.035 * 7.0 / w + 0.965) * (0.001 * 56.0 / (w * l) + 0.999);
+            Some(3.356e-3 / root * factors)
+        }
+        "pfet_01v8_hvt 1/0.15" => Some(5.5e-3 / root),
+        _ => None,
+    }
 }

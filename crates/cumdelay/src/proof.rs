@@ -84,20 +84,24 @@ pub fn check_off_grid(points: &[(f64, f64)], axes: &[(String, Vec<f64>, Vec<f64>
     Ok(())
 }
 
-/// One arc's solver and ngspice values at one point.
+/// One arc's solver and ngspice values at one point; a solver run that failed or did not
+/// settle where ngspice did has no values and misses.
 struct Compared {
     cell:       String,
     arc:        String,
     transition: f64,
     load:       f64,
     ngspice:    EdgePair,
-    solver:     EdgePair,
+    solver:     Result<EdgePair, String>,
     stats:      Stats,
 }
 
 impl Compared {
     fn shares(&self) -> [f64; 4] {
-        [0, 1, 2, 3].map(|k| bound_share(quantity(&self.solver, k), quantity(&self.ngspice, k), POINT_BOUND, POINT_FLOOR))
+        match &self.solver {
+            Ok(found) => [0, 1, 2, 3].map(|k| bound_share(quantity(found, k), quantity(&self.ngspice, k), POINT_BOUND, POINT_FLOOR)),
+            Err(_) => [f64::INFINITY; 4],
+        }
     }
 }
 
@@ -106,7 +110,7 @@ pub struct CornerProof {
     corner:   String,
     points:   usize,
     compared: Vec<Compared>,
-    chain:    (EdgePair, EdgePair, Stats),
+    chain:    (EdgePair, Result<EdgePair, String>, Stats),
     seconds:  f64,
 }
 
@@ -116,8 +120,10 @@ impl CornerProof {
     }
 
     fn chain_shares(&self) -> [f64; 4] {
-        let (ngspice, solver, _) = &self.chain;
-        [0, 1, 2, 3].map(|k| bound_share(quantity(solver, k), quantity(ngspice, k), CHAIN_BOUND, 0.0))
+        match &self.chain {
+            (ngspice, Ok(solver), _) => [0, 1, 2, 3].map(|k| bound_share(quantity(solver, k), quantity(ngspice, k), CHAIN_BOUND, 0.0)),
+            (_, Err(_), _) => [f64::INFINITY; 4],
+        }
     }
 }
 
@@ -157,11 +163,14 @@ pub fn prove(config: &Path, build: &Path, corner: &str) -> Result<CornerProof, S
             let (t, load) = points[p];
             let (reference, window) = references[k][p];
             let stimulus = Stimulus::new(setup, t, load, window);
-            let (reading, stats) = solve(setup, &tables, cell, arc, &stimulus)?;
-            let Reading::Done(found) = reading else {
-                return Err(format!("{} {} at {t:e} s, {load:e} F: the solver's output did not settle where ngspice's did", cell.name, arc.label()));
+            let (solver, stats) = match solve(setup, &tables, cell, arc, &stimulus) {
+                Ok((Reading::Done(found), stats)) => (Ok(found), stats),
+                Ok((Reading::Unsettled { edge, level }, stats)) => {
+                    (Err(format!("edge {edge} did not settle where ngspice's did (level {level:.4} V)")), stats)
+                }
+                Err(e) => (Err(e), Stats::default()),
             };
-            Ok(Compared { cell: cell.name.clone(), arc: arc.label(), transition: t, load, ngspice: reference, solver: found, stats })
+            Ok(Compared { cell: cell.name.clone(), arc: arc.label(), transition: t, load, ngspice: reference, solver, stats })
         })
         .collect::<Result<_, String>>()?;
 
@@ -169,7 +178,10 @@ pub fn prove(config: &Path, build: &Path, corner: &str) -> Result<CornerProof, S
     let inverter = context.cells.iter().find(|c| c.name == "inv_2").ok_or("the proof's chain needs inv_2 among the cells")?;
     let chain = Chain::new(inverter, CHAIN_STAGES)?;
     let (chain_ngspice, stimulus) = chain.ngspice(setup, setup.corner.reference_transition)?;
-    let (chain_solver, chain_stats) = chain.solver(setup, &tables, &stimulus)?;
+    let (chain_solver, chain_stats) = match chain.solver(setup, &tables, &stimulus) {
+        Ok((found, stats)) => (Ok(found), stats),
+        Err(e) => (Err(e), Stats::default()),
+    };
 
     Ok(CornerProof {
         corner: corner.to_string(),
@@ -215,10 +227,13 @@ fn corner_text(proof: &CornerProof) -> String {
             let (at, worst) = shares.iter().enumerate().fold((0, 0.0), |m, (i, s)| if *s > m.1 { (i, *s) } else { m });
             let row = rows[at];
             let counts: Vec<String> = histogram(&shares).iter().map(|c| c.to_string()).collect();
+            let error = match &row.solver {
+                Ok(found) => format!("{:.2}%", 100.0 * relative(quantity(found, k), quantity(&row.ngspice, k))),
+                Err(_) => "no value".to_string(),
+            };
             let _ = writeln!(
                 text,
-                "| {cell} | {arc} | {name} | {:.2}% | {:.3e} s, {:.3e} F | {:.2} | {} | {} |",
-                100.0 * relative(quantity(&row.solver, k), quantity(&row.ngspice, k)),
+                "| {cell} | {arc} | {name} | {error} | {:.3e} s, {:.3e} F | {:.2} | {} | {} |",
                 row.transition,
                 row.load,
                 worst,
@@ -226,6 +241,17 @@ fn corner_text(proof: &CornerProof) -> String {
                 if worst <= 1.0 { "pass" } else { "MISS" }
             );
         }
+    }
+    for failed in proof.compared.iter().filter(|c| c.solver.is_err()) {
+        let _ = writeln!(
+            text,
+            "\nThe solver gave no values for {} {} at {:.3e} s, {:.3e} F: {}.",
+            failed.cell,
+            failed.arc,
+            failed.transition,
+            failed.load,
+            failed.solver.as_ref().err().expect("failed")
+        );
     }
     let steps: usize = proof.compared.iter().map(|c| c.stats.steps).sum();
     let iterations: usize = proof.compared.iter().map(|c| c.stats.iterations).sum();
@@ -241,14 +267,18 @@ fn corner_text(proof: &CornerProof) -> String {
     let _ = writeln!(text, "| quantity | ngspice | solver | error | verdict |");
     let _ = writeln!(text, "|---|---|---|---|---|");
     for (k, name) in QUANTITIES.iter().enumerate() {
-        let _ = writeln!(
-            text,
-            "| {name} | {:.4e} s | {:.4e} s | {:.2}% | {} |",
-            quantity(ngspice, k),
-            quantity(solver, k),
-            100.0 * relative(quantity(solver, k), quantity(ngspice, k)),
-            if shares[k] <= 1.0 { "pass" } else { "MISS" }
-        );
+        let (found, error) = match solver {
+            Ok(found) => (
+                format!("{:.4e} s", quantity(found, k)),
+                format!("{:.2}%", 100.0 * relative(quantity(found, k), quantity(ngspice, k))),
+            ),
+            Err(_) => ("none".to_string(), "no value".to_string()),
+        };
+        let verdict = if shares[k] <= 1.0 { "pass" } else { "MISS" };
+        let _ = writeln!(text, "| {name} | {:.4e} s | {found} | {error} | {verdict} |", quantity(ngspice, k));
+    }
+    if let Err(e) = solver {
+        let _ = writeln!(text, "\nThe solver gave no chain values: {e}.");
     }
     let _ = writeln!(text, "\nThe chain transient took {} steps and {} Newton iterations.\n", stats.steps, stats.iterations);
     text

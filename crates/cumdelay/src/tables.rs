@@ -19,6 +19,9 @@ pub struct TablesArgs<'a> {
     pub report:  Option<&'a Path>,
 }
 
+/// Channel currents from this level up are reported apart from the deep-cutoff points.
+pub const LOW_CURRENT: f64 = 1e-25;
+
 /// Key of a table whose check misses a bound.
 pub fn table_key(spec: &TableSpec) -> String {
     let d = &spec.device;
@@ -121,7 +124,7 @@ pub fn run(config_path: &Path, build: &Path, args: &TablesArgs) -> Result<(), St
     }
     print!("{text}");
     if let Some(path) = args.report {
-        let report = report(&rows, &cells, &corners, args.check);
+        let report = report(&rows, &cells, &corners, args.check, path);
         ngspice::cache::write_atomic(path, &report).map_err(|e| e.to_string())?;
         println!("tables: wrote {}", path.display());
     }
@@ -202,7 +205,23 @@ fn check_text(checked: &Checked) -> String {
     text
 }
 
-fn report(rows: &[Row], cells: &[String], corners: &[String], checked: bool) -> String {
+/// Nodes of an axis as runs of one step, e.g. "0 to 0.05 V in 12.5 mV, 0.05 to 0.15 V in 25 mV".
+fn axis_text(axis: &devtab::Axis) -> String {
+    devtab::sweep::runs(&axis.values)
+        .iter()
+        .map(|&(first, step, count)| {
+            if count == 1 {
+                format!("{first} V")
+            } else {
+                let last = devtab::axis::round_volts(first + step * (count - 1) as f64);
+                format!("{first} to {last} V in {} mV", devtab::axis::round_volts(step * 1e3))
+            }
+        })
+        .collect::<Vec<_>>()
+        .join(", ")
+}
+
+fn report(rows: &[Row], cells: &[String], corners: &[String], checked: bool, path: &Path) -> String {
     let mut text = String::new();
     let command = format!(
         "cumdelay tables --check --cell {} --corner {}",
@@ -212,12 +231,28 @@ fn report(rows: &[Row], cells: &[String], corners: &[String], checked: bool) -> 
     let _ = writeln!(text, "# Device tables\n");
     let _ = writeln!(
         text,
-        "This report was written by `{command} --report reports/device_tables.md`. Sweep times are \
+        "This report was written by `{command} --report {}`. Sweep times are \
          wall times of one ngspice process each, with the model load, measured when the table was \
          swept. Errors compare cubic table lookups with ngspice operating points at the committed \
-         check points of each range, which lie off every axis and off its half step.\n"
+         check points of each range, which lie off every axis and off its half step.\n",
+        path.display()
     );
-    let _ = writeln!(text, "## 1. Tables\n\nThe table below lists every table with its size and cost.\n");
+    let _ = writeln!(text, "## 1. Axes\n\nThe table below gives the four axes of each range (nfet signs, vds at or above 0).\n");
+    let _ = writeln!(text, "| range | vgs | vds | vbs | delvto shift | points |");
+    let _ = writeln!(text, "|---|---|---|---|---|---|");
+    for range in [Range::Low, Range::Full] {
+        let axes = range.axes();
+        let texts: Vec<String> = axes.iter().map(axis_text).collect();
+        let points: usize = axes.iter().map(devtab::Axis::len).product();
+        let _ = writeln!(text, "| {} | {} | {points} |", range.name(), texts.join(" | "));
+    }
+    let _ = writeln!(
+        text,
+        "\nJunction currents and charges are also stored against each junction's own voltage in 5 mV \
+         steps, split at 0 V where BSIM4's junction capacitance steps, and the overlap charges against \
+         the gate-drain or gate-source voltage in 5 mV steps.\n"
+    );
+    let _ = writeln!(text, "## 2. Tables\n\nThe table below lists every table with its size and cost.\n");
     let _ = writeln!(text, "| device | temperature | range | points | sweep time | file size |");
     let _ = writeln!(text, "|---|---|---|---|---|---|");
     for row in rows {
@@ -237,8 +272,9 @@ fn report(rows: &[Row], cells: &[String], corners: &[String], checked: bool) -> 
     }
     let _ = writeln!(
         text,
-        "\n## 2. Worst errors\n\nThe table below gives the worst error of each quantity over the check points. \
-         Currents (id, ibd, ibs) are judged as a share of ngspice's value against 1%, and charges (qg, qd, qs) \
+        "\n## 3. Worst errors\n\nThe table below gives the worst error of each quantity over the check points. \
+         Currents (id, ibd, ibs) are judged as a share of ngspice's value against 1%, the substrate current \
+         (isub) as a share of the drain current (id plus isub) against 1%, and charges (qg, qd, qs) \
          as a share of the charge's range over the table against 0.5%. The junction capacitances (capbd, capbs), \
          the slopes of the integrated junction charges, and the overlap capacitances (cgdo, cgso), the slopes of the \
          integrated overlap charges, are judged as a share of ngspice's value against 0.5%. ngspice's overlap \
@@ -262,7 +298,40 @@ fn report(rows: &[Row], cells: &[String], corners: &[String], checked: bool) -> 
     }
     let _ = writeln!(
         text,
-        "\n## 3. Histograms\n\nEach line counts the check points whose error falls in the bins {} of the bound.\n",
+        "\nThe table below gives, for each table that misses, how many check points miss the channel-current \
+         bound, the largest ngspice current among them, and the worst channel-current error among the points \
+         whose current is at least {LOW_CURRENT:e} A.\n"
+    );
+    let _ = writeln!(text, "| device | range | points missing id | largest missed current | worst id at or above {LOW_CURRENT:e} A | other quantities missing |");
+    let _ = writeln!(text, "|---|---|---|---|---|---|");
+    for row in rows {
+        let checked = row.checked.as_ref().expect("checked");
+        if checked.passes() {
+            continue;
+        }
+        let id = &checked.quantities[0];
+        let misses = id.errors.iter().filter(|e| **e > id.bound).count();
+        let others: Vec<String> = checked
+            .quantities
+            .iter()
+            .skip(1)
+            .filter(|q| !q.passes())
+            .map(|q| format!("{} {:.2}%", q.name, 100.0 * q.worst().0))
+            .collect();
+        let _ = writeln!(
+            text,
+            "| {} | {} | {misses} of {} | {:.2e} A | {:.3}% | {} |",
+            row.spec.device.label(),
+            row.spec.range.name(),
+            id.errors.len(),
+            checked.largest_missed_current(),
+            100.0 * checked.worst_current_above(LOW_CURRENT),
+            if others.is_empty() { "none".to_string() } else { others.join(", ") }
+        );
+    }
+    let _ = writeln!(
+        text,
+        "\n## 4. Histograms\n\nEach line counts the check points whose error falls in the bins {} of the bound.\n",
         bin_labels().join(", ")
     );
     let _ = writeln!(text, "```");

@@ -137,11 +137,33 @@ pub struct Checked {
     pub label:      String,
     pub points:     Vec<CheckPoint>,
     pub quantities: Vec<Quantity>,
+    /// ngspice's channel current at each check point.
+    pub currents:   Vec<f64>,
 }
 
 impl Checked {
     pub fn passes(&self) -> bool {
         self.quantities.iter().all(Quantity::passes)
+    }
+
+    /// Largest channel-current error among points whose current is at least `floor`.
+    pub fn worst_current_above(&self, floor: f64) -> f64 {
+        self.quantities[0]
+            .errors
+            .iter()
+            .zip(&self.currents)
+            .filter(|(_, i)| i.abs() >= floor)
+            .fold(0.0, |m, (e, _)| m.max(*e))
+    }
+
+    /// Largest channel current among points that miss the current bound.
+    pub fn largest_missed_current(&self) -> f64 {
+        self.quantities[0]
+            .errors
+            .iter()
+            .zip(&self.currents)
+            .filter(|(e, _)| **e > CURRENT_BOUND)
+            .fold(0.0, |m, (_, i)| m.max(i.abs()))
     }
 }
 
@@ -233,7 +255,7 @@ pub fn compare(table: &Table, points: &[CheckPoint], output: &Output) -> Result<
         quantities[10].errors.push(relative(slope[1], csg[k] + ovs[k] / omega));
     }
 
-    Ok(Checked { label: table.spec.label(), points: points.to_vec(), quantities })
+    Ok(Checked { label: table.spec.label(), points: points.to_vec(), quantities, currents: reference[0].clone() })
 }
 
 /// abs(found - wanted) / abs(wanted); a zero reference with a nonzero value is infinite.

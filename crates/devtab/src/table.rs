@@ -5,6 +5,7 @@
 use crate::axis::{Axis, Weights};
 use crate::range::Range;
 use crate::Error;
+use rayon::prelude::*;
 use std::sync::atomic::{AtomicU64, Ordering};
 
 // ---------------------------------------------------------------------------
@@ -220,22 +221,24 @@ impl Table {
         }
 
         let mut table = Table { spec, key, thermal, axes, data: Vec::new(), junction, overlap, outside: AtomicU64::new(0) };
-        for (k, row) in data.chunks_exact_mut(WIDTH).enumerate() {
-            let [g, d, b, s] = point_indices(&table.axes, k);
-            let (vgs, vds, vbs) = (table.axes[0].values[g], table.axes[1].values[d], table.axes[2].values[b]);
-            let at = || format!("vgs {vgs} vds {vds} vbs {vbs} shift {}", table.axes[3].values[s]);
+        let shared = &table;
+        data.par_chunks_mut(WIDTH).enumerate().try_for_each(|(k, row)| -> Result<(), Error> {
+            let [g, d, b, s] = point_indices(&shared.axes, k);
+            let (vgs, vds, vbs) = (shared.axes[0].values[g], shared.axes[1].values[d], shared.axes[2].values[b]);
+            let at = || format!("vgs {vgs} vds {vds} vbs {vbs} shift {}", shared.axes[3].values[s]);
             if row[ID] <= 0.0 {
                 return Err(Error::Table(format!(
                     "{}: channel current {:e} A is not positive at {}",
-                    table.spec.label(),
+                    shared.spec.label(),
                     row[ID],
                     at()
                 )));
             }
             row[ID] = row[ID].ln();
-            row[IBD] = table.junction_voltage(row[IBD], vbs - vds).map_err(|e| Error::Table(format!("{e} at {}", at())))?;
-            row[IBS] = table.junction_voltage(row[IBS], vbs).map_err(|e| Error::Table(format!("{e} at {}", at())))?;
-        }
+            row[IBD] = shared.junction_voltage(row[IBD], vbs - vds).map_err(|e| Error::Table(format!("{e} at {}", at())))?;
+            row[IBS] = shared.junction_voltage(row[IBS], vbs).map_err(|e| Error::Table(format!("{e} at {}", at())))?;
+            Ok(())
+        })?;
         table.data = data;
         Ok(table)
     }
@@ -348,34 +351,45 @@ impl Table {
         Ok(-self.junction(vj)?.1[2 + junction])
     }
 
-    /// Junction voltage at which the junction curve carries `current`, by Newton steps
-    /// from `guess` kept inside a bracket that halves when a step leaves it.
+    /// Junction voltage at which the junction curve carries `current`: Newton steps from
+    /// `guess`, and a bracketed search where a step leaves the curve or does not shrink.
     pub fn junction_voltage(&self, current: f64, guess: f64) -> Result<f64, Error> {
-        let (mut low, mut high) = (self.junction[0].axis.first(), self.junction[1].axis.last());
+        let (first, last) = (self.junction[0].axis.first(), self.junction[1].axis.last());
         let at = |v: f64| self.junction(v).map(|(value, slope)| (value[0] - current, slope[0]));
+
+        let mut v = guess.clamp(first, last);
+        for _ in 0..30 {
+            let (f, slope) = at(v)?;
+            if f == 0.0 {
+                return Ok(v);
+            }
+            let next = v - f / slope;
+            if !(slope > 0.0) || !(first..=last).contains(&next) {
+                break;
+            }
+            if (next - v).abs() < 1e-13 {
+                return Ok(next);
+            }
+            v = next;
+        }
+
+        let (mut low, mut high) = (first, last);
         if at(low)?.0 > 0.0 || at(high)?.0 < 0.0 {
             return Err(Error::Table(format!(
                 "{}: junction current {current:e} A lies outside the junction curve",
                 self.spec.label()
             )));
         }
-        let mut v = guess.clamp(low, high);
         for _ in 0..200 {
-            let (f, slope) = at(v)?;
-            if f == 0.0 {
-                return Ok(v);
-            }
-            if f < 0.0 {
-                low = v;
+            let middle = 0.5 * (low + high);
+            if at(middle)?.0 < 0.0 {
+                low = middle;
             } else {
-                high = v;
+                high = middle;
             }
-            let newton = v - f / slope;
-            let next = if slope > 0.0 && newton > low && newton < high { newton } else { 0.5 * (low + high) };
-            if (next - v).abs() < 1e-13 || high - low < 1e-13 {
-                return Ok(next);
+            if high - low < 1e-13 {
+                return Ok(0.5 * (low + high));
             }
-            v = next;
         }
         Err(Error::Table(format!("{}: junction voltage for {current:e} A did not converge", self.spec.label())))
     }
