@@ -6,10 +6,10 @@ cumdelay design review: findings table
 ========
 
 This table carries every finding of the design review of the architecture (findings R1 to
-R10 and B1 to B5) and the cases of the second review of the architecture (C1 and C2). For each it
-gives the failing case in brief, its severity, the fix or the reason for none, and the
-test or run that covers it, or the part of the work that will. A run named here is one of
-the runs listed in section 3.
+R10 and B1 to B5), the cases of the second review of the architecture (C1 and C2), and the
+cases met while building the libraries, the device tables and the solver (D1 to D10). For
+each it gives the failing case in brief, its severity, the fix or the reason for none, and
+the test or run that covers it, or the part of the work that will.
 
 2. Findings
 ===========
@@ -55,17 +55,25 @@ The findings are listed below in the review's order.
      - The replay shift is the sample's ``delvto`` less the same instance's value at
        ``tt``; the tables carry a threshold-shift axis.
      - ``cumdelay mc`` records every instance's ``delvto`` at ``tt`` (the typical deck) and
-       in every sample. The replay comes with the solver (pending ``cumdelay:solver``).
+       in every sample. The device tables carry the shift as an axis swept by altering
+       ``delvto``, and ``threshold_shift_lookup_matches_ngspice_with_that_delvto``
+       (``crates/devtab/tests/ngspice.rs``) compares a shifted lookup with an ngspice operating
+       point. The paired replay is pending (``cumdelay:mc:solver_replay``).
    * - R5
      - Tables of terminal drain current break the log transform.
      - high
      - Channel current, junction currents and terminal charges are tabulated apart.
-     - Device tables, pending ``cumdelay:tables``.
+     - ``cumdelay tables --check`` compares every stored quantity with ngspice operating points
+       (``reports/device_tables.md``). ``pfet_terminal_currents_match_ngspice`` and
+       ``nfet_with_source_above_drain_matches_ngspice`` compare terminal currents with the
+       supplies' currents. See also D5 to D7.
    * - R6
      - Table ranges too small at the grid edges and for mismatch.
      - high
      - Full range to 2.3 V, threshold-shift axis to 6 sigma, lookups outside fail.
-     - Device tables, pending ``cumdelay:tables``.
+     - ``lookup_just_outside_each_axis_fails_and_counts`` (``interpolation.rs``); the solver
+       stops on any lookup outside a table, and ``cumdelay proof`` at 1.8 V runs edges down to
+       11 ps with none.
    * - R7
      - A CDF not fitted to the 50 samples that judge it fails a perfect model.
      - high
@@ -94,8 +102,9 @@ The findings are listed below in the review's order.
      - high
      - One deck per sample with one instance; extra draws in Rust from measured
        ``delvto`` statistics.
-     - ``montecarlo.rs`` builds one deck per seed; the statistics come with the device
-       tables (pending ``cumdelay:tables``).
+     - ``montecarlo.rs`` builds one deck per seed. ``cumdelay delvto`` measures the
+       standard deviation per size from 500 draws in decks of 25 instances
+       (``reports/delvto_statistics.md``, beside the kit's own expression for two sizes).
    * - B2
      - At 50 samples the 0.05 gate sits at the noise floor of unfitted figures.
      - high
@@ -110,14 +119,16 @@ The findings are listed below in the review's order.
      - Device tables give NaN at Vds = 0 and were too narrow for mismatch.
      - high
      - The Vds = 0 row holds its limit; shift axis over 0.35 V.
-     - Device tables, pending ``cumdelay:tables``.
+     - ``current_just_above_zero_vds_matches_ngspice`` (``ngspice.rs``) compares lookups at
+       1.3 mV and 3.1 mV with ngspice operating points; every table loads without a NaN.
    * - B5
      - CI overran its 60 minutes; the inv_2 rise slew at 60 fF passed the transition axis.
      - high
      - Process-section chains and the 16-bit adder in the release run only; budgets
        confirmed by timed runs; ``max_capacitance`` keeps slews inside the axis.
      - ``.ci/run`` prints each step's time. The transition axis ends at 1 ms (see C1), and
-       ``max_capacitance`` is computed from the measured slews (``nominal.rs`` tests).
+       ``max_capacitance`` is computed from the measured slews (``nominal.rs`` tests). Circuits
+       above 40 unknowns are solved by faer's sparse LU (``dense_and_sparse_agree``).
    * - C1
      - At slow input edges the Vdd/2 delay is negative, where an IG does not exist.
      - high
@@ -186,3 +197,74 @@ or test that showed it.
      - low
      - None yet. The median of all entries, 6.05%, is inside the 25% bound.
      - ``reports/kit_comparison_1v80.md``.
+
+4. Findings of the device tables and the solver
+===============================================
+
+The cases below were met while building the device tables and the solver. Each names the
+run or test that showed it and the one that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - finding
+     - case
+     - severity
+     - fix
+     - covered by
+   * - D5
+     - BSIM4's junction capacitance steps at 0 V. For nfet_01v8 0.65/0.15 the source
+       junction gave 1.542e-16 F at -5 mV and 1.316e-16 F at +5 mV in an ngspice dc sweep, so a
+       cubic across 0 V missed ngspice's junction capacitance by up to 18% near it.
+     - medium
+     - The junction tables are two pieces that meet at 0 V, each end sampled at 1 nV from it on
+       its own side.
+     - ``capbd`` and ``capbs`` of ``cumdelay tables --check``, worst 0.003%.
+   * - D6
+     - The internal source and drain resistance moves each junction off its terminal voltage:
+       at 0.19 mA an nfet_01v8 0.65/0.15 source junction sat at 0.2617 V with 0.2858 V at the
+       terminal, and junction curves in terminal voltage missed the junction currents by up to
+       491% at 1.8 V.
+     - high
+     - Junction currents are stored at every table point and interpolated through the
+       junction's own voltage, the inverse of a 5 mV junction curve; junction charges follow
+       that voltage.
+     - ``ibd`` and ``ibs`` of ``cumdelay tables --check``, worst 0.26%, except one point of
+       pfet_01v8_hvt 0.42/0.15 (pending row).
+   * - D7
+     - ngspice's ``qg``, ``qd`` and ``qs`` leave out the gate overlap charges. Over a 0.3 V gate
+       ramp of nfet_01v8 0.65/0.15 the integrated gate current was 1.677e-16 C against a change
+       of ``qg`` of 7.17e-17 C, and the first solver proof ran the 7 inv_2 chain 50% fast.
+     - high
+     - Overlap charges are integrated from small-signal capacitances at 1 MHz less the
+       intrinsic ``cdg`` and ``csg``, against gate-drain and gate-source voltage.
+     - ``gate_charge_with_overlaps_matches_an_ngspice_ramp`` (0.004%) and
+       ``drain_charge_with_junction_and_overlap_matches_an_ngspice_ramp`` (0.03%);
+       ``cgdo`` and ``cgso`` of the table check.
+   * - D8
+     - The 2%-of-supply step rule watched the unknown nodes only, so steps grew across a fast
+       input ramp while the output had barely moved. ``cumdelay char --engine solver`` gave an
+       inv_2 fall delay 13% short of ngspice at 1 us and 4 fF, and refined its grid to 30 by 29.
+     - high
+     - Driven nodes obey the same share per step.
+     - ``driven_node_moves_at_most_the_step_share`` (``linear_circuits.rs``). The solver's
+       grids now equal ngspice's (inv_2 17 by 13), and ``cumdelay proof`` passes with a worst
+       point at 0.08 of its bound (``reports/solver_proof.md``).
+   * - D9
+     - BSIM4 clamps its sub-threshold exponent near 1e-36 A, so ln(id) bends where a cubic
+       cannot follow it. With the full range's starting axes the check missed 1% of channel
+       current by up to 17%, also at vds = 11.5 mV in strong inversion (9%) and near the ends of
+       the 100 mV shift axis (up to 1.9%).
+     - medium
+     - The first vds interval was halved three times, vds up to 0.15 V once, and the shift
+       axis once. Halving vgs below -0.8 V did not help (18.8% against 17.3% for the nfet) and
+       was taken out. The remaining misses all lie below 7e-32 A.
+     - Nine pending rows ``cumdelay:tables:*/25C/full`` with their figures
+       (``reports/device_tables.md``).
+   * - D10
+     - The architecture gives 13.1 mV for the ``delvto`` standard deviation of pfet_01v8_hvt
+       1.0/0.15; 500 draws gave 14.79 mV, and the kit's own mismatch expression 14.20 mV.
+     - low
+     - None; the measured figure is reported beside the kit's expression.
+     - ``reports/delvto_statistics.md``.

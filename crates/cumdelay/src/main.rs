@@ -11,6 +11,7 @@ mod mc;
 mod pending;
 mod proof;
 mod report;
+mod speed;
 mod tables;
 mod write;
 
@@ -57,6 +58,10 @@ enum Command {
     Tables(TablesCli),
     /// The solver against ngspice at stimulus points off every grid, and on a chain
     Proof(ProofCli),
+    /// One transient as a whole process on each engine, timed side by side
+    Speed(SpeedCli),
+    /// One point of a cell's first arc on the solver
+    Point(PointCli),
     /// Mean and standard deviation of the mismatch delvto per device size, from ngspice draws
     Delvto(delvto::DelvtoArgs),
 }
@@ -69,6 +74,30 @@ pub struct ProofCli {
     /// Markdown report to write
     #[arg(long)]
     report: Option<PathBuf>,
+}
+
+#[derive(clap::Args, Clone)]
+pub struct SpeedCli {
+    /// Markdown report to write
+    #[arg(long, default_value = "reports/solver_speed.md")]
+    report: PathBuf,
+}
+
+#[derive(clap::Args, Clone)]
+pub struct PointCli {
+    #[command(flatten)]
+    corner: CornerArgs,
+    #[arg(long)]
+    cell: String,
+    /// Input transition, 20 to 80%, in seconds
+    #[arg(long)]
+    transition: f64,
+    /// Output load in farads
+    #[arg(long)]
+    load: f64,
+    /// Observation window after each input edge, in seconds
+    #[arg(long)]
+    window: f64,
 }
 
 #[derive(clap::Args, Clone)]
@@ -167,6 +196,14 @@ fn main() -> ExitCode {
             };
             proof::run(&cli.config, &cli.build, &corners, args.report.as_deref())
         }
+        Command::Speed(args) => speed::run(
+            &cli.config,
+            &cli.build,
+            &["tt_025C_0v30".to_string(), "tt_025C_1v80".to_string()],
+            &["inv_2".to_string(), "nand2_1".to_string()],
+            &args.report,
+        ),
+        Command::Point(args) => speed::point(&cli.config, &cli.build, &args.corner.corner, &args.cell, args.transition, args.load, args.window),
         Command::Tables(args) => tables::run(
             &cli.config,
             &cli.build,

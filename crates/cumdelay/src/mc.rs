@@ -43,6 +43,13 @@ fn nearest(axis: &[f64], target: f64) -> usize {
     (0..axis.len()).min_by(|&a, &b| distance(axis[a]).total_cmp(&distance(axis[b]))).expect("axis is not empty")
 }
 
+/// The corner's reference load: its fanout count of inv_2 input capacitances, from `char`.
+pub fn reference_load(context: &Context) -> Result<(f64, f64), String> {
+    let fanout: CellChar = load(&context.file("char", FANOUT_CELL), "char")?;
+    let pin_cap = fanout.pincap.get(FANOUT_PIN).ok_or("the fanout cell has no pin capacitance")?.mean();
+    Ok((context.setup.corner.reference_fanout as f64 * pin_cap, pin_cap))
+}
+
 pub fn run(config: &Path, build: &Path, corner: &str, samples: u64) -> Result<(), String> {
     let context = Context::new(config, build, corner)?;
     let setup = &context.setup;
@@ -51,9 +58,7 @@ pub fn run(config: &Path, build: &Path, corner: &str, samples: u64) -> Result<()
         return Err(format!("corner {corner} has monte_carlo = false in the configuration"));
     }
 
-    let fanout: CellChar = load(&context.file("char", FANOUT_CELL), "char")?;
-    let pin_cap = fanout.pincap.get(FANOUT_PIN).ok_or("the fanout cell has no pin capacitance")?.mean();
-    let reference_load = setup.corner.reference_fanout as f64 * pin_cap;
+    let (reference_load, pin_cap) = reference_load(&context)?;
     println!(
         "mc {corner}: reference point near {:.3e} s and {} x {:.3e} F = {:.3e} F",
         setup.corner.reference_transition, setup.corner.reference_fanout, pin_cap, reference_load

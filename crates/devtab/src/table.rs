@@ -351,9 +351,12 @@ impl Table {
         Ok(-self.junction(vj)?.1[2 + junction])
     }
 
-    /// Junction voltage at which the junction curve carries `current`: Newton steps from
-    /// `guess`, and a bracketed search where a step leaves the curve or does not shrink.
+    /// Junction voltage at which the junction curve carries `current`, to 1 nV: Newton steps
+    /// from `guess`, and a bracketed search where a step leaves the curve or does not shrink.
+    /// In reverse bias the curve's slope is near gmin, so rounding alone moves a Newton step
+    /// by about 1e-12 V; a finer stop would never be met there.
     pub fn junction_voltage(&self, current: f64, guess: f64) -> Result<f64, Error> {
+        const CLOSE: f64 = 1e-9;
         let (first, last) = (self.junction[0].axis.first(), self.junction[1].axis.last());
         let at = |v: f64| self.junction(v).map(|(value, slope)| (value[0] - current, slope[0]));
 
@@ -367,7 +370,7 @@ impl Table {
             if !(slope > 0.0) || !(first..=last).contains(&next) {
                 break;
             }
-            if (next - v).abs() < 1e-13 {
+            if (next - v).abs() < CLOSE {
                 return Ok(next);
             }
             v = next;
@@ -387,7 +390,7 @@ impl Table {
             } else {
                 high = middle;
             }
-            if high - low < 1e-13 {
+            if high - low < CLOSE {
                 return Ok(0.5 * (low + high));
             }
         }

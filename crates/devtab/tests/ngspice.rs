@@ -205,3 +205,16 @@ fn drain_charge_with_junction_and_overlap_matches_an_ngspice_ramp() {
     println!("pfet drain charge over the ramp: table {change:e} C, ngspice {flowed:e} C");
     assert!(relative(change, flowed) < 0.01, "drain charge off by {}", relative(change, flowed));
 }
+
+#[test]
+fn current_just_above_zero_vds_matches_ngspice() {
+    // the Vds = 0 row holds the limit Vt gds; a lookup inside the first interval leans on it
+    let nfet = table(NFET, 0.65);
+    for (vgs, vds) in [(0.413, 0.0013), (0.137, 0.0031)] {
+        let found = nfet.lookup(vgs, vds, 0.0, 0.0).unwrap().value[0];
+        let op = operating_point(NFET, 0.65, [vds, vgs, 0.0, 0.0], 0.0, &["id"]);
+        let wanted = op.get(&format!("@m.xm.m{NFET}[id]")).unwrap();
+        println!("vgs {vgs} V, vds {vds} V: id {found:e} A table, {wanted:e} A ngspice");
+        assert!(relative(found, wanted) < 0.01, "current at vds {vds} V off by {}", relative(found, wanted));
+    }
+}

@@ -30,6 +30,16 @@ The flow is split into subcommands, which read and write `build/`:
 | `cumdelay report` | `build/fit/` | a markdown report |
 | `cumdelay compare` | signoff's `models/reference.CORNER.csv` | a markdown comparison with the kit's tables |
 
+The table-driven solver has its own subcommands, given in the table below.
+
+| subcommand | reads | writes |
+|---|---|---|
+| `cumdelay tables` | kit models, the cells' device sizes | device tables in `build/cache/tables/`; with `--check`, their errors against ngspice operating points |
+| `cumdelay char --engine solver` | device tables | the arcs' nominal tables from the solver in `build/char_solver/CORNER/` |
+| `cumdelay proof` | `build/char/`, device tables, `tests/cases/proof/` | the solver against ngspice at points off every grid and on a 7 inv_2 chain |
+| `cumdelay speed` | `build/char/`, device tables | one transient timed as a whole process on each engine |
+| `cumdelay delvto` | kit models | mismatch `delvto` statistics per device size |
+
 `--corner` selects a corner of `config/cumdelay.toml`, `--samples` the seed count and
 `--jobs` the number of parallel ngspice runs. Every ngspice result is cached under
 `build/cache/` by the hash of its deck text, so a repeated run simulates nothing again.
@@ -45,17 +55,19 @@ The flow is split into subcommands, which read and write `build/`:
 | `signoff` | the project's sign-off of every library |
 
 `signoff run signoff/cumdelay_0v30.toml` (and `cumdelay_1v80.toml`) re-simulates the
-written library and judges it.
+written library and judges it. `.ci/run` runs the tests, the table check of the
+configured cells' device sizes, both flows, the solver proof, and signoff on both
+configurations.
 Only a run whose last line is SIGNOFF PASS is signed off. `signoff/pending` lists every
 figure, cell, corner, study and fault of the specification that is not met or not built
 yet, and CI prints it.
 
 ## 3. Crates
 
-Every crate named by the specification is served by crates.io: clap, nom, rayon, serde
-and serde_json. nalgebra is named for the solver, which is not built yet. The workspace
-also uses sha2 (deck keys), toml (configuration) and libm (the error function, so that
-fitted figures are the same on every machine).
+Every crate named by the specification is served by the crate registry: clap, nom,
+rayon, serde, serde_json and nalgebra (the solver's dense LU). The workspace also uses
+faer (the solver's sparse LU above 40 unknowns), sha2 (deck keys), toml (configuration)
+and libm (the error function, so that fitted figures are the same on every machine).
 
 ## 4. Layout
 
@@ -63,7 +75,9 @@ fitted figures are the same on every machine).
 |---|---|
 | `crates/spice` | kit subcircuit reader (nom) and deck templates |
 | `crates/ngspice` | batch runner, output parser, deck-key cache |
-| `crates/charz` | measurements, arcs, grids, pin capacitance, leakage, Monte Carlo |
+| `crates/devtab` | device sweeps, table files, cubic lookup, table check |
+| `crates/solver` | modified nodal analysis transient with trapezoidal charge integration |
+| `crates/charz` | measurements, arcs, grids, pin capacitance, leakage, Monte Carlo, both engines |
 | `crates/stats` | IG, normal and lognormal fits, CDF figures, sampling floors |
 | `crates/liberty` | Liberty reader and writer, IG file |
 | `crates/cumdelay` | the command-line program |
@@ -73,4 +87,5 @@ fitted figures are the same on every machine).
 | `lib/` | committed sample libraries and IG files |
 | `reports/` | short reports, each naming its run |
 | `doc/` | `design_review.rst` |
+| `tests/cases/` | inputs the project writes: table check points, proof points |
 | `tests/faults/` | deliberate test bug patches |
