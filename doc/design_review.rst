@@ -128,7 +128,7 @@ The findings are listed below in the review's order.
        confirmed by timed runs; ``max_capacitance`` keeps slews inside the axis.
      - ``.ci/run`` prints each step's time. The transition axis ends at 1 ms (see C1), and
        ``max_capacitance`` is computed from the measured slews (``nominal.rs`` tests). Circuits
-       above 40 unknowns are solved by faer's sparse LU (``dense_and_sparse_agree``).
+       above 40 unknowns are solved by rsparse's sparse LU (``dense_and_sparse_agree``).
    * - C1
      - At slow input edges the Vdd/2 delay is negative, where an IG does not exist.
      - high

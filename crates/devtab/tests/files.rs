@@ -26,12 +26,19 @@ struct Request {
     spec:     TableSpec,
     axes:     [Axis; 4],
     junction: [Axis; 2],
+    overlap:  Axis,
     key:      String,
 }
 
 impl Request {
     fn synthetic() -> Request {
-        Request { spec: support::spec(NFET), axes: support::axes(), junction: support::junction_axes(), key: KEY.to_string() }
+        Request {
+            spec:     support::spec(NFET),
+            axes:     support::axes(),
+            junction: support::junction_axes(),
+            overlap:  support::overlap_axis(),
+            key:      KEY.to_string(),
+        }
     }
 }
 
@@ -40,7 +47,7 @@ type Change = fn(&mut Request);
 
 fn load(path: &Path) -> Result<Table, Error> {
     let request = Request::synthetic();
-    file::load(path, &request.spec, &request.axes, &request.junction, &request.key)
+    file::load(path, &request.spec, &request.axes, &request.junction, &request.overlap, &request.key)
 }
 
 /// Asserts a load failed on the file with a message holding `reason`.
@@ -123,7 +130,7 @@ fn header_differing_from_the_request_fails() {
     for (reason, change) in cases {
         let mut request = Request::synthetic();
         change(&mut request);
-        assert_refused(file::load(&path, &request.spec, &request.axes, &request.junction, &request.key), reason);
+        assert_refused(file::load(&path, &request.spec, &request.axes, &request.junction, &request.overlap, &request.key), reason);
     }
 }
 

@@ -3,8 +3,6 @@
 // ---------------------------------------------------------------------------
 
 use crate::Error;
-use faer::linalg::solvers::Solve;
-use faer::sparse::{SparseColMat, Triplet};
 use nalgebra::{DMatrix, DVector};
 use std::collections::BTreeMap;
 
@@ -53,17 +51,17 @@ impl System {
                 .map(|x| x.iter().copied().collect())
                 .ok_or_else(|| Error::Singular("the dense Newton matrix is singular".into()));
         }
-        let triplets: Vec<Triplet<usize, usize, f64>> =
-            self.entries.iter().map(|(&(r, c), &v)| Triplet::new(r, c, v)).collect();
-        let matrix = SparseColMat::<usize, f64>::try_new_from_triplets(self.size, self.size, &triplets)
-            .map_err(|e| Error::Singular(format!("sparse matrix: {e:?}")))?;
-        let lu = matrix.sp_lu().map_err(|e| Error::Singular(format!("sparse LU: {e:?}")))?;
-        let mut b = faer::Mat::<f64>::zeros(self.size, 1);
-        for (k, v) in rhs.iter().enumerate() {
-            b[(k, 0)] = *v;
+        let mut triplets = rsparse::data::Trpl::new();
+        for (&(r, c), &v) in &self.entries {
+            triplets.append(r, c, v);
         }
-        let x = lu.solve(&b);
-        let out: Vec<f64> = (0..self.size).map(|k| x[(k, 0)]).collect();
+        triplets.m = self.size;
+        triplets.n = self.size;
+        let matrix = triplets.to_sprs();
+
+        // fill-reducing order of A + A', and partial pivoting (tolerance 1)
+        let mut out = rhs.to_vec();
+        rsparse::lusol(&matrix, &mut out, 1, 1.0).map_err(|e| Error::Singular(format!("sparse LU: {e}")))?;
         if out.iter().any(|v| !v.is_finite()) {
             return Err(Error::Singular("the sparse Newton matrix is singular".into()));
         }

@@ -4,7 +4,7 @@
 
 #![allow(dead_code)]
 
-use devtab::table::{Curve, JUNCTION_WIDTH, WIDTH};
+use devtab::table::{Curve, JUNCTION_WIDTH, OVERLAP_WIDTH, WIDTH};
 use devtab::{Axis, DeviceSize, Point, Range, Table, TableSpec};
 
 pub const NFET: &str = "sky130_fd_pr__nfet_01v8";
@@ -37,6 +37,11 @@ pub fn axes() -> [Axis; 4] {
 
 pub fn junction_axes() -> [Axis; 2] {
     [Axis::uniform("vj_reverse", -1.2, 0.005, 241), Axis::uniform("vj_forward", 0.0, 0.005, 61)]
+}
+
+/// Gate-drain and gate-source voltages of the grid, with room for the exchange.
+pub fn overlap_axis() -> Axis {
+    Axis::uniform("vov", -1.0, 0.005, 401)
 }
 
 // ---------------------------------------------------------------------------
@@ -114,6 +119,23 @@ pub fn diode(v: f64, thermal: f64) -> (f64, f64) {
     let current = SATURATION * ((v / (IDEALITY * thermal)).exp() - 1.0) + LEAKAGE * v;
     let charge = -2.0 * ZERO_CAP * BUILT_IN * (1.0 - (1.0 - v / BUILT_IN).sqrt());
     (current, charge)
+}
+
+pub const OVERLAP_CAP:    f64 = 0.16e-15;
+pub const OVERLAP_CUBIC:  f64 = 0.02e-15;
+
+/// Gate-side overlap charge at gate over drain or source voltage.
+pub fn overlap_charge(v: f64) -> f64 {
+    OVERLAP_CAP * v + OVERLAP_CUBIC * v * v * v
+}
+
+pub fn overlap_curve() -> Curve {
+    let axis = overlap_axis();
+    let mut values = Vec::with_capacity(axis.len() * OVERLAP_WIDTH);
+    for &v in &axis.values {
+        values.extend([overlap_charge(v), overlap_charge(v)]);
+    }
+    Curve { axis, values }
 }
 
 pub fn junction_pieces(thermal: f64) -> [Curve; 2] {
@@ -229,7 +251,7 @@ pub fn table_from(model: &str, axes: [Axis; 4], columns: impl Fn([f64; 4]) -> [f
             }
         }
     }
-    Table::new(spec, KEY.to_string(), thermal, axes, data, junction_pieces(thermal)).unwrap()
+    Table::new(spec, KEY.to_string(), thermal, axes, data, junction_pieces(thermal), overlap_curve()).unwrap()
 }
 
 /// The synthetic device on the uneven axes.

@@ -29,7 +29,7 @@ pub fn kit_header() -> &'static Header {
 }
 
 pub fn data(name: &str) -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/data").join(name)
+    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../../tests/cases/liberty").join(name)
 }
 
 /// Fresh directory under the system temp dir, one per test.

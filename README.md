@@ -66,7 +66,7 @@ yet, and CI prints it.
 
 Every crate named by the specification is served by the crate registry: clap, nom,
 rayon, serde, serde_json and nalgebra (the solver's dense LU). The workspace also uses
-faer (the solver's sparse LU above 40 unknowns), sha2 (deck keys), toml (configuration)
+rsparse (the solver's sparse LU above 40 unknowns), sha2 (deck keys), toml (configuration)
 and libm (the error function, so that fitted figures are the same on every machine).
 
 ## 4. Layout
