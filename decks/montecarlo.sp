@@ -1,6 +1,6 @@
-* cumdelay mismatch sample {{seed}}, {{cell}} at {{corner}}
+* cumdelay mismatch samples {{seeds}}, {{cell}} at {{corner}}
 .option scale=1e-6 gmin=1e-18 method=gear reltol=1e-3 chgtol=1e-16
-.option seed={{seed}}
+{{seed_option}}
 .lib "{{models}}" {{section}}
 .include "{{netlist}}"
 .temp {{temp}}
@@ -10,11 +10,11 @@ vpwr vpwr 0 {{vdd}}
 vgnd vgnd 0 0
 {{sources}}
 
-* one instance of the cell; the draws are made when this netlist is parsed
+* one instance of the cell and a load on each output
 x1 {{connections}} {{subckt}}
-cload {{output}} 0 {{load}}
+{{loads}}
 
-* sources and load change by alter only, and every analysis prints delvto
+* within a sample, sources and loads change by alter only, and every analysis prints delvto
 .control
 set num_threads=1
 {{analyses}}

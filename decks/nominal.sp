@@ -9,9 +9,9 @@ vpwr vpwr 0 {{vdd}}
 vgnd vgnd 0 0
 {{sources}}
 
-* cell under test and load
+* cell under test and a load on each output
 x1 {{connections}} {{subckt}}
-cload {{output}} 0 {{load}}
+{{loads}}
 
 .control
 set num_threads=1

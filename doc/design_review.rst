@@ -9,7 +9,8 @@ This table carries every finding of the design review of the architecture (findi
 R10 and B1 to B5), the cases of the second review of the architecture (C1 and C2), and the
 cases met while building the libraries, the device tables and the solver (D1 to D10). For
 each it gives the failing case in brief, its severity, the fix or the reason for none, and
-the test or run that covers it, or the part of the work that will.
+the test or run that covers it, or the part of the work that will. Section 3 carries the
+findings of the review of the turn-2 changes that the work has reached (T1, T5 and T6).
 
 2. Findings
 ===========
@@ -150,7 +151,48 @@ The findings are listed below in the review's order.
        against 0.995. LVF is not written yet; the rule stands in the pending row
        ``cumdelay:lvf``.
 
-3. Findings of the first two libraries
+3. Findings of the review of the turn-2 changes
+===============================================
+
+The findings of the review of the turn-2 changes that the central cells touch are listed
+below. T2 to T4 come with the solver's statistics (pending ``cumdelay:mc:solver_replay``
+and ``cumdelay:mean_library``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - Negative delays leave the IG, and so the early and late sigma, undefined.
+     - high
+     - Where any sample is zero or negative, the IG is fitted to the time from the ramp's
+       start and the offset is stored and taken off; censored samples shift with it.
+     - ``fit_edge`` (``fit.rs`` tests on an offset fit and a short offset that must fail);
+       ``fit_ig_offset_censored`` in ``crates/stats/tests/censored.rs``. The sigma and mean
+       written without the offset come with LVF (pending ``cumdelay:lvf``).
+   * - T5
+     - The CI budget did not close for the fallback sample of inv_2, nand2_1 and fa_2.
+     - high
+     - Monte Carlo in batch decks with a first window of twice the nominal one, doubled only
+       for samples that did not switch; the central cells characterised in the release run.
+     - Measured in ``cumdelay char`` of all six cells at 0.3 V (D11): fa_2 alone exceeds the
+       CI run, so the CI cells are inv_2 and nand2_1, with the Table 4-4 Monte Carlo of
+       xor3_1 and maj3_1 (``cumdelay table-4-4``); pending row ``cumdelay:ci:fa_2``.
+   * - T6
+     - Dropping samples that outlast their window biases mu low and lambda high.
+     - high
+     - A sample that has not switched runs again with its window doubled, up to six times;
+       one that still has not enters every fit as right-censored at its window.
+     - ``censored.rs`` (``crates/stats/tests``): on IG draws cut at a window, the censored fit
+       lies within 0.04 standard errors of mu and lambda and the dropping fit 5.5 and 4.8 away;
+       ``run_samples`` in ``montecarlo.rs``; the count per arc in the cells report.
+
+4. Findings of the first two libraries
 ======================================
 
 The cases below were met while building the 0.3 V and 1.8 V libraries. Each names the run
@@ -198,7 +240,7 @@ or test that showed it.
      - None yet. The median of all entries, 6.05%, is inside the 25% bound.
      - ``reports/kit_comparison_1v80.md``.
 
-4. Findings of the device tables and the solver
+5. Findings of the device tables and the solver
 ===============================================
 
 The cases below were met while building the device tables and the solver. Each names the

@@ -50,9 +50,7 @@ fn yes() -> bool {
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct CellConfig {
-    pub name:     String,
-    pub function: String,
-    pub output:   String,
+    pub name: String,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -63,12 +61,36 @@ pub struct Config {
     pub cell:   Vec<CellConfig>,
 }
 
+/// A configuration that adds cells to an included one.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct Extra {
+    include: String,
+    cell:    Vec<CellConfig>,
+}
+
 impl Config {
-    /// Reads and checks a configuration file.
+    /// Reads and checks a configuration file. A file that starts with `include = "PATH"`
+    /// holds only [[cell]] entries, which are added to those of the included file (a path
+    /// relative to the project's root).
     pub fn read(path: &Path) -> Result<Config, String> {
         let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
-        Config::parse(&text).map_err(|e| format!("{}: {e}", path.display()))
+        let at = |e: String| format!("{}: {e}", path.display());
+        let value: toml::Value = toml::from_str(&text).map_err(|e| at(e.to_string()))?;
+        if value.get("include").is_some() {
+            let extra: Extra = toml::from_str(&text).map_err(|e| at(e.to_string()))?;
+            let mut config = Config::read(Path::new(&extra.include)).map_err(at)?;
+            for cell in extra.cell {
+                if config.cell.iter().any(|c| c.name == cell.name) {
+                    return Err(at(format!("cell {} is listed twice", cell.name)));
+                }
+                config.cell.push(cell);
+            }
+            return Ok(config);
+        }
+        Config::parse(&text).map_err(at)
     }
+
 
     /// Parses and checks configuration text.
     pub fn parse(text: &str) -> Result<Config, String> {
@@ -214,9 +236,7 @@ reference_fanout     = 4
 solver_steps         = 100000
 
 [[cell]]
-name     = "inv_2"
-function = "(!A)"
-output   = "Y"
+name = "inv_2"
 "#;
 
     #[test]
@@ -254,7 +274,31 @@ output   = "Y"
     fn garbled_axes_and_keys_fail() {
         assert!(Config::parse(&TEXT.replace("[1e-6, 5e-6]", "[5e-6, 1e-6]")).is_err());
         assert!(Config::parse(&TEXT.replace("[0.5e-15, 2e-15]", "[0.5e-15]")).is_err());
-        assert!(Config::parse(&TEXT.replace("output   = \"Y\"", "output = \"Y\"\ncolour = 1")).is_err());
+        assert!(Config::parse(&TEXT.replace("name = \"inv_2\"", "name = \"inv_2\"\ncolour = 1")).is_err());
+        assert!(Config::parse(&TEXT.replace("name = \"inv_2\"", "name = \"inv_2\"\nfunction = \"(!A)\"")).is_err());
+    }
+
+    #[test]
+    fn included_configuration_gains_cells_and_refuses_a_repeat() {
+        let folder = std::env::temp_dir().join(format!("charz-config-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let base = folder.join("base.toml");
+        std::fs::write(&base, TEXT).unwrap();
+        let extra = folder.join("extra.toml");
+        let include = format!("include = \"{}\"\n", base.display());
+
+        std::fs::write(&extra, format!("{include}\n[[cell]]\nname = \"fa_2\"\n")).unwrap();
+        let config = Config::read(&extra).unwrap();
+        let names: Vec<&str> = config.cell.iter().map(|c| c.name.as_str()).collect();
+        assert_eq!(names, ["inv_2", "fa_2"]);
+        assert_eq!(config.corner.len(), 1);
+
+        std::fs::write(&extra, format!("{include}\n[[cell]]\nname = \"inv_2\"\n")).unwrap();
+        assert!(Config::read(&extra).unwrap_err().contains("listed twice"));
+        std::fs::write(&extra, "include = \"nokit.toml\"\n\n[[cell]]\nname = \"fa_2\"\n").unwrap();
+        assert!(Config::read(&extra).is_err());
+        std::fs::write(&extra, format!("{include}\n[[cell]]\nname = \"fa_2\"\ncolour = 1\n")).unwrap();
+        assert!(Config::read(&extra).is_err());
     }
 
     #[test]

@@ -44,7 +44,7 @@ pub fn cell_circuit(setup: &Setup, tables: &TableSet, cell: &Cell, arc: &ArcSpec
         circuit.drive(node, waveform).map_err(|e| e.to_string())?;
     }
     let input = circuit.find(&arc.pin).map_err(|e| e.to_string())?;
-    let output = circuit.find(&cell.output).map_err(|e| e.to_string())?;
+    let output = circuit.find(&arc.output).map_err(|e| e.to_string())?;
     circuit.capacitor(output, solver::GROUND, rounded(stimulus.load));
     Ok(CellCircuit { circuit, input, output })
 }

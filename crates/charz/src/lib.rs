@@ -13,6 +13,7 @@ pub mod montecarlo;
 pub mod nominal;
 pub mod pincap;
 pub mod setup;
+pub mod switch;
 pub mod table;
 pub mod transient;
 

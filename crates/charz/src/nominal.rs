@@ -36,7 +36,8 @@ pub const POINTS_PER_DECK: usize = 400;
 /// The four table quantities, in Liberty's names.
 pub const QUANTITIES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
 
-fn quantity(pair: &EdgePair, k: usize) -> f64 {
+/// Quantity `k` of QUANTITIES of an edge pair.
+pub fn quantity(pair: &EdgePair, k: usize) -> f64 {
     match k {
         0 => pair.rise.delay,
         1 => pair.fall.delay,
@@ -59,9 +60,11 @@ pub struct Midpoint {
 /// One arc's nominal tables and the record of its refinement.
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct ArcTable {
+    pub output:       String,
     pub pin:          String,
     pub label:        String,
     pub when:         Option<String>,
+    pub sdf_cond:     Option<String>,
     pub sense:        String,
     pub transitions:  Vec<f64>,
     pub loads:        Vec<f64>,
@@ -94,93 +97,101 @@ fn key(transition: f64, load: f64) -> Key {
     (transition.to_bits(), load.to_bits())
 }
 
-/// Deck for several points of one arc, one transient each.
-pub fn nominal_deck(setup: &Setup, cell: &Cell, arc: &ArcSpec, points: &[Stimulus]) -> Result<String, String> {
+/// Deck for several points of a cell's arcs, one transient each; between transients every
+/// input source and load changes by alter.
+pub fn nominal_deck(setup: &Setup, cell: &Cell, items: &[(&ArcSpec, Stimulus)]) -> Result<String, String> {
     let corner = &setup.corner;
+    let (first_arc, first) = items.first().ok_or("a nominal deck needs a point")?;
     let mut analyses = Vec::new();
-    for (k, stimulus) in points.iter().enumerate() {
+    for (k, (arc, stimulus)) in items.iter().enumerate() {
         if k > 0 {
             analyses.extend(alter_lines(setup, cell, arc, stimulus));
         }
         analyses.push(stimulus.tran());
-        analyses.extend(measure_lines(setup, cell, arc, stimulus, &format!("p{k}")));
+        analyses.extend(measure_lines(setup, arc, stimulus, &format!("p{k}")));
         analyses.push("destroy all".to_string());
     }
+    let labels: Vec<String> = {
+        let mut labels: Vec<String> = items.iter().map(|(a, _)| a.label()).collect();
+        labels.dedup();
+        labels
+    };
     let mut values = setup.deck_values(cell, &corner.section);
     values.extend([
-        ("arc", arc.label()),
-        ("sources", source_lines(setup, cell, arc, &points[0])),
-        ("output", cell.output.to_ascii_lowercase()),
-        ("load", crate::setup::num(points[0].load)),
+        ("arc", labels.join(" ")),
+        ("sources", source_lines(setup, cell, first_arc, first)),
+        ("loads", crate::transient::load_lines(cell, first_arc, first)),
         ("analyses", analyses.join("\n")),
     ]);
     spice::fill(&setup.template("nominal.sp")?, &values).map_err(|e| e.to_string())
 }
 
-/// ngspice values at each (transition, load), the window doubled where an edge has not settled.
-pub fn simulate(
-    setup: &Setup,
-    cell: &Cell,
-    arc: &ArcSpec,
-    points: &[(f64, f64)],
-) -> Result<Vec<(EdgePair, f64)>, String> {
-    let mut pending: Vec<Stimulus> = points
+/// Number of decks a round of `points` is split into: one per parallel job, each within
+/// POINTS_PER_DECK.
+fn deck_count(points: usize) -> usize {
+    let jobs = rayon::current_num_threads().max(1);
+    jobs.max(points.div_ceil(POINTS_PER_DECK)).min(points.max(1))
+}
+
+/// Values at each (arc, transition, load) of one cell, the window doubled where an edge
+/// has not settled. On ngspice the points of a pass share as few decks as the jobs allow.
+pub fn simulate_cell(setup: &Setup, cell: &Cell, points: &[(usize, f64, f64)]) -> Result<Vec<(EdgePair, f64)>, String> {
+    let mut pending: Vec<(usize, Stimulus)> = points
         .iter()
-        .map(|&(t, c)| {
-            let ramp = setup.ramp(t);
-            Stimulus::new(setup, t, c, setup.corner.window(c, ramp))
-        })
+        .map(|&(a, t, c)| (a, Stimulus::new(setup, t, c, setup.corner.window(c, setup.ramp(t)))))
         .collect();
-    let mut found: BTreeMap<Key, (EdgePair, f64)> = BTreeMap::new();
+    let mut found: BTreeMap<(usize, Key), (EdgePair, f64)> = BTreeMap::new();
 
     for _ in 0..=MAX_DOUBLINGS {
         if pending.is_empty() {
             break;
         }
-        let readings: Vec<Result<Vec<(Stimulus, Reading)>, String>> = match &setup.engine {
+        let readings: Vec<(usize, Stimulus, Reading)> = match &setup.engine {
             Engine::Ngspice => {
-                // decks of one arc run in turn; callers run arcs in parallel
-                pending
-                    .chunks(POINTS_PER_DECK)
-                    .map(|chunk| {
-                        let deck = nominal_deck(setup, cell, arc, chunk)?;
-                        let tag  = format!("nominal-{}-{}-{}", setup.corner.name, cell.name, arc.label());
+                let size = pending.len().div_ceil(deck_count(pending.len()));
+                let decks: Vec<&[(usize, Stimulus)]> = pending.chunks(size).collect();
+                let done: Vec<Result<Vec<(usize, Stimulus, Reading)>, String>> = decks
+                    .par_iter()
+                    .enumerate()
+                    .map(|(d, chunk)| {
+                        let items: Vec<(&ArcSpec, Stimulus)> = chunk.iter().map(|(a, s)| (&cell.arcs[*a], *s)).collect();
+                        let deck = nominal_deck(setup, cell, &items)?;
+                        let tag  = format!("nominal-{}-{}-{d}", setup.corner.name, cell.name);
                         let out  = setup.runner.run(&tag, &deck).map_err(|e| e.to_string())?;
                         chunk
                             .iter()
                             .enumerate()
-                            .map(|(k, s)| Ok((*s, read_measures(setup, arc, &out, &format!("p{k}"))?)))
+                            .map(|(k, (a, s))| Ok((*a, *s, read_measures(setup, &cell.arcs[*a], &out, &format!("p{k}"))?)))
                             .collect()
                     })
-                    .collect()
+                    .collect();
+                done.into_iter().collect::<Result<Vec<_>, _>>()?.into_iter().flatten().collect()
             }
-            Engine::Solver(tables) => vec![pending
+            Engine::Solver(tables) => pending
                 .par_iter()
-                .map(|s| solve(setup, tables, cell, arc, s).map(|(reading, _)| (*s, reading)))
-                .collect()],
+                .map(|(a, s)| solve(setup, tables, cell, &cell.arcs[*a], s).map(|(reading, _)| (*a, *s, reading)))
+                .collect::<Result<_, _>>()?,
         };
 
         let mut next = Vec::new();
-        for chunk in readings {
-            for (stimulus, reading) in chunk? {
-                match reading {
-                    Reading::Done(pair) => {
-                        found.insert(key(stimulus.transition, stimulus.load), (pair, stimulus.window));
-                    }
-                    Reading::Unsettled { .. } => {
-                        next.push(Stimulus::new(setup, stimulus.transition, stimulus.load, 2.0 * stimulus.window));
-                    }
+        for (a, stimulus, reading) in readings {
+            match reading {
+                Reading::Done(pair) => {
+                    found.insert((a, key(stimulus.transition, stimulus.load)), (pair, stimulus.window));
+                }
+                Reading::Unsettled { .. } => {
+                    next.push((a, Stimulus::new(setup, stimulus.transition, stimulus.load, 2.0 * stimulus.window)));
                 }
             }
         }
         pending = next;
     }
 
-    if let Some(s) = pending.first() {
+    if let Some((a, s)) = pending.first() {
         return Err(format!(
             "{} {} at {:e} s, {:e} F: output not settled after {} window doublings (window {:e} s)",
             cell.name,
-            arc.label(),
+            cell.arcs[*a].label(),
             s.transition,
             s.load,
             MAX_DOUBLINGS,
@@ -189,8 +200,15 @@ pub fn simulate(
     }
     points
         .iter()
-        .map(|&(t, c)| found.get(&key(t, c)).copied().ok_or_else(|| format!("point {t:e}, {c:e} missing")))
+        .map(|&(a, t, c)| found.get(&(a, key(t, c))).copied().ok_or_else(|| format!("point {t:e}, {c:e} missing")))
         .collect()
+}
+
+/// Values at each (transition, load) of one arc.
+pub fn simulate(setup: &Setup, cell: &Cell, arc: &ArcSpec, points: &[(f64, f64)]) -> Result<Vec<(EdgePair, f64)>, String> {
+    let a = cell.arcs.iter().position(|x| x == arc).ok_or(format!("{} has no arc {}", cell.name, arc.label()))?;
+    let requests: Vec<(usize, f64, f64)> = points.iter().map(|&(t, c)| (a, t, c)).collect();
+    simulate_cell(setup, cell, &requests)
 }
 
 // ---------------------------------------------------------------------------
@@ -201,43 +219,39 @@ fn midpoint(axis: &[f64], i: usize) -> f64 {
     0.5 * (axis[i] + axis[i + 1])
 }
 
-/// Characterises one arc from its starting axes, adding points until every midpoint agrees.
-pub fn characterise_arc(
-    setup: &Setup,
-    cell: &Cell,
-    arc: &ArcSpec,
-    start: &(Vec<f64>, Vec<f64>),
-) -> Result<ArcTable, String> {
-    crate::config::check_axes(&setup.corner.name, &start.0, &start.1)?;
-    let mut transitions = start.0.clone();
-    let mut loads       = start.1.clone();
-    let mut known: BTreeMap<Key, (EdgePair, f64)> = BTreeMap::new();
-    let mut rounds = 0;
+/// One arc's grid while its cell is refined.
+struct Grid {
+    transitions: Vec<f64>,
+    loads:       Vec<f64>,
+    known:       BTreeMap<Key, (EdgePair, f64)>,
+    rounds:      usize,
+    result:      Option<ArcTable>,
+}
 
-    loop {
-        rounds += 1;
-
-        // grid points and cell midpoints not yet simulated
+impl Grid {
+    /// Grid points and cell midpoints not yet simulated.
+    fn wanted(&self) -> Vec<(f64, f64)> {
         let mut wanted = Vec::new();
-        for &t in &transitions {
-            for &c in &loads {
+        for &t in &self.transitions {
+            for &c in &self.loads {
                 wanted.push((t, c));
             }
         }
-        for i in 0..transitions.len() - 1 {
-            for j in 0..loads.len() - 1 {
-                wanted.push((midpoint(&transitions, i), midpoint(&loads, j)));
+        for i in 0..self.transitions.len() - 1 {
+            for j in 0..self.loads.len() - 1 {
+                wanted.push((midpoint(&self.transitions, i), midpoint(&self.loads, j)));
             }
         }
-        wanted.retain(|&(t, c)| !known.contains_key(&key(t, c)));
-        let results = simulate(setup, cell, arc, &wanted)?;
-        for (&(t, c), result) in wanted.iter().zip(results) {
-            known.insert(key(t, c), result);
-        }
+        wanted.retain(|&(t, c)| !self.known.contains_key(&key(t, c)));
+        wanted
+    }
 
-        // bilinear against ngspice at every midpoint
+    /// Bilinear interpolation against ngspice at every midpoint; ends the arc when all pass
+    /// or a limit is reached, and splits the intervals whose curvature causes a miss.
+    fn judge(&mut self, cell: &Cell, arc: &ArcSpec) -> Result<(), String> {
+        let (transitions, loads) = (&self.transitions, &self.loads);
         let values: Vec<Vec<EdgePair>> =
-            transitions.iter().map(|&t| loads.iter().map(|&c| known[&key(t, c)].0).collect()).collect();
+            transitions.iter().map(|&t| loads.iter().map(|&c| self.known[&key(t, c)].0).collect()).collect();
         let grids: Vec<Vec<Vec<f64>>> = (0..QUANTITIES.len())
             .map(|k| values.iter().map(|row| row.iter().map(|p| quantity(p, k)).collect()).collect())
             .collect();
@@ -246,14 +260,14 @@ pub fn characterise_arc(
         let mut split_c = vec![false; loads.len() - 1];
         for i in 0..transitions.len() - 1 {
             for j in 0..loads.len() - 1 {
-                let (t, c) = (midpoint(&transitions, i), midpoint(&loads, j));
-                let reference = known[&key(t, c)].0;
+                let (t, c) = (midpoint(transitions, i), midpoint(loads, j));
+                let reference = self.known[&key(t, c)].0;
                 for (k, grid) in grids.iter().enumerate() {
-                    let table = bilinear(&transitions, &loads, grid, t, c)?;
+                    let table = bilinear(transitions, loads, grid, t, c)?;
                     let ngspice = quantity(&reference, k);
                     let error = midpoint_error(table, ngspice);
                     if !(error <= MIDPOINT_BOUND) {
-                        let (along_t, along_c) = curvature_terms(&transitions, &loads, grid, i, j);
+                        let (along_t, along_c) = curvature_terms(transitions, loads, grid, i, j);
                         split_t[i] |= along_t >= 0.5 * along_c;
                         split_c[j] |= along_c >= 0.5 * along_t;
                     }
@@ -264,9 +278,10 @@ pub fn characterise_arc(
         let worst = worst_midpoint(&checked)?;
         let misses: Vec<Midpoint> = checked.into_iter().filter(|m| !(m.error <= MIDPOINT_BOUND)).collect();
         eprintln!(
-            "  {} {} round {rounds}: grid {}x{}, {} midpoint misses, worst {:.2}% {} at {:.3e} s {:.3e} F",
+            "  {} {} round {}: grid {}x{}, {} midpoint misses, worst {:.2}% {} at {:.3e} s {:.3e} F",
             cell.name,
             arc.label(),
+            self.rounds,
             transitions.len(),
             loads.len(),
             misses.len(),
@@ -277,31 +292,67 @@ pub fn characterise_arc(
         );
 
         let done = misses.is_empty()
-            || rounds >= MAX_ROUNDS
+            || self.rounds >= MAX_ROUNDS
             || transitions.len() + split_t.iter().filter(|s| **s).count() > MAX_AXIS
             || loads.len() + split_c.iter().filter(|s| **s).count() > MAX_AXIS;
         if done {
-            let windows = transitions.iter().map(|&t| loads.iter().map(|&c| known[&key(t, c)].1).collect()).collect();
+            let windows = transitions.iter().map(|&t| loads.iter().map(|&c| self.known[&key(t, c)].1).collect()).collect();
             let midpoints = (transitions.len() - 1) * (loads.len() - 1);
-            return Ok(ArcTable {
+            self.result = Some(ArcTable {
+                output: arc.output.clone(),
                 pin: arc.pin.clone(),
                 label: arc.label(),
                 when: arc.when(),
+                sdf_cond: arc.sdf_cond(),
                 sense: arc.sense.liberty().to_string(),
-                transitions,
-                loads,
+                transitions: transitions.clone(),
+                loads: loads.clone(),
                 values,
                 windows,
-                rounds,
+                rounds: self.rounds,
                 midpoints,
                 worst,
                 misses,
             });
+            return Ok(());
         }
-
-        transitions = refine(&transitions, &split_t);
-        loads       = refine(&loads, &split_c);
+        self.transitions = refine(&self.transitions, &split_t);
+        self.loads = refine(&self.loads, &split_c);
+        Ok(())
     }
+}
+
+/// Characterises every arc of a cell from its starting axes, adding points until every
+/// midpoint agrees; each round's new points of all arcs share the round's decks.
+pub fn characterise_cell(setup: &Setup, cell: &Cell, starts: &[(Vec<f64>, Vec<f64>)]) -> Result<Vec<ArcTable>, String> {
+    if starts.len() != cell.arcs.len() {
+        return Err(format!("{}: {} starting axes for {} arcs", cell.name, starts.len(), cell.arcs.len()));
+    }
+    let mut grids = Vec::new();
+    for (transitions, loads) in starts {
+        crate::config::check_axes(&setup.corner.name, transitions, loads)?;
+        grids.push(Grid { transitions: transitions.clone(), loads: loads.clone(), known: BTreeMap::new(), rounds: 0, result: None });
+    }
+
+    while grids.iter().any(|g| g.result.is_none()) {
+        let mut requests = Vec::new();
+        for (a, grid) in grids.iter_mut().enumerate() {
+            if grid.result.is_none() {
+                grid.rounds += 1;
+                requests.extend(grid.wanted().into_iter().map(|(t, c)| (a, t, c)));
+            }
+        }
+        let results = simulate_cell(setup, cell, &requests)?;
+        for (&(a, t, c), result) in requests.iter().zip(results) {
+            grids[a].known.insert(key(t, c), result);
+        }
+        for (a, grid) in grids.iter_mut().enumerate() {
+            if grid.result.is_none() {
+                grid.judge(cell, &cell.arcs[a])?;
+            }
+        }
+    }
+    Ok(grids.into_iter().map(|g| g.result.expect("every arc is done")).collect())
 }
 
 /// Second divided difference of three values on an axis, times two: the second derivative.
@@ -413,6 +464,8 @@ mod tests {
     fn table(slews: &[[f64; 3]; 2]) -> ArcTable {
         let edge = |s: f64| Edge { delay: 1.0, slew: s };
         ArcTable {
+            output: "Y".into(),
+            sdf_cond: None,
             pin: "A".into(),
             label: "A".into(),
             when: None,

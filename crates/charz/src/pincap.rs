@@ -28,7 +28,7 @@ pub fn pincap_deck(setup: &Setup, cell: &Cell, pin: &str, stimulus: &Stimulus) -
     let corner = &setup.corner;
     let arc = cell.arcs_of(pin).into_iter().next().ok_or(format!("{}: pin {pin} has no arc", cell.name))?;
     let net    = pin.to_ascii_lowercase();
-    let output = cell.output.to_ascii_lowercase();
+    let output = arc.output.to_ascii_lowercase();
     let analyses = [
         stimulus.tran(),
         format!("meas tran q_rise integ i(v{net}) from=0 to={}", num(stimulus.second_edge())),

@@ -124,10 +124,10 @@ fn direction(rising: bool) -> &'static str {
 }
 
 /// .meas lines for one transient, all names starting with `prefix`.
-pub fn measure_lines(setup: &Setup, cell: &Cell, arc: &ArcSpec, stimulus: &Stimulus, prefix: &str) -> Vec<String> {
+pub fn measure_lines(setup: &Setup, arc: &ArcSpec, stimulus: &Stimulus, prefix: &str) -> Vec<String> {
     let vdd    = setup.corner.vdd;
     let input  = arc.pin.to_ascii_lowercase();
-    let output = cell.output.to_ascii_lowercase();
+    let output = arc.output.to_ascii_lowercase();
     let half   = num(vdd * setup.thresholds.delay);
     let low    = num(vdd * setup.thresholds.slew_low);
     let high   = num(vdd * setup.thresholds.slew_high);
@@ -254,12 +254,34 @@ pub fn source_lines(setup: &Setup, cell: &Cell, arc: &ArcSpec, stimulus: &Stimul
         .join("\n")
 }
 
-/// alter lines that set every input source and the load for a new transient.
+/// Load of each output at a point: the arc's output carries the stimulus load, any other 0 F.
+fn output_loads(cell: &Cell, arc: &ArcSpec, stimulus: &Stimulus) -> Vec<(String, String)> {
+    cell.outputs
+        .iter()
+        .map(|o| {
+            let load = if o.name == arc.output { stimulus.load } else { 0.0 };
+            (o.name.to_ascii_lowercase(), num(load))
+        })
+        .collect()
+}
+
+/// One load capacitor per output, for the netlist.
+pub fn load_lines(cell: &Cell, arc: &ArcSpec, stimulus: &Stimulus) -> String {
+    output_loads(cell, arc, stimulus)
+        .iter()
+        .map(|(net, load)| format!("cload_{net} {net} 0 {load}"))
+        .collect::<Vec<_>>()
+        .join("\n")
+}
+
+/// alter lines that set every input source and every load for a new transient.
 pub fn alter_lines(setup: &Setup, cell: &Cell, arc: &ArcSpec, stimulus: &Stimulus) -> Vec<String> {
     let mut lines: Vec<String> = input_shapes(setup, cell, arc, stimulus)
         .iter()
         .map(|(net, shape)| format!("alter @v{net}[pulse] = [ {shape} ]"))
         .collect();
-    lines.push(format!("alter @cload[capacitance] = {}", num(stimulus.load)));
+    for (net, load) in output_loads(cell, arc, stimulus) {
+        lines.push(format!("alter @cload_{net}[capacitance] = {load}"));
+    }
     lines
 }

@@ -4,7 +4,7 @@
 
 mod support;
 
-use charz::montecarlo::{check_delvto, delvto_vector, run_sample, sample_deck, ArcPoint};
+use charz::montecarlo::{check_delvto, delvto_vector, run_deck, sample_deck, ArcPoint, Draws};
 use charz::transient::Stimulus;
 use charz::{Cell, Setup};
 
@@ -32,8 +32,8 @@ fn same_seed_gives_same_delvto_in_two_runs() {
     for name in ["delvto-run-one", "delvto-run-two"] {
         let setup  = support::setup(&config, support::corner_0v30(&config), name);
         let points = points(&setup, &cell);
-        let sample = run_sample(&setup, &cell, &points, &setup.corner.mismatch, SEED).unwrap();
-        runs.push(sample.delvto);
+        let sample = run_deck(&setup, &cell, &points, &setup.corner.mismatch, &Draws::Standalone(SEED)).unwrap();
+        runs.push(sample[0].delvto.clone());
     }
 
     for (path, value) in &runs[0] {
@@ -52,7 +52,7 @@ fn same_seed_gives_same_delvto_in_two_runs() {
 fn deck_with_line_before_second_tran(setup: &Setup, cell: &Cell, line: &str) -> (String, usize) {
     let one    = points(setup, cell);
     let points = vec![one[0].clone(), one[0].clone()];
-    let deck   = sample_deck(setup, cell, &points, &setup.corner.mismatch, SEED).unwrap();
+    let deck   = sample_deck(setup, cell, &points, &setup.corner.mismatch, &Draws::Standalone(SEED)).unwrap();
 
     let mut lines: Vec<&str> = deck.lines().collect();
     let trans: Vec<usize> =
@@ -80,7 +80,7 @@ fn delvto_changed_by_reset_fails() {
 
     let output = setup.runner.run("delvto-reset", &deck).unwrap();
     print_delvto(&cell, &output);
-    let error = check_delvto(&cell, &output, analyses).unwrap_err();
+    let error = check_delvto(&cell, &output, analyses, 0).unwrap_err();
     println!("{error}");
     assert!(error.contains("changed"), "{error}");
 }
@@ -97,10 +97,10 @@ fn delvto_changed_by_alter_fails() {
     print_delvto(&cell, &output);
     let printed = output.all(&vector);
     assert!(printed.len() == 2 && printed[0] != printed[1], "{vector} did not change: {printed:?}");
-    let error = check_delvto(&cell, &output, analyses).unwrap_err();
+    let error = check_delvto(&cell, &output, analyses, 0).unwrap_err();
     println!("{error}");
     assert!(error.contains("changed"), "{error}");
 
-    let error = check_delvto(&cell, &output, 1).unwrap_err();
-    assert!(error.contains("printed 2 times for 1 analyses"), "{error}");
+    let error = check_delvto(&cell, &output, 1, 2).unwrap_err();
+    assert!(error.contains("printed 2 times, short of sample 3"), "{error}");
 }

@@ -87,7 +87,7 @@ fn deck_with_unknown_subcircuit_fails_and_is_not_cached() {
     let cell     = support::cell(&config, "inv_2");
     let setup    = support::setup(&config, support::corner_0v30(&config), "failures-garbled");
     let stimulus = Stimulus::new(&setup, 5e-6, 2e-15, 100e-6);
-    let deck     = nominal_deck(&setup, &cell, &cell.arcs[0], &[stimulus]).unwrap();
+    let deck     = nominal_deck(&setup, &cell, &[(&cell.arcs[0], stimulus)]).unwrap();
 
     let instance = deck.lines().find(|l| l.starts_with("x1 ")).unwrap();
     let garbled  = instance.replace(&cell.full, "nokit_inv");

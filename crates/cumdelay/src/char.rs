@@ -4,7 +4,7 @@
 
 use crate::context::{save, Context};
 use charz::leakage::{leakage, LeakageState};
-use charz::nominal::{characterise_arc, ArcTable};
+use charz::nominal::{characterise_cell, ArcTable};
 use charz::pincap::{pin_capacitance, PinCap};
 use rayon::prelude::*;
 use serde::{Deserialize, Serialize};
@@ -18,11 +18,21 @@ pub struct CellChar {
     pub cell:     String,
     pub full:     String,
     pub area:     f64,
-    pub function: String,
-    pub output:   String,
+    pub outputs:  Vec<OutputChar>,
     pub pincap:   BTreeMap<String, PinCap>,
     pub leakage:  Vec<LeakageState>,
     pub arcs:     Vec<ArcTable>,
+}
+
+/// One output and the function its transistors give it.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct OutputChar {
+    pub name:     String,
+    pub function: String,
+}
+
+fn outputs(cell: &charz::Cell) -> Vec<OutputChar> {
+    cell.outputs.iter().map(|o| OutputChar { name: o.name.clone(), function: o.function_text.clone() }).collect()
 }
 
 /// NLDM tables of every arc from the table-driven solver, by the same stimulus, refinement
@@ -38,10 +48,7 @@ pub fn run_solver(config: &Path, build: &Path, corner: &str) -> Result<(), Strin
     let lef = std::fs::read_to_string(context.config.lef()?).map_err(|e| e.to_string())?;
 
     for (c, cell) in context.cells.iter().enumerate() {
-        let arcs: Vec<ArcTable> = (0..cell.arcs.len())
-            .into_par_iter()
-            .map(|a| characterise_arc(&context.setup, cell, &cell.arcs[a], &starts[c][a]))
-            .collect::<Result<_, _>>()?;
+        let arcs = characterise_cell(&context.setup, cell, &starts[c])?;
         for arc in &arcs {
             println!(
                 "char {corner} solver {} {:<6} grid {}x{} in {} rounds, worst {} {:.2}%",
@@ -58,8 +65,7 @@ pub fn run_solver(config: &Path, build: &Path, corner: &str) -> Result<(), Strin
             cell:     cell.name.clone(),
             full:     cell.full.clone(),
             area:     charz::lef::macro_area(&lef, &cell.full)?,
-            function: cell.function_text.clone(),
-            output:   cell.output.clone(),
+            outputs:  outputs(cell),
             pincap:   BTreeMap::new(),
             leakage:  Vec::new(),
             arcs,
@@ -78,18 +84,18 @@ pub fn run(config: &Path, build: &Path, corner: &str) -> Result<(), String> {
 
     // every arc, pin and leakage deck of every cell in one parallel list
     enum Task {
-        Arc(usize, usize),
+        Arcs(usize),
         Pin(usize, usize),
         Leak(usize),
     }
     enum Done {
-        Arc(ArcTable),
+        Arcs(Vec<ArcTable>),
         Pin(String, PinCap),
         Leak(Vec<LeakageState>),
     }
     let mut tasks = Vec::new();
     for (c, cell) in context.cells.iter().enumerate() {
-        tasks.extend((0..cell.arcs.len()).map(|a| Task::Arc(c, a)));
+        tasks.push(Task::Arcs(c));
         tasks.extend((0..cell.inputs.len()).map(|p| Task::Pin(c, p)));
         tasks.push(Task::Leak(c));
     }
@@ -98,7 +104,7 @@ pub fn run(config: &Path, build: &Path, corner: &str) -> Result<(), String> {
     let done: Vec<Result<Done, String>> = tasks
         .par_iter()
         .map(|task| match *task {
-            Task::Arc(c, a) => characterise_arc(setup, &cells[c], &cells[c].arcs[a], &starts[c][a]).map(Done::Arc),
+            Task::Arcs(c) => characterise_cell(setup, &cells[c], &starts[c]).map(Done::Arcs),
             Task::Pin(c, p) => {
                 let pin = &cells[c].inputs[p];
                 pin_capacitance(setup, &cells[c], pin).map(|cap| Done::Pin(pin.clone(), cap))
@@ -113,15 +119,14 @@ pub fn run(config: &Path, build: &Path, corner: &str) -> Result<(), String> {
             cell:     cell.name.clone(),
             full:     cell.full.clone(),
             area:     charz::lef::macro_area(&lef, &cell.full)?,
-            function: cell.function_text.clone(),
-            output:   cell.output.clone(),
+            outputs:  outputs(cell),
             pincap:   BTreeMap::new(),
             leakage:  Vec::new(),
             arcs:     Vec::new(),
         };
-        for _ in 0..cell.arcs.len() + cell.inputs.len() + 1 {
+        for _ in 0..cell.inputs.len() + 2 {
             match done.next().ok_or("a task has no result")?? {
-                Done::Arc(table) => result.arcs.push(table),
+                Done::Arcs(tables) => result.arcs = tables,
                 Done::Pin(pin, cap) => {
                     result.pincap.insert(pin, cap);
                 }

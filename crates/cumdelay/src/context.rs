@@ -89,7 +89,7 @@ impl Context {
                 cell.arcs
                     .iter()
                     .map(|arc| {
-                        let axes = kit_index(&library, &cell.full, &cell.output, &arc.pin)
+                        let axes = kit_index(&library, &cell.full, &arc.output, &arc.pin)
                             .map_err(|e| format!("{}: {e}", path.display()))?;
                         Ok((axes.0.iter().map(|t| t * time).collect(), axes.1.iter().map(|c| c * cap).collect()))
                     })

@@ -3,12 +3,13 @@
 // ---------------------------------------------------------------------------
 
 use crate::context::{load, save, Context};
-use crate::mc::McCell;
+use crate::mc::{McCell, RefPoint};
 use crate::pending::{ig_key, read_keys};
-use charz::montecarlo::{ArcSample, EdgeSample};
+use charz::montecarlo::{ArcSample, EdgeSample, Sample};
 use serde::{Deserialize, Serialize};
 use stats::{
-    average_passes, cdf_figures, fit_ig_offset, fit_lognormal, fit_normal, sample_moments, sampling_floors,
+    average_passes, cdf_figures_censored, fit_ig_offset_censored, fit_lognormal_censored, fit_normal_censored,
+    sample_moments, sampling_floors,
     BootstrapPlan, CdfFigures, FittedModel, AVERAGE_DEVIATION_BOUND,
 };
 use std::path::Path;
@@ -31,6 +32,7 @@ pub struct Judged {
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct EdgeFit {
     pub cell:          String,
+    pub output:        String,
     pub label:         String,
     pub pin:           String,
     pub when:          Option<String>,
@@ -71,9 +73,11 @@ impl EdgeFit {
     }
 }
 
-fn judge(samples: &[f64], model: &FittedModel, shift: f64) -> Result<Judged, String> {
-    let figures: CdfFigures = cdf_figures(samples, &|x| model.cdf(x + shift)).map_err(|e| e.to_string())?;
-    let floors = sampling_floors(model, samples.len(), &BootstrapPlan::default()).map_err(|e| e.to_string())?;
+/// Figures of a fit against its own samples, the censored ones at their censoring times.
+fn judge(samples: &[f64], censored: &[f64], model: &FittedModel, shift: f64) -> Result<Judged, String> {
+    let figures: CdfFigures =
+        cdf_figures_censored(samples, censored, &|x| model.cdf(x + shift)).map_err(|e| e.to_string())?;
+    let floors = sampling_floors(model, figures.n, &BootstrapPlan::default()).map_err(|e| e.to_string())?;
     Ok(Judged {
         average:         figures.average,
         pointwise:       figures.pointwise,
@@ -87,19 +91,106 @@ fn judge(samples: &[f64], model: &FittedModel, shift: f64) -> Result<Judged, Str
     })
 }
 
-/// Fits one output edge's switched samples; `offset` moves the origin to the ramp's start.
-pub fn fit_edge(delays: &[f64], ramp_offset: f64) -> Result<(f64, stats::IgFit, stats::NormalFit, stats::LognormalFit), String> {
+/// Fits one output edge's samples by maximum likelihood, those that did not switch as
+/// right-censored at `censored`; `ramp_offset` moves the origin to the ramp's start.
+pub fn fit_edge(
+    delays: &[f64],
+    censored: &[f64],
+    ramp_offset: f64,
+) -> Result<(f64, stats::IgFit, stats::NormalFit, stats::LognormalFit), String> {
     // an IG exists only for positive times, so non-positive delays are timed from the ramp's start
     let offset = if delays.iter().all(|d| *d > 0.0) { 0.0 } else { ramp_offset };
-    let ig = fit_ig_offset(delays, offset).map_err(|e| e.to_string())?;
-    let normal = fit_normal(delays).map_err(|e| e.to_string())?;
+    let ig = fit_ig_offset_censored(delays, censored, offset).map_err(|e| e.to_string())?;
+    let normal = fit_normal_censored(delays, censored).map_err(|e| e.to_string())?;
     let shifted: Vec<f64> = delays.iter().map(|d| d + offset).collect();
-    let lognormal = fit_lognormal(&shifted).map_err(|e| e.to_string())?;
+    let shifted_censored: Vec<f64> = censored.iter().map(|d| d + offset).collect();
+    let lognormal = fit_lognormal_censored(&shifted, &shifted_censored).map_err(|e| e.to_string())?;
     Ok((offset, ig, normal, lognormal))
 }
 
 fn edge_of(sample: &ArcSample, rise: bool) -> EdgeSample {
     if rise { sample.rise } else { sample.fall }
+}
+
+/// Both output edges of one arc's reference point, fitted to its samples.
+pub fn fit_point(setup: &charz::Setup, cell: &str, point: &RefPoint, k: usize, typical: &Sample, samples: &[Sample]) -> Result<Vec<EdgeFit>, String> {
+    let mut fits = Vec::new();
+    for (edge, rise) in [("rise", true), ("fall", false)] {
+        // a sample that did not switch is censored where its watch ended, its window
+        // after the input's delay threshold
+        let mut delays = Vec::new();
+        let mut levels = Vec::new();
+        let mut censored = Vec::new();
+        let half_ramp = setup.thresholds.delay * setup.ramp(point.transition);
+        for sample in samples {
+            match edge_of(&sample.arcs[k], rise) {
+                EdgeSample::Switched(e) => delays.push(e.delay),
+                EdgeSample::NotSwitched { level } => {
+                    levels.push(level);
+                    censored.push(sample.arcs[k].window + setup.ramp(point.transition) - half_ramp);
+                }
+            }
+        }
+        let typical = match edge_of(&typical.arcs[k], rise) {
+            EdgeSample::Switched(e) => e.delay,
+            EdgeSample::NotSwitched { level } => {
+                return Err(format!("{} {} {edge}: the typical sample did not switch (level {level} V)", cell, point.label))
+            }
+        };
+        let nominal = if rise { point.table.rise.delay } else { point.table.fall.delay };
+        let ramp_offset = setup.thresholds.delay * setup.ramp(point.transition);
+        let (offset, ig, normal, lognormal) = fit_edge(&delays, &censored, ramp_offset)
+            .map_err(|e| format!("{} {} {edge}: {e}", cell, point.label))?;
+        let moments = sample_moments(&delays).map_err(|e| e.to_string())?;
+        let ig_judged = judge(&delays, &censored, &FittedModel::InverseGaussian(ig.clone()), 0.0)?;
+        let fit = EdgeFit {
+            cell: cell.to_string(),
+            output: point.output.clone(),
+            label: point.label.clone(),
+            pin: point.pin.clone(),
+            when: point.when.clone(),
+            output_edge: edge.to_string(),
+            transition: point.transition,
+            load: point.load,
+            window: point.window,
+            nominal,
+            typical,
+            n: delays.len(),
+            non_switching: levels.len(),
+            levels,
+            offset,
+            sample_mean: moments.mean,
+            sample_sd: moments.sd,
+            sample_skew: moments.skewness,
+            mu: ig.mu,
+            lambda: ig.lambda,
+            normal_mean: normal.mean,
+            normal_sd: normal.sd,
+            lognormal_mu: lognormal.mu_log,
+            lognormal_sigma: lognormal.sigma_log,
+            passed: average_passes(ig_judged.average),
+            ig: ig_judged,
+            normal: judge(&delays, &censored, &FittedModel::Normal(normal), 0.0)?,
+            lognormal: judge(&delays, &censored, &FittedModel::Lognormal(lognormal), offset)?,
+        };
+        println!(
+            "fit {} {} {:<4} {edge}: n {} (not switched {}), mu {:.4e} s, lambda {:.4e} s, average IG {:.4} normal {:.4} lognormal {:.4} (floor {:.4}), {}",
+            setup.corner.name,
+            fit.cell,
+            fit.label,
+            fit.n,
+            fit.non_switching,
+            fit.mu,
+            fit.lambda,
+            fit.ig.average,
+            fit.normal.average,
+            fit.lognormal.average,
+            fit.ig.average_floor,
+            if fit.passed { "pass" } else { "MISS" }
+        );
+        fits.push(fit);
+    }
+    Ok(fits)
 }
 
 pub fn run(config: &Path, build: &Path, corner: &str, check: bool) -> Result<(), String> {
@@ -110,72 +201,7 @@ pub fn run(config: &Path, build: &Path, corner: &str, check: bool) -> Result<(),
     for cell in &context.cells {
         let mc: McCell = load(&context.file("mc", &cell.name), "mc")?;
         for (k, point) in mc.points.iter().enumerate() {
-            for (edge, rise) in [("rise", true), ("fall", false)] {
-                let mut delays = Vec::new();
-                let mut levels = Vec::new();
-                for sample in &mc.samples {
-                    match edge_of(&sample.arcs[k], rise) {
-                        EdgeSample::Switched(e) => delays.push(e.delay),
-                        EdgeSample::NotSwitched { level } => levels.push(level),
-                    }
-                }
-                let typical = match edge_of(&mc.typical.arcs[k], rise) {
-                    EdgeSample::Switched(e) => e.delay,
-                    EdgeSample::NotSwitched { level } => {
-                        return Err(format!("{} {} {edge}: the typical sample did not switch (level {level} V)", cell.name, point.label))
-                    }
-                };
-                let nominal = if rise { point.table.rise.delay } else { point.table.fall.delay };
-                let ramp_offset = setup.thresholds.delay * setup.ramp(point.transition);
-                let (offset, ig, normal, lognormal) = fit_edge(&delays, ramp_offset)
-                    .map_err(|e| format!("{} {} {edge}: {e}", cell.name, point.label))?;
-                let moments = sample_moments(&delays).map_err(|e| e.to_string())?;
-                let ig_judged = judge(&delays, &FittedModel::InverseGaussian(ig.clone()), 0.0)?;
-                let fit = EdgeFit {
-                    cell: cell.name.clone(),
-                    label: point.label.clone(),
-                    pin: point.pin.clone(),
-                    when: point.when.clone(),
-                    output_edge: edge.to_string(),
-                    transition: point.transition,
-                    load: point.load,
-                    window: point.window,
-                    nominal,
-                    typical,
-                    n: delays.len(),
-                    non_switching: levels.len(),
-                    levels,
-                    offset,
-                    sample_mean: moments.mean,
-                    sample_sd: moments.sd,
-                    sample_skew: moments.skewness,
-                    mu: ig.mu,
-                    lambda: ig.lambda,
-                    normal_mean: normal.mean,
-                    normal_sd: normal.sd,
-                    lognormal_mu: lognormal.mu_log,
-                    lognormal_sigma: lognormal.sigma_log,
-                    passed: average_passes(ig_judged.average),
-                    ig: ig_judged,
-                    normal: judge(&delays, &FittedModel::Normal(normal), 0.0)?,
-                    lognormal: judge(&delays, &FittedModel::Lognormal(lognormal), offset)?,
-                };
-                println!(
-                    "fit {corner} {} {:<4} {edge}: n {} (not switched {}), mu {:.4e} s, lambda {:.4e} s, average IG {:.4} normal {:.4} lognormal {:.4} (floor {:.4}), {}",
-                    fit.cell,
-                    fit.label,
-                    fit.n,
-                    fit.non_switching,
-                    fit.mu,
-                    fit.lambda,
-                    fit.ig.average,
-                    fit.normal.average,
-                    fit.lognormal.average,
-                    fit.ig.average_floor,
-                    if fit.passed { "pass" } else { "MISS" }
-                );
-                fits.push(fit);
-            }
+            fits.extend(fit_point(setup, &cell.name, point, k, &mc.typical, &mc.samples)?);
         }
     }
     save(&context.file("fit", "fits"), &fits)?;
@@ -214,7 +240,7 @@ mod tests {
 
     #[test]
     fn positive_delays_keep_the_vdd_half_origin() {
-        let (offset, ig, normal, _) = fit_edge(&[1.0, 2.0, 3.0, 4.0, 5.0], 10.0).unwrap();
+        let (offset, ig, normal, _) = fit_edge(&[1.0, 2.0, 3.0, 4.0, 5.0], &[], 10.0).unwrap();
         assert_eq!(offset, 0.0);
         assert!((ig.mu - 3.0).abs() < 1e-12 && (normal.mean - 3.0).abs() < 1e-12);
     }
@@ -222,12 +248,12 @@ mod tests {
     #[test]
     fn a_negative_delay_moves_the_origin_to_the_ramp_start() {
         let delays = [-0.5, 0.25, 1.0, 2.0, 3.0];
-        let (offset, ig, _, lognormal) = fit_edge(&delays, 1.25).unwrap();
+        let (offset, ig, _, lognormal) = fit_edge(&delays, &[], 1.25).unwrap();
         assert_eq!(offset, 1.25);
         assert!(ig.lambda > 0.0);
         assert!((ig.mean() - 1.15).abs() < 1e-12);
         assert!(lognormal.sigma_log > 0.0);
-        assert!(fit_edge(&delays, 0.4).is_err(), "an offset short of the earliest delay must fail");
-        assert!(fit_edge(&[0.0, 1.0, 2.0], 0.0).is_err());
+        assert!(fit_edge(&delays, &[], 0.4).is_err(), "an offset short of the earliest delay must fail");
+        assert!(fit_edge(&[0.0, 1.0, 2.0], &[], 0.0).is_err());
     }
 }

@@ -5,6 +5,7 @@
 mod char;
 mod compare;
 mod context;
+mod deliverable;
 mod delvto;
 mod fit;
 mod mc;
@@ -60,6 +61,9 @@ enum Command {
     Proof(ProofCli),
     /// One transient as a whole process on each engine, timed side by side
     Speed(SpeedCli),
+    /// Monte Carlo and fits of the reference deliverable's Table 4-4 transitions
+    #[command(name = "table-4-4")]
+    Table44(Table44Cli),
     /// One point of a cell's first arc on the solver
     Point(PointCli),
     /// Mean and standard deviation of the mismatch delvto per device size, from ngspice draws
@@ -74,6 +78,18 @@ pub struct ProofCli {
     /// Markdown report to write
     #[arg(long)]
     report: Option<PathBuf>,
+}
+
+#[derive(clap::Args, Clone)]
+pub struct Table44Cli {
+    #[command(flatten)]
+    corner: CornerArgs,
+    /// Seeds 1 to N
+    #[arg(long, default_value_t = 50)]
+    samples: u64,
+    /// Markdown report to write
+    #[arg(long, default_value = "build/reports/table_4_4.md")]
+    report: PathBuf,
 }
 
 #[derive(clap::Args, Clone)]
@@ -196,6 +212,7 @@ fn main() -> ExitCode {
             };
             proof::run(&cli.config, &cli.build, &corners, args.report.as_deref())
         }
+        Command::Table44(args) => deliverable::run(&cli.config, &cli.build, &args.corner.corner, args.samples, &args.report),
         Command::Speed(args) => speed::run(
             &cli.config,
             &cli.build,
@@ -236,6 +253,6 @@ fn flow(cli: &Cli, args: &McArgs) -> Result<(), String> {
     mc::run(&cli.config, &cli.build, corner, args.samples)?;
     fit::run(&cli.config, &cli.build, corner, false)?;
     write::run(&cli.config, &cli.build, corner)?;
-    let out = cli.build.join("reports").join(format!("first_cells_{corner}.md"));
+    let out = cli.build.join("reports").join(format!("cells_{corner}.md"));
     report::run(&cli.config, &cli.build, corner, &out)
 }

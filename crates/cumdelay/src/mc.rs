@@ -4,7 +4,7 @@
 
 use crate::char::CellChar;
 use crate::context::{load, save, Context};
-use charz::montecarlo::{run_sample, ArcPoint, Sample, WINDOW_FACTOR};
+use charz::montecarlo::{run_deck, run_samples, ArcPoint, Draws, Sample, WINDOW_FACTOR};
 use charz::transient::{EdgePair, Stimulus};
 use rayon::prelude::*;
 use serde::{Deserialize, Serialize};
@@ -18,6 +18,7 @@ pub const FANOUT_PIN:  &str = "A";
 /// An arc's reference point and its nominal values there.
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct RefPoint {
+    pub output:     String,
     pub label:      String,
     pub pin:        String,
     pub when:       Option<String>,
@@ -78,6 +79,7 @@ pub fn run(config: &Path, build: &Path, corner: &str, samples: u64) -> Result<()
             let window = stimulus.window;
             arc_points.push(ArcPoint { arc: spec.clone(), stimulus });
             points.push(RefPoint {
+                output: table.output.clone(),
                 label: table.label.clone(),
                 pin: table.pin.clone(),
                 when: table.when.clone(),
@@ -90,29 +92,22 @@ pub fn run(config: &Path, build: &Path, corner: &str, samples: u64) -> Result<()
         plans.push((cell, points, arc_points));
     }
 
-    // the typical deck of each cell, then every seed of every cell
-    let mut jobs: Vec<(usize, String, u64)> = Vec::new();
-    for (k, _) in plans.iter().enumerate() {
-        jobs.push((k, setup.corner.section.clone(), 0));
-        for seed in 1..=samples {
-            jobs.push((k, setup.corner.mismatch.clone(), seed));
-        }
-    }
-    let results: Vec<Result<(usize, Sample), String>> = jobs
+    // the typical deck of each cell, then every seed of every cell in batches
+    let seeds: Vec<u64> = (1..=samples).collect();
+    let results: Vec<Result<(Sample, Vec<Sample>), String>> = plans
         .par_iter()
-        .map(|(k, section, seed)| {
-            let (cell, _, arc_points) = &plans[*k];
-            run_sample(setup, cell, arc_points, section, *seed).map(|s| (*k, s))
+        .map(|(cell, _, arc_points)| {
+            let typical = run_deck(setup, cell, arc_points, &setup.corner.section, &Draws::Typical)?.remove(0);
+            let list = run_samples(setup, cell, arc_points, &seeds)?;
+            Ok((typical, list))
         })
         .collect();
-
-    let mut per_cell: Vec<Vec<Sample>> = vec![Vec::new(); plans.len()];
+    let mut per_cell = Vec::new();
     for result in results {
-        let (k, sample) = result?;
-        per_cell[k].push(sample);
+        per_cell.push(result?);
     }
-    for ((cell, points, _), mut list) in plans.into_iter().zip(per_cell) {
-        let typical = list.remove(0);
+
+    for ((cell, points, _), (typical, list)) in plans.into_iter().zip(per_cell) {
         let switched = list
             .iter()
             .flat_map(|s| s.arcs.iter())

@@ -7,7 +7,7 @@ use crate::context::{load, Context};
 use crate::tables::table_set;
 use charz::chain::Chain;
 use charz::engine::solve;
-use charz::nominal::simulate;
+use charz::nominal::{quantity, simulate, QUANTITIES};
 use charz::transient::{EdgePair, Reading, Stimulus};
 use rayon::prelude::*;
 use solver::Stats;
@@ -25,18 +25,6 @@ pub const CHAIN_STAGES: usize = 7;
 pub const OFF_GRID: f64 = 0.01;
 /// Histogram bin edges, as shares of the bound; the last bin is open.
 pub const BINS: [f64; 5] = [0.2, 0.4, 0.6, 0.8, 1.0];
-
-/// The four measured quantities, in Liberty's names, of an edge pair.
-pub const QUANTITIES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
-
-fn quantity(pair: &EdgePair, k: usize) -> f64 {
-    match k {
-        0 => pair.rise.delay,
-        1 => pair.fall.delay,
-        2 => pair.rise.slew,
-        _ => pair.fall.slew,
-    }
-}
 
 /// Error as a share of the allowed difference: above 1 misses.
 pub fn bound_share(found: f64, wanted: f64, bound: f64, floor: f64) -> f64 {

@@ -64,7 +64,7 @@ pub fn run(config: &Path, build: &Path, corners: &[String], cells: &[String], ou
             let stimulus = Stimulus::new(setup, transition, load, window);
             let folder = build.join("speed").join(format!("{corner}-{cell}"));
             std::fs::create_dir_all(&folder).map_err(|e| e.to_string())?;
-            let deck = nominal_deck(setup, found, &found.arcs[0], &[stimulus])?;
+            let deck = nominal_deck(setup, found, &[(&found.arcs[0], stimulus)])?;
             std::fs::write(folder.join("deck.sp"), deck).map_err(|e| e.to_string())?;
 
             // the solver's tables are read from the cache, as every solver process reads them

@@ -15,11 +15,13 @@ fn table(arc: &ArcTable, k: usize) -> Table {
     Table { index_1: arc.transitions.clone(), index_2: arc.loads.clone(), values: arc.grid(k) }
 }
 
-fn liberty_arc(arc: &ArcTable, when: Option<String>) -> Arc {
+/// A timing group of one side state, or with `conditioned` false the unconditioned group.
+fn liberty_arc(arc: &ArcTable, conditioned: bool) -> Arc {
     Arc {
         related_pin:     arc.pin.clone(),
         timing_sense:    arc.sense.clone(),
-        when,
+        when:            if conditioned { arc.when.clone() } else { None },
+        sdf_cond:        if conditioned { arc.sdf_cond.clone() } else { None },
         cell_rise:       table(arc, 0),
         cell_fall:       table(arc, 1),
         rise_transition: table(arc, 2),
@@ -33,23 +35,28 @@ fn mean_delay(arc: &ArcTable) -> f64 {
     arc.values.iter().flatten().map(|p| p.rise.delay + p.fall.delay).sum::<f64>() / (2.0 * cells)
 }
 
-/// Timing groups of one cell: a pin with several side states gets one conditioned group each
-/// and an unconditioned group holding the slowest.
+/// Timing groups of one output: a pin and sense with several side states gets one
+/// conditioned group each and an unconditioned group holding the slowest; a pin and sense
+/// with one side state gets the unconditioned group only.
 fn timing_groups(arcs: &[&ArcTable]) -> Vec<Arc> {
-    let mut pins: Vec<&str> = arcs.iter().map(|a| a.pin.as_str()).collect();
-    pins.dedup();
+    let mut keys: Vec<(&str, &str)> = Vec::new();
+    for arc in arcs {
+        if !keys.contains(&(arc.pin.as_str(), arc.sense.as_str())) {
+            keys.push((arc.pin.as_str(), arc.sense.as_str()));
+        }
+    }
     let mut groups = Vec::new();
-    for pin in pins {
-        let states: Vec<&&ArcTable> = arcs.iter().filter(|a| a.pin == pin).collect();
+    for (pin, sense) in keys {
+        let states: Vec<&&ArcTable> = arcs.iter().filter(|a| a.pin == pin && a.sense == sense).collect();
         if states.len() == 1 {
-            groups.push(liberty_arc(states[0], None));
+            groups.push(liberty_arc(states[0], false));
             continue;
         }
         for state in &states {
-            groups.push(liberty_arc(state, state.when.clone()));
+            groups.push(liberty_arc(state, true));
         }
         let slowest = states.iter().max_by(|a, b| mean_delay(a).total_cmp(&mean_delay(b))).expect("states");
-        groups.push(liberty_arc(slowest, None));
+        groups.push(liberty_arc(slowest, false));
     }
     groups
 }
@@ -65,11 +72,11 @@ fn figures(judged: &Judged) -> Figures {
     }
 }
 
-fn ig_arc(fit: &EdgeFit, output: &str) -> IgArc {
+fn ig_arc(fit: &EdgeFit) -> IgArc {
     IgArc {
         cell:             fit.cell.clone(),
         related_pin:      fit.pin.clone(),
-        output:           output.to_string(),
+        output:           fit.output.clone(),
         when:             fit.when.clone(),
         output_edge:      fit.output_edge.clone(),
         input_transition: fit.transition,
@@ -111,9 +118,8 @@ fn ig_file(
     let mut arcs = Vec::new();
     let mut left_out = Vec::new();
     for fit in &fits {
-        let output = context.cells.iter().find(|c| c.name == fit.cell).map(|c| c.output.clone()).unwrap_or_default();
         if fit.passed {
-            arcs.push(ig_arc(fit, &output));
+            arcs.push(ig_arc(fit));
             continue;
         }
         let key = ig_key(&fit.cell, &fit.label, &fit.output_edge);
@@ -124,7 +130,7 @@ fn ig_file(
         left_out.push(LeftOut {
             cell:        fit.cell.clone(),
             related_pin: fit.pin.clone(),
-            output,
+            output:      fit.output.clone(),
             output_edge: fit.output_edge.clone(),
             reason:      format!("IG average CDF deviation above {}", stats::AVERAGE_DEVIATION_BOUND),
             average:     fit.ig.average,
@@ -177,13 +183,20 @@ pub fn run(config: &Path, build: &Path, corner: &str) -> Result<(), String> {
             .iter()
             .map(|a| *a.transitions.last().expect("an axis holds two values"))
             .fold(f64::INFINITY, f64::min);
-        let outputs = vec![OutputPin {
-            name:            char.output.clone(),
-            function:        char.function.clone(),
-            max_capacitance: max_capacitance(&kept, last_transition)?,
-            max_transition:  last_transition,
-            arcs:            timing_groups(&kept),
-        }];
+        let mut outputs = Vec::new();
+        for output in &char.outputs {
+            let own: Vec<&ArcTable> = kept.iter().copied().filter(|a| a.output == output.name).collect();
+            if own.is_empty() {
+                continue;
+            }
+            outputs.push(OutputPin {
+                name:            output.name.clone(),
+                function:        output.function.clone(),
+                max_capacitance: max_capacitance(&own, last_transition)?,
+                max_transition:  last_transition,
+                arcs:            timing_groups(&own),
+            });
+        }
         let inputs = spec
             .inputs
             .iter()
@@ -263,9 +276,11 @@ mod tests {
     fn table(label: &str, when: &str, delay: f64) -> ArcTable {
         let pair = EdgePair { rise: Edge { delay, slew: 1.0 }, fall: Edge { delay, slew: 1.0 } };
         ArcTable {
+            output: "Y".into(),
             pin: "A".into(),
             label: label.into(),
             when: Some(when.into()),
+            sdf_cond: Some(format!("B == 1'b{}", (when == "B") as u8)),
             sense: "positive_unate".into(),
             transitions: vec![1.0, 2.0],
             loads: vec![1.0, 2.0],
@@ -288,6 +303,32 @@ mod tests {
             let open = groups.iter().find(|g| g.when.is_none()).unwrap();
             assert_eq!(open.cell_rise.values[0][0], 2.0);
         }
+    }
+
+    #[test]
+    fn each_sense_gets_its_own_unconditioned_group() {
+        // an XOR input: two positive-unate and two negative-unate side states
+        let mut states = Vec::new();
+        for (label, when, sense, delay) in [
+            ("A_B0C0", "!B&!C", "positive_unate", 1.0),
+            ("A_B1C1", "B&C", "positive_unate", 3.0),
+            ("A_B0C1", "!B&C", "negative_unate", 4.0),
+            ("A_B1C0", "B&!C", "negative_unate", 2.0),
+        ] {
+            let mut arc = table(label, when, delay);
+            arc.sense = sense.into();
+            states.push(arc);
+        }
+        let refs: Vec<&ArcTable> = states.iter().collect();
+        let groups = timing_groups(&refs);
+        assert_eq!(groups.len(), 6);
+        for (sense, slowest) in [("positive_unate", 3.0), ("negative_unate", 4.0)] {
+            let open: Vec<&Arc> = groups.iter().filter(|g| g.when.is_none() && g.timing_sense == sense).collect();
+            assert_eq!(open.len(), 1, "{sense}");
+            assert_eq!(open[0].cell_rise.values[0][0], slowest, "{sense}");
+            assert!(open[0].sdf_cond.is_none());
+        }
+        assert!(groups.iter().filter(|g| g.when.is_some()).all(|g| g.sdf_cond.is_some()));
     }
 
     #[test]

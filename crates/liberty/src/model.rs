@@ -34,6 +34,7 @@ pub struct Arc {
     pub related_pin:     String,
     pub timing_sense:    String,
     pub when:            Option<String>,
+    pub sdf_cond:        Option<String>,
     pub cell_rise:       Table,
     pub cell_fall:       Table,
     pub rise_transition: Table,

@@ -247,6 +247,9 @@ fn write_output(out: &mut Out, pin: &OutputPin, header: &Header, scale: &Scale) 
         if let Some(when) = &arc.when {
             out.text("when", when);
         }
+        if let Some(condition) = &arc.sdf_cond {
+            out.text("sdf_cond", condition);
+        }
         for (name, table) in arc.tables() {
             write_table(out, name, table, scale);
         }

@@ -32,22 +32,35 @@ pub struct CdfFigures {
 
 /// Average, pointwise and KS deviation of `cdf` from the sample.
 pub fn cdf_figures(samples: &[f64], cdf: &dyn Fn(f64) -> f64) -> Result<CdfFigures, StatsError> {
-    check_finite(samples, 1)?;
+    cdf_figures_censored(samples, &[], cdf)
+}
 
-    let mut sorted = samples.to_vec();
+/// The figures of a sample with right-censored values: each censored value is known only
+/// to exceed its censoring time and takes one of the top ranks, so ranks run over all n
+/// values while the average and KS are taken over the observed ones. A quantile that falls
+/// among the censored ranks is judged at the smallest censoring time, where the empirical
+/// CDF is the observed share. With nothing censored these are the plain figures.
+pub fn cdf_figures_censored(observed: &[f64], censored: &[f64], cdf: &dyn Fn(f64) -> f64) -> Result<CdfFigures, StatsError> {
+    check_finite(observed, 1)?;
+    if !censored.is_empty() {
+        check_finite(censored, 1)?;
+    }
+
+    let mut sorted = observed.to_vec();
     sorted.sort_by(f64::total_cmp);
-    let n = sorted.len();
+    let seen = sorted.len();
+    let n = seen + censored.len();
     let count = n as f64;
 
-    // CDF at every sample point
-    let mut fitted = Vec::with_capacity(n);
-    for &x in &sorted {
+    // CDF at every observed point
+    let value_at = |x: f64| -> Result<f64, StatsError> {
         let value = cdf(x);
         if !(0.0..=1.0).contains(&value) {
             return Err(StatsError::CdfOutOfRange { x, value });
         }
-        fitted.push(value);
-    }
+        Ok(value)
+    };
+    let fitted: Vec<f64> = sorted.iter().map(|&x| value_at(x)).collect::<Result<_, _>>()?;
 
     // Average and KS
     let mut total = 0.0;
@@ -57,15 +70,20 @@ pub fn cdf_figures(samples: &[f64], cdf: &dyn Fn(f64) -> f64) -> Result<CdfFigur
         total += (f - (rank - 0.5) / count).abs();
         ks = ks.max((f - rank / count).abs()).max((f - (rank - 1.0) / count).abs());
     }
-    let average = total / count;
+    let average = total / seen as f64;
 
     // Pointwise, q = x_k with k = ceil(p n) taken in integers to avoid rounding
+    let first_censored = censored.iter().copied().fold(f64::INFINITY, f64::min);
     let mut pointwise = [0.0; 5];
     for (slot, &percent) in pointwise.iter_mut().zip(QUANTILE_PERCENTS.iter()) {
         let k = ((percent * n).div_ceil(100)).max(1);
-        let quantile = sorted[k - 1];
-        let at_or_below = sorted.partition_point(|&x| x <= quantile);
-        *slot = (fitted[k - 1] - at_or_below as f64 / count).abs();
+        *slot = if k <= seen {
+            let quantile = sorted[k - 1];
+            let at_or_below = sorted.partition_point(|&x| x <= quantile);
+            (fitted[k - 1] - at_or_below as f64 / count).abs()
+        } else {
+            (value_at(first_censored)? - seen as f64 / count).abs()
+        };
     }
     let pointwise_max = pointwise.iter().copied().fold(0.0, f64::max);
 

@@ -4,6 +4,7 @@
 
 //! Fits of inverse Gaussian, normal and lognormal delay distributions.
 
+mod censored;
 mod error;
 mod figures;
 mod floors;
@@ -13,9 +14,13 @@ mod normal;
 mod rng;
 mod sample;
 
+pub use censored::{
+    fit_ig_censored, fit_ig_offset_censored, fit_lognormal_censored, fit_normal_censored,
+    ig_log_survival, normal_log_survival,
+};
 pub use error::StatsError;
 pub use figures::{
-    average_passes, cdf_figures, worst_figure, CdfFigures, AVERAGE_DEVIATION_BOUND,
+    average_passes, cdf_figures, cdf_figures_censored, worst_figure, CdfFigures, AVERAGE_DEVIATION_BOUND,
     QUANTILE_PERCENTS,
 };
 pub use floors::{

@@ -2,7 +2,7 @@
 // figures.rs  CDF figure, gate and worst-pick tests
 // ============================================================================
 
-use stats::{average_passes, cdf_figures, worst_figure, StatsError, AVERAGE_DEVIATION_BOUND};
+use stats::{average_passes, cdf_figures, cdf_figures_censored, worst_figure, StatsError, AVERAGE_DEVIATION_BOUND};
 
 /// CDF of the uniform distribution on [0, 1].
 fn uniform_cdf(x: f64) -> f64 {
@@ -102,4 +102,20 @@ fn worst_fails_on_nan_and_on_an_empty_list() {
 
     let empty: [(&str, f64); 0] = [];
     assert_eq!(worst_figure(&empty), Err(StatsError::NoFigures));
+}
+
+#[test]
+fn censored_values_take_the_top_ranks() {
+    // uniform CDF on [0, 10]; observed 1, 2, 3 and one value known only to exceed 10
+    let cdf = |x: f64| (x / 10.0).clamp(0.0, 1.0);
+    let figures = cdf_figures_censored(&[3.0, 1.0, 2.0], &[10.0], &cdf).unwrap();
+    assert_eq!(figures.n, 4);
+    // |0.1 - 0.125| + |0.2 - 0.375| + |0.3 - 0.625|, over the three observed values
+    assert!((figures.average - 0.525 / 3.0).abs() < 1e-12, "average {}", figures.average);
+    // the 90% quantile falls on the censored rank: F(10) against the observed share 3/4
+    assert!((figures.pointwise[4] - 0.25).abs() < 1e-12, "pointwise {:?}", figures.pointwise);
+    // nothing censored gives the plain figures
+    let plain = cdf_figures(&[1.0, 2.0, 3.0], &cdf).unwrap();
+    assert_eq!(cdf_figures_censored(&[1.0, 2.0, 3.0], &[], &cdf).unwrap(), plain);
+    assert!(cdf_figures_censored(&[1.0, 2.0], &[f64::NAN], &cdf).is_err());
 }

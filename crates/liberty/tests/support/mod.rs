@@ -66,6 +66,7 @@ pub fn arc(related_pin: &str, sense: &str, when: Option<&str>, slews: &[f64], lo
         related_pin:     related_pin.to_string(),
         timing_sense:    sense.to_string(),
         when:            when.map(str::to_string),
+        sdf_cond:        None,
         cell_rise:       table(slews, loads, 1.7e-4, seed),
         cell_fall:       table(slews, loads, 2.3e-5, seed + 1.0),
         rise_transition: table(slews, loads, 3.1e-4, seed + 2.0),

@@ -19,6 +19,15 @@ The 1.8 V library, whose starting axes are the index values of the kit's own
 `tt_025C_1v80` tables, is written by `cargo run --release -p cumdelay -- flow --corner
 tt_025C_1v80`. That corner has no Monte Carlo yet, so it gets no IG file.
 
+The default configuration, `config/cumdelay.toml`, holds the CI cells (inv_2 and
+nand2_1). The release run adds and2_4, maj3_1, xor3_1 and fa_2 through
+`config/release.toml`, which includes the default one:
+
+    cargo run --release -p cumdelay -- --config config/release.toml flow --samples 200
+
+Its library is judged by `signoff run signoff/cumdelay_0v30_release.toml`. Each output's
+function is taken from the cell's transistors, and every arc is kept per side state.
+
 The flow is split into subcommands, which read and write `build/`:
 
 | subcommand | reads | writes |
@@ -39,6 +48,7 @@ The table-driven solver has its own subcommands, given in the table below.
 | `cumdelay proof` | `build/char/`, device tables, `tests/cases/proof/` | the solver against ngspice at points off every grid and on a 7 inv_2 chain |
 | `cumdelay speed` | `build/char/`, device tables | one transient timed as a whole process on each engine |
 | `cumdelay delvto` | kit models | mismatch `delvto` statistics per device size |
+| `cumdelay table-4-4` | `build/char/` (inv_2's pin capacitance) | Monte Carlo and fits of the reference deliverable's Table 4-4 transitions of xor3_1 and maj3_1 |
 
 `--corner` selects a corner of `config/cumdelay.toml`, `--samples` the seed count and
 `--jobs` the number of parallel ngspice runs. Every ngspice result is cached under
