@@ -21,6 +21,16 @@ pub enum Engine {
 /// rule sets the step wherever a node moves.
 pub const SOLVER_STEPS_PER_WINDOW: f64 = 100.0;
 
+/// A solver value must lie within this share of ngspice's, or within the floor.
+pub const PAIR_BOUND: f64 = 0.05;
+pub const PAIR_FLOOR: f64 = 2e-12;
+
+/// Difference of `found` from `wanted` as a share of the allowed difference, `bound` of
+/// `wanted` or `floor`, whichever is larger: above 1 misses.
+pub fn bound_share(found: f64, wanted: f64, bound: f64, floor: f64) -> f64 {
+    (found - wanted).abs() / (bound * wanted.abs()).max(floor)
+}
+
 /// The kit's cell netlists give sizes in microns under `.option scale=1e-6`.
 pub const KIT_SCALE: f64 = 1e-6;
 
@@ -61,28 +71,54 @@ pub fn drive_supplies(circuit: &mut Circuit, vdd: f64) -> Result<(), String> {
     Ok(())
 }
 
-/// Delay and slew of the first edge (rising input) and second edge (falling input), as
-/// the decks' meas lines find them: the first crossing of each threshold in its direction.
-pub fn edges(setup: &Setup, times: &[f64], vin: &[f64], vout: &[f64], first_rises: bool) -> Result<(Edge, Edge), String> {
+/// Delay and slew of one output edge, as the decks' meas lines find it: the first crossing
+/// of each threshold in its direction; None where a crossing is missing.
+pub fn edge(setup: &Setup, times: &[f64], vin: &[f64], vout: &[f64], input_rises: bool, output_rises: bool) -> Option<Edge> {
     let vdd = setup.corner.vdd;
     let half = vdd * setup.thresholds.delay;
     let (low, high) = (vdd * setup.thresholds.slew_low, vdd * setup.thresholds.slew_high);
-    let edge = |input_rises: bool, output_rises: bool| -> Result<Edge, String> {
-        let missing = |what: &str| format!("no {what} crossing of the {} edge", if input_rises { "first" } else { "second" });
-        let trig = crossing(times, vin, half, input_rises, 1).ok_or_else(|| missing("input"))?;
-        let targ = crossing(times, vout, half, output_rises, 1).ok_or_else(|| missing("output"))?;
-        let (from, to) = if output_rises { (low, high) } else { (high, low) };
-        let start = crossing(times, vout, from, output_rises, 1).ok_or_else(|| missing("slew start"))?;
-        let end = crossing(times, vout, to, output_rises, 1).ok_or_else(|| missing("slew end"))?;
-        Ok(Edge { delay: targ - trig, slew: end - start })
-    };
-    Ok((edge(true, first_rises)?, edge(false, !first_rises)?))
+    let trig = crossing(times, vin, half, input_rises, 1)?;
+    let targ = crossing(times, vout, half, output_rises, 1)?;
+    let (from, to) = if output_rises { (low, high) } else { (high, low) };
+    let start = crossing(times, vout, from, output_rises, 1)?;
+    let end = crossing(times, vout, to, output_rises, 1)?;
+    Some(Edge { delay: targ - trig, slew: end - start })
+}
+
+/// Delay and slew of the first edge (rising input) and second edge (falling input); a
+/// missing crossing is an error.
+pub fn edges(setup: &Setup, times: &[f64], vin: &[f64], vout: &[f64], first_rises: bool) -> Result<(Edge, Edge), String> {
+    let one = edge(setup, times, vin, vout, true, first_rises).ok_or("a crossing of the first edge is missing")?;
+    let two = edge(setup, times, vin, vout, false, !first_rises).ok_or("a crossing of the second edge is missing")?;
+    Ok((one, two))
 }
 
 /// Delay, slew and settling of both output edges from the solver, measured as the
 /// decks' meas lines measure them.
 pub fn solve(setup: &Setup, tables: &TableSet, cell: &Cell, arc: &ArcSpec, stimulus: &Stimulus) -> Result<(Reading, Stats), String> {
-    let built = cell_circuit(setup, tables, cell, arc, stimulus)?;
+    solve_shifted(setup, tables, cell, arc, stimulus, &[])
+}
+
+/// One transient of an arc on the solver, each device's delvto moved by `shifts` (in the
+/// order of the cell's devices; none given leaves every device at its table's own
+/// threshold): the times with the input and output voltages.
+pub struct ArcTrace {
+    pub times:  Vec<f64>,
+    pub input:  Vec<f64>,
+    pub output: Vec<f64>,
+    pub stats:  Stats,
+}
+
+pub fn run_arc(setup: &Setup, tables: &TableSet, cell: &Cell, arc: &ArcSpec, stimulus: &Stimulus, shifts: &[f64]) -> Result<ArcTrace, String> {
+    let mut built = cell_circuit(setup, tables, cell, arc, stimulus)?;
+    if !shifts.is_empty() {
+        if shifts.len() != built.circuit.devices.len() {
+            return Err(format!("{}: {} shifts for {} devices", cell.name, shifts.len(), built.circuit.devices.len()));
+        }
+        for (device, shift) in built.circuit.devices.iter_mut().zip(shifts) {
+            device.shift = *shift;
+        }
+    }
     let (input, output) = (built.input, built.output);
     let circuit = &built.circuit;
     let vdd = setup.corner.vdd;
@@ -101,10 +137,27 @@ pub fn solve(setup: &Setup, tables: &TableSet, cell: &Cell, arc: &ArcSpec, stimu
     let (trace, stats) = solver
         .transient(&start, stop, &[input, output], settled)
         .map_err(|e| format!("{} {} at {:e} s, {:e} F: {e}", cell.name, arc.label(), stimulus.transition, stimulus.load))?;
+    Ok(ArcTrace {
+        input: trace.of(input).expect("watched").to_vec(),
+        output: trace.of(output).expect("watched").to_vec(),
+        times: trace.times,
+        stats,
+    })
+}
 
-    let times = &trace.times;
-    let vin = trace.of(input).expect("watched");
-    let vout = trace.of(output).expect("watched");
+/// As `solve`, with each device's delvto moved by `shifts`.
+pub fn solve_shifted(
+    setup: &Setup,
+    tables: &TableSet,
+    cell: &Cell,
+    arc: &ArcSpec,
+    stimulus: &Stimulus,
+    shifts: &[f64],
+) -> Result<(Reading, Stats), String> {
+    let run = run_arc(setup, tables, cell, arc, stimulus, shifts)?;
+    let (times, vin, vout, stats) = (&run.times, &run.input, &run.output, run.stats);
+    let vdd = setup.corner.vdd;
+    let first_rises = !arc.output_starts_high();
 
     // settling, read where the decks read it
     let tol = SETTLE_SHARE * vdd;

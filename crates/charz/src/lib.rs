@@ -5,6 +5,7 @@
 pub mod cell;
 pub mod chain;
 pub mod config;
+pub mod draws;
 pub mod engine;
 pub mod leakage;
 pub mod lef;
@@ -12,6 +13,7 @@ pub mod logic;
 pub mod montecarlo;
 pub mod nominal;
 pub mod pincap;
+pub mod replay;
 pub mod setup;
 pub mod switch;
 pub mod table;

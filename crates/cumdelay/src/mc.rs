@@ -4,7 +4,9 @@
 
 use crate::char::CellChar;
 use crate::context::{load, save, Context};
+use charz::draws::{record_draws, RecordedDraws};
 use charz::montecarlo::{run_deck, run_samples, ArcPoint, Draws, Sample, WINDOW_FACTOR};
+use charz::replay::{pair_shares, replay_samples};
 use charz::transient::{EdgePair, Stimulus};
 use rayon::prelude::*;
 use serde::{Deserialize, Serialize};
@@ -28,7 +30,7 @@ pub struct RefPoint {
     pub table:      EdgePair,
 }
 
-/// Samples of one cell.
+/// Samples of one cell: ngspice's, their recorded draws and the solver's replays of them.
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct McCell {
     pub cell:     String,
@@ -36,6 +38,42 @@ pub struct McCell {
     pub points:   Vec<RefPoint>,
     pub typical:  Sample,
     pub samples:  Vec<Sample>,
+    pub draws:    RecordedDraws,
+    pub replays:  Vec<Sample>,
+}
+
+/// Histogram edges of the paired shares of the bound; the last bin is open.
+pub const PAIR_BINS: [f64; 5] = [0.2, 0.4, 0.6, 0.8, 1.0];
+
+/// Every pair of one arc: counts per bin, the worst share and where, and the misses.
+fn pair_report(cell: &str, label: &str, replays: &[Sample], samples: &[Sample], k: usize) -> (String, usize) {
+    let mut counts = [0usize; 6];
+    let mut worst = (0.0_f64, 0u64);
+    let mut misses = 0;
+    for (replay, sample) in replays.iter().zip(samples) {
+        for (found, wanted) in [(replay.arcs[k].rise, sample.arcs[k].rise), (replay.arcs[k].fall, sample.arcs[k].fall)] {
+            let Some(shares) = pair_shares(found, wanted) else { continue };
+            for share in shares {
+                counts[PAIR_BINS.iter().position(|edge| share <= *edge).unwrap_or(PAIR_BINS.len())] += 1;
+                if share > worst.0 || !share.is_finite() {
+                    worst = (share, sample.seed);
+                }
+                if !(share <= 1.0) {
+                    misses += 1;
+                }
+            }
+        }
+    }
+    let counts: Vec<String> = counts.iter().map(|c| c.to_string()).collect();
+    let text = format!(
+        "pairs {cell} {label:<8} delay and slew of both edges: worst {:.3} of the bound at seed {}, histogram {} (bins {:?} and above), {}",
+        worst.0,
+        worst.1,
+        counts.join(" "),
+        PAIR_BINS,
+        if misses == 0 { "pass".to_string() } else { format!("{misses} MISS") }
+    );
+    (text, misses)
 }
 
 /// Index of the axis value nearest `target` on a log scale; the first of equals.
@@ -107,7 +145,29 @@ pub fn run(config: &Path, build: &Path, corner: &str, samples: u64) -> Result<()
         per_cell.push(result?);
     }
 
-    for ((cell, points, _), (typical, list)) in plans.into_iter().zip(per_cell) {
+    // recorded draws of the same seeds, and each sample replayed on the solver
+    let names: Vec<String> = context.cells.iter().map(|c| c.name.clone()).collect();
+    let tables = crate::tables::table_set(&context.config, build, &setup.corner, &names)?;
+    let mut replayed = Vec::new();
+    for ((cell, _, arc_points), (_, list)) in plans.iter().zip(&per_cell) {
+        let draws = record_draws(setup, cell, &seeds)?;
+        for (sample, row) in list.iter().zip(&draws.draws) {
+            let printed: Vec<f64> = draws.instances.iter().map(|i| sample.delvto[i]).collect();
+            if &printed != row {
+                return Err(format!("{} seed {}: the draw deck and the sample deck drew differently", cell.name, sample.seed));
+            }
+        }
+        let replays = replay_samples(setup, &tables, cell, arc_points, list, &draws)?;
+        replayed.push((draws, replays));
+    }
+
+    let mut pair_misses = 0;
+    for (((cell, points, _), (typical, list)), (draws, replays)) in plans.into_iter().zip(per_cell).zip(replayed) {
+        for (k, point) in points.iter().enumerate() {
+            let (line, misses) = pair_report(&cell.name, &point.label, &replays, &list, k);
+            println!("mc {corner} {line}");
+            pair_misses += misses;
+        }
         let switched = list
             .iter()
             .flat_map(|s| s.arcs.iter())
@@ -127,10 +187,15 @@ pub fn run(config: &Path, build: &Path, corner: &str, samples: u64) -> Result<()
             points,
             typical,
             samples: list,
+            draws,
+            replays,
         };
         save(&context.file("mc", &cell.name), &result)?;
     }
     println!("mc {corner}: done in {:.0} s", started.elapsed().as_secs_f64());
+    if pair_misses > 0 {
+        return Err(format!("solver replay misses the pair bound of 5% or 2 ps in {pair_misses} delays and slews"));
+    }
     Ok(())
 }
 

@@ -6,7 +6,7 @@ use crate::char::CellChar;
 use crate::context::{load, Context};
 use crate::tables::table_set;
 use charz::chain::Chain;
-use charz::engine::solve;
+use charz::engine::{bound_share, solve, PAIR_BOUND, PAIR_FLOOR};
 use charz::nominal::{quantity, simulate, QUANTITIES};
 use charz::transient::{EdgePair, Reading, Stimulus};
 use rayon::prelude::*;
@@ -15,9 +15,6 @@ use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 use std::time::Instant;
 
-/// Every point of every arc must lie within this share of ngspice or within the floor.
-pub const POINT_BOUND: f64 = 0.05;
-pub const POINT_FLOOR: f64 = 2e-12;
 /// The inverter chain's bound.
 pub const CHAIN_BOUND: f64 = 0.10;
 pub const CHAIN_STAGES: usize = 7;
@@ -25,11 +22,6 @@ pub const CHAIN_STAGES: usize = 7;
 pub const OFF_GRID: f64 = 0.01;
 /// Histogram bin edges, as shares of the bound; the last bin is open.
 pub const BINS: [f64; 5] = [0.2, 0.4, 0.6, 0.8, 1.0];
-
-/// Error as a share of the allowed difference: above 1 misses.
-pub fn bound_share(found: f64, wanted: f64, bound: f64, floor: f64) -> f64 {
-    (found - wanted).abs() / (bound * wanted.abs()).max(floor)
-}
 
 /// Committed stimulus points of a corner.
 pub fn points_path(corner: &str) -> PathBuf {
@@ -87,7 +79,7 @@ struct Compared {
 impl Compared {
     fn shares(&self) -> [f64; 4] {
         match &self.solver {
-            Ok(found) => [0, 1, 2, 3].map(|k| bound_share(quantity(found, k), quantity(&self.ngspice, k), POINT_BOUND, POINT_FLOOR)),
+            Ok(found) => [0, 1, 2, 3].map(|k| bound_share(quantity(found, k), quantity(&self.ngspice, k), PAIR_BOUND, PAIR_FLOOR)),
             Err(_) => [f64::INFINITY; 4],
         }
     }
@@ -200,8 +192,8 @@ fn corner_text(proof: &CornerProof) -> String {
         "Corner {}: {} points per arc, solver against ngspice, bound {}% or {} ps per point ({:.0} s).\n",
         proof.corner,
         proof.points,
-        100.0 * POINT_BOUND,
-        POINT_FLOOR * 1e12,
+        100.0 * PAIR_BOUND,
+        PAIR_FLOOR * 1e12,
         proof.seconds
     );
     let _ = writeln!(text, "| cell | arc | quantity | worst error | at transition, load | share of bound | histogram | verdict |");

@@ -80,12 +80,12 @@ pub fn setup(config: &Config, corner: Corner, test: &str) -> Setup {
     }
 }
 
-/// A configured cell read from the kit netlist.
+/// A kit cell read from the kit netlist, whether the configuration lists it or not.
 pub fn cell(config: &Config, name: &str) -> Cell {
-    let entry = config.cell.iter().find(|c| c.name == name).unwrap_or_else(|| panic!("no [[cell]] {name}"));
+    let entry = charz::config::CellConfig { name: name.to_string() };
     let path  = config.netlist().unwrap_or_else(|e| panic!("{e}"));
     let text  = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{}: {e}", path.display()));
-    Cell::new(config, entry, &text).unwrap_or_else(|e| panic!("{e}"))
+    Cell::new(config, &entry, &text).unwrap_or_else(|e| panic!("{e}"))
 }
 
 /// Every file below a folder; a missing folder holds none.

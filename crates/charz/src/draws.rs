@@ -1,0 +1,117 @@
+// ---------------------------------------------------------------------------
+// draws.rs : recorded mismatch draws of every instance, for the solver
+// ---------------------------------------------------------------------------
+
+use crate::cell::Cell;
+use crate::montecarlo::delvto_vector;
+use crate::setup::Setup;
+use ngspice::Output;
+use rayon::prelude::*;
+use serde::{Deserialize, Serialize};
+
+/// Name each sample's seed is echoed under, before its delvto values.
+pub const SEED_MARK: &str = "draw_seed";
+
+/// Each instance's delvto at `tt` and at every seed of the mismatch section, in the order
+/// of the cell's devices.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct RecordedDraws {
+    pub cell:      String,
+    pub section:   String,
+    pub instances: Vec<String>,
+    pub typical:   Vec<f64>,
+    pub seeds:     Vec<u64>,
+    /// draws[k][i]: instance i at seeds[k]
+    pub draws:     Vec<Vec<f64>>,
+}
+
+impl RecordedDraws {
+    /// Every instance's shift from its `tt` value at `seed`, checked against the cell.
+    pub fn shifts(&self, cell: &Cell, seed: u64) -> Result<Vec<f64>, String> {
+        let instances: Vec<String> = cell.subckt.devices.iter().map(|d| d.instance_path("x1")).collect();
+        if instances != self.instances {
+            return Err(format!("recorded draws of {} hold instances {:?}, the cell has {:?}", self.cell, self.instances, instances));
+        }
+        let k = self
+            .seeds
+            .iter()
+            .position(|s| *s == seed)
+            .ok_or_else(|| format!("recorded draws of {} hold no seed {seed}", self.cell))?;
+        let row = &self.draws[k];
+        if row.len() != self.typical.len() || self.typical.len() != self.instances.len() {
+            return Err(format!("recorded draws of {} at seed {seed}: {} values for {} instances", self.cell, row.len(), self.instances.len()));
+        }
+        Ok(row.iter().zip(&self.typical).map(|(d, t)| d - t).collect())
+    }
+}
+
+/// The draw deck of `seeds` (none: the nominal section, printed once).
+pub fn draws_deck(setup: &Setup, cell: &Cell, section: &str, seeds: &[u64]) -> Result<String, String> {
+    let prints: Vec<String> = cell.subckt.devices.iter().map(|d| delvto_vector(&d.instance_path("x1"))).collect();
+    let mut analyses = Vec::new();
+    if seeds.is_empty() {
+        analyses.push(format!("print {}", prints.join(" ")));
+    }
+    for seed in seeds {
+        analyses.push(format!("setseed {seed}"));
+        analyses.push("reset".to_string());
+        analyses.push(format!("echo {SEED_MARK} = {seed}"));
+        analyses.push(format!("print {}", prints.join(" ")));
+    }
+    let sources: Vec<String> = cell.inputs.iter().map(|p| format!("v{0} {0} 0 0", p.to_ascii_lowercase())).collect();
+    let names: Vec<String> = seeds.iter().map(|s| s.to_string()).collect();
+    let mut values = setup.deck_values(cell, section);
+    values.extend([
+        ("seeds", if names.is_empty() { "none".to_string() } else { names.join(" ") }),
+        ("sources", sources.join("\n")),
+        ("analyses", analyses.join("\n")),
+    ]);
+    spice::fill(&setup.template("draws.sp")?, &values).map_err(|e| e.to_string())
+}
+
+/// Every instance's values from a draw deck's output, one row per sample in order; a
+/// missing, repeated or misplaced seed or value fails by name.
+pub fn read_draws(cell: &Cell, seeds: &[u64], output: &Output) -> Result<Vec<Vec<f64>>, String> {
+    let printed = if seeds.is_empty() { vec![0] } else { seeds.to_vec() };
+    if !seeds.is_empty() {
+        let marks: Vec<u64> = output.all(SEED_MARK).iter().map(|v| *v as u64).collect();
+        if marks != seeds {
+            return Err(format!("{}: the deck echoed seeds {marks:?}, not {seeds:?}", output.tag));
+        }
+    }
+    let mut rows = vec![Vec::new(); printed.len()];
+    for device in &cell.subckt.devices {
+        let name = delvto_vector(&device.instance_path("x1"));
+        let values = output.all(&name);
+        if values.len() != printed.len() {
+            return Err(format!("{}: {name} printed {} times for {} samples", output.tag, values.len(), printed.len()));
+        }
+        for (row, value) in rows.iter_mut().zip(values) {
+            row.push(value);
+        }
+    }
+    Ok(rows)
+}
+
+/// Records the draws of `seeds` in batches over the jobs, and the `tt` values.
+pub fn record_draws(setup: &Setup, cell: &Cell, seeds: &[u64]) -> Result<RecordedDraws, String> {
+    let run = |section: &str, batch: &[u64]| -> Result<Vec<Vec<f64>>, String> {
+        let deck = draws_deck(setup, cell, section, batch)?;
+        let tag = format!("draws-{}-{}-{section}", setup.corner.name, cell.name);
+        let out = setup.runner.run(&tag, &deck).map_err(|e| e.to_string())?;
+        read_draws(cell, batch, &out)
+    };
+    let typical = run(&setup.corner.section, &[])?.remove(0);
+    let size = seeds.len().div_ceil(rayon::current_num_threads().max(1)).max(1);
+    let batches: Vec<&[u64]> = seeds.chunks(size).collect();
+    let rows: Vec<Vec<Vec<f64>>> =
+        batches.par_iter().map(|b| run(&setup.corner.mismatch, b)).collect::<Result<_, _>>()?;
+    Ok(RecordedDraws {
+        cell:      cell.name.clone(),
+        section:   setup.corner.mismatch.clone(),
+        instances: cell.subckt.devices.iter().map(|d| d.instance_path("x1")).collect(),
+        typical,
+        seeds:     seeds.to_vec(),
+        draws:     rows.into_iter().flatten().collect(),
+    })
+}

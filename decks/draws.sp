@@ -1,0 +1,20 @@
+* cumdelay recorded draws {{seeds}}, {{cell}} at {{corner}}, section {{section}}
+.option scale=1e-6 gmin=1e-18 method=gear reltol=1e-3 chgtol=1e-16
+.lib "{{models}}" {{section}}
+.include "{{netlist}}"
+.temp {{temp}}
+
+* supplies, inputs and the cell; no seed option, so that setseed and reset draw each sample
+vpwr vpwr 0 {{vdd}}
+vgnd vgnd 0 0
+{{sources}}
+x1 {{connections}} {{subckt}}
+
+* each sample: its seed, then every instance's delvto; one operating point at the end
+.control
+set num_threads=1
+{{analyses}}
+op
+echo "@END"
+.endc
+.end
