@@ -7,10 +7,10 @@ cumdelay design review: findings table
 
 This table carries every finding of the design review of the architecture (findings R1 to
 R10 and B1 to B5), the cases of the second review of the architecture (C1 and C2), and the
-cases met while building the libraries, the device tables and the solver (D1 to D10). For
-each it gives the failing case in brief, its severity, the fix or the reason for none, and
-the test or run that covers it, or the part of the work that will. Section 3 carries the
-findings of the review of the turn-2 changes that the work has reached (T1, T5 and T6).
+cases met while building the libraries, the device tables, the solver and the
+distributions (D1 to D13). For each it gives the failing case in brief, its severity, the
+fix or the reason for none, and the test or run that covers it, or the part of the work
+that will. Section 3 carries the findings of the review of the turn-2 changes (T1 to T6).
 
 2. Findings
 ===========
@@ -148,15 +148,14 @@ The findings are listed below in the review's order.
      - An arc whose fitted skewness passes the skew-normal limit, or whose OpenSTA early and
        late delays miss the Monte Carlo quantiles, is left out of the LVF tables and listed.
      - Holds: ``reports/first_cells_0v30.md`` prints the fitted skewness of every arc
-       against 0.995. LVF is not written yet; the rule stands in the pending row
-       ``cumdelay:lvf``.
+       against 0.995. No moment tables are written. The LVF early and late sigma are checked
+       in OpenSTA by ``cumdelay lvf`` (``sta/lvf_check.tcl``) within 0.5% of the IG
+       quantiles, and an arc that misses is written without LVF and must be pending.
 
 3. Findings of the review of the turn-2 changes
 ===============================================
 
-The findings of the review of the turn-2 changes that the central cells touch are listed
-below. T2 to T4 come with the solver's statistics (pending ``cumdelay:mc:solver_replay``
-and ``cumdelay:mean_library``).
+The findings of the review of the turn-2 changes are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -173,16 +172,50 @@ and ``cumdelay:mean_library``).
      - Where any sample is zero or negative, the IG is fitted to the time from the ramp's
        start and the offset is stored and taken off; censored samples shift with it.
      - ``fit_edge`` (``fit.rs`` tests on an offset fit and a short offset that must fail);
-       ``fit_ig_offset_censored`` in ``crates/stats/tests/censored.rs``. The sigma and mean
-       written without the offset come with LVF (pending ``cumdelay:lvf``).
+       ``fit_ig_offset_censored`` in ``crates/stats/tests/censored.rs``;
+       ``samples_that_straddle_zero_are_fitted_from_the_ramp_start`` (``gridstats.rs``: delays
+       of both signs, the written mean equal to the sample mean and the quantiles without the
+       offset); ``sigma_puts_nominal_plus_and_minus_three_sigma_on_the_ig_quantiles``
+       (``write.rs``, an edge whose fit carries an offset). The IG file holds the offset at
+       every grid point.
+   * - T2
+     - The solver's IG gate judged a fit against 50 samples it was not fitted to.
+     - high
+     - The gated second fit is the IG fitted to the solver's replays of exactly the ngspice
+       seeds and judged against those ngspice samples; grid fits are judged against their own
+       samples.
+     - ``cumdelay fit`` (second fit of every arc and edge, 0.0186 to 0.0317 for the CI cells in
+       the CI flow) and ``cumdelay lib``, which fails on a second-fit miss that is not pending.
+       The 2,000-draw fit at the reference point is not built (pending
+       ``cumdelay:mc:solver_2000``).
+   * - T3
+     - The mean library's gate mixed engines and seed counts.
+     - high
+     - One seed list for the library and its check, written in the library's comment; the
+       mean axes refined on the mean surface by the 3% midpoint rule.
+     - ``a_seed_list_other_than_the_library_s_is_refused_naming_both`` (``meancheck.rs``);
+       ``cumdelay stats`` prints each arc's refinement rounds (inv_2 A 17 by 13 to 20 by 16 in
+       four rounds); ``cumdelay mean --check`` at 45 committed points off the grid
+       (``tests/cases/mean/``). The solver's own error at the reference point is at most 0.039
+       of the 5% pair bound in the CI flow.
+   * - T4
+     - The mean library was read by no tool in CI.
+     - medium
+     - The library stays out of signoff under the project row ``cumdelay:mean_library``,
+       whose reason starts with 'tool:', and two own checks stand in.
+     - The mean accuracy gate (``cumdelay mean --check``, a CI step) and
+       ``crates/liberty/tests/committed.rs``, where OpenSTA reads the committed mean library
+       with warnings counted and Yosys maps a majority gate onto it. CI also compares the
+       committed sample with the library it builds.
    * - T5
      - The CI budget did not close for the fallback sample of inv_2, nand2_1 and fa_2.
      - high
      - Monte Carlo in batch decks with a first window of twice the nominal one, doubled only
        for samples that did not switch; the central cells characterised in the release run.
-     - Measured in ``cumdelay char`` of all six cells at 0.3 V (D11): fa_2 alone exceeds the
-       CI run, so the CI cells are inv_2 and nand2_1, with the Table 4-4 Monte Carlo of
-       xor3_1 and maj3_1 (``cumdelay table-4-4``); pending row ``cumdelay:ci:fa_2``.
+     - Timed (D11): one fa_2 solver event takes 99 ms against 5.8 ms for inv_2, and the CI
+       cells' grid statistics alone take 463 s on 2 cores. fa_2 stays out of the CI cells
+       (pending ``cumdelay:ci:fa_2``), and the Table 4-4 Monte Carlo of xor3_1 and maj3_1 runs
+       in CI (``cumdelay table-4-4``).
    * - T6
      - Dropping samples that outlast their window biases mu low and lambda high.
      - high
@@ -310,3 +343,48 @@ run or test that showed it and the one that now covers it.
      - low
      - None; the measured figure is reported beside the kit's expression.
      - ``reports/delvto_statistics.md``.
+
+6. Findings of the distributions
+================================
+
+The cases below were met while building the paired replay, the grid statistics, the mean
+library and LVF. Each names the run or test that showed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - finding
+     - case
+     - severity
+     - fix
+     - covered by
+   * - D11
+     - fa_2 does not fit the CI run. ``cumdelay char`` of all six cells at 0.3 V took 2550 s
+       on 5 parallel jobs, with each fa_2 deck of 400 transients near 10 min. One fa_2 solver
+       event (``cumdelay point``, 5 us and 11.1 fF) took 99 ms on one thread, so its grid
+       statistics, 18 arcs of some 200 points with 50 seeds, come to about 5 core-hours.
+     - high
+     - The CI cells stay inv_2 and nand2_1. fa_2 is characterised and sampled in the release
+       run only.
+     - Pending rows ``cumdelay:ci:fa_2`` and ``cumdelay:cells:fa_2``.
+   * - D12
+     - At the release run's reference points (seeds 1 to 50) the IG misses 0.05 on 14 of the
+       76 edges of the central cells: 5 of maj3_1 up to 0.202, where one sample of 50 did not
+       switch and CV reaches 2.9, 4 of xor3_1 from 0.053 to 0.092, and 5 of fa_2 SUM from
+       0.055 to 0.062. The lognormal fits better on 13 of the 14.
+     - medium
+     - None to the bound. The edges stand pending in the release run with their figures.
+     - The release run's ``cumdelay fit`` (``config/release.toml``).
+   * - D13
+     - The solver's grid fits miss 0.05 at slow input edges of the falling output: 13 of 221
+       points of inv_2 (worst 0.179), 21 of 144 of nand2_1 A (0.122) and 13 of 156 of
+       nand2_1 B (0.267). Every delay there is positive, so no offset is fitted, but some
+       samples lie near zero and the mean of 1/x drives lambda down (CV up to 2.4).
+     - medium
+     - None to the method: the offset rule of the architecture applies only where a sample
+       is zero or negative. The arcs keep their LVF, which the OpenSTA check passes at the
+       reference point, and the misses stand pending.
+     - ``cumdelay lib`` fails on a grid miss that is not pending; rows
+       ``cumdelay:ig_grid:*``; ``grid_misses_count_every_point_past_the_bound_and_name_the_worst``
+       (``write.rs``).

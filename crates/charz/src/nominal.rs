@@ -46,14 +46,16 @@ pub fn quantity(pair: &EdgePair, k: usize) -> f64 {
     }
 }
 
-/// A midpoint whose bilinear estimate is checked against ngspice.
+/// A midpoint whose bilinear estimate is checked against the engine's value there (ngspice
+/// for the nominal tables, the solver's sample mean for the mean tables).
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct Midpoint {
     pub transition: f64,
     pub load:       f64,
     pub quantity:   String,
     pub table:      f64,
-    pub ngspice:    f64,
+    #[serde(alias = "ngspice")]
+    pub reference:  f64,
     pub error:      f64,
 }
 
@@ -246,8 +248,9 @@ impl Grid {
         wanted
     }
 
-    /// Bilinear interpolation against ngspice at every midpoint; ends the arc when all pass
-    /// or a limit is reached, and splits the intervals whose curvature causes a miss.
+    /// Bilinear interpolation against the engine at every midpoint; ends the arc when all
+    /// pass, a limit is reached or a grid value is not a number, and splits the intervals
+    /// whose curvature causes a miss.
     fn judge(&mut self, cell: &Cell, arc: &ArcSpec) -> Result<(), String> {
         let (transitions, loads) = (&self.transitions, &self.loads);
         let values: Vec<Vec<EdgePair>> =
@@ -261,17 +264,17 @@ impl Grid {
         for i in 0..transitions.len() - 1 {
             for j in 0..loads.len() - 1 {
                 let (t, c) = (midpoint(transitions, i), midpoint(loads, j));
-                let reference = self.known[&key(t, c)].0;
+                let found = self.known[&key(t, c)].0;
                 for (k, grid) in grids.iter().enumerate() {
                     let table = bilinear(transitions, loads, grid, t, c)?;
-                    let ngspice = quantity(&reference, k);
-                    let error = midpoint_error(table, ngspice);
+                    let reference = quantity(&found, k);
+                    let error = midpoint_error(table, reference);
                     if !(error <= MIDPOINT_BOUND) {
                         let (along_t, along_c) = curvature_terms(transitions, loads, grid, i, j);
                         split_t[i] |= along_t >= 0.5 * along_c;
                         split_c[j] |= along_c >= 0.5 * along_t;
                     }
-                    checked.push(Midpoint { transition: t, load: c, quantity: QUANTITIES[k].to_string(), table, ngspice, error });
+                    checked.push(Midpoint { transition: t, load: c, quantity: QUANTITIES[k].to_string(), table, reference, error });
                 }
             }
         }
@@ -291,7 +294,9 @@ impl Grid {
             worst.load,
         );
 
+        let undefined = grids.iter().flatten().flatten().any(|v| !v.is_finite());
         let done = misses.is_empty()
+            || undefined
             || self.rounds >= MAX_ROUNDS
             || transitions.len() + split_t.iter().filter(|s| **s).count() > MAX_AXIS
             || loads.len() + split_c.iter().filter(|s| **s).count() > MAX_AXIS;
@@ -325,12 +330,21 @@ impl Grid {
 /// Characterises every arc of a cell from its starting axes, adding points until every
 /// midpoint agrees; each round's new points of all arcs share the round's decks.
 pub fn characterise_cell(setup: &Setup, cell: &Cell, starts: &[(Vec<f64>, Vec<f64>)]) -> Result<Vec<ArcTable>, String> {
+    refine_cell(&setup.corner.name, cell, starts, &mut |requests| simulate_cell(setup, cell, requests))
+}
+
+/// Values and windows at each requested (arc, transition, load) of one cell.
+pub type Evaluate<'a> = dyn FnMut(&[(usize, f64, f64)]) -> Result<Vec<(EdgePair, f64)>, String> + 'a;
+
+/// Refines every arc of a cell from its starting axes by the midpoint rule, with values
+/// from `evaluate`, which gets each round's new points of all arcs at once.
+pub fn refine_cell(corner: &str, cell: &Cell, starts: &[(Vec<f64>, Vec<f64>)], evaluate: &mut Evaluate) -> Result<Vec<ArcTable>, String> {
     if starts.len() != cell.arcs.len() {
         return Err(format!("{}: {} starting axes for {} arcs", cell.name, starts.len(), cell.arcs.len()));
     }
     let mut grids = Vec::new();
     for (transitions, loads) in starts {
-        crate::config::check_axes(&setup.corner.name, transitions, loads)?;
+        crate::config::check_axes(corner, transitions, loads)?;
         grids.push(Grid { transitions: transitions.clone(), loads: loads.clone(), known: BTreeMap::new(), rounds: 0, result: None });
     }
 
@@ -342,7 +356,10 @@ pub fn characterise_cell(setup: &Setup, cell: &Cell, starts: &[(Vec<f64>, Vec<f6
                 requests.extend(grid.wanted().into_iter().map(|(t, c)| (a, t, c)));
             }
         }
-        let results = simulate_cell(setup, cell, &requests)?;
+        let results = evaluate(&requests)?;
+        if results.len() != requests.len() {
+            return Err(format!("{}: {} values for {} points", cell.name, results.len(), requests.len()));
+        }
         for (&(a, t, c), result) in requests.iter().zip(results) {
             grids[a].known.insert(key(t, c), result);
         }
@@ -479,7 +496,7 @@ mod tests {
             windows: vec![vec![1.0; 3]; 2],
             rounds: 1,
             midpoints: 2,
-            worst: Midpoint { transition: 1.5, load: 1.5, quantity: "cell_rise".into(), table: 1.0, ngspice: 1.0, error: 0.0 },
+            worst: Midpoint { transition: 1.5, load: 1.5, quantity: "cell_rise".into(), table: 1.0, reference: 1.0, error: 0.0 },
             misses: vec![],
         }
     }
@@ -500,7 +517,7 @@ mod tests {
     }
 
     fn point(error: f64) -> Midpoint {
-        Midpoint { transition: 1.0, load: 1.0, quantity: "cell_rise".into(), table: 1.0, ngspice: 1.0, error }
+        Midpoint { transition: 1.0, load: 1.0, quantity: "cell_rise".into(), table: 1.0, reference: 1.0, error }
     }
 
     #[test]

@@ -25,9 +25,11 @@ fn templates_set_scale_gmin_and_signoff_options() {
 }
 
 #[test]
-fn sample_template_sets_the_seed_in_the_netlist() {
+fn sample_template_places_the_seed_option_in_the_netlist() {
+    // a standalone sample fills this line with `.option seed=N`; a batch fills it with a comment
+    // and draws each sample by setseed and reset in the control block
     let text = fs::read_to_string(format!("{DECKS}/montecarlo.sp")).unwrap();
-    let seed = text.lines().position(|l| l == ".option seed={{seed}}").expect("seed option");
+    let seed = text.lines().position(|l| l == "{{seed_option}}").expect("seed option line");
     let control = text.lines().position(|l| l == ".control").unwrap();
     assert!(seed < control, "the seed is an option of the netlist, not a control command");
 }

@@ -54,7 +54,7 @@ pub fn run(config_path: &Path, build: &Path, corner: &str, samples: u64, out: &P
             window: stimulus.window,
             table,
         };
-        fits.extend(fit_point(setup, name, &point, 0, &typical, &list)?.into_iter().filter(|f| f.output_edge == edge));
+        fits.extend(fit_point(setup, name, &point, 0, &typical, &list, None)?.into_iter().filter(|f| f.output_edge == edge));
     }
     save(&context.file("fit", "table_4_4"), &fits)?;
 

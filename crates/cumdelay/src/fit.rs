@@ -4,7 +4,7 @@
 
 use crate::context::{load, save, Context};
 use crate::mc::{McCell, RefPoint};
-use crate::pending::{ig_key, read_keys};
+use crate::pending::{ig_key, read_keys, second_key};
 use charz::montecarlo::{ArcSample, EdgeSample, Sample};
 use serde::{Deserialize, Serialize};
 use stats::{
@@ -55,6 +55,23 @@ pub struct EdgeFit {
     pub normal_sd:     f64,
     pub lognormal_mu:  f64,
     pub lognormal_sigma: f64,
+    pub ig:            Judged,
+    pub normal:        Judged,
+    pub lognormal:     Judged,
+    pub passed:        bool,
+    /// The same families fitted to the solver's replays of the same seeds.
+    pub second:        Option<SecondFit>,
+}
+
+/// The second fit: IG, normal and lognormal on the solver's replays of the ngspice seeds,
+/// each judged against the ngspice samples.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct SecondFit {
+    pub n:             usize,
+    pub non_switching: usize,
+    pub offset:        f64,
+    pub mu:            f64,
+    pub lambda:        f64,
     pub ig:            Judged,
     pub normal:        Judged,
     pub lognormal:     Judged,
@@ -112,25 +129,40 @@ fn edge_of(sample: &ArcSample, rise: bool) -> EdgeSample {
     if rise { sample.rise } else { sample.fall }
 }
 
-/// Both output edges of one arc's reference point, fitted to its samples.
-pub fn fit_point(setup: &charz::Setup, cell: &str, point: &RefPoint, k: usize, typical: &Sample, samples: &[Sample]) -> Result<Vec<EdgeFit>, String> {
-    let mut fits = Vec::new();
-    for (edge, rise) in [("rise", true), ("fall", false)] {
-        // a sample that did not switch is censored where its watch ended, its window
-        // after the input's delay threshold
-        let mut delays = Vec::new();
-        let mut levels = Vec::new();
-        let mut censored = Vec::new();
-        let half_ramp = setup.thresholds.delay * setup.ramp(point.transition);
-        for sample in samples {
-            match edge_of(&sample.arcs[k], rise) {
-                EdgeSample::Switched(e) => delays.push(e.delay),
-                EdgeSample::NotSwitched { level } => {
-                    levels.push(level);
-                    censored.push(sample.arcs[k].window + setup.ramp(point.transition) - half_ramp);
-                }
+/// Delays of one edge over samples, the levels of those that did not switch, and their
+/// censoring times: each window after the input's delay threshold.
+fn edge_delays(setup: &charz::Setup, point: &RefPoint, k: usize, samples: &[Sample], rise: bool) -> (Vec<f64>, Vec<f64>, Vec<f64>) {
+    let mut delays = Vec::new();
+    let mut levels = Vec::new();
+    let mut censored = Vec::new();
+    let ramp = setup.ramp(point.transition);
+    let half_ramp = setup.thresholds.delay * ramp;
+    for sample in samples {
+        match edge_of(&sample.arcs[k], rise) {
+            EdgeSample::Switched(e) => delays.push(e.delay),
+            EdgeSample::NotSwitched { level } => {
+                levels.push(level);
+                censored.push(sample.arcs[k].window + ramp - half_ramp);
             }
         }
+    }
+    (delays, levels, censored)
+}
+
+/// Both output edges of one arc's reference point, fitted to its ngspice samples; with the
+/// solver's replays of the same seeds, also the second fit, judged against ngspice's.
+pub fn fit_point(
+    setup: &charz::Setup,
+    cell: &str,
+    point: &RefPoint,
+    k: usize,
+    typical: &Sample,
+    samples: &[Sample],
+    replays: Option<&[Sample]>,
+) -> Result<Vec<EdgeFit>, String> {
+    let mut fits = Vec::new();
+    for (edge, rise) in [("rise", true), ("fall", false)] {
+        let (delays, levels, censored) = edge_delays(setup, point, k, samples, rise);
         let typical = match edge_of(&typical.arcs[k], rise) {
             EdgeSample::Switched(e) => e.delay,
             EdgeSample::NotSwitched { level } => {
@@ -143,6 +175,33 @@ pub fn fit_point(setup: &charz::Setup, cell: &str, point: &RefPoint, k: usize, t
             .map_err(|e| format!("{} {} {edge}: {e}", cell, point.label))?;
         let moments = sample_moments(&delays).map_err(|e| e.to_string())?;
         let ig_judged = judge(&delays, &censored, &FittedModel::InverseGaussian(ig.clone()), 0.0)?;
+
+        // the second fit: the same families on the solver's replays, judged against ngspice
+        let second = match replays {
+            None => None,
+            Some(replays) => {
+                let (solver_delays, _, solver_censored) = edge_delays(setup, point, k, replays, rise);
+                let all_positive = delays.iter().chain(&solver_delays).all(|d| *d > 0.0);
+                let shift = if all_positive { 0.0 } else { ramp_offset };
+                let ig = fit_ig_offset_censored(&solver_delays, &solver_censored, shift).map_err(|e| e.to_string())?;
+                let normal = fit_normal_censored(&solver_delays, &solver_censored).map_err(|e| e.to_string())?;
+                let shifted: Vec<f64> = solver_delays.iter().map(|d| d + shift).collect();
+                let shifted_censored: Vec<f64> = solver_censored.iter().map(|d| d + shift).collect();
+                let lognormal = fit_lognormal_censored(&shifted, &shifted_censored).map_err(|e| e.to_string())?;
+                let judged = judge(&delays, &censored, &FittedModel::InverseGaussian(ig.clone()), 0.0)?;
+                Some(SecondFit {
+                    n: solver_delays.len(),
+                    non_switching: solver_censored.len(),
+                    offset: shift,
+                    mu: ig.mu,
+                    lambda: ig.lambda,
+                    passed: average_passes(judged.average),
+                    ig: judged,
+                    normal: judge(&delays, &censored, &FittedModel::Normal(normal), 0.0)?,
+                    lognormal: judge(&delays, &censored, &FittedModel::Lognormal(lognormal), shift)?,
+                })
+            }
+        };
         let fit = EdgeFit {
             cell: cell.to_string(),
             output: point.output.clone(),
@@ -172,6 +231,7 @@ pub fn fit_point(setup: &charz::Setup, cell: &str, point: &RefPoint, k: usize, t
             ig: ig_judged,
             normal: judge(&delays, &censored, &FittedModel::Normal(normal), 0.0)?,
             lognormal: judge(&delays, &censored, &FittedModel::Lognormal(lognormal), offset)?,
+            second,
         };
         println!(
             "fit {} {} {:<4} {edge}: n {} (not switched {}), mu {:.4e} s, lambda {:.4e} s, average IG {:.4} normal {:.4} lognormal {:.4} (floor {:.4}), {}",
@@ -188,6 +248,21 @@ pub fn fit_point(setup: &charz::Setup, cell: &str, point: &RefPoint, k: usize, t
             fit.ig.average_floor,
             if fit.passed { "pass" } else { "MISS" }
         );
+        if let Some(second) = &fit.second {
+            println!(
+                "fit {} {} {:<4} {edge}: second fit on {} solver replays, mu {:.4e} s, lambda {:.4e} s, against ngspice: average IG {:.4} normal {:.4} lognormal {:.4}, {}",
+                setup.corner.name,
+                fit.cell,
+                fit.label,
+                second.n,
+                second.mu,
+                second.lambda,
+                second.ig.average,
+                second.normal.average,
+                second.lognormal.average,
+                if second.passed { "pass" } else { "MISS" }
+            );
+        }
         fits.push(fit);
     }
     Ok(fits)
@@ -201,7 +276,7 @@ pub fn run(config: &Path, build: &Path, corner: &str, check: bool) -> Result<(),
     for cell in &context.cells {
         let mc: McCell = load(&context.file("mc", &cell.name), "mc")?;
         for (k, point) in mc.points.iter().enumerate() {
-            fits.extend(fit_point(setup, &cell.name, point, k, &mc.typical, &mc.samples)?);
+            fits.extend(fit_point(setup, &cell.name, point, k, &mc.typical, &mc.samples, Some(&mc.replays))?);
         }
     }
     save(&context.file("fit", "fits"), &fits)?;
@@ -225,7 +300,19 @@ pub fn run(config: &Path, build: &Path, corner: &str, check: bool) -> Result<(),
                 unlisted.join(", ")
             ));
         }
-        println!("fit {corner}: every IG fit within {AVERAGE_DEVIATION_BOUND} or pending");
+        let unlisted: Vec<String> = fits
+            .iter()
+            .filter(|f| f.second.as_ref().is_some_and(|s| !s.passed))
+            .map(|f| second_key(&f.cell, &f.label, &f.output_edge))
+            .filter(|key| !listed.contains(key))
+            .collect();
+        if !unlisted.is_empty() {
+            return Err(format!(
+                "IG fit to the solver's replays misses the average deviation bound {AVERAGE_DEVIATION_BOUND} against ngspice and is not pending: {}",
+                unlisted.join(", ")
+            ));
+        }
+        println!("fit {corner}: every IG fit and second fit within {AVERAGE_DEVIATION_BOUND} or pending");
     }
     Ok(())
 }

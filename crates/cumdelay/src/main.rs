@@ -6,8 +6,12 @@ mod char;
 mod compare;
 mod context;
 mod deliverable;
+mod distributions;
 mod delvto;
 mod fit;
+mod gridstats;
+mod lvfcheck;
+mod meancheck;
 mod mc;
 mod pending;
 mod proof;
@@ -61,6 +65,14 @@ enum Command {
     Proof(ProofCli),
     /// One transient as a whole process on each engine, timed side by side
     Speed(SpeedCli),
+    /// Solver statistics at every grid point of every arc, from the recorded draws
+    Stats(StatsCli),
+    /// Report of both engines' distributions: pairs, fits, grid statistics and the checks
+    Distributions(ReportArgs),
+    /// OpenSTA's early and late delays of the nominal library against the IG quantiles
+    Lvf(LvfCli),
+    /// The mean library's interpolated means against ngspice at points off its grid
+    Mean(MeanCli),
     /// Monte Carlo and fits of the reference deliverable's Table 4-4 transitions
     #[command(name = "table-4-4")]
     Table44(Table44Cli),
@@ -90,6 +102,39 @@ pub struct Table44Cli {
     /// Markdown report to write
     #[arg(long, default_value = "build/reports/table_4_4.md")]
     report: PathBuf,
+}
+
+#[derive(clap::Args, Clone)]
+pub struct StatsCli {
+    #[command(flatten)]
+    corner: CornerArgs,
+    /// Cells to run (default: every configured cell)
+    #[arg(long = "cell")]
+    cells: Vec<String>,
+}
+
+#[derive(clap::Args, Clone)]
+pub struct LvfCli {
+    #[command(flatten)]
+    corner: CornerArgs,
+    /// Markdown report to write
+    #[arg(long)]
+    report: Option<PathBuf>,
+}
+
+#[derive(clap::Args, Clone)]
+pub struct MeanCli {
+    #[command(flatten)]
+    corner: CornerArgs,
+    /// Run ngspice at the committed check points and compare with the written mean library
+    #[arg(long)]
+    check: bool,
+    /// Seeds 1 to N of the check (default: the library's own list)
+    #[arg(long)]
+    samples: Option<u64>,
+    /// Markdown report to write
+    #[arg(long)]
+    report: Option<PathBuf>,
 }
 
 #[derive(clap::Args, Clone)]
@@ -212,6 +257,13 @@ fn main() -> ExitCode {
             };
             proof::run(&cli.config, &cli.build, &corners, args.report.as_deref())
         }
+        Command::Stats(args) => gridstats::run(&cli.config, &cli.build, &args.corner.corner, &args.cells),
+        Command::Distributions(args) => distributions::run(&cli.config, &cli.build, &args.corner.corner, &args.out),
+        Command::Lvf(args) => lvfcheck::run(&cli.config, &cli.build, &args.corner.corner, args.report.as_deref()),
+        Command::Mean(args) if args.check => {
+            meancheck::run(&cli.config, &cli.build, &args.corner.corner, args.samples, args.report.as_deref())
+        }
+        Command::Mean(args) => write::run_mean(&cli.config, &cli.build, &args.corner.corner),
         Command::Table44(args) => deliverable::run(&cli.config, &cli.build, &args.corner.corner, args.samples, &args.report),
         Command::Speed(args) => speed::run(
             &cli.config,
@@ -252,7 +304,9 @@ fn flow(cli: &Cli, args: &McArgs) -> Result<(), String> {
     }
     mc::run(&cli.config, &cli.build, corner, args.samples)?;
     fit::run(&cli.config, &cli.build, corner, false)?;
+    gridstats::run(&cli.config, &cli.build, corner, &[])?;
     write::run(&cli.config, &cli.build, corner)?;
+    write::run_mean(&cli.config, &cli.build, corner)?;
     let out = cli.build.join("reports").join(format!("cells_{corner}.md"));
     report::run(&cli.config, &cli.build, corner, &out)
 }

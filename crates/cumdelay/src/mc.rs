@@ -30,6 +30,23 @@ pub struct RefPoint {
     pub table:      EdgePair,
 }
 
+/// Wall times of one cell's Monte Carlo steps, each run on every thread of the pool.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct McTiming {
+    pub threads:         usize,
+    /// The mismatch samples on ngspice, batched decks and window doublings included.
+    pub ngspice_seconds: f64,
+    /// The operating-point deck that records the draws.
+    pub draws_seconds:   f64,
+    /// The solver's replay of every sample.
+    pub replay_seconds:  f64,
+    /// Sample decks served from the ngspice cache and decks simulated.
+    #[serde(default)]
+    pub decks_cached:    usize,
+    #[serde(default)]
+    pub decks_simulated: usize,
+}
+
 /// Samples of one cell: ngspice's, their recorded draws and the solver's replays of them.
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct McCell {
@@ -40,40 +57,62 @@ pub struct McCell {
     pub samples:  Vec<Sample>,
     pub draws:    RecordedDraws,
     pub replays:  Vec<Sample>,
+    #[serde(default)]
+    pub timing:   Option<McTiming>,
 }
 
 /// Histogram edges of the paired shares of the bound; the last bin is open.
 pub const PAIR_BINS: [f64; 5] = [0.2, 0.4, 0.6, 0.8, 1.0];
 
-/// Every pair of one arc: counts per bin, the worst share and where, and the misses.
-fn pair_report(cell: &str, label: &str, replays: &[Sample], samples: &[Sample], k: usize) -> (String, usize) {
-    let mut counts = [0usize; 6];
-    let mut worst = (0.0_f64, 0u64);
-    let mut misses = 0;
+/// The pairs of one arc: counts per bin, the worst share and its seed, the misses, and the
+/// edges that switched on neither engine (no figure).
+#[derive(Debug, Clone, PartialEq)]
+pub struct PairHistogram {
+    pub counts:     [usize; 6],
+    pub worst:      f64,
+    pub worst_seed: u64,
+    pub misses:     usize,
+    pub neither:    usize,
+}
+
+/// Every delay and slew pair of arc k; a share that is not a number counts as worst.
+pub fn pair_histogram(replays: &[Sample], samples: &[Sample], k: usize) -> PairHistogram {
+    let mut found = PairHistogram { counts: [0; 6], worst: 0.0, worst_seed: 0, misses: 0, neither: 0 };
     for (replay, sample) in replays.iter().zip(samples) {
-        for (found, wanted) in [(replay.arcs[k].rise, sample.arcs[k].rise), (replay.arcs[k].fall, sample.arcs[k].fall)] {
-            let Some(shares) = pair_shares(found, wanted) else { continue };
+        for (solver, ngspice) in [(replay.arcs[k].rise, sample.arcs[k].rise), (replay.arcs[k].fall, sample.arcs[k].fall)] {
+            let Some(shares) = pair_shares(solver, ngspice) else {
+                found.neither += 1;
+                continue;
+            };
             for share in shares {
-                counts[PAIR_BINS.iter().position(|edge| share <= *edge).unwrap_or(PAIR_BINS.len())] += 1;
-                if share > worst.0 || !share.is_finite() {
-                    worst = (share, sample.seed);
+                found.counts[PAIR_BINS.iter().position(|edge| share <= *edge).unwrap_or(PAIR_BINS.len())] += 1;
+                if share > found.worst || !share.is_finite() {
+                    found.worst = share;
+                    found.worst_seed = sample.seed;
                 }
                 if !(share <= 1.0) {
-                    misses += 1;
+                    found.misses += 1;
                 }
             }
         }
     }
-    let counts: Vec<String> = counts.iter().map(|c| c.to_string()).collect();
+    found
+}
+
+/// Every pair of one arc as one printed line, and its misses.
+fn pair_report(cell: &str, label: &str, replays: &[Sample], samples: &[Sample], k: usize) -> (String, usize) {
+    let found = pair_histogram(replays, samples, k);
+    let counts: Vec<String> = found.counts.iter().map(|c| c.to_string()).collect();
     let text = format!(
-        "pairs {cell} {label:<8} delay and slew of both edges: worst {:.3} of the bound at seed {}, histogram {} (bins {:?} and above), {}",
-        worst.0,
-        worst.1,
+        "pairs {cell} {label:<8} delay and slew of both edges: worst {:.3} of the bound at seed {}, histogram {} (bins {:?} and above), {} edges switched on neither engine, {}",
+        found.worst,
+        found.worst_seed,
         counts.join(" "),
         PAIR_BINS,
-        if misses == 0 { "pass".to_string() } else { format!("{misses} MISS") }
+        found.neither,
+        if found.misses == 0 { "pass".to_string() } else { format!("{} MISS", found.misses) }
     );
-    (text, misses)
+    (text, found.misses)
 }
 
 /// Index of the axis value nearest `target` on a log scale; the first of equals.
@@ -130,39 +169,53 @@ pub fn run(config: &Path, build: &Path, corner: &str, samples: u64) -> Result<()
         plans.push((cell, points, arc_points));
     }
 
-    // the typical deck of each cell, then every seed of every cell in batches
+    // the typical decks, then each cell's seeds in batches over every thread, one cell at a
+    // time so that each cell's wall time is its own
     let seeds: Vec<u64> = (1..=samples).collect();
-    let results: Vec<Result<(Sample, Vec<Sample>), String>> = plans
+    let typicals: Vec<Result<Sample, String>> = plans
         .par_iter()
-        .map(|(cell, _, arc_points)| {
-            let typical = run_deck(setup, cell, arc_points, &setup.corner.section, &Draws::Typical)?.remove(0);
-            let list = run_samples(setup, cell, arc_points, &seeds)?;
-            Ok((typical, list))
-        })
+        .map(|(cell, _, arc_points)| Ok(run_deck(setup, cell, arc_points, &setup.corner.section, &Draws::Typical)?.remove(0)))
         .collect();
     let mut per_cell = Vec::new();
-    for result in results {
-        per_cell.push(result?);
+    let mut timings = Vec::new();
+    for ((cell, _, arc_points), typical) in plans.iter().zip(typicals) {
+        let begun = Instant::now();
+        let (served, simulated) = setup.runner.counts();
+        let list = run_samples(setup, cell, arc_points, &seeds)?;
+        let (served_after, simulated_after) = setup.runner.counts();
+        timings.push(McTiming {
+            threads:         rayon::current_num_threads(),
+            ngspice_seconds: begun.elapsed().as_secs_f64(),
+            draws_seconds:   0.0,
+            replay_seconds:  0.0,
+            decks_cached:    served_after - served,
+            decks_simulated: simulated_after - simulated,
+        });
+        per_cell.push((typical?, list));
     }
 
     // recorded draws of the same seeds, and each sample replayed on the solver
     let names: Vec<String> = context.cells.iter().map(|c| c.name.clone()).collect();
     let tables = crate::tables::table_set(&context.config, build, &setup.corner, &names)?;
     let mut replayed = Vec::new();
-    for ((cell, _, arc_points), (_, list)) in plans.iter().zip(&per_cell) {
+    for (((cell, _, arc_points), (_, list)), timing) in plans.iter().zip(&per_cell).zip(timings.iter_mut()) {
+        let begun = Instant::now();
         let draws = record_draws(setup, cell, &seeds)?;
+        timing.draws_seconds = begun.elapsed().as_secs_f64();
         for (sample, row) in list.iter().zip(&draws.draws) {
             let printed: Vec<f64> = draws.instances.iter().map(|i| sample.delvto[i]).collect();
             if &printed != row {
                 return Err(format!("{} seed {}: the draw deck and the sample deck drew differently", cell.name, sample.seed));
             }
         }
+        let begun = Instant::now();
         let replays = replay_samples(setup, &tables, cell, arc_points, list, &draws)?;
+        timing.replay_seconds = begun.elapsed().as_secs_f64();
         replayed.push((draws, replays));
     }
 
     let mut pair_misses = 0;
-    for (((cell, points, _), (typical, list)), (draws, replays)) in plans.into_iter().zip(per_cell).zip(replayed) {
+    for ((((cell, points, _), (typical, list)), (draws, replays)), timing) in plans.into_iter().zip(per_cell).zip(replayed).zip(timings) {
         for (k, point) in points.iter().enumerate() {
             let (line, misses) = pair_report(&cell.name, &point.label, &replays, &list, k);
             println!("mc {corner} {line}");
@@ -175,11 +228,17 @@ pub fn run(config: &Path, build: &Path, corner: &str, samples: u64) -> Result<()
             .filter(|e| matches!(e, charz::montecarlo::EdgeSample::Switched(_)))
             .count();
         println!(
-            "mc {corner} {}: {} samples, {} of {} edges switched",
+            "mc {corner} {}: {} samples, {} of {} edges switched; on {} threads ngspice took {:.1} s ({} decks simulated, {} from the cache), the draw record {:.1} s and the solver's replay {:.1} s",
             cell.name,
             list.len(),
             switched,
-            2 * list.len() * points.len()
+            2 * list.len() * points.len(),
+            timing.threads,
+            timing.ngspice_seconds,
+            timing.decks_simulated,
+            timing.decks_cached,
+            timing.draws_seconds,
+            timing.replay_seconds
         );
         let result = McCell {
             cell: cell.name.clone(),
@@ -189,6 +248,7 @@ pub fn run(config: &Path, build: &Path, corner: &str, samples: u64) -> Result<()
             samples: list,
             draws,
             replays,
+            timing: Some(timing),
         };
         save(&context.file("mc", &cell.name), &result)?;
     }
@@ -205,7 +265,49 @@ pub fn run(config: &Path, build: &Path, corner: &str, samples: u64) -> Result<()
 
 #[cfg(test)]
 mod tests {
-    use super::nearest;
+    use super::{nearest, pair_histogram};
+    use charz::montecarlo::{ArcSample, EdgeSample, Sample};
+    use charz::transient::Edge;
+
+    fn sample(seed: u64, rise: EdgeSample, fall: EdgeSample) -> Sample {
+        Sample { section: "tt_mm".into(), seed, arcs: vec![ArcSample { rise, fall, window: 1e-3 }], delvto: Default::default() }
+    }
+
+    fn switched(delay: f64) -> EdgeSample {
+        EdgeSample::Switched(Edge { delay, slew: 1e-4 })
+    }
+
+    #[test]
+    fn pair_histogram_takes_the_worst_share_in_either_order() {
+        // 1% and 4.5% of ngspice: shares 0.2 and 0.9 of the 5% bound
+        let ngspice = [sample(1, switched(1e-4), switched(1e-4)), sample(2, switched(1e-4), switched(1e-4))];
+        let solver = [sample(1, switched(1.01e-4), switched(1e-4)), sample(2, switched(1.045e-4), switched(1e-4))];
+        let found = pair_histogram(&solver, &ngspice, 0);
+        assert!((found.worst - 0.9).abs() < 1e-9 && found.worst_seed == 2 && found.misses == 0, "{found:?}");
+        assert_eq!(found.counts.iter().sum::<usize>(), 8);
+
+        let (ngspice, solver) = ([ngspice[1].clone(), ngspice[0].clone()], [solver[1].clone(), solver[0].clone()]);
+        let found = pair_histogram(&solver, &ngspice, 0);
+        assert!((found.worst - 0.9).abs() < 1e-9 && found.worst_seed == 2, "{found:?}");
+    }
+
+    #[test]
+    fn pair_histogram_counts_a_miss_past_the_bound_and_a_switching_mismatch() {
+        let ngspice = [sample(1, switched(1e-4), switched(1e-4))];
+        let past = [sample(1, switched(1.0501e-4), switched(1e-4))];
+        let found = pair_histogram(&past, &ngspice, 0);
+        assert_eq!(found.misses, 1);
+        assert_eq!(found.counts[5], 1);
+
+        let stuck = [sample(1, EdgeSample::NotSwitched { level: 0.1 }, switched(1e-4))];
+        let found = pair_histogram(&stuck, &ngspice, 0);
+        assert_eq!(found.misses, 2);
+        assert!(found.worst.is_infinite());
+
+        let neither = [sample(1, EdgeSample::NotSwitched { level: 0.1 }, switched(1e-4))];
+        let found = pair_histogram(&neither, &neither, 0);
+        assert_eq!((found.neither, found.misses), (1, 0));
+    }
 
     #[test]
     fn nearest_on_a_log_scale_in_both_orders() {

@@ -29,6 +29,26 @@ pub fn ig_key(cell: &str, label: &str, edge: &str) -> String {
     format!("cumdelay:ig:{cell}/{label}/{edge}")
 }
 
+/// Key of a second fit (to the solver's replays) that misses its bound against ngspice.
+pub fn second_key(cell: &str, label: &str, edge: &str) -> String {
+    format!("cumdelay:ig_solver:{cell}/{label}/{edge}")
+}
+
+/// Key of an arc left out of a library's LVF tables.
+pub fn lvf_key(library: &str, cell: &str, label: &str) -> String {
+    format!("cumdelay:lvf:{library}/{cell}/{label}")
+}
+
+/// Key of an arc and edge whose solver IG misses its bound at some grid points.
+pub fn grid_key(cell: &str, label: &str, edge: &str) -> String {
+    format!("cumdelay:ig_grid:{cell}/{label}/{edge}")
+}
+
+/// Key of an arc left out of a mean library.
+pub fn mean_key(library: &str, cell: &str, label: &str) -> String {
+    format!("cumdelay:mean:{library}/{cell}/{label}")
+}
+
 /// Key of an NLDM arc left out of a library.
 pub fn arc_key(library: &str, cell: &str, label: &str) -> String {
     format!("cumdelay:nldm:{library}/{cell}/{label}")

@@ -23,11 +23,13 @@ pub fn point(config: &Path, build: &Path, corner: &str, cell: &str, transition: 
     let tables = table_set(&context.config, build, &context.setup.corner, &[cell.to_string()])?;
     let setup = &context.setup;
     let stimulus = Stimulus::new(setup, transition, load, window);
+    let started = std::time::Instant::now();
     let (reading, stats) = solve(setup, &tables, found, &found.arcs[0], &stimulus)?;
+    let seconds = started.elapsed().as_secs_f64();
     let Reading::Done(pair) = reading else { return Err("the solver's output did not settle".into()) };
     println!(
-        "rise {:e} s slew {:e} s, fall {:e} s slew {:e} s; steps {} iterations {}",
-        pair.rise.delay, pair.rise.slew, pair.fall.delay, pair.fall.slew, stats.steps, stats.iterations
+        "rise {:e} s slew {:e} s, fall {:e} s slew {:e} s; steps {} iterations {}; {:.1} ms on one thread, tables loaded",
+        pair.rise.delay, pair.rise.slew, pair.fall.delay, pair.fall.slew, stats.steps, stats.iterations, 1e3 * seconds
     );
     Ok(())
 }

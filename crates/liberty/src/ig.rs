@@ -57,6 +57,49 @@ pub struct IgArc {
     pub ig:               Figures,
     pub normal:           Figures,
     pub lognormal:        Figures,
+    /// The same families fitted to the solver's replays of the same seeds, judged against
+    /// the ngspice samples.
+    #[serde(deserialize_with = "present")]
+    pub solver:           Option<SolverFit>,
+}
+
+/// Fits to the solver's replays of exactly the ngspice seeds at the reference point.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct SolverFit {
+    pub n:             u64,
+    pub non_switching: u64,
+    pub offset:        f64,
+    pub mu:            f64,
+    pub lambda:        f64,
+    pub ig:            Figures,
+    pub normal:        Figures,
+    pub lognormal:     Figures,
+}
+
+/// One arc and output edge's IG over its grid from one engine, every table [index_1][index_2]
+/// with index_1 the input transition and index_2 the load; each point's fit is judged
+/// against its own samples.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct IgGrid {
+    pub cell:          String,
+    pub related_pin:   String,
+    pub output:        String,
+    #[serde(deserialize_with = "present")]
+    pub when:          Option<String>,
+    pub output_edge:   String,
+    pub engine:        String,
+    pub index_1:       Vec<f64>,
+    pub index_2:       Vec<f64>,
+    pub n:             Vec<Vec<u64>>,
+    pub non_switching: Vec<Vec<u64>>,
+    pub offset:        Vec<Vec<f64>>,
+    pub mu:            Vec<Vec<f64>>,
+    pub lambda:        Vec<Vec<f64>>,
+    pub average:       Vec<Vec<f64>>,
+    pub pointwise_max: Vec<Vec<f64>>,
+    pub ks:            Vec<Vec<f64>>,
 }
 
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
@@ -82,6 +125,7 @@ pub struct IgFile {
     pub seeds:     Vec<u64>,
     pub section:   String,
     pub arcs:      Vec<IgArc>,
+    pub grid:      Vec<IgGrid>,
     pub left_out:  Vec<LeftOut>,
 }
 
@@ -185,7 +229,58 @@ impl IgArc {
         }
         self.ig.validate(&format!("{what}.ig"))?;
         self.normal.validate(&format!("{what}.normal"))?;
+        self.lognormal.validate(&format!("{what}.lognormal"))?;
+        if let Some(solver) = &self.solver {
+            solver.validate(&format!("{what}.solver"))?;
+        }
+        Ok(())
+    }
+}
+
+impl SolverFit {
+    fn validate(&self, what: &str) -> Result<(), LibertyError> {
+        for (name, value) in [("offset", self.offset), ("mu", self.mu), ("lambda", self.lambda)] {
+            finite(value, &format!("{what}.{name}"))?;
+        }
+        self.ig.validate(&format!("{what}.ig"))?;
+        self.normal.validate(&format!("{what}.normal"))?;
         self.lognormal.validate(&format!("{what}.lognormal"))
+    }
+}
+
+fn shape<T>(table: &[Vec<T>], rows: usize, columns: usize, what: &str) -> Result<(), LibertyError> {
+    if table.len() != rows || table.iter().any(|row| row.len() != columns) {
+        return Err(LibertyError::invalid(format!("IG file: {what} is not {rows} by {columns}")));
+    }
+    Ok(())
+}
+
+impl IgGrid {
+    fn validate(&self, what: &str) -> Result<(), LibertyError> {
+        edge(&self.output_edge, what)?;
+        let (rows, columns) = (self.index_1.len(), self.index_2.len());
+        for (k, value) in self.index_1.iter().chain(&self.index_2).enumerate() {
+            finite(*value, &format!("{what}.index[{k}]"))?;
+        }
+        shape(&self.n, rows, columns, &format!("{what}.n"))?;
+        shape(&self.non_switching, rows, columns, &format!("{what}.non_switching"))?;
+        let tables = [
+            ("offset",        &self.offset),
+            ("mu",            &self.mu),
+            ("lambda",        &self.lambda),
+            ("average",       &self.average),
+            ("pointwise_max", &self.pointwise_max),
+            ("ks",            &self.ks),
+        ];
+        for (name, table) in tables {
+            shape(table, rows, columns, &format!("{what}.{name}"))?;
+            for (i, row) in table.iter().enumerate() {
+                for (j, value) in row.iter().enumerate() {
+                    finite(*value, &format!("{what}.{name}[{i}][{j}]"))?;
+                }
+            }
+        }
+        Ok(())
     }
 }
 
@@ -196,6 +291,9 @@ impl IgFile {
         finite(self.corner.process, "corner.process")?;
         for (k, arc) in self.arcs.iter().enumerate() {
             arc.validate(&format!("arcs[{k}]"))?;
+        }
+        for (k, grid) in self.grid.iter().enumerate() {
+            grid.validate(&format!("grid[{k}]"))?;
         }
         for (k, left) in self.left_out.iter().enumerate() {
             let what = format!("left_out[{k}]");

@@ -16,11 +16,11 @@ pub use header::{
     read_header, Header, PgPin, PgStyle, RelatedPins, Thresholds, VoltageMap, REFERENCE_CELL,
 };
 pub use ig::{
-    read_ig_file, write_ig_file, Figures, IgArc, IgFile, LeftOut, SiUnits, CAPACITANCE_UNIT,
+    read_ig_file, write_ig_file, Figures, IgArc, IgFile, IgGrid, LeftOut, SiUnits, SolverFit, CAPACITANCE_UNIT,
     TIME_UNIT,
 };
 pub use model::{
-    Arc, Cell, Corner, InputPin, Leakage, Library, OutputPin, Table, TIMING_SENSES,
+    Arc, Cell, Corner, InputPin, Leakage, Library, Lvf, OutputPin, Table, TIMING_SENSES,
 };
 pub use parse::{parse_str, read_file, Complex, Group, Simple, Statement, Value};
 pub use tables::{library_from_group, read_tables};

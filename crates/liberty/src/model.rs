@@ -29,12 +29,22 @@ pub struct Table {
     pub values:  Vec<Vec<f64>>,
 }
 
+/// Liberty variation (LVF) tables of one timing group, in seconds, each in the order of
+/// `Arc::tables`: early and late sigma and the mean shift.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Lvf {
+    pub sigma_early: [Table; 4],
+    pub sigma_late:  [Table; 4],
+    pub mean_shift:  [Table; 4],
+}
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct Arc {
     pub related_pin:     String,
     pub timing_sense:    String,
     pub when:            Option<String>,
     pub sdf_cond:        Option<String>,
+    pub lvf:             Option<Lvf>,
     pub cell_rise:       Table,
     pub cell_fall:       Table,
     pub rise_transition: Table,

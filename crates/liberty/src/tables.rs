@@ -134,6 +134,7 @@ fn read_arc(timing: &Group, scale: &Scale) -> Result<Arc, LibertyError> {
         timing_sense:    timing.require_text("timing_sense")?,
         when:            timing.optional_text("when"),
         sdf_cond:        timing.optional_text("sdf_cond"),
+        lvf:             None,
         cell_rise:       table("cell_rise")?,
         cell_fall:       table("cell_fall")?,
         rise_transition: table("rise_transition")?,

@@ -251,15 +251,26 @@ fn write_output(out: &mut Out, pin: &OutputPin, header: &Header, scale: &Scale) 
             out.text("sdf_cond", condition);
         }
         for (name, table) in arc.tables() {
-            write_table(out, name, table, scale);
+            write_table(out, name, table, scale, &[]);
+        }
+        if let Some(lvf) = &arc.lvf {
+            for (k, (name, _)) in arc.tables().iter().enumerate() {
+                let sigma = format!("ocv_sigma_{name}");
+                write_table(out, &sigma, &lvf.sigma_early[k], scale, &[("sigma_type", "early")]);
+                write_table(out, &sigma, &lvf.sigma_late[k], scale, &[("sigma_type", "late")]);
+                write_table(out, &format!("ocv_mean_shift_{name}"), &lvf.mean_shift[k], scale, &[]);
+            }
         }
         out.close();
     }
     out.close();
 }
 
-fn write_table(out: &mut Out, name: &str, table: &Table, scale: &Scale) {
+fn write_table(out: &mut Out, name: &str, table: &Table, scale: &Scale, attributes: &[(&str, &str)]) {
     out.open(&format!("{name} (\"{}\")", template_name(table.shape())));
+    for (key, value) in attributes {
+        out.text(key, value);
+    }
     out.line(&format!(
         "index_1 (\"{}\");",
         format_list(table.index_1.iter().map(|slew| slew / scale.time))

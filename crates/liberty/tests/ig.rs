@@ -2,7 +2,7 @@
 // ig.rs : IG parameter file write and read
 // ============================================================================
 
-use liberty::{read_ig_file, write_ig_file, Corner, Figures, IgArc, IgFile, LeftOut, SiUnits};
+use liberty::{read_ig_file, write_ig_file, Corner, Figures, IgArc, IgFile, IgGrid, LeftOut, SiUnits, SolverFit};
 
 fn figures(base: f64) -> Figures {
     Figures {
@@ -38,6 +38,37 @@ fn sample() -> IgFile {
         ig:               figures(0.019),
         normal:           figures(0.067),
         lognormal:        figures(0.021),
+        solver:           None,
+    };
+    let mut second = arc("A", Some("B"), "rise", 1.7e-4);
+    second.solver = Some(SolverFit {
+        n:             50,
+        non_switching: 0,
+        offset:        0.0,
+        mu:            1.72e-4,
+        lambda:        6.9e-5,
+        ig:            figures(0.024),
+        normal:        figures(0.071),
+        lognormal:     figures(0.026),
+    });
+    let table = |base: f64| vec![vec![base, base * 1.5, base * 2.5], vec![base * 3.0, base * 4.5, base * 7.0]];
+    let grid = IgGrid {
+        cell:          "sky130_fd_sc_hd__nand2_1".to_string(),
+        related_pin:   "A".to_string(),
+        output:        "Y".to_string(),
+        when:          None,
+        output_edge:   "fall".to_string(),
+        engine:        "solver".to_string(),
+        index_1:       vec![1e-6, 5e-6],
+        index_2:       vec![5e-16, 2e-15, 1.1e-14],
+        n:             vec![vec![50; 3]; 2],
+        non_switching: vec![vec![0, 0, 1], vec![0; 3]],
+        offset:        vec![vec![0.0; 3]; 2],
+        mu:            table(3.3e-5),
+        lambda:        table(6.7e-5),
+        average:       table(0.01),
+        pointwise_max: table(0.02),
+        ks:            table(0.03),
     };
 
     IgFile {
@@ -49,10 +80,8 @@ fn sample() -> IgFile {
         engine:    "ngspice".to_string(),
         seeds:     (1..=50).collect(),
         section:   "tt_mm".to_string(),
-        arcs:      vec![
-            arc("A", None, "fall", 3.3e-5),
-            arc("A", Some("B"), "rise", 1.7e-4),
-        ],
+        arcs:      vec![arc("A", None, "fall", 3.3e-5), second],
+        grid:      vec![grid],
         left_out:  vec![LeftOut {
             cell:        "sky130_fd_sc_hd__nand2_1".to_string(),
             related_pin: "B".to_string(),
@@ -143,6 +172,29 @@ fn nan_is_refused_on_write_and_read() {
     let huge = text().replacen("\"lambda\": 0.000067", "\"lambda\": 1e999", 1);
     assert_ne!(huge, text());
     read_error(&huge);
+}
+
+#[test]
+fn grid_of_the_wrong_shape_or_with_nan_is_refused() {
+    let mut file = sample();
+    file.grid[0].mu[1].pop();
+    let error = write_ig_file(&file).unwrap_err().to_string();
+    assert!(error.contains("grid[0].mu is not 2 by 3"), "{error}");
+
+    let mut file = sample();
+    file.grid[0].non_switching.push(vec![0; 3]);
+    let error = write_ig_file(&file).unwrap_err().to_string();
+    assert!(error.contains("grid[0].non_switching is not 2 by 3"), "{error}");
+
+    let mut file = sample();
+    file.grid[0].lambda[0][2] = f64::NAN;
+    let error = write_ig_file(&file).unwrap_err().to_string();
+    assert!(error.contains("grid[0].lambda[0][2] is NaN"), "{error}");
+
+    let mut file = sample();
+    file.arcs[1].solver.as_mut().unwrap().ig.ks = f64::INFINITY;
+    let error = write_ig_file(&file).unwrap_err().to_string();
+    assert!(error.contains("arcs[1].solver.ig.ks is inf"), "{error}");
 }
 
 #[test]

@@ -8,6 +8,8 @@ use crate::Error;
 use std::fs;
 use std::path::PathBuf;
 use std::process::Command;
+use std::sync::atomic::{AtomicUsize, Ordering};
+use std::sync::Arc;
 
 /// Runs decks through ngspice, each in its own folder, reusing cached output.
 #[derive(Debug, Clone)]
@@ -15,6 +17,9 @@ pub struct Runner {
     pub program:  String,
     pub run_root: PathBuf,
     pub cache:    Cache,
+    /// Decks served from the cache and decks simulated, over every clone of this runner.
+    served:       Arc<AtomicUsize>,
+    simulated:    Arc<AtomicUsize>,
 }
 
 impl Runner {
@@ -23,12 +28,20 @@ impl Runner {
             program:  "ngspice".to_string(),
             run_root: run_root.into(),
             cache:    Cache::new(cache_root),
+            served:       Arc::new(AtomicUsize::new(0)),
+            simulated:    Arc::new(AtomicUsize::new(0)),
         }
+    }
+
+    /// Decks served from the cache and decks simulated so far.
+    pub fn counts(&self) -> (usize, usize) {
+        (self.served.load(Ordering::Relaxed), self.simulated.load(Ordering::Relaxed))
     }
 
     /// Output of `deck`, from the cache or from a new batch run.
     pub fn run(&self, tag: &str, deck: &str) -> Result<Output, Error> {
         if let Some(text) = self.cache.load(deck)? {
+            self.served.fetch_add(1, Ordering::Relaxed);
             return parse(tag, &text);
         }
         let (text, _) = self.simulate(tag, deck)?;
@@ -45,6 +58,7 @@ impl Runner {
     }
 
     fn simulate(&self, tag: &str, deck: &str) -> Result<(String, PathBuf), Error> {
+        self.simulated.fetch_add(1, Ordering::Relaxed);
         let key    = deck_key(deck);
         let folder = self.run_root.join(format!("{tag}-{}", &key[..12]));
         let _ = fs::remove_dir_all(&folder);

@@ -53,6 +53,47 @@ pub fn ig_cdf(x: f64, mu: f64, lambda: f64) -> f64 {
     (lower + upper).min(1.0)
 }
 
+/// IG quantile at probability p in (0, 1): Newton steps on the CDF from the mean, kept
+/// inside a bracket that grows until it holds p and halves when a step leaves it.
+pub fn ig_quantile(p: f64, mu: f64, lambda: f64) -> Result<f64, StatsError> {
+    if !(p > 0.0 && p < 1.0) {
+        return Err(StatsError::InvalidParameter { name: "probability", value: p });
+    }
+    if !(mu.is_finite() && mu > 0.0) {
+        return Err(StatsError::InvalidParameter { name: "mu", value: mu });
+    }
+    if !(lambda.is_finite() && lambda > 0.0) {
+        return Err(StatsError::InvalidParameter { name: "lambda", value: lambda });
+    }
+    let (mut low, mut high) = (0.0, mu);
+    for _ in 0..200 {
+        if ig_cdf(high, mu, lambda) >= p {
+            break;
+        }
+        high *= 2.0;
+    }
+    let mut x = mu.min(high);
+    for _ in 0..200 {
+        let f = ig_cdf(x, mu, lambda) - p;
+        if f == 0.0 {
+            return Ok(x);
+        }
+        if f < 0.0 {
+            low = x;
+        } else {
+            high = x;
+        }
+        let density = ig_pdf(x, mu, lambda);
+        let newton = x - f / density;
+        let next = if density > 0.0 && newton > low && newton < high { newton } else { 0.5 * (low + high) };
+        if (next - x).abs() <= 1e-14 * x.abs() || high - low <= 1e-14 * high {
+            return Ok(next);
+        }
+        x = next;
+    }
+    Err(StatsError::CountTooSmall { name: "steps of the IG quantile", value: 200, minimum: 201 })
+}
+
 // ---- Fit -------------------------------------------------------------------
 
 /// IG maximum-likelihood fit to x + offset.

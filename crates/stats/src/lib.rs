@@ -27,7 +27,7 @@ pub use floors::{
     sampling_floors, BootstrapPlan, FigureFloor, FittedModel, SamplingFloors,
     DEFAULT_REPLICATES, FLOOR_SEED,
 };
-pub use ig::{fit_ig, fit_ig_offset, ig_cdf, ig_pdf, IgFit};
+pub use ig::{fit_ig, fit_ig_offset, ig_cdf, ig_pdf, ig_quantile, IgFit};
 pub use moments::{sample_moments, Moments};
 pub use normal::{erfcx, fit_lognormal, fit_normal, normal_cdf, LognormalFit, NormalFit};
 pub use rng::Rng;

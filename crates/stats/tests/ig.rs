@@ -2,7 +2,7 @@
 // ig.rs  Inverse Gaussian CDF and fit tests
 // ============================================================================
 
-use stats::{erfcx, fit_ig, fit_ig_offset, ig_cdf, ig_pdf, StatsError};
+use stats::{erfcx, fit_ig, fit_ig_offset, ig_cdf, ig_quantile, ig_pdf, StatsError};
 
 /// Composite Simpson rule over [a, b] with an even number of intervals.
 fn simpson(f: impl Fn(f64) -> f64, a: f64, b: f64, intervals: usize) -> f64 {
@@ -119,4 +119,26 @@ fn offset_fit_accepts_a_negative_delay_and_keeps_the_sample_mean() {
         fit_ig_offset(&samples, f64::NAN).unwrap_err().to_string(),
         "offset is NaN, not a finite number"
     );
+}
+
+#[test]
+fn quantile_matches_a_bisection_of_the_cdf() {
+    // the Phi(-3) and Phi(3) points that LVF's early and late sigma come from
+    let (mu, lambda) = (2.0e-4, 1.5e-3);
+    for p in [0.0013498980316301, 0.25, 0.5, 0.9986501019683699] {
+        let (mut low, mut high) = (0.0, 1.0);
+        for _ in 0..200 {
+            let middle = 0.5 * (low + high);
+            if ig_cdf(middle, mu, lambda) < p {
+                low = middle;
+            } else {
+                high = middle;
+            }
+        }
+        let found = ig_quantile(p, mu, lambda).unwrap();
+        assert!((found - low).abs() <= 1e-12 * low, "p {p}: {found:e} against {low:e}");
+    }
+    assert!(ig_quantile(0.0, mu, lambda).is_err());
+    assert!(ig_quantile(1.0, mu, lambda).is_err());
+    assert!(ig_quantile(0.5, -1.0, lambda).is_err());
 }

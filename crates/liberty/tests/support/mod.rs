@@ -67,6 +67,7 @@ pub fn arc(related_pin: &str, sense: &str, when: Option<&str>, slews: &[f64], lo
         timing_sense:    sense.to_string(),
         when:            when.map(str::to_string),
         sdf_cond:        None,
+        lvf:             None,
         cell_rise:       table(slews, loads, 1.7e-4, seed),
         cell_fall:       table(slews, loads, 2.3e-5, seed + 1.0),
         rise_transition: table(slews, loads, 3.1e-4, seed + 2.0),

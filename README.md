@@ -3,14 +3,18 @@
 cumdelay characterises sky130 hd logic cells at sub-threshold and nominal supplies and
 models their delay distributions with the inverse Gaussian (IG). It runs ngspice 45 in
 batch mode on the kit's own device models and cell netlists, writes Liberty libraries
-(NLDM tables of the nominal device) that OpenSTA and Yosys read, and writes an IG
-parameter file beside each library with the Monte Carlo fits.
+(NLDM tables of the nominal device, with LVF early and late sigma at 0.3 V) that OpenSTA
+and Yosys read, and writes an IG parameter file beside each library with the Monte Carlo
+fits. A table-driven transient solver replays the ngspice samples and runs the same
+recorded draws at every grid point, which gives the LVF tables and a second library of
+mean delays and slews.
 
 ## 1. Commands
 
 Two commands do all set-up on a fresh machine. The first runs the main job on the
 embedded default (inv_2 and nand2_1 at `tt_025C_0v30`, 50 mismatch samples) and writes
-`build/lib/cumdelay__tt_025C_0v30.lib` and its IG file. The second runs the tests.
+`build/lib/cumdelay__tt_025C_0v30.lib`, its IG file and the mean library
+`build/lib/cumdelay__tt_025C_0v30_mean.lib`. The second runs the tests.
 
     cargo run --release -p cumdelay -- flow
     cargo test --release --workspace
@@ -35,8 +39,12 @@ The flow is split into subcommands, which read and write `build/`:
 | `cumdelay char` | kit models and netlists | nominal tables, pin capacitance and leakage in `build/char/CORNER/` |
 | `cumdelay mc` | `build/char/` | mismatch samples at each arc's reference point in `build/mc/CORNER/` |
 | `cumdelay fit` | `build/mc/` | IG, normal and lognormal fits with their CDF figures in `build/fit/CORNER/` |
-| `cumdelay lib` | all of the above, the kit's hd Liberty header | `build/lib/cumdelay__CORNER.lib` and `.ig.json` |
+| `cumdelay stats` | `build/char/`, `build/mc/`, device tables | the solver's IG at every grid point from the recorded draws, the axes refined on the mean surface, in `build/stats/CORNER/` |
+| `cumdelay lib` | all of the above, the kit's hd Liberty header | `build/lib/cumdelay__CORNER.lib` with LVF, and `.ig.json` |
+| `cumdelay mean` | `build/char/`, `build/stats/` | the mean library `build/lib/cumdelay__CORNER_mean.lib`; with `--check`, ngspice at `tests/cases/mean/` against it |
+| `cumdelay lvf` | the written library, `build/mc/`, `build/stats/` | OpenSTA's early and late delays (`sta/lvf_check.tcl`) against the IG quantiles |
 | `cumdelay report` | `build/fit/` | a markdown report |
+| `cumdelay distributions` | `build/mc/`, `build/fit/`, `build/stats/` and both checks | the report of paired replays, both engines' fits, grid statistics and speed |
 | `cumdelay compare` | signoff's `models/reference.CORNER.csv` | a markdown comparison with the kit's tables |
 
 The table-driven solver has its own subcommands, given in the table below.
@@ -65,9 +73,11 @@ The table-driven solver has its own subcommands, given in the table below.
 | `signoff` | the project's sign-off of every library |
 
 `signoff run signoff/cumdelay_0v30.toml` (and `cumdelay_1v80.toml`) re-simulates the
-written library and judges it. `.ci/run` runs the tests, the table check of the
-configured cells' device sizes, both flows, the solver proof, and signoff on both
-configurations.
+written library and judges it. signoff re-simulates the nominal device only, so the mean
+library is in no signoff configuration; its own checks are `cumdelay mean --check` and an
+OpenSTA and Yosys test of the committed sample. `.ci/run` runs the tests, the table check
+of the configured cells' device sizes, both flows, the LVF and mean checks, the solver
+proof, and signoff on both configurations.
 Only a run whose last line is SIGNOFF PASS is signed off. `signoff/pending` lists every
 figure, cell, corner, study and fault of the specification that is not met or not built
 yet, and CI prints it.
@@ -97,5 +107,6 @@ and libm (the error function, so that fitted figures are the same on every machi
 | `lib/` | committed sample libraries and IG files |
 | `reports/` | short reports, each naming its run |
 | `doc/` | `design_review.rst` |
-| `tests/cases/` | inputs the project writes: table check points, proof points |
+| `sta/` | OpenSTA scripts |
+| `tests/cases/` | inputs the project writes: table check points, proof points, mean check points |
 | `tests/faults/` | deliberate test bug patches |
