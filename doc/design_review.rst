@@ -59,7 +59,9 @@ The findings are listed below in the review's order.
        in every sample. The device tables carry the shift as an axis swept by altering
        ``delvto``, and ``threshold_shift_lookup_matches_ngspice_with_that_delvto``
        (``crates/devtab/tests/ngspice.rs``) compares a shifted lookup with an ngspice operating
-       point. The paired replay is pending (``cumdelay:mc:solver_replay``).
+       point. ``cumdelay mc`` replays every sample on the solver with the shift from a
+       recorded draw, and ``recorded_sample_replays_within_the_pair_bound_and_its_mirror_does_not``
+       (``crates/charz/tests/replay.rs``) fails with the shift's sign reversed.
    * - R5
      - Tables of terminal drain current break the log transform.
      - high
@@ -186,8 +188,9 @@ The findings of the review of the turn-2 changes are listed below.
        samples.
      - ``cumdelay fit`` (second fit of every arc and edge, 0.0186 to 0.0317 for the CI cells in
        the CI flow) and ``cumdelay lib``, which fails on a second-fit miss that is not pending.
-       The 2,000-draw fit at the reference point is not built (pending
-       ``cumdelay:mc:solver_2000``).
+       ``cumdelay stats`` fits the IG to 2,000 recorded draws at each reference point, judges it
+       against its own samples and prints its figure against the 50 ngspice samples beside the
+       floor at that size (``reports/distributions_0v30.md``).
    * - T3
      - The mean library's gate mixed engines and seed counts.
      - high
@@ -213,7 +216,7 @@ The findings of the review of the turn-2 changes are listed below.
      - Monte Carlo in batch decks with a first window of twice the nominal one, doubled only
        for samples that did not switch; the central cells characterised in the release run.
      - Timed (D11): one fa_2 solver event takes 99 ms against 5.8 ms for inv_2, and the CI
-       cells' grid statistics alone take 463 s on 2 cores. fa_2 stays out of the CI cells
+       cells' grid statistics with their 2,000-draw sets take 531 s on 2 cores. fa_2 stays out of the CI cells
        (pending ``cumdelay:ci:fa_2``), and the Table 4-4 Monte Carlo of xor3_1 and maj3_1 runs
        in CI (``cumdelay table-4-4``).
    * - T6

@@ -59,10 +59,9 @@ pub fn draws_deck(setup: &Setup, cell: &Cell, section: &str, seeds: &[u64]) -> R
         analyses.push(format!("print {}", prints.join(" ")));
     }
     let sources: Vec<String> = cell.inputs.iter().map(|p| format!("v{0} {0} 0 0", p.to_ascii_lowercase())).collect();
-    let names: Vec<String> = seeds.iter().map(|s| s.to_string()).collect();
     let mut values = setup.deck_values(cell, section);
     values.extend([
-        ("seeds", if names.is_empty() { "none".to_string() } else { names.join(" ") }),
+        ("seeds", if seeds.is_empty() { "none".to_string() } else { crate::montecarlo::seed_list_text(seeds) }),
         ("sources", sources.join("\n")),
         ("analyses", analyses.join("\n")),
     ]);

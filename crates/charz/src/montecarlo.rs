@@ -78,6 +78,17 @@ impl Draws {
 // Deck
 // ---------------------------------------------------------------------------
 
+/// A seed list as a deck title or a library comment gives it: `1-50` for a run of
+/// consecutive seeds, otherwise the seeds joined by commas. A deck's title line must stay
+/// short, because ngspice breaks a long first line and reads its tail as a device.
+pub fn seed_list_text(seeds: &[u64]) -> String {
+    let consecutive = seeds.windows(2).all(|w| w[1] == w[0] + 1);
+    match (seeds.first(), seeds.last()) {
+        (Some(first), Some(last)) if consecutive && seeds.len() > 1 => format!("{first}-{last}"),
+        _ => seeds.iter().map(|s| s.to_string()).collect::<Vec<_>>().join(","),
+    }
+}
+
 /// ngspice vector of a device's threshold shift.
 pub fn delvto_vector(path: &str) -> String {
     format!("@{path}[delvto]")
@@ -117,10 +128,9 @@ pub fn sample_deck(setup: &Setup, cell: &Cell, points: &[ArcPoint], section: &st
         Draws::Typical => "* the nominal section draws nothing".to_string(),
         Draws::Batch(_) => "* no seed option: setseed and reset draw each sample".to_string(),
     };
-    let names: Vec<String> = seeds.iter().map(|s| s.to_string()).collect();
     let mut values = setup.deck_values(cell, section);
     values.extend([
-        ("seeds", names.join(" ")),
+        ("seeds", seed_list_text(&seeds)),
         ("seed_option", seed_option),
         ("sources", source_lines(setup, cell, &first.arc, &first.stimulus)),
         ("loads", crate::transient::load_lines(cell, &first.arc, &first.stimulus)),
@@ -260,6 +270,15 @@ pub fn run_samples(setup: &Setup, cell: &Cell, points: &[ArcPoint], seeds: &[u64
 mod tests {
     use super::*;
     use crate::logic::Sense;
+
+    #[test]
+    fn seed_lists_stay_short_in_deck_titles() {
+        let many: Vec<u64> = (1001..=2000).collect();
+        assert_eq!(seed_list_text(&many), "1001-2000");
+        assert_eq!(seed_list_text(&[3, 9, 4]), "3,9,4");
+        assert_eq!(seed_list_text(&[7]), "7");
+        assert_eq!(seed_list_text(&[]), "");
+    }
 
     fn inverter_arc() -> ArcSpec {
         ArcSpec { output: "Y".into(), pin: "A".into(), side: vec![], sense: Sense::Negative, named_output: false }

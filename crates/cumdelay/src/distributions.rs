@@ -140,8 +140,44 @@ pub fn run(config: &Path, build: &Path, corner: &str, out: &Path) -> Result<(), 
         );
     }
 
+    // the large set
+    let _ = writeln!(w, "\n## 3. The solver's large set at the reference point\n");
+    let _ = writeln!(
+        w,
+        "The solver replays seeds 1 to {} at each reference point, the first {n} of them the seeds that ngspice ran. \
+         The IG fitted to them is judged against its own samples and gated at 0.05. Its figure against the {n} ngspice \
+         samples is printed beside its sampling floor at that sample size and gates nothing.\n",
+        crate::gridstats::LARGE_SEEDS
+    );
+    let _ = writeln!(w, "| cell | arc | output | n | not switched | mu | lambda | own average (floor) | against ngspice (floor) | gate |");
+    let _ = writeln!(w, "|---|---|---|---|---|---|---|---|---|---|");
+    for (cell, _, stats, _) in &cells {
+        if stats.large.is_empty() {
+            return Err(format!("{}: the statistics hold no large set", cell.name));
+        }
+        for set in &stats.large {
+            for (edge, fit) in [("rise", &set.rise), ("fall", &set.fall)] {
+                let _ = writeln!(
+                    w,
+                    "| {} | {} | {edge} | {} | {} | {} | {} | {:.4} ({:.4}) | {:.4} ({:.4}) | {} |",
+                    cell.name,
+                    set.label,
+                    fit.n,
+                    fit.non_switching,
+                    us(fit.mu - fit.offset),
+                    us(fit.lambda),
+                    fit.own.average,
+                    fit.own.average_floor,
+                    fit.against_ngspice.average,
+                    fit.against_ngspice.average_floor,
+                    if fit.passed { "pass" } else { "miss" }
+                );
+            }
+        }
+    }
+
     // grid statistics
-    let _ = writeln!(w, "\n## 3. Solver statistics over the grid\n");
+    let _ = writeln!(w, "\n## 4. Solver statistics over the grid\n");
     let _ = writeln!(
         w,
         "The solver runs the same {n} recorded draws at every grid point. Each arc's axes start from its nominal \
@@ -186,7 +222,7 @@ pub fn run(config: &Path, build: &Path, corner: &str, out: &Path) -> Result<(), 
     }
 
     // mean shift by region
-    let _ = writeln!(w, "\n## 4. Mean shift over the grid\n");
+    let _ = writeln!(w, "\n## 5. Mean shift over the grid\n");
     let _ = writeln!(
         w,
         "The mean shift is the solver's mean delay less the nominal ngspice delay, as a share of the nominal \
@@ -236,7 +272,7 @@ pub fn run(config: &Path, build: &Path, corner: &str, out: &Path) -> Result<(), 
 
     // the LVF check
     let lvf: LibraryCheck = load(&context.file("lvf", "check"), "lvf")?;
-    let _ = writeln!(w, "\n## 5. LVF in OpenSTA\n");
+    let _ = writeln!(w, "\n## 6. LVF in OpenSTA\n");
     let _ = writeln!(
         w,
         "OpenSTA ({}) reads the nominal library in POCV normal mode at quantile 3 and times a one-cell netlist \
@@ -268,7 +304,7 @@ pub fn run(config: &Path, build: &Path, corner: &str, out: &Path) -> Result<(), 
 
     // the mean check
     let mean: MeanCheckFile = load(&context.file("meancheck", "check"), "mean --check")?;
-    let _ = writeln!(w, "\n## 6. Mean library against ngspice\n");
+    let _ = writeln!(w, "\n## 7. Mean library against ngspice\n");
     let _ = writeln!(
         w,
         "ngspice runs seeds {} of section `{}` at the committed points off the mean library's grid, and each \
@@ -297,16 +333,18 @@ pub fn run(config: &Path, build: &Path, corner: &str, out: &Path) -> Result<(), 
     }
 
     // speed
-    let _ = writeln!(w, "\n## 7. Speed\n");
+    let _ = writeln!(w, "\n## 8. Speed\n");
     let _ = writeln!(
         w,
         "The table sets the solver's time per transient over the grid statistics beside ngspice's time per \
          sample at the reference point, both from this run and both as wall time times threads. ngspice's time \
          includes its model loads, one per batch deck, and the window doublings. A cell whose sample decks \
-         came from the ngspice cache has no ngspice time and no ratio.\n"
+         came from the ngspice cache has no ngspice time and no ratio. The last two columns are the large set's \
+         operating-point draw record per seed (batch decks over every thread, `setseed` and `reset` each seed) \
+         and its solver time per transient.\n"
     );
-    let _ = writeln!(w, "| cell | ngspice samples x arcs | decks simulated | ngspice ms each | draw record s | solver replay ms each | grid transients | grid ms each | ratio ngspice / grid |");
-    let _ = writeln!(w, "|---|---|---|---|---|---|---|---|---|");
+    let _ = writeln!(w, "| cell | ngspice samples x arcs | decks simulated | ngspice ms each | draw record s | solver replay ms each | grid transients | grid ms each | ratio ngspice / grid | large-set draws ms per seed | large-set ms each |");
+    let _ = writeln!(w, "|---|---|---|---|---|---|---|---|---|---|---|");
     for (cell, mc, stats, _) in &cells {
         let timing = mc.timing.as_ref().ok_or(format!("{}: the Monte Carlo file holds no timing", cell.name))?;
         let events = (mc.samples.len() * mc.points.len()) as f64;
@@ -322,15 +360,19 @@ pub fn run(config: &Path, build: &Path, corner: &str, out: &Path) -> Result<(), 
         } else {
             ("cached".to_string(), "none".to_string())
         };
+        let large_transients: usize = stats.large.iter().map(|l| l.transients).sum();
+        let threads = stats.threads as f64;
         let _ = writeln!(
             w,
-            "| {} | {} | {} of {} | {ngspice} | {:.1} | {replay:.1} | {} | {grid:.1} | {ratio} |",
+            "| {} | {} | {} of {} | {ngspice} | {:.1} | {replay:.1} | {} | {grid:.1} | {ratio} | {:.1} | {:.1} |",
             cell.name,
             events,
             timing.decks_simulated,
             timing.decks_simulated + timing.decks_cached,
             timing.draws_seconds,
             stats.transients,
+            1e3 * stats.draws_seconds * threads / crate::gridstats::LARGE_SEEDS as f64,
+            1e3 * stats.large_seconds * threads / large_transients.max(1) as f64,
         );
     }
     let _ = writeln!(w);

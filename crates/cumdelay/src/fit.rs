@@ -132,21 +132,70 @@ fn edge_of(sample: &ArcSample, rise: bool) -> EdgeSample {
 /// Delays of one edge over samples, the levels of those that did not switch, and their
 /// censoring times: each window after the input's delay threshold.
 fn edge_delays(setup: &charz::Setup, point: &RefPoint, k: usize, samples: &[Sample], rise: bool) -> (Vec<f64>, Vec<f64>, Vec<f64>) {
+    arc_delays(setup, point, samples.iter().map(|s| &s.arcs[k]), rise)
+}
+
+/// As edge_delays, over one arc's samples.
+fn arc_delays<'a>(
+    setup: &charz::Setup,
+    point: &RefPoint,
+    arcs: impl Iterator<Item = &'a ArcSample>,
+    rise: bool,
+) -> (Vec<f64>, Vec<f64>, Vec<f64>) {
     let mut delays = Vec::new();
     let mut levels = Vec::new();
     let mut censored = Vec::new();
     let ramp = setup.ramp(point.transition);
     let half_ramp = setup.thresholds.delay * ramp;
-    for sample in samples {
-        match edge_of(&sample.arcs[k], rise) {
+    for arc in arcs {
+        match edge_of(arc, rise) {
             EdgeSample::Switched(e) => delays.push(e.delay),
             EdgeSample::NotSwitched { level } => {
                 levels.push(level);
-                censored.push(sample.arcs[k].window + ramp - half_ramp);
+                censored.push(arc.window + ramp - half_ramp);
             }
         }
     }
     (delays, levels, censored)
+}
+
+/// The IG fitted to a large solver set at a reference point: judged against its own samples
+/// at the 0.05 bound, and against the ngspice samples for information only.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct LargeFit {
+    pub n:               usize,
+    pub non_switching:   usize,
+    pub offset:          f64,
+    pub mu:              f64,
+    pub lambda:          f64,
+    pub own:             Judged,
+    pub against_ngspice: Judged,
+    pub passed:          bool,
+}
+
+/// Both edges' IG fits to the solver's samples of arc k at its reference point.
+pub fn fit_large(setup: &charz::Setup, point: &RefPoint, k: usize, solver: &[ArcSample], ngspice: &[Sample]) -> Result<[LargeFit; 2], String> {
+    let ramp_offset = setup.thresholds.delay * setup.ramp(point.transition);
+    let fit = |rise: bool| -> Result<LargeFit, String> {
+        let (delays, _, censored) = arc_delays(setup, point, solver.iter(), rise);
+        let (reference, _, reference_censored) = edge_delays(setup, point, k, ngspice, rise);
+        let all_positive = delays.iter().chain(&reference).all(|d| *d > 0.0);
+        let offset = if all_positive { 0.0 } else { ramp_offset };
+        let ig = fit_ig_offset_censored(&delays, &censored, offset).map_err(|e| e.to_string())?;
+        let model = FittedModel::InverseGaussian(ig.clone());
+        let own = judge(&delays, &censored, &model, 0.0)?;
+        Ok(LargeFit {
+            n: delays.len() + censored.len(),
+            non_switching: censored.len(),
+            offset,
+            mu: ig.mu,
+            lambda: ig.lambda,
+            passed: average_passes(own.average),
+            own,
+            against_ngspice: judge(&reference, &reference_censored, &model, 0.0)?,
+        })
+    };
+    Ok([fit(true)?, fit(false)?])
 }
 
 /// Both output edges of one arc's reference point, fitted to its ngspice samples; with the

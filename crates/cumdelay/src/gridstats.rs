@@ -6,7 +6,8 @@ use crate::char::CellChar;
 use crate::context::{load, save, Context};
 use crate::mc::McCell;
 use crate::tables::table_set;
-use charz::draws::RecordedDraws;
+use charz::draws::{record_draws, RecordedDraws};
+use crate::fit::{fit_large, LargeFit};
 use charz::engine::run_arc;
 use charz::montecarlo::{ArcSample, EdgeSample, WINDOW_FACTOR};
 use charz::nominal::{refine_cell, ArcTable, MAX_DOUBLINGS};
@@ -94,6 +95,20 @@ impl ArcStats {
     }
 }
 
+/// Seeds of the solver's large set at each arc's reference point, 1 to LARGE_SEEDS.
+pub const LARGE_SEEDS: u64 = 2000;
+
+/// The solver's large set at one arc's reference point and its IG fits.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct LargeSet {
+    pub label:      String,
+    pub transition: f64,
+    pub load:       f64,
+    pub transients: usize,
+    pub rise:       LargeFit,
+    pub fall:       LargeFit,
+}
+
 /// One cell's statistics from the solver over one seed list.
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct CellStats {
@@ -107,6 +122,14 @@ pub struct CellStats {
     #[serde(default)]
     pub threads:     usize,
     pub arcs:        Vec<ArcStats>,
+    /// The large set at every arc's reference point, its draws recorded in
+    /// `draws_seconds` and replayed in `large_seconds`.
+    #[serde(default)]
+    pub large:         Vec<LargeSet>,
+    #[serde(default)]
+    pub draws_seconds: f64,
+    #[serde(default)]
+    pub large_seconds: f64,
 }
 
 /// Samples of one point on the solver, every seed from its recorded draw, the window of a
@@ -119,25 +142,26 @@ pub fn sample_point(
     stimulus: &Stimulus,
     draws: &RecordedDraws,
 ) -> Result<(Vec<ArcSample>, usize), String> {
-    let mut samples = Vec::with_capacity(draws.seeds.len());
-    let mut transients = 0;
-    for &seed in &draws.seeds {
-        let shifts = draws.shifts(cell, seed)?;
-        let mut stimulus = *stimulus;
-        let mut doublings = 0;
-        loop {
-            let run = run_arc(setup, tables, cell, arc, &stimulus, &shifts)?;
-            transients += 1;
-            let sample = read_replay(setup, arc, &stimulus, &run);
-            if sample.switched() || doublings == MAX_DOUBLINGS {
-                samples.push(sample);
-                break;
+    let done: Vec<(ArcSample, usize)> = draws
+        .seeds
+        .par_iter()
+        .map(|&seed| {
+            let shifts = draws.shifts(cell, seed)?;
+            let mut stimulus = *stimulus;
+            let mut transients = 0;
+            loop {
+                let run = run_arc(setup, tables, cell, arc, &stimulus, &shifts)?;
+                transients += 1;
+                let sample = read_replay(setup, arc, &stimulus, &run);
+                if sample.switched() || transients > MAX_DOUBLINGS {
+                    return Ok((sample, transients));
+                }
+                stimulus = stimulus.widened(2.0);
             }
-            doublings += 1;
-            stimulus = stimulus.widened(2.0);
-        }
-    }
-    Ok((samples, transients))
+        })
+        .collect::<Result<_, String>>()?;
+    let transients = done.iter().map(|(_, count)| count).sum();
+    Ok((done.into_iter().map(|(sample, _)| sample).collect(), transients))
 }
 
 /// The IG fitted to one edge's delays, with its figures, means and LVF quantiles.
@@ -307,7 +331,56 @@ pub fn run(config: &Path, build: &Path, corner: &str, only: &[String]) -> Result
         }
         let seconds = cell_started.elapsed().as_secs_f64();
         let threads = rayon::current_num_threads();
-        let result = CellStats { cell: cell.name.clone(), engine: "solver".into(), seeds: mc.draws.seeds.clone(), transients, seconds, threads, arcs };
+
+        // the large set at every reference point, its first seeds those that ngspice ran
+        let begun = Instant::now();
+        let seeds: Vec<u64> = (1..=LARGE_SEEDS).collect();
+        let draws = record_draws(setup, cell, &seeds)?;
+        for (k, seed) in mc.draws.seeds.iter().enumerate() {
+            if draws.seeds.get(k) != Some(seed) || draws.draws.get(k) != mc.draws.draws.get(k) || draws.typical != mc.draws.typical {
+                return Err(format!("{} seed {seed}: the large set's draw differs from the Monte Carlo run's", cell.name));
+            }
+        }
+        let draws_seconds = begun.elapsed().as_secs_f64();
+        let begun = Instant::now();
+        let mut large = Vec::new();
+        for (k, point) in mc.points.iter().enumerate() {
+            let a = cell.arcs.iter().position(|s| s.label() == point.label).ok_or(format!("{}: no arc {}", cell.name, point.label))?;
+            let table = &char.arcs[a];
+            let stimulus = Stimulus::new(setup, point.transition, point.load, window(setup, table, point.transition, point.load)).widened(WINDOW_FACTOR);
+            let (samples, count) = sample_point(setup, &tables, cell, &cell.arcs[a], &stimulus, &draws)?;
+            let [rise, fall] = fit_large(setup, point, k, &samples, &mc.samples).map_err(|e| format!("{} {}: {e}", cell.name, point.label))?;
+            for (edge, fit) in [("rise", &rise), ("fall", &fall)] {
+                println!(
+                    "stats {corner} {} {:<8} {edge}: IG on {} solver draws, average {:.4} against its own samples (floor {:.4}), {}; against the {} ngspice samples {:.4} (floor {:.4})",
+                    cell.name,
+                    point.label,
+                    fit.n,
+                    fit.own.average,
+                    fit.own.average_floor,
+                    if fit.passed { "pass" } else { "MISS" },
+                    mc.samples.len(),
+                    fit.against_ngspice.average,
+                    fit.against_ngspice.average_floor
+                );
+            }
+            large.push(LargeSet { label: point.label.clone(), transition: point.transition, load: point.load, transients: count, rise, fall });
+        }
+        let large_seconds = begun.elapsed().as_secs_f64();
+        println!("stats {corner} {}: {LARGE_SEEDS} draws recorded in {draws_seconds:.0} s and replayed in {large_seconds:.0} s", cell.name);
+
+        let result = CellStats {
+            cell: cell.name.clone(),
+            engine: "solver".into(),
+            seeds: mc.draws.seeds.clone(),
+            transients,
+            seconds,
+            threads,
+            arcs,
+            large,
+            draws_seconds,
+            large_seconds,
+        };
         save(&context.file("stats", &cell.name), &result)?;
         println!(
             "stats {corner} {}: {transients} solver transients in {seconds:.0} s on {} threads, {:.1} ms each on one thread",

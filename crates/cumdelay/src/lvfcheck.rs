@@ -345,7 +345,9 @@ pub fn check_library(context: &Context, library: &Path, script: &Path) -> Result
 
     for cell in &context.cells {
         let mc: McCell = load(&context.file("mc", &cell.name), "mc")?;
-        let stats: CellStats = load(&context.file("stats", &cell.name), "stats")?;
+        // a cell the grid statistics have not reached carries no LVF, so it needs none
+        let stats_path = context.file("stats", &cell.name);
+        let stats: Option<CellStats> = if stats_path.exists() { Some(load(&stats_path, "stats")?) } else { None };
         for spec in &cell.arcs {
             let label = spec.label();
             let point = mc
@@ -380,7 +382,8 @@ pub fn check_library(context: &Context, library: &Path, script: &Path) -> Result
                 }
             }
 
-            let found = find_point(&stats, point)?;
+            let stats = stats.as_ref().ok_or(format!("{}: LVF in the library but no grid statistics in {}", cell.name, stats_path.display()))?;
+            let found = find_point(stats, point)?;
             let probe = Probe {
                 cell:       cell.full.clone(),
                 inputs:     cell.inputs.clone(),

@@ -230,6 +230,9 @@ pub struct ReportArgs {
     /// Markdown file to write
     #[arg(long)]
     out: PathBuf,
+    /// signoff's report.json of the library's sign-off run, to name it and its verdict
+    #[arg(long)]
+    signoff: Option<PathBuf>,
 }
 
 fn main() -> ExitCode {
@@ -246,7 +249,7 @@ fn main() -> ExitCode {
         Command::Mc(args) => mc::run(&cli.config, &cli.build, &args.corner.corner, args.samples),
         Command::Fit(args) => fit::run(&cli.config, &cli.build, &args.corner.corner, args.check),
         Command::Lib(args) => write::run(&cli.config, &cli.build, &args.corner),
-        Command::Report(args) => report::run(&cli.config, &cli.build, &args.corner.corner, &args.out),
+        Command::Report(args) => report::run(&cli.config, &cli.build, &args.corner.corner, &args.out, args.signoff.as_deref()),
         Command::Flow(args) => flow(&cli, args),
         Command::Compare(args) => compare::run(&args.corner.corner, &args.csv, &args.out),
         Command::Proof(args) => {
@@ -308,5 +311,5 @@ fn flow(cli: &Cli, args: &McArgs) -> Result<(), String> {
     write::run(&cli.config, &cli.build, corner)?;
     write::run_mean(&cli.config, &cli.build, corner)?;
     let out = cli.build.join("reports").join(format!("cells_{corner}.md"));
-    report::run(&cli.config, &cli.build, corner, &out)
+    report::run(&cli.config, &cli.build, corner, &out, None)
 }

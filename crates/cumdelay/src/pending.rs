@@ -24,6 +24,11 @@ pub fn read_keys(path: &Path) -> Result<Vec<String>, String> {
     Ok(keys)
 }
 
+/// Key of a cell of the specification not built yet.
+pub fn cell_key(cell: &str) -> String {
+    format!("cumdelay:cells:{cell}")
+}
+
 /// Key of an IG fit that misses its bound.
 pub fn ig_key(cell: &str, label: &str, edge: &str) -> String {
     format!("cumdelay:ig:{cell}/{label}/{edge}")
@@ -42,6 +47,11 @@ pub fn lvf_key(library: &str, cell: &str, label: &str) -> String {
 /// Key of an arc and edge whose solver IG misses its bound at some grid points.
 pub fn grid_key(cell: &str, label: &str, edge: &str) -> String {
     format!("cumdelay:ig_grid:{cell}/{label}/{edge}")
+}
+
+/// Key of an arc and edge whose IG misses its bound on the solver's large set.
+pub fn large_key(cell: &str, label: &str, edge: &str) -> String {
+    format!("cumdelay:ig_large:{cell}/{label}/{edge}")
 }
 
 /// Key of an arc left out of a mean library.

@@ -22,7 +22,31 @@ fn us(seconds: f64) -> String {
     format!("{:.2}", seconds * 1e6)
 }
 
-pub fn run(config: &Path, build: &Path, corner: &str, out: &Path) -> Result<(), String> {
+/// The sign-off section from signoff's report.json: the configuration, the verdict and each
+/// check's status; a file without them is an error.
+fn signoff_section(path: &Path) -> Result<String, String> {
+    let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
+    let report: serde_json::Value = serde_json::from_str(&text).map_err(|e| format!("{}: {e}", path.display()))?;
+    let field = |name: &str| report[name].as_str().ok_or(format!("{}: no {name}", path.display()));
+    let (name, verdict, version) = (field("name")?, field("verdict")?, field("version")?);
+    let checks = report["checks"].as_object().ok_or(format!("{}: no checks", path.display()))?;
+    let mut md = String::new();
+    let _ = writeln!(md, "## 6. Sign-off
+");
+    let _ = writeln!(
+        md,
+        "The library was judged by `signoff run signoff/{name}.toml` (signoff {version}), whose last line was SIGNOFF {verdict}. \
+         The table gives each check's status as signoff reported it.\n"
+    );
+    let _ = writeln!(md, "| check | status |\n|---|---|");
+    for (check, body) in checks {
+        let status = body["status"].as_str().ok_or(format!("{}: check {check} has no status", path.display()))?;
+        let _ = writeln!(md, "| {check} | {status} |");
+    }
+    Ok(md)
+}
+
+pub fn run(config: &Path, build: &Path, corner: &str, out: &Path, signoff: Option<&Path>) -> Result<(), String> {
     let context = Context::new(config, build, corner)?;
     let fits: Vec<EdgeFit> = load(&context.file("fit", "fits"), "fit")?;
     let n = fits.iter().map(|f| f.n + f.non_switching).max().unwrap_or(0);
@@ -186,6 +210,10 @@ pub fn run(config: &Path, build: &Path, corner: &str, out: &Path) -> Result<(), 
         }
     }
     let _ = writeln!(w);
+    if let Some(path) = signoff {
+        let section = signoff_section(path)?;
+        let _ = writeln!(w, "{section}");
+    }
 
     if let Some(folder) = out.parent() {
         std::fs::create_dir_all(folder).map_err(|e| e.to_string())?;
@@ -193,4 +221,45 @@ pub fn run(config: &Path, build: &Path, corner: &str, out: &Path) -> Result<(), 
     std::fs::write(out, md).map_err(|e| format!("{}: {e}", out.display()))?;
     println!("report {corner}: wrote {}", out.display());
     Ok(())
+}
+
+// ---------------------------------------------------------------------------
+// Tests
+// ---------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::signoff_section;
+
+    fn written(test: &str, text: &str) -> std::path::PathBuf {
+        let dir = std::env::temp_dir().join(format!("cumdelay-report-{}-{test}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let path = dir.join("report.json");
+        std::fs::write(&path, text).unwrap();
+        path
+    }
+
+    #[test]
+    fn signoff_section_names_the_run_and_each_check() {
+        let path = written(
+            "good",
+            r#"{"version": "1.6c", "name": "cumdelay_0v30_release", "verdict": "PASS",
+                "checks": {"logic": {"status": "pass"}, "reference": {"status": "n/a"}}}"#,
+        );
+        let section = signoff_section(&path).unwrap();
+        assert!(section.contains("`signoff run signoff/cumdelay_0v30_release.toml` (signoff 1.6c)"), "{section}");
+        assert!(section.contains("SIGNOFF PASS"), "{section}");
+        assert!(section.contains("| logic | pass |") && section.contains("| reference | n/a |"), "{section}");
+    }
+
+    #[test]
+    fn signoff_report_without_verdict_status_or_json_fails() {
+        let no_verdict = written("verdict", r#"{"version": "1.6c", "name": "x", "checks": {}}"#);
+        assert!(signoff_section(&no_verdict).unwrap_err().contains("no verdict"));
+        let no_status = written("status", r#"{"version": "1.6c", "name": "x", "verdict": "FAIL", "checks": {"arcs": {}}}"#);
+        assert!(signoff_section(&no_status).unwrap_err().contains("check arcs has no status"));
+        let garbled = written("garbled", r#"{"version": "1.6c", "name""#);
+        assert!(signoff_section(&garbled).is_err());
+        assert!(signoff_section(&no_verdict.with_file_name("missing.json")).is_err());
+    }
 }

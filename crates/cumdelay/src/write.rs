@@ -6,7 +6,7 @@ use crate::char::CellChar;
 use crate::context::{load, Context};
 use crate::fit::{EdgeFit, Judged};
 use crate::mc::McCell;
-use crate::pending::{arc_key, grid_key, ig_key, lvf_key, mean_key, read_keys, second_key};
+use crate::pending::{arc_key, cell_key, grid_key, ig_key, large_key, lvf_key, mean_key, read_keys, second_key};
 use charz::nominal::{max_capacitance, ArcTable};
 use crate::gridstats::{ArcStats, CellStats, EdgeStats, PointStats, QUANTILE};
 use liberty::{Arc, Cell, Corner, Figures, IgArc, IgFile, IgGrid, InputPin, Leakage, LeftOut, Library, Lvf, OutputPin, SolverFit, Table};
@@ -423,8 +423,31 @@ fn write_nominal(context: &Context, without_lvf: &[(String, String)]) -> Result<
         // LVF from the solver's grid statistics; an arc whose tables cannot be formed is
         // left out of LVF and must be pending
         let mut lvf = LvfByLabel::new();
-        if setup.corner.monte_carlo {
-            let stats: CellStats = load(&context.file("stats", &spec.name), "stats")?;
+        let stats_path = context.file("stats", &spec.name);
+        if setup.corner.monte_carlo && !stats_path.exists() {
+            // a cell the grid statistics have not reached is written without LVF, and only
+            // while it stands pending as a cell not built yet
+            let key = cell_key(&spec.name);
+            println!("lib {corner}: {} has no grid statistics, so no LVF ({key})", spec.name);
+            if !pending.contains(&key) {
+                unlisted.push(key);
+            }
+        } else if setup.corner.monte_carlo {
+            let stats: CellStats = load(&stats_path, "stats")?;
+            if stats.large.len() != char.arcs.len() {
+                return Err(format!("{}: the statistics hold {} large sets for {} arcs", spec.name, stats.large.len(), char.arcs.len()));
+            }
+            for set in &stats.large {
+                for (edge, fit) in [("rise", &set.rise), ("fall", &set.fall)] {
+                    if !fit.passed {
+                        let key = large_key(&char.cell, &set.label, edge);
+                        println!("lib {corner}: IG on {} solver draws misses {key}, average {:.4}", fit.n, fit.own.average);
+                        if !pending.contains(&key) {
+                            unlisted.push(key);
+                        }
+                    }
+                }
+            }
             for arc in &kept {
                 let Some(found) = stats.arcs.iter().find(|s| s.label == arc.label) else {
                     return Err(format!("{}: the statistics hold no arc {}", spec.name, arc.label));
@@ -505,15 +528,7 @@ fn write_nominal(context: &Context, without_lvf: &[(String, String)]) -> Result<
 // Mean library
 // ---------------------------------------------------------------------------
 
-/// A seed list as written in the mean library's comment: `1-50` when it is a run of
-/// consecutive seeds, otherwise the seeds joined by commas.
-pub fn seed_list_text(seeds: &[u64]) -> String {
-    let consecutive = seeds.windows(2).all(|w| w[1] == w[0] + 1);
-    match (seeds.first(), seeds.last()) {
-        (Some(first), Some(last)) if consecutive && seeds.len() > 1 => format!("{first}-{last}"),
-        _ => seeds.iter().map(|s| s.to_string()).collect::<Vec<_>>().join(","),
-    }
-}
+pub use charz::montecarlo::seed_list_text;
 
 /// Name of a corner's mean library.
 pub fn mean_library_name(context: &Context) -> String {
@@ -535,7 +550,17 @@ pub fn write_mean(context: &Context, left_out: &[(String, String, String)]) -> R
 
     for spec in &context.cells {
         let char: CellChar = load(&context.file("char", &spec.name), "char")?;
-        let stats: CellStats = load(&context.file("stats", &spec.name), "stats")?;
+        let stats_path = context.file("stats", &spec.name);
+        if !stats_path.exists() {
+            // as in the nominal library, only a cell pending as not built may lack them
+            let key = cell_key(&spec.name);
+            println!("mean {corner}: {} has no grid statistics, so it is left out ({key})", spec.name);
+            if !pending.contains(&key) {
+                unlisted.push(key);
+            }
+            continue;
+        }
+        let stats: CellStats = load(&stats_path, "stats")?;
         match &seeds {
             None => seeds = Some(stats.seeds.clone()),
             Some(list) if *list != stats.seeds => {
@@ -582,7 +607,7 @@ pub fn write_mean(context: &Context, left_out: &[(String, String, String)]) -> R
         }
     }
 
-    let seeds = seeds.ok_or("no configured cell")?;
+    let seeds = seeds.ok_or("no configured cell has grid statistics")?;
     let library = Library {
         name:    name.clone(),
         corner:  Corner { name: corner.clone(), vdd: setup.corner.vdd, temp: setup.corner.temp, process: 1.0 },

@@ -7,20 +7,12 @@ use stats::{
     fit_lognormal_censored, fit_normal, fit_normal_censored, ig_cdf, ig_log_survival,
     normal_cdf, normal_log_survival, Rng, StatsError,
 };
+mod support;
+
 use std::f64::consts::PI;
+use support::simpson;
 
 // ---- Helpers ---------------------------------------------------------------
-
-/// Composite Simpson rule over [a, b] with an even number of intervals.
-fn simpson(f: impl Fn(f64) -> f64, a: f64, b: f64, intervals: usize) -> f64 {
-    let h = (b - a) / intervals as f64;
-    let mut sum = f(a) + f(b);
-    for i in 1..intervals {
-        let weight = if i % 2 == 1 { 4.0 } else { 2.0 };
-        sum += weight * f(a + i as f64 * h);
-    }
-    sum * h / 3.0
-}
 
 /// IG log density written out in full.
 fn ig_log_pdf(x: f64, mu: f64, lambda: f64) -> f64 {

@@ -39,7 +39,7 @@ The flow is split into subcommands, which read and write `build/`:
 | `cumdelay char` | kit models and netlists | nominal tables, pin capacitance and leakage in `build/char/CORNER/` |
 | `cumdelay mc` | `build/char/` | mismatch samples at each arc's reference point in `build/mc/CORNER/` |
 | `cumdelay fit` | `build/mc/` | IG, normal and lognormal fits with their CDF figures in `build/fit/CORNER/` |
-| `cumdelay stats` | `build/char/`, `build/mc/`, device tables | the solver's IG at every grid point from the recorded draws, the axes refined on the mean surface, in `build/stats/CORNER/` |
+| `cumdelay stats` | `build/char/`, `build/mc/`, device tables | the solver's IG at every grid point from the recorded draws, the axes refined on the mean surface, and at each reference point on 2,000 recorded draws, in `build/stats/CORNER/` |
 | `cumdelay lib` | all of the above, the kit's hd Liberty header | `build/lib/cumdelay__CORNER.lib` with LVF, and `.ig.json` |
 | `cumdelay mean` | `build/char/`, `build/stats/` | the mean library `build/lib/cumdelay__CORNER_mean.lib`; with `--check`, ngspice at `tests/cases/mean/` against it |
 | `cumdelay lvf` | the written library, `build/mc/`, `build/stats/` | OpenSTA's early and late delays (`sta/lvf_check.tcl`) against the IG quantiles |

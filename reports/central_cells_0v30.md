@@ -415,7 +415,7 @@ The reference deliverable reports CDF errors under 2% for its own 45 nm model. T
 
 ## 4. Skewness against the skew-normal limit
 
-A skew-normal distribution cannot have a skewness above 0.9953. 49 of 82 fitted edges exceed it, so LVF moment tables from these fits could not be matched by OpenSTA's skew_normal mode. LVF early and late sigma need the solver's grid statistics, which this build does not hold for inv_2, nand2_1, and2_4, maj3_1, xor3_1, fa_2.
+A skew-normal distribution cannot have a skewness above 0.9953. 49 of 82 fitted edges exceed it, so LVF moment tables from these fits could not be matched by OpenSTA's skew_normal mode. LVF early and late sigma need the solver's grid statistics, which this build does not hold for and2_4, maj3_1, xor3_1, fa_2.
 
 ## 5. The deliverable's Table 4-4 transitions
 
@@ -425,4 +425,20 @@ The reference deliverable's Table 4-4 (Circuit Level Fault Models for Sub-powere
 |---|---|---|---|---|---|---|---|
 | xor3_1 | 001 to 101 | A_B0C1, fall | 0.5% / 3.8% / 0.6% / 0.6% / 2.2% | 2.7% | 0 of 50 | 0.2% / 2% / 1.4% / 0.7% | 1.2% |
 | maj3_1 | 011 to 001 | B_A0C1, fall | 1.6% / 2.7% / 3.6% / 0.1% / 2.8% | 2.3% | 0 of 50 | 3% / 1% / 0.3% / 0.1% | 0.8% |
+
+## 6. Sign-off
+
+The library was judged by `signoff run signoff/cumdelay_0v30_release.toml` (signoff 1.6c), whose last line was SIGNOFF PASS. The table gives each check's status as signoff reported it.
+
+| check | status |
+|---|---|
+| arcs | pass |
+| faults | n/a |
+| goals | n/a |
+| liberty | pass |
+| lock | pass |
+| logic | pass |
+| rebuilt | n/a |
+| reference | n/a |
+| spec | n/a |
 
