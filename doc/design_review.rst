@@ -8,7 +8,7 @@ cumdelay design review: findings table
 This table carries every finding of the design review of the architecture (findings R1 to
 R10 and B1 to B5), the cases of the second review of the architecture (C1 and C2), and the
 cases met while building the libraries, the device tables, the solver and the
-distributions (D1 to D13). For each it gives the failing case in brief, its severity, the
+distributions (D1 to D14). For each it gives the failing case in brief, its severity, the
 fix or the reason for none, and the test or run that covers it, or the part of the work
 that will. Section 3 carries the findings of the review of the turn-2 changes (T1 to T6).
 
@@ -391,3 +391,15 @@ library and LVF. Each names the run or test that showed it.
      - ``cumdelay lib`` fails on a grid miss that is not pending; rows
        ``cumdelay:ig_grid:*``; ``grid_misses_count_every_point_past_the_bound_and_name_the_worst``
        (``write.rs``).
+   * - D14
+     - A device table was stored under the hash of its sweep deck alone, so a table assembled
+       by an earlier version of the assembly (before the junction inversion to 1 nV) was read
+       again after the code changed. The LVF and mean tables built on such a cache differed
+       from a clean clone's in the ninth digit, and CI's comparison of the committed mean
+       library with the built one failed on it.
+     - medium
+     - The assembly is named in ``ASSEMBLY`` (``crates/devtab/src/store.rs``), which is part
+       of every table's key, and the committed libraries are those of a clean-clone CI run.
+     - The ``mean_sample`` step of ``.ci/run`` and signoff's ``rebuilt`` check, which compare
+       the committed files with the ones just built.
+

@@ -11,6 +11,11 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::time::Instant;
 
+/// How a table is assembled from its sweep's output. A stored table holds assembled values,
+/// so this text is part of its key: change it whenever the assembly changes, or a table
+/// written by the earlier assembly is read as if it were current.
+pub const ASSEMBLY: &str = "assembly: channel current over (1 - exp(-vds/Vt)), junction voltages inverted to 1 nV, overlap charge from 1 MHz AC";
+
 /// Kit models, deck templates and the folder that holds the table files.
 #[derive(Debug, Clone)]
 pub struct Store {
@@ -42,7 +47,7 @@ impl Store {
         fs::read_to_string(&path).map_err(|e| Error::Io(format!("deck template {}: {e}", path.display())))
     }
 
-    /// The sweep deck of a table; its key names the table file.
+    /// The sweep deck of a table; with ASSEMBLY its key names the table file.
     pub fn sweep_deck(&self, spec: &TableSpec) -> Result<String, Error> {
         let axes = spec.range.axes();
         let junction = spec.range.junction_axes();
@@ -61,7 +66,7 @@ impl Store {
     /// The table of `spec`: read from its file, or swept in ngspice and written first.
     pub fn table(&self, spec: &TableSpec) -> Result<Built, Error> {
         let deck = self.sweep_deck(spec)?;
-        let key = deck_key(&deck);
+        let key = deck_key(&format!("{ASSEMBLY}\n{deck}"));
         let path = self.path(&key);
         let axes = spec.range.axes();
         let junction = spec.range.junction_axes();

@@ -87,7 +87,7 @@ OpenSTA (3.1.0) reads the nominal library in POCV normal mode at quantile 3 and 
 |---|---|---|---|---|---|---|---|---|
 | inv_2 | A | rise | 83.36 | 83.36 | 392.45 | 392.45 | 1.79e-8 | pass |
 | inv_2 | A | fall | 4.70 | 4.70 | 90.60 | 90.60 | 3.74e-8 | pass |
-| nand2_1 | A | rise | 108.94 | 108.94 | 1331.52 | 1331.52 | 6.51e-8 | pass |
+| nand2_1 | A | rise | 108.94 | 108.94 | 1331.52 | 1331.52 | 6.52e-8 | pass |
 | nand2_1 | A | fall | 27.73 | 27.73 | 557.34 | 557.34 | 1.61e-7 | pass |
 | nand2_1 | B | rise | 126.35 | 126.35 | 1354.19 | 1354.19 | 5.99e-8 | pass |
 | nand2_1 | B | fall | 28.20 | 28.20 | 565.08 | 565.08 | 2.17e-7 | pass |
@@ -108,6 +108,6 @@ The table sets the solver's time per transient over the grid statistics beside n
 
 | cell | ngspice samples x arcs | decks simulated | ngspice ms each | draw record s | solver replay ms each | grid transients | grid ms each | ratio ngspice / grid | large-set draws ms per seed | large-set ms each |
 |---|---|---|---|---|---|---|---|---|---|---|
-| inv_2 | 50 | 0 of 0 | cached | 8.0 | 16.6 | 34400 | 13.7 | none | 27.8 | 13.1 |
-| nand2_1 | 100 | 0 of 0 | cached | 5.6 | 29.1 | 28610 | 13.8 | none | 28.1 | 14.5 |
+| inv_2 | 50 | 2 of 2 | 685.6 | 18.4 | 29.0 | 34400 | 17.6 | 38.9 | 27.8 | 14.3 |
+| nand2_1 | 100 | 2 of 2 | 491.7 | 17.6 | 29.7 | 28610 | 17.1 | 28.8 | 32.6 | 17.3 |
 
