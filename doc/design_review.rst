@@ -216,7 +216,7 @@ The findings of the review of the turn-2 changes are listed below.
      - Monte Carlo in batch decks with a first window of twice the nominal one, doubled only
        for samples that did not switch; the central cells characterised in the release run.
      - Timed (D11): one fa_2 solver event takes 99 ms against 5.8 ms for inv_2, and the CI
-       cells' grid statistics with their 2,000-draw sets take 531 s on 2 cores. fa_2 stays out of the CI cells
+       cells' grid statistics with their 2,000-draw sets took 618 s on 2 cores in a clean-clone CI run. fa_2 stays out of the CI cells
        (pending ``cumdelay:ci:fa_2``), and the Table 4-4 Monte Carlo of xor3_1 and maj3_1 runs
        in CI (``cumdelay table-4-4``).
    * - T6

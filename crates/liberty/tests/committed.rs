@@ -2,8 +2,12 @@
 // committed.rs : OpenSTA and Yosys on the committed 0.3 V libraries
 // ============================================================================
 
+mod support;
+
 use std::path::{Path, PathBuf};
 use std::process::Command;
+
+use support::{complaints, run, scratch};
 
 const LIBRARIES: [&str; 2] = ["cumdelay__tt_025C_0v30.lib", "cumdelay__tt_025C_0v30_mean.lib"];
 
@@ -11,27 +15,6 @@ fn committed(name: &str) -> PathBuf {
     let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../lib").join(name);
     assert!(path.exists(), "{} is missing", path.display());
     path
-}
-
-fn scratch(test: &str) -> PathBuf {
-    let dir = std::env::temp_dir().join(format!("cumdelay-committed-{}-{test}", std::process::id()));
-    std::fs::create_dir_all(&dir).expect("scratch folder");
-    dir
-}
-
-fn run(command: &mut Command) -> String {
-    let output = command
-        .output()
-        .unwrap_or_else(|error| panic!("cannot start {:?}: {error}", command.get_program()));
-    let text = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
-    assert!(output.status.success(), "{:?} exited with {}:\n{text}", command.get_program(), output.status);
-    text
-}
-
-fn complaints(text: &str) -> Vec<&str> {
-    text.lines()
-        .filter(|line| line.contains("Warning") || line.contains("Error") || line.contains("ERROR"))
-        .collect()
 }
 
 // ----------------------------------------------------------------------------

@@ -8,25 +8,7 @@ use std::path::Path;
 use std::process::Command;
 
 use liberty::write_library;
-
-fn run(command: &mut Command) -> String {
-    let output = command
-        .output()
-        .unwrap_or_else(|error| panic!("cannot start {:?}: {error}", command.get_program()));
-    let text = format!(
-        "{}{}",
-        String::from_utf8_lossy(&output.stdout),
-        String::from_utf8_lossy(&output.stderr)
-    );
-    assert!(output.status.success(), "{:?} exited with {}:\n{text}", command.get_program(), output.status);
-    text
-}
-
-fn complaints(text: &str) -> Vec<&str> {
-    text.lines()
-        .filter(|line| line.contains("Warning") || line.contains("Error") || line.contains("ERROR"))
-        .collect()
-}
+use support::{complaints, run};
 
 fn written_sample(test: &str) -> std::path::PathBuf {
     let dir = support::scratch(test);

@@ -216,3 +216,29 @@ pub fn assert_same_library(a: &Library, b: &Library) {
         }
     }
 }
+
+// ----------------------------------------------------------------------------
+// Tools
+// ----------------------------------------------------------------------------
+
+/// Output of a tool run that must succeed, stdout and stderr together.
+pub fn run(command: &mut std::process::Command) -> String {
+    let output = command
+        .output()
+        .unwrap_or_else(|error| panic!("cannot start {:?}: {error}", command.get_program()));
+    let text = format!(
+        "{}{}",
+        String::from_utf8_lossy(&output.stdout),
+        String::from_utf8_lossy(&output.stderr)
+    );
+    assert!(output.status.success(), "{:?} exited with {}:\n{text}", command.get_program(), output.status);
+    text
+}
+
+/// Lines in which a tool warns or reports an error.
+pub fn complaints(text: &str) -> Vec<&str> {
+    text.lines()
+        .filter(|line| line.contains("Warning") || line.contains("Error") || line.contains("ERROR"))
+        .collect()
+}
+

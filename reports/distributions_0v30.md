@@ -108,6 +108,6 @@ The table sets the solver's time per transient over the grid statistics beside n
 
 | cell | ngspice samples x arcs | decks simulated | ngspice ms each | draw record s | solver replay ms each | grid transients | grid ms each | ratio ngspice / grid | large-set draws ms per seed | large-set ms each |
 |---|---|---|---|---|---|---|---|---|---|---|
-| inv_2 | 50 | 2 of 2 | 685.6 | 18.4 | 29.0 | 34400 | 17.6 | 38.9 | 27.8 | 14.3 |
-| nand2_1 | 100 | 2 of 2 | 491.7 | 17.6 | 29.7 | 28610 | 17.1 | 28.8 | 32.6 | 17.3 |
+| inv_2 | 50 | 2 of 2 | 433.8 | 11.2 | 14.6 | 34400 | 15.9 | 27.3 | 33.1 | 15.6 |
+| nand2_1 | 100 | 2 of 2 | 300.5 | 9.7 | 14.9 | 28610 | 15.5 | 19.4 | 35.3 | 19.7 |
 
