@@ -151,7 +151,7 @@ The findings are listed below in the review's order.
        late delays miss the Monte Carlo quantiles, is left out of the LVF tables and listed.
      - Holds: ``reports/first_cells_0v30.md`` prints the fitted skewness of every arc
        against 0.995. No moment tables are written. The LVF early and late sigma are checked
-       in OpenSTA by ``cumdelay lvf`` (``sta/lvf_check.tcl``) within 0.5% of the IG
+       in OpenSTA by ``cumdelay lib`` (``sta/lvf_check.tcl``) within 0.5% of the IG
        quantiles, and an arc that misses is written without LVF and must be pending.
 
 3. Findings of the review of the turn-2 changes

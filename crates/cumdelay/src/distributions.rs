@@ -7,6 +7,7 @@ use crate::context::{load, Context};
 use crate::fit::EdgeFit;
 use crate::gridstats::{CellStats, EdgeStats};
 use crate::lvfcheck::LibraryCheck;
+use crate::report::us;
 use crate::mc::{pair_histogram, McCell, PAIR_BINS};
 use crate::meancheck::ArcCheck;
 use serde::Deserialize;
@@ -25,10 +26,6 @@ struct MeanCheckFile {
 
 /// Delays this close to zero have no meaningful relative shift and are counted apart.
 const SHIFT_FLOOR: f64 = 2e-12;
-
-fn us(seconds: f64) -> String {
-    format!("{:.2}", seconds * 1e6)
-}
 
 fn median(mut values: Vec<f64>) -> Option<f64> {
     values.retain(|v| !v.is_nan());
@@ -190,18 +187,15 @@ pub fn run(config: &Path, build: &Path, corner: &str, out: &Path) -> Result<(), 
     let _ = writeln!(w, "|---|---|---|---|---|---|---|---|");
     for (cell, _, stats, _) in &cells {
         for arc in &stats.arcs {
-            let mut over = 0;
-            let mut worst = (f64::NEG_INFINITY, 0.0, 0.0, "");
-            for point in arc.points.iter().flatten() {
-                for (edge, name) in [(&point.rise, "rise"), (&point.fall, "fall")] {
-                    if !(edge.average <= stats::AVERAGE_DEVIATION_BOUND) {
-                        over += 1;
-                    }
-                    if edge.average > worst.0 || edge.average.is_nan() {
-                        worst = (edge.average, point.transition, point.load, name);
-                    }
-                }
-            }
+            let fits: Vec<(f64, f64, f64, &str)> = arc
+                .points
+                .iter()
+                .flatten()
+                .flat_map(|p| [(p.rise.average, p.transition, p.load, "rise"), (p.fall.average, p.transition, p.load, "fall")])
+                .collect();
+            let over = fits.iter().filter(|f| !stats::average_passes(f.0)).count();
+            let averages: Vec<f64> = fits.iter().map(|f| f.0).collect();
+            let worst = stats::worst_index(&averages).map(|k| fits[k]).ok_or(format!("{} {}: no grid point", cell.name, arc.label))?;
             let total = 2 * arc.transitions.len() * arc.loads.len();
             let _ = writeln!(
                 w,

@@ -108,6 +108,13 @@ fn judge(samples: &[f64], censored: &[f64], model: &FittedModel, shift: f64) -> 
     })
 }
 
+/// The origin shift of a fit: none while every delay is positive, otherwise `ramp_offset`,
+/// which times the samples from the input ramp's start, because an IG exists only for
+/// positive times.
+pub fn origin_offset<'a>(delays: impl IntoIterator<Item = &'a f64>, ramp_offset: f64) -> f64 {
+    if delays.into_iter().all(|d| *d > 0.0) { 0.0 } else { ramp_offset }
+}
+
 /// Fits one output edge's samples by maximum likelihood, those that did not switch as
 /// right-censored at `censored`; `ramp_offset` moves the origin to the ramp's start.
 pub fn fit_edge(
@@ -115,14 +122,19 @@ pub fn fit_edge(
     censored: &[f64],
     ramp_offset: f64,
 ) -> Result<(f64, stats::IgFit, stats::NormalFit, stats::LognormalFit), String> {
-    // an IG exists only for positive times, so non-positive delays are timed from the ramp's start
-    let offset = if delays.iter().all(|d| *d > 0.0) { 0.0 } else { ramp_offset };
+    let offset = origin_offset(delays, ramp_offset);
+    let (ig, normal, lognormal) = fit_families(delays, censored, offset)?;
+    Ok((offset, ig, normal, lognormal))
+}
+
+/// IG, normal and lognormal fitted with the origin moved by `offset`.
+fn fit_families(delays: &[f64], censored: &[f64], offset: f64) -> Result<(stats::IgFit, stats::NormalFit, stats::LognormalFit), String> {
     let ig = fit_ig_offset_censored(delays, censored, offset).map_err(|e| e.to_string())?;
     let normal = fit_normal_censored(delays, censored).map_err(|e| e.to_string())?;
     let shifted: Vec<f64> = delays.iter().map(|d| d + offset).collect();
     let shifted_censored: Vec<f64> = censored.iter().map(|d| d + offset).collect();
     let lognormal = fit_lognormal_censored(&shifted, &shifted_censored).map_err(|e| e.to_string())?;
-    Ok((offset, ig, normal, lognormal))
+    Ok((ig, normal, lognormal))
 }
 
 fn edge_of(sample: &ArcSample, rise: bool) -> EdgeSample {
@@ -179,8 +191,7 @@ pub fn fit_large(setup: &charz::Setup, point: &RefPoint, k: usize, solver: &[Arc
     let fit = |rise: bool| -> Result<LargeFit, String> {
         let (delays, _, censored) = arc_delays(setup, point, solver.iter(), rise);
         let (reference, _, reference_censored) = edge_delays(setup, point, k, ngspice, rise);
-        let all_positive = delays.iter().chain(&reference).all(|d| *d > 0.0);
-        let offset = if all_positive { 0.0 } else { ramp_offset };
+        let offset = origin_offset(delays.iter().chain(&reference), ramp_offset);
         let ig = fit_ig_offset_censored(&delays, &censored, offset).map_err(|e| e.to_string())?;
         let model = FittedModel::InverseGaussian(ig.clone());
         let own = judge(&delays, &censored, &model, 0.0)?;
@@ -230,13 +241,8 @@ pub fn fit_point(
             None => None,
             Some(replays) => {
                 let (solver_delays, _, solver_censored) = edge_delays(setup, point, k, replays, rise);
-                let all_positive = delays.iter().chain(&solver_delays).all(|d| *d > 0.0);
-                let shift = if all_positive { 0.0 } else { ramp_offset };
-                let ig = fit_ig_offset_censored(&solver_delays, &solver_censored, shift).map_err(|e| e.to_string())?;
-                let normal = fit_normal_censored(&solver_delays, &solver_censored).map_err(|e| e.to_string())?;
-                let shifted: Vec<f64> = solver_delays.iter().map(|d| d + shift).collect();
-                let shifted_censored: Vec<f64> = solver_censored.iter().map(|d| d + shift).collect();
-                let lognormal = fit_lognormal_censored(&shifted, &shifted_censored).map_err(|e| e.to_string())?;
+                let shift = origin_offset(delays.iter().chain(&solver_delays), ramp_offset);
+                let (ig, normal, lognormal) = fit_families(&solver_delays, &solver_censored, shift)?;
                 let judged = judge(&delays, &censored, &FittedModel::InverseGaussian(ig.clone()), 0.0)?;
                 Some(SecondFit {
                     n: solver_delays.len(),

@@ -7,7 +7,7 @@ use crate::context::{load, save, Context};
 use crate::mc::McCell;
 use crate::tables::table_set;
 use charz::draws::{record_draws, RecordedDraws};
-use crate::fit::{fit_large, LargeFit};
+use crate::fit::{fit_large, origin_offset, LargeFit};
 use charz::engine::run_arc;
 use charz::montecarlo::{ArcSample, EdgeSample, WINDOW_FACTOR};
 use charz::nominal::{refine_cell, ArcTable, MAX_DOUBLINGS};
@@ -180,7 +180,7 @@ pub fn edge_stats(thresholds: &Thresholds, transition: f64, samples: &[ArcSample
             EdgeSample::NotSwitched { .. } => censored.push(sample.window + ramp - ramp_offset),
         }
     }
-    let offset = if delays.iter().all(|d| *d > 0.0) { 0.0 } else { ramp_offset };
+    let offset = origin_offset(&delays, ramp_offset);
     let ig = fit_ig_offset_censored(&delays, &censored, offset).map_err(|e| e.to_string())?;
     let figures = cdf_figures_censored(&delays, &censored, &|x| ig.cdf(x)).map_err(|e| e.to_string())?;
     let quantile = |p: f64| ig_quantile(p, ig.mu, ig.lambda).map(|q| q - offset).map_err(|e| e.to_string());

@@ -110,19 +110,12 @@ impl EdgeCheck {
 /// The largest error of the checks with its edge and quantile; a NaN error counts as the
 /// largest, and of equal errors the first is kept.
 pub fn worst(checks: &[&EdgeCheck]) -> Option<(f64, String)> {
-    let mut found: Option<(f64, String)> = None;
-    for check in checks {
-        for (error, sense) in [(check.early_error, "early"), (check.late_error, "late")] {
-            let larger = match &found {
-                None => true,
-                Some((best, _)) => !best.is_nan() && (error.is_nan() || error > *best),
-            };
-            if larger {
-                found = Some((error, format!("{} {sense}", check.edge)));
-            }
-        }
-    }
-    found
+    let errors: Vec<(f64, String)> = checks
+        .iter()
+        .flat_map(|c| [(c.early_error, format!("{} early", c.edge)), (c.late_error, format!("{} late", c.edge))])
+        .collect();
+    let values: Vec<f64> = errors.iter().map(|(error, _)| *error).collect();
+    stats::worst_index(&values).map(|k| errors[k].clone())
 }
 
 // ---------------------------------------------------------------------------

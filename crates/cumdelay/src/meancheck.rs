@@ -12,7 +12,6 @@ use charz::table::{bilinear, interval};
 use charz::transient::{Edge, EdgePair, Stimulus};
 use rayon::prelude::*;
 use serde::{Deserialize, Serialize};
-use std::cmp::Ordering;
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 use std::time::Instant;
@@ -239,19 +238,9 @@ pub fn mean_share(library: f64, ngspice: f64) -> f64 {
     bound_share(library, ngspice, MEAN_BOUND, MEAN_FLOOR)
 }
 
-/// Order of shares with NaN above every number.
-fn share_order(a: f64, b: f64) -> Ordering {
-    match (a.is_nan(), b.is_nan()) {
-        (true, true) => Ordering::Equal,
-        (true, false) => Ordering::Greater,
-        (false, true) => Ordering::Less,
-        (false, false) => a.total_cmp(&b),
-    }
-}
-
 /// Index of the worst share; NaN is worst.
 pub fn worst(shares: &[f64]) -> Option<usize> {
-    (0..shares.len()).max_by(|&a, &b| share_order(shares[a], shares[b]))
+    stats::worst_index(shares)
 }
 
 // ---------------------------------------------------------------------------

@@ -18,7 +18,8 @@ pub const TABLE_4_4: [(&str, &str, &str, &str, [&str; 5]); 2] = [
     ("maj3_1", "B_A0C1", "fall", "011 to 001", ["3%", "1%", "0.3%", "0.1%", "0.8%"]),
 ];
 
-fn us(seconds: f64) -> String {
+/// Seconds in microseconds, as the reports print times.
+pub fn us(seconds: f64) -> String {
     format!("{:.2}", seconds * 1e6)
 }
 

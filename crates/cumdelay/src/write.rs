@@ -7,7 +7,7 @@ use crate::context::{load, Context};
 use crate::fit::{EdgeFit, Judged};
 use crate::mc::McCell;
 use crate::pending::{arc_key, cell_key, grid_key, ig_key, large_key, lvf_key, mean_key, read_keys, second_key};
-use charz::nominal::{max_capacitance, ArcTable};
+use charz::nominal::{max_capacitance, ArcTable, QUANTITIES};
 use crate::gridstats::{ArcStats, CellStats, EdgeStats, PointStats, QUANTILE};
 use liberty::{Arc, Cell, Corner, Figures, IgArc, IgFile, IgGrid, InputPin, Leakage, LeftOut, Library, Lvf, OutputPin, SolverFit, Table};
 use std::path::Path;
@@ -20,11 +20,7 @@ fn table(arc: &ArcTable, k: usize) -> Table {
 /// plus QUANTILE sigma are the IG quantiles at Phi(-3) and Phi(3), and the mean shift is the
 /// IG mean less the nominal value. A negative sigma is an error naming the point.
 pub fn lvf_tables(arc: &ArcTable, stats: &ArcStats) -> Result<Lvf, String> {
-    let mut points = Vec::new();
-    for &t in &arc.transitions {
-        let row: Vec<&PointStats> = arc.loads.iter().map(|&c| stats.at(t, c)).collect::<Result<_, _>>()?;
-        points.push(row);
-    }
+    let points = nominal_points(arc, stats)?;
     let grid = |value: &dyn Fn(usize, usize) -> f64| -> Table {
         Table {
             index_1: arc.transitions.clone(),
@@ -54,7 +50,7 @@ pub fn lvf_tables(arc: &ArcTable, stats: &ArcStats) -> Result<Lvf, String> {
                     return Err(format!(
                         "{} {}: the nominal value {:e} s at {:e} s, {:e} F lies outside the IG quantiles {low:e} .. {high:e} s",
                         arc.label,
-                        QUANTITY_NAMES[k],
+                        QUANTITIES[k],
                         nominal[i][j],
                         arc.transitions[i],
                         arc.loads[j]
@@ -70,7 +66,11 @@ pub fn lvf_tables(arc: &ArcTable, stats: &ArcStats) -> Result<Lvf, String> {
     Ok(Lvf { sigma_early: four(early), sigma_late: four(late), mean_shift: four(shift) })
 }
 
-const QUANTITY_NAMES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
+/// The statistics at every point of the nominal grid, [transition][load]; the mean grid
+/// holds them all, and a point it lacks is an error.
+fn nominal_points<'s>(arc: &ArcTable, stats: &'s ArcStats) -> Result<Vec<Vec<&'s PointStats>>, String> {
+    arc.transitions.iter().map(|&t| arc.loads.iter().map(|&c| stats.at(t, c)).collect()).collect()
+}
 
 /// LVF tables by arc label; an arc without an entry gets none.
 type LvfByLabel = std::collections::BTreeMap<String, Lvf>;
@@ -172,41 +172,33 @@ fn ig_arc(fit: &EdgeFit) -> IgArc {
 /// The grid points whose IG average deviation from their own samples passes the bound, as
 /// a count and the worst; none when every point passes.
 pub fn grid_misses(grid: &IgGrid) -> Option<String> {
-    let mut count = 0;
-    let mut worst: (f64, usize, usize) = (f64::NEG_INFINITY, 0, 0);
-    for (i, row) in grid.average.iter().enumerate() {
-        for (j, &average) in row.iter().enumerate() {
-            if !stats::average_passes(average) {
-                count += 1;
-                if average > worst.0 || average.is_nan() {
-                    worst = (average, i, j);
-                }
-            }
-        }
-    }
-    (count > 0).then(|| {
+    let misses: Vec<(f64, usize, usize)> = grid
+        .average
+        .iter()
+        .enumerate()
+        .flat_map(|(i, row)| row.iter().enumerate().map(move |(j, &average)| (average, i, j)))
+        .filter(|(average, _, _)| !stats::average_passes(*average))
+        .collect();
+    let averages: Vec<f64> = misses.iter().map(|m| m.0).collect();
+    stats::worst_index(&averages).map(|k| {
+        let (average, i, j) = misses[k];
         format!(
-            "{count} of {} points above {}, worst {:.4} at {:.3e} s, {:.3e} F",
+            "{} of {} points above {}, worst {average:.4} at {:.3e} s, {:.3e} F",
+            misses.len(),
             grid.index_1.len() * grid.index_2.len(),
             stats::AVERAGE_DEVIATION_BOUND,
-            worst.0,
-            grid.index_1[worst.1],
-            grid.index_2[worst.2]
+            grid.index_1[i],
+            grid.index_2[j]
         )
     })
 }
 
 /// The solver's IG at every nominal grid point of one arc and output edge.
 fn ig_grid(cell: &str, arc: &ArcTable, stats: &ArcStats, rise: bool) -> Result<IgGrid, String> {
-    let mut points = Vec::new();
-    for &t in &arc.transitions {
-        let row: Vec<&EdgeStats> = arc
-            .loads
-            .iter()
-            .map(|&c| stats.at(t, c).map(|p| if rise { &p.rise } else { &p.fall }))
-            .collect::<Result<_, _>>()?;
-        points.push(row);
-    }
+    let points: Vec<Vec<&EdgeStats>> = nominal_points(arc, stats)?
+        .into_iter()
+        .map(|row| row.into_iter().map(|p| if rise { &p.rise } else { &p.fall }).collect())
+        .collect();
     let table = |value: &dyn Fn(&EdgeStats) -> f64| -> Vec<Vec<f64>> {
         points.iter().map(|row| row.iter().map(|e| value(e)).collect()).collect()
     };
@@ -361,6 +353,7 @@ pub fn run(config: &Path, build: &Path, corner: &str) -> Result<(), String> {
     let (path, mut unlisted) = write_nominal(&context, &[])?;
     if context.setup.corner.monte_carlo {
         let check = crate::lvfcheck::check_library(&context, &path, Path::new(crate::lvfcheck::SCRIPT))?;
+        crate::context::save(&context.file("lvf", "check"), &check)?;
         let mut missed: Vec<(String, String)> = Vec::new();
         for edge in check.edges.iter().filter(|e| !e.passed) {
             println!(

@@ -99,6 +99,23 @@ pub fn average_passes(average: f64) -> bool {
 
 // ---- Worst figure ----------------------------------------------------------
 
+/// Index of the largest value, NaN counted above every number and the first of equals
+/// kept; none for an empty list. For checks that must report a figure that is not a
+/// number as their worst rather than fail on it.
+pub fn worst_index(values: &[f64]) -> Option<usize> {
+    let mut worst: Option<usize> = None;
+    for (k, &value) in values.iter().enumerate() {
+        let larger = match worst {
+            None => true,
+            Some(w) => !values[w].is_nan() && (value.is_nan() || value > values[w]),
+        };
+        if larger {
+            worst = Some(k);
+        }
+    }
+    worst
+}
+
 /// Entry with the largest figure, the first of equals; NaN or infinity is an error.
 pub fn worst_figure<N: AsRef<str>>(entries: &[(N, f64)]) -> Result<&(N, f64), StatsError> {
     if let Some((name, value)) = entries.iter().find(|(_, value)| !value.is_finite()) {

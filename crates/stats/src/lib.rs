@@ -20,7 +20,7 @@ pub use censored::{
 };
 pub use error::StatsError;
 pub use figures::{
-    average_passes, cdf_figures, cdf_figures_censored, worst_figure, CdfFigures, AVERAGE_DEVIATION_BOUND,
+    average_passes, cdf_figures, cdf_figures_censored, worst_figure, worst_index, CdfFigures, AVERAGE_DEVIATION_BOUND,
     QUANTILE_PERCENTS,
 };
 pub use floors::{

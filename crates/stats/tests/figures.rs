@@ -2,7 +2,7 @@
 // figures.rs  CDF figure, gate and worst-pick tests
 // ============================================================================
 
-use stats::{average_passes, cdf_figures, cdf_figures_censored, worst_figure, StatsError, AVERAGE_DEVIATION_BOUND};
+use stats::{average_passes, cdf_figures, cdf_figures_censored, worst_figure, worst_index, StatsError, AVERAGE_DEVIATION_BOUND};
 
 /// CDF of the uniform distribution on [0, 1].
 fn uniform_cdf(x: f64) -> f64 {
@@ -119,3 +119,15 @@ fn censored_values_take_the_top_ranks() {
     assert_eq!(cdf_figures_censored(&[1.0, 2.0, 3.0], &[], &cdf).unwrap(), plain);
     assert!(cdf_figures_censored(&[1.0, 2.0], &[f64::NAN], &cdf).is_err());
 }
+
+#[test]
+fn worst_index_takes_the_largest_in_either_order_and_nan_above_all() {
+    assert_eq!(worst_index(&[0.02, 0.07, 0.05]), Some(1));
+    assert_eq!(worst_index(&[0.05, 0.07, 0.02]), Some(1));
+    assert_eq!(worst_index(&[0.07, 0.02, 0.07]), Some(0), "the first of equals");
+    assert_eq!(worst_index(&[0.02, f64::NAN, f64::INFINITY]), Some(1));
+    assert_eq!(worst_index(&[f64::INFINITY, f64::NAN]), Some(1));
+    assert_eq!(worst_index(&[f64::NAN, 0.5, f64::NAN]), Some(0));
+    assert_eq!(worst_index(&[]), None);
+}
+

@@ -42,7 +42,7 @@ The flow is split into subcommands, which read and write `build/`:
 | `cumdelay stats` | `build/char/`, `build/mc/`, device tables | the solver's IG at every grid point from the recorded draws, the axes refined on the mean surface, and at each reference point on 2,000 recorded draws, in `build/stats/CORNER/` |
 | `cumdelay lib` | all of the above, the kit's hd Liberty header | `build/lib/cumdelay__CORNER.lib` with LVF, and `.ig.json` |
 | `cumdelay mean` | `build/char/`, `build/stats/` | the mean library `build/lib/cumdelay__CORNER_mean.lib`; with `--check`, ngspice at `tests/cases/mean/` against it |
-| `cumdelay lvf` | the written library, `build/mc/`, `build/stats/` | OpenSTA's early and late delays (`sta/lvf_check.tcl`) against the IG quantiles |
+| `cumdelay lvf` | the written library, `build/mc/`, `build/stats/` | OpenSTA's early and late delays (`sta/lvf_check.tcl`) against the IG quantiles, the check that `cumdelay lib` runs, again with a report |
 | `cumdelay report` | `build/fit/` | a markdown report |
 | `cumdelay distributions` | `build/mc/`, `build/fit/`, `build/stats/` and both checks | the report of paired replays, both engines' fits, grid statistics and speed |
 | `cumdelay compare` | signoff's `models/reference.CORNER.csv` | a markdown comparison with the kit's tables |
@@ -76,8 +76,8 @@ The table-driven solver has its own subcommands, given in the table below.
 written library and judges it. signoff re-simulates the nominal device only, so the mean
 library is in no signoff configuration; its own checks are `cumdelay mean --check` and an
 OpenSTA and Yosys test of the committed sample. `.ci/run` runs the tests, the table check
-of the configured cells' device sizes, both flows, the LVF and mean checks, the solver
-proof, and signoff on both configurations.
+of the configured cells' device sizes, both flows (whose `lib` step runs the LVF check), the
+mean check, the solver proof, and signoff on both configurations.
 Only a run whose last line is SIGNOFF PASS is signed off. `signoff/pending` lists every
 figure, cell, corner, study and fault of the specification that is not met or not built
 yet, and CI prints it.
