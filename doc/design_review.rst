@@ -8,9 +8,10 @@ cumdelay design review: findings table
 This table carries every finding of the design review of the architecture (findings R1 to
 R10 and B1 to B5), the cases of the second review of the architecture (C1 and C2), and the
 cases met while building the libraries, the device tables, the solver and the
-distributions (D1 to D14). For each it gives the failing case in brief, its severity, the
+distributions (D1 to D15). For each it gives the failing case in brief, its severity, the
 fix or the reason for none, and the test or run that covers it, or the part of the work
-that will. Section 3 carries the findings of the review of the turn-2 changes (T1 to T6).
+that will. Section 3 carries the findings of the review of the turn-2 changes (T1 to T6),
+and section 7 those of the third review (V0a, V0b and V1 to V5).
 
 2. Findings
 ===========
@@ -135,11 +136,13 @@ The findings are listed below in the review's order.
    * - C1
      - At slow input edges the Vdd/2 delay is negative, where an IG does not exist.
      - high
-     - Where any sample is zero or negative, the IG is fitted to the time from the input
-       ramp's start; the offset is stored in the IG file and taken off the mean.
+     - Where any sample is zero or negative, the IG was fitted to the time from the input
+       ramp's start. That origin rule was replaced by the shifted IG (V0b), whose location is
+       fitted below the earliest sample.
      - Holds: ``negative_delay.rs`` measures the inv_2 fall delay at 1.8 V, 1.5 ns and
        0.5 fF as -77.5 ps, and at 0.3 V the same delay crosses zero near 1.26 ms at 0.5 fF.
-       ``fit_edge`` and ``negative_delay.rs`` cover the offset fit. At 0.3 V the relative
+       ``negative_delay.rs`` fits the shifted IG to delays of both signs, where the plain IG
+       is not defined. At 0.3 V the relative
        3% midpoint bound cannot be met at that zero crossing, so the transition axis ends
        at 1 ms and stands pending (``cumdelay:grid:tt_025C_0v30:transition_axis``). IG fits
        at every grid point come with the solver.
@@ -171,15 +174,14 @@ The findings of the review of the turn-2 changes are listed below.
    * - T1
      - Negative delays leave the IG, and so the early and late sigma, undefined.
      - high
-     - Where any sample is zero or negative, the IG is fitted to the time from the ramp's
-       start and the offset is stored and taken off; censored samples shift with it.
-     - ``fit_edge`` (``fit.rs`` tests on an offset fit and a short offset that must fail);
-       ``fit_ig_offset_censored`` in ``crates/stats/tests/censored.rs``;
-       ``samples_that_straddle_zero_are_fitted_from_the_ramp_start`` (``gridstats.rs``: delays
-       of both signs, the written mean equal to the sample mean and the quantiles without the
-       offset); ``sigma_puts_nominal_plus_and_minus_three_sigma_on_the_ig_quantiles``
-       (``write.rs``, an edge whose fit carries an offset). The IG file holds the offset at
-       every grid point.
+     - The origin rule of this review (the IG fitted from the ramp's start where any sample is
+       zero or negative) was replaced at the third review by the shifted IG (V0b), whose
+       location lies below the earliest sample and is taken into every written delay.
+     - ``samples_that_straddle_zero_get_a_location_below_the_earliest`` (``gridstats.rs``:
+       delays of both signs, the written mean equal to the sample mean, the quantiles on the
+       delay axis); ``sigma_puts_nominal_plus_and_minus_three_sigma_on_the_ig_quantiles``
+       (``write.rs``, an edge whose location lies before the delay origin). The IG file holds
+       gamma at every grid point.
    * - T2
      - The solver's IG gate judged a fit against 50 samples it was not fitted to.
      - high
@@ -385,12 +387,11 @@ library and LVF. Each names the run or test that showed it.
        nand2_1 B (0.267). Every delay there is positive, so no offset is fitted, but some
        samples lie near zero and the mean of 1/x drives lambda down (CV up to 2.4).
      - medium
-     - None to the method: the offset rule of the architecture applies only where a sample
-       is zero or negative. The arcs keep their LVF, which the OpenSTA check passes at the
-       reference point, and the misses stand pending.
-     - ``cumdelay lib`` fails on a grid miss that is not pending; rows
-       ``cumdelay:ig_grid:*``; ``grid_misses_count_every_point_past_the_bound_and_name_the_worst``
-       (``write.rs``).
+     - The shifted IG (V0b). With it every point of the CI cells' mean grids passes, worst
+       0.0357 (inv_2), 0.0329 (nand2_1 A) and 0.0313 (nand2_1 B) in the CI flow of this
+       machine, and the rows ``cumdelay:ig_grid:*`` were removed.
+     - ``cumdelay lib`` fails on a grid miss that is not pending;
+       ``grid_misses_count_every_point_past_the_bound_and_name_the_worst`` (``write.rs``).
    * - D14
      - A device table was stored under the hash of its sweep deck alone, so a table assembled
        by an earlier version of the assembly (before the junction inversion to 1 nV) was read
@@ -402,4 +403,98 @@ library and LVF. Each names the run or test that showed it.
        of every table's key, and the committed libraries are those of a clean-clone CI run.
      - The ``mean_sample`` step of ``.ci/run`` and signoff's ``rebuilt`` check, which compare
        the committed files with the ones just built.
+   * - D15
+     - With the shifted IG, the fall slew of inv_2 at two slow-input points of its nominal
+       grid (200 us and 11 fF, 280 us and 16 fF) has its location just above the smallest of
+       the 50 samples and above the nominal slew, so the quantile at Phi(-3) lies 0.043% and
+       0.113% above the nominal value and the early sigma would be negative.
+     - low
+     - A sigma is never negative. Where the nominal value lies beyond a quantile by at most
+       the LVF check's relative bound (0.5%), that sigma is written as zero, which places the
+       early or late value within the same bound of the quantile; further out the arc has
+       no LVF tables and its cell is left out of the library.
+     - ``a_nominal_value_just_beyond_a_quantile_gets_a_zero_sigma_and_just_past_the_bound_none``
+       and ``a_nominal_value_outside_the_quantiles_has_no_lvf`` (``write.rs``).
 
+7. Findings of the third review
+===============================
+
+The findings of the third review, and the two review measurements before it (V0a and V0b),
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V0a
+     - A maj3_1 sample that never switches (seed 13, output near 0.298 V at the input vector
+       010) was censored after six window doublings and fitted as a long delay.
+     - high
+     - Every sample runs an operating point at each input vector of its arc, in the same
+       batch deck and draw, and the solver replay does the same with the sample's shifts.
+       Each edge is switched, slow or failed; a failed edge has no delay, is never run again
+       or censored, and is counted as k of n with a 95% Clopper-Pearson interval.
+     - ``a_sample_whose_output_holds_the_wrong_level_fails_and_its_neighbour_switches``
+       (``crates/charz/tests/batch.rs``, ngspice, seeds 12 and 13); ``classify`` and
+       ``read_arc`` tests in ``montecarlo.rs`` (levels just inside and past each slew
+       threshold, a failed sample never run again, garbled levels); ``pair_shares`` and
+       ``pair_histogram`` count outcomes that differ between engines as misses;
+       ``crates/stats/tests/binomial.rs``; ``defective_figures_of_four_delays_and_one_failure_by_hand``
+       (``crates/stats/tests/figures.rs``), where a failure enters the judged CDF as its
+       defect; the release run's ``cumdelay mc``.
+   * - V0b
+     - The origin rule switched the model on one sample (inv_2 fall at 350 us and 1.5 fF).
+     - high
+     - The shifted IG by maximum likelihood: a profile search over ln(x_min - gamma) from
+       1e-4 to 1e4 times the sample spread, 20 points a decade, then golden-section
+       refinement. The plain IG, the lognormal and the normal are fitted beside it, and a
+       family that cannot be fitted is printed as not defined with its reason.
+     - ``crates/stats/tests/shifted.rs`` (200 draws of a known shifted IG recover its three
+       parameters within 2 standard errors; the fitted log-likelihood is at least that at
+       every location of a 2,000-point grid); ``four_fits`` tests in ``fit.rs``; the CI
+       flow's fits, second fits and grid statistics (D13).
+   * - V1
+     - An edge with failures would be timed with a sigma of zero.
+     - high
+     - A cell with a failed sample on any edge, in any sample set, is left out of that
+       corner's nominal and mean libraries and listed under signoff's key for a missing
+       cell with k of n per edge. A cell without grid statistics, or with an arc whose LVF
+       tables cannot be formed, is left out the same way, and the writer refuses a library
+       in which a timing group has delay tables without its sigma tables.
+     - ``a_cell_with_one_failed_sample_is_left_out_and_names_the_edge``,
+       ``a_cell_without_failures_is_written_with_every_sigma_table`` (``write.rs``);
+       ``crates/liberty/tests/coverage.rs``; ``every_delay_table_of_a_committed_lvf_library_has_its_sigma``
+       (``crates/liberty/tests/committed.rs``).
+   * - V2
+     - Shifted-IG increments make a composed chain depend on skewness noise.
+     - high
+     - Chain increments from the plain IG of cumulative delays.
+     - Chains, pending ``cumdelay:chains``.
+   * - V3
+     - The chain line of the CI budget did not close.
+     - high
+     - 1,000 solver samples per chain, set from a timed adder sample and draw record.
+     - Chains, pending ``cumdelay:chains``.
+   * - V4
+     - The closed-form inner fit ignored censored samples.
+     - medium
+     - Where any sample is censored, mu and lambda are maximised numerically at every
+       location, so the fit is a maximisation over all three parameters.
+     - ``censored_fit_is_at_least_a_three_parameter_brute_force_grid``
+       (``crates/stats/tests/shifted.rs``).
+   * - V5
+     - The normal limit overflowed the IG CDF.
+     - medium
+     - A fit whose maximum lies at the far end of the search is stored as a normal with a
+       flag. The IG CDF's second term is exp(2 lambda/mu + ln Phi(-b)) with a log-Phi that
+       holds in the far tail, and every gate fails on a figure that is not finite.
+     - ``normal_sample_is_fitted_at_the_normal_limit_within_its_floor`` (``shifted.rs``);
+       ``cdf_matches_integrated_density_at_mu_over_sd_of_100_and_of_the_search_bound`` and
+       ``log_normal_cdf_matches_ln_phi_and_the_tail_series`` (``crates/stats/tests/ig.rs``);
+       ``gate_a_rounding_step_either_side_of_the_bound_and_on_non_numbers``
+       (``crates/stats/tests/figures.rs``).

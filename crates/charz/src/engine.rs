@@ -4,7 +4,7 @@
 
 use crate::cell::{ArcSpec, Cell, SUPPLY_PORTS};
 use crate::setup::Setup;
-use crate::transient::{input_waveforms, rounded, Edge, EdgePair, Reading, Stimulus, SETTLE_SHARE};
+use crate::transient::{input_waveforms, rounded, vector_waveforms, Edge, EdgePair, Reading, Stimulus, SETTLE_SHARE};
 use solver::measure::{crossing, value_at};
 use solver::{Circuit, Options, Solver, Stats, TableSet, Waveform};
 use std::sync::Arc;
@@ -43,20 +43,67 @@ pub struct CellCircuit {
 
 /// The circuit of one arc at one stimulus point: the same sources and load as the decks.
 pub fn cell_circuit(setup: &Setup, tables: &TableSet, cell: &Cell, arc: &ArcSpec, stimulus: &Stimulus) -> Result<CellCircuit, String> {
+    driven_circuit(setup, tables, cell, arc, stimulus.load, input_waveforms(setup, cell, arc, stimulus))
+}
+
+/// The cell with its supplies, the given input waveforms and a load on the arc's output.
+fn driven_circuit(
+    setup: &Setup,
+    tables: &TableSet,
+    cell: &Cell,
+    arc: &ArcSpec,
+    load: f64,
+    waveforms: Vec<(String, Waveform)>,
+) -> Result<CellCircuit, String> {
     let mut circuit = Circuit::new(tables.clone());
     let nets: Vec<String> = cell.connections().split_whitespace().map(str::to_string).collect();
     let net_refs: Vec<&str> = nets.iter().map(String::as_str).collect();
     circuit.place(&cell.subckt, "x1", &net_refs, KIT_SCALE).map_err(|e| e.to_string())?;
 
     drive_supplies(&mut circuit, setup.corner.vdd)?;
-    for (net, waveform) in input_waveforms(setup, cell, arc, stimulus) {
+    for (net, waveform) in waveforms {
         let node = circuit.find(&net).map_err(|e| e.to_string())?;
         circuit.drive(node, waveform).map_err(|e| e.to_string())?;
     }
     let input = circuit.find(&arc.pin).map_err(|e| e.to_string())?;
     let output = circuit.find(&arc.output).map_err(|e| e.to_string())?;
-    circuit.capacitor(output, solver::GROUND, rounded(stimulus.load));
+    circuit.capacitor(output, solver::GROUND, rounded(load));
     Ok(CellCircuit { circuit, input, output })
+}
+
+/// Moves each device's delvto by `shifts`, in the order of the cell's devices; none given
+/// leaves every device at its table's own threshold.
+fn apply_shifts(cell: &Cell, circuit: &mut Circuit, shifts: &[f64]) -> Result<(), String> {
+    if shifts.is_empty() {
+        return Ok(());
+    }
+    if shifts.len() != circuit.devices.len() {
+        return Err(format!("{}: {} shifts for {} devices", cell.name, shifts.len(), circuit.devices.len()));
+    }
+    for (device, shift) in circuit.devices.iter_mut().zip(shifts) {
+        device.shift = *shift;
+    }
+    Ok(())
+}
+
+/// The DC output of an arc's cell at its two input vectors (related input low, then high,
+/// the side inputs at the arc's state), each device's delvto moved by `shifts`: the
+/// operating points that the sample decks run in ngspice.
+pub fn vector_levels(setup: &Setup, tables: &TableSet, cell: &Cell, arc: &ArcSpec, shifts: &[f64]) -> Result<[f64; 2], String> {
+    let vdd = setup.corner.vdd;
+    let mut levels = [0.0; 2];
+    for (level, pin_high) in levels.iter_mut().zip([false, true]) {
+        let mut built = driven_circuit(setup, tables, cell, arc, 0.0, vector_waveforms(setup, cell, arc, pin_high))?;
+        apply_shifts(cell, &mut built.circuit, shifts)?;
+        let options = Options::new(vdd, 1e-9, 1e-6, setup.corner.solver_steps);
+        let mut solver = Solver::new(&built.circuit, options);
+        let guess = vec![0.5 * vdd; built.circuit.nodes.len()];
+        let point = solver
+            .operating_point(0.0, &guess)
+            .map_err(|e| format!("{} {} operating point with {} {}: {e}", cell.name, arc.label(), arc.pin, pin_high as u8))?;
+        *level = point[built.output];
+    }
+    Ok(levels)
 }
 
 /// The supply nets at their levels: vpwr at the supply, vgnd at 0 V.
@@ -111,14 +158,7 @@ pub struct ArcTrace {
 
 pub fn run_arc(setup: &Setup, tables: &TableSet, cell: &Cell, arc: &ArcSpec, stimulus: &Stimulus, shifts: &[f64]) -> Result<ArcTrace, String> {
     let mut built = cell_circuit(setup, tables, cell, arc, stimulus)?;
-    if !shifts.is_empty() {
-        if shifts.len() != built.circuit.devices.len() {
-            return Err(format!("{}: {} shifts for {} devices", cell.name, shifts.len(), built.circuit.devices.len()));
-        }
-        for (device, shift) in built.circuit.devices.iter_mut().zip(shifts) {
-            device.shift = *shift;
-        }
-    }
+    apply_shifts(cell, &mut built.circuit, shifts)?;
     let (input, output) = (built.input, built.output);
     let circuit = &built.circuit;
     let vdd = setup.corner.vdd;

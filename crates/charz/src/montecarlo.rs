@@ -5,7 +5,7 @@
 use crate::cell::{ArcSpec, Cell};
 use crate::nominal::MAX_DOUBLINGS;
 use crate::setup::Setup;
-use crate::transient::{alter_lines, measure_lines, source_lines, Edge, Stimulus};
+use crate::transient::{alter_lines, measure_lines, source_lines, vector_alter_lines, Edge, Stimulus};
 use ngspice::{Error as SpiceError, Output};
 use rayon::prelude::*;
 use serde::{Deserialize, Serialize};
@@ -22,26 +22,102 @@ pub struct ArcPoint {
     pub stimulus: Stimulus,
 }
 
+/// Output levels of the outcome table, in volts: a low output lies below `low` (the low
+/// slew threshold), a high one above `high` (the high slew threshold).
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Levels {
+    pub low:  f64,
+    pub high: f64,
+}
+
+impl Levels {
+    pub fn of(setup: &Setup) -> Levels {
+        let vdd = setup.corner.vdd;
+        Levels { low: vdd * setup.thresholds.slew_low, high: vdd * setup.thresholds.slew_high }
+    }
+}
+
 /// One output edge of one sample.
 #[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
 pub enum EdgeSample {
+    /// The output passed both slew thresholds inside the window.
     Switched(Edge),
-    /// The output did not pass both slew thresholds inside the window; its level at the end.
-    NotSwitched { level: f64 },
+    /// Not switched inside the window, though the DC output at the edge's final input vector
+    /// lies beyond the far slew threshold; the level where the window ended.
+    Slow { level: f64 },
+    /// The DC output at the edge's initial or final input vector lies on the wrong side of its
+    /// slew threshold: a logic failure, with no delay; that DC level.
+    Failed { level: f64 },
 }
 
-/// Both output edges of one arc in one sample, with the window each edge was watched for.
+/// Outcome of one output edge from its transient (`None` where the output did not pass both
+/// slew thresholds), the level where its window ended, and the DC output at its initial and
+/// final input vectors. A DC level that is not a number fails.
+pub fn classify(
+    transient: Option<Edge>,
+    end_level: f64,
+    initial: f64,
+    last: f64,
+    output_rises: bool,
+    levels: &Levels,
+) -> Result<EdgeSample, String> {
+    if !initial.is_finite() || !last.is_finite() {
+        return Err(format!("DC output levels {initial} V and {last} V are not both numbers"));
+    }
+    let (start_wrong, final_wrong) = if output_rises {
+        (initial > levels.low, last < levels.high)
+    } else {
+        (initial < levels.high, last > levels.low)
+    };
+    if start_wrong {
+        return Ok(EdgeSample::Failed { level: initial });
+    }
+    if final_wrong {
+        return Ok(EdgeSample::Failed { level: last });
+    }
+    Ok(match transient {
+        Some(edge) => EdgeSample::Switched(edge),
+        None => EdgeSample::Slow { level: end_level },
+    })
+}
+
+/// Both output edges of one arc in one sample, with the window each edge was watched for and
+/// the DC output at the arc's two input vectors (related input low, then high).
 #[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
 pub struct ArcSample {
     pub rise:   EdgeSample,
     pub fall:   EdgeSample,
     pub window: f64,
+    pub dc:     [f64; 2],
 }
 
 impl ArcSample {
-    pub fn switched(&self) -> bool {
-        matches!((self.rise, self.fall), (EdgeSample::Switched(_), EdgeSample::Switched(_)))
+    /// Whether an edge is slow, so that the arc runs again with a wider window.
+    pub fn slow(&self) -> bool {
+        matches!(self.rise, EdgeSample::Slow { .. }) || matches!(self.fall, EdgeSample::Slow { .. })
     }
+
+    pub fn edge(&self, rise: bool) -> EdgeSample {
+        if rise { self.rise } else { self.fall }
+    }
+}
+
+/// Both edges of one arc from the transient's measured edges and end levels and the DC
+/// outputs: the first edge (rising input) from vector 0 to 1, the second back. The second
+/// edge starts from the first one's rail, so it counts as slow while the first is.
+pub fn arc_sample(
+    arc: &ArcSpec,
+    measured: [Option<Edge>; 2],
+    ends: [f64; 2],
+    dc: [f64; 2],
+    window: f64,
+    levels: &Levels,
+) -> Result<ArcSample, String> {
+    let first_rises = !arc.output_starts_high();
+    let one = classify(measured[0], ends[0], dc[0], dc[1], first_rises, levels)?;
+    let second = if matches!(one, EdgeSample::Switched(_)) { measured[1] } else { None };
+    let two = classify(second, ends[1], dc[1], dc[0], !first_rises, levels)?;
+    Ok(if first_rises { ArcSample { rise: one, fall: two, window, dc } } else { ArcSample { rise: two, fall: one, window, dc } })
 }
 
 /// Everything one sample gave.
@@ -116,9 +192,19 @@ pub fn sample_deck(setup: &Setup, cell: &Cell, points: &[ArcPoint], section: &st
             analyses.push("reset".to_string());
         }
         for (k, point) in points.iter().enumerate() {
+            let name = prefix(seed, k);
+            let output = point.arc.output.to_ascii_lowercase();
+            for (vector, pin_high) in [(0, false), (1, true)] {
+                analyses.extend(vector_alter_lines(setup, cell, &point.arc, &point.stimulus, pin_high));
+                analyses.push("op".to_string());
+                analyses.push(format!("let {name}_v{vector} = v({output})"));
+                analyses.push(format!("print {name}_v{vector}"));
+                analyses.extend(prints.iter().cloned());
+                analyses.push("destroy all".to_string());
+            }
             analyses.extend(alter_lines(setup, cell, &point.arc, &point.stimulus));
             analyses.push(point.stimulus.tran());
-            analyses.extend(measure_lines(setup, &point.arc, &point.stimulus, &prefix(seed, k)));
+            analyses.extend(measure_lines(setup, &point.arc, &point.stimulus, &name));
             analyses.extend(prints.iter().cloned());
             analyses.push("destroy all".to_string());
         }
@@ -169,43 +255,42 @@ fn measured(output: &Output, name: &str) -> Result<Option<f64>, String> {
     }
 }
 
-/// Both edges of one arc; an edge whose output has not passed both slew thresholds inside
-/// the window did not switch, and its level at the window's end is kept. A measurement
-/// that is missing, rather than failed, is an error that names it.
-pub fn read_arc(arc: &ArcSpec, output: &Output, prefix: &str, window: f64) -> Result<ArcSample, String> {
-    let first_rises = !arc.output_starts_high();
-    let level = |name: &str| output.get(&format!("{prefix}_{name}")).map_err(|e| e.to_string());
-    let (y1, y2) = (level("y1")?, level("y2")?);
+/// Both edges of one arc, classified by the outcome table: the measured edges, the levels at
+/// the ends of their windows and the DC outputs at both input vectors. A measurement that is
+/// missing, rather than failed, is an error that names it.
+pub fn read_arc(arc: &ArcSpec, output: &Output, prefix: &str, window: f64, levels: &Levels) -> Result<ArcSample, String> {
+    let value = |name: &str| output.get(&format!("{prefix}_{name}")).map_err(|e| e.to_string());
+    let ends = [value("y1")?, value("y2")?];
+    let dc = [value("v0")?, value("v1")?];
 
-    let edge = |n: u8, y: f64| -> Result<EdgeSample, String> {
+    let edge = |n: u8| -> Result<Option<Edge>, String> {
         let delay = measured(output, &format!("{prefix}_d{n}"))?;
         let slew  = measured(output, &format!("{prefix}_s{n}"))?;
-        match (delay, slew) {
-            (Some(delay), Some(slew)) if slew > 0.0 => Ok(EdgeSample::Switched(Edge { delay, slew })),
-            _ => Ok(EdgeSample::NotSwitched { level: y }),
-        }
+        Ok(match (delay, slew) {
+            (Some(delay), Some(slew)) if slew > 0.0 => Some(Edge { delay, slew }),
+            _ => None,
+        })
     };
-    let one = edge(1, y1)?;
-    // the second edge starts from the first one's rail, so it is not measured when that failed
-    let two = match one {
-        EdgeSample::NotSwitched { .. } => EdgeSample::NotSwitched { level: y2 },
-        EdgeSample::Switched(_) => edge(2, y2)?,
-    };
-    Ok(if first_rises { ArcSample { rise: one, fall: two, window } } else { ArcSample { rise: two, fall: one, window } })
+    arc_sample(arc, [edge(1)?, edge(2)?], ends, dc, window, levels).map_err(|e| format!("{}: {prefix}: {e}", output.tag))
 }
 
+/// Analyses of one arc in one sample: an operating point at each input vector, then the
+/// transient.
+pub const ANALYSES_PER_ARC: usize = 3;
+
 /// Reads every sample of a finished deck.
-pub fn read_samples(cell: &Cell, points: &[ArcPoint], section: &str, draws: &Draws, out: &Output) -> Result<Vec<Sample>, String> {
+pub fn read_samples(setup: &Setup, cell: &Cell, points: &[ArcPoint], section: &str, draws: &Draws, out: &Output) -> Result<Vec<Sample>, String> {
+    let levels = Levels::of(setup);
     draws
         .seeds()
         .iter()
         .enumerate()
         .map(|(index, &seed)| {
-            let delvto = check_delvto(cell, out, points.len(), index)?;
+            let delvto = check_delvto(cell, out, ANALYSES_PER_ARC * points.len(), index)?;
             let arcs = points
                 .iter()
                 .enumerate()
-                .map(|(k, p)| read_arc(&p.arc, out, &prefix(seed, k), p.stimulus.window))
+                .map(|(k, p)| read_arc(&p.arc, out, &prefix(seed, k), p.stimulus.window, &levels))
                 .collect::<Result<Vec<_>, _>>()?;
             Ok(Sample { section: section.to_string(), seed, arcs, delvto })
         })
@@ -218,12 +303,18 @@ pub fn run_deck(setup: &Setup, cell: &Cell, points: &[ArcPoint], section: &str, 
     let seeds = draws.seeds();
     let tag  = format!("mc-{}-{}-{section}-{}-{}", setup.corner.name, cell.name, seeds[0], seeds[seeds.len() - 1]);
     let out  = setup.runner.run(&tag, &deck).map_err(|e| e.to_string())?;
-    read_samples(cell, points, section, draws, &out)
+    read_samples(setup, cell, points, section, draws, &out)
 }
 
-/// Every seed in batches, one per parallel job; then, for each arc, the samples in which it
-/// did not switch again with its window doubled, up to MAX_DOUBLINGS times. A sample that
-/// still has not switched keeps its last window and level.
+/// Seeds whose arc k has a slow edge, to run again with a wider window; a switched or
+/// failed sample is not among them.
+pub fn slow_seeds(samples: &[Sample], k: usize) -> Vec<u64> {
+    samples.iter().filter(|s| s.arcs[k].slow()).map(|s| s.seed).collect()
+}
+
+/// Every seed in batches, one per parallel job; then, for each arc, the samples in which an
+/// edge was slow again with the window doubled, up to MAX_DOUBLINGS times. A sample that is
+/// still slow keeps its last window and level. A failed sample is never run again.
 pub fn run_samples(setup: &Setup, cell: &Cell, points: &[ArcPoint], seeds: &[u64]) -> Result<Vec<Sample>, String> {
     let section = &setup.corner.mismatch;
     let batch = seeds.len().div_ceil(rayon::current_num_threads().max(1)).max(1);
@@ -233,10 +324,8 @@ pub fn run_samples(setup: &Setup, cell: &Cell, points: &[ArcPoint], seeds: &[u64
     let mut samples: Vec<Sample> = done.into_iter().collect::<Result<Vec<_>, _>>()?.into_iter().flatten().collect();
 
     for _ in 0..MAX_DOUBLINGS {
-        let retries: Vec<(usize, Vec<u64>)> = (0..points.len())
-            .map(|k| (k, samples.iter().filter(|s| !s.arcs[k].switched()).map(|s| s.seed).collect::<Vec<_>>()))
-            .filter(|(_, seeds)| !seeds.is_empty())
-            .collect();
+        let retries: Vec<(usize, Vec<u64>)> =
+            (0..points.len()).map(|k| (k, slow_seeds(&samples, k))).filter(|(_, seeds)| !seeds.is_empty()).collect();
         if retries.is_empty() {
             break;
         }
@@ -288,35 +377,93 @@ mod tests {
         ngspice::parse("t", &format!("{lines}@END\n")).unwrap()
     }
 
-    const BOTH: &str = "a0_d1 = 7.8e-06\na0_s1 = 7.7e-06\na0_d2 = 2.1e-04\na0_s2 = 2.8e-04\na0_y1 = 2.9e-03\na0_y2 = 2.99e-01\n";
+    // inv_2 at 0.3 V: DC output 0.2999 V with the input low and 30 uV with it high
+    const BOTH: &str = "a0_v0 = 2.999e-01\na0_v1 = 3.0e-05\na0_d1 = 7.8e-06\na0_s1 = 7.7e-06\na0_d2 = 2.1e-04\na0_s2 = 2.8e-04\na0_y1 = 2.9e-03\na0_y2 = 2.99e-01\n";
+
+    const LEVELS: Levels = Levels { low: 0.06, high: 0.24 };
 
     #[test]
     fn both_edges_switched() {
-        let arc = read_arc(&inverter_arc(), &output(BOTH), "a0", 1e-3).unwrap();
+        let arc = read_arc(&inverter_arc(), &output(BOTH), "a0", 1e-3, &LEVELS).unwrap();
         assert_eq!(arc.fall, EdgeSample::Switched(Edge { delay: 7.8e-6, slew: 7.7e-6 }));
         assert_eq!(arc.rise, EdgeSample::Switched(Edge { delay: 2.1e-4, slew: 2.8e-4 }));
+        assert_eq!(arc.dc, [0.2999, 3.0e-5]);
     }
 
     #[test]
-    fn failed_slew_is_not_switched_and_keeps_its_level() {
+    fn failed_slew_with_right_dc_levels_is_slow_and_keeps_its_level() {
         let text = BOTH.replace("a0_s2 = 2.8e-04\n", " meas tran a0_s2 trig v(y) val=0.06 rise=1 targ v(y) val=0.24 rise=1 failed!\n");
-        let arc = read_arc(&inverter_arc(), &output(&text), "a0", 1e-3).unwrap();
-        assert_eq!(arc.rise, EdgeSample::NotSwitched { level: 0.299 });
+        let arc = read_arc(&inverter_arc(), &output(&text), "a0", 1e-3, &LEVELS).unwrap();
+        assert_eq!(arc.rise, EdgeSample::Slow { level: 0.299 });
         assert!(matches!(arc.fall, EdgeSample::Switched(_)));
+        assert!(arc.slow());
     }
 
     #[test]
-    fn second_edge_is_not_measured_after_a_failed_first() {
+    fn second_edge_is_slow_after_a_slow_first() {
         let text = BOTH.replace("a0_d1 = 7.8e-06\n", " meas tran a0_d1 trig v(a) val=0.15 rise=1 targ v(y) val=0.15 fall=1 failed!\n");
-        let arc = read_arc(&inverter_arc(), &output(&text), "a0", 1e-3).unwrap();
-        assert_eq!(arc.fall, EdgeSample::NotSwitched { level: 2.9e-3 });
-        assert_eq!(arc.rise, EdgeSample::NotSwitched { level: 0.299 });
+        let arc = read_arc(&inverter_arc(), &output(&text), "a0", 1e-3, &LEVELS).unwrap();
+        assert_eq!(arc.fall, EdgeSample::Slow { level: 2.9e-3 });
+        assert_eq!(arc.rise, EdgeSample::Slow { level: 0.299 });
+    }
+
+    #[test]
+    fn a_dc_level_on_the_wrong_side_fails_both_edges_whatever_the_transient() {
+        // the output held high with the input high, as maj3_1 seed 13 held it at 010
+        let text = BOTH.replace("a0_v1 = 3.0e-05", "a0_v1 = 2.98e-01");
+        let arc = read_arc(&inverter_arc(), &output(&text), "a0", 1e-3, &LEVELS).unwrap();
+        assert_eq!(arc.fall, EdgeSample::Failed { level: 0.298 });
+        assert_eq!(arc.rise, EdgeSample::Failed { level: 0.298 });
+        assert!(!arc.slow(), "a failed sample is never run again");
+    }
+
+    #[test]
+    fn dc_levels_just_inside_and_just_past_the_slew_thresholds() {
+        let edge = Some(Edge { delay: 1e-5, slew: 1e-5 });
+        let outcome = |initial: f64, last: f64, rises: bool| classify(edge, 0.0, initial, last, rises, &LEVELS).unwrap();
+
+        // a rising output: low below 0.06 V at its initial vector, high above 0.24 V at its final one
+        assert!(matches!(outcome(0.0599, 0.2401, true), EdgeSample::Switched(_)));
+        assert_eq!(outcome(0.0601, 0.2401, true), EdgeSample::Failed { level: 0.0601 });
+        assert_eq!(outcome(0.0599, 0.2399, true), EdgeSample::Failed { level: 0.2399 });
+
+        // a falling output, the same thresholds the other way round
+        assert!(matches!(outcome(0.2401, 0.0599, false), EdgeSample::Switched(_)));
+        assert_eq!(outcome(0.2399, 0.0599, false), EdgeSample::Failed { level: 0.2399 });
+        assert_eq!(outcome(0.2401, 0.0601, false), EdgeSample::Failed { level: 0.0601 });
+
+        // not switched with both levels right is slow
+        assert_eq!(classify(None, 0.1, 0.0, 0.3, true, &LEVELS).unwrap(), EdgeSample::Slow { level: 0.1 });
+    }
+
+    #[test]
+    fn garbled_or_missing_dc_levels_fail() {
+        assert!(classify(None, 0.1, f64::NAN, 0.3, true, &LEVELS).is_err());
+        assert!(classify(None, 0.1, 0.0, f64::INFINITY, true, &LEVELS).is_err());
+        let text = BOTH.replace("a0_v0 = 2.999e-01\n", "");
+        let error = read_arc(&inverter_arc(), &output(&text), "a0", 1e-3, &LEVELS).unwrap_err();
+        assert!(error.contains("a0_v0"), "{error}");
+        let text = BOTH.replace("a0_v1 = 3.0e-05", "a0_v1 = garbled");
+        assert!(read_arc(&inverter_arc(), &output(&text), "a0", 1e-3, &LEVELS).is_err());
+    }
+
+    #[test]
+    fn only_slow_samples_run_again() {
+        let arc = |rise: EdgeSample| ArcSample { rise, fall: EdgeSample::Switched(Edge { delay: 1e-5, slew: 1e-5 }), window: 1e-3, dc: [0.3, 0.0] };
+        let sample = |seed: u64, rise: EdgeSample| Sample { section: "tt_mm".into(), seed, arcs: vec![arc(rise)], delvto: BTreeMap::new() };
+        let samples = [
+            sample(1, EdgeSample::Switched(Edge { delay: 2e-5, slew: 1e-5 })),
+            sample(2, EdgeSample::Slow { level: 0.1 }),
+            sample(3, EdgeSample::Failed { level: 0.29 }),
+            sample(4, EdgeSample::Slow { level: 0.2 }),
+        ];
+        assert_eq!(slow_seeds(&samples, 0), [2, 4]);
     }
 
     #[test]
     fn missing_level_is_an_error() {
         let text = BOTH.replace("a0_y2 = 2.99e-01\n", "");
-        let error = read_arc(&inverter_arc(), &output(&text), "a0", 1e-3).unwrap_err();
+        let error = read_arc(&inverter_arc(), &output(&text), "a0", 1e-3, &LEVELS).unwrap_err();
         assert!(error.contains("a0_y2"), "{error}");
     }
 }

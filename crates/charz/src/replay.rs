@@ -5,8 +5,8 @@
 use crate::cell::Cell;
 use crate::draws::RecordedDraws;
 use crate::cell::ArcSpec;
-use crate::engine::{bound_share, edge, run_arc, ArcTrace, PAIR_BOUND, PAIR_FLOOR};
-use crate::montecarlo::{ArcPoint, ArcSample, EdgeSample, Sample};
+use crate::engine::{bound_share, edge, run_arc, vector_levels, ArcTrace, PAIR_BOUND, PAIR_FLOOR};
+use crate::montecarlo::{arc_sample, ArcPoint, ArcSample, EdgeSample, Levels, Sample};
 use crate::setup::Setup;
 use crate::transient::{rounded, Stimulus};
 use solver::measure::value_at;
@@ -14,7 +14,8 @@ use rayon::prelude::*;
 use solver::TableSet;
 
 /// Each sample again on the solver: every instance shifted by its recorded delvto less the
-/// `tt` value, every arc in the window its ngspice sample ended with.
+/// `tt` value, every arc at both input vectors and in the window its ngspice sample ended
+/// with.
 pub fn replay_samples(
     setup: &Setup,
     tables: &TableSet,
@@ -33,8 +34,9 @@ pub fn replay_samples(
                 .map(|(point, measured)| {
                     let s = &point.stimulus;
                     let stimulus = Stimulus { window: measured.window, ..*s };
+                    let dc = vector_levels(setup, tables, cell, &point.arc, &shifts)?;
                     let run = run_arc(setup, tables, cell, &point.arc, &stimulus, &shifts)?;
-                    Ok(read_replay(setup, &point.arc, &stimulus, &run))
+                    read_replay(setup, &point.arc, &stimulus, &run, dc)
                 })
                 .collect::<Result<Vec<_>, String>>()?;
             Ok(Sample { section: sample.section.clone(), seed: sample.seed, arcs, delvto: sample.delvto.clone() })
@@ -43,35 +45,30 @@ pub fn replay_samples(
 }
 
 /// Both edges of a replay, read as a Monte Carlo sample is read: an edge switched when its
-/// output crossed both slew thresholds, the second edge only after the first; an edge that
-/// did not switch keeps the output's level where its window ended.
-pub fn read_replay(setup: &Setup, arc: &ArcSpec, stimulus: &Stimulus, run: &ArcTrace) -> ArcSample {
+/// output crossed both slew thresholds, and the outcome table decides the rest from the DC
+/// outputs `dc` at the arc's two input vectors.
+pub fn read_replay(setup: &Setup, arc: &ArcSpec, stimulus: &Stimulus, run: &ArcTrace, dc: [f64; 2]) -> Result<ArcSample, String> {
     let first_rises = !arc.output_starts_high();
     let (times, vin, vout) = (&run.times, &run.input, &run.output);
     let last = *vout.last().expect("samples");
     let y1 = value_at(times, vout, rounded(stimulus.second_edge())).unwrap_or(last);
     let y2 = value_at(times, vout, rounded(stimulus.last_reading())).unwrap_or(last);
-    let one = match edge(setup, times, vin, vout, true, first_rises) {
-        Some(e) => EdgeSample::Switched(e),
-        None => EdgeSample::NotSwitched { level: y1 },
-    };
-    let two = match (one, edge(setup, times, vin, vout, false, !first_rises)) {
-        (EdgeSample::Switched(_), Some(e)) => EdgeSample::Switched(e),
-        _ => EdgeSample::NotSwitched { level: y2 },
-    };
-    let window = stimulus.window;
-    if first_rises { ArcSample { rise: one, fall: two, window } } else { ArcSample { rise: two, fall: one, window } }
+    let one = edge(setup, times, vin, vout, true, first_rises);
+    let two = edge(setup, times, vin, vout, false, !first_rises);
+    arc_sample(arc, [one, two], [y1, y2], dc, stimulus.window, &Levels::of(setup))
+        .map_err(|e| format!("{} replay: {e}", arc.label()))
 }
 
-/// Shares of the pair bound of one edge's delay and slew: both engines switched, or both
-/// did not (no figure); one that switched beside one that did not is an infinite share.
+/// Shares of the pair bound of one edge's delay and slew where both engines switched; none
+/// where both were slow or both failed; an infinite share where the outcomes differ.
 pub fn pair_shares(solver: EdgeSample, ngspice: EdgeSample) -> Option<[f64; 2]> {
     match (solver, ngspice) {
         (EdgeSample::Switched(s), EdgeSample::Switched(n)) => Some([
             bound_share(s.delay, n.delay, PAIR_BOUND, PAIR_FLOOR),
             bound_share(s.slew, n.slew, PAIR_BOUND, PAIR_FLOOR),
         ]),
-        (EdgeSample::NotSwitched { .. }, EdgeSample::NotSwitched { .. }) => None,
+        (EdgeSample::Slow { .. }, EdgeSample::Slow { .. }) => None,
+        (EdgeSample::Failed { .. }, EdgeSample::Failed { .. }) => None,
         _ => Some([f64::INFINITY; 2]),
     }
 }
@@ -100,9 +97,13 @@ mod tests {
         let close = EdgeSample::Switched(Edge { delay: 11.9e-12, slew: 10e-12 });
         assert!(pair_shares(close, fast).unwrap()[0] <= 1.0);
 
-        let stuck = EdgeSample::NotSwitched { level: 0.2 };
+        let stuck = EdgeSample::Slow { level: 0.2 };
+        let failed = EdgeSample::Failed { level: 0.29 };
         assert_eq!(pair_shares(stuck, stuck), None);
+        assert_eq!(pair_shares(failed, failed), None);
         assert!(pair_shares(stuck, n).unwrap()[0].is_infinite());
         assert!(pair_shares(n, stuck).unwrap()[1].is_infinite());
+        assert!(pair_shares(failed, stuck).unwrap()[0].is_infinite());
+        assert!(pair_shares(n, failed).unwrap()[0].is_infinite());
     }
 }

@@ -223,6 +223,39 @@ fn input_shapes(setup: &Setup, cell: &Cell, arc: &ArcSpec, stimulus: &Stimulus) 
         .collect()
 }
 
+/// Constant level of each input at one input vector of the arc: the related pin low or
+/// high, the side pins at the arc's state.
+fn vector_shapes(setup: &Setup, cell: &Cell, arc: &ArcSpec, stimulus: &Stimulus, pin_high: bool) -> Vec<(String, String)> {
+    let vdd = setup.corner.vdd;
+    cell.inputs
+        .iter()
+        .map(|pin| {
+            let high = if *pin == arc.pin { pin_high } else { arc.side.iter().any(|(p, v)| p == pin && *v) };
+            (pin.to_ascii_lowercase(), stimulus.level(if high { vdd } else { 0.0 }))
+        })
+        .collect()
+}
+
+/// Level of each input at one input vector of the arc, for the solver.
+pub fn vector_waveforms(setup: &Setup, cell: &Cell, arc: &ArcSpec, pin_high: bool) -> Vec<(String, Waveform)> {
+    let vdd = setup.corner.vdd;
+    cell.inputs
+        .iter()
+        .map(|pin| {
+            let high = if *pin == arc.pin { pin_high } else { arc.side.iter().any(|(p, v)| p == pin && *v) };
+            (pin.to_ascii_lowercase(), Waveform::Dc(if high { rounded(vdd) } else { 0.0 }))
+        })
+        .collect()
+}
+
+/// alter lines that hold every input at one input vector of the arc, for an operating point.
+pub fn vector_alter_lines(setup: &Setup, cell: &Cell, arc: &ArcSpec, stimulus: &Stimulus, pin_high: bool) -> Vec<String> {
+    vector_shapes(setup, cell, arc, stimulus, pin_high)
+        .iter()
+        .map(|(net, shape)| format!("alter @v{net}[pulse] = [ {shape} ]"))
+        .collect()
+}
+
 /// Waveform of each input for the solver: the related pin ramps, side pins hold their level.
 pub fn input_waveforms(setup: &Setup, cell: &Cell, arc: &ArcSpec, stimulus: &Stimulus) -> Vec<(String, Waveform)> {
     let vdd = setup.corner.vdd;

@@ -30,7 +30,7 @@ fn delays(sample: &Sample) -> Vec<f64> {
         for edge in [arc.rise, arc.fall] {
             match edge {
                 EdgeSample::Switched(e) => found.push(e.delay),
-                EdgeSample::NotSwitched { level } => panic!("seed {} did not switch (level {level} V)", sample.seed),
+                other => panic!("seed {} did not switch: {other:?}", sample.seed),
             }
         }
     }
@@ -74,12 +74,13 @@ fn delvto_changed_within_a_batch_sample_fails() {
     let lines: Vec<&str> = deck.lines().collect();
     let trans: Vec<usize> = lines.iter().enumerate().filter(|(_, l)| l.starts_with("tran ")).map(|(k, _)| k).collect();
     assert_eq!(trans.len(), 4);
+    assert_eq!(lines.iter().filter(|l| **l == "op").count(), 8, "an operating point at each input vector of each arc");
     let mut edited: Vec<String> = lines.iter().map(|l| l.to_string()).collect();
     edited.insert(trans[3], format!("alter {vector} = 0.05"));
     let deck = edited.join("\n") + "\n";
 
     let output = setup.runner.run("batch-delvto-changed", &deck).unwrap();
-    let error = read_samples(&cell, &points, &setup.corner.mismatch, &draws, &output).unwrap_err();
+    let error = read_samples(&setup, &cell, &points, &setup.corner.mismatch, &draws, &output).unwrap_err();
     println!("{error}");
     assert!(error.contains("changed between analyses of one sample"), "{error}");
 }
@@ -97,7 +98,26 @@ fn missing_side_state_measure_fails_by_name() {
     let name = format!("s{}_a1_d1", SEED + 1);
     let deck: String = deck.lines().filter(|l| !l.contains(&format!(" {name} "))).map(|l| format!("{l}\n")).collect();
     let output = setup.runner.run("batch-missing-measure", &deck).unwrap();
-    let error = read_samples(&cell, &points, &setup.corner.mismatch, &draws, &output).unwrap_err();
+    let error = read_samples(&setup, &cell, &points, &setup.corner.mismatch, &draws, &output).unwrap_err();
     println!("{error}");
     assert!(error.contains(&name), "{error}");
+}
+
+#[test]
+fn a_sample_whose_output_holds_the_wrong_level_fails_and_its_neighbour_switches() {
+    // maj3_1 with B = 1 and C = 0: seed 13 of tt_mm holds the output near 0.298 V at the
+    // input vector 010, whose output should be low
+    let config = support::config();
+    let cell   = support::cell(&config, "maj3_1");
+    let setup  = support::setup(&config, support::corner_0v30(&config), "batch-failed-sample");
+    let arc    = cell.arcs.iter().find(|a| a.label() == "A_B1C0").expect("arc A_B1C0").clone();
+    let points = vec![ArcPoint { arc, stimulus: Stimulus::new(&setup, TRANSITION, LOAD, WINDOW) }];
+
+    let samples = run_deck(&setup, &cell, &points, &setup.corner.mismatch, &Draws::Batch(vec![12, 13])).unwrap();
+    let (good, bad) = (&samples[0].arcs[0], &samples[1].arcs[0]);
+    println!("seed 12: {good:?}\nseed 13: {bad:?}");
+    assert!(matches!((good.rise, good.fall), (EdgeSample::Switched(_), EdgeSample::Switched(_))), "{good:?}");
+    assert!(good.dc[0] < 0.06 && good.dc[1] > 0.24, "{good:?}");
+    assert!(bad.dc[0] > 0.06, "the output at 010 is {} V", bad.dc[0]);
+    assert!(matches!((bad.rise, bad.fall), (EdgeSample::Failed { .. }, EdgeSample::Failed { .. })), "{bad:?}");
 }

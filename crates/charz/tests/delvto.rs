@@ -4,7 +4,7 @@
 
 mod support;
 
-use charz::montecarlo::{check_delvto, delvto_vector, run_deck, sample_deck, ArcPoint, Draws};
+use charz::montecarlo::{check_delvto, delvto_vector, run_deck, sample_deck, ArcPoint, Draws, ANALYSES_PER_ARC};
 use charz::transient::Stimulus;
 use charz::{Cell, Setup};
 
@@ -59,7 +59,7 @@ fn deck_with_line_before_second_tran(setup: &Setup, cell: &Cell, line: &str) -> 
         lines.iter().enumerate().filter(|(_, l)| l.starts_with("tran ")).map(|(k, _)| k).collect();
     assert_eq!(trans.len(), 2, "the sample deck holds {} tran lines", trans.len());
     lines.insert(trans[1], line);
-    (lines.join("\n") + "\n", points.len())
+    (lines.join("\n") + "\n", ANALYSES_PER_ARC * points.len())
 }
 
 fn print_delvto(cell: &Cell, output: &ngspice::Output) {
@@ -95,12 +95,14 @@ fn delvto_changed_by_alter_fails() {
 
     let output = setup.runner.run("delvto-alter", &deck).unwrap();
     print_delvto(&cell, &output);
+    // two operating points and a transient per arc point, delvto printed after each
     let printed = output.all(&vector);
-    assert!(printed.len() == 2 && printed[0] != printed[1], "{vector} did not change: {printed:?}");
+    assert_eq!(printed.len(), analyses, "{vector}: {printed:?}");
+    assert!(printed[0] != printed[analyses - 1], "{vector} did not change: {printed:?}");
     let error = check_delvto(&cell, &output, analyses, 0).unwrap_err();
     println!("{error}");
     assert!(error.contains("changed"), "{error}");
 
-    let error = check_delvto(&cell, &output, 1, 2).unwrap_err();
-    assert!(error.contains("printed 2 times, short of sample 3"), "{error}");
+    let error = check_delvto(&cell, &output, ANALYSES_PER_ARC, 2).unwrap_err();
+    assert!(error.contains(&format!("printed {analyses} times, short of sample 3")), "{error}");
 }

@@ -1,11 +1,11 @@
 // ---------------------------------------------------------------------------
-// negative_delay.rs : inv_2 fall delay below zero at 1.8 V and its fit
+// negative_delay.rs : inv_2 fall delay below zero at 1.8 V and its fits
 // ---------------------------------------------------------------------------
 
 mod support;
 
 use charz::nominal::simulate;
-use stats::{fit_ig, fit_ig_offset, StatsError};
+use stats::{fit_ig, fit_shifted_ig, StatsError};
 
 const TRANSITION: f64 = 1.5e-9;
 const LOAD:       f64 = 0.5e-15;
@@ -39,39 +39,27 @@ fn inv_2_fall_delay_is_negative_at_1v80() {
 }
 
 // ---------------------------------------------------------------------------
-// Fit rule
+// Fits across zero
 // ---------------------------------------------------------------------------
 
 #[test]
-fn delays_across_zero_fit_with_half_the_ramp_as_offset() {
-    let config = support::config();
-    let setup  = support::setup(&config, support::corner_1v80(&config), "negative-delay-fit");
-    let ramp   = setup.ramp(TRANSITION);
-    assert!((ramp - TRANSITION / 0.6).abs() <= 1e-12 * ramp, "ramp {ramp:e} s");
-
+fn delays_across_zero_have_no_plain_ig_and_a_shifted_ig_below_the_earliest() {
     let error = fit_ig(&SAMPLES).unwrap_err();
-    println!("fit without offset: {error}");
+    println!("plain IG: {error}");
     assert!(matches!(error, StatsError::NonPositiveSample { index: 0, .. }), "{error}");
 
-    let fit = fit_ig_offset(&SAMPLES, ramp / 2.0).unwrap();
+    let fit = fit_shifted_ig(&SAMPLES, &[]).unwrap();
     println!(
-        "offset {:e} s: mu {:e} s, lambda {:e} s, mean {:e} s against sample mean {:e} s",
-        fit.offset,
+        "shifted IG: gamma {:e} s, mu {:e} s, lambda {:e} s, normal limit {}, mean {:e} s against sample mean {:e} s",
+        fit.gamma,
         fit.mu,
         fit.lambda,
-        fit.mean(),
+        fit.normal_limit,
+        fit.mean,
         mean(&SAMPLES)
     );
-    assert!(fit.mu > 0.0 && fit.lambda > 0.0, "{fit:?}");
-    assert!((fit.mean() - mean(&SAMPLES)).abs() <= 1e-12 * fit.mu, "{fit:?}");
-}
-
-#[test]
-fn offset_just_short_of_the_earliest_delay_fails() {
-    let earliest = SAMPLES[0];
-    assert!(fit_ig_offset(&SAMPLES, -earliest).is_err());
-    assert!(fit_ig_offset(&SAMPLES, -earliest * 0.999).is_err());
-    assert!(fit_ig_offset(&SAMPLES, -earliest * 1.001).is_ok());
+    assert!(fit.normal_limit || fit.gamma < SAMPLES[0], "{fit:?}");
+    assert!((fit.mean - mean(&SAMPLES)).abs() <= 1e-9 * fit.sd, "{fit:?}");
 
     let mut reversed = SAMPLES;
     reversed.reverse();

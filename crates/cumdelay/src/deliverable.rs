@@ -66,30 +66,44 @@ pub fn run(config_path: &Path, build: &Path, corner: &str, samples: u64, out: &P
          Circuits, section 4.4) ran in ngspice at {transition:e} s and {load:e} F, seeds 1 to {samples} of section \
          `{}` in batches, and the IG was fitted to its own samples. The deliverable's figures are deviations at 1, 3, \
          5 and 7 ns and the average over 0 to 10 ns on another process, so the rows are a comparison and judge \
-         nothing; the IG average deviation is gated at {} as for every arc.\n",
+         nothing. Four families are fitted to the same samples, and the shifted IG's average deviation is gated at {} \
+         as for every arc.\n",
         out.display(),
         setup.corner.mismatch,
         stats::AVERAGE_DEVIATION_BOUND
     );
-    let _ = writeln!(text, "| cell | inputs A B C | arc, output | mu | lambda | IG average (floor) | pointwise at 10/25/50/75/90% | not switched | deliverable 1/3/5/7 ns | deliverable average | gate |");
-    let _ = writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|");
+    let _ = writeln!(text, "| cell | inputs A B C | arc, output | gamma | mu | lambda | failed | family | average (floor) | pointwise at 10/25/50/75/90% | deliverable 1/3/5/7 ns | deliverable average | gate |");
+    let _ = writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|---|---|");
     for (name, label, edge, inputs, theirs) in TABLE_4_4 {
         let Some(f) = fits.iter().find(|f| f.cell == name && f.label == label) else { continue };
-        let ours: Vec<String> = f.ig.pointwise.iter().map(|p| format!("{:.1}%", 100.0 * p)).collect();
-        let _ = writeln!(
-            text,
-            "| {name} | {inputs} | {label}, {edge} | {:.4e} s | {:.4e} s | {:.4} ({:.4}) | {} | {} of {} | {} | {} | {} |",
-            f.mu - f.offset,
-            f.lambda,
-            f.ig.average,
-            f.ig.average_floor,
-            ours.join(" / "),
-            f.non_switching,
-            f.n + f.non_switching,
-            theirs[..4].join(" / "),
-            theirs[4],
-            if f.passed { "pass" } else { "miss" }
-        );
+        let (gamma, mu, lambda) = match f.shifted() {
+            Some(s) if s.normal_limit => ("normal limit".to_string(), format!("mean {:.4e} s", s.mean), format!("sd {:.4e} s", s.sd)),
+            Some(s) => (format!("{:.4e} s", s.gamma), format!("{:.4e} s", s.mu), format!("{:.4e} s", s.lambda)),
+            None => ("not defined".to_string(), String::new(), String::new()),
+        };
+        for (k, (family, judged, average)) in f.fits.named().into_iter().enumerate() {
+            let (figure, pointwise) = match judged {
+                Some(j) => (
+                    format!("{:.4} ({:.4})", j.average, j.average_floor),
+                    j.pointwise.iter().map(|p| format!("{:.1}%", 100.0 * p)).collect::<Vec<_>>().join(" / "),
+                ),
+                None => (average, String::new()),
+            };
+            let gate = match (k, f.passed) {
+                (0, true) => "pass",
+                (0, false) => "miss",
+                _ => "comparison",
+            };
+            let (lead, theirs_text) = if k == 0 {
+                (
+                    format!("{name} | {inputs} | {label}, {edge} | {gamma} | {mu} | {lambda} | {}", f.failures.text()),
+                    format!("{} | {}", theirs[..4].join(" / "), theirs[4]),
+                )
+            } else {
+                (" | | | | | | ".to_string(), " | ".to_string())
+            };
+            let _ = writeln!(text, "| {lead} | {family} | {figure} | {pointwise} | {theirs_text} | {gate} |");
+        }
     }
     ngspice::cache::write_atomic(out, &text).map_err(|e| e.to_string())?;
     print!("{text}");

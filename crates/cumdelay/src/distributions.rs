@@ -88,21 +88,22 @@ pub fn run(config: &Path, build: &Path, corner: &str, out: &Path) -> Result<(), 
          The table counts the pairs of both edges by their share of that bound.\n"
     );
     let bins: Vec<String> = PAIR_BINS.iter().map(|b| format!("<= {b}")).collect();
-    let _ = writeln!(w, "| cell | arc | {} | > 1.0 | worst share | at seed | neither switched |", bins.join(" | "));
-    let _ = writeln!(w, "|---|---|{}---|---|---|---|", "---|".repeat(PAIR_BINS.len()));
+    let _ = writeln!(w, "| cell | arc | {} | > 1.0 | worst share | at seed | slow on both | failed on both |", bins.join(" | "));
+    let _ = writeln!(w, "|---|---|{}---|---|---|---|---|", "---|".repeat(PAIR_BINS.len()));
     for (cell, mc, _, _) in &cells {
         for (k, point) in mc.points.iter().enumerate() {
             let found = pair_histogram(&mc.replays, &mc.samples, k);
             let counts: Vec<String> = found.counts.iter().map(|c| c.to_string()).collect();
             let _ = writeln!(
                 w,
-                "| {} | {} | {} | {:.3} | {} | {} |",
+                "| {} | {} | {} | {:.3} | {} | {} | {} |",
                 cell.name,
                 point.label,
                 counts.join(" | "),
                 found.worst,
                 found.worst_seed,
-                found.neither
+                found.neither,
+                found.failed
             );
         }
     }
@@ -111,30 +112,35 @@ pub fn run(config: &Path, build: &Path, corner: &str, out: &Path) -> Result<(), 
     let _ = writeln!(w, "\n## 2. Fits on both engines\n");
     let _ = writeln!(
         w,
-        "Each family is fitted once to the ngspice delays and once to the solver's replays of the same seeds. \
-         Both are judged by the average CDF deviation against the ngspice samples, and the IG figure of each \
-         is gated at 0.05.\n"
+        "Each of the four families is fitted once to the ngspice delays and once to the solver's replays of the \
+         same seeds. Both are judged by the average CDF deviation against the ngspice samples, failed samples \
+         entering the judged CDF as its defect, and the shifted IG's figure of each is gated at 0.05. Each figure is \
+         followed by its sampling floor, the median of the same family's figure fitted to its own draws of the same \
+         size.\n"
     );
-    let _ = writeln!(w, "| cell | arc | output | ngspice IG | ngspice normal | ngspice lognormal | solver IG | solver normal | solver lognormal | gates |");
+    let _ = writeln!(w, "| cell | arc | output | failed | engine | shifted IG (floor) | plain IG (floor) | lognormal (floor) | normal (floor) | gate |");
     let _ = writeln!(w, "|---|---|---|---|---|---|---|---|---|---|");
     for f in &fits {
         let second = f.second.as_ref().ok_or(format!("{} {} {}: no second fit", f.cell, f.label, f.output_edge))?;
-        let gate = |passed: bool| if passed { "pass" } else { "miss" };
-        let _ = writeln!(
-            w,
-            "| {} | {} | {} | {:.4} | {:.4} | {:.4} | {:.4} | {:.4} | {:.4} | {} / {} |",
-            f.cell,
-            f.label,
-            f.output_edge,
-            f.ig.average,
-            f.normal.average,
-            f.lognormal.average,
-            second.ig.average,
-            second.normal.average,
-            second.lognormal.average,
-            gate(f.passed),
-            gate(second.passed)
-        );
+        for (engine, fits, failures, passed) in
+            [("ngspice", &f.fits, &f.failures, f.passed), ("solver", &second.fits, &second.failures, second.passed)]
+        {
+            let columns: Vec<String> = fits
+                .named()
+                .into_iter()
+                .map(|(_, judged, text)| judged.map_or(text, |j| format!("{:.4} ({:.4})", j.average, j.average_floor)))
+                .collect();
+            let _ = writeln!(
+                w,
+                "| {} | {} | {} | {} | {engine} | {} | {} |",
+                f.cell,
+                f.label,
+                f.output_edge,
+                failures.text(),
+                columns.join(" | "),
+                if passed { "pass" } else { "miss" }
+            );
+        }
     }
 
     // the large set
@@ -142,31 +148,43 @@ pub fn run(config: &Path, build: &Path, corner: &str, out: &Path) -> Result<(), 
     let _ = writeln!(
         w,
         "The solver replays seeds 1 to {} at each reference point, the first {n} of them the seeds that ngspice ran. \
-         The IG fitted to them is judged against its own samples and gated at 0.05. Its figure against the {n} ngspice \
-         samples is printed beside its sampling floor at that sample size and gates nothing.\n",
+         The four families fitted to them are judged against their own samples, and the shifted IG is gated at 0.05. \
+         Its figure against the {n} ngspice samples is printed beside its sampling floor at that sample size and \
+         gates nothing.\n",
         crate::gridstats::LARGE_SEEDS
     );
-    let _ = writeln!(w, "| cell | arc | output | n | not switched | mu | lambda | own average (floor) | against ngspice (floor) | gate |");
-    let _ = writeln!(w, "|---|---|---|---|---|---|---|---|---|---|");
+    let _ = writeln!(w, "| cell | arc | output | n | slow | failed | gamma | mu | lambda | shifted IG own (floor) | plain IG own (floor) | lognormal own (floor) | normal own (floor) | shifted IG against ngspice (floor) | gate |");
+    let _ = writeln!(w, "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|");
     for (cell, _, stats, _) in &cells {
         if stats.large.is_empty() {
             return Err(format!("{}: the statistics hold no large set", cell.name));
         }
         for set in &stats.large {
             for (edge, fit) in [("rise", &set.rise), ("fall", &set.fall)] {
+                let (gamma, mu, lambda) = match fit.own.shifted() {
+                    Some(s) if s.normal_limit => ("normal limit".to_string(), us(s.mean), format!("sd {}", us(s.sd))),
+                    Some(s) => (us(s.gamma), us(s.mu), us(s.lambda)),
+                    None => ("not defined".to_string(), String::new(), String::new()),
+                };
+                let own: Vec<String> = fit
+                    .own
+                    .named()
+                    .into_iter()
+                    .map(|(_, judged, text)| judged.map_or(text, |j| format!("{:.4} ({:.4})", j.average, j.average_floor)))
+                    .collect();
+                let against = match fit.against_ngspice.shifted.judged() {
+                    Some(j) => format!("{:.4} ({:.4})", j.average, j.average_floor),
+                    None => fit.against_ngspice.shifted.average_text(),
+                };
                 let _ = writeln!(
                     w,
-                    "| {} | {} | {edge} | {} | {} | {} | {} | {:.4} ({:.4}) | {:.4} ({:.4}) | {} |",
+                    "| {} | {} | {edge} | {} | {} | {} | {gamma} | {mu} | {lambda} | {} | {against} | {} |",
                     cell.name,
                     set.label,
                     fit.n,
-                    fit.non_switching,
-                    us(fit.mu - fit.offset),
-                    us(fit.lambda),
-                    fit.own.average,
-                    fit.own.average_floor,
-                    fit.against_ngspice.average,
-                    fit.against_ngspice.average_floor,
+                    fit.slow,
+                    fit.failures.text(),
+                    own.join(" | "),
                     if fit.passed { "pass" } else { "miss" }
                 );
             }
@@ -179,27 +197,37 @@ pub fn run(config: &Path, build: &Path, corner: &str, out: &Path) -> Result<(), 
         w,
         "The solver runs the same {n} recorded draws at every grid point. Each arc's axes start from its nominal \
          grid and are refined until the bilinear mean at every cell midpoint lies within 3% (or 2 ps) of the \
-         solver's mean there. Each point's IG is judged against its own samples at the 0.05 bound. The table \
-         counts the misses over every point of the mean grid, and an arc and output edge with a miss at a point \
-         of the nominal grid must stand on the pending list.\n"
+         solver's mean there. Each point's four families are judged against its own samples, and the shifted IG at \
+         the 0.05 bound. The table counts each family's misses over every point and edge of the mean grid (a family \
+         that cannot be fitted at a point counts as not defined there), and an arc and output edge whose shifted IG \
+         misses at a point of the nominal grid must stand on the pending list.\n"
     );
-    let _ = writeln!(w, "| cell | arc | mean grid | rounds | worst midpoint | IG average above 0.05 | worst IG average | at transition, load (fF), edge |");
-    let _ = writeln!(w, "|---|---|---|---|---|---|---|---|");
+    let _ = writeln!(w, "| cell | arc | mean grid | rounds | worst midpoint | failed edges | shifted IG above 0.05 | worst shifted IG | at transition, load (fF), edge | plain IG above 0.05 (not defined) | lognormal above 0.05 (not defined) | normal above 0.05 |");
+    let _ = writeln!(w, "|---|---|---|---|---|---|---|---|---|---|---|---|");
     for (cell, _, stats, _) in &cells {
         for arc in &stats.arcs {
-            let fits: Vec<(f64, f64, f64, &str)> = arc
+            let edges: Vec<(&crate::gridstats::EdgeStats, f64, f64, &str)> = arc
                 .points
                 .iter()
                 .flatten()
-                .flat_map(|p| [(p.rise.average, p.transition, p.load, "rise"), (p.fall.average, p.transition, p.load, "fall")])
+                .flat_map(|p| [(&p.rise, p.transition, p.load, "rise"), (&p.fall, p.transition, p.load, "fall")])
                 .collect();
-            let over = fits.iter().filter(|f| !stats::average_passes(f.0)).count();
-            let averages: Vec<f64> = fits.iter().map(|f| f.0).collect();
-            let worst = stats::worst_index(&averages).map(|k| fits[k]).ok_or(format!("{} {}: no grid point", cell.name, arc.label))?;
-            let total = 2 * arc.transitions.len() * arc.loads.len();
+            let misses = |pick: &dyn Fn(&crate::gridstats::EdgeStats) -> Option<crate::gridstats::PointFigures>| -> (usize, usize) {
+                let over = edges.iter().filter(|e| pick(e.0).is_some_and(|f| !stats::average_passes(f.average))).count();
+                let undefined = edges.iter().filter(|e| pick(e.0).is_none()).count();
+                (over, undefined)
+            };
+            let averages: Vec<f64> = edges.iter().map(|e| e.0.average()).collect();
+            let worst = stats::worst_index(&averages).map(|k| edges[k]).ok_or(format!("{} {}: no grid point", cell.name, arc.label))?;
+            let over = averages.iter().filter(|a| !(a.is_finite() && stats::average_passes(**a))).count();
+            let failed = edges.iter().filter(|e| e.0.failed > 0).count();
+            let (plain, plain_undefined) = misses(&|e| e.figures.plain);
+            let (lognormal, lognormal_undefined) = misses(&|e| e.figures.lognormal);
+            let (normal, _) = misses(&|e| e.figures.normal);
+            let total = edges.len();
             let _ = writeln!(
                 w,
-                "| {} | {} | {} x {} | {} | {:.2}% {} | {over} of {total} | {:.4} | {}, {:.2}, {} |",
+                "| {} | {} | {} x {} | {} | {:.2}% {} | {failed} | {over} of {total} | {:.4} | {}, {:.2}, {} | {plain} ({plain_undefined}) | {lognormal} ({lognormal_undefined}) | {normal} |",
                 cell.name,
                 arc.label,
                 arc.transitions.len(),
@@ -207,7 +235,7 @@ pub fn run(config: &Path, build: &Path, corner: &str, out: &Path) -> Result<(), 
                 arc.mean.rounds,
                 100.0 * arc.mean.worst.error,
                 arc.mean.worst.quantity,
-                worst.0,
+                worst.0.average(),
                 us(worst.1),
                 worst.2 * 1e15,
                 worst.3
@@ -271,11 +299,11 @@ pub fn run(config: &Path, build: &Path, corner: &str, out: &Path) -> Result<(), 
         w,
         "OpenSTA ({}) reads the nominal library in POCV normal mode at quantile 3 and times a one-cell netlist \
          per arc at its reference point, the side inputs held by case analysis. Its early and late arrivals must \
-         lie within {}% of the IG quantiles at Phi(-3) and Phi(3) of the solver's samples there.\n",
+         lie within {}% of the shifted IG's quantiles at Phi(-3) and Phi(3) of the solver's samples there.\n",
         lvf.sta_version,
         100.0 * crate::lvfcheck::RELATIVE_ERROR_BOUND
     );
-    let _ = writeln!(w, "| cell | arc | output | OpenSTA early | IG early | OpenSTA late | IG late | worst error | result |");
+    let _ = writeln!(w, "| cell | arc | output | OpenSTA early | shifted IG early | OpenSTA late | shifted IG late | worst error | result |");
     let _ = writeln!(w, "|---|---|---|---|---|---|---|---|---|");
     for edge in &lvf.edges {
         let _ = writeln!(

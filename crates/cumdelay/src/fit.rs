@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// fit.rs : IG, normal and lognormal fits of the reference-point samples
+// fit.rs : four delay families fitted to the reference-point samples
 // ---------------------------------------------------------------------------
 
 use crate::context::{load, save, Context};
@@ -8,93 +8,232 @@ use crate::pending::{ig_key, read_keys, second_key};
 use charz::montecarlo::{ArcSample, EdgeSample, Sample};
 use serde::{Deserialize, Serialize};
 use stats::{
-    average_passes, cdf_figures_censored, fit_ig_offset_censored, fit_lognormal_censored, fit_normal_censored,
-    sample_moments, sampling_floors,
-    BootstrapPlan, CdfFigures, FittedModel, AVERAGE_DEVIATION_BOUND,
+    average_passes, cdf_figures_defective, fit_ig_censored, fit_lognormal_censored, fit_normal_censored,
+    fit_shifted_ig, sample_moments, sampling_floors, BootstrapPlan, CdfFigures, FittedModel, ShiftedIgFit,
+    AVERAGE_DEVIATION_BOUND,
 };
 use std::path::Path;
+
+// ---------------------------------------------------------------------------
+// Samples of one edge
+// ---------------------------------------------------------------------------
+
+/// One output edge's samples sorted by outcome: switched delays and slews, the censoring
+/// times of slow samples, the count of failed ones, and the end or DC level of every sample
+/// that did not switch.
+#[derive(Debug, Clone, Default, PartialEq)]
+pub struct EdgeSamples {
+    pub delays:   Vec<f64>,
+    pub slews:    Vec<f64>,
+    pub censored: Vec<f64>,
+    pub failed:   usize,
+    pub levels:   Vec<f64>,
+}
+
+impl EdgeSamples {
+    /// Every sample, failed ones included.
+    pub fn n(&self) -> usize {
+        self.delays.len() + self.censored.len() + self.failed
+    }
+
+    /// One edge over samples of one arc: a slow sample is censored at its window after the
+    /// input's delay threshold, `ramp - half_ramp` being the rest of the input ramp.
+    pub fn of<'a>(arcs: impl Iterator<Item = &'a ArcSample>, rise: bool, ramp: f64, half_ramp: f64) -> EdgeSamples {
+        let mut found = EdgeSamples::default();
+        for arc in arcs {
+            match arc.edge(rise) {
+                EdgeSample::Switched(e) => {
+                    found.delays.push(e.delay);
+                    found.slews.push(e.slew);
+                }
+                EdgeSample::Slow { level } => {
+                    found.levels.push(level);
+                    found.censored.push(arc.window + ramp - half_ramp);
+                }
+                EdgeSample::Failed { level } => {
+                    found.levels.push(level);
+                    found.failed += 1;
+                }
+            }
+        }
+        found
+    }
+}
+
+/// One edge of arc k over samples at its reference point.
+pub fn edge_samples(setup: &charz::Setup, point: &RefPoint, k: usize, samples: &[Sample], rise: bool) -> EdgeSamples {
+    let ramp = setup.ramp(point.transition);
+    EdgeSamples::of(samples.iter().map(|s| &s.arcs[k]), rise, ramp, setup.thresholds.delay * ramp)
+}
+
+// ---------------------------------------------------------------------------
+// Failure counts
+// ---------------------------------------------------------------------------
+
+/// Failed samples of one edge, k of n, with the 95% Clopper-Pearson interval of their share.
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+pub struct Failures {
+    pub k:    usize,
+    pub n:    usize,
+    pub low:  f64,
+    pub high: f64,
+}
+
+impl Failures {
+    pub fn new(k: usize, n: usize) -> Result<Failures, String> {
+        let (low, high) = stats::clopper_pearson(k, n, 0.95).map_err(|e| e.to_string())?;
+        Ok(Failures { k, n, low, high })
+    }
+
+    /// As a report prints it, e.g. "1 of 50 (0.05% to 10.6%)".
+    pub fn text(&self) -> String {
+        format!("{} of {} ({} to {})", self.k, self.n, percent(self.low), percent(self.high))
+    }
+}
+
+fn percent(share: f64) -> String {
+    if share == 0.0 {
+        "0%".to_string()
+    } else if share < 0.01 {
+        format!("{:.2}%", 100.0 * share)
+    } else {
+        format!("{:.1}%", 100.0 * share)
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Families
+// ---------------------------------------------------------------------------
 
 /// Three CDF figures of one fit with the sampling floors of the same family at the same n.
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct Judged {
-    pub average:        f64,
-    pub pointwise:      [f64; 5],
-    pub pointwise_max:  f64,
-    pub ks:             f64,
-    pub average_floor:  f64,
-    pub average_p95:    f64,
+    pub average:         f64,
+    pub pointwise:       [f64; 5],
+    pub pointwise_max:   f64,
+    pub ks:              f64,
+    pub average_floor:   f64,
+    pub average_p95:     f64,
     pub pointwise_floor: f64,
-    pub ks_floor:       f64,
-    pub ks_p95:         f64,
+    pub ks_floor:        f64,
+    pub ks_p95:          f64,
 }
 
-/// All fits of one arc's output edge.
-#[derive(Debug, Clone, Serialize, Deserialize)]
-pub struct EdgeFit {
-    pub cell:          String,
-    pub output:        String,
-    pub label:         String,
-    pub pin:           String,
-    pub when:          Option<String>,
-    pub output_edge:   String,
-    pub transition:    f64,
-    pub load:          f64,
-    pub window:        f64,
-    pub nominal:       f64,
-    pub typical:       f64,
-    pub n:             usize,
-    pub non_switching: usize,
-    pub levels:        Vec<f64>,
-    pub offset:        f64,
-    pub sample_mean:   f64,
-    pub sample_sd:     f64,
-    pub sample_skew:   f64,
-    pub mu:            f64,
-    pub lambda:        f64,
-    pub normal_mean:   f64,
-    pub normal_sd:     f64,
-    pub lognormal_mu:  f64,
-    pub lognormal_sigma: f64,
-    pub ig:            Judged,
-    pub normal:        Judged,
-    pub lognormal:     Judged,
-    pub passed:        bool,
-    /// The same families fitted to the solver's replays of the same seeds.
-    pub second:        Option<SecondFit>,
+/// The shifted IG: location, mean and shape of x - gamma, or a normal at the normal limit.
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+pub struct Shifted {
+    pub gamma:        f64,
+    pub mu:           f64,
+    pub lambda:       f64,
+    pub normal_limit: bool,
+    pub mean:         f64,
+    pub sd:           f64,
 }
 
-/// The second fit: IG, normal and lognormal on the solver's replays of the ngspice seeds,
-/// each judged against the ngspice samples.
-#[derive(Debug, Clone, Serialize, Deserialize)]
-pub struct SecondFit {
-    pub n:             usize,
-    pub non_switching: usize,
-    pub offset:        f64,
-    pub mu:            f64,
-    pub lambda:        f64,
-    pub ig:            Judged,
-    pub normal:        Judged,
-    pub lognormal:     Judged,
-    pub passed:        bool,
-}
-
-impl EdgeFit {
-    /// IG mean less the nominal delay, as a share of the nominal delay.
-    pub fn mean_shift(&self) -> f64 {
-        (self.mu - self.offset - self.nominal) / self.nominal
+impl Shifted {
+    pub fn of(fit: &ShiftedIgFit) -> Shifted {
+        Shifted { gamma: fit.gamma, mu: fit.mu, lambda: fit.lambda, normal_limit: fit.normal_limit, mean: fit.mean, sd: fit.sd }
     }
 
-    /// Skewness of the fitted IG, 3 sqrt(mu/lambda).
-    pub fn ig_skewness(&self) -> f64 {
-        3.0 * (self.mu / self.lambda).sqrt()
+    /// Skewness, 3 sqrt(mu/lambda), and 0 at the normal limit.
+    pub fn skewness(&self) -> f64 {
+        if self.normal_limit { 0.0 } else { 3.0 * (self.mu / self.lambda).sqrt() }
     }
 }
 
-/// Figures of a fit against its own samples, the censored ones at their censoring times.
-fn judge(samples: &[f64], censored: &[f64], model: &FittedModel, shift: f64) -> Result<Judged, String> {
-    let figures: CdfFigures =
-        cdf_figures_censored(samples, censored, &|x| model.cdf(x + shift)).map_err(|e| e.to_string())?;
-    let floors = sampling_floors(model, figures.n, &BootstrapPlan::default()).map_err(|e| e.to_string())?;
+/// The plain IG, location 0.
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+pub struct Plain {
+    pub mu:     f64,
+    pub lambda: f64,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+pub struct Lognormal {
+    pub mu_log:    f64,
+    pub sigma_log: f64,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+pub struct Normal {
+    pub mean: f64,
+    pub sd:   f64,
+}
+
+/// One family's fit with its figures, or the reason it has none.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub enum Family<P> {
+    Fitted { parameters: P, judged: Judged },
+    NotDefined { reason: String },
+}
+
+impl<P> Family<P> {
+    pub fn judged(&self) -> Option<&Judged> {
+        match self {
+            Family::Fitted { judged, .. } => Some(judged),
+            Family::NotDefined { .. } => None,
+        }
+    }
+
+    pub fn parameters(&self) -> Option<&P> {
+        match self {
+            Family::Fitted { parameters, .. } => Some(parameters),
+            Family::NotDefined { .. } => None,
+        }
+    }
+
+    /// The average deviation as a report prints it, or "not defined" and the reason.
+    pub fn average_text(&self) -> String {
+        match self {
+            Family::Fitted { judged, .. } => format!("{:.4}", judged.average),
+            Family::NotDefined { reason } => format!("not defined ({reason})"),
+        }
+    }
+}
+
+/// The four families fitted to one engine's samples of one edge.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct FourFits {
+    pub shifted:   Family<Shifted>,
+    pub plain:     Family<Plain>,
+    pub lognormal: Family<Lognormal>,
+    pub normal:    Family<Normal>,
+}
+
+impl FourFits {
+    /// The gate: the shifted IG's average deviation within the bound; a family that could
+    /// not be fitted, or a figure that is not finite, fails.
+    pub fn passed(&self) -> bool {
+        self.shifted.judged().is_some_and(|j| j.average.is_finite() && average_passes(j.average))
+    }
+
+    /// The shifted IG's average deviation, NaN where it could not be fitted.
+    pub fn average(&self) -> f64 {
+        self.shifted.judged().map_or(f64::NAN, |j| j.average)
+    }
+
+    pub fn shifted(&self) -> Option<&Shifted> {
+        self.shifted.parameters()
+    }
+
+    /// The families in report order, each with its name.
+    pub fn named(&self) -> [(&'static str, Option<&Judged>, String); 4] {
+        [
+            ("shifted IG", self.shifted.judged(), self.shifted.average_text()),
+            ("plain IG", self.plain.judged(), self.plain.average_text()),
+            ("lognormal", self.lognormal.judged(), self.lognormal.average_text()),
+            ("normal", self.normal.judged(), self.normal.average_text()),
+        ]
+    }
+}
+
+/// Figures of a fitted model against samples, failures as the CDF's defect, with the
+/// sampling floors of the same family at the judged sample's size less its failures.
+fn judge(judged: &EdgeSamples, model: &FittedModel) -> Result<Judged, String> {
+    let figures: CdfFigures = cdf_figures_defective(&judged.delays, &judged.censored, judged.failed, &|x| model.cdf(x))
+        .map_err(|e| e.to_string())?;
+    let size = judged.delays.len() + judged.censored.len();
+    let floors = sampling_floors(model, size, &BootstrapPlan::default()).map_err(|e| e.to_string())?;
     Ok(Judged {
         average:         figures.average,
         pointwise:       figures.pointwise,
@@ -108,105 +247,128 @@ fn judge(samples: &[f64], censored: &[f64], model: &FittedModel, shift: f64) -> 
     })
 }
 
-/// The origin shift of a fit: none while every delay is positive, otherwise `ramp_offset`,
-/// which times the samples from the input ramp's start, because an IG exists only for
-/// positive times.
-pub fn origin_offset<'a>(delays: impl IntoIterator<Item = &'a f64>, ramp_offset: f64) -> f64 {
-    if delays.into_iter().all(|d| *d > 0.0) { 0.0 } else { ramp_offset }
+/// The first value that is zero or negative, which no family of positive support can hold.
+fn not_positive(samples: &EdgeSamples) -> Option<String> {
+    let count = samples.delays.iter().filter(|d| **d <= 0.0).count();
+    (count > 0).then(|| format!("{count} of {} delays are zero or negative", samples.delays.len()))
 }
 
-/// Fits one output edge's samples by maximum likelihood, those that did not switch as
-/// right-censored at `censored`; `ramp_offset` moves the origin to the ramp's start.
-pub fn fit_edge(
-    delays: &[f64],
-    censored: &[f64],
-    ramp_offset: f64,
-) -> Result<(f64, stats::IgFit, stats::NormalFit, stats::LognormalFit), String> {
-    let offset = origin_offset(delays, ramp_offset);
-    let (ig, normal, lognormal) = fit_families(delays, censored, offset)?;
-    Ok((offset, ig, normal, lognormal))
-}
-
-/// IG, normal and lognormal fitted with the origin moved by `offset`.
-fn fit_families(delays: &[f64], censored: &[f64], offset: f64) -> Result<(stats::IgFit, stats::NormalFit, stats::LognormalFit), String> {
-    let ig = fit_ig_offset_censored(delays, censored, offset).map_err(|e| e.to_string())?;
-    let normal = fit_normal_censored(delays, censored).map_err(|e| e.to_string())?;
-    let shifted: Vec<f64> = delays.iter().map(|d| d + offset).collect();
-    let shifted_censored: Vec<f64> = censored.iter().map(|d| d + offset).collect();
-    let lognormal = fit_lognormal_censored(&shifted, &shifted_censored).map_err(|e| e.to_string())?;
-    Ok((ig, normal, lognormal))
-}
-
-fn edge_of(sample: &ArcSample, rise: bool) -> EdgeSample {
-    if rise { sample.rise } else { sample.fall }
-}
-
-/// Delays of one edge over samples, the levels of those that did not switch, and their
-/// censoring times: each window after the input's delay threshold.
-fn edge_delays(setup: &charz::Setup, point: &RefPoint, k: usize, samples: &[Sample], rise: bool) -> (Vec<f64>, Vec<f64>, Vec<f64>) {
-    arc_delays(setup, point, samples.iter().map(|s| &s.arcs[k]), rise)
-}
-
-/// As edge_delays, over one arc's samples.
-fn arc_delays<'a>(
-    setup: &charz::Setup,
-    point: &RefPoint,
-    arcs: impl Iterator<Item = &'a ArcSample>,
-    rise: bool,
-) -> (Vec<f64>, Vec<f64>, Vec<f64>) {
-    let mut delays = Vec::new();
-    let mut levels = Vec::new();
-    let mut censored = Vec::new();
-    let ramp = setup.ramp(point.transition);
-    let half_ramp = setup.thresholds.delay * ramp;
-    for arc in arcs {
-        match edge_of(arc, rise) {
-            EdgeSample::Switched(e) => delays.push(e.delay),
-            EdgeSample::NotSwitched { level } => {
-                levels.push(level);
-                censored.push(arc.window + ramp - half_ramp);
-            }
-        }
+/// A family fitted by `fit` and judged, or not defined with the fit's error as the reason.
+fn family<P, F>(fit: F, judged: &EdgeSamples) -> Result<Family<P>, String>
+where
+    F: FnOnce() -> Result<(P, FittedModel), String>,
+{
+    match fit() {
+        Err(reason) => Ok(Family::NotDefined { reason }),
+        Ok((parameters, model)) => Ok(Family::Fitted { parameters, judged: judge(judged, &model)? }),
     }
-    (delays, levels, censored)
 }
 
-/// The IG fitted to a large solver set at a reference point: judged against its own samples
-/// at the 0.05 bound, and against the ngspice samples for information only.
-#[derive(Debug, Clone, Serialize, Deserialize)]
-pub struct LargeFit {
-    pub n:               usize,
-    pub non_switching:   usize,
-    pub offset:          f64,
-    pub mu:              f64,
-    pub lambda:          f64,
-    pub own:             Judged,
-    pub against_ngspice: Judged,
-    pub passed:          bool,
-}
+/// The four families fitted to `fitted` (switched and censored samples) and judged against
+/// `judged`, whose failures enter the judged CDF as its defect.
+pub fn four_fits(fitted: &EdgeSamples, judged: &EdgeSamples) -> Result<FourFits, String> {
+    let (delays, censored) = (&fitted.delays, &fitted.censored);
+    let positive = not_positive(fitted);
 
-/// Both edges' IG fits to the solver's samples of arc k at its reference point.
-pub fn fit_large(setup: &charz::Setup, point: &RefPoint, k: usize, solver: &[ArcSample], ngspice: &[Sample]) -> Result<[LargeFit; 2], String> {
-    let ramp_offset = setup.thresholds.delay * setup.ramp(point.transition);
-    let fit = |rise: bool| -> Result<LargeFit, String> {
-        let (delays, _, censored) = arc_delays(setup, point, solver.iter(), rise);
-        let (reference, _, reference_censored) = edge_delays(setup, point, k, ngspice, rise);
-        let offset = origin_offset(delays.iter().chain(&reference), ramp_offset);
-        let ig = fit_ig_offset_censored(&delays, &censored, offset).map_err(|e| e.to_string())?;
-        let model = FittedModel::InverseGaussian(ig.clone());
-        let own = judge(&delays, &censored, &model, 0.0)?;
-        Ok(LargeFit {
-            n: delays.len() + censored.len(),
-            non_switching: censored.len(),
-            offset,
-            mu: ig.mu,
-            lambda: ig.lambda,
-            passed: average_passes(own.average),
-            own,
-            against_ngspice: judge(&reference, &reference_censored, &model, 0.0)?,
-        })
+    let shifted = family(
+        || {
+            let fit = fit_shifted_ig(delays, censored).map_err(|e| e.to_string())?;
+            Ok((Shifted::of(&fit), FittedModel::ShiftedIg(fit)))
+        },
+        judged,
+    )?;
+    let plain = match &positive {
+        Some(reason) => Family::NotDefined { reason: reason.clone() },
+        None => family(
+            || {
+                let fit = fit_ig_censored(delays, censored).map_err(|e| e.to_string())?;
+                Ok((Plain { mu: fit.mu, lambda: fit.lambda }, FittedModel::InverseGaussian(fit)))
+            },
+            judged,
+        )?,
     };
-    Ok([fit(true)?, fit(false)?])
+    let lognormal = match &positive {
+        Some(reason) => Family::NotDefined { reason: reason.clone() },
+        None => family(
+            || {
+                let fit = fit_lognormal_censored(delays, censored).map_err(|e| e.to_string())?;
+                Ok((Lognormal { mu_log: fit.mu_log, sigma_log: fit.sigma_log }, FittedModel::Lognormal(fit)))
+            },
+            judged,
+        )?,
+    };
+    let normal = family(
+        || {
+            let fit = fit_normal_censored(delays, censored).map_err(|e| e.to_string())?;
+            Ok((Normal { mean: fit.mean, sd: fit.sd }, FittedModel::Normal(fit)))
+        },
+        judged,
+    )?;
+    Ok(FourFits { shifted, plain, lognormal, normal })
+}
+
+// ---------------------------------------------------------------------------
+// Reference-point fits
+// ---------------------------------------------------------------------------
+
+/// All fits of one arc's output edge at its reference point.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct EdgeFit {
+    pub cell:        String,
+    pub output:      String,
+    pub label:       String,
+    pub pin:         String,
+    pub when:        Option<String>,
+    pub output_edge: String,
+    pub transition:  f64,
+    pub load:        f64,
+    pub window:      f64,
+    pub nominal:     f64,
+    pub typical:     f64,
+    /// Every sample; switched, slow (censored at its window) and failed.
+    pub n:           usize,
+    pub switched:    usize,
+    pub slow:        usize,
+    pub failures:    Failures,
+    /// End or DC levels of the samples that did not switch.
+    pub levels:      Vec<f64>,
+    pub sample_mean: f64,
+    pub sample_sd:   f64,
+    pub sample_skew: f64,
+    /// The four families on the ngspice samples, judged against them.
+    pub fits:        FourFits,
+    /// The shifted IG's gate.
+    pub passed:      bool,
+    /// The same families fitted to the solver's replays of the same seeds.
+    pub second:      Option<SecondFit>,
+}
+
+/// The second fit: the four families on the solver's replays of the ngspice seeds, each
+/// judged against the ngspice samples.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct SecondFit {
+    pub n:        usize,
+    pub switched: usize,
+    pub slow:     usize,
+    pub failures: Failures,
+    pub fits:     FourFits,
+    pub passed:   bool,
+}
+
+impl EdgeFit {
+    pub fn shifted(&self) -> Option<&Shifted> {
+        self.fits.shifted()
+    }
+
+    /// The shifted IG's mean less the nominal delay, as a share of the nominal delay.
+    pub fn mean_shift(&self) -> f64 {
+        self.shifted().map_or(f64::NAN, |s| (s.mean - self.nominal) / self.nominal)
+    }
+
+    /// Skewness of the fitted shifted IG.
+    pub fn skewness(&self) -> f64 {
+        self.shifted().map_or(f64::NAN, |s| s.skewness())
+    }
 }
 
 /// Both output edges of one arc's reference point, fitted to its ngspice samples; with the
@@ -222,106 +384,134 @@ pub fn fit_point(
 ) -> Result<Vec<EdgeFit>, String> {
     let mut fits = Vec::new();
     for (edge, rise) in [("rise", true), ("fall", false)] {
-        let (delays, levels, censored) = edge_delays(setup, point, k, samples, rise);
-        let typical = match edge_of(&typical.arcs[k], rise) {
+        let name = format!("{} {} {} {edge}", setup.corner.name, cell, point.label);
+        let found = edge_samples(setup, point, k, samples, rise);
+        let typical = match typical.arcs[k].edge(rise) {
             EdgeSample::Switched(e) => e.delay,
-            EdgeSample::NotSwitched { level } => {
-                return Err(format!("{} {} {edge}: the typical sample did not switch (level {level} V)", cell, point.label))
-            }
+            other => return Err(format!("{name}: the typical sample did not switch ({other:?})")),
         };
         let nominal = if rise { point.table.rise.delay } else { point.table.fall.delay };
-        let ramp_offset = setup.thresholds.delay * setup.ramp(point.transition);
-        let (offset, ig, normal, lognormal) = fit_edge(&delays, &censored, ramp_offset)
-            .map_err(|e| format!("{} {} {edge}: {e}", cell, point.label))?;
-        let moments = sample_moments(&delays).map_err(|e| e.to_string())?;
-        let ig_judged = judge(&delays, &censored, &FittedModel::InverseGaussian(ig.clone()), 0.0)?;
+        let moments = sample_moments(&found.delays).map_err(|e| format!("{name}: {e}"))?;
+        let own = four_fits(&found, &found).map_err(|e| format!("{name}: {e}"))?;
 
         // the second fit: the same families on the solver's replays, judged against ngspice
         let second = match replays {
             None => None,
             Some(replays) => {
-                let (solver_delays, _, solver_censored) = edge_delays(setup, point, k, replays, rise);
-                let shift = origin_offset(delays.iter().chain(&solver_delays), ramp_offset);
-                let (ig, normal, lognormal) = fit_families(&solver_delays, &solver_censored, shift)?;
-                let judged = judge(&delays, &censored, &FittedModel::InverseGaussian(ig.clone()), 0.0)?;
+                let solver = edge_samples(setup, point, k, replays, rise);
+                let fits = four_fits(&solver, &found).map_err(|e| format!("{name} second fit: {e}"))?;
                 Some(SecondFit {
-                    n: solver_delays.len(),
-                    non_switching: solver_censored.len(),
-                    offset: shift,
-                    mu: ig.mu,
-                    lambda: ig.lambda,
-                    passed: average_passes(judged.average),
-                    ig: judged,
-                    normal: judge(&delays, &censored, &FittedModel::Normal(normal), 0.0)?,
-                    lognormal: judge(&delays, &censored, &FittedModel::Lognormal(lognormal), shift)?,
+                    n:        solver.n(),
+                    switched: solver.delays.len(),
+                    slow:     solver.censored.len(),
+                    failures: Failures::new(solver.failed, solver.n())?,
+                    passed:   fits.passed(),
+                    fits,
                 })
             }
         };
         let fit = EdgeFit {
-            cell: cell.to_string(),
-            output: point.output.clone(),
-            label: point.label.clone(),
-            pin: point.pin.clone(),
-            when: point.when.clone(),
+            cell:        cell.to_string(),
+            output:      point.output.clone(),
+            label:       point.label.clone(),
+            pin:         point.pin.clone(),
+            when:        point.when.clone(),
             output_edge: edge.to_string(),
-            transition: point.transition,
-            load: point.load,
-            window: point.window,
+            transition:  point.transition,
+            load:        point.load,
+            window:      point.window,
             nominal,
             typical,
-            n: delays.len(),
-            non_switching: levels.len(),
-            levels,
-            offset,
+            n:           found.n(),
+            switched:    found.delays.len(),
+            slow:        found.censored.len(),
+            failures:    Failures::new(found.failed, found.n())?,
+            levels:      found.levels.clone(),
             sample_mean: moments.mean,
-            sample_sd: moments.sd,
+            sample_sd:   moments.sd,
             sample_skew: moments.skewness,
-            mu: ig.mu,
-            lambda: ig.lambda,
-            normal_mean: normal.mean,
-            normal_sd: normal.sd,
-            lognormal_mu: lognormal.mu_log,
-            lognormal_sigma: lognormal.sigma_log,
-            passed: average_passes(ig_judged.average),
-            ig: ig_judged,
-            normal: judge(&delays, &censored, &FittedModel::Normal(normal), 0.0)?,
-            lognormal: judge(&delays, &censored, &FittedModel::Lognormal(lognormal), offset)?,
+            passed:      own.passed(),
+            fits:        own,
             second,
         };
-        println!(
-            "fit {} {} {:<4} {edge}: n {} (not switched {}), mu {:.4e} s, lambda {:.4e} s, average IG {:.4} normal {:.4} lognormal {:.4} (floor {:.4}), {}",
-            setup.corner.name,
-            fit.cell,
-            fit.label,
-            fit.n,
-            fit.non_switching,
-            fit.mu,
-            fit.lambda,
-            fit.ig.average,
-            fit.normal.average,
-            fit.lognormal.average,
-            fit.ig.average_floor,
-            if fit.passed { "pass" } else { "MISS" }
-        );
-        if let Some(second) = &fit.second {
-            println!(
-                "fit {} {} {:<4} {edge}: second fit on {} solver replays, mu {:.4e} s, lambda {:.4e} s, against ngspice: average IG {:.4} normal {:.4} lognormal {:.4}, {}",
-                setup.corner.name,
-                fit.cell,
-                fit.label,
-                second.n,
-                second.mu,
-                second.lambda,
-                second.ig.average,
-                second.normal.average,
-                second.lognormal.average,
-                if second.passed { "pass" } else { "MISS" }
-            );
-        }
+        print_fit(&fit);
         fits.push(fit);
     }
     Ok(fits)
 }
+
+fn print_fit(fit: &EdgeFit) {
+    let location = match fit.shifted() {
+        Some(s) if s.normal_limit => format!("normal limit, mean {:.4e} s, sd {:.4e} s", s.mean, s.sd),
+        Some(s) => format!("gamma {:.4e} s, mu {:.4e} s, lambda {:.4e} s", s.gamma, s.mu, s.lambda),
+        None => "no shifted IG".to_string(),
+    };
+    let averages: Vec<String> = fit.fits.named().iter().map(|(name, _, text)| format!("{name} {text}")).collect();
+    println!(
+        "fit {} {:<8} {}: n {} (slow {}, failed {}), {location}, average {}, {}",
+        fit.cell,
+        fit.label,
+        fit.output_edge,
+        fit.n,
+        fit.slow,
+        fit.failures.text(),
+        averages.join(", "),
+        if fit.passed { "pass" } else { "MISS" }
+    );
+    if let Some(second) = &fit.second {
+        let averages: Vec<String> = second.fits.named().iter().map(|(name, _, text)| format!("{name} {text}")).collect();
+        println!(
+            "fit {} {:<8} {}: second fit on {} solver replays (failed {}), against ngspice: {}, {}",
+            fit.cell,
+            fit.label,
+            fit.output_edge,
+            second.n,
+            second.failures.text(),
+            averages.join(", "),
+            if second.passed { "pass" } else { "MISS" }
+        );
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Large solver sets
+// ---------------------------------------------------------------------------
+
+/// The families fitted to a large solver set at a reference point: judged against their own
+/// samples (the shifted IG gated at the bound) and against the ngspice samples for
+/// information only.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct LargeFit {
+    pub n:               usize,
+    pub slow:            usize,
+    pub failures:        Failures,
+    pub own:             FourFits,
+    pub against_ngspice: FourFits,
+    pub passed:          bool,
+}
+
+/// Both edges' fits to the solver's samples of arc k at its reference point.
+pub fn fit_large(setup: &charz::Setup, point: &RefPoint, k: usize, solver: &[ArcSample], ngspice: &[Sample]) -> Result<[LargeFit; 2], String> {
+    let ramp = setup.ramp(point.transition);
+    let fit = |rise: bool| -> Result<LargeFit, String> {
+        let found = EdgeSamples::of(solver.iter(), rise, ramp, setup.thresholds.delay * ramp);
+        let reference = edge_samples(setup, point, k, ngspice, rise);
+        let own = four_fits(&found, &found)?;
+        Ok(LargeFit {
+            n:               found.n(),
+            slow:            found.censored.len(),
+            failures:        Failures::new(found.failed, found.n())?,
+            passed:          own.passed(),
+            own,
+            against_ngspice: four_fits(&found, &reference)?,
+        })
+    };
+    Ok([fit(true)?, fit(false)?])
+}
+
+// ---------------------------------------------------------------------------
+// Command
+// ---------------------------------------------------------------------------
 
 pub fn run(config: &Path, build: &Path, corner: &str, check: bool) -> Result<(), String> {
     let context = Context::new(config, build, corner)?;
@@ -336,10 +526,14 @@ pub fn run(config: &Path, build: &Path, corner: &str, check: bool) -> Result<(),
     }
     save(&context.file("fit", "fits"), &fits)?;
 
-    let figures: Vec<(String, f64)> =
-        fits.iter().map(|f| (format!("{} {} {}", f.cell, f.label, f.output_edge), f.ig.average)).collect();
-    let (name, worst) = stats::worst_figure(&figures).map_err(|e| e.to_string())?;
-    println!("fit {corner}: worst IG average deviation {worst:.4} ({name}), bound {AVERAGE_DEVIATION_BOUND}");
+    let averages: Vec<f64> = fits.iter().map(|f| f.fits.average()).collect();
+    if let Some(k) = stats::worst_index(&averages) {
+        let f = &fits[k];
+        println!(
+            "fit {corner}: worst shifted IG average deviation {:.4} ({} {} {}), bound {AVERAGE_DEVIATION_BOUND}",
+            averages[k], f.cell, f.label, f.output_edge
+        );
+    }
 
     if check {
         let listed = read_keys(Path::new("signoff/pending"))?;
@@ -367,7 +561,7 @@ pub fn run(config: &Path, build: &Path, corner: &str, check: bool) -> Result<(),
                 unlisted.join(", ")
             ));
         }
-        println!("fit {corner}: every IG fit and second fit within {AVERAGE_DEVIATION_BOUND} or pending");
+        println!("fit {corner}: every shifted IG fit and second fit within {AVERAGE_DEVIATION_BOUND} or pending");
     }
     Ok(())
 }
@@ -379,23 +573,76 @@ pub fn run(config: &Path, build: &Path, corner: &str, check: bool) -> Result<(),
 #[cfg(test)]
 mod tests {
     use super::*;
+    use charz::transient::Edge;
 
-    #[test]
-    fn positive_delays_keep_the_vdd_half_origin() {
-        let (offset, ig, normal, _) = fit_edge(&[1.0, 2.0, 3.0, 4.0, 5.0], &[], 10.0).unwrap();
-        assert_eq!(offset, 0.0);
-        assert!((ig.mu - 3.0).abs() < 1e-12 && (normal.mean - 3.0).abs() < 1e-12);
+    fn arc(rise: EdgeSample, window: f64) -> ArcSample {
+        ArcSample { rise, fall: EdgeSample::Switched(Edge { delay: 1.0, slew: 1.0 }), window, dc: [0.0, 0.3] }
+    }
+
+    fn switched(delay: f64) -> EdgeSample {
+        EdgeSample::Switched(Edge { delay, slew: 0.5 * delay })
     }
 
     #[test]
-    fn a_negative_delay_moves_the_origin_to_the_ramp_start() {
-        let delays = [-0.5, 0.25, 1.0, 2.0, 3.0];
-        let (offset, ig, _, lognormal) = fit_edge(&delays, &[], 1.25).unwrap();
-        assert_eq!(offset, 1.25);
-        assert!(ig.lambda > 0.0);
-        assert!((ig.mean() - 1.15).abs() < 1e-12);
-        assert!(lognormal.sigma_log > 0.0);
-        assert!(fit_edge(&delays, &[], 0.4).is_err(), "an offset short of the earliest delay must fail");
-        assert!(fit_edge(&[0.0, 1.0, 2.0], &[], 0.0).is_err());
+    fn outcomes_go_to_delays_censoring_times_and_failure_counts() {
+        let arcs = [
+            arc(switched(2.0), 10.0),
+            arc(EdgeSample::Slow { level: 0.1 }, 40.0),
+            arc(EdgeSample::Failed { level: 0.29 }, 10.0),
+            arc(switched(3.0), 10.0),
+        ];
+        let found = EdgeSamples::of(arcs.iter(), true, 1.0, 0.5);
+        assert_eq!(found.delays, [2.0, 3.0]);
+        assert_eq!(found.censored, [40.5], "censored at the window after the input's delay threshold");
+        assert_eq!((found.failed, found.n()), (1, 4));
+        assert_eq!(found.levels, [0.1, 0.29]);
+    }
+
+    #[test]
+    fn a_failed_sample_is_counted_and_never_fitted() {
+        // the same 30 delays with and without one failed sample give the same parameters
+        let mut rng = stats::Rng::new(3);
+        let delays: Vec<f64> = (0..30).map(|_| 1.0 + rng.ig(2.0, 8.0).unwrap()).collect();
+        let clean = EdgeSamples { delays: delays.clone(), slews: delays.clone(), ..Default::default() };
+        let failing = EdgeSamples { failed: 1, levels: vec![0.29], ..clean.clone() };
+        let a = four_fits(&clean, &clean).unwrap();
+        let b = four_fits(&failing, &failing).unwrap();
+        assert_eq!(a.shifted(), b.shifted());
+
+        // the failure enters the judged CDF as its defect: the model reaches only 30/31
+        let judged_a = a.shifted.judged().unwrap();
+        let judged_b = b.shifted.judged().unwrap();
+        assert!(judged_b.average != judged_a.average);
+        assert_eq!(Failures::new(1, 31).unwrap().k, 1);
+    }
+
+    #[test]
+    fn a_family_that_cannot_be_fitted_is_not_defined_with_its_reason() {
+        let delays = vec![-0.5, 0.25, 1.0, 2.0, 3.0, 1.5, 0.7, 2.2];
+        let samples = EdgeSamples { delays: delays.clone(), slews: vec![1.0; 8], ..Default::default() };
+        let fits = four_fits(&samples, &samples).unwrap();
+        assert!(fits.shifted.judged().is_some());
+        assert!(fits.normal.judged().is_some());
+        for family in [fits.plain.average_text(), fits.lognormal.average_text()] {
+            assert!(family.starts_with("not defined (1 of 8 delays are zero or negative"), "{family}");
+        }
+
+        // too few samples for any family: every one not defined, and the gate fails
+        let two = EdgeSamples { delays: vec![1.0, 2.0], slews: vec![1.0; 2], ..Default::default() };
+        let fits = four_fits(&two, &two).unwrap();
+        assert!(fits.shifted.judged().is_none() && !fits.passed());
+        assert!(fits.average().is_nan());
+    }
+
+    #[test]
+    fn failure_intervals_are_clopper_pearson() {
+        // 0 of 50: (0, 1 - 0.025^(1/50)); 50 of 50: (0.025^(1/50), 1)
+        let none = Failures::new(0, 50).unwrap();
+        assert_eq!(none.low, 0.0);
+        assert!((none.high - (1.0 - 0.025f64.powf(1.0 / 50.0))).abs() < 1e-9, "{none:?}");
+        let all = Failures::new(50, 50).unwrap();
+        assert!((all.low - 0.025f64.powf(1.0 / 50.0)).abs() < 1e-9 && all.high == 1.0, "{all:?}");
+        assert_eq!(Failures::new(1, 50).unwrap().text(), "1 of 50 (0.05% to 10.6%)");
+        assert!(Failures::new(3, 2).is_err());
     }
 }

@@ -7,9 +7,9 @@ use crate::context::{load, save, Context};
 use crate::mc::McCell;
 use crate::tables::table_set;
 use charz::draws::{record_draws, RecordedDraws};
-use crate::fit::{fit_large, origin_offset, LargeFit};
-use charz::engine::run_arc;
-use charz::montecarlo::{ArcSample, EdgeSample, WINDOW_FACTOR};
+use crate::fit::{fit_large, EdgeSamples, LargeFit, Shifted};
+use charz::engine::{run_arc, vector_levels};
+use charz::montecarlo::{ArcSample, WINDOW_FACTOR};
 use charz::nominal::{refine_cell, ArcTable, MAX_DOUBLINGS};
 use charz::replay::read_replay;
 use charz::transient::{Edge, EdgePair, Stimulus};
@@ -18,7 +18,10 @@ use charz::{ArcSpec, Cell, Setup};
 use rayon::prelude::*;
 use serde::{Deserialize, Serialize};
 use solver::TableSet;
-use stats::{cdf_figures_censored, fit_ig_offset_censored, ig_quantile};
+use stats::{
+    cdf_figures_defective, fit_ig_censored, fit_lognormal_censored, fit_normal_censored, fit_shifted_ig, FittedModel,
+    ShiftedIgFit,
+};
 use std::collections::BTreeMap;
 use std::path::Path;
 use std::time::Instant;
@@ -29,34 +32,55 @@ pub const LOW_TAIL: f64 = 0.0013498980316300946;
 /// The sigma multiple those quantiles stand for.
 pub const QUANTILE: f64 = 3.0;
 
-/// One output edge's samples at one point: counts, means, and the IG with its figures.
-#[derive(Debug, Clone, Serialize, Deserialize)]
-pub struct EdgeStats {
-    pub n:             usize,
-    pub non_switching: usize,
-    /// Means over every sample; none where a sample did not switch.
-    pub mean_delay:    Option<f64>,
-    pub mean_slew:     Option<f64>,
-    pub offset:        f64,
-    pub mu:            f64,
-    pub lambda:        f64,
+/// Average, largest pointwise and KS deviation of one family at one point, against the
+/// point's own samples with failures as the defect.
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+pub struct PointFigures {
     pub average:       f64,
     pub pointwise_max: f64,
     pub ks:            f64,
-    /// IG quantiles of the delay at Phi(-3) and Phi(3), with the offset taken off.
-    pub early:         f64,
-    pub late:          f64,
-    /// The IG of the slews and its quantiles at Phi(-3) and Phi(3).
-    pub slew_mu:       f64,
-    pub slew_lambda:   f64,
-    pub slew_early:    f64,
-    pub slew_late:     f64,
+}
+
+/// The four families' figures at one point; a family that cannot be fitted there has none.
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+pub struct FamilyFigures {
+    pub shifted:   Option<PointFigures>,
+    pub plain:     Option<PointFigures>,
+    pub lognormal: Option<PointFigures>,
+    pub normal:    Option<PointFigures>,
+}
+
+/// One output edge's samples at one point: outcome counts, sample means, the shifted IG of
+/// the delays with the four families' figures, and the LVF quantiles.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct EdgeStats {
+    pub n:          usize,
+    pub slow:       usize,
+    pub failed:     usize,
+    /// Means over every sample; none where a sample did not switch.
+    pub mean_delay: Option<f64>,
+    pub mean_slew:  Option<f64>,
+    /// The shifted IG of the delays.
+    pub delay:      Shifted,
+    pub figures:    FamilyFigures,
+    /// Shifted IG quantiles of the delay at Phi(-3) and Phi(3).
+    pub early:      f64,
+    pub late:       f64,
+    /// The shifted IG of the slews and its quantiles at Phi(-3) and Phi(3).
+    pub slew:       Shifted,
+    pub slew_early: f64,
+    pub slew_late:  f64,
 }
 
 impl EdgeStats {
-    /// IG mean of the delay, the offset taken off.
+    /// Shifted IG mean of the delay.
     pub fn mean(&self) -> f64 {
-        self.mu - self.offset
+        self.delay.mean
+    }
+
+    /// The shifted IG's average deviation, NaN where it has none.
+    pub fn average(&self) -> f64 {
+        self.figures.shifted.map_or(f64::NAN, |f| f.average)
     }
 }
 
@@ -132,8 +156,19 @@ pub struct CellStats {
     pub large_seconds: f64,
 }
 
-/// Samples of one point on the solver, every seed from its recorded draw, the window of a
-/// sample that has not switched doubled up to MAX_DOUBLINGS times.
+/// The DC output of an arc at both input vectors for every seed of the draws, in their
+/// order; it does not depend on the stimulus, so one set serves every grid point.
+pub fn seed_levels(setup: &Setup, tables: &TableSet, cell: &Cell, arc: &ArcSpec, draws: &RecordedDraws) -> Result<Vec<[f64; 2]>, String> {
+    draws
+        .seeds
+        .par_iter()
+        .map(|&seed| vector_levels(setup, tables, cell, arc, &draws.shifts(cell, seed)?))
+        .collect()
+}
+
+/// Samples of one point on the solver, every seed from its recorded draw with its DC output
+/// `levels` at both input vectors; the window of a slow sample doubled up to MAX_DOUBLINGS
+/// times. A failed sample is never run again.
 pub fn sample_point(
     setup: &Setup,
     tables: &TableSet,
@@ -141,19 +176,24 @@ pub fn sample_point(
     arc: &ArcSpec,
     stimulus: &Stimulus,
     draws: &RecordedDraws,
+    levels: &[[f64; 2]],
 ) -> Result<(Vec<ArcSample>, usize), String> {
+    if levels.len() != draws.seeds.len() {
+        return Err(format!("{} {}: DC levels of {} seeds for {} draws", cell.name, arc.label(), levels.len(), draws.seeds.len()));
+    }
     let done: Vec<(ArcSample, usize)> = draws
         .seeds
         .par_iter()
-        .map(|&seed| {
+        .zip(levels)
+        .map(|(&seed, &dc)| {
             let shifts = draws.shifts(cell, seed)?;
             let mut stimulus = *stimulus;
             let mut transients = 0;
             loop {
                 let run = run_arc(setup, tables, cell, arc, &stimulus, &shifts)?;
                 transients += 1;
-                let sample = read_replay(setup, arc, &stimulus, &run);
-                if sample.switched() || transients > MAX_DOUBLINGS {
+                let sample = read_replay(setup, arc, &stimulus, &run, dc)?;
+                if !sample.slow() || transients > MAX_DOUBLINGS {
                     return Ok((sample, transients));
                 }
                 stimulus = stimulus.widened(2.0);
@@ -164,55 +204,55 @@ pub fn sample_point(
     Ok((done.into_iter().map(|(sample, _)| sample).collect(), transients))
 }
 
-/// The IG fitted to one edge's delays, with its figures, means and LVF quantiles.
+/// Figures of one fitted model against the samples, failures as the defect.
+fn point_figures(samples: &EdgeSamples, model: &FittedModel) -> Result<PointFigures, String> {
+    let figures = cdf_figures_defective(&samples.delays, &samples.censored, samples.failed, &|x| model.cdf(x))
+        .map_err(|e| e.to_string())?;
+    Ok(PointFigures { average: figures.average, pointwise_max: figures.pointwise_max, ks: figures.ks })
+}
+
+/// The shifted IG fitted to one edge's delays at one point, with every family's figures,
+/// the sample means and the LVF quantiles of delay and slew.
 pub fn edge_stats(thresholds: &Thresholds, transition: f64, samples: &[ArcSample], rise: bool) -> Result<EdgeStats, String> {
     let ramp = transition / thresholds.slew_share();
-    let ramp_offset = thresholds.delay * ramp;
-    let mut delays = Vec::new();
-    let mut slews = Vec::new();
-    let mut censored = Vec::new();
-    for sample in samples {
-        match if rise { sample.rise } else { sample.fall } {
-            EdgeSample::Switched(Edge { delay, slew }) => {
-                delays.push(delay);
-                slews.push(slew);
-            }
-            EdgeSample::NotSwitched { .. } => censored.push(sample.window + ramp - ramp_offset),
-        }
-    }
-    let offset = origin_offset(&delays, ramp_offset);
-    let ig = fit_ig_offset_censored(&delays, &censored, offset).map_err(|e| e.to_string())?;
-    let figures = cdf_figures_censored(&delays, &censored, &|x| ig.cdf(x)).map_err(|e| e.to_string())?;
-    let quantile = |p: f64| ig_quantile(p, ig.mu, ig.lambda).map(|q| q - offset).map_err(|e| e.to_string());
+    let found = EdgeSamples::of(samples.iter(), rise, ramp, thresholds.delay * ramp);
+    let (delays, censored) = (&found.delays, &found.censored);
+    let shifted = fit_shifted_ig(delays, censored).map_err(|e| e.to_string())?;
+    let quantile = |fit: &ShiftedIgFit, p: f64| fit.quantile(p).map_err(|e| e.to_string());
+    let positive = delays.iter().all(|d| *d > 0.0);
 
-    // a sample that did not switch has no slew and no censoring time for one, so the slew
-    // IG is fitted to the switched samples; the edge's non_switching counts the others
-    let slew = fit_ig_offset_censored(&slews, &[], 0.0).map_err(|e| e.to_string())?;
-    let slew_quantile = |p: f64| ig_quantile(p, slew.mu, slew.lambda).map_err(|e| e.to_string());
-    let mean = |values: &[f64]| {
-        if censored.is_empty() {
-            Some(values.iter().sum::<f64>() / values.len() as f64)
-        } else {
-            None
+    // the other families gate nothing here, so one that cannot be fitted just has no figures
+    let other = |model: Result<FittedModel, stats::StatsError>| -> Result<Option<PointFigures>, String> {
+        match model {
+            Ok(model) => point_figures(&found, &model).map(Some),
+            Err(_) => Ok(None),
         }
     };
+    let figures = FamilyFigures {
+        shifted:   Some(point_figures(&found, &FittedModel::ShiftedIg(shifted))?),
+        plain:     if positive { other(fit_ig_censored(delays, censored).map(FittedModel::InverseGaussian))? } else { None },
+        lognormal: if positive { other(fit_lognormal_censored(delays, censored).map(FittedModel::Lognormal))? } else { None },
+        normal:    other(fit_normal_censored(delays, censored).map(FittedModel::Normal))?,
+    };
+
+    // a sample that did not switch has no slew and no censoring time for one, so the slew
+    // fit takes the switched samples; the edge's counts hold the others
+    let slew = fit_shifted_ig(&found.slews, &[]).map_err(|e| e.to_string())?;
+    let complete = censored.is_empty() && found.failed == 0;
+    let mean = |values: &[f64]| complete.then(|| values.iter().sum::<f64>() / values.len() as f64);
     Ok(EdgeStats {
-        n: delays.len() + censored.len(),
-        non_switching: censored.len(),
-        mean_delay: mean(&delays),
-        mean_slew: mean(&slews),
-        offset,
-        mu: ig.mu,
-        lambda: ig.lambda,
-        average: figures.average,
-        pointwise_max: figures.pointwise_max,
-        ks: figures.ks,
-        early: quantile(LOW_TAIL)?,
-        late: quantile(1.0 - LOW_TAIL)?,
-        slew_mu: slew.mu,
-        slew_lambda: slew.lambda,
-        slew_early: slew_quantile(LOW_TAIL)?,
-        slew_late: slew_quantile(1.0 - LOW_TAIL)?,
+        n:          found.n(),
+        slow:       censored.len(),
+        failed:     found.failed,
+        mean_delay: mean(delays),
+        mean_slew:  mean(&found.slews),
+        delay:      Shifted::of(&shifted),
+        figures,
+        early:      quantile(&shifted, LOW_TAIL)?,
+        late:       quantile(&shifted, 1.0 - LOW_TAIL)?,
+        slew:       Shifted::of(&slew),
+        slew_early: quantile(&slew, LOW_TAIL)?,
+        slew_late:  quantile(&slew, 1.0 - LOW_TAIL)?,
     })
 }
 
@@ -226,9 +266,10 @@ pub fn point_stats(
     load: f64,
     window: f64,
     draws: &RecordedDraws,
+    levels: &[[f64; 2]],
 ) -> Result<(PointStats, usize), String> {
     let stimulus = Stimulus::new(setup, transition, load, window).widened(WINDOW_FACTOR);
-    let (samples, transients) = sample_point(setup, tables, cell, arc, &stimulus, draws)?;
+    let (samples, transients) = sample_point(setup, tables, cell, arc, &stimulus, draws, levels)?;
     let at = |e: String| format!("{} {} at {transition:e} s, {load:e} F: {e}", cell.name, arc.label());
     Ok((
         PointStats {
@@ -242,9 +283,10 @@ pub fn point_stats(
     ))
 }
 
-/// Mean delay and slew of both edges at a point; not a number where a sample did not switch.
+/// The shifted IG means of delay and slew of both edges at a point, on which the mean grid
+/// is refined.
 fn means(point: &PointStats) -> EdgePair {
-    let edge = |e: &EdgeStats| Edge { delay: e.mean_delay.unwrap_or(f64::NAN), slew: e.mean_slew.unwrap_or(f64::NAN) };
+    let edge = |e: &EdgeStats| Edge { delay: e.delay.mean, slew: e.slew.mean };
     EdgePair { rise: edge(&point.rise), fall: edge(&point.fall) }
 }
 
@@ -278,6 +320,8 @@ pub fn run(config: &Path, build: &Path, corner: &str, only: &[String]) -> Result
         let char: CellChar = load(&context.file("char", &cell.name), "char")?;
         let mc: McCell = load(&context.file("mc", &cell.name), "mc")?;
         let starts: Vec<(Vec<f64>, Vec<f64>)> = char.arcs.iter().map(|t| (t.transitions.clone(), t.loads.clone())).collect();
+        let levels: Vec<Vec<[f64; 2]>> =
+            cell.arcs.iter().map(|arc| seed_levels(setup, &tables, cell, arc, &mc.draws)).collect::<Result<_, _>>()?;
         let mut known: BTreeMap<(usize, u64, u64), PointStats> = BTreeMap::new();
         let mut transients = 0;
 
@@ -287,7 +331,7 @@ pub fn run(config: &Path, build: &Path, corner: &str, only: &[String]) -> Result
                 .par_iter()
                 .map(|&(a, t, c)| {
                     let table = &char.arcs[a];
-                    point_stats(setup, &tables, cell, &cell.arcs[a], t, c, window(setup, table, t, c), &mc.draws)
+                    point_stats(setup, &tables, cell, &cell.arcs[a], t, c, window(setup, table, t, c), &mc.draws, &levels[a])
                 })
                 .collect::<Result<_, _>>()?;
             let mut out = Vec::with_capacity(done.len());
@@ -307,10 +351,12 @@ pub fn run(config: &Path, build: &Path, corner: &str, only: &[String]) -> Result
                 .iter()
                 .map(|t| mean.loads.iter().map(|c| known[&(a, t.to_bits(), c.to_bits())].clone()).collect())
                 .collect();
-            let censored: usize = points.iter().flatten().map(|p| p.rise.non_switching + p.fall.non_switching).sum();
-            let worst = points.iter().flatten().flat_map(|p| [p.rise.average, p.fall.average]).fold(0.0, f64::max);
+            let censored: usize = points.iter().flatten().map(|p| p.rise.slow + p.fall.slow).sum();
+            let failed: usize = points.iter().flatten().map(|p| p.rise.failed + p.fall.failed).sum();
+            let averages: Vec<f64> = points.iter().flatten().flat_map(|p| [p.rise.average(), p.fall.average()]).collect();
+            let worst = stats::worst_index(&averages).map_or(f64::NAN, |k| averages[k]);
             println!(
-                "stats {corner} {} {:<8} mean grid {}x{} after {} rounds, worst midpoint {:.2}% {}, {} misses, {censored} edges not switched, worst IG average deviation {worst:.4}",
+                "stats {corner} {} {:<8} mean grid {}x{} after {} rounds, worst midpoint {:.2}% {}, {} misses, {censored} slow and {failed} failed edges, worst shifted IG average deviation {worst:.4}",
                 cell.name,
                 mean.label,
                 mean.transitions.len(),
@@ -348,20 +394,20 @@ pub fn run(config: &Path, build: &Path, corner: &str, only: &[String]) -> Result
             let a = cell.arcs.iter().position(|s| s.label() == point.label).ok_or(format!("{}: no arc {}", cell.name, point.label))?;
             let table = &char.arcs[a];
             let stimulus = Stimulus::new(setup, point.transition, point.load, window(setup, table, point.transition, point.load)).widened(WINDOW_FACTOR);
-            let (samples, count) = sample_point(setup, &tables, cell, &cell.arcs[a], &stimulus, &draws)?;
+            let levels = seed_levels(setup, &tables, cell, &cell.arcs[a], &draws)?;
+            let (samples, count) = sample_point(setup, &tables, cell, &cell.arcs[a], &stimulus, &draws, &levels)?;
             let [rise, fall] = fit_large(setup, point, k, &samples, &mc.samples).map_err(|e| format!("{} {}: {e}", cell.name, point.label))?;
             for (edge, fit) in [("rise", &rise), ("fall", &fall)] {
                 println!(
-                    "stats {corner} {} {:<8} {edge}: IG on {} solver draws, average {:.4} against its own samples (floor {:.4}), {}; against the {} ngspice samples {:.4} (floor {:.4})",
+                    "stats {corner} {} {:<8} {edge}: shifted IG on {} solver draws (failed {}), average {} against its own samples, {}; against the {} ngspice samples {}",
                     cell.name,
                     point.label,
                     fit.n,
-                    fit.own.average,
-                    fit.own.average_floor,
+                    fit.failures.text(),
+                    fit.own.shifted.average_text(),
                     if fit.passed { "pass" } else { "MISS" },
                     mc.samples.len(),
-                    fit.against_ngspice.average,
-                    fit.against_ngspice.average_floor
+                    fit.against_ngspice.shifted.average_text(),
                 );
             }
             large.push(LargeSet { label: point.label.clone(), transition: point.transition, load: point.load, transients: count, rise, fall });
@@ -400,6 +446,7 @@ pub fn run(config: &Path, build: &Path, corner: &str, only: &[String]) -> Result
 #[cfg(test)]
 mod tests {
     use super::*;
+    use charz::montecarlo::EdgeSample;
     use stats::{ig_cdf, Rng};
 
     const THRESHOLDS: Thresholds = Thresholds { delay: 0.5, slew_low: 0.2, slew_high: 0.8 };
@@ -410,48 +457,61 @@ mod tests {
 
     fn sample(delay: f64, slew: f64) -> ArcSample {
         let edge = EdgeSample::Switched(Edge { delay, slew });
-        ArcSample { rise: edge, fall: edge, window: 1e-2 }
+        ArcSample { rise: edge, fall: edge, window: 1e-2, dc: [0.0, 0.3] }
     }
 
     #[test]
-    fn samples_that_straddle_zero_are_fitted_from_the_ramp_start() {
-        // a 2 ms transition puts the ramp's start T/1.2 = 1.667 ms before its Vdd/2 point;
-        // times from the ramp's start near 1.7 ms give delays of both signs
+    fn samples_that_straddle_zero_get_a_location_below_the_earliest() {
+        // a shifted IG whose location lies 1.667 ms before the delay origin gives delays of both signs
         let transition = 2e-3;
-        let offset = transition / 1.2;
+        let location = -transition / 1.2;
         let samples: Vec<ArcSample> =
-            (1..=50).map(|seed| sample(Rng::new(seed).ig(1.7e-3, 0.2).unwrap() - offset, slew(seed))).collect();
+            (1..=50).map(|seed| sample(location + Rng::new(seed).ig(1.7e-3, 0.2).unwrap(), slew(seed))).collect();
         let delays: Vec<f64> = samples.iter().map(|s| if let EdgeSample::Switched(e) = s.rise { e.delay } else { f64::NAN }).collect();
         assert!(delays.iter().any(|d| *d < 0.0) && delays.iter().any(|d| *d > 0.0), "{delays:?}");
 
         let edge = edge_stats(&THRESHOLDS, transition, &samples, true).unwrap();
-        assert!((edge.offset - offset).abs() < 1e-15, "offset {}", edge.offset);
+        let earliest = delays.iter().copied().fold(f64::INFINITY, f64::min);
+        assert!(edge.delay.gamma < earliest, "gamma {} against {earliest}", edge.delay.gamma);
 
-        // the written mean and quantiles are delays again, the offset taken off
+        // the shifted IG's mean is the sample mean without censoring, and its quantiles are delays
         let mean = delays.iter().sum::<f64>() / delays.len() as f64;
         assert!((edge.mean() - mean).abs() < 1e-12, "mean {} against {mean}", edge.mean());
         assert_eq!(edge.mean_delay, Some(mean));
-        assert!(edge.early < 0.0 && edge.early > -offset, "early {}", edge.early);
-        assert!((ig_cdf(edge.early + offset, edge.mu, edge.lambda) - LOW_TAIL).abs() < 1e-9);
-        assert!((ig_cdf(edge.late + offset, edge.mu, edge.lambda) - (1.0 - LOW_TAIL)).abs() < 1e-9);
-        assert!(edge.average <= stats::AVERAGE_DEVIATION_BOUND, "average {}", edge.average);
+        let d = &edge.delay;
+        if !d.normal_limit {
+            assert!((ig_cdf(edge.early - d.gamma, d.mu, d.lambda) - LOW_TAIL).abs() < 1e-9);
+            assert!((ig_cdf(edge.late - d.gamma, d.mu, d.lambda) - (1.0 - LOW_TAIL)).abs() < 1e-9);
+        }
+        assert!(edge.early < mean && mean < edge.late);
+        assert!(edge.average() <= stats::AVERAGE_DEVIATION_BOUND, "average {}", edge.average());
+        assert!(edge.figures.plain.is_none() && edge.figures.lognormal.is_none(), "no positive-support family");
+        assert!(edge.figures.normal.is_some());
     }
 
     #[test]
-    fn positive_samples_get_no_offset() {
+    fn positive_samples_are_judged_in_all_four_families() {
         let samples: Vec<ArcSample> = (1..=50).map(|seed| sample(Rng::new(seed).ig(1e-4, 2e-4).unwrap(), slew(seed))).collect();
         let edge = edge_stats(&THRESHOLDS, 5e-6, &samples, false).unwrap();
-        assert_eq!(edge.offset, 0.0);
+        let f = edge.figures;
+        assert!(f.shifted.is_some() && f.plain.is_some() && f.lognormal.is_some() && f.normal.is_some());
         assert!(edge.early > 0.0 && edge.early < edge.mean() && edge.mean() < edge.late);
     }
 
     #[test]
-    fn a_sample_that_did_not_switch_leaves_no_mean() {
-        let mut samples: Vec<ArcSample> = (1..=50).map(|seed| sample(Rng::new(seed).ig(1e-4, 2e-4).unwrap(), slew(seed))).collect();
-        samples[7].rise = EdgeSample::NotSwitched { level: 0.1 };
-        let edge = edge_stats(&THRESHOLDS, 5e-6, &samples, true).unwrap();
-        assert_eq!((edge.n, edge.non_switching), (50, 1));
+    fn a_slow_or_failed_sample_leaves_no_sample_mean_and_is_counted() {
+        let base: Vec<ArcSample> = (1..=50).map(|seed| sample(Rng::new(seed).ig(1e-4, 2e-4).unwrap(), slew(seed))).collect();
+        let mut slow = base.clone();
+        slow[7].rise = EdgeSample::Slow { level: 0.1 };
+        let edge = edge_stats(&THRESHOLDS, 5e-6, &slow, true).unwrap();
+        assert_eq!((edge.n, edge.slow, edge.failed), (50, 1, 0));
         assert_eq!(edge.mean_delay, None);
-        assert!(means(&PointStats { transition: 5e-6, load: 1e-15, window: 1e-2, rise: edge.clone(), fall: edge }).rise.delay.is_nan());
+
+        let mut failed = base;
+        failed[7].rise = EdgeSample::Failed { level: 0.29 };
+        let edge = edge_stats(&THRESHOLDS, 5e-6, &failed, true).unwrap();
+        assert_eq!((edge.n, edge.slow, edge.failed), (50, 0, 1));
+        assert_eq!(edge.mean_delay, None);
+        assert!(edge.mean().is_finite(), "the shifted IG keeps a mean of the switched samples");
     }
 }

@@ -5,7 +5,7 @@
 use crate::char::CellChar;
 use crate::context::{load, save, Context};
 use charz::draws::{record_draws, RecordedDraws};
-use charz::montecarlo::{run_deck, run_samples, ArcPoint, Draws, Sample, WINDOW_FACTOR};
+use charz::montecarlo::{run_deck, run_samples, ArcPoint, Draws, EdgeSample, Sample, WINDOW_FACTOR};
 use charz::replay::{pair_shares, replay_samples};
 use charz::transient::{EdgePair, Stimulus};
 use rayon::prelude::*;
@@ -65,7 +65,7 @@ pub struct McCell {
 pub const PAIR_BINS: [f64; 5] = [0.2, 0.4, 0.6, 0.8, 1.0];
 
 /// The pairs of one arc: counts per bin, the worst share and its seed, the misses, and the
-/// edges that switched on neither engine (no figure).
+/// edges that were slow on both engines or failed on both (no figure).
 #[derive(Debug, Clone, PartialEq)]
 pub struct PairHistogram {
     pub counts:     [usize; 6],
@@ -73,15 +73,20 @@ pub struct PairHistogram {
     pub worst_seed: u64,
     pub misses:     usize,
     pub neither:    usize,
+    pub failed:     usize,
 }
 
 /// Every delay and slew pair of arc k; a share that is not a number counts as worst.
 pub fn pair_histogram(replays: &[Sample], samples: &[Sample], k: usize) -> PairHistogram {
-    let mut found = PairHistogram { counts: [0; 6], worst: 0.0, worst_seed: 0, misses: 0, neither: 0 };
+    let mut found = PairHistogram { counts: [0; 6], worst: 0.0, worst_seed: 0, misses: 0, neither: 0, failed: 0 };
     for (replay, sample) in replays.iter().zip(samples) {
         for (solver, ngspice) in [(replay.arcs[k].rise, sample.arcs[k].rise), (replay.arcs[k].fall, sample.arcs[k].fall)] {
             let Some(shares) = pair_shares(solver, ngspice) else {
-                found.neither += 1;
+                if matches!(ngspice, EdgeSample::Failed { .. }) {
+                    found.failed += 1;
+                } else {
+                    found.neither += 1;
+                }
                 continue;
             };
             for share in shares {
@@ -104,12 +109,13 @@ fn pair_report(cell: &str, label: &str, replays: &[Sample], samples: &[Sample], 
     let found = pair_histogram(replays, samples, k);
     let counts: Vec<String> = found.counts.iter().map(|c| c.to_string()).collect();
     let text = format!(
-        "pairs {cell} {label:<8} delay and slew of both edges: worst {:.3} of the bound at seed {}, histogram {} (bins {:?} and above), {} edges switched on neither engine, {}",
+        "pairs {cell} {label:<8} delay and slew of both edges: worst {:.3} of the bound at seed {}, histogram {} (bins {:?} and above), {} edges slow and {} failed on both engines, {}",
         found.worst,
         found.worst_seed,
         counts.join(" "),
         PAIR_BINS,
         found.neither,
+        found.failed,
         if found.misses == 0 { "pass".to_string() } else { format!("{} MISS", found.misses) }
     );
     (text, found.misses)
@@ -221,18 +227,15 @@ pub fn run(config: &Path, build: &Path, corner: &str, samples: u64) -> Result<()
             println!("mc {corner} {line}");
             pair_misses += misses;
         }
-        let switched = list
-            .iter()
-            .flat_map(|s| s.arcs.iter())
-            .flat_map(|a| [a.rise, a.fall])
-            .filter(|e| matches!(e, charz::montecarlo::EdgeSample::Switched(_)))
-            .count();
+        let edges: Vec<EdgeSample> = list.iter().flat_map(|s| s.arcs.iter()).flat_map(|a| [a.rise, a.fall]).collect();
+        let switched = edges.iter().filter(|e| matches!(e, EdgeSample::Switched(_))).count();
+        let failed = edges.iter().filter(|e| matches!(e, EdgeSample::Failed { .. })).count();
         println!(
-            "mc {corner} {}: {} samples, {} of {} edges switched; on {} threads ngspice took {:.1} s ({} decks simulated, {} from the cache), the draw record {:.1} s and the solver's replay {:.1} s",
+            "mc {corner} {}: {} samples, {} of {} edges switched and {failed} failed; on {} threads ngspice took {:.1} s ({} decks simulated, {} from the cache), the draw record {:.1} s and the solver's replay {:.1} s",
             cell.name,
             list.len(),
             switched,
-            2 * list.len() * points.len(),
+            edges.len(),
             timing.threads,
             timing.ngspice_seconds,
             timing.decks_simulated,
@@ -270,7 +273,7 @@ mod tests {
     use charz::transient::Edge;
 
     fn sample(seed: u64, rise: EdgeSample, fall: EdgeSample) -> Sample {
-        Sample { section: "tt_mm".into(), seed, arcs: vec![ArcSample { rise, fall, window: 1e-3 }], delvto: Default::default() }
+        Sample { section: "tt_mm".into(), seed, arcs: vec![ArcSample { rise, fall, window: 1e-3, dc: [0.0, 0.3] }], delvto: Default::default() }
     }
 
     fn switched(delay: f64) -> EdgeSample {
@@ -299,14 +302,21 @@ mod tests {
         assert_eq!(found.misses, 1);
         assert_eq!(found.counts[5], 1);
 
-        let stuck = [sample(1, EdgeSample::NotSwitched { level: 0.1 }, switched(1e-4))];
+        let stuck = [sample(1, EdgeSample::Slow { level: 0.1 }, switched(1e-4))];
         let found = pair_histogram(&stuck, &ngspice, 0);
         assert_eq!(found.misses, 2);
         assert!(found.worst.is_infinite());
 
-        let neither = [sample(1, EdgeSample::NotSwitched { level: 0.1 }, switched(1e-4))];
+        let neither = [sample(1, EdgeSample::Slow { level: 0.1 }, switched(1e-4))];
         let found = pair_histogram(&neither, &neither, 0);
-        assert_eq!((found.neither, found.misses), (1, 0));
+        assert_eq!((found.neither, found.failed, found.misses), (1, 0, 0));
+
+        // failed on both engines has no figure; failed on one only is a miss
+        let failed = [sample(1, EdgeSample::Failed { level: 0.29 }, EdgeSample::Failed { level: 0.29 })];
+        let found = pair_histogram(&failed, &failed, 0);
+        assert_eq!((found.failed, found.misses), (2, 0));
+        let found = pair_histogram(&failed, &ngspice, 0);
+        assert_eq!(found.misses, 4);
     }
 
     #[test]

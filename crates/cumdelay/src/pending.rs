@@ -24,9 +24,16 @@ pub fn read_keys(path: &Path) -> Result<Vec<String>, String> {
     Ok(keys)
 }
 
-/// Key of a cell of the specification not built yet.
-pub fn cell_key(cell: &str) -> String {
-    format!("cumdelay:cells:{cell}")
+/// signoff's own key for a cell left out of a library, under the configuration `name`.
+pub fn present_key(name: &str, full: &str, corner: &str) -> String {
+    format!("{name}:liberty:{full}/{corner}/present")
+}
+
+/// Whether a cell left out of a corner's libraries stands pending under signoff's key of
+/// any configuration.
+pub fn present_listed(keys: &[String], full: &str, corner: &str) -> bool {
+    let item = format!(":liberty:{full}/{corner}/present");
+    keys.iter().any(|key| key.split_once(':').is_some_and(|(name, _)| !name.is_empty() && key[name.len()..] == item))
 }
 
 /// Key of an IG fit that misses its bound.
@@ -78,5 +85,16 @@ mod tests {
         std::fs::write(&path, "cumdelay:cells:and2_4\n").unwrap();
         assert!(read_keys(&path).is_err());
         assert!(read_keys(&dir.join("missing")).is_err());
+    }
+
+    #[test]
+    fn a_left_out_cell_is_listed_under_signoffs_key_of_any_configuration() {
+        let full = "sky130_fd_sc_hd__maj3_1";
+        let keys = vec![present_key("cumdelay_0v30_release", full, "tt_025C_0v30")];
+        assert!(present_listed(&keys, full, "tt_025C_0v30"));
+        assert!(!present_listed(&keys, full, "tt_025C_0v25"), "another corner");
+        assert!(!present_listed(&keys, "sky130_fd_sc_hd__maj3_11", "tt_025C_0v30"), "a longer cell name");
+        assert!(!present_listed(&[format!(":liberty:{full}/tt_025C_0v30/present")], full, "tt_025C_0v30"), "no configuration");
+        assert!(!present_listed(&["cumdelay:cells:maj3_1".to_string()], full, "tt_025C_0v30"));
     }
 }

@@ -50,7 +50,7 @@ fn signoff_section(path: &Path) -> Result<String, String> {
 pub fn run(config: &Path, build: &Path, corner: &str, out: &Path, signoff: Option<&Path>) -> Result<(), String> {
     let context = Context::new(config, build, corner)?;
     let fits: Vec<EdgeFit> = load(&context.file("fit", "fits"), "fit")?;
-    let n = fits.iter().map(|f| f.n + f.non_switching).max().unwrap_or(0);
+    let n = fits.iter().map(|f| f.n).max().unwrap_or(0);
     let mut md = String::new();
     let w = &mut md;
 
@@ -98,22 +98,31 @@ pub fn run(config: &Path, build: &Path, corner: &str, out: &Path, signoff: Optio
         w,
         "Every arc is sampled at the grid point nearest a {} us input transition and {} inv_2 input loads. \
          The nominal delay is the table value there, and the typical deck is the same point rerun in the sample deck \
-         with section `{}` and a window {} times longer. The mean shift is the IG mean less the nominal delay. \
-         The skewness is that of the fitted IG, 3 sqrt(mu/lambda). A sample counts as switched when its output passes both slew thresholds inside the window. \
-         A sample that has not switched runs again with that arc's window doubled, up to {} times; one that still has not \
-         switched enters every fit as right-censored at its window, and is counted under not switched.\n",
+         with section `{}` and a window {} times longer. Each sample edge is switched when its output passes both slew \
+         thresholds inside the window. Otherwise the DC operating points of the sample at the arc's two input vectors \
+         decide. The edge is slow where both lie on the right side of their slew thresholds, and failed where one does \
+         not. A slow edge runs again with the window doubled, up to {} times, and one still slow enters every fit as \
+         right-censored at its window. A failed edge is a logic failure with no delay, counted as k of n with its 95% \
+         Clopper-Pearson interval. The shifted IG (location gamma, mean mu and shape lambda of x - gamma) is the model \
+         written to the library. Its mean gamma + mu, less the nominal delay, is the mean shift, and its skewness is \
+         3 sqrt(mu/lambda). A fit at the normal limit is a normal of skewness 0.\n",
         context.setup.corner.reference_transition * 1e6,
         context.setup.corner.reference_fanout,
         context.setup.corner.section,
         charz::montecarlo::WINDOW_FACTOR,
         charz::nominal::MAX_DOUBLINGS
     );
-    let _ = writeln!(w, "| cell | arc | output | transition | load (fF) | nominal | typical deck | mu | lambda | n | not switched | window | mean shift | IG skewness |");
-    let _ = writeln!(w, "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|");
+    let _ = writeln!(w, "| cell | arc | output | transition | load (fF) | nominal | typical deck | gamma | mu | lambda | n | slow | failed (95% interval) | window | mean shift | skewness |");
+    let _ = writeln!(w, "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|");
     for f in &fits {
+        let (gamma, mu, lambda) = match f.shifted() {
+            Some(s) if s.normal_limit => ("normal limit".to_string(), us(s.mean), format!("sd {}", us(s.sd))),
+            Some(s) => (us(s.gamma), us(s.mu), us(s.lambda)),
+            None => ("not defined".to_string(), String::new(), String::new()),
+        };
         let _ = writeln!(
             w,
-            "| {} | {} | {} | {} | {:.2} | {} | {} | {} | {} | {} | {} | {} | {:+.1}% | {:.2} |",
+            "| {} | {} | {} | {} | {:.2} | {} | {} | {gamma} | {mu} | {lambda} | {} | {} | {} | {} | {:+.1}% | {:.2} |",
             f.cell,
             f.label,
             f.output_edge,
@@ -121,40 +130,42 @@ pub fn run(config: &Path, build: &Path, corner: &str, out: &Path, signoff: Optio
             f.load * 1e15,
             us(f.nominal),
             us(f.typical),
-            us(f.mu - f.offset),
-            us(f.lambda),
             f.n,
-            f.non_switching,
+            f.slow,
+            f.failures.text(),
             us(f.window),
             100.0 * f.mean_shift(),
-            f.ig_skewness()
+            f.skewness()
         );
     }
 
     let _ = writeln!(w, "\n## 3. CDF figures\n");
-    let _ = writeln!(w, "Each fit is judged against the samples it was fitted to. The floor is the median of the same figure for the same family fitted to its own draws of the same size (parametric bootstrap, 400 replicates, fixed seed). The IG average deviation is gated at 0.05. The normal and lognormal rows are comparisons.\n");
-    let _ = writeln!(w, "| cell | arc | output | fit | average (floor) | pointwise (floor) | KS (floor) | gate |");
-    let _ = writeln!(w, "|---|---|---|---|---|---|---|---|");
+    let _ = writeln!(
+        w,
+        "Each family is fitted to the switched and slow samples and judged against the samples it was fitted to, a \
+         failed sample entering the judged CDF as its defect, (1 - k/n) F(x) against the empirical CDF over all n. \
+         The floor is the median of the same figure for the same family fitted to its own draws of the same size \
+         (parametric bootstrap, 400 replicates, fixed seed). The shifted IG's average deviation is gated at 0.05. The \
+         plain IG (location 0, the deliverable's form), the lognormal and the normal are comparisons, and a family \
+         that cannot be fitted is not defined, with the reason.\n"
+    );
+    let _ = writeln!(w, "| cell | arc | output | failed | fit | average (floor) | pointwise (floor) | KS (floor) | gate |");
+    let _ = writeln!(w, "|---|---|---|---|---|---|---|---|---|");
     for f in &fits {
-        for (family, judged) in [("IG", &f.ig), ("normal", &f.normal), ("lognormal", &f.lognormal)] {
-            let gate = match (family, f.passed) {
-                ("IG", true) => "pass",
-                ("IG", false) => "miss",
+        for (k, (family, judged, text)) in f.fits.named().into_iter().enumerate() {
+            let gate = match (k, f.passed) {
+                (0, true) => "pass",
+                (0, false) => "miss",
                 _ => "comparison",
             };
-            let _ = writeln!(
-                w,
-                "| {} | {} | {} | {family} | {:.4} ({:.4}) | {:.4} ({:.4}) | {:.4} ({:.4}) | {gate} |",
-                f.cell,
-                f.label,
-                f.output_edge,
-                judged.average,
-                judged.average_floor,
-                judged.pointwise_max,
-                judged.pointwise_floor,
-                judged.ks,
-                judged.ks_floor,
-            );
+            let figures = match judged {
+                Some(j) => format!(
+                    "{:.4} ({:.4}) | {:.4} ({:.4}) | {:.4} ({:.4})",
+                    j.average, j.average_floor, j.pointwise_max, j.pointwise_floor, j.ks, j.ks_floor
+                ),
+                None => format!("{text} | | "),
+            };
+            let _ = writeln!(w, "| {} | {} | {} | {} of {} | {family} | {figures} | {gate} |", f.cell, f.label, f.output_edge, f.failures.k, f.n);
         }
     }
     let _ = writeln!(
@@ -162,18 +173,18 @@ pub fn run(config: &Path, build: &Path, corner: &str, out: &Path, signoff: Optio
         "\nThe reference deliverable reports CDF errors under 2% for its own 45 nm model. That figure comes from another process and another sample size, so it is printed here only as a comparison and judges nothing.\n"
     );
 
-    let over: Vec<&EdgeFit> = fits.iter().filter(|f| f.ig_skewness() > SKEW_NORMAL_LIMIT).collect();
+    let over: Vec<&EdgeFit> = fits.iter().filter(|f| f.skewness() > SKEW_NORMAL_LIMIT).collect();
     let without: Vec<&str> =
         context.cells.iter().filter(|c| !context.file("stats", &c.name).exists()).map(|c| c.name.as_str()).collect();
     let lvf = if without.is_empty() {
-        "The library carries LVF early and late sigma instead, set from the IG quantiles of the solver's grid statistics.".to_string()
+        "The library carries LVF early and late sigma instead, set from the shifted IG quantiles of the solver's grid statistics.".to_string()
     } else {
         format!("LVF early and late sigma need the solver's grid statistics, which this build does not hold for {}.", without.join(", "))
     };
     let _ = writeln!(w, "## 4. Skewness against the skew-normal limit\n");
     let _ = writeln!(
         w,
-        "A skew-normal distribution cannot have a skewness above {SKEW_NORMAL_LIMIT}. {} of {} fitted edges exceed it, so LVF moment tables from these fits could not be matched by OpenSTA's skew_normal mode. {lvf}\n",
+        "A skew-normal distribution cannot have a skewness above {SKEW_NORMAL_LIMIT}. {} of {} fitted edges have a shifted IG skewness above it, so LVF moment tables from these fits could not be matched by OpenSTA's skew_normal mode. {lvf}\n",
         over.len(),
         fits.len()
     );
@@ -188,25 +199,29 @@ pub fn run(config: &Path, build: &Path, corner: &str, out: &Path, signoff: Optio
          75 and 90% quantiles and the average deviation; the deliverable's are deviations at 1, 3, 5 and 7 ns and \
          the average over 0 to 10 ns on another process. The rows are a comparison and judge nothing.\n"
     );
-    let _ = writeln!(w, "| cell | transition | arc, output | ours: pointwise at 10/25/50/75/90% | ours: average | not switched | deliverable: 1/3/5/7 ns | deliverable: average |");
-    let _ = writeln!(w, "|---|---|---|---|---|---|---|---|");
+    let _ = writeln!(w, "| cell | transition | arc, output | ours: shifted IG pointwise at 10/25/50/75/90% | ours: shifted IG average | ours: plain IG average | failed | deliverable: 1/3/5/7 ns | deliverable: average |");
+    let _ = writeln!(w, "|---|---|---|---|---|---|---|---|---|");
     for (cell, label, edge, inputs, theirs) in TABLE_4_4 {
         match fits.iter().find(|f| f.cell == cell && f.label == label && f.output_edge == edge) {
             Some(f) => {
-                let ours: Vec<String> = f.ig.pointwise.iter().map(|p| format!("{:.1}%", 100.0 * p)).collect();
+                let (pointwise, average) = match f.fits.shifted.judged() {
+                    Some(j) => (
+                        j.pointwise.iter().map(|p| format!("{:.1}%", 100.0 * p)).collect::<Vec<_>>().join(" / "),
+                        format!("{:.1}%", 100.0 * j.average),
+                    ),
+                    None => (f.fits.shifted.average_text(), String::new()),
+                };
+                let plain = f.fits.plain.judged().map_or(f.fits.plain.average_text(), |j| format!("{:.1}%", 100.0 * j.average));
                 let _ = writeln!(
                     w,
-                    "| {cell} | {inputs} | {label}, {edge} | {} | {:.1}% | {} of {} | {} | {} |",
-                    ours.join(" / "),
-                    100.0 * f.ig.average,
-                    f.non_switching,
-                    f.n + f.non_switching,
+                    "| {cell} | {inputs} | {label}, {edge} | {pointwise} | {average} | {plain} | {} | {} | {} |",
+                    f.failures.text(),
                     theirs[..4].join(" / "),
                     theirs[4]
                 );
             }
             None => {
-                let _ = writeln!(w, "| {cell} | {inputs} | {label}, {edge} | not run | | | {} | {} |", theirs[..4].join(" / "), theirs[4]);
+                let _ = writeln!(w, "| {cell} | {inputs} | {label}, {edge} | not run | | | | {} | {} |", theirs[..4].join(" / "), theirs[4]);
             }
         }
     }

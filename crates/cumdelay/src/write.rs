@@ -4,12 +4,15 @@
 
 use crate::char::CellChar;
 use crate::context::{load, Context};
-use crate::fit::{EdgeFit, Judged};
+use crate::fit::{EdgeFit, FourFits, Judged};
 use crate::mc::McCell;
-use crate::pending::{arc_key, cell_key, grid_key, ig_key, large_key, lvf_key, mean_key, read_keys, second_key};
+use crate::pending::{arc_key, grid_key, ig_key, large_key, mean_key, present_key, present_listed, read_keys, second_key};
 use charz::nominal::{max_capacitance, ArcTable, QUANTITIES};
-use crate::gridstats::{ArcStats, CellStats, EdgeStats, PointStats, QUANTILE};
-use liberty::{Arc, Cell, Corner, Figures, IgArc, IgFile, IgGrid, InputPin, Leakage, LeftOut, Library, Lvf, OutputPin, SolverFit, Table};
+use crate::gridstats::{ArcStats, CellStats, EdgeStats, PointFigures, PointStats, QUANTILE};
+use liberty::{
+    Arc, Cell, Corner, EngineFit, Failures, Family, Figures, GridFigures, IgArc, IgFile, IgGrid, InputPin, Leakage, LeftOut,
+    Library, Lognormal, Lvf, Normal, OutputPin, PlainIg, ShiftedIg, Table,
+};
 use std::path::Path;
 
 fn table(arc: &ArcTable, k: usize) -> Table {
@@ -17,8 +20,11 @@ fn table(arc: &ArcTable, k: usize) -> Table {
 }
 
 /// LVF tables of one arc from the solver's statistics at its grid points: nominal minus and
-/// plus QUANTILE sigma are the IG quantiles at Phi(-3) and Phi(3), and the mean shift is the
-/// IG mean less the nominal value. A negative sigma is an error naming the point.
+/// plus QUANTILE sigma are the shifted IG's quantiles at Phi(-3) and Phi(3), and the mean
+/// shift is its mean less the nominal value. A sigma cannot be negative, so where the
+/// nominal value lies beyond a quantile it is written as zero, provided the nominal value is
+/// within the LVF check's relative bound of that quantile; further out is an error naming
+/// the point.
 pub fn lvf_tables(arc: &ArcTable, stats: &ArcStats) -> Result<Lvf, String> {
     let points = nominal_points(arc, stats)?;
     let grid = |value: &dyn Fn(usize, usize) -> f64| -> Table {
@@ -28,6 +34,7 @@ pub fn lvf_tables(arc: &ArcTable, stats: &ArcStats) -> Result<Lvf, String> {
             values:  (0..arc.transitions.len()).map(|i| (0..arc.loads.len()).map(|j| value(i, j)).collect()).collect(),
         }
     };
+    let bound = crate::lvfcheck::RELATIVE_ERROR_BOUND;
     let mut early = Vec::new();
     let mut late = Vec::new();
     let mut shift = Vec::new();
@@ -40,26 +47,28 @@ pub fn lvf_tables(arc: &ArcTable, stats: &ArcStats) -> Result<Lvf, String> {
             if k < 2 {
                 (edge.early, edge.late, edge.mean())
             } else {
-                (edge.slew_early, edge.slew_late, edge.slew_mu)
+                (edge.slew_early, edge.slew_late, edge.slew.mean)
             }
         };
         for i in 0..arc.transitions.len() {
             for j in 0..arc.loads.len() {
                 let (low, high, _) = at(i, j);
-                if !(low <= nominal[i][j] && nominal[i][j] <= high) {
+                let value = nominal[i][j];
+                let below = low - value <= bound * low.abs();
+                let above = value - high <= bound * high.abs();
+                if !(below && above) {
                     return Err(format!(
-                        "{} {}: the nominal value {:e} s at {:e} s, {:e} F lies outside the IG quantiles {low:e} .. {high:e} s",
+                        "{} {}: the nominal value {value:e} s at {:e} s, {:e} F lies outside the shifted IG quantiles {low:e} .. {high:e} s by more than {bound} of them",
                         arc.label,
                         QUANTITIES[k],
-                        nominal[i][j],
                         arc.transitions[i],
                         arc.loads[j]
                     ));
                 }
             }
         }
-        early.push(grid(&|i, j| (nominal[i][j] - at(i, j).0) / QUANTILE));
-        late.push(grid(&|i, j| (at(i, j).1 - nominal[i][j]) / QUANTILE));
+        early.push(grid(&|i, j| ((nominal[i][j] - at(i, j).0) / QUANTILE).max(0.0)));
+        late.push(grid(&|i, j| ((at(i, j).1 - nominal[i][j]) / QUANTILE).max(0.0)));
         shift.push(grid(&|i, j| at(i, j).2 - nominal[i][j]));
     }
     let four = |v: Vec<Table>| -> [Table; 4] { v.try_into().expect("four tables") };
@@ -133,7 +142,44 @@ fn figures(judged: &Judged) -> Figures {
     }
 }
 
+fn family<P, Q>(fit: &crate::fit::Family<P>, parameters: impl Fn(&P) -> Q) -> Family<Q> {
+    match fit {
+        crate::fit::Family::Fitted { parameters: p, judged } => Family::Fitted { parameters: parameters(p), figures: figures(judged) },
+        crate::fit::Family::NotDefined { reason } => Family::NotDefined { reason: reason.clone() },
+    }
+}
+
+fn failures(found: &crate::fit::Failures) -> Failures {
+    Failures { k: found.k as u64, n: found.n as u64, low: found.low, high: found.high }
+}
+
+fn engine_fit(engine: &str, n: usize, switched: usize, slow: usize, found: &crate::fit::Failures, fits: &FourFits) -> EngineFit {
+    EngineFit {
+        engine:         engine.to_string(),
+        judged_against: "ngspice".to_string(),
+        n:              n as u64,
+        switched:       switched as u64,
+        slow:           slow as u64,
+        failures:       failures(found),
+        shifted_ig:     family(&fits.shifted, |p| ShiftedIg {
+            gamma:        p.gamma,
+            mu:           p.mu,
+            lambda:       p.lambda,
+            normal_limit: p.normal_limit,
+            mean:         p.mean,
+            sd:           p.sd,
+        }),
+        plain_ig:       family(&fits.plain, |p| PlainIg { mu: p.mu, lambda: p.lambda }),
+        lognormal:      family(&fits.lognormal, |p| Lognormal { mu_log: p.mu_log, sigma_log: p.sigma_log }),
+        normal:         family(&fits.normal, |p| Normal { mean: p.mean, sd: p.sd }),
+    }
+}
+
 fn ig_arc(fit: &EdgeFit) -> IgArc {
+    let mut fits = vec![engine_fit("ngspice", fit.n, fit.switched, fit.slow, &fit.failures, &fit.fits)];
+    if let Some(second) = &fit.second {
+        fits.push(engine_fit("solver", second.n, second.switched, second.slow, &second.failures, &second.fits));
+    }
     IgArc {
         cell:             fit.cell.clone(),
         related_pin:      fit.pin.clone(),
@@ -143,41 +189,22 @@ fn ig_arc(fit: &EdgeFit) -> IgArc {
         input_transition: fit.transition,
         load:             fit.load,
         nominal_delay:    fit.nominal,
-        n:                fit.n as u64,
-        non_switching:    fit.non_switching as u64,
         window:           fit.window,
-        offset:           fit.offset,
-        mu:               fit.mu,
-        lambda:           fit.lambda,
-        normal_mean:      fit.normal_mean,
-        normal_sd:        fit.normal_sd,
-        lognormal_mu:     fit.lognormal_mu,
-        lognormal_sigma:  fit.lognormal_sigma,
-        ig:               figures(&fit.ig),
-        normal:           figures(&fit.normal),
-        lognormal:        figures(&fit.lognormal),
-        solver:           fit.second.as_ref().map(|second| SolverFit {
-            n:             second.n as u64,
-            non_switching: second.non_switching as u64,
-            offset:        second.offset,
-            mu:            second.mu,
-            lambda:        second.lambda,
-            ig:            figures(&second.ig),
-            normal:        figures(&second.normal),
-            lognormal:     figures(&second.lognormal),
-        }),
+        fits,
     }
 }
 
-/// The grid points whose IG average deviation from their own samples passes the bound, as
-/// a count and the worst; none when every point passes.
+/// The grid points whose shifted IG average deviation from their own samples misses the
+/// bound (a figure that is not a number misses), as a count and the worst; none when every
+/// point passes.
 pub fn grid_misses(grid: &IgGrid) -> Option<String> {
     let misses: Vec<(f64, usize, usize)> = grid
+        .shifted_ig
         .average
         .iter()
         .enumerate()
-        .flat_map(|(i, row)| row.iter().enumerate().map(move |(j, &average)| (average, i, j)))
-        .filter(|(average, _, _)| !stats::average_passes(*average))
+        .flat_map(|(i, row)| row.iter().enumerate().map(move |(j, average)| (average.unwrap_or(f64::NAN), i, j)))
+        .filter(|(average, _, _)| !(average.is_finite() && stats::average_passes(*average)))
         .collect();
     let averages: Vec<f64> = misses.iter().map(|m| m.0).collect();
     stats::worst_index(&averages).map(|k| {
@@ -193,7 +220,7 @@ pub fn grid_misses(grid: &IgGrid) -> Option<String> {
     })
 }
 
-/// The solver's IG at every nominal grid point of one arc and output edge.
+/// The solver's shifted IG at every nominal grid point of one arc and output edge.
 fn ig_grid(cell: &str, arc: &ArcTable, stats: &ArcStats, rise: bool) -> Result<IgGrid, String> {
     let points: Vec<Vec<&EdgeStats>> = nominal_points(arc, stats)?
         .into_iter()
@@ -205,32 +232,45 @@ fn ig_grid(cell: &str, arc: &ArcTable, stats: &ArcStats, rise: bool) -> Result<I
     let counts = |value: &dyn Fn(&EdgeStats) -> usize| -> Vec<Vec<u64>> {
         points.iter().map(|row| row.iter().map(|e| value(e) as u64).collect()).collect()
     };
+    let family = |pick: &dyn Fn(&EdgeStats) -> Option<PointFigures>| -> GridFigures {
+        let of = |value: &dyn Fn(&PointFigures) -> f64| -> Vec<Vec<Option<f64>>> {
+            points.iter().map(|row| row.iter().map(|e| pick(e).map(|f| value(&f))).collect()).collect()
+        };
+        GridFigures { average: of(&|f| f.average), pointwise_max: of(&|f| f.pointwise_max), ks: of(&|f| f.ks) }
+    };
     Ok(IgGrid {
-        cell:          cell.to_string(),
-        related_pin:   arc.pin.clone(),
-        output:        arc.output.clone(),
-        when:          arc.when.clone(),
-        output_edge:   if rise { "rise" } else { "fall" }.to_string(),
-        engine:        "solver".to_string(),
-        index_1:       arc.transitions.clone(),
-        index_2:       arc.loads.clone(),
-        n:             counts(&|e| e.n),
-        non_switching: counts(&|e| e.non_switching),
-        offset:        table(&|e| e.offset),
-        mu:            table(&|e| e.mu),
-        lambda:        table(&|e| e.lambda),
-        average:       table(&|e| e.average),
-        pointwise_max: table(&|e| e.pointwise_max),
-        ks:            table(&|e| e.ks),
+        cell:         cell.to_string(),
+        related_pin:  arc.pin.clone(),
+        output:       arc.output.clone(),
+        when:         arc.when.clone(),
+        output_edge:  if rise { "rise" } else { "fall" }.to_string(),
+        engine:       "solver".to_string(),
+        index_1:      arc.transitions.clone(),
+        index_2:      arc.loads.clone(),
+        n:            counts(&|e| e.n),
+        slow:         counts(&|e| e.slow),
+        failed:       counts(&|e| e.failed),
+        gamma:        table(&|e| e.delay.gamma),
+        mu:           table(&|e| e.delay.mu),
+        lambda:       table(&|e| e.delay.lambda),
+        normal_limit: points.iter().map(|row| row.iter().map(|e| e.delay.normal_limit).collect()).collect(),
+        mean:         table(&|e| e.delay.mean),
+        sd:           table(&|e| e.delay.sd),
+        shifted_ig:   family(&|e| e.figures.shifted),
+        plain_ig:     family(&|e| e.figures.plain),
+        lognormal:    family(&|e| e.figures.lognormal),
+        normal:       family(&|e| e.figures.normal),
     })
 }
 
-/// The IG file: fits within the bound, the rest listed with their figure, and the solver's
-/// grid of every arc in the library; returns the run too.
+/// The IG file: fits within the bound of the cells in the library, the rest listed with
+/// their reason and figure, and the solver's grid of every arc in the library; returns the
+/// run too.
 fn ig_file(
     context: &Context,
     corner: &Corner,
     grid: Vec<IgGrid>,
+    cells_left_out: &[(String, String)],
     pending: &[String],
     unlisted: &mut Vec<String>,
 ) -> Result<(String, String), String> {
@@ -251,27 +291,32 @@ fn ig_file(
         let second = fit.second.as_ref().ok_or(format!("{} {} {}: no second fit on the solver's replays", fit.cell, fit.label, fit.output_edge))?;
         if !second.passed {
             let key = second_key(&fit.cell, &fit.label, &fit.output_edge);
-            println!("lib {}: second fit misses {key}, average deviation {:.4}", corner.name, second.ig.average);
+            println!("lib {}: second fit misses {key}, average deviation {}", corner.name, second.fits.shifted.average_text());
             if !pending.contains(&key) {
                 unlisted.push(key);
             }
         }
-        if fit.passed {
+        let average = fit.fits.shifted.judged().map(|j| j.average);
+        let reason = if let Some((_, why)) = cells_left_out.iter().find(|(cell, _)| *cell == fit.cell) {
+            format!("the cell is left out of the library: {why}")
+        } else if fit.passed {
             arcs.push(ig_arc(fit));
             continue;
-        }
-        let key = ig_key(&fit.cell, &fit.label, &fit.output_edge);
-        println!("lib {}: IG fit left out {key}, average deviation {:.4}", corner.name, fit.ig.average);
-        if !pending.contains(&key) {
-            unlisted.push(key);
-        }
+        } else {
+            let key = ig_key(&fit.cell, &fit.label, &fit.output_edge);
+            println!("lib {}: shifted IG fit left out {key}, average deviation {}", corner.name, fit.fits.shifted.average_text());
+            if !pending.contains(&key) {
+                unlisted.push(key);
+            }
+            format!("shifted IG average CDF deviation above {}: {}", stats::AVERAGE_DEVIATION_BOUND, fit.fits.shifted.average_text())
+        };
         left_out.push(LeftOut {
             cell:        fit.cell.clone(),
             related_pin: fit.pin.clone(),
             output:      fit.output.clone(),
             output_edge: fit.output_edge.clone(),
-            reason:      format!("IG average CDF deviation above {}", stats::AVERAGE_DEVIATION_BOUND),
-            average:     fit.ig.average,
+            reason,
+            average,
         });
     }
     let ig = IgFile {
@@ -344,12 +389,63 @@ fn cell_model(
     }))
 }
 
+// ---------------------------------------------------------------------------
+// Cells left out
+// ---------------------------------------------------------------------------
+
+/// Every edge of a cell with a failed sample at the corner, in any sample set the project
+/// ran (the ngspice samples, the solver's replays of them, the grid statistics and the large
+/// set), one line each with k of n and its interval.
+pub fn cell_failures(fits: &[EdgeFit], stats: Option<&CellStats>, cell: &str) -> Vec<String> {
+    let mut lines = Vec::new();
+    for fit in fits.iter().filter(|f| f.cell == cell) {
+        let name = format!("{} {}", fit.label, fit.output_edge);
+        if fit.failures.k > 0 {
+            lines.push(format!("{name}: ngspice {}", fit.failures.text()));
+        }
+        if let Some(second) = fit.second.as_ref().filter(|s| s.failures.k > 0) {
+            lines.push(format!("{name}: solver replay {}", second.failures.text()));
+        }
+    }
+    if let Some(stats) = stats {
+        for set in &stats.large {
+            for (edge, fit) in [("rise", &set.rise), ("fall", &set.fall)] {
+                if fit.failures.k > 0 {
+                    lines.push(format!("{} {edge}: solver large set {}", set.label, fit.failures.text()));
+                }
+            }
+        }
+        for arc in &stats.arcs {
+            for (edge, rise) in [("rise", true), ("fall", false)] {
+                let failed = arc.points.iter().flatten().map(|p| if rise { &p.rise } else { &p.fall }).filter(|e| e.failed > 0);
+                if let Some(worst) = failed.max_by_key(|e| e.failed) {
+                    lines.push(format!("{} {edge}: solver grid, at worst {} of {} at a point", arc.label, worst.failed, worst.n));
+                }
+            }
+        }
+    }
+    lines
+}
+
+/// Keeps a cell left out of a library with its reason, and names its row if none is pending.
+fn leave_out(corner: &str, full: &str, cell: &str, reason: String, pending: &[String], left: &mut Vec<(String, String)>, unlisted: &mut Vec<String>) {
+    let key = present_key("NAME", full, corner);
+    println!("lib {corner}: {cell} left out ({key}): {reason}");
+    if !present_listed(pending, full, corner) {
+        unlisted.push(key);
+    }
+    left.push((cell.to_string(), reason));
+}
+
+// ---------------------------------------------------------------------------
+// Nominal library
+// ---------------------------------------------------------------------------
+
 /// Writes the nominal library and IG file; OpenSTA's early and late delays are then checked
-/// against the IG quantiles, and an arc that misses is written again without LVF and must
-/// be pending.
+/// against the shifted IG's quantiles, and a cell with an arc that misses is left out, as a
+/// group without sigma tables would be timed at a sigma of zero, and must be pending.
 pub fn run(config: &Path, build: &Path, corner: &str) -> Result<(), String> {
     let context = Context::new(config, build, corner)?;
-    let pending = read_keys(Path::new("signoff/pending"))?;
     let (path, mut unlisted) = write_nominal(&context, &[])?;
     if context.setup.corner.monte_carlo {
         let check = crate::lvfcheck::check_library(&context, &path, Path::new(crate::lvfcheck::SCRIPT))?;
@@ -357,22 +453,15 @@ pub fn run(config: &Path, build: &Path, corner: &str) -> Result<(), String> {
         let mut missed: Vec<(String, String)> = Vec::new();
         for edge in check.edges.iter().filter(|e| !e.passed) {
             println!(
-                "lib {corner}: LVF check misses {} {} {}: OpenSTA early {:e} s, late {:e} s against IG {:e} s, {:e} s",
+                "lib {corner}: LVF check misses {} {} {}: OpenSTA early {:e} s, late {:e} s against the shifted IG's {:e} s, {:e} s",
                 edge.cell, edge.label, edge.edge, edge.sta_early, edge.sta_late, edge.ig_early, edge.ig_late
             );
-            let arc = (edge.cell.clone(), edge.label.clone());
-            if !missed.contains(&arc) {
-                missed.push(arc);
+            if !missed.iter().any(|(cell, _)| *cell == edge.cell) {
+                missed.push((edge.cell.clone(), format!("OpenSTA's LVF delays of {} {} miss the shifted IG's quantiles", edge.label, edge.edge)));
             }
         }
         if !missed.is_empty() {
             unlisted = write_nominal(&context, &missed)?.1;
-            for (cell, label) in &missed {
-                let key = lvf_key(&context.library_name(), cell, label);
-                if !pending.contains(&key) && !unlisted.contains(&key) {
-                    unlisted.push(key);
-                }
-            }
         }
     }
     if !unlisted.is_empty() {
@@ -381,100 +470,119 @@ pub fn run(config: &Path, build: &Path, corner: &str) -> Result<(), String> {
     Ok(())
 }
 
-/// The nominal library and IG file, with LVF for every arc but those in `without_lvf`
-/// (cell, label); returns the library's path and the keys left out but not pending.
-fn write_nominal(context: &Context, without_lvf: &[(String, String)]) -> Result<(std::path::PathBuf, Vec<String>), String> {
+/// Where one cell of the nominal library goes: written, with the solver's grid of every arc
+/// and the pending keys its misses need, or left out with the reason.
+pub enum Placement {
+    Written { cell: Cell, grid: Vec<IgGrid>, keys: Vec<String> },
+    LeftOut(String),
+}
+
+/// One cell of the nominal library. Arcs whose midpoints miss stay out and need their key.
+/// With Monte Carlo, the cell is left out where it failed a sample, has no grid statistics,
+/// or has an arc whose LVF tables cannot be formed, so that every timing group written
+/// carries its sigma tables; grid and large-set misses keep the cell and need their keys.
+pub fn place_cell(
+    library: &str,
+    monte_carlo: bool,
+    spec: &charz::Cell,
+    char: &CellChar,
+    fits: &[EdgeFit],
+    stats: Option<&CellStats>,
+) -> Result<Placement, String> {
+    let mut keys = Vec::new();
+    let mut kept = Vec::new();
+    for arc in &char.arcs {
+        if arc.passed() {
+            kept.push(arc);
+        } else {
+            println!("lib: left out {}, worst midpoint {:.2}%", arc_key(library, &char.cell, &arc.label), 100.0 * arc.worst.error);
+            keys.push(arc_key(library, &char.cell, &arc.label));
+        }
+    }
+
+    let mut lvf = LvfByLabel::new();
+    let mut grid = Vec::new();
+    if monte_carlo {
+        let failed = cell_failures(fits, stats, &spec.name);
+        if !failed.is_empty() {
+            return Ok(Placement::LeftOut(format!("failed samples on {} edges: {}", failed.len(), failed.join("; "))));
+        }
+        let Some(stats) = stats else {
+            return Ok(Placement::LeftOut("no grid statistics, so no LVF".to_string()));
+        };
+        if stats.large.len() != char.arcs.len() {
+            return Err(format!("{}: the statistics hold {} large sets for {} arcs", spec.name, stats.large.len(), char.arcs.len()));
+        }
+        for set in &stats.large {
+            for (edge, fit) in [("rise", &set.rise), ("fall", &set.fall)] {
+                if !fit.passed {
+                    let key = large_key(&char.cell, &set.label, edge);
+                    println!("lib: shifted IG on {} solver draws misses {key}, average {}", fit.n, fit.own.shifted.average_text());
+                    keys.push(key);
+                }
+            }
+        }
+        let mut no_lvf = Vec::new();
+        for arc in &kept {
+            let Some(found) = stats.arcs.iter().find(|s| s.label == arc.label) else {
+                return Err(format!("{}: the statistics hold no arc {}", spec.name, arc.label));
+            };
+            for rise in [true, false] {
+                let edge = ig_grid(&char.full, arc, found, rise)?;
+                if let Some(miss) = grid_misses(&edge) {
+                    let key = grid_key(&char.cell, &arc.label, &edge.output_edge);
+                    println!("lib: shifted IG misses at grid points {key}: {miss}");
+                    keys.push(key);
+                }
+                grid.push(edge);
+            }
+            match lvf_tables(arc, found) {
+                Ok(tables) => {
+                    lvf.insert(arc.label.clone(), tables);
+                }
+                Err(e) => no_lvf.push(e),
+            }
+        }
+        if !no_lvf.is_empty() {
+            return Ok(Placement::LeftOut(format!("no LVF tables: {}", no_lvf.join("; "))));
+        }
+    }
+    match cell_model(spec, char, &kept, &kept, &lvf)? {
+        Some(cell) => Ok(Placement::Written { cell, grid, keys }),
+        None => Ok(Placement::LeftOut("every arc misses the midpoint rule".to_string())),
+    }
+}
+
+/// The nominal library and IG file without the cells of `leave` (cell, reason); returns the
+/// library's path and the keys left out but not pending.
+fn write_nominal(context: &Context, leave: &[(String, String)]) -> Result<(std::path::PathBuf, Vec<String>), String> {
     let setup   = &context.setup;
     let corner  = context.corner_name();
     let build   = &context.build;
     let name    = context.library_name();
     let pending = read_keys(Path::new("signoff/pending"))?;
+    let fits: Vec<EdgeFit> = if setup.corner.monte_carlo { load(&context.file("fit", "fits"), "fit")? } else { Vec::new() };
     let mut unlisted = Vec::new();
     let mut cells = Vec::new();
     let mut grid = Vec::new();
+    let mut left = Vec::new();
 
     for spec in &context.cells {
         let char: CellChar = load(&context.file("char", &spec.name), "char")?;
-
-        // arcs whose midpoints miss stay out of the library and must be pending
-        let mut kept = Vec::new();
-        for arc in &char.arcs {
-            if arc.passed() {
-                kept.push(arc);
-            } else {
-                let key = arc_key(&name, &char.cell, &arc.label);
-                println!("lib {corner}: left out {key}, worst midpoint {:.2}%", 100.0 * arc.worst.error);
-                if !pending.contains(&key) {
-                    unlisted.push(key);
-                }
-            }
-        }
-        if kept.is_empty() {
+        if let Some((_, reason)) = leave.iter().find(|(cell, _)| *cell == spec.name) {
+            leave_out(corner, &char.full, &spec.name, reason.clone(), &pending, &mut left, &mut unlisted);
             continue;
         }
-
-        // LVF from the solver's grid statistics; an arc whose tables cannot be formed is
-        // left out of LVF and must be pending
-        let mut lvf = LvfByLabel::new();
         let stats_path = context.file("stats", &spec.name);
-        if setup.corner.monte_carlo && !stats_path.exists() {
-            // a cell the grid statistics have not reached is written without LVF, and only
-            // while it stands pending as a cell not built yet
-            let key = cell_key(&spec.name);
-            println!("lib {corner}: {} has no grid statistics, so no LVF ({key})", spec.name);
-            if !pending.contains(&key) {
-                unlisted.push(key);
+        let stats: Option<CellStats> =
+            if setup.corner.monte_carlo && stats_path.exists() { Some(load(&stats_path, "stats")?) } else { None };
+        match place_cell(&name, setup.corner.monte_carlo, spec, &char, &fits, stats.as_ref())? {
+            Placement::Written { cell, grid: edges, keys } => {
+                cells.push(cell);
+                grid.extend(edges);
+                unlisted.extend(keys.into_iter().filter(|key| !pending.contains(key)));
             }
-        } else if setup.corner.monte_carlo {
-            let stats: CellStats = load(&stats_path, "stats")?;
-            if stats.large.len() != char.arcs.len() {
-                return Err(format!("{}: the statistics hold {} large sets for {} arcs", spec.name, stats.large.len(), char.arcs.len()));
-            }
-            for set in &stats.large {
-                for (edge, fit) in [("rise", &set.rise), ("fall", &set.fall)] {
-                    if !fit.passed {
-                        let key = large_key(&char.cell, &set.label, edge);
-                        println!("lib {corner}: IG on {} solver draws misses {key}, average {:.4}", fit.n, fit.own.average);
-                        if !pending.contains(&key) {
-                            unlisted.push(key);
-                        }
-                    }
-                }
-            }
-            for arc in &kept {
-                let Some(found) = stats.arcs.iter().find(|s| s.label == arc.label) else {
-                    return Err(format!("{}: the statistics hold no arc {}", spec.name, arc.label));
-                };
-                for rise in [true, false] {
-                    let edge = ig_grid(&char.full, arc, found, rise)?;
-                    if let Some(miss) = grid_misses(&edge) {
-                        let key = grid_key(&char.cell, &arc.label, &edge.output_edge);
-                        println!("lib {corner}: IG misses at grid points {key}: {miss}");
-                        if !pending.contains(&key) {
-                            unlisted.push(key);
-                        }
-                    }
-                    grid.push(edge);
-                }
-                if without_lvf.contains(&(spec.name.clone(), arc.label.clone())) {
-                    continue;
-                }
-                match lvf_tables(arc, found) {
-                    Ok(tables) => {
-                        lvf.insert(arc.label.clone(), tables);
-                    }
-                    Err(e) => {
-                        let key = lvf_key(&name, &char.cell, &arc.label);
-                        println!("lib {corner}: LVF left out {key}: {e}");
-                        if !pending.contains(&key) {
-                            unlisted.push(key);
-                        }
-                    }
-                }
-            }
-        }
-        if let Some(cell) = cell_model(spec, &char, &kept, &kept, &lvf)? {
-            cells.push(cell);
+            Placement::LeftOut(reason) => leave_out(corner, &char.full, &spec.name, reason, &pending, &mut left, &mut unlisted),
         }
     }
 
@@ -485,7 +593,7 @@ fn write_nominal(context: &Context, without_lvf: &[(String, String)]) -> Result<
         process: 1.0,
     };
     let (run, ig_text) = if setup.corner.monte_carlo {
-        let (run, text) = ig_file(context, &corner_model, grid, &pending, &mut unlisted)?;
+        let (run, text) = ig_file(context, &corner_model, grid, &left, &pending, &mut unlisted)?;
         (run, Some(text))
     } else {
         (format!("cumdelay flow --corner {corner}"), None)
@@ -504,6 +612,13 @@ fn write_nominal(context: &Context, without_lvf: &[(String, String)]) -> Result<
         cells,
     };
     let text = liberty::write_library(&library, &context.header).map_err(|e| e.to_string())?;
+
+    // every delay table of a library with LVF has its sigma, or the library is not written
+    let written = liberty::parse_str(&text).map_err(|e| e.to_string())?;
+    let missing = liberty::missing_sigma(&written);
+    if !missing.is_empty() {
+        return Err(format!("{name}: timing groups without sigma tables: {}", missing.join("; ")));
+    }
 
     let folder = build.join("lib");
     let lib_path = folder.join(format!("{name}.lib"));
@@ -528,10 +643,10 @@ pub fn mean_library_name(context: &Context) -> String {
     format!("{}_mean", context.library_name())
 }
 
-/// Writes the mean library: the solver's sample means over one seed list at every point of
-/// each arc's mean grid. An arc is left out when a sample at one of its points did not
-/// switch (that point has no mean), when its mean grid misses the midpoint rule, or when it
-/// is named in `left_out` with the reason given there; every arc left out must be pending.
+/// Writes the mean library: the solver's shifted IG means over one seed list at every point
+/// of each arc's mean grid. An arc is left out when a sample at one of its points was slow,
+/// when its mean grid misses the midpoint rule, or when it is named in `left_out` with the
+/// reason given there; every arc left out must be pending.
 pub fn write_mean(context: &Context, left_out: &[(String, String, String)]) -> Result<std::path::PathBuf, String> {
     let setup    = &context.setup;
     let corner   = context.corner_name().to_string();
@@ -541,19 +656,29 @@ pub fn write_mean(context: &Context, left_out: &[(String, String, String)]) -> R
     let mut cells    = Vec::new();
     let mut seeds: Option<Vec<u64>> = None;
 
+    let fits: Vec<EdgeFit> = load(&context.file("fit", "fits"), "fit")?;
     for spec in &context.cells {
         let char: CellChar = load(&context.file("char", &spec.name), "char")?;
         let stats_path = context.file("stats", &spec.name);
-        if !stats_path.exists() {
-            // as in the nominal library, only a cell pending as not built may lack them
-            let key = cell_key(&spec.name);
-            println!("mean {corner}: {} has no grid statistics, so it is left out ({key})", spec.name);
-            if !pending.contains(&key) {
+
+        // as in the nominal library: a cell with a failed sample or without grid statistics
+        // is left out, and stands pending under signoff's key for a missing cell
+        let stats: Option<CellStats> = if stats_path.exists() { Some(load(&stats_path, "stats")?) } else { None };
+        let failed = cell_failures(&fits, stats.as_ref(), &spec.name);
+        let reason = match &stats {
+            _ if !failed.is_empty() => Some(format!("failed samples on {} edges", failed.len())),
+            None => Some("no grid statistics".to_string()),
+            Some(_) => None,
+        };
+        if let Some(reason) = reason {
+            let key = present_key("NAME", &char.full, &corner);
+            println!("mean {corner}: {} left out ({key}): {reason}", spec.name);
+            if !present_listed(&pending, &char.full, &corner) {
                 unlisted.push(key);
             }
             continue;
         }
-        let stats: CellStats = load(&stats_path, "stats")?;
+        let stats = stats.expect("statistics");
         match &seeds {
             None => seeds = Some(stats.seeds.clone()),
             Some(list) if *list != stats.seeds => {
@@ -575,10 +700,10 @@ pub fn write_mean(context: &Context, left_out: &[(String, String, String)]) -> R
                 .iter()
                 .find(|s| s.label == arc.label)
                 .ok_or(format!("{}: the statistics hold no arc {}", spec.name, arc.label))?;
-            let unswitched: usize = found.points.iter().flatten().filter(|p| p.rise.non_switching + p.fall.non_switching > 0).count();
+            let unswitched: usize = found.points.iter().flatten().filter(|p| p.rise.slow + p.fall.slow > 0).count();
             let named = left_out.iter().find(|(cell, label, _)| *cell == spec.name && *label == arc.label);
             let reason = if unswitched > 0 {
-                Some(format!("{unswitched} points where a sample did not switch, so they have no mean"))
+                Some(format!("{unswitched} points where a sample was slow, so the mean there rests on the fitted tail"))
             } else if !found.mean.passed() {
                 Some(format!("{} midpoints miss the midpoint rule on the mean surface, worst {:.2}%", found.mean.misses.len(), 100.0 * found.mean.worst.error))
             } else {
@@ -723,31 +848,37 @@ mod tests {
         0.5 * (low + high)
     }
 
-    fn edge(mu: f64, lambda: f64, offset: f64) -> EdgeStats {
-        let q = |p: f64| stats::ig_quantile(p, mu, lambda).unwrap() - offset;
-        EdgeStats {
-            n: 50,
-            non_switching: 0,
-            mean_delay: Some(mu - offset),
-            mean_slew: Some(2.0 * mu),
-            offset,
+    /// Statistics of a shifted IG of location gamma, its quantiles from stats::ig_quantile.
+    fn edge(mu: f64, lambda: f64, gamma: f64) -> EdgeStats {
+        let q = |p: f64| gamma + stats::ig_quantile(p, mu, lambda).unwrap();
+        let shifted = |gamma: f64, mu: f64, lambda: f64| crate::fit::Shifted {
+            gamma,
             mu,
             lambda,
-            average: 0.02,
-            pointwise_max: 0.04,
-            ks: 0.08,
-            early: q(crate::gridstats::LOW_TAIL),
-            late: q(1.0 - crate::gridstats::LOW_TAIL),
-            slew_mu: 2.0 * mu,
-            slew_lambda: 4.0 * lambda,
+            normal_limit: false,
+            mean: gamma + mu,
+            sd: (mu * mu * mu / lambda).sqrt(),
+        };
+        let figures = crate::gridstats::PointFigures { average: 0.02, pointwise_max: 0.04, ks: 0.08 };
+        EdgeStats {
+            n:          50,
+            slow:       0,
+            failed:     0,
+            mean_delay: Some(gamma + mu),
+            mean_slew:  Some(2.0 * mu),
+            delay:      shifted(gamma, mu, lambda),
+            figures:    crate::gridstats::FamilyFigures { shifted: Some(figures), plain: None, lognormal: None, normal: Some(figures) },
+            early:      q(crate::gridstats::LOW_TAIL),
+            late:       q(1.0 - crate::gridstats::LOW_TAIL),
+            slew:       shifted(0.0, 2.0 * mu, 4.0 * lambda),
             slew_early: stats::ig_quantile(crate::gridstats::LOW_TAIL, 2.0 * mu, 4.0 * lambda).unwrap(),
-            slew_late: stats::ig_quantile(1.0 - crate::gridstats::LOW_TAIL, 2.0 * mu, 4.0 * lambda).unwrap(),
+            slew_late:  stats::ig_quantile(1.0 - crate::gridstats::LOW_TAIL, 2.0 * mu, 4.0 * lambda).unwrap(),
         }
     }
 
     /// A 2 x 2 arc whose four corners all differ, its nominal delays 0.9 of each IG mean, and
-    /// a fall edge whose samples straddle zero so that its fit carries an offset.
-    fn arc_and_stats() -> (ArcTable, ArcStats) {
+    /// a fall edge whose location lies before the delay origin.
+    pub(super) fn arc_and_stats() -> (ArcTable, ArcStats) {
         let mut arc = table("A", "B", 1.0);
         let mus = [[1.0e-4, 1.3e-4], [1.7e-4, 2.6e-4]];
         let offset = 2.0e-4;
@@ -757,7 +888,7 @@ mod tests {
             for j in 0..2 {
                 let mu = mus[i][j];
                 let rise = edge(mu, 1.5 * mu, 0.0);
-                let fall = edge(mu + offset, 3.0 * mu, offset);
+                let fall = edge(mu + offset, 3.0 * mu, -offset);
                 arc.values[i][j] = EdgePair {
                     rise: Edge { delay: 0.9 * mu, slew: 1.9 * mu },
                     fall: Edge { delay: 0.9 * mu, slew: 1.9 * mu },
@@ -786,17 +917,18 @@ mod tests {
             for j in 0..2 {
                 let nominal = arc.values[i][j];
                 for (k, delay, e) in [(0, nominal.rise.delay, &stats.points[i][j].rise), (1, nominal.fall.delay, &stats.points[i][j].fall)] {
-                    let early = bisected(low, e.mu, e.lambda) - e.offset;
-                    let late = bisected(1.0 - low, e.mu, e.lambda) - e.offset;
+                    let d = &e.delay;
+                    let early = d.gamma + bisected(low, d.mu, d.lambda);
+                    let late = d.gamma + bisected(1.0 - low, d.mu, d.lambda);
                     let sigma_early = lvf.sigma_early[k].values[i][j];
                     let sigma_late = lvf.sigma_late[k].values[i][j];
-                    assert!(((delay - 3.0 * sigma_early) - early).abs() < 1e-9 * e.mu, "early at {i} {j} table {k}");
-                    assert!(((delay + 3.0 * sigma_late) - late).abs() < 1e-9 * e.mu, "late at {i} {j} table {k}");
-                    assert!((lvf.mean_shift[k].values[i][j] - (e.mu - e.offset - delay)).abs() < 1e-12 * e.mu);
+                    assert!(((delay - 3.0 * sigma_early) - early).abs() < 1e-9 * d.mu, "early at {i} {j} table {k}");
+                    assert!(((delay + 3.0 * sigma_late) - late).abs() < 1e-9 * d.mu, "late at {i} {j} table {k}");
+                    assert!((lvf.mean_shift[k].values[i][j] - (d.gamma + d.mu - delay)).abs() < 1e-12 * d.mu);
 
                     // early and late exchanged miss the quantiles, because the IG is skewed
-                    assert!(((delay - 3.0 * sigma_late) - early).abs() > 0.05 * e.mu, "exchanged early at {i} {j}");
-                    assert!(((delay + 3.0 * sigma_early) - late).abs() > 0.05 * e.mu, "exchanged late at {i} {j}");
+                    assert!(((delay - 3.0 * sigma_late) - early).abs() > 0.05 * d.mu, "exchanged early at {i} {j}");
+                    assert!(((delay + 3.0 * sigma_early) - late).abs() > 0.05 * d.mu, "exchanged late at {i} {j}");
                 }
             }
         }
@@ -807,7 +939,32 @@ mod tests {
         let (mut arc, stats) = arc_and_stats();
         arc.values[1][0].fall.delay = stats.points[1][0].fall.late * 1.01;
         let error = lvf_tables(&arc, &stats).unwrap_err();
-        assert!(error.contains("cell_fall") && error.contains("outside the IG quantiles"), "{error}");
+        assert!(error.contains("cell_fall") && error.contains("outside the shifted IG quantiles"), "{error}");
+    }
+
+    #[test]
+    fn a_nominal_value_just_beyond_a_quantile_gets_a_zero_sigma_and_just_past_the_bound_none() {
+        let bound = crate::lvfcheck::RELATIVE_ERROR_BOUND;
+        for (slew, early_side) in [(false, true), (false, false), (true, true), (true, false)] {
+            let (mut arc, stats) = arc_and_stats();
+            let edge = &stats.points[0][1].rise;
+            let (low, high) = if slew { (edge.slew_early, edge.slew_late) } else { (edge.early, edge.late) };
+            let k = if slew { 2 } else { 0 };
+            let set = |arc: &mut ArcTable, value: f64| {
+                if slew { arc.values[0][1].rise.slew = value } else { arc.values[0][1].rise.delay = value }
+            };
+
+            // inside the bound: the sigma on that side is zero, the other side unchanged
+            set(&mut arc, if early_side { low * (1.0 - 0.999 * bound) } else { high * (1.0 + 0.999 * bound) });
+            let lvf = lvf_tables(&arc, &stats).unwrap();
+            let (zero, other) = if early_side { (&lvf.sigma_early, &lvf.sigma_late) } else { (&lvf.sigma_late, &lvf.sigma_early) };
+            assert_eq!(zero[k].values[0][1], 0.0, "slew {slew}, early {early_side}");
+            assert!(other[k].values[0][1] > 0.0);
+
+            // just past it: no LVF
+            set(&mut arc, if early_side { low * (1.0 - 1.001 * bound) } else { high * (1.0 + 1.001 * bound) });
+            assert!(lvf_tables(&arc, &stats).is_err(), "slew {slew}, early {early_side}");
+        }
     }
 
     #[test]
@@ -826,15 +983,193 @@ mod tests {
 
         // just past the bound at one corner, further past at another, in both orders
         for (first, second) in [((0, 1), (1, 0)), ((1, 0), (0, 1))] {
-            grid.average = vec![vec![0.02; 2]; 2];
-            grid.average[first.0][first.1] = 0.0501;
-            grid.average[second.0][second.1] = 0.09;
+            grid.shifted_ig.average = vec![vec![Some(0.02); 2]; 2];
+            grid.shifted_ig.average[first.0][first.1] = Some(0.0501);
+            grid.shifted_ig.average[second.0][second.1] = Some(0.09);
             let text = grid_misses(&grid).unwrap();
             assert!(text.starts_with("2 of 4 points above 0.05, worst 0.0900"), "{text}");
             assert!(text.contains(&format!("{:.3e} s, {:.3e} F", arc.transitions[second.0], arc.loads[second.1])), "{text}");
         }
 
-        grid.average = vec![vec![0.05; 2]; 2];
+        grid.shifted_ig.average = vec![vec![Some(0.05); 2]; 2];
         assert_eq!(grid_misses(&grid), None, "the bound itself passes");
+
+        // a point without a figure, or with one that is not a number, misses
+        grid.shifted_ig.average[1][1] = None;
+        assert!(grid_misses(&grid).unwrap().starts_with("1 of 4 points"));
+        grid.shifted_ig.average[1][1] = Some(f64::NAN);
+        assert!(grid_misses(&grid).unwrap().starts_with("1 of 4 points"));
     }
+}
+
+// ---------------------------------------------------------------------------
+// Cells with failed samples
+// ---------------------------------------------------------------------------
+
+#[cfg(test)]
+mod placement_tests {
+    use super::*;
+    use crate::fit::{four_fits, EdgeSamples, Failures, LargeFit};
+    use crate::gridstats::LargeSet;
+    use std::collections::BTreeMap;
+
+    fn root() -> std::path::PathBuf {
+        Path::new(env!("CARGO_MANIFEST_DIR")).join("../..")
+    }
+
+    fn inverter() -> charz::Cell {
+        let config = charz::Config::read(&root().join("config/cumdelay.toml")).unwrap();
+        let netlist = std::fs::read_to_string(config.netlist().unwrap()).unwrap();
+        charz::Cell::new(&config, &charz::config::CellConfig { name: "inv_2".into() }, &netlist).unwrap()
+    }
+
+    /// inv_2's one arc on a 2 x 2 grid whose corners all differ, with statistics whose
+    /// quantiles straddle every nominal value.
+    fn characterised() -> (CellChar, CellStats) {
+        let (mut arc, mut arc_stats) = super::tests::arc_and_stats();
+        arc.when = None;
+        arc.sdf_cond = None;
+        arc.sense = "negative_unate".into();
+        arc_stats.mean = arc.clone();
+        let cap = charz::pincap::PinCap { rise: 2.8e-15, fall: 2.8e-15, transition: 5e-6, window: 1e-3 };
+        let char = CellChar {
+            cell:    "inv_2".into(),
+            full:    "sky130_fd_sc_hd__inv_2".into(),
+            area:    3.75,
+            outputs: vec![crate::char::OutputChar { name: "Y".into(), function: "!A".into() }],
+            pincap:  BTreeMap::from([("A".to_string(), cap)]),
+            leakage: vec![
+                charz::leakage::LeakageState { when: "A".into(), power: 1.2e-13 },
+                charz::leakage::LeakageState { when: "!A".into(), power: 2.1e-13 },
+            ],
+            arcs:    vec![arc],
+        };
+
+        let mut rng = stats::Rng::new(11);
+        let delays: Vec<f64> = (0..50).map(|_| rng.ig(1e-4, 2e-4).unwrap()).collect();
+        let samples = EdgeSamples { delays: delays.clone(), slews: delays, ..Default::default() };
+        let fits = four_fits(&samples, &samples).unwrap();
+        let large = LargeFit {
+            n:               50,
+            slow:            0,
+            failures:        Failures::new(0, 50).unwrap(),
+            passed:          fits.passed(),
+            own:             fits.clone(),
+            against_ngspice: fits,
+        };
+        let stats = CellStats {
+            cell:          "inv_2".into(),
+            engine:        "solver".into(),
+            seeds:         (1..=50).collect(),
+            transients:    200,
+            seconds:       1.0,
+            threads:       1,
+            arcs:          vec![arc_stats],
+            large:         vec![LargeSet { label: "A".into(), transition: 5e-6, load: 1.1e-14, transients: 100, rise: large.clone(), fall: large }],
+            draws_seconds: 0.0,
+            large_seconds: 0.0,
+        };
+        (char, stats)
+    }
+
+    /// The reference-point fit of one edge with k failed samples of 50.
+    fn edge_fit(edge: &str, failed: usize) -> EdgeFit {
+        let mut rng = stats::Rng::new(12);
+        let delays: Vec<f64> = (0..50 - failed).map(|_| rng.ig(1e-4, 2e-4).unwrap()).collect();
+        let samples = EdgeSamples { delays: delays.clone(), slews: delays, failed, ..Default::default() };
+        let fits = four_fits(&samples, &samples).unwrap();
+        EdgeFit {
+            cell:        "inv_2".into(),
+            output:      "Y".into(),
+            label:       "A".into(),
+            pin:         "A".into(),
+            when:        None,
+            output_edge: edge.into(),
+            transition:  5e-6,
+            load:        1.1e-14,
+            window:      1e-3,
+            nominal:     1e-4,
+            typical:     1e-4,
+            n:           50,
+            switched:    50 - failed,
+            slow:        0,
+            failures:    Failures::new(failed, 50).unwrap(),
+            levels:      vec![0.29; failed],
+            sample_mean: 1e-4,
+            sample_sd:   7e-5,
+            sample_skew: 2.0,
+            passed:      fits.passed(),
+            fits,
+            second:      None,
+        }
+    }
+
+    fn written(cell: Cell) -> liberty::Group {
+        let library = Library {
+            name:    "cumdelay__tt_025C_0v30".into(),
+            corner:  Corner { name: "tt_025C_0v30".into(), vdd: 0.3, temp: 25.0, process: 1.0 },
+            comment: "written by the placement tests".into(),
+            cells:   vec![cell],
+        };
+        let config = charz::Config::read(&root().join("config/cumdelay.toml")).unwrap();
+        let header = liberty::read_header(config.liberty().unwrap()).unwrap();
+        liberty::parse_str(&liberty::write_library(&library, &header).unwrap()).unwrap()
+    }
+
+    #[test]
+    fn a_cell_without_failures_is_written_with_every_sigma_table() {
+        let (char, stats) = characterised();
+        let fits = [edge_fit("rise", 0), edge_fit("fall", 0)];
+        let Placement::Written { cell, grid, .. } = place_cell("lib", true, &inverter(), &char, &fits, Some(&stats)).unwrap() else {
+            panic!("the cell was left out");
+        };
+        assert_eq!(grid.len(), 2);
+        let group = written(cell);
+        assert!(liberty::carries_lvf(&group));
+        assert_eq!(liberty::missing_sigma(&group), Vec::<String>::new());
+        let timing = group.groups("cell").next().unwrap().groups("pin").find(|p| p.name() == Some("Y")).unwrap().groups("timing").next().unwrap();
+        for table in ["ocv_sigma_cell_rise", "ocv_sigma_cell_fall", "ocv_sigma_rise_transition", "ocv_sigma_fall_transition"] {
+            assert_eq!(timing.groups(table).count(), 2, "{table}: one early and one late");
+        }
+    }
+
+    #[test]
+    fn a_cell_with_one_failed_sample_is_left_out_and_names_the_edge() {
+        let (char, stats) = characterised();
+        for fits in [[edge_fit("rise", 1), edge_fit("fall", 0)], [edge_fit("rise", 0), edge_fit("fall", 1)]] {
+            let Placement::LeftOut(reason) = place_cell("lib", true, &inverter(), &char, &fits, Some(&stats)).unwrap() else {
+                panic!("a cell with a failed sample was written");
+            };
+            let edge = if fits[0].failures.k == 1 { "A rise" } else { "A fall" };
+            assert!(reason.contains(&format!("{edge}: ngspice 1 of 50 (0.05% to 10.6%)")), "{reason}");
+        }
+
+        // a failure in the solver's grid statistics leaves it out too
+        let (char, mut stats) = characterised();
+        stats.arcs[0].points[1][0].fall.failed = 1;
+        let fits = [edge_fit("rise", 0), edge_fit("fall", 0)];
+        let Placement::LeftOut(reason) = place_cell("lib", true, &inverter(), &char, &fits, Some(&stats)).unwrap() else {
+            panic!("a cell with a failed grid sample was written");
+        };
+        assert!(reason.contains("A fall: solver grid"), "{reason}");
+    }
+
+    #[test]
+    fn a_cell_without_statistics_or_with_a_nominal_value_past_its_quantiles_is_left_out() {
+        let (char, stats) = characterised();
+        let fits = [edge_fit("rise", 0), edge_fit("fall", 0)];
+        assert!(matches!(place_cell("lib", true, &inverter(), &char, &fits, None).unwrap(), Placement::LeftOut(r) if r.contains("no grid statistics")));
+
+        let mut char = char;
+        char.arcs[0].values[1][0].fall.delay = stats.arcs[0].points[1][0].fall.late * 1.01;
+        assert!(matches!(place_cell("lib", true, &inverter(), &char, &fits, Some(&stats)).unwrap(), Placement::LeftOut(r) if r.contains("no LVF tables")));
+
+        // without Monte Carlo the cell is written with NLDM tables only
+        let (char, _) = characterised();
+        let Placement::Written { cell, .. } = place_cell("lib", false, &inverter(), &char, &[], None).unwrap() else {
+            panic!("the cell was left out");
+        };
+        assert!(!liberty::carries_lvf(&written(cell)));
+    }
+
 }

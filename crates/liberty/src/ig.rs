@@ -32,6 +32,77 @@ pub struct Figures {
     pub ks_floor:      f64,
 }
 
+/// The shifted IG, density f(x - gamma; mu, lambda); at the normal limit the profile
+/// likelihood's maximum lay at the far end of the location search, and the fit is the
+/// normal of `mean` and `sd`.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct ShiftedIg {
+    pub gamma:        f64,
+    pub mu:           f64,
+    pub lambda:       f64,
+    pub normal_limit: bool,
+    pub mean:         f64,
+    pub sd:           f64,
+}
+
+/// The plain IG, location 0.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct PlainIg {
+    pub mu:     f64,
+    pub lambda: f64,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Lognormal {
+    pub mu_log:    f64,
+    pub sigma_log: f64,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Normal {
+    pub mean: f64,
+    pub sd:   f64,
+}
+
+/// One family's fit and its figures, or the reason it could not be fitted.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(rename_all = "snake_case", deny_unknown_fields)]
+pub enum Family<P> {
+    Fitted { parameters: P, figures: Figures },
+    NotDefined { reason: String },
+}
+
+/// Failed samples, k of n, with the 95% Clopper-Pearson interval of their share.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Failures {
+    pub k:    u64,
+    pub n:    u64,
+    pub low:  f64,
+    pub high: f64,
+}
+
+/// The four families fitted to one engine's samples of one edge and judged against the
+/// samples of `judged_against`, failures entering the judged CDF as its defect.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct EngineFit {
+    pub engine:         String,
+    pub judged_against: String,
+    pub n:              u64,
+    pub switched:       u64,
+    pub slow:           u64,
+    pub failures:       Failures,
+    pub shifted_ig:     Family<ShiftedIg>,
+    pub plain_ig:       Family<PlainIg>,
+    pub lognormal:      Family<Lognormal>,
+    pub normal:         Family<Normal>,
+}
+
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct IgArc {
@@ -44,64 +115,52 @@ pub struct IgArc {
     pub input_transition: f64,
     pub load:             f64,
     pub nominal_delay:    f64,
-    pub n:                u64,
-    pub non_switching:    u64,
     pub window:           f64,
-    pub offset:           f64,
-    pub mu:               f64,
-    pub lambda:           f64,
-    pub normal_mean:      f64,
-    pub normal_sd:        f64,
-    pub lognormal_mu:     f64,
-    pub lognormal_sigma:  f64,
-    pub ig:               Figures,
-    pub normal:           Figures,
-    pub lognormal:        Figures,
-    /// The same families fitted to the solver's replays of the same seeds, judged against
-    /// the ngspice samples.
-    #[serde(deserialize_with = "present")]
-    pub solver:           Option<SolverFit>,
+    /// The ngspice samples' fits, then the solver's replays of the same seeds.
+    pub fits:             Vec<EngineFit>,
 }
 
-/// Fits to the solver's replays of exactly the ngspice seeds at the reference point.
+/// One family's figures at every grid point, none where it could not be fitted.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
-pub struct SolverFit {
-    pub n:             u64,
-    pub non_switching: u64,
-    pub offset:        f64,
-    pub mu:            f64,
-    pub lambda:        f64,
-    pub ig:            Figures,
-    pub normal:        Figures,
-    pub lognormal:     Figures,
+pub struct GridFigures {
+    pub average:       Vec<Vec<Option<f64>>>,
+    pub pointwise_max: Vec<Vec<Option<f64>>>,
+    pub ks:            Vec<Vec<Option<f64>>>,
 }
 
-/// One arc and output edge's IG over its grid from one engine, every table [index_1][index_2]
-/// with index_1 the input transition and index_2 the load; each point's fit is judged
-/// against its own samples.
+/// One arc and output edge's shifted IG over its grid from one engine, every table
+/// [index_1][index_2] with index_1 the input transition and index_2 the load; each point's
+/// fits are judged against its own samples.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct IgGrid {
-    pub cell:          String,
-    pub related_pin:   String,
-    pub output:        String,
+    pub cell:         String,
+    pub related_pin:  String,
+    pub output:       String,
     #[serde(deserialize_with = "present")]
-    pub when:          Option<String>,
-    pub output_edge:   String,
-    pub engine:        String,
-    pub index_1:       Vec<f64>,
-    pub index_2:       Vec<f64>,
-    pub n:             Vec<Vec<u64>>,
-    pub non_switching: Vec<Vec<u64>>,
-    pub offset:        Vec<Vec<f64>>,
-    pub mu:            Vec<Vec<f64>>,
-    pub lambda:        Vec<Vec<f64>>,
-    pub average:       Vec<Vec<f64>>,
-    pub pointwise_max: Vec<Vec<f64>>,
-    pub ks:            Vec<Vec<f64>>,
+    pub when:         Option<String>,
+    pub output_edge:  String,
+    pub engine:       String,
+    pub index_1:      Vec<f64>,
+    pub index_2:      Vec<f64>,
+    pub n:            Vec<Vec<u64>>,
+    pub slow:         Vec<Vec<u64>>,
+    pub failed:       Vec<Vec<u64>>,
+    pub gamma:        Vec<Vec<f64>>,
+    pub mu:           Vec<Vec<f64>>,
+    pub lambda:       Vec<Vec<f64>>,
+    pub normal_limit: Vec<Vec<bool>>,
+    pub mean:         Vec<Vec<f64>>,
+    pub sd:           Vec<Vec<f64>>,
+    pub shifted_ig:   GridFigures,
+    pub plain_ig:     GridFigures,
+    pub lognormal:    GridFigures,
+    pub normal:       GridFigures,
 }
 
+/// An edge whose model is not written, with the reason and the shifted IG's average
+/// deviation where it has one.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct LeftOut {
@@ -110,7 +169,8 @@ pub struct LeftOut {
     pub output:      String,
     pub output_edge: String,
     pub reason:      String,
-    pub average:     f64,
+    #[serde(deserialize_with = "present")]
+    pub average:     Option<f64>,
 }
 
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
@@ -208,6 +268,54 @@ impl Figures {
     }
 }
 
+impl<P> Family<P> {
+    fn validate(&self, what: &str, numbers: impl Fn(&P) -> Vec<(&'static str, f64)>) -> Result<(), LibertyError> {
+        match self {
+            Family::Fitted { parameters, figures } => {
+                for (name, value) in numbers(parameters) {
+                    finite(value, &format!("{what}.{name}"))?;
+                }
+                figures.validate(&format!("{what}.figures"))
+            }
+            Family::NotDefined { reason } if reason.trim().is_empty() => {
+                Err(LibertyError::invalid(format!("IG file: {what} is not defined and gives no reason")))
+            }
+            Family::NotDefined { .. } => Ok(()),
+        }
+    }
+}
+
+impl Failures {
+    fn validate(&self, what: &str) -> Result<(), LibertyError> {
+        let share_ok = |p: f64| p.is_finite() && (0.0..=1.0).contains(&p);
+        if self.k > self.n || !share_ok(self.low) || !share_ok(self.high) || self.low > self.high {
+            return Err(LibertyError::invalid(format!(
+                "IG file: {what} gives {} of {} failed with the interval {} to {}",
+                self.k, self.n, self.low, self.high
+            )));
+        }
+        Ok(())
+    }
+}
+
+impl EngineFit {
+    fn validate(&self, what: &str) -> Result<(), LibertyError> {
+        if self.switched + self.slow + self.failures.k != self.n || self.failures.n != self.n {
+            return Err(LibertyError::invalid(format!(
+                "IG file: {what} counts {} switched, {} slow and {} failed of {} samples",
+                self.switched, self.slow, self.failures.k, self.n
+            )));
+        }
+        self.failures.validate(&format!("{what}.failures"))?;
+        self.shifted_ig.validate(&format!("{what}.shifted_ig"), |p| {
+            vec![("gamma", p.gamma), ("mu", p.mu), ("lambda", p.lambda), ("mean", p.mean), ("sd", p.sd)]
+        })?;
+        self.plain_ig.validate(&format!("{what}.plain_ig"), |p| vec![("mu", p.mu), ("lambda", p.lambda)])?;
+        self.lognormal.validate(&format!("{what}.lognormal"), |p| vec![("mu_log", p.mu_log), ("sigma_log", p.sigma_log)])?;
+        self.normal.validate(&format!("{what}.normal"), |p| vec![("mean", p.mean), ("sd", p.sd)])
+    }
+}
+
 impl IgArc {
     fn validate(&self, what: &str) -> Result<(), LibertyError> {
         edge(&self.output_edge, what)?;
@@ -216,35 +324,17 @@ impl IgArc {
             ("load",             self.load),
             ("nominal_delay",    self.nominal_delay),
             ("window",           self.window),
-            ("offset",           self.offset),
-            ("mu",               self.mu),
-            ("lambda",           self.lambda),
-            ("normal_mean",      self.normal_mean),
-            ("normal_sd",        self.normal_sd),
-            ("lognormal_mu",     self.lognormal_mu),
-            ("lognormal_sigma",  self.lognormal_sigma),
         ];
         for (name, value) in numbers {
             finite(value, &format!("{what}.{name}"))?;
         }
-        self.ig.validate(&format!("{what}.ig"))?;
-        self.normal.validate(&format!("{what}.normal"))?;
-        self.lognormal.validate(&format!("{what}.lognormal"))?;
-        if let Some(solver) = &self.solver {
-            solver.validate(&format!("{what}.solver"))?;
+        if self.fits.is_empty() {
+            return Err(LibertyError::invalid(format!("IG file: {what} holds no fit")));
+        }
+        for (k, fit) in self.fits.iter().enumerate() {
+            fit.validate(&format!("{what}.fits[{k}]"))?;
         }
         Ok(())
-    }
-}
-
-impl SolverFit {
-    fn validate(&self, what: &str) -> Result<(), LibertyError> {
-        for (name, value) in [("offset", self.offset), ("mu", self.mu), ("lambda", self.lambda)] {
-            finite(value, &format!("{what}.{name}"))?;
-        }
-        self.ig.validate(&format!("{what}.ig"))?;
-        self.normal.validate(&format!("{what}.normal"))?;
-        self.lognormal.validate(&format!("{what}.lognormal"))
     }
 }
 
@@ -255,6 +345,32 @@ fn shape<T>(table: &[Vec<T>], rows: usize, columns: usize, what: &str) -> Result
     Ok(())
 }
 
+fn finite_table(table: &[Vec<f64>], rows: usize, columns: usize, what: &str) -> Result<(), LibertyError> {
+    shape(table, rows, columns, what)?;
+    for (i, row) in table.iter().enumerate() {
+        for (j, value) in row.iter().enumerate() {
+            finite(*value, &format!("{what}[{i}][{j}]"))?;
+        }
+    }
+    Ok(())
+}
+
+impl GridFigures {
+    fn validate(&self, rows: usize, columns: usize, what: &str) -> Result<(), LibertyError> {
+        for (name, table) in [("average", &self.average), ("pointwise_max", &self.pointwise_max), ("ks", &self.ks)] {
+            shape(table, rows, columns, &format!("{what}.{name}"))?;
+            for (i, row) in table.iter().enumerate() {
+                for (j, value) in row.iter().enumerate() {
+                    if let Some(value) = value {
+                        finite(*value, &format!("{what}.{name}[{i}][{j}]"))?;
+                    }
+                }
+            }
+        }
+        Ok(())
+    }
+}
+
 impl IgGrid {
     fn validate(&self, what: &str) -> Result<(), LibertyError> {
         edge(&self.output_edge, what)?;
@@ -263,21 +379,33 @@ impl IgGrid {
             finite(*value, &format!("{what}.index[{k}]"))?;
         }
         shape(&self.n, rows, columns, &format!("{what}.n"))?;
-        shape(&self.non_switching, rows, columns, &format!("{what}.non_switching"))?;
-        let tables = [
-            ("offset",        &self.offset),
-            ("mu",            &self.mu),
-            ("lambda",        &self.lambda),
-            ("average",       &self.average),
-            ("pointwise_max", &self.pointwise_max),
-            ("ks",            &self.ks),
-        ];
-        for (name, table) in tables {
-            shape(table, rows, columns, &format!("{what}.{name}"))?;
-            for (i, row) in table.iter().enumerate() {
-                for (j, value) in row.iter().enumerate() {
-                    finite(*value, &format!("{what}.{name}[{i}][{j}]"))?;
-                }
+        shape(&self.slow, rows, columns, &format!("{what}.slow"))?;
+        shape(&self.failed, rows, columns, &format!("{what}.failed"))?;
+        shape(&self.normal_limit, rows, columns, &format!("{what}.normal_limit"))?;
+        for (name, table) in [
+            ("gamma",  &self.gamma),
+            ("mu",     &self.mu),
+            ("lambda", &self.lambda),
+            ("mean",   &self.mean),
+            ("sd",     &self.sd),
+        ] {
+            finite_table(table, rows, columns, &format!("{what}.{name}"))?;
+        }
+        for (name, figures) in [
+            ("shifted_ig", &self.shifted_ig),
+            ("plain_ig",   &self.plain_ig),
+            ("lognormal",  &self.lognormal),
+            ("normal",     &self.normal),
+        ] {
+            figures.validate(rows, columns, &format!("{what}.{name}"))?;
+        }
+        for (name, table) in [
+            ("average",       &self.shifted_ig.average),
+            ("pointwise_max", &self.shifted_ig.pointwise_max),
+            ("ks",            &self.shifted_ig.ks),
+        ] {
+            if table.iter().flatten().any(Option::is_none) {
+                return Err(LibertyError::invalid(format!("IG file: {what}.shifted_ig.{name} has a point without a figure")));
             }
         }
         Ok(())
@@ -298,7 +426,9 @@ impl IgFile {
         for (k, left) in self.left_out.iter().enumerate() {
             let what = format!("left_out[{k}]");
             edge(&left.output_edge, &what)?;
-            finite(left.average, &format!("{what}.average"))?;
+            if let Some(average) = left.average {
+                finite(average, &format!("{what}.average"))?;
+            }
         }
         Ok(())
     }

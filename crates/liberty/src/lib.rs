@@ -2,6 +2,7 @@
 // lib.rs : Liberty reader, writer and IG parameter file
 // ============================================================================
 
+mod coverage;
 mod error;
 mod header;
 mod ig;
@@ -15,9 +16,10 @@ pub use error::LibertyError;
 pub use header::{
     read_header, Header, PgPin, PgStyle, RelatedPins, Thresholds, VoltageMap, REFERENCE_CELL,
 };
+pub use coverage::{carries_lvf, missing_sigma};
 pub use ig::{
-    read_ig_file, write_ig_file, Figures, IgArc, IgFile, IgGrid, LeftOut, SiUnits, SolverFit, CAPACITANCE_UNIT,
-    TIME_UNIT,
+    read_ig_file, write_ig_file, EngineFit, Failures, Family, Figures, GridFigures, IgArc, IgFile, IgGrid, LeftOut,
+    Lognormal, Normal, PlainIg, ShiftedIg, SiUnits, CAPACITANCE_UNIT, TIME_UNIT,
 };
 pub use model::{
     Arc, Cell, Corner, InputPin, Leakage, Library, Lvf, OutputPin, Table, TIMING_SENSES,

@@ -18,6 +18,19 @@ fn committed(name: &str) -> PathBuf {
 }
 
 // ----------------------------------------------------------------------------
+// LVF coverage
+// ----------------------------------------------------------------------------
+
+#[test]
+fn every_delay_table_of_a_committed_lvf_library_has_its_sigma() {
+    for name in LIBRARIES {
+        let library = liberty::read_file(committed(name)).unwrap_or_else(|error| panic!("{name}: {error}"));
+        let missing = liberty::missing_sigma(&library);
+        assert!(missing.is_empty(), "{name}, delay tables without sigma:\n{}", missing.join("\n"));
+    }
+}
+
+// ----------------------------------------------------------------------------
 // OpenSTA
 // ----------------------------------------------------------------------------
 

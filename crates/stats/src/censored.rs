@@ -108,9 +108,9 @@ pub fn ig_log_survival(x: f64, mu: f64, lambda: f64) -> f64 {
 
 /// Log-likelihood, less its constant terms, and its gradient at one point.
 #[derive(Debug, Clone, Copy)]
-struct Objective {
-    value:    f64,
-    gradient: [f64; 2],
+pub(crate) struct Objective {
+    pub(crate) value:    f64,
+    pub(crate) gradient: [f64; 2],
 }
 
 impl Objective {
@@ -181,35 +181,55 @@ fn ascent_step(hessian: [[f64; 2]; 2], gradient: [f64; 2]) -> [f64; 2] {
     ]
 }
 
+/// Point reached by the damped Newton ascent, and why it stopped if not converged.
+pub(crate) struct Ascent {
+    pub(crate) theta:   [f64; 2],
+    pub(crate) outcome: Result<(), StatsError>,
+}
+
 /// Maximise a smooth 2-D log-likelihood from `start` by damped Newton steps.
 fn maximise(
     start: [f64; 2],
     evaluate: impl Fn([f64; 2]) -> Objective,
 ) -> Result<[f64; 2], StatsError> {
+    let ascent = ascend(start, evaluate);
+    ascent.outcome.map(|_| ascent.theta)
+}
+
+/// Damped Newton ascent from `start`, keeping the last accepted point when it fails.
+pub(crate) fn ascend(start: [f64; 2], evaluate: impl Fn([f64; 2]) -> Objective) -> Ascent {
+    let stop = |theta: [f64; 2], error: StatsError| Ascent { theta, outcome: Err(error) };
+
     let mut theta = start;
     let mut here = evaluate(theta);
     if !here.is_finite() {
-        return Err(unrepresentable_likelihood(here.value));
+        return stop(theta, unrepresentable_likelihood(here.value));
     }
 
     for _ in 0..MAX_NEWTON_STEPS {
-        let step = ascent_step(hessian(&evaluate, theta)?, here.gradient);
+        let curvature = match hessian(&evaluate, theta) {
+            Ok(curvature) => curvature,
+            Err(error) => return stop(theta, error),
+        };
+        let step = ascent_step(curvature, here.gradient);
         if !step.iter().all(|s| s.is_finite()) {
-            return Err(unrepresentable_likelihood(here.value));
+            return stop(theta, unrepresentable_likelihood(here.value));
         }
         let length = step[0].abs().max(step[1].abs());
         if length < STEP_TOLERANCE {
-            return Ok([theta[0] + step[0], theta[1] + step[1]]);
+            return Ascent { theta: [theta[0] + step[0], theta[1] + step[1]], outcome: Ok(()) };
         }
 
         // Take short steps whole. The log-likelihood change they bring is
         // below its own rounding, so a line search would only stall there.
         if length < WHOLE_STEP_BELOW {
-            theta = [theta[0] + step[0], theta[1] + step[1]];
-            here = evaluate(theta);
-            if !here.is_finite() {
-                return Err(unrepresentable_likelihood(here.value));
+            let next = [theta[0] + step[0], theta[1] + step[1]];
+            let there = evaluate(next);
+            if !there.is_finite() {
+                return stop(theta, unrepresentable_likelihood(there.value));
             }
+            theta = next;
+            here = there;
             continue;
         }
 
@@ -233,17 +253,17 @@ fn maximise(
                 theta = trial;
                 here = there;
             }
-            None => return Err(not_converged("step halvings of the censored fit", MAX_HALVINGS)),
+            None => return stop(theta, not_converged("step halvings of the censored fit", MAX_HALVINGS)),
         }
     }
 
-    Err(not_converged("Newton steps of the censored fit", MAX_NEWTON_STEPS))
+    stop(theta, not_converged("Newton steps of the censored fit", MAX_NEWTON_STEPS))
 }
 
 // ---- Inverse Gaussian ------------------------------------------------------
 
 /// IG log-likelihood in (ln mu, ln lambda) for shifted observed and censored values.
-fn ig_objective(observed: &[f64], censored: &[f64], theta: [f64; 2]) -> Objective {
+pub(crate) fn ig_objective(observed: &[f64], censored: &[f64], theta: [f64; 2]) -> Objective {
     let mu = libm::exp(theta[0]);
     let lambda = libm::exp(theta[1]);
 

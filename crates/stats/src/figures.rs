@@ -26,7 +26,7 @@ pub struct CdfFigures {
     pub pointwise_max: f64,
     /// Kolmogorov-Smirnov distance, sup |F - F_n|.
     pub ks:            f64,
-    /// Sample count.
+    /// Sample count, censored values and failures included.
     pub n:             usize,
 }
 
@@ -41,6 +41,21 @@ pub fn cdf_figures(samples: &[f64], cdf: &dyn Fn(f64) -> f64) -> Result<CdfFigur
 /// among the censored ranks is judged at the smallest censoring time, where the empirical
 /// CDF is the observed share. With nothing censored these are the plain figures.
 pub fn cdf_figures_censored(observed: &[f64], censored: &[f64], cdf: &dyn Fn(f64) -> f64) -> Result<CdfFigures, StatsError> {
+    cdf_figures_defective(observed, censored, 0, cdf)
+}
+
+/// The censored figures of a sample with `failed` logic failures among its n values.
+///
+/// A failure never switches, so it is never a delay: the judged model CDF is
+/// (1 - failed/n) F(x) against the empirical CDF over all n values. A quantile
+/// beyond the observed ranks with nothing censored is judged at +infinity, where
+/// the model gives 1 - failed/n and the empirical CDF the observed share.
+pub fn cdf_figures_defective(
+    observed: &[f64],
+    censored: &[f64],
+    failed: usize,
+    cdf: &dyn Fn(f64) -> f64,
+) -> Result<CdfFigures, StatsError> {
     check_finite(observed, 1)?;
     if !censored.is_empty() {
         check_finite(censored, 1)?;
@@ -49,16 +64,19 @@ pub fn cdf_figures_censored(observed: &[f64], censored: &[f64], cdf: &dyn Fn(f64
     let mut sorted = observed.to_vec();
     sorted.sort_by(f64::total_cmp);
     let seen = sorted.len();
-    let n = seen + censored.len();
+    let n = seen + censored.len() + failed;
     let count = n as f64;
 
-    // CDF at every observed point
+    // Switching share 1 - failed/n, exactly 1 with no failure
+    let share = (n - failed) as f64 / count;
+
+    // Judged CDF at every observed point
     let value_at = |x: f64| -> Result<f64, StatsError> {
         let value = cdf(x);
         if !(0.0..=1.0).contains(&value) {
             return Err(StatsError::CdfOutOfRange { x, value });
         }
-        Ok(value)
+        Ok(share * value)
     };
     let fitted: Vec<f64> = sorted.iter().map(|&x| value_at(x)).collect::<Result<_, _>>()?;
 
@@ -81,6 +99,8 @@ pub fn cdf_figures_censored(observed: &[f64], censored: &[f64], cdf: &dyn Fn(f64
             let quantile = sorted[k - 1];
             let at_or_below = sorted.partition_point(|&x| x <= quantile);
             (fitted[k - 1] - at_or_below as f64 / count).abs()
+        } else if censored.is_empty() {
+            (share - seen as f64 / count).abs()
         } else {
             (value_at(first_censored)? - seen as f64 / count).abs()
         };
@@ -92,9 +112,9 @@ pub fn cdf_figures_censored(observed: &[f64], censored: &[f64], cdf: &dyn Fn(f64
 
 // ---- Gate ------------------------------------------------------------------
 
-/// True when the average deviation is within AVERAGE_DEVIATION_BOUND; NaN fails.
+/// True when the average deviation is within AVERAGE_DEVIATION_BOUND; NaN and infinity fail.
 pub fn average_passes(average: f64) -> bool {
-    average <= AVERAGE_DEVIATION_BOUND
+    average.is_finite() && average <= AVERAGE_DEVIATION_BOUND
 }
 
 // ---- Worst figure ----------------------------------------------------------

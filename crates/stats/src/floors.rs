@@ -5,6 +5,7 @@
 use crate::figures::cdf_figures;
 use crate::ig::{fit_ig_offset, IgFit};
 use crate::normal::{fit_lognormal, fit_normal, LognormalFit, NormalFit};
+use crate::shifted::{fit_shifted_ig, ShiftedIgFit};
 use crate::{Rng, StatsError};
 
 // ---- Settings --------------------------------------------------------------
@@ -31,7 +32,7 @@ impl Default for BootstrapPlan {
 
 // ---- Models ----------------------------------------------------------------
 
-/// A fitted model of one of the three families.
+/// A fitted model of one of the four families.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub enum FittedModel {
     /// Inverse Gaussian, with its offset.
@@ -40,6 +41,8 @@ pub enum FittedModel {
     Normal(NormalFit),
     /// Lognormal.
     Lognormal(LognormalFit),
+    /// Shifted inverse Gaussian, with its fitted location.
+    ShiftedIg(ShiftedIgFit),
 }
 
 impl FittedModel {
@@ -49,6 +52,7 @@ impl FittedModel {
             Self::InverseGaussian(fit) => fit.cdf(x),
             Self::Normal(fit) => fit.cdf(x),
             Self::Lognormal(fit) => fit.cdf(x),
+            Self::ShiftedIg(fit) => fit.cdf(x),
         }
     }
 
@@ -58,6 +62,8 @@ impl FittedModel {
             Self::InverseGaussian(fit) => Ok(rng.ig(fit.mu, fit.lambda)? - fit.offset),
             Self::Normal(fit) => Ok(fit.mean + fit.sd * rng.normal()),
             Self::Lognormal(fit) => Ok(libm::exp(fit.mu_log + fit.sigma_log * rng.normal())),
+            Self::ShiftedIg(fit) if fit.normal_limit => Ok(fit.mean + fit.sd * rng.normal()),
+            Self::ShiftedIg(fit) => Ok(fit.gamma + rng.ig(fit.mu, fit.lambda)?),
         }
     }
 
@@ -67,6 +73,7 @@ impl FittedModel {
             Self::InverseGaussian(fit) => Ok(Self::InverseGaussian(fit_ig_offset(samples, fit.offset)?)),
             Self::Normal(_) => Ok(Self::Normal(fit_normal(samples)?)),
             Self::Lognormal(_) => Ok(Self::Lognormal(fit_lognormal(samples)?)),
+            Self::ShiftedIg(_) => Ok(Self::ShiftedIg(fit_shifted_ig(samples, &[])?)),
         }
     }
 }

@@ -2,7 +2,7 @@
 // ig.rs  Inverse Gaussian density, CDF and fit
 // ============================================================================
 
-use crate::normal::{erfcx, normal_cdf};
+use crate::normal::{erfcx, log_normal_cdf, normal_cdf};
 use crate::sample::{check_finite, check_fitted, check_positive, check_spread, mean};
 use crate::StatsError;
 use std::f64::consts::{FRAC_1_SQRT_2, PI};
@@ -30,6 +30,20 @@ pub fn ig_pdf(x: f64, mu: f64, lambda: f64) -> f64 {
     libm::exp(log_density)
 }
 
+/// Arguments a = sqrt(lambda/x) (x/mu - 1) and b = sqrt(lambda/x) (x/mu + 1) of the IG CDF.
+fn cdf_arguments(x: f64, mu: f64, lambda: f64) -> (f64, f64) {
+    let root = (lambda / x).sqrt();
+    if root > 0.0 && root.is_finite() {
+        return (root * (x / mu - 1.0), root * (x / mu + 1.0));
+    }
+
+    // lambda/x left the f64 range, so the root is split between lambda and x
+    // to keep a zero or infinite root from meeting an infinite or zero factor.
+    let scale = lambda.sqrt();
+    let r = x.sqrt();
+    (scale * (r / mu - 1.0 / r), scale * (r / mu + 1.0 / r))
+}
+
 /// IG CDF with mean mu and shape lambda, zero for x <= 0 and NaN for bad parameters.
 pub fn ig_cdf(x: f64, mu: f64, lambda: f64) -> f64 {
     if !valid_parameters(mu, lambda) || x.is_nan() {
@@ -42,15 +56,18 @@ pub fn ig_cdf(x: f64, mu: f64, lambda: f64) -> f64 {
         return 1.0;
     }
 
-    let root = (lambda / x).sqrt();
-    let a = root * (x / mu - 1.0);
-    let t = root * (x / mu + 1.0) * FRAC_1_SQRT_2;
-
-    // exp(2 lambda/mu) Phi(-b) with b = t sqrt(2) overflows for large lambda/mu.
-    // Since 2 lambda/mu - t^2 = -a^2/2, it equals erfcx(t) exp(-a^2/2) / 2.
-    let lower = normal_cdf(a);
-    let upper = 0.5 * erfcx(t) * libm::exp(-0.5 * a * a);
-    (lower + upper).min(1.0)
+    // F = Phi(a) + exp(2 lambda/mu) Phi(-b), the second term summed in logs
+    let (a, b) = cdf_arguments(x, mu, lambda);
+    let drift = 2.0 * lambda / mu;
+    let exponent = if drift.is_finite() {
+        drift + log_normal_cdf(-b)
+    } else {
+        // Where 2 lambda/mu overflows the exponent comes from the identity
+        // 2 lambda/mu - b^2/2 = -a^2/2, as b^2/2 overflows too and the sum
+        // would be infinity less infinity.
+        libm::log(0.5 * erfcx(b * FRAC_1_SQRT_2)) - 0.5 * a * a
+    };
+    (normal_cdf(a) + libm::exp(exponent)).min(1.0)
 }
 
 /// IG quantile at probability p in (0, 1): Newton steps on the CDF from the mean, kept

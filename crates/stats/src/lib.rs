@@ -2,8 +2,10 @@
 // lib.rs  Delay distribution fits and CDF figures
 // ============================================================================
 
-//! Fits of inverse Gaussian, normal and lognormal delay distributions.
+//! Fits of inverse Gaussian, shifted inverse Gaussian, normal and lognormal delay
+//! distributions.
 
+mod binomial;
 mod censored;
 mod error;
 mod figures;
@@ -13,15 +15,17 @@ mod moments;
 mod normal;
 mod rng;
 mod sample;
+mod shifted;
 
+pub use binomial::clopper_pearson;
 pub use censored::{
     fit_ig_censored, fit_ig_offset_censored, fit_lognormal_censored, fit_normal_censored,
     ig_log_survival, normal_log_survival,
 };
 pub use error::StatsError;
 pub use figures::{
-    average_passes, cdf_figures, cdf_figures_censored, worst_figure, worst_index, CdfFigures, AVERAGE_DEVIATION_BOUND,
-    QUANTILE_PERCENTS,
+    average_passes, cdf_figures, cdf_figures_censored, cdf_figures_defective, worst_figure, worst_index,
+    CdfFigures, AVERAGE_DEVIATION_BOUND, QUANTILE_PERCENTS,
 };
 pub use floors::{
     sampling_floors, BootstrapPlan, FigureFloor, FittedModel, SamplingFloors,
@@ -29,5 +33,6 @@ pub use floors::{
 };
 pub use ig::{fit_ig, fit_ig_offset, ig_cdf, ig_pdf, ig_quantile, IgFit};
 pub use moments::{sample_moments, Moments};
-pub use normal::{erfcx, fit_lognormal, fit_normal, normal_cdf, LognormalFit, NormalFit};
+pub use normal::{erfcx, fit_lognormal, fit_normal, log_normal_cdf, normal_cdf, LognormalFit, NormalFit};
 pub use rng::Rng;
+pub use shifted::{fit_shifted_ig, shifted_ig_log_likelihood, shifted_ig_profile, ShiftedIgFit};

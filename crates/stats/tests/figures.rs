@@ -2,7 +2,10 @@
 // figures.rs  CDF figure, gate and worst-pick tests
 // ============================================================================
 
-use stats::{average_passes, cdf_figures, cdf_figures_censored, worst_figure, worst_index, StatsError, AVERAGE_DEVIATION_BOUND};
+use stats::{
+    average_passes, cdf_figures, cdf_figures_censored, cdf_figures_defective, worst_figure, worst_index,
+    StatsError, AVERAGE_DEVIATION_BOUND,
+};
 
 /// CDF of the uniform distribution on [0, 1].
 fn uniform_cdf(x: f64) -> f64 {
@@ -66,6 +69,81 @@ fn figures_fail_on_bad_cdf_values_and_bad_samples() {
     ));
 }
 
+// ---- Defective figures -----------------------------------------------------
+
+/// CDF x/5 clipped to [0, 1].
+fn fifth_cdf(x: f64) -> f64 {
+    (x / 5.0).clamp(0.0, 1.0)
+}
+
+#[test]
+fn defective_figures_of_four_delays_and_one_failure_by_hand() {
+    // n = 5, judged CDF (4/5)(x/5) = 0.16, 0.32, 0.48, 0.64 at 1, 2, 3, 4
+    // against (i - 0.5)/5 = 0.1, 0.3, 0.5, 0.7:
+    // average  = (0.06 + 0.02 + 0.02 + 0.06)/4 = 0.04
+    // KS       = |0.16 - 0| = |0.64 - 0.8| = 0.16
+    // k = ceil(p 5) = 1, 2, 3, 4, 5; the fifth rank is the failure, judged at +infinity
+    // where both give 4/5, so pointwise = 0.04, 0.08, 0.12, 0.16, 0
+    let figures = cdf_figures_defective(&[1.0, 2.0, 3.0, 4.0], &[], 1, &fifth_cdf).unwrap();
+    assert!((figures.average - 0.04).abs() < 1e-12, "{figures:?}");
+    assert!((figures.ks - 0.16).abs() < 1e-12, "{figures:?}");
+    for (got, want) in figures.pointwise.iter().zip([0.04, 0.08, 0.12, 0.16, 0.0]) {
+        assert!((got - want).abs() < 1e-12, "{figures:?}");
+    }
+    assert!((figures.pointwise_max - 0.16).abs() < 1e-12, "{figures:?}");
+    assert_eq!(figures.n, 5);
+
+    let shuffled = cdf_figures_defective(&[3.0, 1.0, 4.0, 2.0], &[], 1, &fifth_cdf).unwrap();
+    assert_eq!(shuffled, figures);
+}
+
+#[test]
+fn defective_quantile_past_the_delays_is_judged_at_the_earliest_censoring_time() {
+    // Observed 1, 2, 3, censored at 5 and 6, one failure: n = 6, judged CDF (5/6)(x/10).
+    // The 75% and 90% ranks 5 and 6 lie past the delays: |(5/6)(0.5) - 3/6| = 1/12
+    let cdf = |x: f64| (x / 10.0).clamp(0.0, 1.0);
+    let forward = cdf_figures_defective(&[1.0, 2.0, 3.0], &[5.0, 6.0], 1, &cdf).unwrap();
+    let backward = cdf_figures_defective(&[3.0, 2.0, 1.0], &[6.0, 5.0], 1, &cdf).unwrap();
+    assert_eq!(forward, backward);
+    assert_eq!(forward.n, 6);
+    assert!((forward.pointwise[3] - 1.0 / 12.0).abs() < 1e-12, "{forward:?}");
+    assert!((forward.pointwise[4] - 1.0 / 12.0).abs() < 1e-12, "{forward:?}");
+}
+
+#[test]
+fn defective_figures_without_failures_are_the_censored_figures() {
+    let cdf = |x: f64| (x / 10.0).clamp(0.0, 1.0);
+    let (observed, censored) = ([3.0, 1.0, 2.0, 7.5], [9.0, 8.0]);
+    assert_eq!(
+        cdf_figures_defective(&observed, &censored, 0, &cdf).unwrap(),
+        cdf_figures_censored(&observed, &censored, &cdf).unwrap()
+    );
+    assert_eq!(
+        cdf_figures_defective(&observed, &[], 0, &cdf).unwrap(),
+        cdf_figures(&observed, &cdf).unwrap()
+    );
+}
+
+#[test]
+fn defective_figures_fail_on_missing_and_garbled_input() {
+    assert_eq!(
+        cdf_figures_defective(&[], &[5.0], 2, &fifth_cdf),
+        Err(StatsError::TooFewSamples { needed: 1, found: 0 })
+    );
+    assert!(matches!(
+        cdf_figures_defective(&[1.0, f64::NAN], &[], 1, &fifth_cdf),
+        Err(StatsError::NonFiniteSample { index: 1, .. })
+    ));
+    assert!(matches!(
+        cdf_figures_defective(&[1.0, 2.0], &[f64::NAN], 1, &fifth_cdf),
+        Err(StatsError::NonFiniteSample { index: 0, .. })
+    ));
+    assert!(matches!(
+        cdf_figures_defective(&[1.0, 2.0], &[], 1, &|_| f64::NAN),
+        Err(StatsError::CdfOutOfRange { .. })
+    ));
+}
+
 // ---- Gate ------------------------------------------------------------------
 
 #[test]
@@ -75,6 +153,16 @@ fn gate_just_either_side_of_the_bound() {
     assert!(average_passes(0.0499));
     assert!(average_passes(AVERAGE_DEVIATION_BOUND));
     assert!(!average_passes(f64::NAN));
+}
+
+#[test]
+fn gate_a_rounding_step_either_side_of_the_bound_and_on_non_numbers() {
+    assert!(!average_passes(0.05 + 1e-12));
+    assert!(average_passes(0.05 - 1e-12));
+    assert!(average_passes(0.05));
+    assert!(!average_passes(f64::NAN));
+    assert!(!average_passes(f64::INFINITY));
+    assert!(!average_passes(f64::NEG_INFINITY));
 }
 
 // ---- Worst figure ----------------------------------------------------------

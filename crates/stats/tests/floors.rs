@@ -3,8 +3,8 @@
 // ============================================================================
 
 use stats::{
-    fit_ig, fit_lognormal, fit_normal, sampling_floors, BootstrapPlan, FittedModel, IgFit,
-    StatsError, DEFAULT_REPLICATES,
+    fit_ig, fit_lognormal, fit_normal, fit_shifted_ig, sampling_floors, BootstrapPlan, FittedModel, IgFit,
+    Rng, StatsError, DEFAULT_REPLICATES,
 };
 
 /// IG with the CV of a lognormal of sigma 0.6, sqrt(exp(0.36) - 1).
@@ -64,4 +64,23 @@ fn floors_refuse_small_sample_and_zero_replicates() {
         sampling_floors(&model, 50, &BootstrapPlan { seed: 1, replicates: 0 }),
         Err(StatsError::CountTooSmall { name: "replicate count", value: 0, minimum: 1 })
     );
+}
+
+#[test]
+fn shifted_ig_floors_repeat_and_draws_lie_above_the_location() {
+    let samples = [0.8, 1.1, 0.9, 1.6, 1.2, 0.7, 1.0, 2.1];
+    let fit = fit_shifted_ig(&samples, &[]).unwrap();
+    assert!(!fit.normal_limit, "{fit:?}");
+    let model = FittedModel::ShiftedIg(fit);
+
+    let plan = BootstrapPlan { seed: 99, replicates: 50 };
+    let first = sampling_floors(&model, 50, &plan).unwrap();
+    assert_eq!(first, sampling_floors(&model, 50, &plan).unwrap());
+    assert!(first.average.median <= first.average.p95);
+
+    let mut rng = Rng::new(3);
+    for _ in 0..100 {
+        assert!(model.draw(&mut rng).unwrap() > fit.gamma);
+    }
+    assert_eq!(model.cdf(fit.gamma), 0.0);
 }

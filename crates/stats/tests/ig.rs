@@ -4,7 +4,9 @@
 
 mod support;
 
-use stats::{erfcx, fit_ig, fit_ig_offset, ig_cdf, ig_quantile, ig_pdf, StatsError};
+use stats::{
+    erfcx, fit_ig, fit_ig_offset, ig_cdf, ig_quantile, ig_pdf, log_normal_cdf, normal_cdf, StatsError,
+};
 use support::simpson;
 
 // ---- CDF -------------------------------------------------------------------
@@ -24,6 +26,59 @@ fn cdf_stays_finite_where_exp_2_lambda_over_mu_overflows() {
     let integral = simpson(|t| ig_pdf(t, mu, lambda), 0.5, x, 20_000);
     let cdf = ig_cdf(x, mu, lambda);
     assert!((cdf - integral).abs() < 1e-6, "cdf {cdf}, integral {integral}");
+}
+
+#[test]
+fn cdf_matches_integrated_density_at_mu_over_sd_of_100_and_of_the_search_bound() {
+    // mu = 1, sd = sqrt(mu^3/lambda), so lambda = (mu/sd)^2; the density is integrated
+    // from 12 sd below the mean, where the CDF is below 1e-30
+    for ratio in [100.0, 1e4] {
+        let (mu, lambda) = (1.0, ratio * ratio);
+        let sd = mu / ratio;
+        for k in [-4.0, -2.0, -1.0, 0.0, 0.5, 1.0, 2.0, 4.0] {
+            let x = mu + k * sd;
+            let integral = simpson(|t| ig_pdf(t, mu, lambda), mu - 12.0 * sd, x, 20_000);
+            let cdf = ig_cdf(x, mu, lambda);
+            assert!((cdf - integral).abs() < 1e-10, "mu/sd {ratio}, x {x}: cdf {cdf}, integral {integral}");
+        }
+    }
+}
+
+#[test]
+fn cdf_is_a_probability_everywhere_for_extreme_parameters() {
+    let parameters = [(1.0, 1e4), (1.0, 1e8), (1e-10, 1e300), (1e300, 1e-300), (1e-300, 1e300), (1e5, 1e-5)];
+    for (mu, lambda) in parameters {
+        for x in [1e-300, 1e-12, 0.5 * mu, mu * (1.0 - 1e-9), mu, mu * (1.0 + 1e-9), 2.0 * mu, 1e12, 1e300] {
+            let cdf = ig_cdf(x, mu, lambda);
+            assert!((0.0..=1.0).contains(&cdf), "mu {mu}, lambda {lambda}, x {x}: cdf {cdf}");
+        }
+    }
+}
+
+#[test]
+fn log_normal_cdf_matches_ln_phi_and_the_tail_series() {
+    // ln Phi where Phi is representable, either side of the switch at -5
+    for z in [-37.0, -20.0, -5.001, -5.0, -4.999, -1.0, 0.0, 0.5] {
+        let direct = normal_cdf(z).ln();
+        let got = log_normal_cdf(z);
+        assert!((got / direct - 1.0).abs() < 1e-14, "z {z}: {got}, ln Phi {direct}");
+    }
+
+    // Above the mean ln Phi(z) = ln(1 - Phi(-z)), near -Phi(-z) when that is tiny
+    let got = log_normal_cdf(8.0);
+    assert!((got / -normal_cdf(-8.0) - 1.0).abs() < 1e-14, "{got}");
+
+    // At z = -40 Phi underflows; asymptotic series through its 1/z^10 term
+    let z: f64 = -40.0;
+    let w = 1.0 / (z * z);
+    let series = 1.0 - w * (1.0 - 3.0 * w * (1.0 - 5.0 * w * (1.0 - 7.0 * w * (1.0 - 9.0 * w))));
+    let reference = -0.5 * z * z - (-z).ln() - 0.5 * (2.0 * std::f64::consts::PI).ln() + series.ln();
+    let got = log_normal_cdf(z);
+    assert!((got / reference - 1.0).abs() < 1e-14, "{got}, series {reference}");
+
+    assert!(log_normal_cdf(f64::NAN).is_nan());
+    assert_eq!(log_normal_cdf(f64::NEG_INFINITY), f64::NEG_INFINITY);
+    assert_eq!(log_normal_cdf(f64::INFINITY), 0.0);
 }
 
 #[test]

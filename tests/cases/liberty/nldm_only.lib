@@ -1,0 +1,55 @@
+/* Hand-written NLDM library, no ocv table at all */
+library ("nldm_only") {
+    technology ("cmos");
+    delay_model : "table_lookup";
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    capacitive_load_unit (1, "pf");
+    lu_table_template ("del_1_2_2") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1 ("1000, 100000");
+        index_2 ("0.0005, 0.016");
+    }
+    cell ("sky130_fd_sc_hd__inv_2") {
+        area : 3.75;
+        pin ("A") { direction : "input"; capacitance : 0.0045; }
+        pin ("Y") {
+            direction : "output";
+            function : "!A";
+            timing () {
+                related_pin : "A";
+                timing_sense : "negative_unate";
+                cell_rise ("del_1_2_2") { values ("36810, 264200", "96410, 325900"); }
+                cell_fall ("del_1_2_2") { values ("4702, 29880", "47950, 92240"); }
+                rise_transition ("del_1_2_2") { values ("35310, 354100", "35870, 354100"); }
+                fall_transition ("del_1_2_2") { values ("4102, 41190", "26110, 44380"); }
+            }
+        }
+    }
+    cell ("sky130_fd_sc_hd__nand2_1") {
+        area : 3.75;
+        pin ("A") { direction : "input"; capacitance : 0.0024; }
+        pin ("B") { direction : "input"; capacitance : 0.0024; }
+        pin ("Y") {
+            direction : "output";
+            function : "!(A&B)";
+            timing () {
+                related_pin : "A";
+                timing_sense : "negative_unate";
+                cell_rise ("del_1_2_2") { values ("52380, 371400", "121900, 448600"); }
+                cell_fall ("del_1_2_2") { values ("9815, 61240", "71330, 142800"); }
+                rise_transition ("del_1_2_2") { values ("49870, 501200", "52430, 501300"); }
+                fall_transition ("del_1_2_2") { values ("8240, 82460", "39650, 88120"); }
+            }
+            timing () {
+                related_pin : "B";
+                timing_sense : "negative_unate";
+                cell_rise ("del_1_2_2") { values ("47620, 352100", "113500, 427300"); }
+                cell_fall ("del_1_2_2") { values ("11240, 68910", "79080, 153600"); }
+                rise_transition ("del_1_2_2") { values ("48110, 498700", "51020, 498800"); }
+                fall_transition ("del_1_2_2") { values ("9160, 87930", "41270, 93410"); }
+            }
+        }
+    }
+}

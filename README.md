@@ -32,17 +32,26 @@ nand2_1). The release run adds and2_4, maj3_1, xor3_1 and fa_2 through
 Its library is judged by `signoff run signoff/cumdelay_0v30_release.toml`. Each output's
 function is taken from the cell's transistors, and every arc is kept per side state.
 
+Every Monte Carlo sample runs an operating point at each input vector of its arc beside
+its transient, on both engines. Each output edge is then switched, slow (right-censored at
+its window after the window doublings) or failed (its DC output on the wrong side of a slew
+threshold, a logic failure with no delay). Failures are reported per arc and edge as k of n
+with a 95% Clopper-Pearson interval. The model written to the library and the IG file is the
+shifted IG (location, mean and shape by maximum likelihood), fitted beside the plain IG, the
+lognormal and the normal. A cell with a failed sample on any edge is left out of that
+corner's libraries and stands on `signoff/pending` under signoff's key for a missing cell.
+
 The flow is split into subcommands, which read and write `build/`:
 
 | subcommand | reads | writes |
 |---|---|---|
 | `cumdelay char` | kit models and netlists | nominal tables, pin capacitance and leakage in `build/char/CORNER/` |
 | `cumdelay mc` | `build/char/` | mismatch samples at each arc's reference point in `build/mc/CORNER/` |
-| `cumdelay fit` | `build/mc/` | IG, normal and lognormal fits with their CDF figures in `build/fit/CORNER/` |
-| `cumdelay stats` | `build/char/`, `build/mc/`, device tables | the solver's IG at every grid point from the recorded draws, the axes refined on the mean surface, and at each reference point on 2,000 recorded draws, in `build/stats/CORNER/` |
+| `cumdelay fit` | `build/mc/` | shifted IG, plain IG, lognormal and normal fits with their CDF figures and failure counts in `build/fit/CORNER/` |
+| `cumdelay stats` | `build/char/`, `build/mc/`, device tables | the solver's shifted IG at every grid point from the recorded draws, the axes refined on the mean surface, and at each reference point on 2,000 recorded draws, in `build/stats/CORNER/` |
 | `cumdelay lib` | all of the above, the kit's hd Liberty header | `build/lib/cumdelay__CORNER.lib` with LVF, and `.ig.json` |
 | `cumdelay mean` | `build/char/`, `build/stats/` | the mean library `build/lib/cumdelay__CORNER_mean.lib`; with `--check`, ngspice at `tests/cases/mean/` against it |
-| `cumdelay lvf` | the written library, `build/mc/`, `build/stats/` | OpenSTA's early and late delays (`sta/lvf_check.tcl`) against the IG quantiles, the check that `cumdelay lib` runs, again with a report |
+| `cumdelay lvf` | the written library, `build/mc/`, `build/stats/` | OpenSTA's early and late delays (`sta/lvf_check.tcl`) against the shifted IG's quantiles, the check that `cumdelay lib` runs, again with a report |
 | `cumdelay report` | `build/fit/` | a markdown report |
 | `cumdelay distributions` | `build/mc/`, `build/fit/`, `build/stats/` and both checks | the report of paired replays, both engines' fits, grid statistics and speed |
 | `cumdelay compare` | signoff's `models/reference.CORNER.csv` | a markdown comparison with the kit's tables |
@@ -98,7 +107,7 @@ and libm (the error function, so that fitted figures are the same on every machi
 | `crates/devtab` | device sweeps, table files, cubic lookup, table check |
 | `crates/solver` | modified nodal analysis transient with trapezoidal charge integration |
 | `crates/charz` | measurements, arcs, grids, pin capacitance, leakage, Monte Carlo, both engines |
-| `crates/stats` | IG, normal and lognormal fits, CDF figures, sampling floors |
+| `crates/stats` | shifted and plain IG, normal and lognormal fits, CDF figures, sampling floors, Clopper-Pearson intervals |
 | `crates/liberty` | Liberty reader and writer, IG file |
 | `crates/cumdelay` | the command-line program |
 | `decks/` | SPICE deck templates |
