@@ -64,10 +64,9 @@ pub fn run(config_path: &Path, build: &Path, corner: &str, samples: u64, out: &P
         "This report was written by `cumdelay table-4-4 --corner {corner} --samples {samples} --report {}`. Each \
          transition of the reference deliverable's Table 4-4 (Circuit Level Fault Models for Sub-powered CMOS \
          Circuits, section 4.4) ran in ngspice at {transition:e} s and {load:e} F, seeds 1 to {samples} of section \
-         `{}` in batches, and the IG was fitted to its own samples. The deliverable's figures are deviations at 1, 3, \
-         5 and 7 ns and the average over 0 to 10 ns on another process, so the rows are a comparison and judge \
-         nothing. Four families are fitted to the same samples, and the shifted IG's average deviation is gated at {} \
-         as for every arc.\n",
+         `{}` in batches, and four families were fitted to each transition's own samples. The deliverable's figures \
+         are deviations at 1, 3, 5 and 7 ns and the average over 0 to 10 ns on another process, so the rows are a \
+         comparison and judge nothing. The shifted IG's average deviation is gated at {} as for every arc.\n",
         out.display(),
         setup.corner.mismatch,
         stats::AVERAGE_DEVIATION_BOUND
@@ -76,11 +75,7 @@ pub fn run(config_path: &Path, build: &Path, corner: &str, samples: u64, out: &P
     let _ = writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|---|---|");
     for (name, label, edge, inputs, theirs) in TABLE_4_4 {
         let Some(f) = fits.iter().find(|f| f.cell == name && f.label == label) else { continue };
-        let (gamma, mu, lambda) = match f.shifted() {
-            Some(s) if s.normal_limit => ("normal limit".to_string(), format!("mean {:.4e} s", s.mean), format!("sd {:.4e} s", s.sd)),
-            Some(s) => (format!("{:.4e} s", s.gamma), format!("{:.4e} s", s.mu), format!("{:.4e} s", s.lambda)),
-            None => ("not defined".to_string(), String::new(), String::new()),
-        };
+        let [gamma, mu, lambda] = crate::fit::Shifted::columns(f.shifted(), |t| format!("{t:.4e} s"));
         for (k, (family, judged, average)) in f.fits.named().into_iter().enumerate() {
             let (figure, pointwise) = match judged {
                 Some(j) => (

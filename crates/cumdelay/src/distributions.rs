@@ -125,11 +125,7 @@ pub fn run(config: &Path, build: &Path, corner: &str, out: &Path) -> Result<(), 
         for (engine, fits, failures, passed) in
             [("ngspice", &f.fits, &f.failures, f.passed), ("solver", &second.fits, &second.failures, second.passed)]
         {
-            let columns: Vec<String> = fits
-                .named()
-                .into_iter()
-                .map(|(_, judged, text)| judged.map_or(text, |j| format!("{:.4} ({:.4})", j.average, j.average_floor)))
-                .collect();
+            let columns = fits.averages_with_floors();
             let _ = writeln!(
                 w,
                 "| {} | {} | {} | {} | {engine} | {} | {} |",
@@ -161,21 +157,9 @@ pub fn run(config: &Path, build: &Path, corner: &str, out: &Path) -> Result<(), 
         }
         for set in &stats.large {
             for (edge, fit) in [("rise", &set.rise), ("fall", &set.fall)] {
-                let (gamma, mu, lambda) = match fit.own.shifted() {
-                    Some(s) if s.normal_limit => ("normal limit".to_string(), us(s.mean), format!("sd {}", us(s.sd))),
-                    Some(s) => (us(s.gamma), us(s.mu), us(s.lambda)),
-                    None => ("not defined".to_string(), String::new(), String::new()),
-                };
-                let own: Vec<String> = fit
-                    .own
-                    .named()
-                    .into_iter()
-                    .map(|(_, judged, text)| judged.map_or(text, |j| format!("{:.4} ({:.4})", j.average, j.average_floor)))
-                    .collect();
-                let against = match fit.against_ngspice.shifted.judged() {
-                    Some(j) => format!("{:.4} ({:.4})", j.average, j.average_floor),
-                    None => fit.against_ngspice.shifted.average_text(),
-                };
+                let [gamma, mu, lambda] = crate::fit::Shifted::columns(fit.own.shifted(), us);
+                let own = fit.own.averages_with_floors();
+                let against = fit.against_ngspice.shifted.average_with_floor();
                 let _ = writeln!(
                     w,
                     "| {} | {} | {edge} | {} | {} | {} | {gamma} | {mu} | {lambda} | {} | {against} | {} |",

@@ -139,6 +139,16 @@ impl Shifted {
     pub fn skewness(&self) -> f64 {
         if self.normal_limit { 0.0 } else { 3.0 * (self.mu / self.lambda).sqrt() }
     }
+
+    /// gamma, mu and lambda as report columns with times printed by `time`; at the normal
+    /// limit the normal's mean and sd, and none at all where no fit exists.
+    pub fn columns(fit: Option<&Shifted>, time: impl Fn(f64) -> String) -> [String; 3] {
+        match fit {
+            Some(s) if s.normal_limit => ["normal limit".to_string(), format!("mean {}", time(s.mean)), format!("sd {}", time(s.sd))],
+            Some(s) => [time(s.gamma), time(s.mu), time(s.lambda)],
+            None => ["not defined".to_string(), String::new(), String::new()],
+        }
+    }
 }
 
 /// The plain IG, location 0.
@@ -189,6 +199,14 @@ impl<P> Family<P> {
             Family::NotDefined { reason } => format!("not defined ({reason})"),
         }
     }
+
+    /// The average deviation followed by its sampling floor, or "not defined" and the reason.
+    pub fn average_with_floor(&self) -> String {
+        match self {
+            Family::Fitted { judged, .. } => format!("{:.4} ({:.4})", judged.average, judged.average_floor),
+            Family::NotDefined { .. } => self.average_text(),
+        }
+    }
 }
 
 /// The four families fitted to one engine's samples of one edge.
@@ -216,13 +234,23 @@ impl FourFits {
         self.shifted.parameters()
     }
 
-    /// The families in report order, each with its name.
+    /// The families in report order, each with its name, figures and average text.
     pub fn named(&self) -> [(&'static str, Option<&Judged>, String); 4] {
         [
             ("shifted IG", self.shifted.judged(), self.shifted.average_text()),
             ("plain IG", self.plain.judged(), self.plain.average_text()),
             ("lognormal", self.lognormal.judged(), self.lognormal.average_text()),
             ("normal", self.normal.judged(), self.normal.average_text()),
+        ]
+    }
+
+    /// Each family's average deviation with its floor, in report order.
+    pub fn averages_with_floors(&self) -> [String; 4] {
+        [
+            self.shifted.average_with_floor(),
+            self.plain.average_with_floor(),
+            self.lognormal.average_with_floor(),
+            self.normal.average_with_floor(),
         ]
     }
 }
@@ -441,10 +469,10 @@ pub fn fit_point(
 }
 
 fn print_fit(fit: &EdgeFit) {
+    let [gamma, mu, lambda] = Shifted::columns(fit.shifted(), |t| format!("{t:.4e} s"));
     let location = match fit.shifted() {
-        Some(s) if s.normal_limit => format!("normal limit, mean {:.4e} s, sd {:.4e} s", s.mean, s.sd),
-        Some(s) => format!("gamma {:.4e} s, mu {:.4e} s, lambda {:.4e} s", s.gamma, s.mu, s.lambda),
-        None => "no shifted IG".to_string(),
+        Some(s) if !s.normal_limit => format!("gamma {gamma}, mu {mu}, lambda {lambda}"),
+        _ => format!("{gamma} {mu} {lambda}").trim().to_string(),
     };
     let averages: Vec<String> = fit.fits.named().iter().map(|(name, _, text)| format!("{name} {text}")).collect();
     println!(

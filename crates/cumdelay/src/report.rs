@@ -115,11 +115,7 @@ pub fn run(config: &Path, build: &Path, corner: &str, out: &Path, signoff: Optio
     let _ = writeln!(w, "| cell | arc | output | transition | load (fF) | nominal | typical deck | gamma | mu | lambda | n | slow | failed (95% interval) | window | mean shift | skewness |");
     let _ = writeln!(w, "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|");
     for f in &fits {
-        let (gamma, mu, lambda) = match f.shifted() {
-            Some(s) if s.normal_limit => ("normal limit".to_string(), us(s.mean), format!("sd {}", us(s.sd))),
-            Some(s) => (us(s.gamma), us(s.mu), us(s.lambda)),
-            None => ("not defined".to_string(), String::new(), String::new()),
-        };
+        let [gamma, mu, lambda] = crate::fit::Shifted::columns(f.shifted(), us);
         let _ = writeln!(
             w,
             "| {} | {} | {} | {} | {:.2} | {} | {} | {gamma} | {mu} | {lambda} | {} | {} | {} | {} | {:+.1}% | {:.2} |",

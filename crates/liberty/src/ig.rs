@@ -440,10 +440,43 @@ impl IgFile {
 
 pub fn write_ig_file(file: &IgFile) -> Result<String, LibertyError> {
     file.validate()?;
-    let mut text = serde_json::to_string_pretty(file)
+    let text = serde_json::to_string_pretty(file)
         .map_err(|error| LibertyError::Json { message: error.to_string() })?;
+    let mut text = scalar_arrays_on_one_line(&text);
     text.push('\n');
     Ok(text)
+}
+
+/// Pretty JSON with every array that holds only numbers, booleans and nulls on one line, so
+/// a table row reads as a row and the grid tables stay a fraction of their pretty size.
+fn scalar_arrays_on_one_line(pretty: &str) -> String {
+    let lines: Vec<&str> = pretty.lines().collect();
+    let scalar = |line: &str| {
+        let item = line.trim().trim_end_matches(',');
+        !item.is_empty() && !item.contains(['{', '}', '[', ']', '"'])
+    };
+    let mut out = String::with_capacity(pretty.len());
+    let mut k = 0;
+    while k < lines.len() {
+        let line = lines[k];
+        if line.ends_with('[') {
+            let end = (k + 1..lines.len()).find(|&m| !scalar(lines[m]));
+            if let Some(end) = end.filter(|&m| m > k + 1 && lines[m].trim_start().starts_with(']')) {
+                let items: Vec<&str> = lines[k + 1..end].iter().map(|l| l.trim().trim_end_matches(',')).collect();
+                out.push_str(line);
+                out.push_str(&items.join(", "));
+                out.push_str(lines[end].trim_start());
+                out.push('\n');
+                k = end + 1;
+                continue;
+            }
+        }
+        out.push_str(line);
+        out.push('\n');
+        k += 1;
+    }
+    out.pop();
+    out
 }
 
 pub fn read_ig_file(text: &str) -> Result<IgFile, LibertyError> {

@@ -618,3 +618,19 @@ fn interval_outside_zero_to_one_is_refused() {
         assert!(error.contains("arcs[2].fits[0].failures gives 1 of 50"), "{case}: {error}");
     }
 }
+
+// ----------------------------------------------------------------------------
+// Layout
+// ----------------------------------------------------------------------------
+
+#[test]
+fn grid_rows_are_written_on_one_line_and_read_back() {
+    let file = sample();
+    let text = write_ig_file(&file).unwrap();
+    let lines: Vec<&str> = text.lines().collect();
+    let at = lines.iter().position(|line| line.trim_start() == "\"mu\": [").expect("the grid's mu table");
+    let row = lines[at + 1].trim();
+    assert!(row.starts_with('[') && row.ends_with("],") && row.matches(',').count() == 3, "a row of three on one line: {row}");
+    assert!(text.lines().any(|line| line.contains("\"index_1\": [")), "the index on the line of its name");
+    assert_eq!(read_ig_file(&text).unwrap(), file);
+}
