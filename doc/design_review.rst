@@ -379,8 +379,13 @@ library and LVF. Each names the run or test that showed it.
        switch and CV reaches 2.9, 4 of xor3_1 from 0.053 to 0.092, and 5 of fa_2 SUM from
        0.055 to 0.062. The lognormal fits better on 13 of the 14.
      - medium
-     - None to the bound. The edges stand pending in the release run with their figures.
-     - The release run's ``cumdelay fit`` (``config/release.toml``).
+     - The shifted IG (V0b) and sample outcomes (V0a). In the release run of the third
+       review's changes (``config/release.toml``, seeds 1 to 50) the shifted IG passes on all
+       82 edges, worst 0.0499 on xor3_1 C_A0B0 rise, and so does the second fit. maj3_1's
+       seed 13 is counted as a failure on four edges, not fitted, and the cell is left out
+       of the release library; the rows ``cumdelay:ig:*`` and ``cumdelay:ig_solver:*`` were
+       removed.
+     - The release run's ``cumdelay fit`` (``reports/central_cells_0v30.md``).
    * - D13
      - The solver's grid fits miss 0.05 at slow input edges of the falling output: 13 of 221
        points of inv_2 (worst 0.179), 21 of 144 of nand2_1 A (0.122) and 13 of 156 of

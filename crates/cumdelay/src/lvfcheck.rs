@@ -5,7 +5,7 @@
 use crate::context::{load, save, Context};
 use crate::gridstats::{CellStats, EdgeStats, PointStats, QUANTILE};
 use crate::mc::{McCell, RefPoint};
-use crate::pending::{arc_key, lvf_key, read_keys};
+use crate::pending::{arc_key, lvf_key, present_key, read_keys};
 use liberty::Group;
 use serde::{Deserialize, Serialize};
 use std::fmt::Write;
@@ -337,6 +337,16 @@ pub fn check_library(context: &Context, library: &Path, script: &Path) -> Result
     let mut left_out = Vec::new();
 
     for cell in &context.cells {
+        // a cell left out of the library is listed under signoff's key for a missing cell
+        if group.group("cell", &cell.full).is_none() {
+            left_out.push(LeftOutArc {
+                cell:   cell.name.clone(),
+                label:  "every arc".to_string(),
+                key:    present_key("NAME", &cell.full, corner),
+                reason: "the library does not hold the cell".to_string(),
+            });
+            continue;
+        }
         let mc: McCell = load(&context.file("mc", &cell.name), "mc")?;
         // a cell the grid statistics have not reached carries no LVF, so it needs none
         let stats_path = context.file("stats", &cell.name);
@@ -476,7 +486,7 @@ pub fn run(config: &Path, build: &Path, corner: &str, report: Option<&Path>) -> 
     }
     let mut unlisted = Vec::new();
     for arc in &check.left_out {
-        let listed = pending.contains(&arc.key);
+        let listed = crate::pending::listed(&pending, &arc.key);
         println!(
             "lvf {corner} {} {:<8} left out, {}: {}",
             arc.cell,

@@ -32,8 +32,18 @@ pub fn present_key(name: &str, full: &str, corner: &str) -> String {
 /// Whether a cell left out of a corner's libraries stands pending under signoff's key of
 /// any configuration.
 pub fn present_listed(keys: &[String], full: &str, corner: &str) -> bool {
-    let item = format!(":liberty:{full}/{corner}/present");
-    keys.iter().any(|key| key.split_once(':').is_some_and(|(name, _)| !name.is_empty() && key[name.len()..] == item))
+    listed(keys, &present_key("NAME", full, corner))
+}
+
+/// Whether `key` stands pending; a key that starts with the placeholder `NAME:` is a
+/// signoff key, which any configuration's name may carry.
+pub fn listed(keys: &[String], key: &str) -> bool {
+    match key.strip_prefix("NAME") {
+        Some(item) if item.starts_with(':') => keys
+            .iter()
+            .any(|row| row.split_once(':').is_some_and(|(name, _)| !name.is_empty() && row[name.len()..] == *item)),
+        _ => keys.iter().any(|row| row == key),
+    }
 }
 
 /// Key of an IG fit that misses its bound.
@@ -96,5 +106,7 @@ mod tests {
         assert!(!present_listed(&keys, "sky130_fd_sc_hd__maj3_11", "tt_025C_0v30"), "a longer cell name");
         assert!(!present_listed(&[format!(":liberty:{full}/tt_025C_0v30/present")], full, "tt_025C_0v30"), "no configuration");
         assert!(!present_listed(&["cumdelay:cells:maj3_1".to_string()], full, "tt_025C_0v30"));
+        assert!(listed(&keys, &present_key("NAME", full, "tt_025C_0v30")));
+        assert!(listed(&["cumdelay:chains".to_string()], "cumdelay:chains") && !listed(&keys, "cumdelay:chains"));
     }
 }

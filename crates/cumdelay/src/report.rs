@@ -40,9 +40,23 @@ fn signoff_section(path: &Path) -> Result<String, String> {
          The table gives each check's status as signoff reported it.\n"
     );
     let _ = writeln!(md, "| check | status |\n|---|---|");
+    let mut open = Vec::new();
     for (check, body) in checks {
         let status = body["status"].as_str().ok_or(format!("{}: check {check} has no status", path.display()))?;
         let _ = writeln!(md, "| {check} | {status} |");
+        for item in body["items"].as_array().into_iter().flatten() {
+            if let Some(reason) = item["pending"].as_str() {
+                let name = item["name"].as_str().ok_or(format!("{}: an item of {check} has no name", path.display()))?;
+                open.push(format!("| {check} | {name} | {reason} |"));
+            }
+        }
+    }
+    if !open.is_empty() {
+        let _ = writeln!(md, "\nThe items below failed and stand on `signoff/pending`, each with its reason there.\n");
+        let _ = writeln!(md, "| check | item | reason |\n|---|---|---|");
+        for line in open {
+            let _ = writeln!(md, "{line}");
+        }
     }
     Ok(md)
 }
@@ -262,6 +276,22 @@ mod tests {
         assert!(section.contains("`signoff run signoff/cumdelay_0v30_release.toml` (signoff 1.6c)"), "{section}");
         assert!(section.contains("SIGNOFF PASS"), "{section}");
         assert!(section.contains("| logic | pass |") && section.contains("| reference | n/a |"), "{section}");
+        assert!(!section.contains("stand on `signoff/pending`"), "{section}");
+    }
+
+    #[test]
+    fn signoff_section_lists_each_open_item_with_its_pending_reason() {
+        let path = written(
+            "open",
+            r#"{"version": "1.6c", "name": "cumdelay_0v30_release", "verdict": "OPEN",
+                "checks": {"liberty": {"status": "open", "items": [
+                    {"name": "tt_025C_0v30/opensta", "status": "pass"},
+                    {"name": "sky130_fd_sc_hd__maj3_1/tt_025C_0v30/present", "status": "fail", "pending": "unmet: 1 of 50 failed"}]}}}"#,
+        );
+        let section = signoff_section(&path).unwrap();
+        assert!(section.contains("SIGNOFF OPEN"), "{section}");
+        assert!(section.contains("| liberty | sky130_fd_sc_hd__maj3_1/tt_025C_0v30/present | unmet: 1 of 50 failed |"), "{section}");
+        assert!(!section.contains("opensta |"), "{section}");
     }
 
     #[test]
