@@ -298,41 +298,49 @@ pub fn four_fits(fitted: &EdgeSamples, judged: &EdgeSamples) -> Result<FourFits,
     let (delays, censored) = (&fitted.delays, &fitted.censored);
     let positive = not_positive(fitted);
 
-    let shifted = family(
-        || {
-            let fit = fit_shifted_ig(delays, censored).map_err(|e| e.to_string())?;
-            Ok((Shifted::of(&fit), FittedModel::ShiftedIg(fit)))
-        },
-        judged,
-    )?;
-    let plain = match &positive {
-        Some(reason) => Family::NotDefined { reason: reason.clone() },
-        None => family(
+    // the shifted IG's bootstrap floor costs the most, so it runs beside the other three
+    let shifted = || {
+        family(
             || {
-                let fit = fit_ig_censored(delays, censored).map_err(|e| e.to_string())?;
-                Ok((Plain { mu: fit.mu, lambda: fit.lambda }, FittedModel::InverseGaussian(fit)))
+                let fit = fit_shifted_ig(delays, censored).map_err(|e| e.to_string())?;
+                Ok((Shifted::of(&fit), FittedModel::ShiftedIg(fit)))
             },
             judged,
-        )?,
+        )
     };
-    let lognormal = match &positive {
-        Some(reason) => Family::NotDefined { reason: reason.clone() },
-        None => family(
+    let others = || -> Result<(Family<Plain>, Family<Lognormal>, Family<Normal>), String> {
+        let plain = match &positive {
+            Some(reason) => Family::NotDefined { reason: reason.clone() },
+            None => family(
+                || {
+                    let fit = fit_ig_censored(delays, censored).map_err(|e| e.to_string())?;
+                    Ok((Plain { mu: fit.mu, lambda: fit.lambda }, FittedModel::InverseGaussian(fit)))
+                },
+                judged,
+            )?,
+        };
+        let lognormal = match &positive {
+            Some(reason) => Family::NotDefined { reason: reason.clone() },
+            None => family(
+                || {
+                    let fit = fit_lognormal_censored(delays, censored).map_err(|e| e.to_string())?;
+                    Ok((Lognormal { mu_log: fit.mu_log, sigma_log: fit.sigma_log }, FittedModel::Lognormal(fit)))
+                },
+                judged,
+            )?,
+        };
+        let normal = family(
             || {
-                let fit = fit_lognormal_censored(delays, censored).map_err(|e| e.to_string())?;
-                Ok((Lognormal { mu_log: fit.mu_log, sigma_log: fit.sigma_log }, FittedModel::Lognormal(fit)))
+                let fit = fit_normal_censored(delays, censored).map_err(|e| e.to_string())?;
+                Ok((Normal { mean: fit.mean, sd: fit.sd }, FittedModel::Normal(fit)))
             },
             judged,
-        )?,
+        )?;
+        Ok((plain, lognormal, normal))
     };
-    let normal = family(
-        || {
-            let fit = fit_normal_censored(delays, censored).map_err(|e| e.to_string())?;
-            Ok((Normal { mean: fit.mean, sd: fit.sd }, FittedModel::Normal(fit)))
-        },
-        judged,
-    )?;
-    Ok(FourFits { shifted, plain, lognormal, normal })
+    let (shifted, others) = rayon::join(shifted, others);
+    let (plain, lognormal, normal) = others?;
+    Ok(FourFits { shifted: shifted?, plain, lognormal, normal })
 }
 
 // ---------------------------------------------------------------------------
@@ -524,17 +532,19 @@ pub fn fit_large(setup: &charz::Setup, point: &RefPoint, k: usize, solver: &[Arc
     let fit = |rise: bool| -> Result<LargeFit, String> {
         let found = EdgeSamples::of(solver.iter(), rise, ramp, setup.thresholds.delay * ramp);
         let reference = edge_samples(setup, point, k, ngspice, rise);
-        let own = four_fits(&found, &found)?;
+        let (own, against_ngspice) = rayon::join(|| four_fits(&found, &found), || four_fits(&found, &reference));
+        let own = own?;
         Ok(LargeFit {
             n:               found.n(),
             slow:            found.censored.len(),
             failures:        Failures::new(found.failed, found.n())?,
             passed:          own.passed(),
             own,
-            against_ngspice: four_fits(&found, &reference)?,
+            against_ngspice: against_ngspice?,
         })
     };
-    Ok([fit(true)?, fit(false)?])
+    let (rise, fall) = rayon::join(|| fit(true), || fit(false));
+    Ok([rise?, fall?])
 }
 
 // ---------------------------------------------------------------------------
