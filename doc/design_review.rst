@@ -8,7 +8,7 @@ cumdelay design review: findings table
 This table carries every finding of the design review of the architecture (findings R1 to
 R10 and B1 to B5), the cases of the second review of the architecture (C1 and C2), and the
 cases met while building the libraries, the device tables, the solver and the
-distributions (D1 to D15). For each it gives the failing case in brief, its severity, the
+distributions (D1 to D16). For each it gives the failing case in brief, its severity, the
 fix or the reason for none, and the test or run that covers it, or the part of the work
 that will. Section 3 carries the findings of the review of the turn-2 changes (T1 to T6),
 and section 7 those of the third review (V0a, V0b and V1 to V5).
@@ -420,6 +420,29 @@ library and LVF. Each names the run or test that showed it.
        no LVF tables and its cell is left out of the library.
      - ``a_nominal_value_just_beyond_a_quantile_gets_a_zero_sigma_and_just_past_the_bound_none``
        and ``a_nominal_value_outside_the_quantiles_has_no_lvf`` (``write.rs``).
+
+   * - D16
+     - A clean-clone CI run on 2 cores took 4677 s, over its 60 minutes. On the same day the
+       unchanged solver of the earlier commit ran one inv_2 transient (``cumdelay point``,
+       5 us and 11.1 fF) in 18 ms against 5.8 ms when D11 was measured, and the cargo build
+       took 238 s against 79 s, so the machine ran about three times slower. The grid
+       statistics took 1676 s of the run, three quarters of it in table lookups, each of
+       which summed 256 table rows although a sample's threshold shift is fixed for its
+       whole transient.
+     - high
+     - Each device's table is collapsed along the threshold-shift axis once per transient,
+       node by node as the transient first needs it (``Slice`` in
+       ``crates/devtab/src/table.rs``), so a lookup sums 64 rows. Its values equal the full
+       lookup but for rounding: the mean library moved by at most 6.7e-10 of a value. The
+       grid statistics' time per transient fell from 45.4 to 21.1 ms (inv_2) and from 48.4 to
+       22.1 ms (nand2_1) on 6 threads of this machine. The rest of the solver's speed goal
+       stands pending (``cumdelay:solver_speed``).
+     - ``slice_equals_the_full_lookup_off_the_grid_in_all_four_axes``,
+       ``slice_equals_the_full_lookup_in_the_last_interval_of_each_axis``,
+       ``a_slice_reuses_its_nodes_and_a_new_shift_collapses_them_again`` and
+       ``slice_terminals_equal_the_tables_and_outside_points_fail_and_count``
+       (``crates/devtab/tests/interpolation.rs``); CI's solver proof, paired replay and
+       second fit.
 
 7. Findings of the third review
 ===============================

@@ -15,7 +15,7 @@ pub mod table;
 pub use axis::Axis;
 pub use range::Range;
 pub use store::{Built, Store};
-pub use table::{DeviceSize, Point, Table, TableSpec, Terminals};
+pub use table::{DeviceSize, Point, Slice, Table, TableSpec, Terminals};
 
 use std::fmt;
 

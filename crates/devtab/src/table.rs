@@ -319,14 +319,18 @@ impl Table {
             }
         }
 
-        // channel current from its transform
+        Ok(self.point(value, grad, vds))
+    }
+
+    /// The point of interpolated columns, the channel current taken from its transform.
+    fn point(&self, mut value: [f64; WIDTH], mut grad: [[f64; 3]; WIDTH], vds: f64) -> Point {
         let idn    = value[ID].exp();
         let decay  = (-vds / self.thermal).exp();
         let id     = idn * (1.0 - decay);
         let dln    = grad[ID];
         value[ID]  = id;
         grad[ID]   = [id * dln[0], id * dln[1] + idn * decay / self.thermal, id * dln[2]];
-        Ok(Point { value, grad })
+        Point { value, grad }
     }
 
     /// Junction quantities (ibd, ibs, qjd, qjs) and their slopes at the junction's own
@@ -401,10 +405,15 @@ impl Table {
     /// (drain, gate, source, bulk) with the delvto shift `shift`. A pfet is evaluated on
     /// negated voltages; negative vds exchanges drain and source.
     pub fn terminals(&self, v: [f64; 4], shift: f64) -> Result<Terminals, Error> {
+        self.terminals_with(v, |vgs, vds, vbs| self.lookup(vgs, vds, vbs, shift))
+    }
+
+    /// As `terminals`, with the table orientation's lookup (vgs, vds, vbs) given.
+    fn terminals_with(&self, v: [f64; 4], lookup: impl FnOnce(f64, f64, f64) -> Result<Point, Error>) -> Result<Terminals, Error> {
         let p = self.spec.device.polarity();
         let u = v.map(|x| p * x);
         let (d, s) = if u[DRAIN] >= u[SOURCE] { (DRAIN, SOURCE) } else { (SOURCE, DRAIN) };
-        let point = self.lookup(u[GATE] - u[s], u[d] - u[s], u[BULK] - u[s], shift)?;
+        let point = lookup(u[GATE] - u[s], u[d] - u[s], u[BULK] - u[s])?;
 
         let mut out = Terminals::default();
         let [id, isub, _, _, qg, qd, qs] = point.value;
@@ -480,6 +489,147 @@ impl Table {
             out.charge  = out.charge.map(|x| -x);
         }
         Ok(out)
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Slice at one threshold shift
+// ---------------------------------------------------------------------------
+
+/// One table at a fixed threshold shift, as a transient of one sample sees it. The cubic
+/// weights along the shift axis are taken once, and each (vgs, vds, vbs) node is collapsed
+/// along that axis the first time a lookup needs it, so a lookup sums 64 rows instead of
+/// 256.
+pub struct Slice<'t> {
+    table:   &'t Table,
+    shift:   f64,
+    weights: Option<Weights>,
+    store:   Option<NodeStore>,
+}
+
+/// Collapsed nodes of one slice. A node holds a value only where its stamp is the store's
+/// generation, so a store passes from one slice to the next without being cleared.
+struct NodeStore {
+    nodes:      Vec<[f64; WIDTH]>,
+    stamps:     Vec<u32>,
+    generation: u32,
+}
+
+thread_local! {
+    // Stores of finished slices, kept on their thread for the next slice. A fresh store of
+    // a full-range table spans megabytes, and its first touch of each page cost more than
+    // the lookups it saved in a transient of a few hundred steps.
+    static STORES: std::cell::RefCell<Vec<NodeStore>> = const { std::cell::RefCell::new(Vec::new()) };
+}
+
+impl NodeStore {
+    fn take(count: usize) -> NodeStore {
+        let reused = STORES.with(|stores| {
+            let mut stores = stores.borrow_mut();
+            let k = stores.iter().position(|s| s.nodes.len() == count)?;
+            Some(stores.swap_remove(k))
+        });
+        match reused {
+            Some(mut store) if store.generation < u32::MAX => {
+                store.generation += 1;
+                store
+            }
+            _ => NodeStore { nodes: vec![[0.0; WIDTH]; count], stamps: vec![0; count], generation: 1 },
+        }
+    }
+}
+
+impl Drop for Slice<'_> {
+    fn drop(&mut self) {
+        if let Some(store) = self.store.take() {
+            // a thread that is ending has no pool left, and the store is simply freed
+            let _ = STORES.try_with(|stores| stores.borrow_mut().push(store));
+        }
+    }
+}
+
+impl<'t> Slice<'t> {
+    pub fn new(table: &'t Table, shift: f64) -> Slice<'t> {
+        let count = table.axes[0].len() * table.axes[1].len() * table.axes[2].len();
+        Slice { table, shift, weights: table.axes[3].weights(shift), store: Some(NodeStore::take(count)) }
+    }
+
+    pub fn shift(&self) -> f64 {
+        self.shift
+    }
+
+    /// Nodes collapsed so far.
+    pub fn filled(&self) -> usize {
+        self.store.as_ref().map_or(0, |s| s.stamps.iter().filter(|t| **t == s.generation).count())
+    }
+
+    /// The table's lookup at this slice's shift, equal to `Table::lookup` but for rounding;
+    /// outside the table it counts and fails as that does.
+    pub fn lookup(&mut self, vgs: f64, vds: f64, vbs: f64) -> Result<Point, Error> {
+        let table = self.table;
+        let Some(along) = self.weights else {
+            let axis = &table.axes[3];
+            return Err(table.outside_error(&axis.name, self.shift, axis.first(), axis.last()));
+        };
+        let at = [vgs, vds, vbs];
+        let mut w = [Weights { start: 0, value: [0.0; 4], slope: [0.0; 4] }; 3];
+        for i in 0..3 {
+            let axis = &table.axes[i];
+            w[i] = match axis.weights(at[i]) {
+                Some(weights) => weights,
+                None => return Err(table.outside_error(&axis.name, at[i], axis.first(), axis.last())),
+            };
+        }
+
+        let n = [table.axes[0].len(), table.axes[1].len()];
+        let plane = WIDTH * n[0] * n[1] * table.axes[2].len();
+        let store = self.store.as_mut().expect("a slice holds its store until dropped");
+        let mut value = [0.0; WIDTH];
+        let mut grad  = [[0.0; 3]; WIDTH];
+        for b in 0..4 {
+            for c in 0..4 {
+                let wbc   = w[2].value[b] * w[1].value[c];
+                let wbc_d = w[2].value[b] * w[1].slope[c];
+                let wbc_b = w[2].slope[b] * w[1].value[c];
+                let first = w[0].start + n[0] * ((w[1].start + c) + n[1] * (w[2].start + b));
+                for d in 0..4 {
+                    let node = first + d;
+                    if store.stamps[node] != store.generation {
+                        let mut row = [0.0; WIDTH];
+                        for a in 0..4 {
+                            let wa = along.value[a];
+                            if wa == 0.0 {
+                                continue;
+                            }
+                            let base = (along.start + a) * plane + node * WIDTH;
+                            for (q, stored) in row.iter_mut().zip(&table.data[base..base + WIDTH]) {
+                                *q += wa * stored;
+                            }
+                        }
+                        store.nodes[node] = row;
+                        store.stamps[node] = store.generation;
+                    }
+                    let row = &store.nodes[node];
+                    let wv = wbc * w[0].value[d];
+                    let wg = wbc * w[0].slope[d];
+                    let wd = wbc_d * w[0].value[d];
+                    let wb = wbc_b * w[0].value[d];
+                    for q in 0..WIDTH {
+                        value[q]   += wv * row[q];
+                        grad[q][0] += wg * row[q];
+                        grad[q][1] += wd * row[q];
+                        grad[q][2] += wb * row[q];
+                    }
+                }
+            }
+        }
+        Ok(table.point(value, grad, vds))
+    }
+
+    /// The table's terminals at this slice's shift, as `Table::terminals` gives them.
+    pub fn terminals(&mut self, v: [f64; 4]) -> Result<Terminals, Error> {
+        let table = self.table;
+        table.terminals_with(v, |vgs, vds, vbs| self.lookup(vgs, vds, vbs))
     }
 }
 

@@ -5,7 +5,7 @@
 mod support;
 
 use devtab::table::{DRAIN, QG, SOURCE};
-use devtab::{Axis, Error, Table, Terminals};
+use devtab::{Axis, Error, Slice, Table, Terminals};
 use stats::Rng;
 use support::{assert_close, Synthetic, NFET, PFET};
 
@@ -282,4 +282,107 @@ fn lookup_just_outside_each_axis_fails_and_counts() {
         assert!(table.lookup(x[0], x[1], x[2], x[3]).is_ok(), "on the node {x:?}");
     }
     assert_eq!(table.outside_count(), count);
+}
+
+// ---------------------------------------------------------------------------
+// Slice at one threshold shift
+// ---------------------------------------------------------------------------
+
+/// Relative agreement of a slice with the full four-axis lookup: rounding only.
+const SAME: f64 = 1e-12;
+
+fn check_slice(table: &Table, x: [f64; 4]) {
+    let mut slice = Slice::new(table, x[3]);
+    let found = slice.lookup(x[0], x[1], x[2]).unwrap();
+    let wanted = table.lookup(x[0], x[1], x[2], x[3]).unwrap();
+    assert_close(&found, &wanted, SAME, &format!("slice at {x:?}"));
+}
+
+#[test]
+fn slice_equals_the_full_lookup_off_the_grid_in_all_four_axes() {
+    // the synthetic table's corners all differ, so a node taken from the wrong plane shows
+    let table = support::synthetic(NFET);
+    let axes = support::axes();
+    let mut rng = Rng::new(23);
+    for _ in 0..300 {
+        let x: [f64; 4] = std::array::from_fn(|i| {
+            let k = (rng.uniform() * (axes[i].len() - 1) as f64) as usize;
+            inside(&axes[i], k, 0.05 + 0.9 * rng.uniform())
+        });
+        check_slice(&table, x);
+    }
+}
+
+#[test]
+fn slice_equals_the_full_lookup_in_the_last_interval_of_each_axis() {
+    let table = support::synthetic(PFET);
+    let axes = support::axes();
+    for i in 0..4 {
+        for t in [0.13, 0.71, 1.0] {
+            let mut x: [f64; 4] = std::array::from_fn(|m| inside(&axes[m], 1, 0.42));
+            x[i] = inside(&axes[i], axes[i].len() - 2, t);
+            check_slice(&table, x);
+        }
+    }
+    let last: [f64; 4] = std::array::from_fn(|m| inside(&axes[m], axes[m].len() - 2, 0.77));
+    check_slice(&table, last);
+}
+
+#[test]
+fn a_slice_reuses_its_nodes_and_a_new_shift_collapses_them_again() {
+    let table = support::synthetic(NFET);
+    let axes = support::axes();
+    let shift = inside(&axes[3], 1, 0.3);
+    let x = [inside(&axes[0], 2, 0.4), inside(&axes[1], 1, 0.6), inside(&axes[2], 2, 0.5)];
+    let nearby = [x[0] + 0.2 * (axes[0].values[3] - axes[0].values[2]), x[1], x[2]];
+
+    // the second lookup shares most nodes with the first and still equals the full lookup
+    let mut slice = Slice::new(&table, shift);
+    slice.lookup(x[0], x[1], x[2]).unwrap();
+    let collapsed = slice.filled();
+    assert_eq!(collapsed, 64);
+    let again = slice.lookup(nearby[0], nearby[1], nearby[2]).unwrap();
+    assert!(slice.filled() < 2 * collapsed, "{} nodes after two lookups", slice.filled());
+    assert_close(&again, &table.lookup(nearby[0], nearby[1], nearby[2], shift).unwrap(), SAME, "reused nodes");
+    drop(slice);
+
+    // a slice at another shift takes the same store on this thread and must not read the
+    // nodes of the first, shifted just past its interval
+    let other = inside(&axes[3], 2, 0.3);
+    let mut next = Slice::new(&table, other);
+    assert_eq!(next.filled(), 0, "a passed store holds no node of the earlier shift");
+    let found = next.lookup(x[0], x[1], x[2]).unwrap();
+    assert_close(&found, &table.lookup(x[0], x[1], x[2], other).unwrap(), SAME, "new shift");
+    assert!(found.value != table.lookup(x[0], x[1], x[2], shift).unwrap().value);
+}
+
+#[test]
+fn slice_terminals_equal_the_tables_and_outside_points_fail_and_count() {
+    let table = support::synthetic(PFET);
+    let axes = support::axes();
+    let shift = inside(&axes[3], 1, 0.55);
+    let mut slice = Slice::new(&table, shift);
+    for v in [[-0.12, -0.2, -0.01, 0.0], [-0.02, -0.25, -0.15, 0.0]] {
+        let (found, wanted) = (slice.terminals(v).unwrap(), table.terminals(v, shift).unwrap());
+        let pairs = [
+            (found.current.to_vec(), wanted.current.to_vec()),
+            (found.charge.to_vec(), wanted.charge.to_vec()),
+            (found.dcurrent.concat(), wanted.dcurrent.concat()),
+            (found.dcharge.concat(), wanted.dcharge.concat()),
+        ];
+        for (a, b) in pairs {
+            let scale = largest(b.iter().map(|x| x.abs()));
+            for (x, y) in a.iter().zip(&b) {
+                assert!((x - y).abs() <= SAME * scale, "{v:?}: {x:e} against {y:e}");
+            }
+        }
+    }
+
+    let before = table.outside_count();
+    let centre = [inside(&axes[0], 2, 0.5), inside(&axes[1], 1, 0.5), inside(&axes[2], 2, 0.5)];
+    let beyond = axes[0].last() + 1e-6;
+    assert!(matches!(slice.lookup(beyond, centre[1], centre[2]), Err(Error::Outside(_))));
+    let mut outside = Slice::new(&table, axes[3].last() + 1e-6);
+    assert!(matches!(outside.lookup(centre[0], centre[1], centre[2]), Err(Error::Outside(_))));
+    assert_eq!(table.outside_count(), before + 2);
 }

@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 
 use crate::circuit::Circuit;
+use devtab::Slice;
 use crate::linear::System;
 use crate::Error;
 
@@ -109,6 +110,8 @@ pub struct Solver<'a> {
     unknowns:    Vec<usize>,
     row:         Vec<Option<usize>>,
     system:      System,
+    /// Each device's table at its own shift, which holds for the whole run.
+    slices:      Vec<Slice<'a>>,
 }
 
 enum Newton {
@@ -124,7 +127,8 @@ impl<'a> Solver<'a> {
             row[*node] = Some(k);
         }
         let system = System::new(unknowns.len(), options.sparse);
-        Solver { circuit, options, unknowns, row, system }
+        let slices = circuit.devices.iter().map(|d| Slice::new(&circuit.tables.tables[d.table], d.shift)).collect();
+        Solver { circuit, options, unknowns, row, system, slices }
     }
 
     pub fn unknown_count(&self) -> usize {
@@ -139,10 +143,9 @@ impl<'a> Solver<'a> {
             self.system.clear();
         }
 
-        for device in &self.circuit.devices {
-            let table = &self.circuit.tables.tables[device.table];
+        for (device, slice) in self.circuit.devices.iter().zip(self.slices.iter_mut()) {
             let volts = device.nodes.map(|k| v[k]);
-            let t = table.terminals(volts, device.shift).map_err(|e| Error::Table(format!("{}: {e}", device.name)))?;
+            let t = slice.terminals(volts).map_err(|e| Error::Table(format!("{}: {e}", device.name)))?;
             for a in 0..4 {
                 let node = device.nodes[a];
                 state.charge[node]  += t.charge[a];
