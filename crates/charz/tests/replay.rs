@@ -11,6 +11,7 @@ use charz::transient::{EdgePair, Reading, Stimulus};
 use charz::Cell;
 use devtab::{DeviceSize, Range, Store, TableSpec};
 use solver::TableSet;
+use rayon::prelude::*;
 use std::path::Path;
 use std::sync::Arc;
 
@@ -25,15 +26,22 @@ fn tables(config: &charz::Config, cell: &Cell) -> TableSet {
     let decks = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../decks");
     let runner = ngspice::Runner::new(folder.join("run"), folder.join("cache"));
     let store = Store::new(&config.models().unwrap(), &decks, runner, &folder.join("tables"));
-    let mut tables = Vec::new();
+    let mut sizes: Vec<DeviceSize> = Vec::new();
     for device in &cell.subckt.devices {
         let size = DeviceSize { model: device.model.clone(), w: device.w * 1e-6, l: device.l * 1e-6 };
-        if tables.iter().any(|t: &Arc<devtab::Table>| t.spec.device == size) {
-            continue;
+        if !sizes.contains(&size) {
+            sizes.push(size);
         }
-        let spec = TableSpec { device: size, temp: 25.0, section: "tt".into(), range: Range::Low };
-        tables.push(Arc::new(store.table(&spec).unwrap().table));
     }
+
+    // each size sweeps in its own ngspice run, so the sweeps go side by side
+    let tables = sizes
+        .into_par_iter()
+        .map(|size| {
+            let spec = TableSpec { device: size, temp: 25.0, section: "tt".into(), range: Range::Low };
+            Arc::new(store.table(&spec).unwrap().table)
+        })
+        .collect();
     TableSet { tables }
 }
 

@@ -77,14 +77,35 @@ impl Axis {
             return None;
         }
         let n = self.values.len();
-        let above = self.values.partition_point(|v| *v <= x);
+
+        // the first node above x, walked from where an even spacing would put it, which
+        // every swept axis nearly has
+        let (first, last) = (self.first(), self.last());
+        let guess = ((x - first) / (last - first) * (n - 1) as f64).floor();
+        let mut above = if guess.is_finite() { (guess.max(0.0) as usize + 1).min(n) } else { 0 };
+        while above > 0 && self.values[above - 1] > x {
+            above -= 1;
+        }
+        while above < n && self.values[above] <= x {
+            above += 1;
+        }
         Some(above.clamp(1, n - 1) - 1)
+    }
+
+    /// The slope stencil of every node, for `weights_with`.
+    pub fn stencils(&self) -> Vec<[(usize, f64); 3]> {
+        (0..self.values.len()).map(|node| self.slope_stencil(node)).collect()
     }
 
     /// Cubic Hermite weights at `x`, with node slopes from the quadratic through each node
     /// and its neighbours (one-sided at the ends), so the interpolant is C1 and exact for
     /// quadratics on any spacing.
     pub fn weights(&self, x: f64) -> Option<Weights> {
+        self.weights_with(x, |node| self.slope_stencil(node))
+    }
+
+    /// As `weights`, with the node slope stencils given, as `stencils` returns them.
+    pub fn weights_with(&self, x: f64, stencil: impl Fn(usize) -> [(usize, f64); 3]) -> Option<Weights> {
         let k = self.interval(x)?;
         let n = self.values.len();
         let start = k.max(1).saturating_sub(1).min(n - 4);
@@ -108,7 +129,7 @@ impl Axis {
         slope[k - start] += d00;
         slope[k + 1 - start] += d01;
         for (node, (hv, dv)) in [(k, (h10, d10)), (k + 1, (h11, d11))] {
-            for (j, c) in self.slope_stencil(node) {
+            for (j, c) in stencil(node) {
                 value[j - start] += h * hv * c;
                 slope[j - start] += dv * c;
             }
@@ -146,6 +167,46 @@ pub fn round_volts(v: f64) -> f64 {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    /// The interval by binary search, the definition the walk must reproduce.
+    fn searched(axis: &Axis, x: f64) -> usize {
+        let n = axis.values.len();
+        axis.values.partition_point(|v| *v <= x).clamp(1, n - 1) - 1
+    }
+
+    #[test]
+    fn walked_interval_equals_the_binary_search_on_even_and_uneven_axes() {
+        let even = Axis::uniform("vgs", -0.5, 0.02, 51);
+        let halved = even.halved(0.1, 0.2);
+        let uneven = Axis::new("t", vec![1e-6, 5e-6, 1.5e-5, 4e-5, 1e-4, 2e-4, 3.5e-4, 5e-4, 7e-4, 1e-3]).unwrap();
+        for axis in [&even, &halved, &uneven] {
+            let (first, last) = (axis.first(), axis.last());
+            for k in 0..axis.len() {
+                let x = axis.values[k];
+                let step = 1e-9 * (last - first);
+                for probe in [x - step, x, x + step] {
+                    if axis.contains(probe) {
+                        assert_eq!(axis.interval(probe), Some(searched(axis, probe)), "{} at {probe}", axis.name);
+                    }
+                }
+            }
+            for t in 0..=1000 {
+                let probe = first + (last - first) * t as f64 / 1000.0;
+                assert_eq!(axis.interval(probe), Some(searched(axis, probe)), "{} at {probe}", axis.name);
+            }
+            assert_eq!(axis.interval(first - 0.01 * (last - first)), None);
+            assert_eq!(axis.interval(last + 0.01 * (last - first)), None);
+        }
+    }
+
+    #[test]
+    fn weights_with_cached_stencils_equal_the_weights() {
+        let axis = Axis::new("t", vec![1e-6, 5e-6, 1.5e-5, 4e-5, 1e-4, 2e-4, 3.5e-4]).unwrap();
+        let stencils = axis.stencils();
+        for x in [1e-6, 3.3e-6, 4.1e-5, 3.49e-4, 3.5e-4] {
+            assert_eq!(axis.weights_with(x, |node| stencils[node]), axis.weights(x), "{x}");
+        }
+    }
 
     fn interpolate(axis: &Axis, f: impl Fn(f64) -> f64, x: f64) -> (f64, f64) {
         let w = axis.weights(x).unwrap();

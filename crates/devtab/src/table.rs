@@ -501,10 +501,11 @@ impl Table {
 /// along that axis the first time a lookup needs it, so a lookup sums 64 rows instead of
 /// 256.
 pub struct Slice<'t> {
-    table:   &'t Table,
-    shift:   f64,
-    weights: Option<Weights>,
-    store:   Option<NodeStore>,
+    table:    &'t Table,
+    shift:    f64,
+    weights:  Option<Weights>,
+    stencils: [Vec<[(usize, f64); 3]>; 3],
+    store:    Option<NodeStore>,
 }
 
 /// Collapsed nodes of one slice. A node holds a value only where its stamp is the store's
@@ -551,7 +552,8 @@ impl Drop for Slice<'_> {
 impl<'t> Slice<'t> {
     pub fn new(table: &'t Table, shift: f64) -> Slice<'t> {
         let count = table.axes[0].len() * table.axes[1].len() * table.axes[2].len();
-        Slice { table, shift, weights: table.axes[3].weights(shift), store: Some(NodeStore::take(count)) }
+        let stencils = std::array::from_fn(|i| table.axes[i].stencils());
+        Slice { table, shift, weights: table.axes[3].weights(shift), stencils, store: Some(NodeStore::take(count)) }
     }
 
     pub fn shift(&self) -> f64 {
@@ -575,7 +577,8 @@ impl<'t> Slice<'t> {
         let mut w = [Weights { start: 0, value: [0.0; 4], slope: [0.0; 4] }; 3];
         for i in 0..3 {
             let axis = &table.axes[i];
-            w[i] = match axis.weights(at[i]) {
+            let stencils = &self.stencils[i];
+            w[i] = match axis.weights_with(at[i], |node| stencils[node]) {
                 Some(weights) => weights,
                 None => return Err(table.outside_error(&axis.name, at[i], axis.first(), axis.last())),
             };
