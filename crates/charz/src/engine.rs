@@ -157,6 +157,7 @@ pub struct ArcTrace {
 }
 
 pub fn run_arc(setup: &Setup, tables: &TableSet, cell: &Cell, arc: &ArcSpec, stimulus: &Stimulus, shifts: &[f64]) -> Result<ArcTrace, String> {
+    let _timer = devtab::profile::span(devtab::profile::Part::Run);
     let mut built = cell_circuit(setup, tables, cell, arc, stimulus)?;
     apply_shifts(cell, &mut built.circuit, shifts)?;
     let (input, output) = (built.input, built.output);
@@ -194,6 +195,7 @@ pub fn solve_shifted(
     stimulus: &Stimulus,
     shifts: &[f64],
 ) -> Result<(Reading, Stats), String> {
+    let _timer = devtab::profile::span(devtab::profile::Part::Sample);
     let run = run_arc(setup, tables, cell, arc, stimulus, shifts)?;
     let (times, vin, vout, stats) = (&run.times, &run.input, &run.output, run.stats);
     let vdd = setup.corner.vdd;

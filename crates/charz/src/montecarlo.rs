@@ -225,6 +225,33 @@ pub fn sample_deck(setup: &Setup, cell: &Cell, points: &[ArcPoint], section: &st
     spice::fill(&setup.template("montecarlo.sp")?, &values).map_err(|e| e.to_string())
 }
 
+/// A deck of `count` transients of one arc point under one draw, for timing the engines:
+/// the draw is made once by `.option seed=N` when the netlist is parsed, so every
+/// transient sees the same shifts and shares one load of the kit's models. Transient k
+/// measures under `prefix(seed, k)`; the shifts are printed once.
+pub fn repeat_deck(setup: &Setup, cell: &Cell, point: &ArcPoint, section: &str, seed: u64, count: usize) -> Result<String, String> {
+    if count == 0 {
+        return Err("a repeated deck needs at least one transient".to_string());
+    }
+    let mut analyses = Vec::new();
+    for k in 0..count {
+        analyses.extend(alter_lines(setup, cell, &point.arc, &point.stimulus));
+        analyses.push(point.stimulus.tran());
+        analyses.extend(measure_lines(setup, &point.arc, &point.stimulus, &prefix(seed, k)));
+        analyses.push("destroy all".to_string());
+    }
+    analyses.extend(cell.subckt.devices.iter().map(|d| format!("print {}", delvto_vector(&d.instance_path("x1")))));
+    let mut values = setup.deck_values(cell, section);
+    values.extend([
+        ("seeds", format!("{seed}, {count} transients")),
+        ("seed_option", format!(".option seed={seed}")),
+        ("sources", source_lines(setup, cell, &point.arc, &point.stimulus)),
+        ("loads", crate::transient::load_lines(cell, &point.arc, &point.stimulus)),
+        ("analyses", analyses.join("\n")),
+    ]);
+    spice::fill(&setup.template("montecarlo.sp")?, &values).map_err(|e| e.to_string())
+}
+
 // ---------------------------------------------------------------------------
 // Reading samples
 // ---------------------------------------------------------------------------

@@ -139,6 +139,19 @@ pub struct MeanCli {
 
 #[derive(clap::Args, Clone)]
 pub struct SpeedCli {
+    /// Cases as CORNER:CELL (default: every configured cell at tt_025C_0v30, and inv_2 and
+    /// nand2_1 at tt_025C_1v80)
+    #[arg(long = "case")]
+    cases: Vec<String>,
+    /// Repetitions of each engine's batch
+    #[arg(long, default_value_t = 5)]
+    repetitions: usize,
+    /// Transients per batch; ngspice runs them in one deck
+    #[arg(long, default_value_t = 20)]
+    batch: usize,
+    /// Seed of the mismatch draw that both engines run
+    #[arg(long, default_value_t = 1)]
+    seed: u64,
     /// Markdown report to write
     #[arg(long, default_value = "reports/solver_speed.md")]
     report: PathBuf,
@@ -159,6 +172,15 @@ pub struct PointCli {
     /// Observation window after each input edge, in seconds
     #[arg(long)]
     window: f64,
+    /// Seed of the mismatch draw to run under (default: no shift)
+    #[arg(long)]
+    seed: Option<u64>,
+    /// Runs of the same transient; the median time is printed
+    #[arg(long, default_value_t = 1)]
+    repeat: usize,
+    /// Also time each part of the transient, in as many further runs
+    #[arg(long)]
+    profile: bool,
 }
 
 #[derive(clap::Args, Clone)]
@@ -268,14 +290,22 @@ fn main() -> ExitCode {
         }
         Command::Mean(args) => write::run_mean(&cli.config, &cli.build, &args.corner.corner),
         Command::Table44(args) => deliverable::run(&cli.config, &cli.build, &args.corner.corner, args.samples, &args.report),
-        Command::Speed(args) => speed::run(
+        Command::Speed(args) => speed_cases(&cli.config, &args.cases).and_then(|cases| {
+            let plan = speed::SpeedPlan { cases: &cases, repetitions: args.repetitions, batch: args.batch, seed: args.seed };
+            speed::run(&cli.config, &cli.build, &plan, &args.report)
+        }),
+        Command::Point(args) => speed::point(
             &cli.config,
             &cli.build,
-            &["tt_025C_0v30".to_string(), "tt_025C_1v80".to_string()],
-            &["inv_2".to_string(), "nand2_1".to_string()],
-            &args.report,
+            &args.corner.corner,
+            &args.cell,
+            args.transition,
+            args.load,
+            args.window,
+            args.seed,
+            args.repeat,
+            args.profile,
         ),
-        Command::Point(args) => speed::point(&cli.config, &cli.build, &args.corner.corner, &args.cell, args.transition, args.load, args.window),
         Command::Tables(args) => tables::run(
             &cli.config,
             &cli.build,
@@ -295,6 +325,24 @@ fn main() -> ExitCode {
             ExitCode::FAILURE
         }
     }
+}
+
+/// `--case CORNER:CELL` values, or the default cases: every configured cell at 0.3 V, and
+/// the 1.8 V library's cells (inv_2 and nand2_1) at 1.8 V.
+fn speed_cases(config: &std::path::Path, given: &[String]) -> Result<Vec<(String, String)>, String> {
+    if given.is_empty() {
+        let config = charz::Config::read(config)?;
+        let mut cases: Vec<(String, String)> = config.cell.iter().map(|c| ("tt_025C_0v30".to_string(), c.name.clone())).collect();
+        cases.extend(["inv_2", "nand2_1"].map(|cell| ("tt_025C_1v80".to_string(), cell.to_string())));
+        return Ok(cases);
+    }
+    given
+        .iter()
+        .map(|case| match case.split_once(':') {
+            Some((corner, cell)) if !corner.is_empty() && !cell.is_empty() => Ok((corner.to_string(), cell.to_string())),
+            _ => Err(format!("speed case {case:?} is not CORNER:CELL")),
+        })
+        .collect()
 }
 
 fn flow(cli: &Cli, args: &McArgs) -> Result<(), String> {

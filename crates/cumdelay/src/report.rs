@@ -5,6 +5,7 @@
 use crate::char::CellChar;
 use crate::context::{load, Context};
 use crate::fit::EdgeFit;
+use crate::gridstats::CellStats;
 use std::fmt::Write;
 use std::path::Path;
 
@@ -32,7 +33,7 @@ fn signoff_section(path: &Path) -> Result<String, String> {
     let (name, verdict, version) = (field("name")?, field("verdict")?, field("version")?);
     let checks = report["checks"].as_object().ok_or(format!("{}: no checks", path.display()))?;
     let mut md = String::new();
-    let _ = writeln!(md, "## 6. Sign-off
+    let _ = writeln!(md, "## 7. Sign-off
 ");
     let _ = writeln!(
         md,
@@ -236,6 +237,7 @@ pub fn run(config: &Path, build: &Path, corner: &str, out: &Path, signoff: Optio
         }
     }
     let _ = writeln!(w);
+    grid_section(w, &context)?;
     if let Some(path) = signoff {
         let section = signoff_section(path)?;
         let _ = writeln!(w, "{section}");
@@ -246,6 +248,65 @@ pub fn run(config: &Path, build: &Path, corner: &str, out: &Path, signoff: Optio
     }
     std::fs::write(out, md).map_err(|e| format!("{}: {e}", out.display()))?;
     println!("report {corner}: wrote {}", out.display());
+    Ok(())
+}
+
+/// Seeds the release run is to take, against which the cost of the grid statistics is
+/// estimated.
+pub const RELEASE_SEEDS: usize = 200;
+
+/// The solver's grid statistics per cell and their cost, with the cost at RELEASE_SEEDS
+/// seeds: the grid part scaled by the seed count, the large set of fixed size as measured.
+fn grid_section(w: &mut String, context: &Context) -> Result<(), String> {
+    let _ = writeln!(w, "## 6. Grid statistics and their cost
+");
+    let _ = writeln!(
+        w,
+        "The solver's statistics cover every grid point of every arc, each from the recorded draws of the \
+         Monte Carlo seeds, with the axes refined on the mean surface, and the large set of {} draws at each \
+         arc's reference point. Wall times are those of `cumdelay stats` on the threads given; core-hours are \
+         wall time times threads. The estimate at {RELEASE_SEEDS} seeds scales the grid part by the seed count \
+         and keeps the large set, whose size does not change.\n",
+        crate::gridstats::LARGE_SEEDS
+    );
+    let _ = writeln!(w, "| cell | arcs | grid points | seeds | grid transients | worst shifted IG average | slow / failed edges | grid wall s | threads | ms per transient on one thread | large set wall s | core-hours | at {RELEASE_SEEDS} seeds: wall s | at {RELEASE_SEEDS} seeds: core-hours |");
+    let _ = writeln!(w, "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|");
+    let (mut total, mut estimate) = (0.0, 0.0);
+    for cell in &context.cells {
+        let path = context.file("stats", &cell.name);
+        if !path.exists() {
+            let _ = writeln!(w, "| {} | not run | | | | | | | | | | | | |", cell.name);
+            continue;
+        }
+        let stats: CellStats = load(&path, "stats")?;
+        if stats.threads == 0 || stats.transients == 0 || stats.seeds.is_empty() {
+            return Err(format!("{}: the statistics file holds no timing", cell.name));
+        }
+        let points: usize = stats.arcs.iter().map(|a| a.transitions.len() * a.loads.len()).sum();
+        let edges = stats.arcs.iter().flat_map(|a| a.points.iter().flatten()).flat_map(|p| [&p.rise, &p.fall]);
+        let (slow, failed) = edges.clone().fold((0, 0), |(s, f), e| (s + e.slow, f + e.failed));
+        let averages: Vec<f64> = edges.map(|e| e.average()).collect();
+        let worst = stats::worst_index(&averages).map_or("none".to_string(), |k| format!("{:.4}", averages[k]));
+        let threads = stats.threads as f64;
+        let large = stats.draws_seconds + stats.large_seconds;
+        let scaled = stats.seconds * RELEASE_SEEDS as f64 / stats.seeds.len() as f64 + large;
+        total += (stats.seconds + large) * threads / 3600.0;
+        estimate += scaled * threads / 3600.0;
+        let _ = writeln!(
+            w,
+            "| {} | {} | {points} | {} | {} | {worst} | {slow} / {failed} | {:.0} | {} | {:.1} | {large:.0} | {:.2} | {scaled:.0} | {:.2} |",
+            cell.name,
+            stats.arcs.len(),
+            charz::montecarlo::seed_list_text(&stats.seeds),
+            stats.transients,
+            stats.seconds,
+            stats.threads,
+            1e3 * stats.seconds * threads / stats.transients as f64,
+            (stats.seconds + large) * threads / 3600.0,
+            scaled * threads / 3600.0
+        );
+    }
+    let _ = writeln!(w, "\nThe cells with statistics took {total:.2} core-hours in all, and would take about {estimate:.2} at {RELEASE_SEEDS} seeds.\n");
     Ok(())
 }
 

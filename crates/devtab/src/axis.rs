@@ -81,7 +81,8 @@ impl Axis {
         // the first node above x, walked from where an even spacing would put it, which
         // every swept axis nearly has
         let (first, last) = (self.first(), self.last());
-        let guess = ((x - first) / (last - first) * (n - 1) as f64).floor();
+        // the cast truncates, which is the floor of a guess made non-negative
+        let guess = (x - first) / (last - first) * (n - 1) as f64;
         let mut above = if guess.is_finite() { (guess.max(0.0) as usize + 1).min(n) } else { 0 };
         while above > 0 && self.values[above - 1] > x {
             above -= 1;
@@ -104,9 +105,32 @@ impl Axis {
         self.weights_with(x, |node| self.slope_stencil(node))
     }
 
+    /// As `interval`, tried first at interval `hint`, which is set to the result. A lookup
+    /// mostly falls in the interval of the lookup before.
+    pub fn interval_near(&self, x: f64, hint: &mut usize) -> Option<usize> {
+        let k = *hint;
+        if k + 1 < self.values.len() && self.values[k] <= x && x < self.values[k + 1] {
+            return Some(k);
+        }
+        let k = self.interval(x)?;
+        *hint = k;
+        Some(k)
+    }
+
     /// As `weights`, with the node slope stencils given, as `stencils` returns them.
     pub fn weights_with(&self, x: f64, stencil: impl Fn(usize) -> [(usize, f64); 3]) -> Option<Weights> {
         let k = self.interval(x)?;
+        Some(self.weights_in(x, k, stencil))
+    }
+
+    /// As `weights_with`, the interval tried first at `hint` as `interval_near` does.
+    pub fn weights_near(&self, x: f64, hint: &mut usize, stencil: impl Fn(usize) -> [(usize, f64); 3]) -> Option<Weights> {
+        let k = self.interval_near(x, hint)?;
+        Some(self.weights_in(x, k, stencil))
+    }
+
+    /// Cubic Hermite weights at `x` in interval `k`.
+    fn weights_in(&self, x: f64, k: usize, stencil: impl Fn(usize) -> [(usize, f64); 3]) -> Weights {
         let n = self.values.len();
         let start = k.max(1).saturating_sub(1).min(n - 4);
         let (x0, x1) = (self.values[k], self.values[k + 1]);
@@ -134,7 +158,7 @@ impl Axis {
                 slope[j - start] += dv * c;
             }
         }
-        Some(Weights { start, value, slope })
+        Weights { start, value, slope }
     }
 
     /// Slope at a node as weights on three nodes: the derivative there of the quadratic
@@ -196,6 +220,32 @@ mod tests {
             }
             assert_eq!(axis.interval(first - 0.01 * (last - first)), None);
             assert_eq!(axis.interval(last + 0.01 * (last - first)), None);
+        }
+    }
+
+    #[test]
+    fn interval_near_equals_the_interval_from_every_hint() {
+        let even = Axis::uniform("vgs", -0.5, 0.02, 51);
+        let uneven = Axis::new("t", vec![1e-6, 5e-6, 1.5e-5, 4e-5, 1e-4, 2e-4, 3.5e-4, 5e-4, 7e-4, 1e-3]).unwrap();
+        for axis in [&even, &uneven] {
+            let (first, last) = (axis.first(), axis.last());
+            let n = axis.len();
+            let mut probes: Vec<f64> = (0..=200).map(|t| first + (last - first) * t as f64 / 200.0).collect();
+            for x in &axis.values {
+                probes.extend([x - 1e-9 * (last - first), *x, x + 1e-9 * (last - first)]);
+            }
+            probes.extend([first - 1e-3 * (last - first), last + 1e-3 * (last - first), f64::NAN]);
+            for x in probes {
+                for start in [0, 1, n / 2, n - 2, n - 1, n + 3] {
+                    let mut hint = start;
+                    let found = axis.interval_near(x, &mut hint);
+                    assert_eq!(found, axis.interval(x), "{} at {x} from hint {start}", axis.name);
+                    if let Some(k) = found {
+                        assert_eq!(hint, k, "the hint follows the interval");
+                        assert_eq!(axis.weights_near(x, &mut hint, |node| axis.slope_stencil(node)), axis.weights(x));
+                    }
+                }
+            }
         }
     }
 

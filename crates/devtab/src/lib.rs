@@ -6,6 +6,7 @@ pub mod axis;
 pub mod check;
 pub mod delvto;
 pub mod file;
+pub mod profile;
 pub mod range;
 pub mod raw;
 pub mod store;

@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 
 use crate::axis::{Axis, Weights};
+use crate::profile::{count, span, Count, Part};
 use crate::range::Range;
 use crate::Error;
 use rayon::prelude::*;
@@ -115,10 +116,14 @@ pub struct Curve {
     pub values: Vec<f64>,
 }
 
+/// Slope stencils of an axis's nodes, as `Axis::stencils` gives them.
+type Stencils = Vec<[(usize, f64); 3]>;
+
 impl Curve {
-    /// Values and slopes of the N columns at `x`; None outside the axis.
-    fn at<const N: usize>(&self, x: f64) -> Option<([f64; N], [f64; N])> {
-        let w = self.axis.weights(x)?;
+    /// Values and slopes of the N columns at `x`, with the axis's stencils and the interval
+    /// tried first at `hint`; None outside the axis.
+    fn at<const N: usize>(&self, x: f64, stencils: &Stencils, hint: &mut usize) -> Option<([f64; N], [f64; N])> {
+        let w = self.axis.weights_near(x, hint, |node| stencils[node])?;
         let mut value = [0.0; N];
         let mut slope = [0.0; N];
         for i in 0..4 {
@@ -147,6 +152,10 @@ pub struct Table {
     pub junction: [Curve; 2],
     pub overlap:  Curve,
     outside:      AtomicU64,
+    /// +1 for an nfet, -1 for a pfet
+    polarity:     f64,
+    /// Slope stencils of the two junction pieces and the overlap curve
+    curve_stencils: [Stencils; 3],
 }
 
 /// Values and voltage gradients at one bias, in table orientation (vds >= 0, nfet signs).
@@ -165,6 +174,21 @@ pub struct Terminals {
     pub charge:   [f64; 4],
     pub dcurrent: [[f64; 4]; 4],
     pub dcharge:  [[f64; 4]; 4],
+}
+
+impl Terminals {
+    /// These terminals moved by `dv` (drain, gate, source, bulk) along their own Jacobians,
+    /// which leaves out the second-order term of each value.
+    pub fn moved(&self, dv: [f64; 4]) -> Terminals {
+        let mut out = *self;
+        for a in 0..4 {
+            for b in 0..4 {
+                out.current[a] += self.dcurrent[a][b] * dv[b];
+                out.charge[a]  += self.dcharge[a][b] * dv[b];
+            }
+        }
+        out
+    }
 }
 
 impl Table {
@@ -220,7 +244,20 @@ impl Table {
             }
         }
 
-        let mut table = Table { spec, key, thermal, axes, data: Vec::new(), junction, overlap, outside: AtomicU64::new(0) };
+        let polarity = spec.device.polarity();
+        let curve_stencils = [junction[0].axis.stencils(), junction[1].axis.stencils(), overlap.axis.stencils()];
+        let mut table = Table {
+            spec,
+            key,
+            thermal,
+            axes,
+            data: Vec::new(),
+            junction,
+            overlap,
+            outside: AtomicU64::new(0),
+            polarity,
+            curve_stencils,
+        };
         let shared = &table;
         data.par_chunks_mut(WIDTH).enumerate().try_for_each(|(k, row)| -> Result<(), Error> {
             let [g, d, b, s] = point_indices(&shared.axes, k);
@@ -336,8 +373,13 @@ impl Table {
     /// Junction quantities (ibd, ibs, qjd, qjs) and their slopes at the junction's own
     /// voltage `vj` (bulk minus drain or source, nfet signs); the sign of `vj` picks the piece.
     pub fn junction(&self, vj: f64) -> Result<([f64; JUNCTION_WIDTH], [f64; JUNCTION_WIDTH]), Error> {
-        let piece = if vj <= 0.0 { &self.junction[0] } else { &self.junction[1] };
-        piece.at::<JUNCTION_WIDTH>(vj).ok_or_else(|| {
+        self.junction_near(vj, &mut 0)
+    }
+
+    /// As `junction`, the interval tried first at `hint`.
+    fn junction_near(&self, vj: f64, hint: &mut usize) -> Result<([f64; JUNCTION_WIDTH], [f64; JUNCTION_WIDTH]), Error> {
+        let k = if vj <= 0.0 { 0 } else { 1 };
+        self.junction[k].at::<JUNCTION_WIDTH>(vj, &self.curve_stencils[k], hint).ok_or_else(|| {
             self.outside_error("junction voltage", vj, self.junction[0].axis.first(), self.junction[1].axis.last())
         })
     }
@@ -345,8 +387,13 @@ impl Table {
     /// Gate-side overlap charges (qgdo, qgso) and their slopes at gate voltage `vov` over
     /// the drain or the source (nfet signs).
     pub fn overlap(&self, vov: f64) -> Result<([f64; OVERLAP_WIDTH], [f64; OVERLAP_WIDTH]), Error> {
+        self.overlap_near(vov, &mut 0)
+    }
+
+    /// As `overlap`, the interval tried first at `hint`.
+    fn overlap_near(&self, vov: f64, hint: &mut usize) -> Result<([f64; OVERLAP_WIDTH], [f64; OVERLAP_WIDTH]), Error> {
         self.overlap
-            .at::<OVERLAP_WIDTH>(vov)
+            .at::<OVERLAP_WIDTH>(vov, &self.curve_stencils[2], hint)
             .ok_or_else(|| self.outside_error("overlap voltage", vov, self.overlap.axis.first(), self.overlap.axis.last()))
     }
 
@@ -405,12 +452,19 @@ impl Table {
     /// (drain, gate, source, bulk) with the delvto shift `shift`. A pfet is evaluated on
     /// negated voltages; negative vds exchanges drain and source.
     pub fn terminals(&self, v: [f64; 4], shift: f64) -> Result<Terminals, Error> {
-        self.terminals_with(v, |vgs, vds, vbs| self.lookup(vgs, vds, vbs, shift))
+        self.terminals_with(v, |vgs, vds, vbs| self.lookup(vgs, vds, vbs, shift), &mut [0; 4])
     }
 
-    /// As `terminals`, with the table orientation's lookup (vgs, vds, vbs) given.
-    fn terminals_with(&self, v: [f64; 4], lookup: impl FnOnce(f64, f64, f64) -> Result<Point, Error>) -> Result<Terminals, Error> {
-        let p = self.spec.device.polarity();
+    /// As `terminals`, with the table orientation's lookup (vgs, vds, vbs) given, and the
+    /// curves' intervals tried first at `hints` (drain and source junctions, then overlaps).
+    fn terminals_with(
+        &self,
+        v: [f64; 4],
+        lookup: impl FnOnce(f64, f64, f64) -> Result<Point, Error>,
+        hints: &mut [usize; 4],
+    ) -> Result<Terminals, Error> {
+        let _timer = span(Part::Terminals);
+        let p = self.polarity;
         let u = v.map(|x| p * x);
         let (d, s) = if u[DRAIN] >= u[SOURCE] { (DRAIN, SOURCE) } else { (SOURCE, DRAIN) };
         let point = lookup(u[GATE] - u[s], u[d] - u[s], u[BULK] - u[s])?;
@@ -457,8 +511,9 @@ impl Table {
 
         // junctions at their own voltages: current from bulk out at the terminal, and
         // the terminal's junction charge
-        for (terminal, column) in [(d, IBD), (s, IBS)] {
-            let (value, slope) = self.junction(point.value[column])?;
+        let curves = span(Part::Curves);
+        for (terminal, column, hint) in [(d, IBD, 0), (s, IBS, 1)] {
+            let (value, slope) = self.junction_near(point.value[column], &mut hints[hint])?;
             let dv = onto(g[column]);
             out.current[terminal] -= value[0];
             out.current[BULK]     += value[0];
@@ -473,7 +528,7 @@ impl Table {
         // overlaps of the physical drain and source: charge on the gate, its opposite on
         // the terminal, both functions of gate minus terminal
         for (terminal, column) in [(DRAIN, 0), (SOURCE, 1)] {
-            let (value, slope) = self.overlap(u[GATE] - u[terminal])?;
+            let (value, slope) = self.overlap_near(u[GATE] - u[terminal], &mut hints[2 + column])?;
             let mut dv = [0.0; 4];
             dv[GATE] = 1.0;
             dv[terminal] = -1.0;
@@ -482,6 +537,7 @@ impl Table {
             add(&mut out.dcharge[GATE], dv, slope[column]);
             add(&mut out.dcharge[terminal], dv, -slope[column]);
         }
+        drop(curves);
 
         // pfet: values change sign, the Jacobian does not
         if p < 0.0 {
@@ -496,16 +552,29 @@ impl Table {
 // Slice at one threshold shift
 // ---------------------------------------------------------------------------
 
+/// Columns of a node in a slice's block, padded to an even count for paired arithmetic.
+const PADDED: usize = 8;
+
+/// Nodes of one lookup's 4 x 4 x 4 block.
+const BLOCK: usize = 64;
+
 /// One table at a fixed threshold shift, as a transient of one sample sees it. The cubic
 /// weights along the shift axis are taken once, and each (vgs, vds, vbs) node is collapsed
 /// along that axis the first time a lookup needs it, so a lookup sums 64 rows instead of
-/// 256.
+/// 256. The 64 nodes of the last lookup's block are kept side by side, because a device's
+/// next lookup mostly falls in the same block.
 pub struct Slice<'t> {
     table:    &'t Table,
     shift:    f64,
     weights:  Option<Weights>,
     stencils: [Vec<[(usize, f64); 3]>; 3],
     store:    Option<NodeStore>,
+    /// Starts (vgs, vds, vbs) of the block held, node (b, c, d) at 16 b + 4 c + d
+    block_at: Option<[usize; 3]>,
+    block:    Box<[[f64; PADDED]; BLOCK]>,
+    /// Intervals of the last lookup on the three axes, then of the four curves
+    hints:    [usize; 3],
+    curve_hints: [usize; 4],
 }
 
 /// Collapsed nodes of one slice. A node holds a value only where its stamp is the store's
@@ -553,7 +622,17 @@ impl<'t> Slice<'t> {
     pub fn new(table: &'t Table, shift: f64) -> Slice<'t> {
         let count = table.axes[0].len() * table.axes[1].len() * table.axes[2].len();
         let stencils = std::array::from_fn(|i| table.axes[i].stencils());
-        Slice { table, shift, weights: table.axes[3].weights(shift), stencils, store: Some(NodeStore::take(count)) }
+        Slice {
+            table,
+            shift,
+            weights: table.axes[3].weights(shift),
+            stencils,
+            store: Some(NodeStore::take(count)),
+            block_at: None,
+            block: Box::new([[0.0; PADDED]; BLOCK]),
+            hints: [0; 3],
+            curve_hints: [0; 4],
+        }
     }
 
     pub fn shift(&self) -> f64 {
@@ -565,36 +644,17 @@ impl<'t> Slice<'t> {
         self.store.as_ref().map_or(0, |s| s.stamps.iter().filter(|t| **t == s.generation).count())
     }
 
-    /// The table's lookup at this slice's shift, equal to `Table::lookup` but for rounding;
-    /// outside the table it counts and fails as that does.
-    pub fn lookup(&mut self, vgs: f64, vds: f64, vbs: f64) -> Result<Point, Error> {
+    /// The block of nodes from `starts` (vgs, vds, vbs), each collapsed along the shift
+    /// axis if no lookup has needed it before.
+    fn fill(&mut self, starts: [usize; 3], along: &Weights) {
+        let _timer = span(Part::Fill);
         let table = self.table;
-        let Some(along) = self.weights else {
-            let axis = &table.axes[3];
-            return Err(table.outside_error(&axis.name, self.shift, axis.first(), axis.last()));
-        };
-        let at = [vgs, vds, vbs];
-        let mut w = [Weights { start: 0, value: [0.0; 4], slope: [0.0; 4] }; 3];
-        for i in 0..3 {
-            let axis = &table.axes[i];
-            let stencils = &self.stencils[i];
-            w[i] = match axis.weights_with(at[i], |node| stencils[node]) {
-                Some(weights) => weights,
-                None => return Err(table.outside_error(&axis.name, at[i], axis.first(), axis.last())),
-            };
-        }
-
         let n = [table.axes[0].len(), table.axes[1].len()];
         let plane = WIDTH * n[0] * n[1] * table.axes[2].len();
         let store = self.store.as_mut().expect("a slice holds its store until dropped");
-        let mut value = [0.0; WIDTH];
-        let mut grad  = [[0.0; 3]; WIDTH];
         for b in 0..4 {
             for c in 0..4 {
-                let wbc   = w[2].value[b] * w[1].value[c];
-                let wbc_d = w[2].value[b] * w[1].slope[c];
-                let wbc_b = w[2].slope[b] * w[1].value[c];
-                let first = w[0].start + n[0] * ((w[1].start + c) + n[1] * (w[2].start + b));
+                let first = starts[0] + n[0] * ((starts[1] + c) + n[1] * (starts[2] + b));
                 for d in 0..4 {
                     let node = first + d;
                     if store.stamps[node] != store.generation {
@@ -611,29 +671,118 @@ impl<'t> Slice<'t> {
                         }
                         store.nodes[node] = row;
                         store.stamps[node] = store.generation;
+                        count(Count::Collapsed);
                     }
-                    let row = &store.nodes[node];
-                    let wv = wbc * w[0].value[d];
-                    let wg = wbc * w[0].slope[d];
-                    let wd = wbc_d * w[0].value[d];
-                    let wb = wbc_b * w[0].value[d];
-                    for q in 0..WIDTH {
-                        value[q]   += wv * row[q];
-                        grad[q][0] += wg * row[q];
-                        grad[q][1] += wd * row[q];
-                        grad[q][2] += wb * row[q];
-                    }
+                    let held = &mut self.block[16 * b + 4 * c + d];
+                    held[..WIDTH].copy_from_slice(&store.nodes[node]);
                 }
             }
         }
+        self.block_at = Some(starts);
+        count(Count::Refilled);
+    }
+
+    /// The table's lookup at this slice's shift, equal to `Table::lookup` but for rounding;
+    /// outside the table it counts and fails as that does.
+    pub fn lookup(&mut self, vgs: f64, vds: f64, vbs: f64) -> Result<Point, Error> {
+        let _timer = span(Part::Lookup);
+        let table = self.table;
+        let Some(along) = self.weights else {
+            let axis = &table.axes[3];
+            return Err(table.outside_error(&axis.name, self.shift, axis.first(), axis.last()));
+        };
+        let at = [vgs, vds, vbs];
+        let mut w = [Weights { start: 0, value: [0.0; 4], slope: [0.0; 4] }; 3];
+        for i in 0..3 {
+            let axis = &table.axes[i];
+            let stencils = &self.stencils[i];
+            w[i] = match axis.weights_near(at[i], &mut self.hints[i], |node| stencils[node]) {
+                Some(weights) => weights,
+                None => return Err(table.outside_error(&axis.name, at[i], axis.first(), axis.last())),
+            };
+        }
+        let starts = [w[0].start, w[1].start, w[2].start];
+        if self.block_at != Some(starts) {
+            self.fill(starts, &along);
+        }
+
+        let (value, grad) = contract(&self.block, &w);
         Ok(table.point(value, grad, vds))
     }
 
     /// The table's terminals at this slice's shift, as `Table::terminals` gives them.
     pub fn terminals(&mut self, v: [f64; 4]) -> Result<Terminals, Error> {
         let table = self.table;
-        table.terminals_with(v, |vgs, vds, vbs| self.lookup(vgs, vds, vbs))
+        let mut hints = self.curve_hints;
+        let out = table.terminals_with(v, |vgs, vds, vbs| self.lookup(vgs, vds, vbs), &mut hints);
+        self.curve_hints = hints;
+        out
     }
+}
+
+/// The block's values and (vgs, vds, vbs) gradients at the weights `w`, contracted one
+/// axis at a time. Where the processor has AVX the same sums run four lanes wide, in the
+/// same order, so both paths give the same bits.
+fn contract(block: &[[f64; PADDED]; BLOCK], w: &[Weights; 3]) -> ([f64; WIDTH], [[f64; 3]; WIDTH]) {
+    #[cfg(target_arch = "x86_64")]
+    if std::arch::is_x86_feature_detected!("avx") {
+        // SAFETY: the processor has just been found to support AVX
+        return unsafe { contract_avx(block, w) };
+    }
+    contract_plain(block, w)
+}
+
+#[cfg(target_arch = "x86_64")]
+#[target_feature(enable = "avx")]
+unsafe fn contract_avx(block: &[[f64; PADDED]; BLOCK], w: &[Weights; 3]) -> ([f64; WIDTH], [[f64; 3]; WIDTH]) {
+    contract_plain(block, w)
+}
+
+#[inline(always)]
+fn contract_plain(block: &[[f64; PADDED]; BLOCK], w: &[Weights; 3]) -> ([f64; WIDTH], [[f64; 3]; WIDTH]) {
+    // along vgs: values and vgs slopes of the 16 (vbs, vds) lines
+    let mut line_value = [[0.0; PADDED]; 16];
+    let mut line_slope = [[0.0; PADDED]; 16];
+    for line in 0..16 {
+        for d in 0..4 {
+            let node = &block[4 * line + d];
+            let (wv, ws) = (w[0].value[d], w[0].slope[d]);
+            for q in 0..PADDED {
+                line_value[line][q] += wv * node[q];
+                line_slope[line][q] += ws * node[q];
+            }
+        }
+    }
+
+    // along vds: per vbs plane, the value and its vgs and vds slopes
+    let mut plane_value = [[0.0; PADDED]; 4];
+    let mut plane_vgs   = [[0.0; PADDED]; 4];
+    let mut plane_vds   = [[0.0; PADDED]; 4];
+    for b in 0..4 {
+        for c in 0..4 {
+            let (wv, ws) = (w[1].value[c], w[1].slope[c]);
+            let (lv, ls) = (&line_value[4 * b + c], &line_slope[4 * b + c]);
+            for q in 0..PADDED {
+                plane_value[b][q] += wv * lv[q];
+                plane_vgs[b][q]   += wv * ls[q];
+                plane_vds[b][q]   += ws * lv[q];
+            }
+        }
+    }
+
+    // along vbs
+    let mut value = [0.0; WIDTH];
+    let mut grad  = [[0.0; 3]; WIDTH];
+    for b in 0..4 {
+        let (wv, ws) = (w[2].value[b], w[2].slope[b]);
+        for q in 0..WIDTH {
+            value[q]   += wv * plane_value[b][q];
+            grad[q][0] += wv * plane_vgs[b][q];
+            grad[q][1] += wv * plane_vds[b][q];
+            grad[q][2] += ws * plane_value[b][q];
+        }
+    }
+    (value, grad)
 }
 
 /// Axis indices (vgs, vds, vbs, shift) of point number `k`.
@@ -644,4 +793,41 @@ pub fn point_indices(axes: &[Axis; 4], k: usize) -> [usize; 4] {
     let rest = rest / axes[1].len();
     let b = rest % axes[2].len();
     [g, d, b, rest / axes[2].len()]
+}
+
+// ---------------------------------------------------------------------------
+// Tests
+// ---------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn both_contraction_paths_give_the_same_bits() {
+        let mut state = 0x2545_f491_4f6c_dd1d_u64;
+        let mut next = || {
+            state ^= state << 13;
+            state ^= state >> 7;
+            state ^= state << 17;
+            (state >> 11) as f64 / (1u64 << 53) as f64 - 0.5
+        };
+        for _ in 0..20 {
+            let mut block = [[0.0; PADDED]; BLOCK];
+            for node in block.iter_mut() {
+                for q in node.iter_mut().take(WIDTH) {
+                    *q = next() * 10f64.powi((next() * 20.0) as i32);
+                }
+            }
+            let w: [Weights; 3] = std::array::from_fn(|_| Weights {
+                start: 0,
+                value: std::array::from_fn(|_| next()),
+                slope: std::array::from_fn(|_| 100.0 * next()),
+            });
+            let plain = contract_plain(&block, &w);
+            let chosen = contract(&block, &w);
+            assert_eq!(plain.0.map(f64::to_bits), chosen.0.map(f64::to_bits));
+            assert_eq!(plain.1.map(|g| g.map(f64::to_bits)), chosen.1.map(|g| g.map(f64::to_bits)));
+        }
+    }
 }

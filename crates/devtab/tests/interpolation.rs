@@ -386,3 +386,56 @@ fn slice_terminals_equal_the_tables_and_outside_points_fail_and_count() {
     assert!(matches!(outside.lookup(centre[0], centre[1], centre[2]), Err(Error::Outside(_))));
     assert_eq!(table.outside_count(), before + 2);
 }
+
+#[test]
+fn a_lookup_just_past_its_block_refills_and_equals_the_full_lookup() {
+    let table = support::synthetic(NFET);
+    let axes = support::axes();
+    let shift = inside(&axes[3], 1, 0.6);
+    let x = [inside(&axes[0], 2, 0.5), inside(&axes[1], 1, 0.5), inside(&axes[2], 2, 0.5)];
+    let mut slice = Slice::new(&table, shift);
+    let first = slice.lookup(x[0], x[1], x[2]).unwrap();
+
+    // just past the interval's upper node in each axis the block moves on by one node
+    for i in 0..3 {
+        let k = if i == 1 { 1 } else { 2 };
+        let mut past = x;
+        past[i] = axes[i].values[k + 1] + 1e-9;
+        let found = slice.lookup(past[0], past[1], past[2]).unwrap();
+        assert_close(&found, &table.lookup(past[0], past[1], past[2], shift).unwrap(), SAME, &format!("past axis {i}"));
+        let fresh = Slice::new(&table, shift).lookup(past[0], past[1], past[2]).unwrap();
+        assert_eq!(found, fresh, "a refilled block against a fresh slice, axis {i}");
+
+        // back in the first block, the same bits as the first lookup
+        assert_eq!(slice.lookup(x[0], x[1], x[2]).unwrap(), first, "back from axis {i}");
+    }
+
+    // just below the node the block stays, and the lookup still equals the full one
+    let mut below = x;
+    below[0] = axes[0].values[3] - 1e-9;
+    let found = slice.lookup(below[0], below[1], below[2]).unwrap();
+    assert_close(&found, &table.lookup(below[0], below[1], below[2], shift).unwrap(), SAME, "just below the node");
+}
+
+#[test]
+fn slice_terminals_along_a_sweep_equal_the_tables_as_curve_intervals_change() {
+    // the drain sweeps through zero, so the junction changes piece and the overlaps change
+    // interval from one call to the next
+    let table = support::synthetic(NFET);
+    let axes = support::axes();
+    let shift = inside(&axes[3], 2, 0.35);
+    let mut slice = Slice::new(&table, shift);
+    for k in 0..=40 {
+        let vd = -0.2 + 0.4 * k as f64 / 40.0;
+        let v = [vd, 0.17 - 0.1 * vd, 0.02, -0.05];
+        let (found, wanted) = (slice.terminals(v).unwrap(), table.terminals(v, shift).unwrap());
+        let scale = largest(wanted.current.iter().chain(&wanted.dcurrent.concat()).map(|x| x.abs()));
+        let charge_scale = largest(wanted.charge.iter().chain(&wanted.dcharge.concat()).map(|x| x.abs()));
+        for (a, b) in found.current.iter().chain(&found.dcurrent.concat()).zip(wanted.current.iter().chain(&wanted.dcurrent.concat())) {
+            assert!((a - b).abs() <= SAME * scale, "vd {vd}: current {a:e} against {b:e}");
+        }
+        for (a, b) in found.charge.iter().chain(&found.dcharge.concat()).zip(wanted.charge.iter().chain(&wanted.dcharge.concat())) {
+            assert!((a - b).abs() <= SAME * charge_scale, "vd {vd}: charge {a:e} against {b:e}");
+        }
+    }
+}

@@ -44,6 +44,7 @@ impl System {
 
     /// Solution of the system with right-hand side `rhs`; a singular matrix is an error.
     pub fn solve(&self, rhs: &[f64]) -> Result<Vec<f64>, Error> {
+        let _timer = devtab::profile::span(devtab::profile::Part::Solve);
         if !self.sparse {
             let lu = self.dense.clone().lu();
             return lu

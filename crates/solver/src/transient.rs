@@ -3,7 +3,8 @@
 // ---------------------------------------------------------------------------
 
 use crate::circuit::Circuit;
-use devtab::Slice;
+use devtab::profile::{count, span, Count, Part};
+use devtab::{Slice, Terminals};
 use crate::linear::System;
 use crate::Error;
 
@@ -20,6 +21,12 @@ pub const CURRENT_REL:  f64 = 1e-6;
 
 /// Largest change of any node in one Newton iteration, as a share of the supply.
 pub const ITERATION_SHARE: f64 = 0.1;
+
+/// A device none of whose terminals has moved more than this since its last lookup is
+/// moved along that lookup's Jacobian instead of looked up again. The term this leaves out
+/// is at most (dv / Vt)^2 / 2 of a current growing as exp(v / Vt), 1.3e-7 at -40 C, which
+/// is under a seventh of CURRENT_REL.
+pub const BYPASS_VOLTS: f64 = 1e-5;
 
 /// Counts and shares that bound a transient.
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -112,6 +119,10 @@ pub struct Solver<'a> {
     system:      System,
     /// Each device's table at its own shift, which holds for the whole run.
     slices:      Vec<Slice<'a>>,
+    /// Each device's terminal voltages at its last lookup, and what the lookup gave
+    looked:      Vec<Option<([f64; 4], Terminals)>>,
+    lookups:     usize,
+    bypasses:    usize,
 }
 
 enum Newton {
@@ -128,7 +139,31 @@ impl<'a> Solver<'a> {
         }
         let system = System::new(unknowns.len(), options.sparse);
         let slices = circuit.devices.iter().map(|d| Slice::new(&circuit.tables.tables[d.table], d.shift)).collect();
-        Solver { circuit, options, unknowns, row, system, slices }
+        let looked = vec![None; circuit.devices.len()];
+        Solver { circuit, options, unknowns, row, system, slices, looked, lookups: 0, bypasses: 0 }
+    }
+
+    /// Device evaluations so far: looked up, and moved along the last lookup's Jacobian.
+    pub fn evaluations(&self) -> (usize, usize) {
+        (self.lookups, self.bypasses)
+    }
+
+    /// Terminals of device `k` at node voltages `v`, looked up unless the bypass holds.
+    pub fn terminals(&mut self, k: usize, v: &[f64]) -> Result<Terminals, Error> {
+        let device = &self.circuit.devices[k];
+        let volts = device.nodes.map(|node| v[node]);
+        if let Some((at, looked)) = &self.looked[k] {
+            let dv = std::array::from_fn(|a| volts[a] - at[a]);
+            if dv.iter().all(|d: &f64| d.abs() <= BYPASS_VOLTS) {
+                self.bypasses += 1;
+                count(Count::Bypassed);
+                return Ok(looked.moved(dv));
+            }
+        }
+        let t = self.slices[k].terminals(volts).map_err(|e| Error::Table(format!("{}: {e}", device.name)))?;
+        self.looked[k] = Some((volts, t));
+        self.lookups += 1;
+        Ok(t)
     }
 
     pub fn unknown_count(&self) -> usize {
@@ -137,15 +172,16 @@ impl<'a> Solver<'a> {
 
     /// Charges and currents at `v`; with `scale` given, also stamps dQ/dv + scale dI/dv.
     fn evaluate(&mut self, v: &[f64], scale: Option<f64>) -> Result<State, Error> {
+        let _timer = span(Part::Evaluate);
         let n = self.circuit.nodes.len();
         let mut state = State { charge: vec![0.0; n], current: vec![0.0; n], largest: 0.0 };
         if scale.is_some() {
             self.system.clear();
         }
 
-        for (device, slice) in self.circuit.devices.iter().zip(self.slices.iter_mut()) {
-            let volts = device.nodes.map(|k| v[k]);
-            let t = slice.terminals(volts).map_err(|e| Error::Table(format!("{}: {e}", device.name)))?;
+        let circuit = self.circuit;
+        for (k, device) in circuit.devices.iter().enumerate() {
+            let t = self.terminals(k, v)?;
             for a in 0..4 {
                 let node = device.nodes[a];
                 state.charge[node]  += t.charge[a];
@@ -282,6 +318,7 @@ impl<'a> Solver<'a> {
     /// Operating point at time `t` from `guess`, by backward-Euler steps that grow until
     /// the circuit no longer moves; a floating node keeps its guess.
     pub fn operating_point(&mut self, t: f64, guess: &[f64]) -> Result<Vec<f64>, Error> {
+        let _timer = span(Part::Operating);
         let mut v = guess.to_vec();
         self.circuit.apply_sources(t, &mut v);
         let mut state = self.evaluate(&v, None)?;

@@ -19,6 +19,21 @@ pub fn config() -> Config {
     Config::read(Path::new(CONFIG)).unwrap_or_else(|e| panic!("configuration: {e}"))
 }
 
+/// The release configuration. Its include is a path from the project root, not from the
+/// test's folder, so a copy naming the included file in full is read instead.
+pub fn release_config() -> Config {
+    let root = concat!(env!("CARGO_MANIFEST_DIR"), "/../..");
+    let path = format!("{root}/config/release.toml");
+    let text = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{path}: {e}"));
+    let mut table: toml::Table = toml::from_str(&text).unwrap_or_else(|e| panic!("{path}: {e}"));
+    let include = table.get("include").and_then(|v| v.as_str()).unwrap_or_else(|| panic!("{path} includes no configuration"));
+    let include = format!("{root}/{include}");
+    table.insert("include".to_string(), toml::Value::String(include));
+    let copy = scratch("release-config").join("release.toml");
+    std::fs::write(&copy, toml::to_string(&table).expect("release configuration as text")).expect("release configuration copy");
+    Config::read(&copy).unwrap_or_else(|e| panic!("release configuration: {e}"))
+}
+
 pub fn corner_0v30(config: &Config) -> Corner {
     config.corner("tt_025C_0v30").unwrap_or_else(|e| panic!("{e}")).clone()
 }

@@ -63,7 +63,7 @@ The table-driven solver has its own subcommands, given in the table below.
 | `cumdelay tables` | kit models, the cells' device sizes | device tables in `build/cache/tables/`; with `--check`, their errors against ngspice operating points |
 | `cumdelay char --engine solver` | device tables | the arcs' nominal tables from the solver in `build/char_solver/CORNER/` |
 | `cumdelay proof` | `build/char/`, device tables, `tests/cases/proof/` | the solver against ngspice at points off every grid and on a 7 inv_2 chain |
-| `cumdelay speed` | `build/char/`, device tables | one transient timed as a whole process on each engine |
+| `cumdelay speed` | `build/char/`, device tables | one transient per engine on the same stimulus and draw, ngspice batched 20 to a deck, with the solver's time by part, in `reports/solver_speed.md` |
 | `cumdelay delvto` | kit models | mismatch `delvto` statistics per device size |
 | `cumdelay table-4-4` | `build/char/` (inv_2's pin capacitance) | Monte Carlo and fits of the reference deliverable's Table 4-4 transitions of xor3_1 and maj3_1 |
 
