@@ -8,7 +8,7 @@ cumdelay design review: findings table
 This table carries every finding of the design review of the architecture (findings R1 to
 R10 and B1 to B5), the cases of the second review of the architecture (C1 and C2), and the
 cases met while building the libraries, the device tables, the solver and the
-distributions (D1 to D16). For each it gives the failing case in brief, its severity, the
+distributions (D1 to D17). For each it gives the failing case in brief, its severity, the
 fix or the reason for none, and the test or run that covers it, or the part of the work
 that will. Section 3 carries the findings of the review of the turn-2 changes (T1 to T6),
 and section 7 those of the third review (V0a, V0b and V1 to V5).
@@ -442,6 +442,41 @@ library and LVF. Each names the run or test that showed it.
        ``a_slice_reuses_its_nodes_and_a_new_shift_collapses_them_again`` and
        ``slice_terminals_equal_the_tables_and_outside_points_fail_and_count``
        (``crates/devtab/tests/interpolation.rs``); CI's solver proof, paired replay and
+       second fit.
+   * - D17
+     - With the collapsed lookup, ``cumdelay point --seed 1 --repeat 20`` (release run's
+       tables, 5 us, 11 fF, 2.36 ms window) took 19.7 ms for inv_2 and 282 ms for fa_2 per
+       transient. ``perf record`` of the same runs put 70% of the inv_2 transient in
+       ``Slice::lookup`` and 16% in the junction and overlap curves, with the node stamps
+       and scattered rows of each lookup's 64 nodes among its hottest loads. Every Newton
+       iteration and every accepted step looked up every device, although most devices of
+       a larger cell hardly move within a step.
+     - medium
+     - A slice holds the 64 nodes of its last lookup's block side by side and contracts
+       them one axis at a time (AVX where the processor has it, with the same sums in the
+       same order, so the bits do not change). Axis and curve intervals are tried first
+       where the last lookup fell. A device none of whose terminals moved more than
+       ``BYPASS_VOLTS`` (10 uV) since its last lookup is moved along that lookup's Jacobian,
+       which leaves out at most 1.3e-7 of its current at -40 C. The same ``point`` runs then
+       took 6.0 ms and 86 ms, and the CI flow's grid statistics 7.1 ms (inv_2) and 6.7 ms
+       (nand2_1) per transient on 5 threads against 19.0 and 20.0 ms in a clean-clone CI run
+       of commit 1ec303d on 2 cores. The
+       speed run (``reports/solver_speed.md``) gives ratios to batched ngspice of 105
+       (inv_2) and 216 (nand2_1) at 0.3 V, 27 to 45 for the four larger cells and 84 and
+       99 at 1.8 V, so the goal stands pending for six of the eight cases
+       (``cumdelay:solver_speed``). A predictor that started Newton from each node's slope
+       over the last step cut fa_2's iterations from 1634 to 1236 but raised its lookups
+       from 19513 to 22318, because the predicted start left the bypass, and was dropped.
+     - ``a_device_within_the_bypass_is_moved_and_one_just_past_it_is_looked_up``
+       (``crates/solver/tests/bypass.rs``),
+       ``a_lookup_just_past_its_block_refills_and_equals_the_full_lookup`` and
+       ``slice_terminals_along_a_sweep_equal_the_tables_as_curve_intervals_change``
+       (``crates/devtab/tests/interpolation.rs``),
+       ``both_contraction_paths_give_the_same_bits`` and
+       ``interval_near_equals_the_interval_from_every_hint`` (unit tests of ``devtab``),
+       ``solver_meets_the_reference_figures_within_a_thousandth``
+       (``crates/charz/tests/solver_reference.rs``: the six cells against the solver of
+       05ca2ea within 0.1%, measured within 1.2e-8); CI's solver proof, paired replay and
        second fit.
 
 7. Findings of the third review

@@ -177,9 +177,10 @@ pub fn run(config: &Path, build: &Path, plan: &SpeedPlan, out: &Path) -> Result<
         let transition = setup.corner.reference_transition;
         let (load, _) = crate::mc::reference_load(&context)?;
 
-        // the window in which ngspice's nominal output settles, as `cumdelay char` finds it
+        // the window in which ngspice's nominal output settles, as `cumdelay char` finds it,
+        // widened as a Monte Carlo sample's is
         let (_, window) = simulate(setup, found, arc, &[(transition, load)])?[0];
-        let stimulus = Stimulus::new(setup, transition, load, window);
+        let stimulus = Stimulus::new(setup, transition, load, window).widened(charz::montecarlo::WINDOW_FACTOR);
         let draws = record_draws(setup, found, &[plan.seed])?;
         let shifts = draws.shifts(found, plan.seed)?;
         let tables = table_set(&context.config, build, &setup.corner, std::slice::from_ref(cell))?;
@@ -256,7 +257,7 @@ pub fn run(config: &Path, build: &Path, plan: &SpeedPlan, out: &Path) -> Result<
         );
         rows.push(row);
     }
-    let text = report(&rows, plan, out);
+    let text = report(&rows, plan, config, out);
     ngspice::cache::write_atomic(out, &text).map_err(|e| e.to_string())?;
     println!("speed: wrote {}", out.display());
     Ok(())
@@ -292,20 +293,21 @@ fn read_batch(
     Ok(first.expect("a batch holds a transient"))
 }
 
-fn report(rows: &[Row], plan: &SpeedPlan, out: &Path) -> String {
+fn report(rows: &[Row], plan: &SpeedPlan, config: &Path, out: &Path) -> String {
     let cores = std::thread::available_parallelism().map_or(0, |n| n.get());
     let mut text = String::from("# Solver speed\n\n");
     let _ = writeln!(
         text,
-        "Written by `cumdelay speed --report {}` on a machine with {cores} cores. For each case, one \
+        "Written by `cumdelay --config {} speed --report {}` on a machine with {cores} cores. For each case, one \
          transient of the cell's first arc (both input edges) at the corner's reference transition \
-         and a load of its reference fanout of inv_2 inputs, under the draw of seed {} of the \
+         and a load of its reference fanout of inv_2 inputs, in a Monte Carlo sample's window, under the draw of seed {} of the \
          mismatch section on both engines. ngspice runs {} such transients in one batch deck (one \
          process, one load of the kit's models, whose time is shared among them); the solver runs \
          the same transient {} times on one thread with its tables in memory. Each engine's batch \
          ran {} times, the two in turn, one process at a time; the time per transient is the \
          batch's wall time over its count, and the median and the least and greatest over the \
          repetitions are given.\n",
+        config.display(),
         out.display(),
         plan.seed,
         plan.batch,
