@@ -7,6 +7,9 @@ use ngspice::Runner;
 use serde::{de::DeserializeOwned, Serialize};
 use std::path::{Path, PathBuf};
 
+/// The configuration read when none is given.
+pub const DEFAULT_CONFIG: &str = "config/cumdelay.toml";
+
 /// Everything a subcommand needs for one corner.
 pub struct Context {
     pub config: Config,
@@ -14,6 +17,8 @@ pub struct Context {
     pub header: liberty::Header,
     pub cells:  Vec<Cell>,
     pub build:  PathBuf,
+    /// The configuration file as given on the command line
+    pub config_path: PathBuf,
 }
 
 impl Context {
@@ -52,7 +57,18 @@ impl Context {
             runner,
             engine: charz::engine::Engine::Ngspice,
         };
-        Ok(Context { config, setup, header, cells, build: build.to_path_buf() })
+        Ok(Context { config, setup, header, cells, build: build.to_path_buf(), config_path: config_path.to_path_buf() })
+    }
+
+    /// The flow command of this configuration and corner, as library comments name their run:
+    /// the default configuration goes unnamed.
+    pub fn flow_command(&self, extra: &str) -> String {
+        let config = if self.config_path == Path::new(DEFAULT_CONFIG) {
+            String::new()
+        } else {
+            format!(" --config {}", self.config_path.display())
+        };
+        format!("cumdelay{config} flow --corner {}{extra}", self.setup.corner.name)
     }
 
     pub fn corner_name(&self) -> &str {

@@ -266,7 +266,9 @@ fn grid_section(w: &mut String, context: &Context) -> Result<(), String> {
          Monte Carlo seeds, with the axes refined on the mean surface, and the large set of {} draws at each \
          arc's reference point. Wall times are those of `cumdelay stats` on the threads given; core-hours are \
          wall time times threads. The estimate at {RELEASE_SEEDS} seeds scales the grid part by the seed count \
-         and keeps the large set, whose size does not change.\n",
+         and keeps the large set, whose size does not change. The large set's draws are recorded by ngspice \
+         unless its cache already holds them, so a rerun shows mostly the replay. A cell marked not run has \
+         no statistics in this build.\n",
         crate::gridstats::LARGE_SEEDS
     );
     let _ = writeln!(w, "| cell | arcs | grid points | seeds | grid transients | worst shifted IG average | slow / failed edges | grid wall s | threads | ms per transient on one thread | large set wall s | core-hours | at {RELEASE_SEEDS} seeds: wall s | at {RELEASE_SEEDS} seeds: core-hours |");

@@ -497,7 +497,7 @@ The reference deliverable reports CDF errors under 2% for its own 45 nm model. T
 
 ## 4. Skewness against the skew-normal limit
 
-A skew-normal distribution cannot have a skewness above 0.9953. 62 of 82 fitted edges have a shifted IG skewness above it, so LVF moment tables from these fits could not be matched by OpenSTA's skew_normal mode. LVF early and late sigma need the solver's grid statistics, which this build does not hold for and2_4, maj3_1, xor3_1, fa_2.
+A skew-normal distribution cannot have a skewness above 0.9953. 62 of 82 fitted edges have a shifted IG skewness above it, so LVF moment tables from these fits could not be matched by OpenSTA's skew_normal mode. LVF early and late sigma need the solver's grid statistics, which this build does not hold for fa_2.
 
 ## 5. The deliverable's Table 4-4 transitions
 
@@ -508,7 +508,22 @@ The reference deliverable's Table 4-4 (Circuit Level Fault Models for Sub-powere
 | xor3_1 | 001 to 101 | A_B0C1, fall | 1.1% / 3.0% / 1.3% / 1.1% / 1.6% | 2.6% | 2.7% | 0 of 50 (0% to 7.1%) | 0.2% / 2% / 1.4% / 0.7% | 1.2% |
 | maj3_1 | 011 to 001 | B_A0C1, fall | 1.5% / 2.5% / 3.9% / 0.0% / 2.7% | 2.3% | 2.3% | 0 of 50 (0% to 7.1%) | 3% / 1% / 0.3% / 0.1% | 0.8% |
 
-## 6. Sign-off
+## 6. Grid statistics and their cost
+
+The solver's statistics cover every grid point of every arc, each from the recorded draws of the Monte Carlo seeds, with the axes refined on the mean surface, and the large set of 2000 draws at each arc's reference point. Wall times are those of `cumdelay stats` on the threads given; core-hours are wall time times threads. The estimate at 200 seeds scales the grid part by the seed count and keeps the large set, whose size does not change. The large set's draws are recorded by ngspice unless its cache already holds them, so a rerun shows mostly the replay. A cell marked not run has no statistics in this build.
+
+| cell | arcs | grid points | seeds | grid transients | worst shifted IG average | slow / failed edges | grid wall s | threads | ms per transient on one thread | large set wall s | core-hours | at 200 seeds: wall s | at 200 seeds: core-hours |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| inv_2 | 1 | 320 | 1-50 | 34400 | 0.0357 | 0 / 0 | 46 | 6 | 8.0 | 11 | 0.09 | 195 | 0.33 |
+| nand2_1 | 2 | 300 | 1-50 | 28610 | 0.0329 | 0 / 0 | 35 | 6 | 7.3 | 20 | 0.09 | 160 | 0.27 |
+| and2_4 | 2 | 220 | 1-50 | 21085 | 0.0347 | 0 / 0 | 105 | 6 | 29.9 | 91 | 0.33 | 512 | 0.85 |
+| maj3_1 | 6 | 1726 | 1-50 | 245020 | 0.0703 | 0 / 878 | 1248 | 6 | 30.6 | 158 | 2.34 | 5150 | 8.58 |
+| xor3_1 | 12 | 2121 | 1-50 | 272437 | 0.0846 | 0 / 0 | 2742 | 6 | 60.4 | 387 | 5.21 | 11354 | 18.92 |
+| fa_2 | not run | | | | | | | | | | | | |
+
+The cells with statistics took 8.07 core-hours in all, and would take about 28.95 at 200 seeds.
+
+## 7. Sign-off
 
 The library was judged by `signoff run signoff/cumdelay_0v30_release.toml` (signoff 1.6c), whose last line was SIGNOFF OPEN. The table gives each check's status as signoff reported it.
 
