@@ -2,29 +2,11 @@
 // bypass.rs : device evaluations moved along the last Jacobian
 // ---------------------------------------------------------------------------
 
-use devtab::{DeviceSize, Range, Store, TableSpec};
+mod support;
+
 use solver::circuit::Device;
 use solver::transient::BYPASS_VOLTS;
 use solver::{Circuit, Options, Solver, TableSet};
-use std::path::Path;
-use std::sync::Arc;
-
-/// The low-range nfet 0.65/0.15 table, swept into the test folder when absent.
-fn nfet() -> Arc<devtab::Table> {
-    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit folder");
-    let models = Path::new(&root).join("sky130A/libs.tech/combined/sky130.lib.spice");
-    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("devtab-ngspice");
-    let decks = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../decks");
-    let runner = ngspice::Runner::new(folder.join("run"), folder.join("cache"));
-    let store = Store::new(&models, &decks, runner, &folder.join("tables"));
-    let spec = TableSpec {
-        device:  DeviceSize { model: "sky130_fd_pr__nfet_01v8".into(), w: 0.65e-6, l: 0.15e-6 },
-        temp:    25.0,
-        section: "tt".into(),
-        range:   Range::Low,
-    };
-    Arc::new(store.table(&spec).unwrap().table)
-}
 
 /// Largest difference of two terminal sets, relative to the largest current and charge.
 fn worst(found: &devtab::Terminals, wanted: &devtab::Terminals) -> f64 {
@@ -37,7 +19,7 @@ fn worst(found: &devtab::Terminals, wanted: &devtab::Terminals) -> f64 {
 
 #[test]
 fn a_device_within_the_bypass_is_moved_and_one_just_past_it_is_looked_up() {
-    let table = nfet();
+    let table = support::nfet();
     let mut circuit = Circuit::new(TableSet { tables: vec![table.clone()] });
     let (drain, gate, source) = (circuit.node("d"), circuit.node("g"), circuit.node("s"));
     circuit.devices.push(Device { name: "m1".into(), table: 0, nodes: [drain, gate, source, solver::GROUND], shift: 0.0 });
