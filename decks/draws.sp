@@ -4,11 +4,11 @@
 .include "{{netlist}}"
 .temp {{temp}}
 
-* supplies, inputs and the cell; no seed option, so that setseed and reset draw each sample
+* supplies, inputs and the instances; no seed option, so that setseed and reset draw each sample
 vpwr vpwr 0 {{vdd}}
 vgnd vgnd 0 0
 {{sources}}
-x1 {{connections}} {{subckt}}
+{{instances}}
 
 * each sample: its seed, then every instance's delvto; one operating point at the end
 .control

@@ -7,8 +7,8 @@ cumdelay design review: findings table
 
 This table carries every finding of the design review of the architecture (findings R1 to
 R10 and B1 to B5), the cases of the second review of the architecture (C1 and C2), and the
-cases met while building the libraries, the device tables, the solver and the
-distributions (D1 to D17). For each it gives the failing case in brief, its severity, the
+cases met while building the libraries, the device tables, the solver, the distributions
+and the chains (D1 to D19). For each it gives the failing case in brief, its severity, the
 fix or the reason for none, and the test or run that covers it, or the part of the work
 that will. Section 3 carries the findings of the review of the turn-2 changes (T1 to T6),
 and section 7 those of the third review (V0a, V0b and V1 to V5).
@@ -478,6 +478,44 @@ library and LVF. Each names the run or test that showed it.
        (``crates/charz/tests/solver_reference.rs``: the six cells against the solver of
        05ca2ea within 0.1%, measured within 1.2e-8); CI's solver proof, paired replay and
        second fit.
+   * - D18
+     - The 4-bit fa_2 ripple (176 devices, 74 unknowns, so the sparse LU) took 2.7 s of one
+       thread per solver sample. ``perf record`` of it put the sparse LU's fill-reducing
+       ordering, redone at every Newton iteration, and the entry-by-entry assembly through an
+       ordered map ahead of the device lookups; each factorisation also allocated its factors
+       at the ordering's first guess of their size. Each step was sized for the whole 2%
+       share at the last step's slope, so a node that began to switch was rejected: 704 of
+       2,042 steps of seed 2, and 5,945 Newton iterations.
+     - high
+     - The sparse pattern, its compressed columns and its ordering are kept until an entry is
+       added at a new position, and the factors are sized from the last factorisation with a
+       column to spare. The next step is sized for ``STEP_SAFETY`` (0.9) of the share. Seed 2
+       then rejected 38 steps and took 4,104 iterations, and seed 3's transient took 0.41 s
+       against 1.16 s. In the timed chain run (D19) an adder sample took 0.82 s of one
+       thread with both cores busy.
+     - ``sparse_pattern_is_kept_across_values_and_grows_with_a_new_entry`` and
+       ``dense_and_sparse_agree`` (``crates/solver/src/linear.rs``);
+       ``solver_meets_the_reference_figures_within_a_thousandth``
+       (``crates/charz/tests/solver_reference.rs``: the six cells within 3.4e-4 of the
+       reference after the change); CI's solver proof, paired replays and second fits.
+   * - D19
+     - Timed on 2 cores (``cumdelay chain``, 50 ngspice and 1,000 solver samples per chain,
+       both cores busy), the three chains took 43 min against the CI budget's 8 min. The 7
+       inv_2 chain took 66 s of ngspice samples, 129 s of draw record, 3 s of replay and
+       52 s of solver samples; the 5 and2_4 chain 145, 237, 4 and 104 s; the 4-bit adder 799,
+       597, 19 and 412 s. The draw record costs 0.26, 0.47 and 1.19 s of one thread per seed,
+       because each ``reset`` evaluates every device's mismatch parameters again, and the
+       adder's ngspice sample about 32 s of one thread, with its slow samples run again at
+       doubled windows. A clean-clone CI run before the chains took 51 min on 2 cores.
+       Doubling the chains' largest ngspice step cut the adder's transient from 9 to 2.5 s
+       and moved its crossing times by at most 0.05%, but moved the 7 inv_2 chain's first
+       output by 1.9%, so it was not adopted.
+     - high
+     - CI runs the 7 inv_2 chain at 0.3 V with the full counts (about 4 min). The 5 and2_4
+       chain and the 4-bit adder run in the chain run, whose report
+       (``reports/chains_0v30.md``) is committed, and the overrun stands pending with its
+       figures (``cumdelay:ci:chains``). No count is lowered and no gate is eased.
+     - CI's ``chain_0v30`` step; ``reports/chains_0v30.md``.
 
 7. Findings of the third review
 ===============================
@@ -536,13 +574,25 @@ are listed below.
    * - V2
      - Shifted-IG increments make a composed chain depend on skewness noise.
      - high
-     - Chain increments from the plain IG of cumulative delays.
-     - Chains, pending ``cumdelay:chains``.
+     - Chain increments from the plain IG of cumulative delays, the deliverable's form; the
+       linear rule on the shifted IG's gamma, mu and lambda is printed beside and gates
+       nothing, and it has no increments where a short-chain output is fitted at the normal
+       limit.
+     - ``linear_prediction`` and ``shifted_prediction`` (``crates/cumdelay/src/composition.rs``);
+       ``linear_rule_matches_the_hand_formula_on_an_inverter_chain``,
+       ``linear_rule_is_exact_for_fully_correlated_stages`` and
+       ``variance_additive_matches_convolution_and_lambda_composed_as_mu_does_not``
+       (``crates/stats/tests/compose.rs``);
+       ``exchanged_increments_fail_an_inverter_chain_that_the_linear_rule_passes``
+       (``composition.rs``); the chain run of ``reports/chains_0v30.md``.
    * - V3
      - The chain line of the CI budget did not close.
      - high
-     - 1,000 solver samples per chain, set from a timed adder sample and draw record.
-     - Chains, pending ``cumdelay:chains``.
+     - 1,000 solver samples per chain, set from a timed adder sample and draw record. Timed
+       on 2 cores (D19), the three chains take 43 min, so CI runs the 7 inv_2 chain at 50
+       ngspice and 1,000 solver samples and the other two run in the chain run, pending
+       ``cumdelay:ci:chains``.
+     - D19; CI's ``chain_0v30`` step; ``reports/chains_0v30.md``.
    * - V4
      - The closed-form inner fit ignored censored samples.
      - medium

@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 
 use serde::Deserialize;
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 #[derive(Debug, Clone, Deserialize)]
@@ -53,12 +54,32 @@ pub struct CellConfig {
     pub name: String,
 }
 
+/// A chain of one kit cell, each stage driving the next through `pin`, the side inputs
+/// tied to a supply, another output loaded by a cell of its own where `loads` names one,
+/// and the last stage loaded by one more stage of the same cell.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct ChainConfig {
+    pub name:   String,
+    pub cell:   String,
+    pub pin:    String,
+    pub output: String,
+    pub stages: usize,
+    #[serde(default)]
+    pub side:   BTreeMap<String, bool>,
+    /// Output port of each stage, and the kit cell whose input loads it.
+    #[serde(default)]
+    pub loads:  BTreeMap<String, String>,
+}
+
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Config {
     pub kit:    Kit,
     pub corner: Vec<Corner>,
     pub cell:   Vec<CellConfig>,
+    #[serde(default)]
+    pub chain:  Vec<ChainConfig>,
 }
 
 /// A configuration that adds cells to an included one.
@@ -100,6 +121,14 @@ impl Config {
         }
         if config.cell.is_empty() {
             return Err("no [[cell]] is listed".to_string());
+        }
+        for (k, chain) in config.chain.iter().enumerate() {
+            if chain.stages < 2 {
+                return Err(format!("chain {}: {} stages, at least 2 are needed", chain.name, chain.stages));
+            }
+            if config.chain[..k].iter().any(|c| c.name == chain.name) {
+                return Err(format!("chain {} is listed twice", chain.name));
+            }
         }
         Ok(config)
     }
@@ -310,6 +339,19 @@ name = "inv_2"
         let both = TEXT.replacen("window_base", kit, 1);
         assert!(Config::parse(&both).unwrap_err().contains("not both"));
         assert!(config.corner[0].monte_carlo);
+    }
+
+    #[test]
+    fn chains_need_two_stages_and_names_of_their_own() {
+        let chain = "\n[[chain]]\nname = \"inv_2x2\"\ncell = \"inv_2\"\npin = \"A\"\noutput = \"Y\"\nstages = 2\n";
+        let config = Config::parse(&format!("{TEXT}{chain}")).unwrap();
+        assert_eq!((config.chain[0].stages, config.chain[0].side.len()), (2, 0));
+        let short = chain.replace("stages = 2", "stages = 1");
+        assert!(Config::parse(&format!("{TEXT}{short}")).unwrap_err().contains("at least 2"));
+        assert!(Config::parse(&format!("{TEXT}{chain}{chain}")).unwrap_err().contains("listed twice"));
+        assert!(Config::parse(&format!("{TEXT}{}", chain.replace("stages", "stage"))).is_err());
+        let sided = chain.replace("stages = 2", "stages = 2\nside = { B = true }");
+        assert_eq!(Config::parse(&format!("{TEXT}{sided}")).unwrap().chain[0].side["B"], true);
     }
 
     #[test]

@@ -28,9 +28,14 @@ pub struct RecordedDraws {
 impl RecordedDraws {
     /// Every instance's shift from its `tt` value at `seed`, checked against the cell.
     pub fn shifts(&self, cell: &Cell, seed: u64) -> Result<Vec<f64>, String> {
-        let instances: Vec<String> = cell.subckt.devices.iter().map(|d| d.instance_path("x1")).collect();
+        self.shifts_of(&DrawNetlist::of_cell(cell).paths, seed)
+    }
+
+    /// Every instance's shift from its `tt` value at `seed`, checked against the device paths
+    /// of the netlist that is replayed.
+    pub fn shifts_of(&self, instances: &[String], seed: u64) -> Result<Vec<f64>, String> {
         if instances != self.instances {
-            return Err(format!("recorded draws of {} hold instances {:?}, the cell has {:?}", self.cell, self.instances, instances));
+            return Err(format!("recorded draws of {} hold instances {:?}, the netlist has {:?}", self.cell, self.instances, instances));
         }
         let k = self
             .seeds
@@ -45,9 +50,37 @@ impl RecordedDraws {
     }
 }
 
+/// A netlist whose draws are recorded: its name, instance lines, input sources at 0 V and
+/// the path of every device, in the order the netlist places them.
+#[derive(Debug, Clone, PartialEq)]
+pub struct DrawNetlist {
+    pub name:      String,
+    pub instances: String,
+    pub sources:   String,
+    pub paths:     Vec<String>,
+}
+
+impl DrawNetlist {
+    /// One instance x1 of a cell, every input at 0 V.
+    pub fn of_cell(cell: &Cell) -> DrawNetlist {
+        let sources: Vec<String> = cell.inputs.iter().map(|p| format!("v{0} {0} 0 0", p.to_ascii_lowercase())).collect();
+        DrawNetlist {
+            name:      cell.name.clone(),
+            instances: format!("x1 {} {}", cell.connections(), cell.full),
+            sources:   sources.join("\n"),
+            paths:     cell.subckt.devices.iter().map(|d| d.instance_path("x1")).collect(),
+        }
+    }
+}
+
 /// The draw deck of `seeds` (none: the nominal section, printed once).
 pub fn draws_deck(setup: &Setup, cell: &Cell, section: &str, seeds: &[u64]) -> Result<String, String> {
-    let prints: Vec<String> = cell.subckt.devices.iter().map(|d| delvto_vector(&d.instance_path("x1"))).collect();
+    draws_deck_of(setup, &DrawNetlist::of_cell(cell), section, seeds)
+}
+
+/// As `draws_deck`, for any netlist.
+pub fn draws_deck_of(setup: &Setup, netlist: &DrawNetlist, section: &str, seeds: &[u64]) -> Result<String, String> {
+    let prints: Vec<String> = netlist.paths.iter().map(|p| delvto_vector(p)).collect();
     let mut analyses = Vec::new();
     if seeds.is_empty() {
         analyses.push(format!("print {}", prints.join(" ")));
@@ -58,19 +91,30 @@ pub fn draws_deck(setup: &Setup, cell: &Cell, section: &str, seeds: &[u64]) -> R
         analyses.push(format!("echo {SEED_MARK} = {seed}"));
         analyses.push(format!("print {}", prints.join(" ")));
     }
-    let sources: Vec<String> = cell.inputs.iter().map(|p| format!("v{0} {0} 0 0", p.to_ascii_lowercase())).collect();
-    let mut values = setup.deck_values(cell, section);
-    values.extend([
+    let values = vec![
+        ("cell", netlist.name.clone()),
+        ("corner", setup.corner.name.clone()),
+        ("models", setup.models.display().to_string()),
+        ("section", section.to_string()),
+        ("netlist", setup.netlist.display().to_string()),
+        ("temp", format!("{}", setup.corner.temp)),
+        ("vdd", format!("{}", setup.corner.vdd)),
+        ("instances", netlist.instances.clone()),
         ("seeds", if seeds.is_empty() { "none".to_string() } else { crate::montecarlo::seed_list_text(seeds) }),
-        ("sources", sources.join("\n")),
+        ("sources", netlist.sources.clone()),
         ("analyses", analyses.join("\n")),
-    ]);
+    ];
     spice::fill(&setup.template("draws.sp")?, &values).map_err(|e| e.to_string())
 }
 
 /// Every instance's values from a draw deck's output, one row per sample in order; a
 /// missing, repeated or misplaced seed or value fails by name.
 pub fn read_draws(cell: &Cell, seeds: &[u64], output: &Output) -> Result<Vec<Vec<f64>>, String> {
+    read_draws_of(&DrawNetlist::of_cell(cell).paths, seeds, output)
+}
+
+/// As `read_draws`, for the devices at `paths`.
+pub fn read_draws_of(paths: &[String], seeds: &[u64], output: &Output) -> Result<Vec<Vec<f64>>, String> {
     let printed = if seeds.is_empty() { vec![0] } else { seeds.to_vec() };
     if !seeds.is_empty() {
         let marks: Vec<u64> = output.all(SEED_MARK).iter().map(|v| *v as u64).collect();
@@ -79,8 +123,8 @@ pub fn read_draws(cell: &Cell, seeds: &[u64], output: &Output) -> Result<Vec<Vec
         }
     }
     let mut rows = vec![Vec::new(); printed.len()];
-    for device in &cell.subckt.devices {
-        let name = delvto_vector(&device.instance_path("x1"));
+    for path in paths {
+        let name = delvto_vector(path);
         let values = output.all(&name);
         if values.len() != printed.len() {
             return Err(format!("{}: {name} printed {} times for {} samples", output.tag, values.len(), printed.len()));
@@ -94,11 +138,16 @@ pub fn read_draws(cell: &Cell, seeds: &[u64], output: &Output) -> Result<Vec<Vec
 
 /// Records the draws of `seeds` in batches over the jobs, and the `tt` values.
 pub fn record_draws(setup: &Setup, cell: &Cell, seeds: &[u64]) -> Result<RecordedDraws, String> {
+    record_draws_of(setup, &DrawNetlist::of_cell(cell), seeds)
+}
+
+/// As `record_draws`, for any netlist, in batches over the jobs.
+pub fn record_draws_of(setup: &Setup, netlist: &DrawNetlist, seeds: &[u64]) -> Result<RecordedDraws, String> {
     let run = |section: &str, batch: &[u64]| -> Result<Vec<Vec<f64>>, String> {
-        let deck = draws_deck(setup, cell, section, batch)?;
-        let tag = format!("draws-{}-{}-{section}", setup.corner.name, cell.name);
+        let deck = draws_deck_of(setup, netlist, section, batch)?;
+        let tag = format!("draws-{}-{}-{section}", setup.corner.name, netlist.name);
         let out = setup.runner.run(&tag, &deck).map_err(|e| e.to_string())?;
-        read_draws(cell, batch, &out)
+        read_draws_of(&netlist.paths, batch, &out)
     };
     let typical = run(&setup.corner.section, &[])?.remove(0);
     let size = seeds.len().div_ceil(rayon::current_num_threads().max(1)).max(1);
@@ -106,9 +155,9 @@ pub fn record_draws(setup: &Setup, cell: &Cell, seeds: &[u64]) -> Result<Recorde
     let rows: Vec<Vec<Vec<f64>>> =
         batches.par_iter().map(|b| run(&setup.corner.mismatch, b)).collect::<Result<_, _>>()?;
     Ok(RecordedDraws {
-        cell:      cell.name.clone(),
+        cell:      netlist.name.clone(),
         section:   setup.corner.mismatch.clone(),
-        instances: cell.subckt.devices.iter().map(|d| d.instance_path("x1")).collect(),
+        instances: netlist.paths.clone(),
         typical,
         seeds:     seeds.to_vec(),
         draws:     rows.into_iter().flatten().collect(),

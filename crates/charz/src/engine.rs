@@ -71,14 +71,14 @@ fn driven_circuit(
     Ok(CellCircuit { circuit, input, output })
 }
 
-/// Moves each device's delvto by `shifts`, in the order of the cell's devices; none given
-/// leaves every device at its table's own threshold.
-fn apply_shifts(cell: &Cell, circuit: &mut Circuit, shifts: &[f64]) -> Result<(), String> {
+/// Moves each device's delvto by `shifts`, in the order the circuit placed its devices; none
+/// given leaves every device at its table's own threshold.
+pub fn apply_shifts(name: &str, circuit: &mut Circuit, shifts: &[f64]) -> Result<(), String> {
     if shifts.is_empty() {
         return Ok(());
     }
     if shifts.len() != circuit.devices.len() {
-        return Err(format!("{}: {} shifts for {} devices", cell.name, shifts.len(), circuit.devices.len()));
+        return Err(format!("{name}: {} shifts for {} devices", shifts.len(), circuit.devices.len()));
     }
     for (device, shift) in circuit.devices.iter_mut().zip(shifts) {
         device.shift = *shift;
@@ -94,7 +94,7 @@ pub fn vector_levels(setup: &Setup, tables: &TableSet, cell: &Cell, arc: &ArcSpe
     let mut levels = [0.0; 2];
     for (level, pin_high) in levels.iter_mut().zip([false, true]) {
         let mut built = driven_circuit(setup, tables, cell, arc, 0.0, vector_waveforms(setup, cell, arc, pin_high))?;
-        apply_shifts(cell, &mut built.circuit, shifts)?;
+        apply_shifts(&cell.name, &mut built.circuit, shifts)?;
         let options = Options::new(vdd, 1e-9, 1e-6, setup.corner.solver_steps);
         let mut solver = Solver::new(&built.circuit, options);
         let guess = vec![0.5 * vdd; built.circuit.nodes.len()];
@@ -159,7 +159,7 @@ pub struct ArcTrace {
 pub fn run_arc(setup: &Setup, tables: &TableSet, cell: &Cell, arc: &ArcSpec, stimulus: &Stimulus, shifts: &[f64]) -> Result<ArcTrace, String> {
     let _timer = devtab::profile::span(devtab::profile::Part::Run);
     let mut built = cell_circuit(setup, tables, cell, arc, stimulus)?;
-    apply_shifts(cell, &mut built.circuit, shifts)?;
+    apply_shifts(&cell.name, &mut built.circuit, shifts)?;
     let (input, output) = (built.input, built.output);
     let circuit = &built.circuit;
     let vdd = setup.corner.vdd;

@@ -113,7 +113,18 @@ pub fn arc_sample(
     window: f64,
     levels: &Levels,
 ) -> Result<ArcSample, String> {
-    let first_rises = !arc.output_starts_high();
+    output_sample(!arc.output_starts_high(), measured, ends, dc, window, levels)
+}
+
+/// As `arc_sample`, for an output that rises on the rising input where `first_rises` holds.
+pub fn output_sample(
+    first_rises: bool,
+    measured: [Option<Edge>; 2],
+    ends: [f64; 2],
+    dc: [f64; 2],
+    window: f64,
+    levels: &Levels,
+) -> Result<ArcSample, String> {
     let one = classify(measured[0], ends[0], dc[0], dc[1], first_rises, levels)?;
     let second = if matches!(one, EdgeSample::Switched(_)) { measured[1] } else { None };
     let two = classify(second, ends[1], dc[1], dc[0], !first_rises, levels)?;
@@ -259,17 +270,22 @@ pub fn repeat_deck(setup: &Setup, cell: &Cell, point: &ArcPoint, section: &str, 
 /// Each device's threshold shift in sample number `index` of a deck of `analyses` analyses
 /// per sample; it must be printed after every analysis and never change within a sample.
 pub fn check_delvto(cell: &Cell, output: &Output, analyses: usize, index: usize) -> Result<BTreeMap<String, f64>, String> {
+    let paths: Vec<String> = cell.subckt.devices.iter().map(|d| d.instance_path("x1")).collect();
+    check_delvto_of(&paths, output, analyses, index)
+}
+
+/// As `check_delvto`, for the devices at `paths`.
+pub fn check_delvto_of(paths: &[String], output: &Output, analyses: usize, index: usize) -> Result<BTreeMap<String, f64>, String> {
     let mut shifts = BTreeMap::new();
-    for device in &cell.subckt.devices {
-        let path   = device.instance_path("x1");
-        let all    = output.all(&delvto_vector(&path));
+    for path in paths {
+        let all    = output.all(&delvto_vector(path));
         let values = all.get(index * analyses..(index + 1) * analyses).ok_or_else(|| {
             format!("{}: delvto of {path} printed {} times, short of sample {} with {analyses} analyses", output.tag, all.len(), index + 1)
         })?;
         if values.iter().any(|v| *v != values[0]) {
             return Err(format!("{}: delvto of {path} changed between analyses of one sample: {values:?}", output.tag));
         }
-        shifts.insert(path, values[0]);
+        shifts.insert(path.clone(), values[0]);
     }
     Ok(shifts)
 }
@@ -286,6 +302,11 @@ fn measured(output: &Output, name: &str) -> Result<Option<f64>, String> {
 /// the ends of their windows and the DC outputs at both input vectors. A measurement that is
 /// missing, rather than failed, is an error that names it.
 pub fn read_arc(arc: &ArcSpec, output: &Output, prefix: &str, window: f64, levels: &Levels) -> Result<ArcSample, String> {
+    read_output(!arc.output_starts_high(), output, prefix, window, levels)
+}
+
+/// As `read_arc`, for an output that rises on the rising input where `first_rises` holds.
+pub fn read_output(first_rises: bool, output: &Output, prefix: &str, window: f64, levels: &Levels) -> Result<ArcSample, String> {
     let value = |name: &str| output.get(&format!("{prefix}_{name}")).map_err(|e| e.to_string());
     let ends = [value("y1")?, value("y2")?];
     let dc = [value("v0")?, value("v1")?];
@@ -298,7 +319,7 @@ pub fn read_arc(arc: &ArcSpec, output: &Output, prefix: &str, window: f64, level
             _ => None,
         })
     };
-    arc_sample(arc, [edge(1)?, edge(2)?], ends, dc, window, levels).map_err(|e| format!("{}: {prefix}: {e}", output.tag))
+    output_sample(first_rises, [edge(1)?, edge(2)?], ends, dc, window, levels).map_err(|e| format!("{}: {prefix}: {e}", output.tag))
 }
 
 /// Analyses of one arc in one sample: an operating point at each input vector, then the

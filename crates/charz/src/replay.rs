@@ -62,10 +62,15 @@ pub fn read_replay(setup: &Setup, arc: &ArcSpec, stimulus: &Stimulus, run: &ArcT
 /// Shares of the pair bound of one edge's delay and slew where both engines switched; none
 /// where both were slow or both failed; an infinite share where the outcomes differ.
 pub fn pair_shares(solver: EdgeSample, ngspice: EdgeSample) -> Option<[f64; 2]> {
+    shares_within(solver, ngspice, PAIR_BOUND)
+}
+
+/// As `pair_shares`, against a relative `bound` with the same floor.
+pub fn shares_within(solver: EdgeSample, ngspice: EdgeSample, bound: f64) -> Option<[f64; 2]> {
     match (solver, ngspice) {
         (EdgeSample::Switched(s), EdgeSample::Switched(n)) => Some([
-            bound_share(s.delay, n.delay, PAIR_BOUND, PAIR_FLOOR),
-            bound_share(s.slew, n.slew, PAIR_BOUND, PAIR_FLOOR),
+            bound_share(s.delay, n.delay, bound, PAIR_FLOOR),
+            bound_share(s.slew, n.slew, bound, PAIR_FLOOR),
         ]),
         (EdgeSample::Slow { .. }, EdgeSample::Slow { .. }) => None,
         (EdgeSample::Failed { .. }, EdgeSample::Failed { .. }) => None,

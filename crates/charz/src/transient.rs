@@ -125,13 +125,17 @@ fn direction(rising: bool) -> &'static str {
 
 /// .meas lines for one transient, all names starting with `prefix`.
 pub fn measure_lines(setup: &Setup, arc: &ArcSpec, stimulus: &Stimulus, prefix: &str) -> Vec<String> {
+    let (input, output) = (arc.pin.to_ascii_lowercase(), arc.output.to_ascii_lowercase());
+    output_measure_lines(setup, &input, &output, !arc.output_starts_high(), stimulus, prefix)
+}
+
+/// As `measure_lines`, from net `input` to net `output`, which rises on the rising input
+/// where `first_rises` holds.
+pub fn output_measure_lines(setup: &Setup, input: &str, output: &str, first_rises: bool, stimulus: &Stimulus, prefix: &str) -> Vec<String> {
     let vdd    = setup.corner.vdd;
-    let input  = arc.pin.to_ascii_lowercase();
-    let output = arc.output.to_ascii_lowercase();
     let half   = num(vdd * setup.thresholds.delay);
     let low    = num(vdd * setup.thresholds.slew_low);
     let high   = num(vdd * setup.thresholds.slew_high);
-    let first_rises = !arc.output_starts_high();
 
     let mut lines = Vec::new();
     for (edge, input_rises, output_rises) in [(1, true, first_rises), (2, false, !first_rises)] {
@@ -144,7 +148,7 @@ pub fn measure_lines(setup: &Setup, arc: &ArcSpec, stimulus: &Stimulus, prefix: 
             "meas tran {prefix}_s{edge} trig v({output}) val={from} {o}=1 targ v({output}) val={to} {o}=1"
         ));
     }
-    lines.extend(level_lines(&output, stimulus, prefix));
+    lines.extend(level_lines(output, stimulus, prefix));
     lines
 }
 

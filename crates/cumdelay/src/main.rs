@@ -2,8 +2,10 @@
 // main.rs : the cumdelay command line
 // ---------------------------------------------------------------------------
 
+mod chain;
 mod char;
 mod compare;
+mod composition;
 mod context;
 mod deliverable;
 mod distributions;
@@ -14,6 +16,7 @@ mod lvfcheck;
 mod meancheck;
 mod mc;
 mod pending;
+mod plot;
 mod proof;
 mod report;
 mod speed;
@@ -80,6 +83,26 @@ enum Command {
     Point(PointCli),
     /// Mean and standard deviation of the mismatch delvto per device size, from ngspice draws
     Delvto(delvto::DelvtoArgs),
+    /// Chain Monte Carlo on both engines and the composed chain distributions
+    Chain(ChainCli),
+}
+
+#[derive(clap::Args, Clone)]
+pub struct ChainCli {
+    #[command(flatten)]
+    corner: CornerArgs,
+    /// Chains to run (default: every configured chain)
+    #[arg(long = "chain")]
+    chains: Vec<String>,
+    /// ngspice seeds 1 to N
+    #[arg(long, default_value_t = 50)]
+    samples: u64,
+    /// Solver seeds 1 to N, from recorded draws
+    #[arg(long, default_value_t = 1000)]
+    solver_samples: u64,
+    /// Markdown report to write; its plots go in the folder of the same name
+    #[arg(long)]
+    report: Option<PathBuf>,
 }
 
 #[derive(clap::Args, Clone)]
@@ -317,6 +340,17 @@ fn main() -> ExitCode {
             },
         ),
         Command::Delvto(args) => delvto::run(&cli.config, &cli.build, args),
+        Command::Chain(args) => chain::run(
+            &cli.config,
+            &cli.build,
+            &chain::ChainArgs {
+                corner:         &args.corner.corner,
+                chains:         &args.chains,
+                samples:        args.samples,
+                solver_samples: args.solver_samples,
+                report:         args.report.as_deref(),
+            },
+        ),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,

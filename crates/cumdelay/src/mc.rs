@@ -78,10 +78,22 @@ pub struct PairHistogram {
 
 /// Every delay and slew pair of arc k; a share that is not a number counts as worst.
 pub fn pair_histogram(replays: &[Sample], samples: &[Sample], k: usize) -> PairHistogram {
+    pair_histogram_of(replays, samples, &[k], |solver, ngspice| pair_shares(solver, ngspice).map(|s| s.to_vec()))
+}
+
+/// The pairs of arcs `arcs`, each edge's shares of its bound given by `shares` (none where
+/// both engines were slow or both failed).
+pub fn pair_histogram_of(
+    replays: &[Sample],
+    samples: &[Sample],
+    arcs: &[usize],
+    shares: impl Fn(EdgeSample, EdgeSample) -> Option<Vec<f64>>,
+) -> PairHistogram {
     let mut found = PairHistogram { counts: [0; 6], worst: 0.0, worst_seed: 0, misses: 0, neither: 0, failed: 0 };
     for (replay, sample) in replays.iter().zip(samples) {
-        for (solver, ngspice) in [(replay.arcs[k].rise, sample.arcs[k].rise), (replay.arcs[k].fall, sample.arcs[k].fall)] {
-            let Some(shares) = pair_shares(solver, ngspice) else {
+        let pairs = arcs.iter().flat_map(|&k| [(replay.arcs[k].rise, sample.arcs[k].rise), (replay.arcs[k].fall, sample.arcs[k].fall)]);
+        for (solver, ngspice) in pairs {
+            let Some(shares) = shares(solver, ngspice) else {
                 if matches!(ngspice, EdgeSample::Failed { .. }) {
                     found.failed += 1;
                 } else {

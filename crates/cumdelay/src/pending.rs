@@ -76,6 +76,11 @@ pub fn mean_key(library: &str, cell: &str, label: &str) -> String {
     format!("cumdelay:mean:{library}/{cell}/{label}")
 }
 
+/// Key of a chain whose composed prediction misses its bound on one input edge.
+pub fn composition_key(chain: &str, input_edge: &str) -> String {
+    format!("cumdelay:composition:{chain}/input_{input_edge}")
+}
+
 /// Key of an NLDM arc left out of a library.
 pub fn arc_key(library: &str, cell: &str, label: &str) -> String {
     format!("cumdelay:nldm:{library}/{cell}/{label}")

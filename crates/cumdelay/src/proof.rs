@@ -7,6 +7,7 @@ use crate::context::{load, Context};
 use crate::tables::table_set;
 use charz::chain::Chain;
 use charz::engine::{bound_share, solve, PAIR_BOUND, PAIR_FLOOR};
+use charz::montecarlo::{ArcSample, EdgeSample};
 use charz::nominal::{quantity, simulate, QUANTITIES};
 use charz::transient::{EdgePair, Reading, Stimulus};
 use rayon::prelude::*;
@@ -156,10 +157,11 @@ pub fn prove(config: &Path, build: &Path, corner: &str) -> Result<CornerProof, S
 
     // the inverter chain at the corner's reference transition
     let inverter = context.cells.iter().find(|c| c.name == "inv_2").ok_or("the proof's chain needs inv_2 among the cells")?;
-    let chain = Chain::new(inverter, CHAIN_STAGES)?;
-    let (chain_ngspice, stimulus) = chain.ngspice(setup, setup.corner.reference_transition)?;
-    let (chain_solver, chain_stats) = match chain.solver(setup, &tables, &stimulus) {
-        Ok((found, stats)) => (Ok(found), stats),
+    let chain = Chain::of_cell(inverter, CHAIN_STAGES)?;
+    let (typical, stimulus) = chain.typical(setup, setup.corner.reference_transition)?;
+    let chain_ngspice = last_pair(&typical.arcs).map_err(|e| format!("the {CHAIN_STAGES} inv_2 chain on ngspice: {e}"))?;
+    let (chain_solver, chain_stats) = match chain.solver_typical(setup, &tables, &stimulus) {
+        Ok((arcs, stats)) => (last_pair(&arcs), stats),
         Err(e) => (Err(e), Stats::default()),
     };
 
@@ -170,6 +172,15 @@ pub fn prove(config: &Path, build: &Path, corner: &str) -> Result<CornerProof, S
         chain: (chain_ngspice, chain_solver, chain_stats),
         seconds: started.elapsed().as_secs_f64(),
     })
+}
+
+/// Both edges of a chain's last output, which must have switched on each.
+fn last_pair(arcs: &[ArcSample]) -> Result<EdgePair, String> {
+    match arcs.last() {
+        Some(ArcSample { rise: EdgeSample::Switched(rise), fall: EdgeSample::Switched(fall), .. }) => Ok(EdgePair { rise: *rise, fall: *fall }),
+        Some(arc) => Err(format!("the last output did not switch on both edges: {arc:?}")),
+        None => Err("the chain has no output".to_string()),
+    }
 }
 
 fn histogram(shares: &[f64]) -> [usize; 6] {

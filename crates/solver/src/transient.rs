@@ -22,6 +22,12 @@ pub const CURRENT_REL:  f64 = 1e-6;
 /// Largest change of any node in one Newton iteration, as a share of the supply.
 pub const ITERATION_SHARE: f64 = 0.1;
 
+/// The next step is sized for this share of the supply share at the last step's largest
+/// slope, because a node that starts to switch speeds up and a step sized for the whole share
+/// is then rejected. On a 4-bit fa_2 ripple at 0.3 V the whole share rejected 700 of 2,000
+/// steps and took 5,945 Newton iterations, this share rejected 38 and took 4,104.
+pub const STEP_SAFETY: f64 = 0.9;
+
 /// A device none of whose terminals has moved more than this since its last lookup is
 /// moved along that lookup's Jacobian instead of looked up again. The term this leaves out
 /// is at most (dv / Vt)^2 / 2 of a current growing as exp(v / Vt), 1.3e-7 at -40 C, which
@@ -398,7 +404,7 @@ impl<'a> Solver<'a> {
             trace.push(t, &v);
             stats.steps += 1;
             euler = landed;
-            let growth = if moved > 0.0 { (share / moved).min(2.0) } else { 2.0 };
+            let growth = if moved > 0.0 { (STEP_SAFETY * share / moved).min(2.0) } else { 2.0 };
             h = taken * growth;
         }
         Ok((trace, stats))

@@ -31,6 +31,14 @@ pub enum StatsError {
     CountTooSmall { name: &'static str, value: usize, minimum: usize },
     /// The generator state is all zero, which xoshiro256** never leaves.
     ZeroGeneratorState,
+    /// A per-output parameter is NaN or infinite.
+    NonFiniteParameter { output: usize, position: usize, value: f64 },
+    /// A cumulative delay of one sample is NaN or infinite.
+    NonFiniteDelay { row: usize, output: usize, value: f64 },
+    /// A row of per-sample delays differs in length from the first row.
+    RaggedRows { row: usize, length: usize, expected: usize },
+    /// An output past the short chain has an edge with no increment inside it.
+    MissingIncrement { output: usize, rising: bool },
 }
 
 impl fmt::Display for StatsError {
@@ -71,6 +79,19 @@ impl fmt::Display for StatsError {
                 write!(f, "{name} is {value}, at least {minimum} is needed")
             }
             Self::ZeroGeneratorState => write!(f, "generator state is all zero"),
+            Self::NonFiniteParameter { output, position, value } => {
+                write!(f, "parameter {position} of output {output} is {value}, not a finite number")
+            }
+            Self::NonFiniteDelay { row, output, value } => {
+                write!(f, "delay of row {row} at output {output} is {value}, not a finite number")
+            }
+            Self::RaggedRows { row, length, expected } => {
+                write!(f, "row {row} holds {length} delays, the first row holds {expected}")
+            }
+            Self::MissingIncrement { output, rising } => {
+                let edge = if *rising { "rising" } else { "falling" };
+                write!(f, "output {output} is {edge}, no {edge} output of the short chain has an increment")
+            }
         }
     }
 }

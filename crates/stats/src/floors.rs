@@ -124,6 +124,26 @@ pub fn sampling_floors(
     n: usize,
     plan: &BootstrapPlan,
 ) -> Result<SamplingFloors, StatsError> {
+    replicate_floors(model, n, plan, &|draws| model.refit(draws))
+}
+
+/// Floors of the model's own CDF against n draws it was not fitted to.
+pub fn exact_floors(
+    model: &FittedModel,
+    n: usize,
+    plan: &BootstrapPlan,
+) -> Result<SamplingFloors, StatsError> {
+    replicate_floors(model, n, plan, &|_| Ok(*model))
+}
+
+/// Draw n values from the model per replicate and take the figures of the CDF that
+/// `judged` gives for those draws.
+fn replicate_floors(
+    model: &FittedModel,
+    n: usize,
+    plan: &BootstrapPlan,
+    judged: &dyn Fn(&[f64]) -> Result<FittedModel, StatsError>,
+) -> Result<SamplingFloors, StatsError> {
     if n < 2 {
         return Err(StatsError::CountTooSmall { name: "sample size", value: n, minimum: 2 });
     }
@@ -145,8 +165,8 @@ pub fn sampling_floors(
         for slot in draws.iter_mut() {
             *slot = model.draw(&mut rng)?;
         }
-        let refit = model.refit(&draws)?;
-        let figures = cdf_figures(&draws, &|x| refit.cdf(x))?;
+        let fit = judged(&draws)?;
+        let figures = cdf_figures(&draws, &|x| fit.cdf(x))?;
         averages.push(figures.average);
         pointwise.push(figures.pointwise_max);
         ks.push(figures.ks);

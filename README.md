@@ -66,6 +66,21 @@ The table-driven solver has its own subcommands, given in the table below.
 | `cumdelay speed` | `build/char/`, device tables | one transient per engine on the same stimulus and draw, ngspice batched 20 to a deck, with the solver's time by part, in `reports/solver_speed.md` |
 | `cumdelay delvto` | kit models | mismatch `delvto` statistics per device size |
 | `cumdelay table-4-4` | `build/char/` (inv_2's pin capacitance) | Monte Carlo and fits of the reference deliverable's Table 4-4 transitions of xor3_1 and maj3_1 |
+| `cumdelay chain` | kit models and netlists, device tables | chain Monte Carlo on ngspice and the solver, the paired replay, the plain IG at every stage output and the composed predictions, in `build/chain/CORNER/`; with `--report`, a markdown report and an SVG plot per chain and input edge in the folder of the same name |
+
+The chains of the composition study are listed as `[[chain]]` entries of the configuration:
+7 inv_2, 5 and2_4 driven through A with B held high, and a 4-bit fa_2 ripple adder driven
+through its carry with A = 1 and B = 0 at every bit and each SUM loaded by one inv_2. Each
+stage is loaded by the next and the last by one more stage of the same cell. `cumdelay chain`
+runs each at the corner's reference transition: 50 batched ngspice samples with their
+outcomes, a draw record of every instance, the solver's replay of the ngspice samples (each
+stage output's crossing time within 10% of ngspice's, an accuracy gate), 1,000 solver samples
+from the recorded draws, and the deliverable's linear rule extrapolating the plain IG of the
+short chain (ceil(n/2) and at least 3 outputs) to the whole chain, gated at an average CDF
+deviation of 0.05 against the solver's samples. CI runs the 7 inv_2 chain. All three chains
+are run by
+
+    cargo run --release -p cumdelay -- chain --report reports/chains_0v30.md
 
 `--corner` selects a corner of `config/cumdelay.toml`, `--samples` the seed count and
 `--jobs` the number of parallel ngspice runs. Every ngspice result is cached under
@@ -86,7 +101,8 @@ written library and judges it. signoff re-simulates the nominal device only, so 
 library is in no signoff configuration; its own checks are `cumdelay mean --check` and an
 OpenSTA and Yosys test of the committed sample. `.ci/run` runs the tests, the table check
 of the configured cells' device sizes, both flows (whose `lib` step runs the LVF check), the
-mean check, the solver proof, and signoff on both configurations.
+mean check, the solver proof, the 7 inv_2 chain at 0.3 V, and signoff on both
+configurations.
 Only a run whose last line is SIGNOFF PASS is signed off. `signoff/pending` lists every
 figure, cell, corner, study and fault of the specification that is not met or not built
 yet, and CI prints it.
@@ -96,7 +112,8 @@ yet, and CI prints it.
 Every crate named by the specification is served by the crate registry: clap, nom,
 rayon, serde, serde_json and nalgebra (the solver's dense LU). The workspace also uses
 rsparse (the solver's sparse LU above 40 unknowns), sha2 (deck keys), toml (configuration)
-and libm (the error function, so that fitted figures are the same on every machine).
+and libm (the error function, so that fitted figures are the same on every machine), and
+plotters with its SVG backend alone (the chain plots).
 
 ## 4. Layout
 
