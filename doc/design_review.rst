@@ -492,7 +492,9 @@ library and LVF. Each names the run or test that showed it.
        column to spare. The next step is sized for ``STEP_SAFETY`` (0.9) of the share. Seed 2
        then rejected 38 steps and took 4,104 iterations, and seed 3's transient took 0.41 s
        against 1.16 s. In the timed chain run (D19) an adder sample took 0.82 s of one
-       thread with both cores busy.
+       thread with both cores busy. The speed run of ``reports/solver_speed.md`` was not
+       repeated after this change, because it reads the release run's characterisation,
+       which this build does not hold, so its figures are those of the earlier solver.
      - ``sparse_pattern_is_kept_across_values_and_grows_with_a_new_entry`` and
        ``dense_and_sparse_agree`` (``crates/solver/src/linear.rs``);
        ``solver_meets_the_reference_figures_within_a_thousandth``

@@ -109,6 +109,10 @@ impl Chain {
             return Err(format!("chain {}: the side levels do not sensitise {} to {}", spec.name, spec.output, spec.pin));
         }
 
+        if spec.loads.len() > 1 {
+            return Err(format!("chain {}: each stage loads one other output at most", spec.name));
+        }
+
         // stage k drives n`k`; the other outputs get nets of their own and their loads
         let mut placed = Vec::new();
         for k in 1..=spec.stages + 1 {
@@ -234,19 +238,13 @@ impl Chain {
             Draws::Batch(seeds) => title_seeds(seeds),
             Draws::Standalone(_) => return Err("chain decks draw their samples in batches".to_string()),
         };
-        let values = vec![
-            ("chain", self.name.clone()),
-            ("corner", setup.corner.name.clone()),
-            ("draws", seed_text),
-            ("models", setup.models.display().to_string()),
-            ("section", section.to_string()),
-            ("netlist", setup.netlist.display().to_string()),
-            ("temp", format!("{}", setup.corner.temp)),
-            ("vdd", format!("{vdd}")),
+        let mut values = vec![("chain", self.name.clone()), ("draws", seed_text)];
+        values.extend(setup.corner_values(section));
+        values.extend([
             ("sources", format!("v{INPUT_NET} {INPUT_NET} 0 pulse({})", stimulus.pulse(vdd))),
             ("instances", self.instance_lines()),
             ("analyses", analyses.join("\n")),
-        ];
+        ]);
         spice::fill(&setup.template("chain.sp")?, &values).map_err(|e| e.to_string())
     }
 

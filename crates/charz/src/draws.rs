@@ -91,19 +91,14 @@ pub fn draws_deck_of(setup: &Setup, netlist: &DrawNetlist, section: &str, seeds:
         analyses.push(format!("echo {SEED_MARK} = {seed}"));
         analyses.push(format!("print {}", prints.join(" ")));
     }
-    let values = vec![
-        ("cell", netlist.name.clone()),
-        ("corner", setup.corner.name.clone()),
-        ("models", setup.models.display().to_string()),
-        ("section", section.to_string()),
-        ("netlist", setup.netlist.display().to_string()),
-        ("temp", format!("{}", setup.corner.temp)),
-        ("vdd", format!("{}", setup.corner.vdd)),
+    let mut values = vec![("cell", netlist.name.clone())];
+    values.extend(setup.corner_values(section));
+    values.extend([
         ("instances", netlist.instances.clone()),
         ("seeds", if seeds.is_empty() { "none".to_string() } else { crate::montecarlo::seed_list_text(seeds) }),
         ("sources", netlist.sources.clone()),
         ("analyses", analyses.join("\n")),
-    ];
+    ]);
     spice::fill(&setup.template("draws.sp")?, &values).map_err(|e| e.to_string())
 }
 

@@ -102,21 +102,10 @@ impl ArcSample {
     }
 }
 
-/// Both edges of one arc from the transient's measured edges and end levels and the DC
-/// outputs: the first edge (rising input) from vector 0 to 1, the second back. The second
-/// edge starts from the first one's rail, so it counts as slow while the first is.
-pub fn arc_sample(
-    arc: &ArcSpec,
-    measured: [Option<Edge>; 2],
-    ends: [f64; 2],
-    dc: [f64; 2],
-    window: f64,
-    levels: &Levels,
-) -> Result<ArcSample, String> {
-    output_sample(!arc.output_starts_high(), measured, ends, dc, window, levels)
-}
-
-/// As `arc_sample`, for an output that rises on the rising input where `first_rises` holds.
+/// Both edges of one output, which rises on the rising input where `first_rises` holds, from
+/// the transient's measured edges and end levels and the DC outputs: the first edge (rising
+/// input) from vector 0 to 1, the second back. The second edge starts from the first one's
+/// rail, so it counts as slow while the first is.
 pub fn output_sample(
     first_rises: bool,
     measured: [Option<Edge>; 2],

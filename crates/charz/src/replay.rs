@@ -6,7 +6,7 @@ use crate::cell::Cell;
 use crate::draws::RecordedDraws;
 use crate::cell::ArcSpec;
 use crate::engine::{bound_share, edge, run_arc, vector_levels, ArcTrace, PAIR_BOUND, PAIR_FLOOR};
-use crate::montecarlo::{arc_sample, ArcPoint, ArcSample, EdgeSample, Levels, Sample};
+use crate::montecarlo::{output_sample, ArcPoint, ArcSample, EdgeSample, Levels, Sample};
 use crate::setup::Setup;
 use crate::transient::{rounded, Stimulus};
 use solver::measure::value_at;
@@ -55,7 +55,7 @@ pub fn read_replay(setup: &Setup, arc: &ArcSpec, stimulus: &Stimulus, run: &ArcT
     let y2 = value_at(times, vout, rounded(stimulus.last_reading())).unwrap_or(last);
     let one = edge(setup, times, vin, vout, true, first_rises);
     let two = edge(setup, times, vin, vout, false, !first_rises);
-    arc_sample(arc, [one, two], [y1, y2], dc, stimulus.window, &Levels::of(setup))
+    output_sample(first_rises, [one, two], [y1, y2], dc, stimulus.window, &Levels::of(setup))
         .map_err(|e| format!("{} replay: {e}", arc.label()))
 }
 

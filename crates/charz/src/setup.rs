@@ -43,16 +43,21 @@ impl Setup {
 
     /// Template values every deck shares: corner, kit files, supply and the cell instance.
     pub fn deck_values(&self, cell: &crate::cell::Cell, section: &str) -> Vec<(&'static str, String)> {
+        let mut values = vec![("cell", cell.name.clone())];
+        values.extend(self.corner_values(section));
+        values.extend([("connections", cell.connections()), ("subckt", cell.full.clone())]);
+        values
+    }
+
+    /// Template values of the corner, the kit files and the supply.
+    pub fn corner_values(&self, section: &str) -> Vec<(&'static str, String)> {
         vec![
-            ("cell", cell.name.clone()),
             ("corner", self.corner.name.clone()),
             ("models", self.models.display().to_string()),
             ("section", section.to_string()),
             ("netlist", self.netlist.display().to_string()),
             ("temp", format!("{}", self.corner.temp)),
             ("vdd", format!("{}", self.corner.vdd)),
-            ("connections", cell.connections()),
-            ("subckt", cell.full.clone()),
         ]
     }
 

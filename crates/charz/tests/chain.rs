@@ -77,7 +77,15 @@ fn side_levels_that_do_not_sensitise_or_name_no_input_fail() {
     assert!(Chain::build(&spec("and2_4", "D", "X", &[("B", true)]), vec![and2.clone()]).is_err());
     let mut loaded = spec("and2_4", "A", "X", &[("B", true)]);
     loaded.loads.insert("Q".to_string(), "inv_2".to_string());
-    assert!(Chain::build(&loaded, vec![and2, support::cell(&config, "inv_2")]).is_err(), "and2_4 has no output Q");
+    assert!(Chain::build(&loaded, vec![and2.clone(), support::cell(&config, "inv_2")]).is_err(), "and2_4 has no output Q");
+
+    // one other output loaded at most, so that each load keeps its instance name
+    let adder = support::cell(&config, "fa_2");
+    let mut twice = spec("fa_2", "CIN", "COUT", &[("A", true), ("B", false)]);
+    twice.loads.insert("SUM".to_string(), "inv_2".to_string());
+    assert!(Chain::build(&twice, vec![adder.clone(), support::cell(&config, "inv_2")]).is_ok());
+    twice.loads.insert("COUT".to_string(), "inv_2".to_string());
+    assert!(Chain::build(&twice, vec![adder, support::cell(&config, "inv_2")]).unwrap_err().contains("one other output"));
 }
 
 // ---------------------------------------------------------------------------

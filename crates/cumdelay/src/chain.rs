@@ -2,7 +2,7 @@
 // chain.rs : chain Monte Carlo on both engines
 // ---------------------------------------------------------------------------
 
-use crate::composition::{study_edge, EdgeStudy, Judged};
+use crate::composition::{study_edge, EdgeStudy, Judged, Prediction};
 use crate::context::{save, Context};
 use crate::mc::{pair_histogram_of, PairHistogram};
 use crate::pending::{composition_key, read_keys};
@@ -537,6 +537,29 @@ fn report_text(context: &Context, args: &ChainArgs, studies: &[ChainStudy], plot
                 );
             }
         }
+    }
+
+    let edges: Vec<(&ChainStudy, &EdgeStudy)> = studies.iter().flat_map(|s| s.edges.iter().map(move |e| (s, e))).collect();
+    let passed = edges.iter().filter(|(_, e)| e.linear().passed()).count();
+    let worst = edges.iter().max_by(|a, b| a.1.linear().average().total_cmp(&b.1.linear().average()));
+    if let Some((study, edge)) = worst {
+        let _ = writeln!(
+            w,
+            "\nThe linear rule passes on {passed} of {} chain edges, the worst at {:.4} ({}, {} input).",
+            edges.len(),
+            edge.linear().average(),
+            study.chain.name,
+            edge_word(edge.input_rises)
+        );
+    }
+    let exchanged: Vec<&Prediction> = edges.iter().filter_map(|(_, e)| e.exchanged.as_ref()).collect();
+    if !exchanged.is_empty() {
+        let _ = writeln!(
+            w,
+            "With the rising and falling increments exchanged it misses on {} of {} edges of the chains whose outputs alternate.",
+            exchanged.iter().filter(|p| !p.passed()).count(),
+            exchanged.len()
+        );
     }
 
     // cost
