@@ -9,7 +9,7 @@ The solver runs every ngspice sample with each instance's threshold shifted by t
 | cell | arc | <= 0.2 | <= 0.4 | <= 0.6 | <= 0.8 | <= 1 | > 1.0 | worst share | at seed | slow on both | failed on both |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | inv_2 | A | 200 | 0 | 0 | 0 | 0 | 0 | 0.039 | 16 | 0 | 0 |
-| nand2_1 | A | 200 | 0 | 0 | 0 | 0 | 0 | 0.038 | 19 | 0 | 0 |
+| nand2_1 | A | 200 | 0 | 0 | 0 | 0 | 0 | 0.039 | 19 | 0 | 0 |
 | nand2_1 | B | 200 | 0 | 0 | 0 | 0 | 0 | 0.031 | 19 | 0 | 0 |
 
 ## 2. Fits on both engines
@@ -37,11 +37,11 @@ The solver replays seeds 1 to 2000 at each reference point, the first 50 of them
 
 | cell | arc | output | n | slow | failed | gamma | mu | lambda | shifted IG own (floor) | plain IG own (floor) | lognormal own (floor) | normal own (floor) | shifted IG against ngspice (floor) | gate |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| inv_2 | A | rise | 2000 | 0 | 0 of 2000 (0% to 0.18%) | 6.66 | 188.35 | 2136.57 | 0.0041 (0.0037) | 0.0043 (0.0040) | 0.0039 (0.0040) | 0.0332 (0.0040) | 0.0436 (0.0227) | pass |
+| inv_2 | A | rise | 2000 | 0 | 0 of 2000 (0% to 0.18%) | 6.67 | 188.34 | 2136.34 | 0.0041 (0.0037) | 0.0043 (0.0040) | 0.0039 (0.0040) | 0.0332 (0.0040) | 0.0436 (0.0227) | pass |
 | inv_2 | A | fall | 2000 | 0 | 0 of 2000 (0% to 0.18%) | 2.30 | 23.35 | 50.44 | 0.0057 (0.0038) | 0.0119 (0.0041) | 0.0122 (0.0040) | 0.0752 (0.0040) | 0.0586 (0.0232) | pass |
-| nand2_1 | A | rise | 2000 | 0 | 0 of 2000 (0% to 0.18%) | -38.11 | 432.18 | 3258.62 | 0.0025 (0.0037) | 0.0056 (0.0040) | 0.0036 (0.0040) | 0.0398 (0.0040) | 0.0239 (0.0227) | pass |
+| nand2_1 | A | rise | 2000 | 0 | 0 of 2000 (0% to 0.18%) | -38.10 | 432.17 | 3258.45 | 0.0025 (0.0037) | 0.0056 (0.0040) | 0.0036 (0.0040) | 0.0398 (0.0040) | 0.0239 (0.0227) | pass |
 | nand2_1 | A | fall | 2000 | 0 | 0 of 2000 (0% to 0.18%) | 0.68 | 150.06 | 313.96 | 0.0068 (0.0038) | 0.0072 (0.0041) | 0.0083 (0.0040) | 0.0799 (0.0040) | 0.0302 (0.0232) | pass |
-| nand2_1 | B | rise | 2000 | 0 | 0 of 2000 (0% to 0.18%) | 15.57 | 397.49 | 2102.32 | 0.0034 (0.0037) | 0.0052 (0.0040) | 0.0057 (0.0040) | 0.0496 (0.0040) | 0.0650 (0.0230) | pass |
+| nand2_1 | B | rise | 2000 | 0 | 0 of 2000 (0% to 0.18%) | 15.57 | 397.49 | 2102.29 | 0.0034 (0.0037) | 0.0052 (0.0040) | 0.0057 (0.0040) | 0.0496 (0.0040) | 0.0650 (0.0230) | pass |
 | nand2_1 | B | fall | 2000 | 0 | 0 of 2000 (0% to 0.18%) | 1.07 | 152.08 | 319.10 | 0.0065 (0.0038) | 0.0071 (0.0041) | 0.0083 (0.0040) | 0.0796 (0.0040) | 0.0308 (0.0232) | pass |
 
 ## 4. Solver statistics over the grid
@@ -91,12 +91,12 @@ OpenSTA (3.1.0) reads the nominal library in POCV normal mode at quantile 3 and 
 
 | cell | arc | output | OpenSTA early | shifted IG early | OpenSTA late | shifted IG late | worst error | result |
 |---|---|---|---|---|---|---|---|---|
-| inv_2 | A | rise | 73.79 | 73.79 | 363.41 | 363.41 | 1.62e-7 | pass |
-| inv_2 | A | fall | 6.99 | 6.99 | 113.40 | 113.40 | 3.81e-8 | pass |
-| nand2_1 | A | rise | 85.59 | 85.59 | 1202.47 | 1202.47 | 7.91e-8 | pass |
-| nand2_1 | A | fall | 39.42 | 39.42 | 676.38 | 676.38 | 9.67e-8 | pass |
-| nand2_1 | B | rise | 69.49 | 69.49 | 1126.38 | 1126.38 | 1.08e-7 | pass |
-| nand2_1 | B | fall | 40.20 | 40.20 | 686.21 | 686.21 | 2.15e-7 | pass |
+| inv_2 | A | rise | 73.79 | 73.79 | 363.41 | 363.41 | 1.05e-7 | pass |
+| inv_2 | A | fall | 6.99 | 6.99 | 113.40 | 113.40 | 8.02e-8 | pass |
+| nand2_1 | A | rise | 85.59 | 85.59 | 1202.47 | 1202.47 | 8.40e-8 | pass |
+| nand2_1 | A | fall | 39.43 | 39.43 | 676.40 | 676.40 | 2.00e-7 | pass |
+| nand2_1 | B | rise | 69.51 | 69.51 | 1126.39 | 1126.39 | 4.12e-8 | pass |
+| nand2_1 | B | fall | 40.20 | 40.20 | 686.22 | 686.22 | 2.14e-7 | pass |
 
 ## 7. Mean library against ngspice
 
@@ -105,7 +105,7 @@ ngspice runs seeds 1-50 of section `tt_mm` at the committed points off the mean 
 | cell | arc | points | worst quantity | at transition, load (fF) | library | ngspice | share of bound | result |
 |---|---|---|---|---|---|---|---|---|
 | inv_2 | A | 15 | cell_fall | 441.00, 19.30 | 252.27 | 255.04 | 0.217 | pass |
-| nand2_1 | A | 15 | cell_fall | 890.00, 0.81 | 173.54 | 176.63 | 0.351 | pass |
+| nand2_1 | A | 15 | cell_fall | 890.00, 0.81 | 173.53 | 176.63 | 0.351 | pass |
 | nand2_1 | B | 15 | cell_fall | 890.00, 0.81 | 217.23 | 220.64 | 0.310 | pass |
 
 ## 8. Speed
@@ -114,6 +114,6 @@ The table sets the solver's time per transient over the grid statistics beside n
 
 | cell | ngspice samples x arcs | decks simulated | ngspice ms each | draw record s | solver replay ms each | grid transients | grid ms each | ratio ngspice / grid | large-set draws ms per seed | large-set ms each |
 |---|---|---|---|---|---|---|---|---|---|---|
-| inv_2 | 50 | 2 of 2 | 863.3 | 21.9 | 55.2 | 34400 | 37.6 | 22.9 | 62.9 | 71.8 |
-| nand2_1 | 100 | 2 of 2 | 611.8 | 23.7 | 49.2 | 28610 | 47.5 | 12.9 | 64.2 | 74.4 |
+| inv_2 | 50 | 2 of 2 | 790.6 | 16.9 | 8.3 | 34400 | 5.0 | 157.3 | 50.1 | 13.0 |
+| nand2_1 | 100 | 2 of 2 | 562.0 | 19.9 | 9.2 | 28610 | 5.1 | 110.6 | 49.7 | 10.4 |
 

@@ -22,54 +22,71 @@ Pin capacitance is the charge drawn over each input ramp divided by the supply, 
 
 ## 2. Reference point
 
-Every arc is sampled at the grid point nearest a 5 us input transition and 4 inv_2 input loads. The nominal delay is the table value there, and the typical deck is the same point rerun in the sample deck with section `tt` and a window 2 times longer. The mean shift is the IG mean less the nominal delay. The skewness is that of the fitted IG, 3 sqrt(mu/lambda). A sample counts as switched when its output passes both slew thresholds inside the window. A sample that has not switched runs again with that arc's window doubled, up to 6 times; one that still has not switched enters every fit as right-censored at its window, and is counted under not switched.
+Every arc is sampled at the grid point nearest a 5 us input transition and 4 inv_2 input loads. The nominal delay is the table value there, and the typical deck is the same point rerun in the sample deck with section `tt` and a window 2 times longer. Each sample edge is switched when its output passes both slew thresholds inside the window. Otherwise the DC operating points of the sample at the arc's two input vectors decide. The edge is slow where both lie on the right side of their slew thresholds, and failed where one does not. A slow edge runs again with the window doubled, up to 6 times, and one still slow enters every fit as right-censored at its window. A failed edge is a logic failure with no delay, counted as k of n with its 95% Clopper-Pearson interval. The shifted IG (location gamma, mean mu and shape lambda of x - gamma) is the model written to the library. Its mean gamma + mu, less the nominal delay, is the mean shift, and its skewness is 3 sqrt(mu/lambda). A fit at the normal limit is a normal of skewness 0.
 
-| cell | arc | output | transition | load (fF) | nominal | typical deck | mu | lambda | n | not switched | window | mean shift | IG skewness |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| inv_2 | A | rise | 5.00 | 11.00 | 193.36 | 193.36 | 186.72 | 2621.03 | 50 | 0 | 1180.00 | -3.4% | 0.80 |
-| inv_2 | A | fall | 5.00 | 11.00 | 24.37 | 24.37 | 22.86 | 73.87 | 50 | 0 | 1180.00 | -6.2% | 1.67 |
-| nand2_1 | A | rise | 5.00 | 11.00 | 362.13 | 362.13 | 411.32 | 1988.95 | 50 | 0 | 2360.00 | +13.6% | 1.36 |
-| nand2_1 | A | fall | 5.00 | 11.00 | 105.23 | 105.23 | 138.15 | 431.85 | 50 | 0 | 2360.00 | +31.3% | 1.70 |
-| nand2_1 | B | rise | 5.00 | 11.00 | 378.37 | 378.37 | 443.58 | 2430.73 | 50 | 0 | 2360.00 | +17.2% | 1.28 |
-| nand2_1 | B | fall | 5.00 | 11.00 | 107.25 | 107.25 | 140.23 | 439.45 | 50 | 0 | 2360.00 | +30.8% | 1.69 |
+| cell | arc | output | transition | load (fF) | nominal | typical deck | gamma | mu | lambda | n | slow | failed (95% interval) | window | mean shift | skewness |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| inv_2 | A | rise | 5.00 | 11.00 | 193.36 | 193.36 | -92.45 | 279.17 | 9600.22 | 50 | 0 | 0 of 50 (0% to 7.1%) | 1180.00 | -3.4% | 0.51 |
+| inv_2 | A | fall | 5.00 | 11.00 | 24.37 | 24.37 | 4.83 | 18.04 | 27.93 | 50 | 0 | 0 of 50 (0% to 7.1%) | 1180.00 | -6.2% | 2.41 |
+| nand2_1 | A | rise | 5.00 | 11.00 | 362.13 | 362.13 | -90.03 | 501.34 | 4056.84 | 50 | 0 | 0 of 50 (0% to 7.1%) | 2360.00 | +13.6% | 1.05 |
+| nand2_1 | A | fall | 5.00 | 11.00 | 105.23 | 105.23 | 25.11 | 113.03 | 188.23 | 50 | 0 | 0 of 50 (0% to 7.1%) | 2360.00 | +31.3% | 2.32 |
+| nand2_1 | B | rise | 5.00 | 11.00 | 378.37 | 378.37 | -297.56 | 741.14 | 13788.77 | 50 | 0 | 0 of 50 (0% to 7.1%) | 2360.00 | +17.2% | 0.70 |
+| nand2_1 | B | fall | 5.00 | 11.00 | 107.25 | 107.25 | 25.71 | 114.52 | 190.43 | 50 | 0 | 0 of 50 (0% to 7.1%) | 2360.00 | +30.8% | 2.33 |
 
 ## 3. CDF figures
 
-Each fit is judged against the samples it was fitted to. The floor is the median of the same figure for the same family fitted to its own draws of the same size (parametric bootstrap, 400 replicates, fixed seed). The IG average deviation is gated at 0.05. The normal and lognormal rows are comparisons.
+Each family is fitted to the switched and slow samples and judged against the samples it was fitted to, a failed sample entering the judged CDF as its defect, (1 - k/n) F(x) against the empirical CDF over all n. The floor is the median of the same figure for the same family fitted to its own draws of the same size (parametric bootstrap, 400 replicates, fixed seed). The shifted IG's average deviation is gated at 0.05. The plain IG (location 0, the deliverable's form), the lognormal and the normal are comparisons, and a family that cannot be fitted is not defined, with the reason.
 
-| cell | arc | output | fit | average (floor) | pointwise (floor) | KS (floor) | gate |
-|---|---|---|---|---|---|---|---|
-| inv_2 | A | rise | IG | 0.0273 (0.0262) | 0.0492 (0.0532) | 0.0842 (0.0870) | pass |
-| inv_2 | A | rise | normal | 0.0350 (0.0255) | 0.0516 (0.0514) | 0.1018 (0.0843) | comparison |
-| inv_2 | A | rise | lognormal | 0.0250 (0.0255) | 0.0472 (0.0514) | 0.0824 (0.0843) | comparison |
-| inv_2 | A | fall | IG | 0.0315 (0.0263) | 0.0761 (0.0543) | 0.0919 (0.0885) | pass |
-| inv_2 | A | fall | normal | 0.0783 (0.0255) | 0.1449 (0.0514) | 0.1903 (0.0843) | comparison |
-| inv_2 | A | fall | lognormal | 0.0314 (0.0255) | 0.0762 (0.0514) | 0.0890 (0.0843) | comparison |
-| nand2_1 | A | rise | IG | 0.0186 (0.0264) | 0.0400 (0.0546) | 0.0600 (0.0884) | pass |
-| nand2_1 | A | rise | normal | 0.0506 (0.0255) | 0.0683 (0.0514) | 0.1270 (0.0843) | comparison |
-| nand2_1 | A | rise | lognormal | 0.0168 (0.0255) | 0.0363 (0.0514) | 0.0541 (0.0843) | comparison |
-| nand2_1 | A | fall | IG | 0.0216 (0.0262) | 0.0559 (0.0542) | 0.0746 (0.0881) | pass |
-| nand2_1 | A | fall | normal | 0.0609 (0.0255) | 0.1269 (0.0514) | 0.1489 (0.0843) | comparison |
-| nand2_1 | A | fall | lognormal | 0.0230 (0.0255) | 0.0583 (0.0514) | 0.0771 (0.0843) | comparison |
-| nand2_1 | B | rise | IG | 0.0267 (0.0264) | 0.0519 (0.0538) | 0.0996 (0.0879) | pass |
-| nand2_1 | B | rise | normal | 0.0424 (0.0255) | 0.0983 (0.0514) | 0.0983 (0.0843) | comparison |
-| nand2_1 | B | rise | lognormal | 0.0256 (0.0255) | 0.0511 (0.0514) | 0.0982 (0.0843) | comparison |
-| nand2_1 | B | fall | IG | 0.0208 (0.0262) | 0.0551 (0.0542) | 0.0673 (0.0881) | pass |
-| nand2_1 | B | fall | normal | 0.0622 (0.0255) | 0.1250 (0.0514) | 0.1568 (0.0843) | comparison |
-| nand2_1 | B | fall | lognormal | 0.0223 (0.0255) | 0.0574 (0.0514) | 0.0698 (0.0843) | comparison |
+| cell | arc | output | failed | fit | average (floor) | pointwise (floor) | KS (floor) | gate |
+|---|---|---|---|---|---|---|---|---|
+| inv_2 | A | rise | 0 of 50 | shifted IG | 0.0212 (0.0231) | 0.0432 (0.0465) | 0.0833 (0.0788) | pass |
+| inv_2 | A | rise | 0 of 50 | plain IG | 0.0273 (0.0262) | 0.0492 (0.0532) | 0.0842 (0.0870) | comparison |
+| inv_2 | A | rise | 0 of 50 | lognormal | 0.0250 (0.0255) | 0.0472 (0.0514) | 0.0824 (0.0843) | comparison |
+| inv_2 | A | rise | 0 of 50 | normal | 0.0350 (0.0255) | 0.0516 (0.0514) | 0.1018 (0.0843) | comparison |
+| inv_2 | A | fall | 0 of 50 | shifted IG | 0.0253 (0.0227) | 0.0662 (0.0480) | 0.0862 (0.0814) | pass |
+| inv_2 | A | fall | 0 of 50 | plain IG | 0.0315 (0.0263) | 0.0761 (0.0543) | 0.0919 (0.0885) | comparison |
+| inv_2 | A | fall | 0 of 50 | lognormal | 0.0314 (0.0255) | 0.0762 (0.0514) | 0.0890 (0.0843) | comparison |
+| inv_2 | A | fall | 0 of 50 | normal | 0.0783 (0.0255) | 0.1449 (0.0514) | 0.1903 (0.0843) | comparison |
+| nand2_1 | A | rise | 0 of 50 | shifted IG | 0.0178 (0.0227) | 0.0412 (0.0470) | 0.0601 (0.0785) | pass |
+| nand2_1 | A | rise | 0 of 50 | plain IG | 0.0186 (0.0264) | 0.0400 (0.0546) | 0.0600 (0.0884) | comparison |
+| nand2_1 | A | rise | 0 of 50 | lognormal | 0.0168 (0.0255) | 0.0363 (0.0514) | 0.0541 (0.0843) | comparison |
+| nand2_1 | A | rise | 0 of 50 | normal | 0.0506 (0.0255) | 0.0683 (0.0514) | 0.1270 (0.0843) | comparison |
+| nand2_1 | A | fall | 0 of 50 | shifted IG | 0.0227 (0.0232) | 0.0345 (0.0477) | 0.0861 (0.0811) | pass |
+| nand2_1 | A | fall | 0 of 50 | plain IG | 0.0216 (0.0262) | 0.0559 (0.0542) | 0.0746 (0.0881) | comparison |
+| nand2_1 | A | fall | 0 of 50 | lognormal | 0.0230 (0.0255) | 0.0583 (0.0514) | 0.0771 (0.0843) | comparison |
+| nand2_1 | A | fall | 0 of 50 | normal | 0.0609 (0.0255) | 0.1269 (0.0514) | 0.1489 (0.0843) | comparison |
+| nand2_1 | B | rise | 0 of 50 | shifted IG | 0.0276 (0.0229) | 0.0641 (0.0473) | 0.0952 (0.0793) | pass |
+| nand2_1 | B | rise | 0 of 50 | plain IG | 0.0267 (0.0264) | 0.0519 (0.0538) | 0.0996 (0.0879) | comparison |
+| nand2_1 | B | rise | 0 of 50 | lognormal | 0.0256 (0.0255) | 0.0511 (0.0514) | 0.0982 (0.0843) | comparison |
+| nand2_1 | B | rise | 0 of 50 | normal | 0.0424 (0.0255) | 0.0983 (0.0514) | 0.0983 (0.0843) | comparison |
+| nand2_1 | B | fall | 0 of 50 | shifted IG | 0.0216 (0.0232) | 0.0338 (0.0477) | 0.0752 (0.0811) | pass |
+| nand2_1 | B | fall | 0 of 50 | plain IG | 0.0208 (0.0262) | 0.0551 (0.0542) | 0.0673 (0.0881) | comparison |
+| nand2_1 | B | fall | 0 of 50 | lognormal | 0.0223 (0.0255) | 0.0574 (0.0514) | 0.0698 (0.0843) | comparison |
+| nand2_1 | B | fall | 0 of 50 | normal | 0.0622 (0.0255) | 0.1250 (0.0514) | 0.1568 (0.0843) | comparison |
 
 The reference deliverable reports CDF errors under 2% for its own 45 nm model. That figure comes from another process and another sample size, so it is printed here only as a comparison and judges nothing.
 
 ## 4. Skewness against the skew-normal limit
 
-A skew-normal distribution cannot have a skewness above 0.9953. 5 of 6 fitted edges exceed it, so LVF moment tables from these fits could not be matched by OpenSTA's skew_normal mode. The library carries LVF early and late sigma instead, set from the IG quantiles of the solver's grid statistics.
+A skew-normal distribution cannot have a skewness above 0.9953. 4 of 6 fitted edges have a shifted IG skewness above it, so LVF moment tables from these fits could not be matched by OpenSTA's skew_normal mode. The library carries LVF early and late sigma instead, set from the shifted IG quantiles of the solver's grid statistics.
 
 ## 5. The deliverable's Table 4-4 transitions
 
 The reference deliverable's Table 4-4 (Circuit Level Fault Models for Sub-powered CMOS Circuits, section 4.4) gives the CDF error of its IG model against SPICE Monte Carlo for a 3-input XOR and a majority gate, each at one input transition read as inputs A B C. The table below sets our figures for the same transitions beside the deliverable's. Ours are pointwise deviations at the sample's 10, 25, 50, 75 and 90% quantiles and the average deviation; the deliverable's are deviations at 1, 3, 5 and 7 ns and the average over 0 to 10 ns on another process. The rows are a comparison and judge nothing.
 
-| cell | transition | arc, output | ours: pointwise at 10/25/50/75/90% | ours: average | not switched | deliverable: 1/3/5/7 ns | deliverable: average |
-|---|---|---|---|---|---|---|---|
-| xor3_1 | 001 to 101 | A_B0C1, fall | not run | | | 0.2% / 2% / 1.4% / 0.7% | 1.2% |
-| maj3_1 | 011 to 001 | B_A0C1, fall | not run | | | 3% / 1% / 0.3% / 0.1% | 0.8% |
+| cell | transition | arc, output | ours: shifted IG pointwise at 10/25/50/75/90% | ours: shifted IG average | ours: plain IG average | failed | deliverable: 1/3/5/7 ns | deliverable: average |
+|---|---|---|---|---|---|---|---|---|
+| xor3_1 | 001 to 101 | A_B0C1, fall | not run | | | | 0.2% / 2% / 1.4% / 0.7% | 1.2% |
+| maj3_1 | 011 to 001 | B_A0C1, fall | not run | | | | 3% / 1% / 0.3% / 0.1% | 0.8% |
+
+## 6. Grid statistics and their cost
+
+The solver's statistics cover every grid point of every arc, each from the recorded draws of the Monte Carlo seeds, with the axes refined on the mean surface, and the large set of 2000 draws at each arc's reference point. Wall times are those of `cumdelay stats` on the threads given; core-hours are wall time times threads. The estimate at 200 seeds scales the grid part by the seed count and keeps the large set, whose size does not change. The large set's draws are recorded by ngspice unless its cache already holds them, so a rerun shows mostly the replay. A cell marked not run has no statistics in this build.
+
+| cell | arcs | grid points | seeds | grid transients | worst shifted IG average | slow / failed edges | grid wall s | threads | ms per transient on one thread | large set wall s | core-hours | at 200 seeds: wall s | at 200 seeds: core-hours |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| inv_2 | 1 | 320 | 1-50 | 34400 | 0.0357 | 0 / 0 | 86 | 2 | 5.0 | 63 | 0.08 | 409 | 0.23 |
+| nand2_1 | 2 | 300 | 1-50 | 28610 | 0.0329 | 0 / 0 | 73 | 2 | 5.1 | 71 | 0.08 | 361 | 0.20 |
+
+The cells with statistics took 0.16 core-hours in all, and would take about 0.43 at 200 seeds.
 
