@@ -8,6 +8,7 @@ use crate::draws::{DrawNetlist, RecordedDraws};
 use crate::engine::{apply_shifts, drive_supplies, edge, KIT_SCALE, SOLVER_STEPS_PER_WINDOW};
 use crate::montecarlo::{
     check_delvto_of, delvto_vector, output_sample, read_output, seed_list_text, ArcSample, Draws, Levels, Sample,
+    ANALYSES_PER_ARC,
 };
 use crate::nominal::MAX_DOUBLINGS;
 use crate::setup::Setup;
@@ -257,7 +258,7 @@ impl Chain {
             .iter()
             .enumerate()
             .map(|(index, &seed)| {
-                let delvto = check_delvto_of(&paths, out, 3, index)?;
+                let delvto = check_delvto_of(&paths, out, ANALYSES_PER_ARC, index)?;
                 let arcs = (0..self.stages())
                     .map(|k| read_output(self.first_rises[k], out, &prefix(seed, k), stimulus.window, &levels))
                     .collect::<Result<Vec<_>, _>>()?;
@@ -425,24 +426,13 @@ impl Chain {
 
     /// One seed on the solver from its recorded draw, the window doubled from `stimulus`'s
     /// while a stage output is slow, up to MAX_DOUBLINGS times.
-    pub fn solver_seed(&self, setup: &Setup, tables: &TableSet, stimulus: &Stimulus, draws: &RecordedDraws, seed: u64) -> Result<(Sample, Stats), String> {
+    pub fn solver_seed(&self, setup: &Setup, tables: &TableSet, stimulus: &Stimulus, draws: &RecordedDraws, seed: u64) -> Result<Sample, String> {
         let shifts = draws.shifts_of(&self.paths(), seed)?;
-        self.solver_from(setup, tables, stimulus, &shifts, seed, &draws.section)
-    }
-
-    /// As `solver_seed`, with the shifts given.
-    pub fn solver_from(&self, setup: &Setup, tables: &TableSet, stimulus: &Stimulus, shifts: &[f64], seed: u64, section: &str) -> Result<(Sample, Stats), String> {
         let mut stimulus = *stimulus;
-        let mut total = Stats::default();
         for doubling in 0..=MAX_DOUBLINGS {
-            let (arcs, _, stats) = self.solver_sample(setup, tables, &stimulus, shifts)?;
-            total.steps += stats.steps;
-            total.rejected += stats.rejected;
-            total.halvings += stats.halvings;
-            total.iterations += stats.iterations;
+            let (arcs, _, _) = self.solver_sample(setup, tables, &stimulus, &shifts)?;
             if doubling == MAX_DOUBLINGS || !arcs.iter().any(ArcSample::slow) {
-                let delvto = BTreeMap::new();
-                return Ok((Sample { section: section.to_string(), seed, arcs, delvto }, total));
+                return Ok(Sample { section: draws.section.clone(), seed, arcs, delvto: BTreeMap::new() });
             }
             stimulus = stimulus.widened(2.0);
         }

@@ -3,7 +3,7 @@
 // ---------------------------------------------------------------------------
 
 use crate::cell::Cell;
-use crate::montecarlo::delvto_vector;
+use crate::montecarlo::{delvto_vector, Sample};
 use crate::setup::Setup;
 use ngspice::Output;
 use rayon::prelude::*;
@@ -47,6 +47,19 @@ impl RecordedDraws {
             return Err(format!("recorded draws of {} at seed {seed}: {} values for {} instances", self.cell, row.len(), self.instances.len()));
         }
         Ok(row.iter().zip(&self.typical).map(|(d, t)| d - t).collect())
+    }
+
+    /// Fails unless every sample's printed delvto values are exactly this record's draw of
+    /// its seed, so that the solver replays what ngspice simulated.
+    pub fn check_printed(&self, samples: &[Sample]) -> Result<(), String> {
+        for sample in samples {
+            let k = self.seeds.iter().position(|s| *s == sample.seed).ok_or(format!("{}: no recorded draw of seed {}", self.cell, sample.seed))?;
+            let printed: Vec<f64> = self.instances.iter().map(|i| sample.delvto.get(i).copied().unwrap_or(f64::NAN)).collect();
+            if printed != self.draws[k] {
+                return Err(format!("{} seed {}: the draw deck and the sample deck drew differently", self.cell, sample.seed));
+            }
+        }
+        Ok(())
     }
 }
 

@@ -108,8 +108,22 @@ fn recorded_draws_without_a_seed_or_an_instance_fail() {
     assert!(draws.shifts(&cell, 3).unwrap_err().contains("no seed 3"));
     let short = RecordedDraws { instances: instances[1..].to_vec(), ..draws.clone() };
     assert!(short.shifts(&cell, 1).is_err());
-    let ragged = RecordedDraws { draws: vec![vec![0.01; instances.len() - 1], vec![0.0; instances.len()]], ..draws };
+    let ragged = RecordedDraws { draws: vec![vec![0.01; instances.len() - 1], vec![0.0; instances.len()]], ..draws.clone() };
     assert!(ragged.shifts(&cell, 1).is_err());
+
+    // samples whose printed delvto values differ from the record, or whose seed it lacks, fail
+    let sample = |seed: u64, value: f64| charz::montecarlo::Sample {
+        section: "tt_mm".into(),
+        seed,
+        arcs:    vec![],
+        delvto:  instances.iter().map(|i| (i.clone(), value)).collect(),
+    };
+    assert!(draws.check_printed(&[sample(2, -0.02), sample(1, 0.01)]).is_ok());
+    assert!(draws.check_printed(&[sample(1, 0.0100001)]).unwrap_err().contains("drew differently"));
+    assert!(draws.check_printed(&[sample(3, 0.01)]).unwrap_err().contains("no recorded draw of seed 3"));
+    let mut lost = sample(1, 0.01);
+    lost.delvto.remove(&instances[0]);
+    assert!(draws.check_printed(&[lost]).is_err());
 
     // a deck output that lost one instance's value, or a seed, fails by name
     let printed = |lines: &str| ngspice::parse("draws", &format!("{lines}@END\n")).unwrap();

@@ -9,7 +9,7 @@ use crate::pending::{composition_key, read_keys};
 use crate::plot::{cdf_plot, Curve};
 use crate::report::us;
 use charz::chain::Chain;
-use charz::draws::{record_draws_of, RecordedDraws};
+use charz::draws::record_draws_of;
 use charz::montecarlo::{EdgeSample, Sample, WINDOW_FACTOR};
 use charz::replay::shares_within;
 use charz::transient::Stimulus;
@@ -118,7 +118,7 @@ pub fn run_chain(context: &Context, tables: &TableSet, chain: &Chain, samples: u
     let drawn: Vec<u64> = (1..=samples.max(solver_samples)).collect();
     let draws = record_draws_of(setup, &chain.draw_netlist(), &drawn)?;
     timing.draws_seconds = begun.elapsed().as_secs_f64();
-    check_draws(chain, &list, &draws)?;
+    draws.check_printed(&list)?;
 
     let begun = Instant::now();
     let replays: Vec<Sample> = list
@@ -137,7 +137,7 @@ pub fn run_chain(context: &Context, tables: &TableSet, chain: &Chain, samples: u
         .into_par_iter()
         .map(|seed| {
             let own = Instant::now();
-            let (sample, _) = chain.solver_seed(setup, tables, &stimulus, &draws, seed)?;
+            let sample = chain.solver_seed(setup, tables, &stimulus, &draws, seed)?;
             Ok((sample, own.elapsed().as_secs_f64()))
         })
         .collect::<Result<_, String>>()?;
@@ -161,18 +161,6 @@ pub fn run_chain(context: &Context, tables: &TableSet, chain: &Chain, samples: u
         solver:      solved.into_iter().map(|(s, _)| s).collect(),
         timing,
     })
-}
-
-/// The draw record must hold exactly the delvto values that the sample decks printed.
-fn check_draws(chain: &Chain, samples: &[Sample], draws: &RecordedDraws) -> Result<(), String> {
-    for sample in samples {
-        let k = draws.seeds.iter().position(|s| *s == sample.seed).ok_or(format!("chain {}: no draw of seed {}", chain.name, sample.seed))?;
-        let printed: Vec<f64> = draws.instances.iter().map(|i| sample.delvto.get(i).copied().unwrap_or(f64::NAN)).collect();
-        if printed != draws.draws[k] {
-            return Err(format!("chain {} seed {}: the draw deck and the sample deck drew differently", chain.name, sample.seed));
-        }
-    }
-    Ok(())
 }
 
 pub fn run(config: &Path, build: &Path, args: &ChainArgs) -> Result<(), String> {

@@ -220,12 +220,7 @@ pub fn run(config: &Path, build: &Path, corner: &str, samples: u64) -> Result<()
         let begun = Instant::now();
         let draws = record_draws(setup, cell, &seeds)?;
         timing.draws_seconds = begun.elapsed().as_secs_f64();
-        for (sample, row) in list.iter().zip(&draws.draws) {
-            let printed: Vec<f64> = draws.instances.iter().map(|i| sample.delvto[i]).collect();
-            if &printed != row {
-                return Err(format!("{} seed {}: the draw deck and the sample deck drew differently", cell.name, sample.seed));
-            }
-        }
+        draws.check_printed(list)?;
         let begun = Instant::now();
         let replays = replay_samples(setup, &tables, cell, arc_points, list, &draws)?;
         timing.replay_seconds = begun.elapsed().as_secs_f64();

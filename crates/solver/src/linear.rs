@@ -157,7 +157,7 @@ mod tests {
     fn sparse_pattern_is_kept_across_values_and_grows_with_a_new_entry() {
         let mut system = System::new(45, true);
         let mut dense = System::new(45, false);
-        let mut stamp = |system: &mut System, scale: f64, extra: bool| {
+        let stamp = |system: &mut System, scale: f64, extra: bool| {
             system.clear();
             for k in 0..45 {
                 system.add(k, k, scale * (3.0 + k as f64 * 0.01));
