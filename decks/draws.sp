@@ -1,11 +1,12 @@
-* cumdelay recorded draws {{seeds}}, {{cell}} at {{corner}}, section {{section}}
+* cumdelay recorded draws {{seeds}}, {{cell}} at {{temp}} C, section {{section}}
 .option scale=1e-6 gmin=1e-18 method=gear reltol=1e-3 chgtol=1e-16
 .lib "{{models}}" {{section}}
 .include "{{netlist}}"
 .temp {{temp}}
 
-* supplies, inputs and the instances; no seed option, so that setseed and reset draw each sample
-vpwr vpwr 0 {{vdd}}
+* supplies at 0 V, inputs and the instances; no seed option, so that setseed and reset draw
+* each sample. The draws do not depend on the supply, so the deck is the same at every one.
+vpwr vpwr 0 0
 vgnd vgnd 0 0
 {{sources}}
 {{instances}}

@@ -104,8 +104,11 @@ pub fn draws_deck_of(setup: &Setup, netlist: &DrawNetlist, section: &str, seeds:
         analyses.push(format!("echo {SEED_MARK} = {seed}"));
         analyses.push(format!("print {}", prints.join(" ")));
     }
+    // the deck holds no corner supply: delvto does not depend on it, so one record of a
+    // netlist, section, temperature and seed list serves every supply, from the ngspice cache;
+    // each sample deck prints its own delvto, and RecordedDraws::check_printed compares them
     let mut values = vec![("cell", netlist.name.clone())];
-    values.extend(setup.corner_values(section));
+    values.extend(setup.corner_values(section).into_iter().filter(|(name, _)| !["corner", "vdd"].contains(name)));
     values.extend([
         ("instances", netlist.instances.clone()),
         ("seeds", if seeds.is_empty() { "none".to_string() } else { crate::montecarlo::seed_list_text(seeds) }),

@@ -7,7 +7,7 @@ use crate::context::{save, Context};
 use crate::mc::{pair_histogram_of, PairHistogram};
 use crate::pending::{composition_key, read_keys};
 use crate::plot::{cdf_plot, Curve};
-use crate::report::us;
+use crate::report::TimeUnit;
 use charz::chain::Chain;
 use charz::draws::record_draws_of;
 use charz::montecarlo::{EdgeSample, Sample, WINDOW_FACTOR};
@@ -167,15 +167,9 @@ pub fn run(config: &Path, build: &Path, args: &ChainArgs) -> Result<(), String> 
     let context = Context::new(config, build, args.corner)?;
     let setup = &context.setup;
     let chains = chains(&context, args.chains)?;
-    let mut cells: Vec<String> = Vec::new();
-    for chain in &chains {
-        for cell in &chain.cells {
-            if !cells.contains(&cell.name) {
-                cells.push(cell.name.clone());
-            }
-        }
-    }
-    let tables = crate::tables::table_set(&context.config, build, &setup.corner, &cells)?;
+    // the tables of the devices that the chains' circuits hold
+    let sizes = crate::tables::sizes_of(chains.iter().flat_map(|c| c.cells.iter().map(|cell| &cell.subckt)));
+    let tables = crate::tables::table_set_of(&context.config, build, &setup.corner, sizes)?;
 
     let mut studies = Vec::new();
     for chain in &chains {
@@ -203,7 +197,12 @@ pub fn run(config: &Path, build: &Path, args: &ChainArgs) -> Result<(), String> 
         for study in &studies {
             for edge in &study.edges {
                 let name = plot_name(&study.chain.name, edge.input_rises);
-                let svg = edge_plot(&study.chain.name, edge, &format!("cumdelay chain, from the run that {} names", path.display()))?;
+                let svg = edge_plot(
+                    &study.chain.name,
+                    edge,
+                    &format!("cumdelay chain, from the run that {} names", path.display()),
+                    TimeUnit::of_vdd(setup.corner.vdd),
+                )?;
                 ngspice::cache::write_atomic(&plots.join(&name), &svg).map_err(|e| e.to_string())?;
             }
         }
@@ -220,7 +219,7 @@ pub fn run(config: &Path, build: &Path, args: &ChainArgs) -> Result<(), String> 
     let mut wrong = Vec::new();
     for study in &studies {
         for edge in &study.edges {
-            let key = composition_key(&study.chain.name, edge_word(edge.input_rises));
+            let key = composition_key(&study.chain.name, args.corner, edge_word(edge.input_rises));
             let listed = pending.contains(&key);
             let passed = edge.linear().passed();
             println!("chain {}: {key}: linear rule average deviation {:.4}, {}", args.corner, edge.linear().average(), if passed { "pass" } else { "miss" });
@@ -343,18 +342,21 @@ fn report_text(context: &Context, args: &ChainArgs, studies: &[ChainStudy], plot
     };
     let path = args.report.map(|p| p.display().to_string()).unwrap_or_default();
     let threads = studies.first().map_or(0, |s| s.run.timing.threads);
+    let unit = TimeUnit::of_vdd(setup.corner.vdd);
+    let us = |seconds: f64| unit.text(seconds);
     let _ = writeln!(w, "# Chains at {corner}
 ");
     let _ = writeln!(
         w,
         "This report was written by `cumdelay{config} chain --corner {corner} --samples {} --solver-samples {} --report {path}` on {threads} threads. \
          Each chain ran in ngspice 45 at seeds 1 to {} of section `{}` in batched decks, and on the table-driven solver at seeds 1 to {} from \
-         the kit's own draws, recorded by an ngspice operating-point deck of the whole chain. Times are in microseconds.\n",
+         the kit's own draws, recorded by an ngspice operating-point deck of the whole chain. Times are in {}.\n",
         args.samples,
         args.solver_samples,
         args.samples,
         setup.corner.mismatch,
-        args.solver_samples
+        args.solver_samples,
+        unit.name
     );
 
     // chains
@@ -362,10 +364,11 @@ fn report_text(context: &Context, args: &ChainArgs, studies: &[ChainStudy], plot
     let _ = writeln!(
         w,
         "Each chain is built from the kit's cells. Every stage drives the next, and the last is loaded by one more stage of the same cell. \
-         The input is a ramp of {} us (20 to 80%), the corner's reference transition. The delay at a stage output is the time from the \
+         The input is a ramp of {} {} (20 to 80%), the corner's reference transition. The delay at a stage output is the time from the \
          input's {}% crossing to that output's. The table gives each chain with its nominal delay at the last output and the window each \
          sample starts from.\n",
         us(setup.corner.reference_transition),
+        unit.symbol,
         100.0 * setup.thresholds.delay
     );
     let _ = writeln!(w, "| chain | stages | driven through | side inputs | other outputs loaded by | devices | short chain | nominal, rising input | nominal, falling input | window |");
@@ -618,7 +621,7 @@ fn report_text(context: &Context, args: &ChainArgs, studies: &[ChainStudy], plot
 }
 
 /// The SVG plot of one chain edge.
-fn edge_plot(chain: &str, edge: &EdgeStudy, generator: &str) -> Result<String, String> {
+fn edge_plot(chain: &str, edge: &EdgeStudy, generator: &str, unit: TimeUnit) -> Result<String, String> {
     let solver = edge.solver.last().ok_or("a chain without outputs")?;
     let ngspice = edge.ngspice.last().ok_or("a chain without outputs")?;
     let share = 1.0 - solver.failed as f64 / solver.n() as f64;
@@ -629,7 +632,7 @@ fn edge_plot(chain: &str, edge: &EdgeStudy, generator: &str) -> Result<String, S
         .map(|(rule, model)| Curve { name: rule.to_string(), cdf: Box::new(move |x: f64| share * model.cdf(x)) })
         .collect();
     let title = format!("{chain}, {} input", if edge.input_rises { "rising" } else { "falling" });
-    cdf_plot(&title, generator, solver, ngspice, &curves)
+    cdf_plot(&title, generator, solver, ngspice, &curves, unit)
 }
 
 // ---------------------------------------------------------------------------

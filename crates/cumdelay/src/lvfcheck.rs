@@ -166,7 +166,7 @@ pub fn netlist(probe: &Probe) -> String {
 }
 
 /// A path or name as a braced Tcl word.
-fn tcl_word(text: &str) -> Result<String, String> {
+pub fn tcl_word(text: &str) -> Result<String, String> {
     if text.is_empty() || text.contains(['{', '}', '\\', '\n']) {
         return Err(format!("`{text}` cannot be passed to Tcl in braces"));
     }
@@ -201,12 +201,18 @@ fn tool_messages(text: &str) -> Vec<&str> {
 
 /// The script's `lvf EDGE SENSE SECONDS` lines: exactly one per edge and sense.
 pub fn parse_arrivals(text: &str) -> Result<Arrivals, String> {
+    parse_tagged(text, "lvf")
+}
+
+/// A script's `TAG EDGE SENSE SECONDS` lines, EDGE rise or fall and SENSE early or late:
+/// exactly one per edge and sense, and no error or warning from the tool.
+pub fn parse_tagged(text: &str, tag: &str) -> Result<Arrivals, String> {
     if let Some(line) = tool_messages(text).first() {
         return Err(format!("sta printed `{line}`"));
     }
     let mut found = [[None::<f64>; 2]; 2];
     for line in text.lines() {
-        let Some(rest) = line.trim().strip_prefix("lvf ") else { continue };
+        let Some(rest) = line.trim().strip_prefix(tag).and_then(|r| r.strip_prefix(' ')) else { continue };
         let words: Vec<&str> = rest.split_whitespace().collect();
         let [edge, sense, value] = words[..] else {
             return Err(format!("unparsed line `{line}`"));
@@ -243,20 +249,34 @@ pub fn sta_version() -> Result<String, String> {
 /// Writes the netlist and prelude of one probe into `folder`, runs OpenSTA there and reads
 /// its arrivals; sta's output is kept in sta.log.
 pub fn run_sta(probe: &Probe, library: &Path, script: &Path, folder: &Path, units: (f64, f64)) -> Result<Arrivals, String> {
-    let absolute = |p: &Path| std::fs::canonicalize(p).map_err(|e| format!("{}: {e}", p.display()));
+    let library = absolute(library)?;
+    let script = absolute(script)?;
+    let (stdout, folder) = run_script(folder, &netlist(probe), &|netlist| prelude(probe, &library, netlist, &script, units))?;
+    parse_arrivals(&stdout).map_err(|e| format!("sta in {}: {e}", folder.display()))
+}
+
+/// A path made absolute; a missing one is an error.
+pub fn absolute(path: &Path) -> Result<PathBuf, String> {
+    std::fs::canonicalize(path).map_err(|e| format!("{}: {e}", path.display()))
+}
+
+/// Writes `netlist.v` and the prelude made for it into `folder`, runs OpenSTA there on the
+/// prelude and returns its standard output with the folder's absolute path; sta's output is
+/// kept in sta.log. A run that fails or prints an error or warning on standard error fails.
+pub fn run_script(folder: &Path, netlist_text: &str, prelude: &dyn Fn(&Path) -> Result<String, String>) -> Result<(String, PathBuf), String> {
     std::fs::create_dir_all(folder).map_err(|e| format!("{}: {e}", folder.display()))?;
     let folder = absolute(folder)?;
     let netlist_path = folder.join("netlist.v");
     let write = |path: &Path, text: &str| ngspice::cache::write_atomic(path, text).map_err(|e| e.to_string());
-    write(&netlist_path, &netlist(probe))?;
-    write(&folder.join("prelude.tcl"), &prelude(probe, &absolute(library)?, &netlist_path, &absolute(script)?, units)?)?;
+    write(&netlist_path, netlist_text)?;
+    write(&folder.join("prelude.tcl"), &prelude(&netlist_path)?)?;
 
     let output = Command::new("sta")
         .args(["-threads", "1", "-no_init", "-no_splash", "-exit", "prelude.tcl"])
         .current_dir(&folder)
         .output()
         .map_err(|e| format!("sta could not be started from PATH: {e}"))?;
-    let stdout = String::from_utf8_lossy(&output.stdout);
+    let stdout = String::from_utf8_lossy(&output.stdout).to_string();
     let stderr = String::from_utf8_lossy(&output.stderr);
     write(&folder.join("sta.log"), &format!("{stdout}{stderr}"))?;
 
@@ -268,7 +288,7 @@ pub fn run_sta(probe: &Probe, library: &Path, script: &Path, folder: &Path, unit
     if let Some(line) = tool_messages(&stderr).first() {
         return Err(at(format!("printed `{line}`")));
     }
-    parse_arrivals(&stdout).map_err(at)
+    Ok((stdout, folder))
 }
 
 // ---------------------------------------------------------------------------
@@ -524,7 +544,7 @@ pub fn run(config: &Path, build: &Path, corner: &str, report: Option<&Path>) -> 
 // ---------------------------------------------------------------------------
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
     use liberty::{Arc, Cell, Corner, InputPin, Leakage, Library, Lvf, OutputPin, Table};
 
@@ -603,20 +623,20 @@ lvf fall early 4.6959376050e-06
     // OpenSTA on a written library
     // ---------------------------------------------------------------------------
 
-    const TRANSITIONS: [f64; 3] = [1e-6, 5e-6, 4e-5];
-    const LOADS:       [f64; 3] = [5e-16, 1.1e-14, 6e-14];
+    pub(crate) const TRANSITIONS: [f64; 3] = [1e-6, 5e-6, 4e-5];
+    pub(crate) const LOADS:       [f64; 3] = [5e-16, 1.1e-14, 6e-14];
     const EARLY_SHARE: f64 = 0.04;
     const LATE_SHARE:  f64 = 0.10;
 
     /// A table whose entries all differ, scaled by `base`.
-    fn table(base: f64) -> Table {
+    pub(crate) fn table(base: f64) -> Table {
         let values = (0..3)
             .map(|i| (0..3).map(|j| base * (1.0 + 0.37 * i as f64 + 0.113 * j as f64 + 0.0171 * (i * j) as f64)).collect())
             .collect();
         Table { index_1: TRANSITIONS.to_vec(), index_2: LOADS.to_vec(), values }
     }
 
-    fn scaled(table: &Table, share: f64) -> Table {
+    pub(crate) fn scaled(table: &Table, share: f64) -> Table {
         let values = table.values.iter().map(|row| row.iter().map(|v| v * share).collect()).collect();
         Table { values, ..table.clone() }
     }

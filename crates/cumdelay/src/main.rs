@@ -15,6 +15,7 @@ mod gridstats;
 mod lvfcheck;
 mod meancheck;
 mod mc;
+mod paths;
 mod pending;
 mod plot;
 mod proof;
@@ -85,6 +86,23 @@ enum Command {
     Delvto(delvto::DelvtoArgs),
     /// Chain Monte Carlo on both engines and the composed chain distributions
     Chain(ChainCli),
+    /// Each chain timed as a path in OpenSTA against ngspice's nominal chain, nominal and POCV
+    Paths(PathsCli),
+}
+
+#[derive(clap::Args, Clone)]
+pub struct PathsCli {
+    #[command(flatten)]
+    corner: CornerArgs,
+    /// Chains to time (default: every configured chain)
+    #[arg(long = "chain")]
+    chains: Vec<String>,
+    /// Library to time with (default: the build's library of the corner)
+    #[arg(long)]
+    library: Option<PathBuf>,
+    /// Markdown report to write
+    #[arg(long)]
+    report: Option<PathBuf>,
 }
 
 #[derive(clap::Args, Clone)]
@@ -349,6 +367,16 @@ fn main() -> ExitCode {
                 samples:        args.samples,
                 solver_samples: args.solver_samples,
                 report:         args.report.as_deref(),
+            },
+        ),
+        Command::Paths(args) => paths::run(
+            &cli.config,
+            &cli.build,
+            &paths::PathArgs {
+                corner:  &args.corner.corner,
+                chains:  &args.chains,
+                library: args.library.as_deref(),
+                report:  args.report.as_deref(),
             },
         ),
     };

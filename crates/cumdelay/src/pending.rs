@@ -77,8 +77,8 @@ pub fn mean_key(library: &str, cell: &str, label: &str) -> String {
 }
 
 /// Key of a chain whose composed prediction misses its bound on one input edge.
-pub fn composition_key(chain: &str, input_edge: &str) -> String {
-    format!("cumdelay:composition:{chain}/input_{input_edge}")
+pub fn composition_key(chain: &str, corner: &str, input_edge: &str) -> String {
+    format!("cumdelay:composition:{chain}/{corner}/input_{input_edge}")
 }
 
 /// Key of an NLDM arc left out of a library.

@@ -24,6 +24,30 @@ pub fn us(seconds: f64) -> String {
     format!("{:.2}", seconds * 1e6)
 }
 
+/// The time unit of a corner's reports: microseconds below 1 V, picoseconds from 1 V up.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct TimeUnit {
+    /// Units per second.
+    pub scale:  f64,
+    pub symbol: &'static str,
+    pub name:   &'static str,
+}
+
+impl TimeUnit {
+    pub fn of_vdd(vdd: f64) -> TimeUnit {
+        if vdd < 1.0 {
+            TimeUnit { scale: 1e6, symbol: "us", name: "microseconds" }
+        } else {
+            TimeUnit { scale: 1e12, symbol: "ps", name: "picoseconds" }
+        }
+    }
+
+    /// Seconds in this unit, two decimals.
+    pub fn text(&self, seconds: f64) -> String {
+        format!("{:.2}", seconds * self.scale)
+    }
+}
+
 /// The sign-off section from signoff's report.json: the configuration, the verdict and each
 /// check's status; a file without them is an error.
 fn signoff_section(path: &Path) -> Result<String, String> {

@@ -39,10 +39,17 @@ pub fn table_key(spec: &TableSpec) -> String {
 pub fn device_sizes(config: &Config, cells: &[String]) -> Result<Vec<DeviceSize>, String> {
     let netlist = config.netlist()?;
     let text = std::fs::read_to_string(&netlist).map_err(|e| format!("{}: {e}", netlist.display()))?;
+    let subckts = cells
+        .iter()
+        .map(|cell| spice::read_subckt(&text, &format!("{}{cell}", config.kit.prefix)).map_err(|e| e.to_string()))
+        .collect::<Result<Vec<_>, _>>()?;
+    Ok(sizes_of(subckts.iter()))
+}
+
+/// Every device size of the subcircuits, once each, sorted by model, width and length.
+pub fn sizes_of<'s>(subckts: impl Iterator<Item = &'s spice::Subckt>) -> Vec<DeviceSize> {
     let mut sizes: Vec<DeviceSize> = Vec::new();
-    for cell in cells {
-        let full = format!("{}{cell}", config.kit.prefix);
-        let subckt = spice::read_subckt(&text, &full).map_err(|e| e.to_string())?;
+    for subckt in subckts {
         for device in &subckt.devices {
             let size = DeviceSize { model: device.model.clone(), w: device.w * 1e-6, l: device.l * 1e-6 };
             if !sizes.contains(&size) {
@@ -51,7 +58,7 @@ pub fn device_sizes(config: &Config, cells: &[String]) -> Result<Vec<DeviceSize>
         }
     }
     sizes.sort_by(|a, b| (&a.model, a.w, a.l).partial_cmp(&(&b.model, b.w, b.l)).expect("finite sizes"));
-    Ok(sizes)
+    sizes
 }
 
 pub fn run(config_path: &Path, build: &Path, args: &TablesArgs) -> Result<(), String> {
@@ -344,9 +351,14 @@ fn report(rows: &[Row], cells: &[String], corners: &[String], checked: bool, pat
 
 /// Tables of every device size of `cells` at `corner`, read from the cache or swept.
 pub fn table_set(config: &Config, build: &Path, corner: &charz::Corner, cells: &[String]) -> Result<solver::TableSet, String> {
+    table_set_of(config, build, corner, device_sizes(config, cells)?)
+}
+
+/// The tables of `sizes` at the corner, swept where the store lacks them.
+pub fn table_set_of(config: &Config, build: &Path, corner: &charz::Corner, sizes: Vec<DeviceSize>) -> Result<solver::TableSet, String> {
     let runner = Runner::new(build.join("run"), build.join("cache"));
     let store = Store::new(&config.models()?, Path::new("decks"), runner, &build.join("cache").join("tables"));
-    let specs: Vec<TableSpec> = device_sizes(config, cells)?
+    let specs: Vec<TableSpec> = sizes
         .into_iter()
         .map(|device| TableSpec {
             device,

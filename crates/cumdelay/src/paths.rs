@@ -1,0 +1,718 @@
+// ---------------------------------------------------------------------------
+// paths.rs : chains timed as paths in OpenSTA against ngspice's nominal chain
+// ---------------------------------------------------------------------------
+
+use crate::chain::{chains, edge_word, ChainRun};
+use crate::composition::{study_edge, EdgeStudy, Model};
+use crate::context::{load, save, Context};
+use crate::gridstats::QUANTILE;
+use crate::lvfcheck::{absolute, library_units, parse_tagged, relative_error, run_script, tcl_word, Arrivals, Quantiles};
+use crate::pending::{listed, read_keys};
+use crate::report::TimeUnit;
+use charz::chain::{Chain, INPUT_NET};
+use charz::cell::SUPPLY_PORTS;
+use charz::montecarlo::{EdgeSample, Sample};
+use liberty::Group;
+use serde::{Deserialize, Serialize};
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+
+/// OpenSTA's nominal path delay must lie within this share of ngspice's nominal chain.
+pub const PATH_BOUND: f64 = 0.10;
+
+/// Script that `sta` sources after the prelude, from the workspace root.
+pub const SCRIPT: &str = "sta/chain_path.tcl";
+
+/// Module name of every chain netlist.
+const TOP: &str = "chain_top";
+
+/// The nominal early and late arrivals of one path may differ by this share at most; they
+/// are the same path's arrival.
+const NOMINAL_SPREAD: f64 = 1e-9;
+
+/// What `cumdelay paths` was asked for.
+pub struct PathArgs<'a> {
+    pub corner:  &'a str,
+    pub chains:  &'a [String],
+    pub library: Option<&'a Path>,
+    pub report:  Option<&'a Path>,
+}
+
+// ---------------------------------------------------------------------------
+// Netlist
+// ---------------------------------------------------------------------------
+
+/// Verilog of a chain: its input net and its last stage output on ports, every instance of
+/// the chain with its signal pins (side inputs tied to constants), supplies left to the
+/// library's power pins.
+pub fn chain_verilog(chain: &Chain) -> Result<String, String> {
+    let output = chain.outputs.last().ok_or(format!("chain {} has no output", chain.name))?;
+    let mut wires: Vec<String> = Vec::new();
+    let mut lines: Vec<String> = Vec::new();
+    for placed in &chain.placed {
+        let cell = &chain.cells[placed.cell];
+        if placed.nets.len() != cell.subckt.ports.len() {
+            return Err(format!("chain {}: {} has {} nets for {} ports", chain.name, placed.name, placed.nets.len(), cell.subckt.ports.len()));
+        }
+        let mut pins = Vec::new();
+        for (port, net) in cell.subckt.ports.iter().zip(&placed.nets) {
+            if SUPPLY_PORTS.iter().any(|(s, _)| s == port) {
+                continue;
+            }
+            let signal = cell.inputs.contains(port) || cell.outputs.iter().any(|o| o.name == *port);
+            if !signal {
+                return Err(format!("chain {}: {} port {port} is neither a supply nor a pin", chain.name, cell.full));
+            }
+            let wire = match net.as_str() {
+                "vpwr" => "1'b1".to_string(),
+                "vgnd" => "1'b0".to_string(),
+                other => {
+                    if other != INPUT_NET && other != output && !wires.iter().any(|w| w == other) {
+                        wires.push(other.to_string());
+                    }
+                    other.to_string()
+                }
+            };
+            pins.push(format!(".{port}({wire})"));
+        }
+        lines.push(format!("  {} {} ({});", cell.full, placed.name, pins.join(", ")));
+    }
+    let mut text = String::new();
+    let _ = writeln!(text, "// {}: written by cumdelay paths from the chain's configuration entry", chain.name);
+    let _ = writeln!(text, "module {TOP} ({INPUT_NET}, {output});");
+    let _ = writeln!(text, "  input {INPUT_NET};");
+    let _ = writeln!(text, "  output {output};");
+    if !wires.is_empty() {
+        let _ = writeln!(text, "  wire {};", wires.join(", "));
+    }
+    for line in lines {
+        let _ = writeln!(text, "{line}");
+    }
+    let _ = writeln!(text, "endmodule");
+    Ok(text)
+}
+
+/// The Tcl variables that sta/chain_path.tcl reads, then the script itself.
+pub fn prelude(chain: &Chain, library: &Path, netlist: &Path, script: &Path, transition: f64, pocv: bool) -> Result<String, String> {
+    let path = |p: &Path| tcl_word(&p.display().to_string());
+    let output = chain.outputs.last().ok_or(format!("chain {} has no output", chain.name))?;
+    let mut text = String::new();
+    let _ = writeln!(text, "set path_library    {}", path(library)?);
+    let _ = writeln!(text, "set path_netlist    {}", path(netlist)?);
+    let _ = writeln!(text, "set path_top        {TOP}");
+    let _ = writeln!(text, "set path_input      {}", tcl_word(INPUT_NET)?);
+    let _ = writeln!(text, "set path_output     {}", tcl_word(output)?);
+    let _ = writeln!(text, "set path_transition {transition:.12e}");
+    let _ = writeln!(text, "set path_pocv       {}", pocv as u8);
+    let _ = writeln!(text, "set path_quantile   {QUANTILE}");
+    let _ = writeln!(text, "source {}", path(script)?);
+    Ok(text)
+}
+
+/// OpenSTA's early and late arrivals at the chain's last output, per input edge (rise, then
+/// fall), in seconds; `transition` is the input's 20-80% transition in seconds.
+pub fn sta_arrivals(chain: &Chain, library: &Path, script: &Path, folder: &Path, transition: f64, pocv: bool) -> Result<Arrivals, String> {
+    let group = liberty::read_file(library).map_err(|e| format!("{}: {e}", library.display()))?;
+    let (time_unit, _) = library_units(&group)?;
+    let (library, script) = (absolute(library)?, absolute(script)?);
+    let (stdout, folder) =
+        run_script(folder, &chain_verilog(chain)?, &|netlist| prelude(chain, &library, netlist, &script, transition / time_unit, pocv))?;
+    parse_tagged(&stdout, "path").map_err(|e| format!("sta in {}: {e}", folder.display()))
+}
+
+// ---------------------------------------------------------------------------
+// Library look-ups
+// ---------------------------------------------------------------------------
+
+/// Cells of the chain that the library does not hold.
+pub fn missing_cells(library: &Group, chain: &Chain) -> Vec<String> {
+    chain.cells.iter().filter(|c| library.group("cell", &c.full).is_none()).map(|c| c.full.clone()).collect()
+}
+
+/// Whether every timing group of the chained cell's output that relates to the chained pin
+/// carries delay sigma tables of both senses.
+pub fn path_has_lvf(library: &Group, chain: &Chain, pin: &str, output: &str) -> bool {
+    let Some(cell) = chain.cells.first().and_then(|c| library.group("cell", &c.full)) else { return false };
+    let Some(pin_group) = cell.group("pin", output) else { return false };
+    let timing: Vec<&Group> = pin_group.groups("timing").filter(|t| t.optional_text("related_pin").as_deref() == Some(pin)).collect();
+    !timing.is_empty()
+        && timing.iter().all(|t| {
+            ["ocv_sigma_cell_rise", "ocv_sigma_cell_fall"].iter().all(|kind| {
+                ["early", "late"].iter().all(|sense| t.groups(kind).any(|g| g.optional_text("sigma_type").as_deref() == Some(*sense)))
+            })
+        })
+}
+
+// ---------------------------------------------------------------------------
+// Judgement
+// ---------------------------------------------------------------------------
+
+/// One input edge of a timed path: OpenSTA's nominal arrival against ngspice's nominal
+/// delay at the last output.
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+pub struct PathEdge {
+    pub input_rises: bool,
+    pub ngspice:     f64,
+    pub sta:         f64,
+    pub error:       f64,
+    pub passed:      bool,
+}
+
+impl PathEdge {
+    /// The gate: |sta - ngspice| / ngspice within PATH_BOUND; a figure that is not a number
+    /// fails.
+    pub fn new(input_rises: bool, sta: f64, ngspice: f64) -> PathEdge {
+        let error = relative_error(sta, ngspice);
+        PathEdge { input_rises, ngspice, sta, error, passed: error <= PATH_BOUND }
+    }
+}
+
+/// OpenSTA's nominal arrival of one input edge: early and late must agree.
+pub fn nominal_arrival(quantiles: &Quantiles) -> Result<f64, String> {
+    if relative_error(quantiles.early, quantiles.late) > NOMINAL_SPREAD {
+        return Err(format!("the nominal early and late arrivals differ: {:e} and {:e} s", quantiles.early, quantiles.late));
+    }
+    Ok(quantiles.late)
+}
+
+/// ngspice's delay at the chain's last output on one input edge; an output that did not
+/// switch fails.
+pub fn last_delay(sample: &Sample, first_rises: &[bool], input_rises: bool) -> Result<f64, String> {
+    let arc = sample.arcs.last().ok_or("a chain sample without outputs")?;
+    let rises = *first_rises.last().ok_or("a chain without outputs")?;
+    match arc.edge(rises == input_rises) {
+        EdgeSample::Switched(edge) => Ok(edge.delay),
+        other => Err(format!("the last output on the {} input edge did not switch: {other:?}", edge_word(input_rises))),
+    }
+}
+
+/// The sample quantile at `p` by linear interpolation between order statistics (the
+/// definition that puts p = 0 on the least value and p = 1 on the greatest).
+pub fn sample_quantile(values: &[f64], p: f64) -> Result<f64, String> {
+    if values.is_empty() {
+        return Err("no sample to take a quantile of".into());
+    }
+    if !(0.0..=1.0).contains(&p) {
+        return Err(format!("{p} is not a probability"));
+    }
+    if values.iter().any(|v| !v.is_finite()) {
+        return Err("a sample that is not a finite number".into());
+    }
+    let mut sorted = values.to_vec();
+    sorted.sort_by(f64::total_cmp);
+    let at = p * (sorted.len() - 1) as f64;
+    let low = at.floor() as usize;
+    let high = (low + 1).min(sorted.len() - 1);
+    Ok(sorted[low] + (at - low as f64) * (sorted[high] - sorted[low]))
+}
+
+/// Standard deviation over n - 1.
+fn sd(values: &[f64]) -> f64 {
+    let n = values.len() as f64;
+    let mean = values.iter().sum::<f64>() / n;
+    (values.iter().map(|v| (v - mean).powi(2)).sum::<f64>() / (n - 1.0)).sqrt()
+}
+
+/// The statistical side of one input edge: OpenSTA's POCV arrivals beside the chain's own
+/// samples and the composed IG.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct Statistical {
+    pub input_rises:   bool,
+    pub pocv:          Quantiles,
+    pub nominal:       f64,
+    /// Solver samples of the last output that switched, of all.
+    pub switched:      usize,
+    pub samples:       usize,
+    pub solver:        Quantiles,
+    pub solver_mean:   f64,
+    pub solver_sd:     f64,
+    /// Root-sum-of-squares of the stage increments' standard deviations over the same samples.
+    pub stage_rss:     f64,
+    pub ngspice_mean:  f64,
+    pub ngspice_sd:    f64,
+    pub ngspice_n:     usize,
+    pub composed:      Result<Quantiles, String>,
+}
+
+/// The chain samples' switched rows of cumulative delays on one input edge.
+fn rows(samples: &[Sample], first_rises: &[bool], input_rises: bool) -> Vec<Vec<f64>> {
+    crate::composition::switched_rows(samples, first_rises, input_rises)
+}
+
+pub fn statistical(run: &ChainRun, study: &EdgeStudy, pocv: Quantiles, nominal: f64) -> Result<Statistical, String> {
+    let p = [stats::normal_cdf(-QUANTILE), stats::normal_cdf(QUANTILE)];
+    let solver_rows = rows(&run.solver, &run.first_rises, study.input_rises);
+    let last: Vec<f64> = solver_rows.iter().map(|r| *r.last().expect("a row per output")).collect();
+    if last.len() < 2 {
+        return Err(format!("chain {}: fewer than two solver samples switched", run.chain));
+    }
+    let increments: Vec<Vec<f64>> = solver_rows
+        .iter()
+        .map(|r| r.iter().enumerate().map(|(k, v)| if k == 0 { *v } else { v - r[k - 1] }).collect())
+        .collect();
+    let stages = run.first_rises.len();
+    let stage_rss = (0..stages).map(|k| sd(&increments.iter().map(|r| r[k]).collect::<Vec<_>>()).powi(2)).sum::<f64>().sqrt();
+    let ngspice: Vec<f64> =
+        rows(&run.samples, &run.first_rises, study.input_rises).iter().map(|r| *r.last().expect("a row per output")).collect();
+    let composed = match &study.linear().model {
+        Ok(model) => (|| Ok(Quantiles { early: model_quantile(model, p[0])?, late: model_quantile(model, p[1])? }))(),
+        Err(e) => Err(e.clone()),
+    };
+    Ok(Statistical {
+        input_rises: study.input_rises,
+        pocv,
+        nominal,
+        switched: last.len(),
+        samples: run.solver.len(),
+        solver: Quantiles { early: sample_quantile(&last, p[0])?, late: sample_quantile(&last, p[1])? },
+        solver_mean: last.iter().sum::<f64>() / last.len() as f64,
+        solver_sd: sd(&last),
+        stage_rss,
+        ngspice_mean: ngspice.iter().sum::<f64>() / ngspice.len().max(1) as f64,
+        ngspice_sd: if ngspice.len() > 1 { sd(&ngspice) } else { f64::NAN },
+        ngspice_n: ngspice.len(),
+        composed,
+    })
+}
+
+fn model_quantile(model: &Model, p: f64) -> Result<f64, String> {
+    match *model {
+        Model::Plain { mu, lambda } => stats::ig_quantile(p, mu, lambda).map_err(|e| e.to_string()),
+        Model::Shifted { gamma, mu, lambda } => stats::ig_quantile(p, mu, lambda).map(|q| gamma + q).map_err(|e| e.to_string()),
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Run
+// ---------------------------------------------------------------------------
+
+/// Key of a chain with no path to time at a corner, because a library lacks its cells.
+pub fn timed_key(chain: &str, corner: &str) -> String {
+    format!("cumdelay:timed_paths:{chain}/{corner}")
+}
+
+/// One chain at one corner: timed, or the reason it is not.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct PathResult {
+    pub chain:       String,
+    pub corner:      String,
+    pub library:     PathBuf,
+    pub untimed:     Option<String>,
+    pub edges:       Vec<PathEdge>,
+    pub statistical: Vec<Statistical>,
+    pub lvf:         bool,
+}
+
+pub fn run(config: &Path, build: &Path, args: &PathArgs) -> Result<(), String> {
+    let context = Context::new(config, build, args.corner)?;
+    let setup = &context.setup;
+    let corner = context.corner_name().to_string();
+    let library = args.library.map(Path::to_path_buf).unwrap_or_else(|| build.join("lib").join(format!("cumdelay__{corner}.lib")));
+    let group = liberty::read_file(&library).map_err(|e| format!("{}: {e}", library.display()))?;
+    let script = PathBuf::from(SCRIPT);
+    let transition = setup.corner.reference_transition;
+
+    let mut results = Vec::new();
+    for chain in chains(&context, args.chains)? {
+        let spec = context.config.chain.iter().find(|c| c.name == chain.name).ok_or("chain without its entry")?;
+        let missing = missing_cells(&group, &chain);
+        let mut result = PathResult {
+            chain:       chain.name.clone(),
+            corner:      corner.clone(),
+            library:     library.clone(),
+            untimed:     None,
+            edges:       Vec::new(),
+            statistical: Vec::new(),
+            lvf:         false,
+        };
+        if !missing.is_empty() {
+            let why = format!("{} holds no {}", library.display(), missing.join(", "));
+            println!("paths {corner} {}: not timed: {why}", chain.name);
+            result.untimed = Some(why);
+            results.push(result);
+            continue;
+        }
+
+        let (typical, _) = chain.typical(setup, transition)?;
+        let folder = build.join("paths").join(&corner).join(&chain.name);
+        let nominal = sta_arrivals(&chain, &library, &script, &folder.join("nominal"), transition, false)?;
+        for (k, input_rises) in [true, false].into_iter().enumerate() {
+            let ngspice = last_delay(&typical, &chain.first_rises, input_rises)?;
+            let sta = nominal_arrival(&nominal[k])?;
+            let edge = PathEdge::new(input_rises, sta, ngspice);
+            println!(
+                "paths {corner} {} input {}: OpenSTA {:.4e} s, ngspice {:.4e} s, error {:.4}, {}",
+                chain.name, edge_word(input_rises), sta, ngspice, edge.error, if edge.passed { "pass" } else { "miss" }
+            );
+            result.edges.push(edge);
+        }
+
+        result.lvf = path_has_lvf(&group, &chain, &spec.pin, &spec.output);
+        if result.lvf {
+            let pocv = sta_arrivals(&chain, &library, &script, &folder.join("pocv"), transition, true)?;
+            let run: ChainRun = load(&context.file("chain", &chain.name), "chain")?;
+            let ramp = setup.ramp(run.transition);
+            for (k, input_rises) in [true, false].into_iter().enumerate() {
+                let study = study_edge(&run.solver, &run.samples, &run.first_rises, input_rises, ramp, setup.thresholds.delay * ramp)?;
+                result.statistical.push(statistical(&run, &study, pocv[k], result.edges[k].sta)?);
+            }
+        }
+        results.push(result);
+    }
+    save(&build.join("paths").join(&corner).join("paths.json"), &results)?;
+
+    if let Some(path) = args.report {
+        ngspice::cache::write_atomic(path, &report_text(&context, args, &library, &results)?).map_err(|e| e.to_string())?;
+        println!("paths: wrote {}", path.display());
+    }
+
+    // a timed path that misses fails; a chain with no path to time must stand pending, and
+    // one that is timed may not
+    let misses: Vec<String> = results
+        .iter()
+        .flat_map(|r| r.edges.iter().filter(|e| !e.passed).map(move |e| format!("{} input {} ({:.4})", r.chain, edge_word(e.input_rises), e.error)))
+        .collect();
+    if !misses.is_empty() {
+        return Err(format!("timed paths miss the bound of {}% against ngspice: {}", 100.0 * PATH_BOUND, misses.join(", ")));
+    }
+    let pending = read_keys(Path::new("signoff/pending"))?;
+    let wrong: Vec<String> = results
+        .iter()
+        .filter_map(|r| {
+            let key = timed_key(&r.chain, &corner);
+            match (r.untimed.is_some(), listed(&pending, &key)) {
+                (true, false) => Some(format!("{key} is not timed and not on signoff/pending")),
+                (false, true) => Some(format!("{key} is timed but stands on signoff/pending")),
+                _ => None,
+            }
+        })
+        .collect();
+    if !wrong.is_empty() {
+        return Err(format!("timed paths: {}", wrong.join("; ")));
+    }
+    Ok(())
+}
+
+// ---------------------------------------------------------------------------
+// Report
+// ---------------------------------------------------------------------------
+
+fn report_text(context: &Context, args: &PathArgs, library: &Path, results: &[PathResult]) -> Result<String, String> {
+    let corner = context.corner_name();
+    let unit = TimeUnit::of_vdd(context.setup.corner.vdd);
+    let t = |s: f64| unit.text(s);
+    let version = crate::lvfcheck::sta_version()?;
+    let mut w = String::new();
+    let _ = writeln!(w, "# Timed paths at {corner}\n");
+    let _ = writeln!(
+        w,
+        "This report was written by `cumdelay paths --corner {corner}{}{}{}` against `{}`. Each chain's Verilog netlist (its \
+         input on a port, its last stage output on another, the extra load stage inside) was timed in OpenSTA {version} by \
+         `{SCRIPT}` with the input transition of the corner's reference ramp ({} {} 20 to 80%), against ngspice's nominal run of \
+         the same chain with the same ramp and loads (`cumdelay chain`'s nominal deck). Times are in {}.\n",
+        if args.chains.is_empty() { String::new() } else { format!(" --chain {}", args.chains.join(" --chain ")) },
+        args.library.map(|l| format!(" --library {}", l.display())).unwrap_or_default(),
+        args.report.map(|r| format!(" --report {}", r.display())).unwrap_or_default(),
+        library.display(),
+        t(context.setup.corner.reference_transition),
+        unit.symbol,
+        unit.name
+    );
+
+    let _ = writeln!(w, "## 1. Nominal paths\n");
+    let _ = writeln!(
+        w,
+        "OpenSTA's arrival at the last output on the nominal tables against ngspice's delay there, from the input's 50% \
+         crossing. The path must agree within {}% on each input edge; this is an accuracy gate. A chain whose cells the \
+         library does not hold has no path to time and stands on `signoff/pending` under `{}`.\n",
+        100.0 * PATH_BOUND,
+        timed_key("CHAIN", corner)
+    );
+    let _ = writeln!(w, "| chain | input | ngspice | OpenSTA | error | verdict |");
+    let _ = writeln!(w, "|---|---|---|---|---|---|");
+    for r in results {
+        if let Some(why) = &r.untimed {
+            let _ = writeln!(w, "| {} | both | | | | not timed: {why} |", r.chain);
+            continue;
+        }
+        for e in &r.edges {
+            let _ = writeln!(
+                w,
+                "| {} | {} | {} | {} | {:+.2}% | {} |",
+                r.chain,
+                edge_word(e.input_rises),
+                t(e.ngspice),
+                t(e.sta),
+                100.0 * (e.sta - e.ngspice) / e.ngspice,
+                if e.passed { "pass" } else { "miss" }
+            );
+        }
+    }
+
+    let _ = writeln!(w, "\n## 2. Statistical paths\n");
+    let timed: Vec<&PathResult> = results.iter().filter(|r| !r.statistical.is_empty()).collect();
+    if timed.is_empty() {
+        let _ = writeln!(
+            w,
+            "Not run: no timed path at this corner has LVF tables in its library, so OpenSTA's POCV mode has no sigma to read."
+        );
+        return Ok(w);
+    }
+    let _ = writeln!(
+        w,
+        "OpenSTA in POCV normal mode (set before `read_liberty`) at quantile {QUANTILE}: its early and late arrivals at the \
+         last output, beside the chain Monte Carlo's quantiles at Phi(-{QUANTILE}) and Phi({QUANTILE}) (the solver's samples \
+         of `cumdelay chain` from recorded draws, by linear interpolation between order statistics, so at 1,000 samples each \
+         rests on the two most extreme samples of its side) and the composed IG's quantiles (the deliverable's linear rule from \
+         the short chain, as gated in the chain report). Printed, not gated.\n"
+    );
+    let _ = writeln!(
+        w,
+        "| chain | input | OpenSTA early | Monte Carlo Phi(-3) | composed IG Phi(-3) | OpenSTA nominal | Monte Carlo mean (solver, n) | ngspice mean (n) | composed IG Phi(3) | Monte Carlo Phi(3) | OpenSTA late |"
+    );
+    let _ = writeln!(w, "|---|---|---|---|---|---|---|---|---|---|---|");
+    let composed = |c: &Result<Quantiles, String>, late: bool| match c {
+        Ok(q) => t(if late { q.late } else { q.early }),
+        Err(e) => format!("not defined: {e}"),
+    };
+    for r in &timed {
+        for s in &r.statistical {
+            let _ = writeln!(
+                w,
+                "| {} | {} | {} | {} | {} | {} | {} ({} of {}) | {} ({}) | {} | {} | {} |",
+                r.chain,
+                edge_word(s.input_rises),
+                t(s.pocv.early),
+                t(s.solver.early),
+                composed(&s.composed, false),
+                t(s.nominal),
+                t(s.solver_mean),
+                s.switched,
+                s.samples,
+                t(s.ngspice_mean),
+                s.ngspice_n,
+                composed(&s.composed, true),
+                t(s.solver.late),
+                t(s.pocv.late)
+            );
+        }
+    }
+    let _ = writeln!(
+        w,
+        "\nOpenSTA's sigma of a path is the root-sum-of-squares of its stages' sigmas, each read from the stage's own table at \
+         the nominal slew and load, and split into an early and a late side by the library's early and late tables. The \
+         table gives the late and early sigma that OpenSTA's arrivals imply, the chain's own standard deviation over the \
+         solver's samples, and the root-sum-of-squares of the standard deviations of each stage's increment over the same \
+         samples. The last two differ by the covariance of the stages: mismatch is drawn per device, but a slow stage also \
+         hands a slower slew to the next, so adjacent increments correlate, and an inverter's rising and falling stages \
+         can offset each other.\n"
+    );
+    let _ = writeln!(w, "| chain | input | OpenSTA early sigma | OpenSTA late sigma | chain sd (solver) | stage RSS (solver) | ngspice sd (n) |");
+    let _ = writeln!(w, "|---|---|---|---|---|---|---|");
+    for r in &timed {
+        for s in &r.statistical {
+            let _ = writeln!(
+                w,
+                "| {} | {} | {} | {} | {} | {} | {} ({}) |",
+                r.chain,
+                edge_word(s.input_rises),
+                t((s.nominal - s.pocv.early) / QUANTILE),
+                t((s.pocv.late - s.nominal) / QUANTILE),
+                t(s.solver_sd),
+                t(s.stage_rss),
+                t(s.ngspice_sd),
+                s.ngspice_n
+            );
+        }
+    }
+    Ok(w)
+}
+
+// ---------------------------------------------------------------------------
+// Tests
+// ---------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn a_path_just_past_ten_percent_fails_on_either_side() {
+        let ngspice = 4.0e-4;
+        for sign in [1.0, -1.0] {
+            assert!(PathEdge::new(true, ngspice * (1.0 + sign * 0.0999), ngspice).passed);
+            assert!(!PathEdge::new(true, ngspice * (1.0 + sign * 0.1001), ngspice).passed);
+        }
+        assert!(!PathEdge::new(false, f64::NAN, ngspice).passed);
+        assert!(!PathEdge::new(false, ngspice, 0.0).passed);
+    }
+
+    #[test]
+    fn nominal_early_and_late_must_agree() {
+        assert_eq!(nominal_arrival(&Quantiles { early: 2e-4, late: 2e-4 }).unwrap(), 2e-4);
+        assert!(nominal_arrival(&Quantiles { early: 2e-4, late: 2.0001e-4 }).is_err());
+        assert!(nominal_arrival(&Quantiles { early: 2.0001e-4, late: 2e-4 }).is_err());
+    }
+
+    #[test]
+    fn sample_quantiles_interpolate_order_statistics_in_any_order() {
+        let up = [1.0, 2.0, 4.0, 8.0, 16.0];
+        let down: Vec<f64> = up.iter().rev().copied().collect();
+        for values in [&up[..], &down[..]] {
+            assert_eq!(sample_quantile(values, 0.0).unwrap(), 1.0);
+            assert_eq!(sample_quantile(values, 1.0).unwrap(), 16.0);
+            // p (n - 1) = 3.5: halfway from 8 to 16, in the last interval
+            assert_eq!(sample_quantile(values, 0.875).unwrap(), 12.0);
+            // 0.3 of the way from 1 to 2
+            assert!((sample_quantile(values, 0.075).unwrap() - 1.3).abs() < 1e-12);
+        }
+        assert!(sample_quantile(&[], 0.5).is_err());
+        assert!(sample_quantile(&up, 1.5).is_err());
+        assert!(sample_quantile(&[1.0, f64::NAN], 0.5).is_err());
+    }
+
+    // ---------------------------------------------------------------------------
+    // OpenSTA on a written library
+    // ---------------------------------------------------------------------------
+
+    use liberty::{Arc, Cell as LibCell, Corner, InputPin, Library, Lvf, OutputPin};
+
+    use crate::lvfcheck::tests::{scaled, table, LOADS, TRANSITIONS};
+
+    /// The IG of mu 200 us and lambda 20 ms at Phi(-3) and Phi(3), solved by bisection on its
+    /// closed-form CDF (with the normal CDF from the error function) outside this crate.
+    const IG_MU: f64 = 2.0e-4;
+    const IG_LAMBDA: f64 = 2.0e-2;
+    const IG_LOW: f64 = 1.476562779473791e-4;
+    const IG_HIGH: f64 = 2.6825192579212173e-4;
+
+    fn root() -> PathBuf {
+        Path::new(env!("CARGO_MANIFEST_DIR")).join("../..")
+    }
+
+    fn scratch(name: &str) -> PathBuf {
+        let dir = std::env::temp_dir().join(format!("cumdelay-paths-{}", std::process::id())).join(name);
+        let _ = std::fs::remove_dir_all(&dir);
+        std::fs::create_dir_all(&dir).unwrap();
+        dir
+    }
+
+    /// The kit's inv_2 as a chain of one stage, loaded by a second.
+    fn one_stage() -> Chain {
+        let config = charz::Config::read(&root().join("config/cumdelay.toml")).unwrap();
+        let text = std::fs::read_to_string(config.netlist().unwrap()).unwrap();
+        let cell = charz::Cell::new(&config, &charz::config::CellConfig { name: "inv_2".to_string() }, &text).unwrap();
+        Chain::of_cell(&cell, 1).unwrap()
+    }
+
+    /// inv_2 whose pin capacitance is the load axis's middle value, so that a stage loaded by
+    /// one more inv_2 sits on grid point (1, 1), and whose early and late sigmas put that
+    /// point's fall delay minus and plus three of them on the IG's quantiles.
+    fn library() -> Library {
+        let cell_fall = table(1.3e-4);
+        let nominal = cell_fall.values[1][1];
+        let early = (nominal - IG_LOW) / (QUANTILE * nominal);
+        let late = (IG_HIGH - nominal) / (QUANTILE * nominal);
+        let tables = [table(2.3e-4), cell_fall, table(2.9e-4), table(1.5e-4)];
+        let lvf = Lvf {
+            sigma_early: tables.clone().map(|t| scaled(&t, early)),
+            sigma_late:  tables.clone().map(|t| scaled(&t, late)),
+            mean_shift:  tables.clone().map(|t| scaled(&t, 0.01)),
+        };
+        let [cell_rise, cell_fall, rise_transition, fall_transition] = tables;
+        let inv = LibCell {
+            name:      "sky130_fd_sc_hd__inv_2".to_string(),
+            area:      3.75,
+            footprint: None,
+            leakage:   vec![liberty::Leakage { when: Some("A".to_string()), power: 1.2e-12 }, liberty::Leakage { when: Some("!A".to_string()), power: 2.3e-12 }],
+            inputs:    vec![InputPin { name: "A".to_string(), rise_capacitance: LOADS[1], fall_capacitance: LOADS[1], max_transition: 4e-5 }],
+            outputs:   vec![OutputPin {
+                name:            "Y".to_string(),
+                function:        "!A".to_string(),
+                max_capacitance: 6e-14,
+                max_transition:  4e-5,
+                arcs:            vec![Arc {
+                    related_pin: "A".to_string(),
+                    timing_sense: "negative_unate".to_string(),
+                    when: None,
+                    sdf_cond: None,
+                    lvf: Some(lvf),
+                    cell_rise,
+                    cell_fall,
+                    rise_transition,
+                    fall_transition,
+                }],
+            }],
+        };
+        Library {
+            name:    "cumdelay__tt_025C_0v30".to_string(),
+            corner:  Corner { name: "tt_025C_0v30".to_string(), vdd: 0.3, temp: 25.0, process: 1.0 },
+            comment: "written by the paths tests".to_string(),
+            cells:   vec![inv],
+        }
+    }
+
+    fn written_library(dir: &Path) -> PathBuf {
+        let config = charz::Config::read(&root().join("config/cumdelay.toml")).unwrap();
+        let header = liberty::read_header(config.liberty().unwrap()).unwrap();
+        let path = dir.join("lib.lib");
+        std::fs::write(&path, liberty::write_library(&library(), &header).unwrap()).unwrap();
+        path
+    }
+
+    #[test]
+    fn pocv_arrivals_of_a_one_stage_path_are_the_ig_quantiles() {
+        // the crate's IG quantiles agree with the ones solved outside it
+        assert!(relative_error(stats::ig_quantile(stats::normal_cdf(-QUANTILE), IG_MU, IG_LAMBDA).unwrap(), IG_LOW) < 1e-6);
+        assert!(relative_error(stats::ig_quantile(stats::normal_cdf(QUANTILE), IG_MU, IG_LAMBDA).unwrap(), IG_HIGH) < 1e-6);
+
+        let dir = scratch("pocv");
+        let written = written_library(&dir);
+        let chain = one_stage();
+        let script = root().join(SCRIPT);
+        // the rising input makes the stage's output fall: cell_fall at grid point (1, 1)
+        let pocv = sta_arrivals(&chain, &written, &script, &dir.join("pocv"), TRANSITIONS[1], true).unwrap();
+        assert!(relative_error(pocv[0].early, IG_LOW) < 1e-5, "{:?}", pocv[0]);
+        assert!(relative_error(pocv[0].late, IG_HIGH) < 1e-5, "{:?}", pocv[0]);
+        let nominal = sta_arrivals(&chain, &written, &script, &dir.join("nominal"), TRANSITIONS[1], false).unwrap();
+        let fall = library().cells[0].outputs[0].arcs[0].cell_fall.values[1][1];
+        assert!(relative_error(nominal_arrival(&nominal[0]).unwrap(), fall) < 1e-5, "{:?}", nominal[0]);
+        // the falling input: cell_rise, whose sigmas are other shares of its own values
+        let rise = library().cells[0].outputs[0].arcs[0].cell_rise.values[1][1];
+        assert!(relative_error(nominal_arrival(&nominal[1]).unwrap(), rise) < 1e-5, "{:?}", nominal[1]);
+        assert!(pocv[1].early < rise && rise < pocv[1].late);
+        let _ = std::fs::remove_dir_all(&dir);
+    }
+
+    #[test]
+    fn an_opensta_run_that_cannot_read_the_netlist_fails() {
+        let dir = scratch("garbled");
+        let library = absolute(&written_library(&dir)).unwrap();
+        let chain = one_stage();
+        let script = absolute(&root().join(SCRIPT)).unwrap();
+        let garbled = chain_verilog(&chain).unwrap().replace(");\n", "\n");
+        let found = run_script(&dir.join("run"), &garbled, &|netlist| prelude(&chain, &library, netlist, &script, 5.0e3, false))
+            .and_then(|(stdout, _)| parse_tagged(&stdout, "path"));
+        assert!(found.is_err(), "{found:?}");
+        let _ = std::fs::remove_dir_all(&dir);
+    }
+
+    #[test]
+    fn the_chain_netlist_ties_side_inputs_and_keeps_the_extra_stage() {
+        let chain = one_stage();
+        let text = chain_verilog(&chain).unwrap();
+        assert!(text.contains("module chain_top (n0, n1);"), "{text}");
+        assert!(text.contains("sky130_fd_sc_hd__inv_2 x1 (.A(n0), .Y(n1));"), "{text}");
+        assert!(text.contains("sky130_fd_sc_hd__inv_2 x2 (.A(n1), .Y(n2));"), "{text}");
+        assert!(text.contains("wire n2;"), "{text}");
+
+        let config = charz::Config::read(&root().join("config/cumdelay.toml")).unwrap();
+        let netlist = std::fs::read_to_string(config.netlist().unwrap()).unwrap();
+        let adder = config.chain.iter().find(|c| c.name == "fa_2x4").unwrap();
+        let chain = Chain::from_config(&config, adder, &netlist).unwrap();
+        let text = chain_verilog(&chain).unwrap();
+        assert!(text.contains(".A(1'b1)") && text.contains(".B(1'b0)"), "{text}");
+        assert!(text.contains(".CIN(n0)") && text.contains(".COUT(n1)") && text.contains(".SUM(x1_sum)"), "{text}");
+        assert!(text.contains("sky130_fd_sc_hd__inv_2 xl1 (.A(x1_sum), .Y(xl1_y));"), "{text}");
+    }
+}

@@ -67,6 +67,7 @@ The table-driven solver has its own subcommands, given in the table below.
 | `cumdelay delvto` | kit models | mismatch `delvto` statistics per device size |
 | `cumdelay table-4-4` | `build/char/` (inv_2's pin capacitance) | Monte Carlo and fits of the reference deliverable's Table 4-4 transitions of xor3_1 and maj3_1 |
 | `cumdelay chain` | kit models and netlists, device tables | chain Monte Carlo on ngspice and the solver, the paired replay, the plain IG at every stage output and the composed predictions, in `build/chain/CORNER/`; with `--report`, a markdown report and an SVG plot per chain and input edge in the folder of the same name |
+| `cumdelay paths` | the corner's library (or `--library`), kit models and netlists, `build/chain/` where the library has LVF | each chain's Verilog netlist timed in OpenSTA (`sta/chain_path.tcl`) against ngspice's nominal chain, and OpenSTA's POCV arrivals beside the chain Monte Carlo's and the composed IG's quantiles, in `build/paths/CORNER/` |
 
 The chains of the composition study are listed as `[[chain]]` entries of the configuration:
 7 inv_2, 5 and2_4 driven through A with B held high, and a 4-bit fa_2 ripple adder driven
@@ -77,10 +78,19 @@ outcomes, a draw record of every instance, the solver's replay of the ngspice sa
 stage output's crossing time within 10% of ngspice's, an accuracy gate), 1,000 solver samples
 from the recorded draws, and the deliverable's linear rule extrapolating the plain IG of the
 short chain (ceil(n/2) and at least 3 outputs) to the whole chain, gated at an average CDF
-deviation of 0.05 against the solver's samples. CI runs the 7 inv_2 chain. All three chains
-are run by
+deviation of 0.05 against the solver's samples. CI runs the 7 inv_2 chain at 0.3 V and at
+1.8 V. All three chains at 0.3 V are run by
 
     cargo run --release -p cumdelay -- chain --report reports/chains_0v30.md
+
+`cumdelay paths` times each chain as a path in OpenSTA with the corner's nominal library: a
+Verilog netlist of the chain (its input and last stage output on ports, the extra load stage
+inside), the input transition of the reference ramp, and the arrival at the last output on
+each input edge against ngspice's nominal run of the same chain, within 10% (an accuracy
+gate). Where the library has LVF, OpenSTA runs again in POCV normal mode at quantile 3, and
+its early and late arrivals are printed beside the chain Monte Carlo's quantiles at Phi(-3)
+and Phi(3) and the composed IG's. A chain whose cells the library does not hold has no path
+to time and stands on `signoff/pending`.
 
 `--corner` selects a corner of `config/cumdelay.toml`, `--samples` the seed count and
 `--jobs` the number of parallel ngspice runs. Every ngspice result is cached under
@@ -101,8 +111,8 @@ written library and judges it. signoff re-simulates the nominal device only, so 
 library is in no signoff configuration; its own checks are `cumdelay mean --check` and an
 OpenSTA and Yosys test of the committed sample. `.ci/run` runs the tests, the table check
 of the configured cells' device sizes, both flows (whose `lib` step runs the LVF check), the
-mean check, the solver proof, the 7 inv_2 chain at 0.3 V, and signoff on both
-configurations.
+mean check, the solver proof, the 7 inv_2 chain at 0.3 V and 1.8 V, the timed paths at both
+corners, and signoff on both configurations.
 Only a run whose last line is SIGNOFF PASS is signed off. `signoff/pending` lists every
 figure, cell, corner, study and fault of the specification that is not met or not built
 yet, and CI prints it.
