@@ -8,10 +8,11 @@ cumdelay design review: findings table
 This table carries every finding of the design review of the architecture (findings R1 to
 R10 and B1 to B5), the cases of the second review of the architecture (C1 and C2), and the
 cases met while building the libraries, the device tables, the solver, the distributions
-and the chains (D1 to D19). For each it gives the failing case in brief, its severity, the
+and the chains (D1 to D22). For each it gives the failing case in brief, its severity, the
 fix or the reason for none, and the test or run that covers it, or the part of the work
 that will. Section 3 carries the findings of the review of the turn-2 changes (T1 to T6),
-and section 7 those of the third review (V0a, V0b and V1 to V5).
+section 7 those of the third review (V0a, V0b and V1 to V5), and section 8 those of the
+fourth review (W0a, W0b and W1 to W5).
 
 2. Findings
 ===========
@@ -518,6 +519,49 @@ library and LVF. Each names the run or test that showed it.
        (``reports/chains_0v30.md``) is committed, and the overrun stands pending with its
        figures (``cumdelay:ci:chains``). No count is lowered and no gate is eased.
      - CI's ``chain_0v30`` step; ``reports/chains_0v30.md``.
+   * - D20
+     - The 7 inv_2 chain at 1.8 V, timed on 2 cores with both cores busy, took 71 s of ngspice
+       samples, 140 s of draw record, 7 s of replay and 92 s of solver samples. The draw deck
+       held the corner's supply, so the record of the same netlist, section, temperature and
+       seeds was simulated again at each supply, though ``delvto`` does not depend on it.
+     - medium
+     - The draw deck holds its supplies at 0 V and names no corner, so one record serves every
+       supply at a temperature from the ngspice cache. Each sample deck still prints its own
+       ``delvto``, which ``RecordedDraws::check_printed`` compares with the record by seed. The
+       0.3 V chain run after the change gave the same figures as before it (0.0408 and 0.0331).
+     - CI's ``chain_0v30`` and ``chain_1v80`` steps; ``check_printed`` in every chain run.
+   * - D21
+     - Timed paths. OpenSTA 3.1 on the CI library put the 7 inv_2 chain at 0.3 V 0.45% under
+       ngspice's nominal chain on the rising input and 0.43% over on the falling one, and at
+       1.8 V 2.2% and 1.7% over. In POCV normal mode at quantile 3 its late sigma of the chain
+       at 0.3 V was 41 and 44 us, the root-sum-of-squares of the stages' table sigmas, where
+       the solver's 1,000 chain samples spread by 63 and 67 us and their stage increments' own
+       root-sum-of-squares was 44 and 48 us: the stages covary.
+     - medium
+     - ``cumdelay paths`` gates the nominal path at 10% on every chain and edge; the POCV
+       arrivals are printed beside the chain Monte Carlo's quantiles and the composed IG's,
+       and gate nothing. A chain whose cells the library lacks stands pending by name.
+     - ``a_path_just_past_ten_percent_fails_on_either_side``,
+       ``an_opensta_run_that_cannot_read_the_netlist_fails`` and
+       ``pocv_arrivals_of_a_one_stage_path_are_the_ig_quantiles``
+       (``crates/cumdelay/src/paths.rs``); CI's ``paths_0v30`` and ``paths_1v80`` steps.
+   * - D22
+     - The doubled-nfet fault, measured on 4 threads with ``cumdelay chain --corner
+       tt_025C_1v80 --chain inv_2x7``. Planted in the ngspice decks alone, it moved
+       ngspice's nominal chain by 3.6% on the rising input and 7.6% on the falling one, so the
+       timed path missed by 1.4% and 5.5% and the worst pair stood at 0.755 of the 10% bound:
+       neither check catches it. Planted on both engines, the pairs stay at 0.036 of the bound
+       and the composed prediction from the first 4 stages misses the whole chain at 0.4731 and
+       0.5000 against 0.0323 and 0.0407 on the clean chain, because the chain's spread at
+       1.8 V is 1.1 to 1.3% of its mean (the square root of mu over lambda of the composed IG).
+       The faulty run took 255 s on 4 threads with its device
+       table of the 0.30 um nfet.
+     - medium
+     - The fault's entry (``signoff/cumdelay_1v80.toml``) plants it on both engines and names
+       the 1.8 V composition gate. Its rebuild does not fit CI's signoff line, so the entry
+       runs with ``signoff run --release`` only, and the row
+       ``cumdelay:faults:nfet_length_doubled`` stands pending with these figures.
+     - ``tests/faults/nfet_length_doubled.patch``; the fault runs named in this row.
 
 7. Findings of the third review
 ===============================
@@ -613,3 +657,81 @@ are listed below.
        ``log_normal_cdf_matches_ln_phi_and_the_tail_series`` (``crates/stats/tests/ig.rs``);
        ``gate_a_rounding_step_either_side_of_the_bound_and_on_non_numbers``
        (``crates/stats/tests/figures.rs``).
+
+8. Findings of the fourth review
+================================
+
+The findings of the fourth review, and the two review measurements before it (W0a and W0b),
+are listed below with the parts of the release run in committed steps that answer them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W0a
+     - The shifted IG's in-sample figure flatters it at 50 samples: the CI fit of inv_2's
+       falling output scored 0.025 against its own samples and 0.041 against 200 held-out
+       ngspice samples.
+     - medium
+     - The reference step at seeds 1 to 200 fits each family to seeds 1 to 50, as the CI
+       fit does, and judges it against seeds 51 to 200; the distributions report prints
+       that figure beside the in-sample one for inv_2 and nand2_1 and gates nothing.
+     - ``held_out`` and
+       ``the_held_out_figure_judges_the_ci_fit_against_the_later_seeds_only``
+       (``crates/cumdelay/src/release.rs``, the figure by hand on five later samples);
+       section 2 of ``reports/distributions_0v30.md``.
+   * - W0b
+     - xor3_1's grid misses at 50 seeds are a sampling effect.
+     - medium
+     - xor3_1 is a release cell whose grid runs at 200 seeds, in the issue after the
+       release steps; until then it stands pending as not built.
+     - ``cumdelay:ig_grid:xor3_1`` rows and ``cumdelay:mc:release_200``.
+   * - W1
+     - Step results keyed by the configuration alone go stale.
+     - high
+     - ``cumdelay release`` writes one file per step and cell under ``lib/release/CORNER/``,
+       under a temporary name renamed when complete. Its key hashes the cell's netlist and
+       settings, the corner's settings and the kit's paths, the seed list, the keys of the
+       step files it read, the device table and draw record keys, the check points it read,
+       and every source file of the solver, devtab, charz, stats, spice and ngspice crates,
+       the decks and the program's files that compute a step. A step whose file carries the
+       key the build computes is not run again; ``cumdelay lib`` refuses another key, and
+       the refused step must stand pending under ``cumdelay:release_steps:CORNER/STEP_CELL``.
+     - ``the_key_changes_with_the_seeds_a_table_key_or_a_source``,
+       ``source_digests_follow_the_step_sources_and_no_other_file``,
+       ``a_file_with_another_key_is_stale_and_one_without_its_needs_too`` and
+       ``a_written_step_reads_back_and_a_garbled_or_half_written_one_fails``
+       (``release.rs``); CI's ``release_0v30`` step, which checks every key.
+   * - W2
+     - The 200-seed mean check had no cost line and no committed results.
+     - high
+     - The mean step runs ngspice at 2 points per arc of ``tests/cases/mean/release_CORNER.toml``
+       (one in the last interval of each axis) at seeds 1 to 200, one cell per step, and
+       commits each point's means; ``cumdelay lib`` compares the assembled mean library with
+       them at 5% or 2 ps, an accuracy gate.
+     - ``MeasuredArc`` and ``compare`` (``crates/cumdelay/src/meancheck.rs``, shared with
+       CI's mean check); CI's ``release_0v30`` step.
+   * - W3
+     - The corner reference rule missed its own 0.3 V anchor.
+     - high
+     - Not built here: the corners issue builds the rule.
+     - ``cumdelay:corners:*`` rows.
+   * - W4
+     - The corners would have shipped 50-seed statistics.
+     - high
+     - The release steps run at seeds 1 to 200 at every corner; the corners issue runs them
+       at the other corners.
+     - ``cumdelay:corners:*`` rows.
+   * - W5
+     - Committed release files would pass 15 MB in three corners.
+     - medium
+     - Only step files are committed, every number that is not a count to six significant
+       digits, the grid points as arrays of the gated family's parameters, counts and
+       figures; the libraries and the IG file are assembled from them.
+     - ``step_files_just_past_the_corner_limit_fail`` and
+       ``the_committed_step_files_of_every_corner_fit_their_limit`` (``release.rs``).

@@ -80,6 +80,10 @@ pub struct Config {
     pub cell:   Vec<CellConfig>,
     #[serde(default)]
     pub chain:  Vec<ChainConfig>,
+    /// Folder of the release run's committed step files, one subfolder per corner; a
+    /// configuration that names one has its libraries assembled from them.
+    #[serde(default)]
+    pub release_steps: Option<String>,
 }
 
 /// A configuration that adds cells to an included one.
@@ -88,6 +92,8 @@ pub struct Config {
 struct Extra {
     include: String,
     cell:    Vec<CellConfig>,
+    #[serde(default)]
+    release_steps: Option<String>,
 }
 
 impl Config {
@@ -106,6 +112,9 @@ impl Config {
                     return Err(at(format!("cell {} is listed twice", cell.name)));
                 }
                 config.cell.push(cell);
+            }
+            if extra.release_steps.is_some() {
+                config.release_steps = extra.release_steps;
             }
             return Ok(config);
         }

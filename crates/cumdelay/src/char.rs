@@ -77,7 +77,12 @@ pub fn run_solver(config: &Path, build: &Path, corner: &str) -> Result<(), Strin
 }
 
 pub fn run(config: &Path, build: &Path, corner: &str) -> Result<(), String> {
-    let context = Context::new(config, build, corner)?;
+    run_in(&Context::new(config, build, corner)?)
+}
+
+/// As `run`, for the context's cells.
+pub fn run_in(context: &Context) -> Result<(), String> {
+    let corner  = context.corner_name();
     let setup   = &context.setup;
     let lef     = std::fs::read_to_string(context.config.lef()?).map_err(|e| e.to_string())?;
     let started = Instant::now();

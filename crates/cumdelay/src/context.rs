@@ -60,6 +60,29 @@ impl Context {
         Ok(Context { config, setup, header, cells, build: build.to_path_buf(), config_path: config_path.to_path_buf() })
     }
 
+    /// The same context with only the cells named, in the configuration's order; an unknown
+    /// name fails.
+    pub fn only(mut self, names: &[String]) -> Result<Context, String> {
+        if let Some(unknown) = names.iter().find(|n| !self.cells.iter().any(|c| c.name == **n)) {
+            return Err(format!("no configured cell {unknown}"));
+        }
+        self.cells.retain(|c| names.contains(&c.name));
+        Ok(self)
+    }
+
+    /// The run that made a library's statistics over `samples` seeds: the flow, or for a
+    /// configuration with release steps, those steps and their assembly.
+    pub fn run_command(&self, samples: usize) -> String {
+        match &self.config.release_steps {
+            Some(folder) => format!(
+                "cumdelay --config {config} release --corner {corner} --samples {samples}, steps in {folder}/{corner}, assembled by cumdelay --config {config} lib --corner {corner}",
+                config = self.config_path.display(),
+                corner = self.corner_name()
+            ),
+            None => self.flow_command(&format!(" --samples {samples}")),
+        }
+    }
+
     /// The flow command of this configuration and corner, as library comments name their run:
     /// the default configuration goes unnamed.
     pub fn flow_command(&self, extra: &str) -> String {

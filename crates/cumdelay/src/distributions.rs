@@ -10,6 +10,7 @@ use crate::lvfcheck::LibraryCheck;
 use crate::report::us;
 use crate::mc::{pair_histogram, McCell, PAIR_BINS};
 use crate::meancheck::ArcCheck;
+use crate::write::seed_list_text;
 use serde::Deserialize;
 use std::fmt::Write;
 use std::path::Path;
@@ -136,6 +137,45 @@ pub fn run(config: &Path, build: &Path, corner: &str, out: &Path) -> Result<(), 
                 columns.join(" | "),
                 if passed { "pass" } else { "miss" }
             );
+        }
+    }
+
+    // the CI fit judged against the release run's later seeds
+    let _ = writeln!(
+        w,
+        "\nThe table below gives each family fitted to the ngspice samples of seeds 1 to {ci} and judged twice: against \
+         those samples (in-sample, as above) and against the release run's ngspice samples of the later seeds at the \
+         same point, which the fit never saw (out-of-sample). These come from the committed reference steps under \
+         `{folder}`; the comparison gates nothing.\n",
+        ci = crate::release::CI_SEEDS,
+        folder = crate::release::DEFAULT_STEPS,
+    );
+    let _ = writeln!(w, "| cell | arc | output | judged against | seeds | shifted IG | plain IG | lognormal | normal |");
+    let _ = writeln!(w, "|---|---|---|---|---|---|---|---|---|");
+    for (cell, mc, ..) in &cells {
+        let held = crate::release::committed_held_out(Path::new(crate::release::DEFAULT_STEPS), corner, &cell.name)?;
+        let seeds = seed_list_text(&mc.samples.iter().map(|s| s.seed).collect::<Vec<_>>());
+        for f in fits.iter().filter(|f| f.cell == cell.name) {
+            let averages = |fits: &crate::fit::FourFits| -> String {
+                [fits.shifted.average_text(), fits.plain.average_text(), fits.lognormal.average_text(), fits.normal.average_text()].join(" | ")
+            };
+            let _ = writeln!(w, "| {} | {} | {} | its own samples | {seeds} | {} |", f.cell, f.label, f.output_edge, averages(&f.fits));
+            match &held {
+                Ok(list) => match list.iter().find(|h| h.label == f.label && h.output_edge == f.output_edge) {
+                    Some(h) if h.fitted == seeds => {
+                        let _ = writeln!(w, "| {} | {} | {} | later seeds | {} | {} |", f.cell, f.label, f.output_edge, h.judged, averages(&h.fits));
+                    }
+                    Some(h) => {
+                        let _ = writeln!(w, "| {} | {} | {} | later seeds | | not comparable: the release step fitted seeds {}, this run {seeds} | | | |", f.cell, f.label, f.output_edge, h.fitted);
+                    }
+                    None => {
+                        let _ = writeln!(w, "| {} | {} | {} | later seeds | | not defined: the reference step holds no figure for this edge | | | |", f.cell, f.label, f.output_edge);
+                    }
+                },
+                Err(why) => {
+                    let _ = writeln!(w, "| {} | {} | {} | later seeds | | not built yet: {why} | | | |", f.cell, f.label, f.output_edge);
+                }
+            }
         }
     }
 

@@ -552,7 +552,12 @@ pub fn fit_large(setup: &charz::Setup, point: &RefPoint, k: usize, solver: &[Arc
 // ---------------------------------------------------------------------------
 
 pub fn run(config: &Path, build: &Path, corner: &str, check: bool) -> Result<(), String> {
-    let context = Context::new(config, build, corner)?;
+    run_in(&Context::new(config, build, corner)?, check)
+}
+
+/// As `run`, for the context's cells.
+pub fn run_in(context: &Context, check: bool) -> Result<(), String> {
+    let corner = context.corner_name();
     let setup = &context.setup;
     let mut fits = Vec::new();
 

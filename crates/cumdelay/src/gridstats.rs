@@ -316,127 +316,154 @@ pub fn run(config: &Path, build: &Path, corner: &str, only: &[String]) -> Result
         }
     }
     for cell in context.cells.iter().filter(|c| only.is_empty() || only.contains(&c.name)) {
-        let cell_started = Instant::now();
         let char: CellChar = load(&context.file("char", &cell.name), "char")?;
         let mc: McCell = load(&context.file("mc", &cell.name), "mc")?;
-        let starts: Vec<(Vec<f64>, Vec<f64>)> = char.arcs.iter().map(|t| (t.transitions.clone(), t.loads.clone())).collect();
-        let levels: Vec<Vec<[f64; 2]>> =
-            cell.arcs.iter().map(|arc| seed_levels(setup, &tables, cell, arc, &mc.draws)).collect::<Result<_, _>>()?;
-        let mut known: BTreeMap<(usize, u64, u64), PointStats> = BTreeMap::new();
-        let mut transients = 0;
-
-        // every round's points of all arcs in parallel
-        let mut evaluate = |requests: &[(usize, f64, f64)]| -> Result<Vec<(EdgePair, f64)>, String> {
-            let done: Vec<(PointStats, usize)> = requests
-                .par_iter()
-                .map(|&(a, t, c)| {
-                    let table = &char.arcs[a];
-                    point_stats(setup, &tables, cell, &cell.arcs[a], t, c, window(setup, table, t, c), &mc.draws, &levels[a])
-                })
-                .collect::<Result<_, _>>()?;
-            let mut out = Vec::with_capacity(done.len());
-            for (&(a, t, c), (point, count)) in requests.iter().zip(done) {
-                transients += count;
-                out.push((means(&point), point.window));
-                known.insert((a, t.to_bits(), c.to_bits()), point);
-            }
-            Ok(out)
-        };
-        let refined = refine_cell(&setup.corner.name, cell, &starts, &mut evaluate)?;
-
-        let mut arcs = Vec::new();
-        for (a, mean) in refined.into_iter().enumerate() {
-            let points: Vec<Vec<PointStats>> = mean
-                .transitions
-                .iter()
-                .map(|t| mean.loads.iter().map(|c| known[&(a, t.to_bits(), c.to_bits())].clone()).collect())
-                .collect();
-            let censored: usize = points.iter().flatten().map(|p| p.rise.slow + p.fall.slow).sum();
-            let failed: usize = points.iter().flatten().map(|p| p.rise.failed + p.fall.failed).sum();
-            let averages: Vec<f64> = points.iter().flatten().flat_map(|p| [p.rise.average(), p.fall.average()]).collect();
-            let worst = stats::worst_index(&averages).map_or(f64::NAN, |k| averages[k]);
-            println!(
-                "stats {corner} {} {:<8} mean grid {}x{} after {} rounds, worst midpoint {:.2}% {}, {} misses, {censored} slow and {failed} failed edges, worst shifted IG average deviation {worst:.4}",
-                cell.name,
-                mean.label,
-                mean.transitions.len(),
-                mean.loads.len(),
-                mean.rounds,
-                100.0 * mean.worst.error,
-                mean.worst.quantity,
-                mean.misses.len(),
-            );
-            arcs.push(ArcStats {
-                output: mean.output.clone(),
-                label: mean.label.clone(),
-                transitions: mean.transitions.clone(),
-                loads: mean.loads.clone(),
-                points,
-                mean,
-            });
-        }
-        let seconds = cell_started.elapsed().as_secs_f64();
-        let threads = rayon::current_num_threads();
-
-        // the large set at every reference point, its first seeds those that ngspice ran
-        let begun = Instant::now();
-        let seeds: Vec<u64> = (1..=LARGE_SEEDS).collect();
-        let draws = record_draws(setup, cell, &seeds)?;
-        for (k, seed) in mc.draws.seeds.iter().enumerate() {
-            if draws.seeds.get(k) != Some(seed) || draws.draws.get(k) != mc.draws.draws.get(k) || draws.typical != mc.draws.typical {
-                return Err(format!("{} seed {seed}: the large set's draw differs from the Monte Carlo run's", cell.name));
-            }
-        }
-        let draws_seconds = begun.elapsed().as_secs_f64();
-        let begun = Instant::now();
-        let mut large = Vec::new();
-        for (k, point) in mc.points.iter().enumerate() {
-            let a = cell.arcs.iter().position(|s| s.label() == point.label).ok_or(format!("{}: no arc {}", cell.name, point.label))?;
-            let table = &char.arcs[a];
-            let stimulus = Stimulus::new(setup, point.transition, point.load, window(setup, table, point.transition, point.load)).widened(WINDOW_FACTOR);
-            let levels = seed_levels(setup, &tables, cell, &cell.arcs[a], &draws)?;
-            let (samples, count) = sample_point(setup, &tables, cell, &cell.arcs[a], &stimulus, &draws, &levels)?;
-            let [rise, fall] = fit_large(setup, point, k, &samples, &mc.samples).map_err(|e| format!("{} {}: {e}", cell.name, point.label))?;
-            for (edge, fit) in [("rise", &rise), ("fall", &fall)] {
-                println!(
-                    "stats {corner} {} {:<8} {edge}: shifted IG on {} solver draws (failed {}), average {} against its own samples, {}; against the {} ngspice samples {}",
-                    cell.name,
-                    point.label,
-                    fit.n,
-                    fit.failures.text(),
-                    fit.own.shifted.average_text(),
-                    if fit.passed { "pass" } else { "MISS" },
-                    mc.samples.len(),
-                    fit.against_ngspice.shifted.average_text(),
-                );
-            }
-            large.push(LargeSet { label: point.label.clone(), transition: point.transition, load: point.load, transients: count, rise, fall });
-        }
-        let large_seconds = begun.elapsed().as_secs_f64();
-        println!("stats {corner} {}: {LARGE_SEEDS} draws recorded in {draws_seconds:.0} s and replayed in {large_seconds:.0} s", cell.name);
-
+        let grid = grid_of(&context, &tables, cell, &char, &mc.draws)?;
+        let large = large_of(&context, &tables, cell, &char, &mc)?;
         let result = CellStats {
             cell: cell.name.clone(),
             engine: "solver".into(),
             seeds: mc.draws.seeds.clone(),
-            transients,
-            seconds,
-            threads,
-            arcs,
-            large,
-            draws_seconds,
-            large_seconds,
+            transients: grid.transients,
+            seconds: grid.seconds,
+            threads: grid.threads,
+            arcs: grid.arcs,
+            large: large.large,
+            draws_seconds: large.draws_seconds,
+            large_seconds: large.large_seconds,
         };
         save(&context.file("stats", &cell.name), &result)?;
-        println!(
-            "stats {corner} {}: {transients} solver transients in {seconds:.0} s on {} threads, {:.1} ms each on one thread",
-            cell.name,
-            rayon::current_num_threads(),
-            1e3 * seconds * rayon::current_num_threads() as f64 / transients.max(1) as f64
-        );
     }
     println!("stats {corner}: done in {:.0} s", started.elapsed().as_secs_f64());
     Ok(())
+}
+
+/// One cell's grid statistics over one seed list and their cost.
+pub struct GridRun {
+    pub arcs:       Vec<ArcStats>,
+    pub transients: usize,
+    pub seconds:    f64,
+    pub threads:    usize,
+}
+
+/// Statistics at every point of every arc of `cell` from the recorded `draws`, the nominal
+/// axes of `char` refined by the midpoint rule on the solver's mean surface.
+pub fn grid_of(context: &Context, tables: &TableSet, cell: &Cell, char: &CellChar, draws: &RecordedDraws) -> Result<GridRun, String> {
+    let setup = &context.setup;
+    let corner = context.corner_name();
+    let cell_started = Instant::now();
+    let starts: Vec<(Vec<f64>, Vec<f64>)> = char.arcs.iter().map(|t| (t.transitions.clone(), t.loads.clone())).collect();
+    let levels: Vec<Vec<[f64; 2]>> = cell.arcs.iter().map(|arc| seed_levels(setup, tables, cell, arc, draws)).collect::<Result<_, _>>()?;
+    let mut known: BTreeMap<(usize, u64, u64), PointStats> = BTreeMap::new();
+    let mut transients = 0;
+
+    // every round's points of all arcs in parallel
+    let mut evaluate = |requests: &[(usize, f64, f64)]| -> Result<Vec<(EdgePair, f64)>, String> {
+        let done: Vec<(PointStats, usize)> = requests
+            .par_iter()
+            .map(|&(a, t, c)| {
+                let table = &char.arcs[a];
+                point_stats(setup, tables, cell, &cell.arcs[a], t, c, window(setup, table, t, c), draws, &levels[a])
+            })
+            .collect::<Result<_, _>>()?;
+        let mut out = Vec::with_capacity(done.len());
+        for (&(a, t, c), (point, count)) in requests.iter().zip(done) {
+            transients += count;
+            out.push((means(&point), point.window));
+            known.insert((a, t.to_bits(), c.to_bits()), point);
+        }
+        Ok(out)
+    };
+    let refined = refine_cell(&setup.corner.name, cell, &starts, &mut evaluate)?;
+
+    let mut arcs = Vec::new();
+    for (a, mean) in refined.into_iter().enumerate() {
+        let points: Vec<Vec<PointStats>> = mean
+            .transitions
+            .iter()
+            .map(|t| mean.loads.iter().map(|c| known[&(a, t.to_bits(), c.to_bits())].clone()).collect())
+            .collect();
+        let censored: usize = points.iter().flatten().map(|p| p.rise.slow + p.fall.slow).sum();
+        let failed: usize = points.iter().flatten().map(|p| p.rise.failed + p.fall.failed).sum();
+        let averages: Vec<f64> = points.iter().flatten().flat_map(|p| [p.rise.average(), p.fall.average()]).collect();
+        let worst = stats::worst_index(&averages).map_or(f64::NAN, |k| averages[k]);
+        println!(
+            "stats {corner} {} {:<8} mean grid {}x{} after {} rounds, worst midpoint {:.2}% {}, {} misses, {censored} slow and {failed} failed edges, worst shifted IG average deviation {worst:.4}",
+            cell.name,
+            mean.label,
+            mean.transitions.len(),
+            mean.loads.len(),
+            mean.rounds,
+            100.0 * mean.worst.error,
+            mean.worst.quantity,
+            mean.misses.len(),
+        );
+        arcs.push(ArcStats {
+            output: mean.output.clone(),
+            label: mean.label.clone(),
+            transitions: mean.transitions.clone(),
+            loads: mean.loads.clone(),
+            points,
+            mean,
+        });
+    }
+    let seconds = cell_started.elapsed().as_secs_f64();
+    let threads = rayon::current_num_threads();
+    println!(
+        "stats {corner} {}: {transients} solver transients in {seconds:.0} s on {threads} threads, {:.1} ms each on one thread",
+        cell.name,
+        1e3 * seconds * threads as f64 / transients.max(1) as f64
+    );
+    Ok(GridRun { arcs, transients, seconds, threads })
+}
+
+/// One cell's large set at every reference point and its cost.
+pub struct LargeRun {
+    pub large:         Vec<LargeSet>,
+    pub draws_seconds: f64,
+    pub large_seconds: f64,
+}
+
+/// The large set at every reference point of `mc`, its first seeds those that ngspice ran.
+pub fn large_of(context: &Context, tables: &TableSet, cell: &Cell, char: &CellChar, mc: &McCell) -> Result<LargeRun, String> {
+    let setup = &context.setup;
+    let corner = context.corner_name();
+    let begun = Instant::now();
+    let seeds: Vec<u64> = (1..=LARGE_SEEDS).collect();
+    let draws = record_draws(setup, cell, &seeds)?;
+    for (k, seed) in mc.draws.seeds.iter().enumerate() {
+        if draws.seeds.get(k) != Some(seed) || draws.draws.get(k) != mc.draws.draws.get(k) || draws.typical != mc.draws.typical {
+            return Err(format!("{} seed {seed}: the large set's draw differs from the Monte Carlo run's", cell.name));
+        }
+    }
+    let draws_seconds = begun.elapsed().as_secs_f64();
+    let begun = Instant::now();
+    let mut large = Vec::new();
+    for (k, point) in mc.points.iter().enumerate() {
+        let a = cell.arcs.iter().position(|s| s.label() == point.label).ok_or(format!("{}: no arc {}", cell.name, point.label))?;
+        let table = &char.arcs[a];
+        let stimulus = Stimulus::new(setup, point.transition, point.load, window(setup, table, point.transition, point.load)).widened(WINDOW_FACTOR);
+        let levels = seed_levels(setup, tables, cell, &cell.arcs[a], &draws)?;
+        let (samples, count) = sample_point(setup, tables, cell, &cell.arcs[a], &stimulus, &draws, &levels)?;
+        let [rise, fall] = fit_large(setup, point, k, &samples, &mc.samples).map_err(|e| format!("{} {}: {e}", cell.name, point.label))?;
+        for (edge, fit) in [("rise", &rise), ("fall", &fall)] {
+            println!(
+                "stats {corner} {} {:<8} {edge}: shifted IG on {} solver draws (failed {}), average {} against its own samples, {}; against the {} ngspice samples {}",
+                cell.name,
+                point.label,
+                fit.n,
+                fit.failures.text(),
+                fit.own.shifted.average_text(),
+                if fit.passed { "pass" } else { "MISS" },
+                mc.samples.len(),
+                fit.against_ngspice.shifted.average_text(),
+            );
+        }
+        large.push(LargeSet { label: point.label.clone(), transition: point.transition, load: point.load, transients: count, rise, fall });
+    }
+    let large_seconds = begun.elapsed().as_secs_f64();
+    println!("stats {corner} {}: {LARGE_SEEDS} draws recorded in {draws_seconds:.0} s and replayed in {large_seconds:.0} s", cell.name);
+    Ok(LargeRun { large, draws_seconds, large_seconds })
 }
 
 // ---------------------------------------------------------------------------

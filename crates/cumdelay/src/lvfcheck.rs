@@ -4,7 +4,7 @@
 
 use crate::context::{load, save, Context};
 use crate::gridstats::{CellStats, EdgeStats, PointStats, QUANTILE};
-use crate::mc::{McCell, RefPoint};
+use crate::mc::{McPoints, RefPoint};
 use crate::pending::{arc_key, lvf_key, present_key, read_keys};
 use liberty::Group;
 use serde::{Deserialize, Serialize};
@@ -367,7 +367,7 @@ pub fn check_library(context: &Context, library: &Path, script: &Path) -> Result
             });
             continue;
         }
-        let mc: McCell = load(&context.file("mc", &cell.name), "mc")?;
+        let mc: McPoints = load(&crate::mc::points_file(context, &cell.name), "mc")?;
         // a cell the grid statistics have not reached carries no LVF, so it needs none
         let stats_path = context.file("stats", &cell.name);
         let stats: Option<CellStats> = if stats_path.exists() { Some(load(&stats_path, "stats")?) } else { None };

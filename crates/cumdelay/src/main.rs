@@ -19,6 +19,7 @@ mod paths;
 mod pending;
 mod plot;
 mod proof;
+mod release;
 mod report;
 mod speed;
 mod tables;
@@ -88,6 +89,29 @@ enum Command {
     Chain(ChainCli),
     /// Each chain timed as a path in OpenSTA against ngspice's nominal chain, nominal and POCV
     Paths(PathsCli),
+    /// The release run in committed steps under the configuration's release_steps folder
+    Release(ReleaseCli),
+}
+
+#[derive(clap::Args, Clone)]
+pub struct ReleaseCli {
+    #[command(flatten)]
+    corner: CornerArgs,
+    /// Steps to run: nominal, reference, grid, mean (default: all, in that order)
+    #[arg(long = "step")]
+    steps: Vec<String>,
+    /// Cells to run (default: every configured cell)
+    #[arg(long = "cell")]
+    cells: Vec<String>,
+    /// Seeds 1 to N
+    #[arg(long, default_value_t = 200)]
+    samples: u64,
+    /// Print each step file's state against this build and run nothing
+    #[arg(long)]
+    status: bool,
+    /// Markdown report of the step files to write
+    #[arg(long)]
+    report: Option<PathBuf>,
 }
 
 #[derive(clap::Args, Clone)]
@@ -369,6 +393,25 @@ fn main() -> ExitCode {
                 report:         args.report.as_deref(),
             },
         ),
+        Command::Release(args) => args
+            .steps
+            .iter()
+            .map(|s| release::Step::parse(s))
+            .collect::<Result<Vec<_>, _>>()
+            .and_then(|steps| {
+                release::run(
+                    &cli.config,
+                    &cli.build,
+                    &release::ReleaseArgs {
+                        corner:  &args.corner.corner,
+                        steps:   &steps,
+                        cells:   &args.cells,
+                        samples: args.samples,
+                        status:  args.status,
+                        report:  args.report.as_deref(),
+                    },
+                )
+            }),
         Command::Paths(args) => paths::run(
             &cli.config,
             &cli.build,

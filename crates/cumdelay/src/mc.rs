@@ -61,6 +61,21 @@ pub struct McCell {
     pub timing:   Option<McTiming>,
 }
 
+/// The reference points of one cell's Monte Carlo, its seeds and section, without the
+/// samples: what the libraries and the LVF check read.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct McPoints {
+    pub cell:    String,
+    pub section: String,
+    pub seeds:   Vec<u64>,
+    pub points:  Vec<RefPoint>,
+}
+
+/// build/mc/CORNER/CELL.points.json
+pub fn points_file(context: &Context, cell: &str) -> std::path::PathBuf {
+    context.file("mc", &format!("{cell}.points"))
+}
+
 /// Histogram edges of the paired shares of the bound; the last bin is open.
 pub const PAIR_BINS: [f64; 5] = [0.2, 0.4, 0.6, 0.8, 1.0];
 
@@ -147,7 +162,13 @@ pub fn reference_load(context: &Context) -> Result<(f64, f64), String> {
 }
 
 pub fn run(config: &Path, build: &Path, corner: &str, samples: u64) -> Result<(), String> {
-    let context = Context::new(config, build, corner)?;
+    run_in(&Context::new(config, build, corner)?, samples)
+}
+
+/// As `run`, for the context's cells.
+pub fn run_in(context: &Context, samples: u64) -> Result<(), String> {
+    let corner = context.corner_name();
+    let build = &context.build;
     let setup = &context.setup;
     let started = Instant::now();
     if !setup.corner.monte_carlo {
@@ -250,6 +271,13 @@ pub fn run(config: &Path, build: &Path, corner: &str, samples: u64) -> Result<()
             timing.draws_seconds,
             timing.replay_seconds
         );
+        let summary = McPoints {
+            cell:    cell.name.clone(),
+            section: setup.corner.mismatch.clone(),
+            seeds:   list.iter().map(|s| s.seed).collect(),
+            points:  points.clone(),
+        };
+        save(&points_file(context, &cell.name), &summary)?;
         let result = McCell {
             cell: cell.name.clone(),
             section: setup.corner.mismatch.clone(),

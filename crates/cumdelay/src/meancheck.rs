@@ -194,6 +194,11 @@ pub fn place(axis: &[f64], x: f64, what: &str) -> Result<usize, String> {
 /// Every configured arc exactly once, each with MIN_POINTS_PER_ARC points or more, every
 /// point off the grid in both axes, and a point in the last interval of each axis.
 pub fn check_points(arcs: &[CheckArc], axes: &[ArcAxes]) -> Result<(), String> {
+    check_points_of(arcs, axes, MIN_POINTS_PER_ARC)
+}
+
+/// As `check_points`, with at least `least` points per arc.
+pub fn check_points_of(arcs: &[CheckArc], axes: &[ArcAxes], least: usize) -> Result<(), String> {
     for arc in arcs {
         if !axes.iter().any(|a| a.cell == arc.cell && a.label == arc.label) {
             return Err(format!("{} {}: not an arc of a configured cell", arc.cell, arc.label));
@@ -208,8 +213,8 @@ pub fn check_points(arcs: &[CheckArc], axes: &[ArcAxes]) -> Result<(), String> {
             .iter()
             .find(|a| a.cell == axis.cell && a.label == axis.label)
             .ok_or(format!("{name}: no check points"))?;
-        if arc.points.len() < MIN_POINTS_PER_ARC {
-            return Err(format!("{name}: {} check points, fewer than {MIN_POINTS_PER_ARC}", arc.points.len()));
+        if arc.points.len() < least {
+            return Err(format!("{name}: {} check points, fewer than {least}", arc.points.len()));
         }
 
         let (mut last_transition, mut last_load) = (false, false);
@@ -285,7 +290,7 @@ fn tables(arc: &liberty::Arc) -> [&liberty::Table; 4] {
 }
 
 /// Axes of every configured arc in the mean library; the four tables must share them.
-fn library_axes(context: &Context, library: &liberty::Library) -> Result<Vec<ArcAxes>, String> {
+pub fn library_axes(context: &Context, library: &liberty::Library) -> Result<Vec<ArcAxes>, String> {
     let mut axes = Vec::new();
     for cell in &context.cells {
         for spec in &cell.arcs {
@@ -414,16 +419,28 @@ fn sample_mean(samples: &[Sample], k: usize) -> Result<EdgePair, usize> {
     })
 }
 
-/// One arc's points set up for ngspice.
-struct Plan {
-    check:   CheckArc,
-    group:   liberty::Arc,
-    windows: Vec<f64>,
+/// ngspice's sample means at one check point, with the widest window a sample needed;
+/// none where a sample did not switch, with their count.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct MeasuredPoint {
+    pub transition:   f64,
+    pub load:         f64,
+    pub window:       f64,
+    pub samples:      usize,
+    pub not_switched: usize,
+    pub mean:         Option<EdgePair>,
 }
 
-/// Runs ngspice at every point of `arcs` for every seed and compares the sample means with
-/// the library's interpolated tables.
-pub fn measure(context: &Context, library: &liberty::Library, arcs: &[CheckArc], seeds: &[u64]) -> Result<Vec<ArcCheck>, String> {
+/// The measured points of one arc.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct MeasuredArc {
+    pub cell:   String,
+    pub label:  String,
+    pub points: Vec<MeasuredPoint>,
+}
+
+/// Runs ngspice at every point of `arcs` for every seed and takes the sample means.
+pub fn sample_means(context: &Context, arcs: &[CheckArc], seeds: &[u64]) -> Result<Vec<MeasuredArc>, String> {
     let setup = &context.setup;
 
     // windows and arc points, cell by cell
@@ -438,7 +455,6 @@ pub fn measure(context: &Context, library: &liberty::Library, arcs: &[CheckArc],
         for check in own {
             let name = format!("{} {}", cell.name, check.label);
             let spec = cell.arcs.iter().find(|a| a.label() == check.label).ok_or(format!("{name}: not an arc of the cell"))?;
-            let group = library_arc(library, &cell.full, spec)?.clone();
             let mut windows = Vec::new();
             for &[t, c] in &check.points {
                 // the corner's first window at the point, widened as the reference-point
@@ -448,7 +464,7 @@ pub fn measure(context: &Context, library: &liberty::Library, arcs: &[CheckArc],
                 windows.push(stimulus.window);
                 points.push(ArcPoint { arc: spec.clone(), stimulus });
             }
-            plans.push(Plan { check: check.clone(), group, windows });
+            plans.push((check.clone(), windows));
         }
         cells.push((cell, plans, points));
     }
@@ -456,41 +472,78 @@ pub fn measure(context: &Context, library: &liberty::Library, arcs: &[CheckArc],
     let sampled: Vec<Result<Vec<Sample>, String>> =
         cells.par_iter().map(|(cell, _, points)| run_samples(setup, cell, points, seeds)).collect();
 
-    let mut checks = Vec::new();
+    let mut measured = Vec::new();
     for ((_, plans, _), samples) in cells.into_iter().zip(sampled) {
         let samples = samples?;
         let mut k = 0;
-        for plan in plans {
+        for (check, windows) in plans {
             let mut points = Vec::new();
-            for (&[t, c], &first) in plan.check.points.iter().zip(&plan.windows) {
+            for (&[t, c], &first) in check.points.iter().zip(&windows) {
                 let window = samples.iter().map(|s| s.arcs[k].window).fold(first, f64::max);
-                let mut point =
-                    PointCheck { transition: t, load: c, window, samples: samples.len(), not_switched: 0, quantities: Vec::new() };
-                match sample_mean(&samples, k) {
-                    Err(missing) => point.not_switched = missing,
-                    Ok(mean) => {
-                        for (q, table) in tables(&plan.group).into_iter().enumerate() {
-                            let interpolated = bilinear(&table.index_1, &table.index_2, &table.values, t, c)
-                                .map_err(|e| format!("{} {} {}: {e}", plan.check.cell, plan.check.label, QUANTITIES[q]))?;
-                            let ngspice = quantity(&mean, q);
-                            point.quantities.push(QuantityCheck {
-                                quantity: QUANTITIES[q].to_string(),
-                                library:  interpolated,
-                                ngspice,
-                                share:    mean_share(interpolated, ngspice),
-                            });
-                        }
-                    }
-                }
-                points.push(point);
+                let (mean, not_switched) = match sample_mean(&samples, k) {
+                    Ok(mean) => (Some(mean), 0),
+                    Err(missing) => (None, missing),
+                };
+                points.push(MeasuredPoint { transition: t, load: c, window, samples: samples.len(), not_switched, mean });
                 k += 1;
             }
-            let mut arc = ArcCheck { cell: plan.check.cell, label: plan.check.label, passed: false, points };
-            arc.judge();
-            checks.push(arc);
+            measured.push(MeasuredArc { cell: check.cell, label: check.label, points });
         }
     }
+    Ok(measured)
+}
+
+/// The library's interpolated tables against ngspice's means at every measured point.
+pub fn compare(context: &Context, library: &liberty::Library, measured: &[MeasuredArc]) -> Result<Vec<ArcCheck>, String> {
+    let mut checks = Vec::new();
+    for arc in measured {
+        let cell = context.cells.iter().find(|c| c.name == arc.cell).ok_or(format!("{}: not a configured cell", arc.cell))?;
+        let spec = cell.arcs.iter().find(|a| a.label() == arc.label).ok_or(format!("{} {}: not an arc of the cell", arc.cell, arc.label))?;
+        let group = library_arc(library, &cell.full, spec)?;
+        let mut points = Vec::new();
+        for m in &arc.points {
+            let mut point = PointCheck {
+                transition:   m.transition,
+                load:         m.load,
+                window:       m.window,
+                samples:      m.samples,
+                not_switched: m.not_switched,
+                quantities:   Vec::new(),
+            };
+            if let Some(mean) = &m.mean {
+                for (q, table) in tables(group).into_iter().enumerate() {
+                    let interpolated = bilinear(&table.index_1, &table.index_2, &table.values, m.transition, m.load)
+                        .map_err(|e| format!("{} {} {}: {e}", arc.cell, arc.label, QUANTITIES[q]))?;
+                    let ngspice = quantity(mean, q);
+                    point.quantities.push(QuantityCheck {
+                        quantity: QUANTITIES[q].to_string(),
+                        library:  interpolated,
+                        ngspice,
+                        share:    mean_share(interpolated, ngspice),
+                    });
+                }
+            }
+            points.push(point);
+        }
+        let mut check = ArcCheck { cell: arc.cell.clone(), label: arc.label.clone(), passed: false, points };
+        check.judge();
+        checks.push(check);
+    }
     Ok(checks)
+}
+
+/// Runs ngspice at every point of `arcs` for every seed and compares the sample means with
+/// the library's interpolated tables.
+pub fn measure(context: &Context, library: &liberty::Library, arcs: &[CheckArc], seeds: &[u64]) -> Result<Vec<ArcCheck>, String> {
+    // every arc's timing group is found before any simulation
+    for arc in arcs {
+        if let Some(cell) = context.cells.iter().find(|c| c.name == arc.cell) {
+            if let Some(spec) = cell.arcs.iter().find(|a| a.label() == arc.label) {
+                library_arc(library, &cell.full, spec)?;
+            }
+        }
+    }
+    compare(context, library, &sample_means(context, arcs, seeds)?)
 }
 
 // ---------------------------------------------------------------------------

@@ -301,6 +301,8 @@ pub struct PathResult {
     pub edges:       Vec<PathEdge>,
     pub statistical: Vec<Statistical>,
     pub lvf:         bool,
+    /// Why no POCV arrivals are printed beside the chain Monte Carlo.
+    pub no_statistics: Option<String>,
 }
 
 pub fn run(config: &Path, build: &Path, args: &PathArgs) -> Result<(), String> {
@@ -324,6 +326,7 @@ pub fn run(config: &Path, build: &Path, args: &PathArgs) -> Result<(), String> {
             edges:       Vec::new(),
             statistical: Vec::new(),
             lvf:         false,
+            no_statistics: None,
         };
         if !missing.is_empty() {
             let why = format!("{} holds no {}", library.display(), missing.join(", "));
@@ -348,14 +351,20 @@ pub fn run(config: &Path, build: &Path, args: &PathArgs) -> Result<(), String> {
         }
 
         result.lvf = path_has_lvf(&group, &chain, &spec.pin, &spec.output);
-        if result.lvf {
+        let run_file = context.file("chain", &chain.name);
+        if result.lvf && !run_file.exists() {
+            // the POCV arrivals are printed beside the chain Monte Carlo, which this build lacks
+            result.no_statistics = Some(format!("no chain Monte Carlo in {} (cumdelay chain)", run_file.display()));
+        } else if result.lvf {
             let pocv = sta_arrivals(&chain, &library, &script, &folder.join("pocv"), transition, true)?;
-            let run: ChainRun = load(&context.file("chain", &chain.name), "chain")?;
+            let run: ChainRun = load(&run_file, "chain")?;
             let ramp = setup.ramp(run.transition);
             for (k, input_rises) in [true, false].into_iter().enumerate() {
                 let study = study_edge(&run.solver, &run.samples, &run.first_rises, input_rises, ramp, setup.thresholds.delay * ramp)?;
                 result.statistical.push(statistical(&run, &study, pocv[k], result.edges[k].sta)?);
             }
+        } else {
+            result.no_statistics = Some("the library has no LVF tables for the chain's cell".to_string());
         }
         results.push(result);
     }
@@ -451,11 +460,12 @@ fn report_text(context: &Context, args: &PathArgs, library: &Path, results: &[Pa
 
     let _ = writeln!(w, "\n## 2. Statistical paths\n");
     let timed: Vec<&PathResult> = results.iter().filter(|r| !r.statistical.is_empty()).collect();
+    for r in results.iter().filter(|r| r.untimed.is_none()) {
+        if let Some(why) = &r.no_statistics {
+            let _ = writeln!(w, "{}: not run, {why}.\n", r.chain);
+        }
+    }
     if timed.is_empty() {
-        let _ = writeln!(
-            w,
-            "Not run: no timed path at this corner has LVF tables in its library, so OpenSTA's POCV mode has no sigma to read."
-        );
         return Ok(w);
     }
     let _ = writeln!(

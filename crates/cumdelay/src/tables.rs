@@ -354,6 +354,19 @@ pub fn table_set(config: &Config, build: &Path, corner: &charz::Corner, cells: &
     table_set_of(config, build, corner, device_sizes(config, cells)?)
 }
 
+/// The keys of the tables of `sizes` at the corner, which name their files, without sweeping.
+pub fn table_keys(config: &Config, build: &Path, corner: &charz::Corner, sizes: Vec<DeviceSize>) -> Result<Vec<String>, String> {
+    let runner = Runner::new(build.join("run"), build.join("cache"));
+    let store = Store::new(&config.models()?, Path::new("decks"), runner, &build.join("cache").join("tables"));
+    sizes
+        .into_iter()
+        .map(|device| {
+            let spec = TableSpec { device, temp: corner.temp, section: corner.section.clone(), range: Range::for_supply(corner.vdd) };
+            store.key(&spec).map_err(|e| e.to_string())
+        })
+        .collect()
+}
+
 /// The tables of `sizes` at the corner, swept where the store lacks them.
 pub fn table_set_of(config: &Config, build: &Path, corner: &charz::Corner, sizes: Vec<DeviceSize>) -> Result<solver::TableSet, String> {
     let runner = Runner::new(build.join("run"), build.join("cache"));

@@ -63,6 +63,12 @@ impl Store {
         self.folder.join(format!("{key}.seconds"))
     }
 
+    /// The key that names the table file of `spec`, from its sweep deck and the assembly's
+    /// version, without sweeping it.
+    pub fn key(&self, spec: &TableSpec) -> Result<String, Error> {
+        Ok(deck_key(&format!("{ASSEMBLY}\n{}", self.sweep_deck(spec)?)))
+    }
+
     /// The table of `spec`: read from its file, or swept in ngspice and written first.
     pub fn table(&self, spec: &TableSpec) -> Result<Built, Error> {
         let deck = self.sweep_deck(spec)?;

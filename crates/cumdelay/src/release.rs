@@ -1,0 +1,1717 @@
+// ---------------------------------------------------------------------------
+// release.rs : the release run in committed steps, and its libraries assembled from them
+// ---------------------------------------------------------------------------
+//
+// Each step of a cell writes lib/release/CORNER/STEP_CELL.json under a temporary name and
+// renames it when complete. The file carries a key that hashes everything the step read, so
+// a step whose file carries the key the current build computes is not run again, and a file
+// with another key is refused. `cumdelay lib` on a configuration that names a steps folder
+// assembles the libraries from these files alone.
+
+use crate::char::{CellChar, OutputChar};
+use charz::leakage::LeakageState;
+use charz::pincap::PinCap;
+use crate::context::{load, save, Context};
+use crate::fit::{edge_samples, four_fits, EdgeFit, FourFits, Shifted};
+use charz::montecarlo::Sample;
+use crate::gridstats::{grid_of, large_of, ArcStats, CellStats, EdgeStats, FamilyFigures, LargeSet, PointFigures, PointStats, LOW_TAIL};
+use crate::mc::{pair_histogram, McCell, McPoints, RefPoint};
+use crate::meancheck::{sample_means, CheckArc, MeasuredArc};
+use crate::write::{cell_failures, seed_list_text};
+use charz::nominal::{ArcTable, Midpoint};
+use charz::transient::{Edge, EdgePair};
+use serde::{de::DeserializeOwned, Deserialize, Serialize};
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+use std::time::Instant;
+
+/// The steps folder of the release configuration.
+pub const DEFAULT_STEPS: &str = "lib/release";
+
+/// Version of the step files' layout; a file of another version is refused.
+pub const FORMAT: u32 = 1;
+
+/// The step files of one corner may hold at most this many bytes.
+pub const STEP_BYTES_LIMIT: u64 = 1_500_000;
+
+/// Significant digits kept of every number that is not a count.
+pub const SIGNIFICANT_DIGITS: usize = 6;
+
+/// The folders whose source enters every key: the crates that compute the steps.
+pub const SOURCE_DIRS: [&str; 7] = [
+    "crates/solver/src",
+    "crates/devtab/src",
+    "crates/charz/src",
+    "crates/stats/src",
+    "crates/spice/src",
+    "crates/ngspice/src",
+    "decks",
+];
+
+/// The program's own files that compute a step.
+pub const SOURCE_FILES: [&str; 7] = [
+    "crates/cumdelay/src/char.rs",
+    "crates/cumdelay/src/context.rs",
+    "crates/cumdelay/src/fit.rs",
+    "crates/cumdelay/src/gridstats.rs",
+    "crates/cumdelay/src/mc.rs",
+    "crates/cumdelay/src/meancheck.rs",
+    "crates/cumdelay/src/tables.rs",
+];
+
+// ---------------------------------------------------------------------------
+// Steps
+// ---------------------------------------------------------------------------
+
+/// The steps in the order they run.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Step {
+    /// The nominal tables, pin capacitance and leakage from ngspice.
+    Nominal,
+    /// The reference point of every arc on both engines, the fits and the large set.
+    Reference,
+    /// The grid statistics on the solver.
+    Grid,
+    /// ngspice's means at the mean check's points.
+    Mean,
+}
+
+pub const STEPS: [Step; 4] = [Step::Nominal, Step::Reference, Step::Grid, Step::Mean];
+
+impl Step {
+    pub fn name(self) -> &'static str {
+        match self {
+            Step::Nominal => "nominal",
+            Step::Reference => "reference",
+            Step::Grid => "grid",
+            Step::Mean => "mean",
+        }
+    }
+
+    pub fn parse(text: &str) -> Result<Step, String> {
+        STEPS.into_iter().find(|s| s.name() == text).ok_or(format!("no release step {text}; the steps are nominal, reference, grid and mean"))
+    }
+}
+
+/// lib/release/CORNER/STEP_CELL.json under the configuration's steps folder.
+pub fn step_path(folder: &Path, corner: &str, step: Step, cell: &str) -> PathBuf {
+    folder.join(corner).join(format!("{}_{cell}.json", step.name()))
+}
+
+/// Key of a committed step that no longer matches the build, or that is missing where a
+/// later step needs it.
+pub fn stale_key(corner: &str, step: Step, cell: &str) -> String {
+    format!("cumdelay:release_steps:{corner}/{}_{cell}", step.name())
+}
+
+// ---------------------------------------------------------------------------
+// Step files
+// ---------------------------------------------------------------------------
+
+/// One step's file: what it is, its key, its cost and its results.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct StepFile<B> {
+    pub format:       u32,
+    pub step:         String,
+    pub cell:         String,
+    pub corner:       String,
+    pub seeds:        String,
+    pub key:          String,
+    pub command:      String,
+    pub wall_seconds: f64,
+    pub threads:      usize,
+    pub body:         B,
+}
+
+/// Every number that is not a whole count rounded to SIGNIFICANT_DIGITS.
+pub fn round_numbers(value: &mut serde_json::Value) {
+    match value {
+        serde_json::Value::Number(n) if n.is_f64() => {
+            let x = n.as_f64().expect("a float");
+            let rounded: f64 = format!("{:.*e}", SIGNIFICANT_DIGITS - 1, x).parse().expect("a formatted float");
+            if let Some(number) = serde_json::Number::from_f64(rounded) {
+                *n = number;
+            }
+        }
+        serde_json::Value::Array(items) => items.iter_mut().for_each(round_numbers),
+        serde_json::Value::Object(map) => map.values_mut().for_each(round_numbers),
+        _ => {}
+    }
+}
+
+/// Writes a step file under a temporary name and renames it, so that a half-written file
+/// is never read as complete.
+pub fn write_step<B: Serialize>(path: &Path, file: &StepFile<B>) -> Result<(), String> {
+    let mut value = serde_json::to_value(file).map_err(|e| format!("{}: {e}", path.display()))?;
+    round_numbers(&mut value);
+    let text = serde_json::to_string(&value).map_err(|e| format!("{}: {e}", path.display()))? + "\n";
+    let folder = path.parent().ok_or(format!("{}: no folder", path.display()))?;
+    std::fs::create_dir_all(folder).map_err(|e| format!("{}: {e}", folder.display()))?;
+    let temporary = path.with_extension("json.part");
+    std::fs::write(&temporary, text).map_err(|e| format!("{}: {e}", temporary.display()))?;
+    std::fs::rename(&temporary, path).map_err(|e| format!("{}: {e}", path.display()))
+}
+
+/// Reads a step file: none where it is absent; a garbled file, one of another layout or
+/// one that names another step, cell or corner fails by name.
+pub fn read_step<B: DeserializeOwned>(path: &Path, step: Step, cell: &str, corner: &str) -> Result<Option<StepFile<B>>, String> {
+    let text = match std::fs::read_to_string(path) {
+        Ok(text) => text,
+        Err(e) if e.kind() == std::io::ErrorKind::NotFound => return Ok(None),
+        Err(e) => return Err(format!("{}: {e}", path.display())),
+    };
+    let file: StepFile<B> = serde_json::from_str(&text).map_err(|e| format!("{}: garbled step file: {e}", path.display()))?;
+    if file.format != FORMAT {
+        return Err(format!("{}: layout {} where this build reads {FORMAT}", path.display(), file.format));
+    }
+    if file.step != step.name() || file.cell != cell || file.corner != corner {
+        return Err(format!(
+            "{}: holds step {} of {} at {}, not {} of {cell} at {corner}",
+            path.display(),
+            file.step,
+            file.cell,
+            file.corner,
+            step.name()
+        ));
+    }
+    if file.key.len() != 64 || !file.key.bytes().all(|b| b.is_ascii_hexdigit()) {
+        return Err(format!("{}: garbled key '{}'", path.display(), file.key));
+    }
+    Ok(Some(file))
+}
+
+/// Bytes of the step files of a corner; more than STEP_BYTES_LIMIT fails.
+pub fn corner_bytes(folder: &Path) -> Result<u64, String> {
+    let mut total = 0;
+    let entries = match std::fs::read_dir(folder) {
+        Ok(entries) => entries,
+        Err(e) if e.kind() == std::io::ErrorKind::NotFound => return Ok(0),
+        Err(e) => return Err(format!("{}: {e}", folder.display())),
+    };
+    for entry in entries {
+        let entry = entry.map_err(|e| e.to_string())?;
+        total += entry.metadata().map_err(|e| e.to_string())?.len();
+    }
+    if total > STEP_BYTES_LIMIT {
+        return Err(format!("the step files of {} hold {total} bytes, more than {STEP_BYTES_LIMIT}", folder.display()));
+    }
+    Ok(total)
+}
+
+// ---------------------------------------------------------------------------
+// Keys
+// ---------------------------------------------------------------------------
+
+/// Everything a step read, as its key hashes it.
+#[derive(Debug, Clone, PartialEq, Default)]
+pub struct KeyParts {
+    pub step:     String,
+    /// The cell's settings and netlist, the corner's settings and the kit's paths.
+    pub settings: String,
+    pub seeds:    String,
+    /// Keys of the step files this step read.
+    pub needs:    Vec<String>,
+    /// Keys of the device tables it read.
+    pub tables:   Vec<String>,
+    /// Keys of the draw records it read.
+    pub draws:    Vec<String>,
+    /// Other inputs the step read, by name and digest.
+    pub inputs:   Vec<(String, String)>,
+    /// Each source file by path and digest.
+    pub sources:  Vec<(String, String)>,
+}
+
+/// SHA-256 of text, as the ngspice cache keys decks.
+fn digest(text: &str) -> String {
+    ngspice::cache::deck_key(text)
+}
+
+/// The key of a step: a digest of every part, each named.
+pub fn step_key(parts: &KeyParts) -> String {
+    let mut text = format!("cumdelay release step, layout {FORMAT}\nstep {}\nsettings {}\nseeds {}\n", parts.step, parts.settings, parts.seeds);
+    for need in &parts.needs {
+        let _ = writeln!(text, "needs {need}");
+    }
+    for table in &parts.tables {
+        let _ = writeln!(text, "table {table}");
+    }
+    for draws in &parts.draws {
+        let _ = writeln!(text, "draws {draws}");
+    }
+    for (name, value) in &parts.inputs {
+        let _ = writeln!(text, "input {name} {value}");
+    }
+    for (path, value) in &parts.sources {
+        let _ = writeln!(text, "source {path} {value}");
+    }
+    digest(&text)
+}
+
+/// Digest of every file under SOURCE_DIRS and of SOURCE_FILES, below `root`, sorted by path;
+/// a missing folder or file fails.
+pub fn source_digests(root: &Path) -> Result<Vec<(String, String)>, String> {
+    fn walk(dir: &Path, found: &mut Vec<PathBuf>) -> Result<(), String> {
+        for entry in std::fs::read_dir(dir).map_err(|e| format!("{}: {e}", dir.display()))? {
+            let path = entry.map_err(|e| e.to_string())?.path();
+            if path.is_dir() {
+                walk(&path, found)?;
+            } else {
+                found.push(path);
+            }
+        }
+        Ok(())
+    }
+    let mut files = Vec::new();
+    for dir in SOURCE_DIRS {
+        walk(&root.join(dir), &mut files)?;
+    }
+    for file in SOURCE_FILES {
+        let path = root.join(file);
+        if !path.is_file() {
+            return Err(format!("{}: a source of the release steps is missing", path.display()));
+        }
+        files.push(path);
+    }
+    let mut digests = Vec::new();
+    for path in files {
+        let text = std::fs::read_to_string(&path).map_err(|e| format!("{}: {e}", path.display()))?;
+        let name = path.strip_prefix(root).unwrap_or(&path).to_string_lossy().replace('\\', "/");
+        digests.push((name, digest(&text)));
+    }
+    digests.sort();
+    Ok(digests)
+}
+
+/// The settings of a cell at a corner that every step of it reads.
+fn settings(context: &Context, cell: &charz::Cell) -> String {
+    let s = &context.setup;
+    format!(
+        "cell {} {}; ports {:?}; devices {:?}; corner {:?}; thresholds {:?}; models {}; netlist {}",
+        cell.name,
+        cell.full,
+        cell.subckt.ports,
+        cell.subckt.devices,
+        s.corner,
+        s.thresholds,
+        s.models.display(),
+        s.netlist.display()
+    )
+}
+
+// ---------------------------------------------------------------------------
+// Bodies
+// ---------------------------------------------------------------------------
+
+/// One arc's nominal tables: each point's rise delay, rise slew, fall delay and fall slew.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct NominalArc {
+    pub output:      String,
+    pub pin:         String,
+    pub label:       String,
+    pub when:        Option<String>,
+    pub sdf_cond:    Option<String>,
+    pub sense:       String,
+    pub transitions: Vec<f64>,
+    pub loads:       Vec<f64>,
+    pub values:      Vec<Vec<[f64; 4]>>,
+    pub windows:     Vec<Vec<f64>>,
+    pub rounds:      usize,
+    pub midpoints:   usize,
+    pub worst:       Midpoint,
+    pub misses:      Vec<Midpoint>,
+}
+
+fn pair_of(v: &[f64; 4]) -> EdgePair {
+    EdgePair { rise: Edge { delay: v[0], slew: v[1] }, fall: Edge { delay: v[2], slew: v[3] } }
+}
+
+fn values_of(p: &EdgePair) -> [f64; 4] {
+    [p.rise.delay, p.rise.slew, p.fall.delay, p.fall.slew]
+}
+
+impl NominalArc {
+    fn of(arc: &ArcTable) -> NominalArc {
+        NominalArc {
+            output:      arc.output.clone(),
+            pin:         arc.pin.clone(),
+            label:       arc.label.clone(),
+            when:        arc.when.clone(),
+            sdf_cond:    arc.sdf_cond.clone(),
+            sense:       arc.sense.clone(),
+            transitions: arc.transitions.clone(),
+            loads:       arc.loads.clone(),
+            values:      arc.values.iter().map(|row| row.iter().map(values_of).collect()).collect(),
+            windows:     arc.windows.clone(),
+            rounds:      arc.rounds,
+            midpoints:   arc.midpoints,
+            worst:       arc.worst.clone(),
+            misses:      arc.misses.clone(),
+        }
+    }
+
+    fn table(&self) -> ArcTable {
+        ArcTable {
+            output:      self.output.clone(),
+            pin:         self.pin.clone(),
+            label:       self.label.clone(),
+            when:        self.when.clone(),
+            sdf_cond:    self.sdf_cond.clone(),
+            sense:       self.sense.clone(),
+            transitions: self.transitions.clone(),
+            loads:       self.loads.clone(),
+            values:      self.values.iter().map(|row| row.iter().map(pair_of).collect()).collect(),
+            windows:     self.windows.clone(),
+            rounds:      self.rounds,
+            midpoints:   self.midpoints,
+            worst:       self.worst.clone(),
+            misses:      self.misses.clone(),
+        }
+    }
+}
+
+/// The nominal step of one cell.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct NominalBody {
+    pub full:    String,
+    pub area:    f64,
+    pub outputs: Vec<OutputChar>,
+    pub pincap:  BTreeMap<String, PinCap>,
+    pub leakage: Vec<LeakageState>,
+    pub arcs:    Vec<NominalArc>,
+}
+
+impl NominalBody {
+    pub fn of(char: &CellChar) -> NominalBody {
+        NominalBody {
+            full:    char.full.clone(),
+            area:    char.area,
+            outputs: char.outputs.clone(),
+            pincap:  char.pincap.clone(),
+            leakage: char.leakage.clone(),
+            arcs:    char.arcs.iter().map(NominalArc::of).collect(),
+        }
+    }
+
+    pub fn char(&self, cell: &str) -> CellChar {
+        CellChar {
+            cell:    cell.to_string(),
+            full:    self.full.clone(),
+            area:    self.area,
+            outputs: self.outputs.clone(),
+            pincap:  self.pincap.clone(),
+            leakage: self.leakage.clone(),
+            arcs:    self.arcs.iter().map(NominalArc::table).collect(),
+        }
+    }
+}
+
+/// The pairs of one arc's replay: the worst share of the bound, its seed and the misses.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct PairLine {
+    pub label:      String,
+    pub worst:      f64,
+    pub worst_seed: u64,
+    pub misses:     usize,
+}
+
+/// Seeds of the CI flow's fit, 1 to this count; the release run's later seeds judge it.
+pub const CI_SEEDS: u64 = 50;
+
+/// Each family fitted to ngspice's samples at seeds 1 to CI_SEEDS of one arc and output edge,
+/// judged against the release run's later seeds: the CI fit's out-of-sample figure.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct HeldOut {
+    pub label:       String,
+    pub output_edge: String,
+    pub fitted:      String,
+    pub judged:      String,
+    pub fits:        FourFits,
+}
+
+/// Fits to the samples of seeds 1 to CI_SEEDS of arc `k`, judged against the other seeds.
+pub fn held_out(setup: &charz::Setup, point: &RefPoint, k: usize, samples: &[Sample]) -> Result<Vec<HeldOut>, String> {
+    let (fitted, judged): (Vec<Sample>, Vec<Sample>) = samples.iter().cloned().partition(|s| s.seed <= CI_SEEDS);
+    if fitted.is_empty() || judged.is_empty() {
+        return Err(format!("{}: held-out figures need seeds on both sides of {CI_SEEDS}", point.label));
+    }
+    let seeds = |list: &[Sample]| seed_list_text(&list.iter().map(|s| s.seed).collect::<Vec<_>>());
+    [true, false]
+        .into_iter()
+        .map(|rise| {
+            let fits = four_fits(&edge_samples(setup, point, k, &fitted, rise), &edge_samples(setup, point, k, &judged, rise))?;
+            Ok(HeldOut {
+                label:       point.label.clone(),
+                output_edge: if rise { "rise" } else { "fall" }.to_string(),
+                fitted:      seeds(&fitted),
+                judged:      seeds(&judged),
+                fits,
+            })
+        })
+        .collect()
+}
+
+/// The held-out figures of a cell's committed reference step, or why there are none; a
+/// garbled file fails.
+pub fn committed_held_out(folder: &Path, corner: &str, cell: &str) -> Result<Result<Vec<HeldOut>, String>, String> {
+    let path = step_path(folder, corner, Step::Reference, cell);
+    Ok(match read_step::<ReferenceBody>(&path, Step::Reference, cell, corner)? {
+        None => Err(format!("{} is not committed", path.display())),
+        Some(file) if file.body.held_out.is_empty() => Err(format!("{} ran seeds {} only", path.display(), file.seeds)),
+        Some(file) => Ok(file.body.held_out),
+    })
+}
+
+/// The reference step of one cell.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct ReferenceBody {
+    pub section:       String,
+    pub seeds:         Vec<u64>,
+    pub points:        Vec<RefPoint>,
+    pub fits:          Vec<EdgeFit>,
+    /// The CI fit's out-of-sample figures, where the step ran seeds past CI_SEEDS.
+    pub held_out:      Vec<HeldOut>,
+    pub pairs:         Vec<PairLine>,
+    pub large:         Vec<LargeSet>,
+    pub ngspice_seconds: f64,
+    pub draws_seconds: f64,
+    pub replay_seconds: f64,
+    pub large_seconds: f64,
+}
+
+/// A shifted IG as its parameters: gamma, mu and lambda, or at the normal limit gamma, mu,
+/// lambda, mean and sd.
+fn shifted_values(s: &Shifted) -> Vec<f64> {
+    if s.normal_limit { vec![s.gamma, s.mu, s.lambda, s.mean, s.sd] } else { vec![s.gamma, s.mu, s.lambda] }
+}
+
+fn shifted_of(values: &[f64]) -> Result<Shifted, String> {
+    match *values {
+        [gamma, mu, lambda] => {
+            Ok(Shifted { gamma, mu, lambda, normal_limit: false, mean: gamma + mu, sd: (mu.powi(3) / lambda).sqrt() })
+        }
+        [gamma, mu, lambda, mean, sd] => Ok(Shifted { gamma, mu, lambda, normal_limit: true, mean, sd }),
+        _ => Err(format!("{values:?} is neither a shifted IG nor a normal")),
+    }
+}
+
+fn quantiles(s: &Shifted, n: usize) -> Result<(f64, f64), String> {
+    let fit = stats::ShiftedIgFit {
+        gamma:          s.gamma,
+        mu:             s.mu,
+        lambda:         s.lambda,
+        normal_limit:   s.normal_limit,
+        mean:           s.mean,
+        sd:             s.sd,
+        log_likelihood: f64::NAN,
+        n,
+    };
+    let q = |p: f64| fit.quantile(p).map_err(|e| e.to_string());
+    Ok((q(LOW_TAIL)?, q(1.0 - LOW_TAIL)?))
+}
+
+/// One output edge at one grid point: n, slow, failed, the delay's shifted IG, the shifted
+/// IG's average, largest and KS deviation, and the slew's shifted IG.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct GridEdge(pub usize, pub usize, pub usize, pub Vec<f64>, pub Vec<f64>, pub Vec<f64>);
+
+impl GridEdge {
+    fn of(e: &EdgeStats) -> GridEdge {
+        let figures = e.figures.shifted.map(|f| vec![f.average, f.pointwise_max, f.ks]).unwrap_or_default();
+        GridEdge(e.n, e.slow, e.failed, shifted_values(&e.delay), figures, shifted_values(&e.slew))
+    }
+
+    fn stats(&self) -> Result<EdgeStats, String> {
+        let GridEdge(n, slow, failed, delay, figures, slew) = self;
+        let (delay, slew) = (shifted_of(delay)?, shifted_of(slew)?);
+        let shifted = match figures[..] {
+            [] => None,
+            [average, pointwise_max, ks] => Some(PointFigures { average, pointwise_max, ks }),
+            _ => return Err(format!("{figures:?} are not three figures")),
+        };
+        let (early, late) = quantiles(&delay, *n)?;
+        let (slew_early, slew_late) = quantiles(&slew, n - slow - failed)?;
+        // without a slow or failed sample the shifted IG's mean is the sample mean
+        let complete = *slow == 0 && *failed == 0;
+        Ok(EdgeStats {
+            n:          *n,
+            slow:       *slow,
+            failed:     *failed,
+            mean_delay: complete.then_some(delay.mean),
+            mean_slew:  complete.then_some(slew.mean),
+            delay,
+            figures:    FamilyFigures { shifted, plain: None, lognormal: None, normal: None },
+            early,
+            late,
+            slew,
+            slew_early,
+            slew_late,
+        })
+    }
+}
+
+/// One grid point: its window and both output edges.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct GridPoint(pub f64, pub GridEdge, pub GridEdge);
+
+/// One arc's statistics over its refined grid, with the refinement's record.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct GridArc {
+    pub output:      String,
+    pub label:       String,
+    pub transitions: Vec<f64>,
+    pub loads:       Vec<f64>,
+    pub rounds:      usize,
+    pub midpoints:   usize,
+    pub worst:       Midpoint,
+    pub misses:      Vec<Midpoint>,
+    pub points:      Vec<Vec<GridPoint>>,
+}
+
+/// The grid step of one cell.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct GridBody {
+    pub seeds:      Vec<u64>,
+    pub transients: usize,
+    pub arcs:       Vec<GridArc>,
+}
+
+impl GridArc {
+    fn of(arc: &ArcStats) -> GridArc {
+        GridArc {
+            output:      arc.output.clone(),
+            label:       arc.label.clone(),
+            transitions: arc.transitions.clone(),
+            loads:       arc.loads.clone(),
+            rounds:      arc.mean.rounds,
+            midpoints:   arc.mean.midpoints,
+            worst:       arc.mean.worst.clone(),
+            misses:      arc.mean.misses.clone(),
+            points:      arc
+                .points
+                .iter()
+                .map(|row| row.iter().map(|p| GridPoint(p.window, GridEdge::of(&p.rise), GridEdge::of(&p.fall))).collect())
+                .collect(),
+        }
+    }
+
+    /// The arc's statistics, its mean tables the shifted IG means at every point and its
+    /// timing group's names those of the nominal arc.
+    fn stats(&self, nominal: &ArcTable) -> Result<ArcStats, String> {
+        let points: Vec<Vec<PointStats>> = self
+            .transitions
+            .iter()
+            .zip(&self.points)
+            .map(|(t, row)| {
+                if row.len() != self.loads.len() {
+                    return Err(format!("{}: a row of {} points for {} loads", self.label, row.len(), self.loads.len()));
+                }
+                self.loads
+                    .iter()
+                    .zip(row)
+                    .map(|(c, GridPoint(window, rise, fall))| {
+                        Ok(PointStats { transition: *t, load: *c, window: *window, rise: rise.stats()?, fall: fall.stats()? })
+                    })
+                    .collect()
+            })
+            .collect::<Result<_, String>>()?;
+        if points.len() != self.transitions.len() {
+            return Err(format!("{}: {} rows for {} transitions", self.label, points.len(), self.transitions.len()));
+        }
+        let mean = ArcTable {
+            output:      self.output.clone(),
+            pin:         nominal.pin.clone(),
+            label:       self.label.clone(),
+            when:        nominal.when.clone(),
+            sdf_cond:    nominal.sdf_cond.clone(),
+            sense:       nominal.sense.clone(),
+            transitions: self.transitions.clone(),
+            loads:       self.loads.clone(),
+            values:      points
+                .iter()
+                .map(|row| {
+                    row.iter()
+                        .map(|p| EdgePair {
+                            rise: Edge { delay: p.rise.delay.mean, slew: p.rise.slew.mean },
+                            fall: Edge { delay: p.fall.delay.mean, slew: p.fall.slew.mean },
+                        })
+                        .collect()
+                })
+                .collect(),
+            windows:     points.iter().map(|row| row.iter().map(|p| p.window).collect()).collect(),
+            rounds:      self.rounds,
+            midpoints:   self.midpoints,
+            worst:       self.worst.clone(),
+            misses:      self.misses.clone(),
+        };
+        Ok(ArcStats {
+            output: self.output.clone(),
+            label: self.label.clone(),
+            transitions: self.transitions.clone(),
+            loads: self.loads.clone(),
+            points,
+            mean,
+        })
+    }
+}
+
+/// The mean step of one cell: ngspice's sample means at its check points.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct MeanBody {
+    pub section: String,
+    pub seeds:   Vec<u64>,
+    pub arcs:    Vec<MeasuredArc>,
+}
+
+// ---------------------------------------------------------------------------
+// Running the steps
+// ---------------------------------------------------------------------------
+
+/// The cell whose pin capacitance sets every corner's reference load.
+const FANOUT_CELL: &str = "inv_2";
+
+/// What `cumdelay release` was asked for.
+pub struct ReleaseArgs<'a> {
+    pub corner:  &'a str,
+    /// The steps to run, every step when empty.
+    pub steps:   &'a [Step],
+    /// The cells to run, every configured cell when empty.
+    pub cells:   &'a [String],
+    pub samples: u64,
+    /// Report each step file's state and run nothing.
+    pub status:  bool,
+    /// Markdown report of the step files to write, after the steps.
+    pub report:  Option<&'a Path>,
+}
+
+/// The steps folder that the configuration names.
+pub fn steps_folder(context: &Context) -> Result<PathBuf, String> {
+    context
+        .config
+        .release_steps
+        .as_ref()
+        .map(PathBuf::from)
+        .ok_or(format!("{} names no release_steps folder", context.config_path.display()))
+}
+
+/// The mean check's points of the release run at a corner.
+pub fn release_points_path(corner: &str) -> PathBuf {
+    PathBuf::from("tests/cases/mean").join(format!("release_{corner}.toml"))
+}
+
+/// The key of `step` of `cell` as this build computes it, from the committed files of the
+/// steps it reads; a step it needs that is missing fails.
+pub fn current_key(context: &Context, folder: &Path, sources: &[(String, String)], step: Step, cell: &charz::Cell, seeds: &[u64]) -> Result<String, String> {
+    let corner = context.corner_name();
+    let setup = &context.setup;
+    let need = |step: Step, name: &str| -> Result<String, String> {
+        let path = step_path(folder, corner, step, name);
+        let file: StepFile<serde_json::Value> = read_step(&path, step, name, corner)?.ok_or(format!("needs {}, which is missing", path.display()))?;
+        Ok(file.key)
+    };
+    let sizes = crate::tables::sizes_of(std::iter::once(&cell.subckt));
+    let tables = || crate::tables::table_keys(&context.config, &context.build, &setup.corner, sizes.clone());
+    let draws = |list: &[u64]| -> Result<String, String> {
+        Ok(ngspice::cache::deck_key(&charz::draws::draws_deck(setup, cell, &setup.corner.mismatch, list)?))
+    };
+    let mut parts = KeyParts {
+        step: step.name().to_string(),
+        settings: settings(context, cell),
+        seeds: if step == Step::Nominal { "none".to_string() } else { seed_list_text(seeds) },
+        sources: sources.to_vec(),
+        ..Default::default()
+    };
+    match step {
+        Step::Nominal => {}
+        Step::Reference => {
+            parts.needs = vec![need(Step::Nominal, &cell.name)?, need(Step::Nominal, FANOUT_CELL)?];
+            parts.tables = tables()?;
+            let large: Vec<u64> = (1..=crate::gridstats::LARGE_SEEDS).collect();
+            parts.draws = vec![draws(seeds)?, draws(&large)?];
+        }
+        Step::Grid => {
+            parts.needs = vec![need(Step::Nominal, &cell.name)?, need(Step::Reference, &cell.name)?];
+            parts.tables = tables()?;
+            parts.draws = vec![draws(seeds)?];
+        }
+        Step::Mean => {
+            parts.needs = vec![need(Step::Nominal, &cell.name)?];
+            let points = cell_points(corner, &cell.name)?;
+            parts.inputs = vec![("points".to_string(), digest(&format!("{points:?}")))];
+        }
+    }
+    Ok(step_key(&parts))
+}
+
+/// The release check points of one cell's arcs.
+fn cell_points(corner: &str, cell: &str) -> Result<Vec<CheckArc>, String> {
+    let all = crate::meancheck::read_points(&release_points_path(corner), corner)?;
+    Ok(all.into_iter().filter(|a| a.cell == cell).collect())
+}
+
+/// Writes every committed nominal step of the configured cells into the build folder as
+/// `cumdelay char` writes it, so that later steps read the committed tables.
+fn materialise_nominal(context: &Context, folder: &Path) -> Result<(), String> {
+    let corner = context.corner_name();
+    for cell in &context.cells {
+        let path = step_path(folder, corner, Step::Nominal, &cell.name);
+        if let Some(file) = read_step::<NominalBody>(&path, Step::Nominal, &cell.name, corner)? {
+            save(&context.file("char", &cell.name), &file.body.char(&cell.name))?;
+        }
+    }
+    Ok(())
+}
+
+/// The reference step of a cell, read back: its fits and large sets.
+fn reference_of(folder: &Path, corner: &str, cell: &str) -> Result<Option<StepFile<ReferenceBody>>, String> {
+    read_step(&step_path(folder, corner, Step::Reference, cell), Step::Reference, cell, corner)
+}
+
+/// Every failed edge of a cell's reference step: ngspice's samples, the solver's replays
+/// and the large set.
+pub fn reference_failures(body: &ReferenceBody, cell: &str) -> Vec<String> {
+    let mut lines = cell_failures(&body.fits, None, cell);
+    for set in &body.large {
+        for (edge, fit) in [("rise", &set.rise), ("fall", &set.fall)] {
+            if fit.failures.k > 0 {
+                lines.push(format!("{} {edge}: solver large set {}", set.label, fit.failures.text()));
+            }
+        }
+    }
+    lines
+}
+
+/// Whether a cell gets its grid step: not where any edge of its reference step failed a
+/// sample, because the libraries leave such a cell out whatever its grid shows; the reason
+/// names each failing edge with k of n and its interval.
+pub fn grid_allowed(body: &ReferenceBody, cell: &str) -> Result<(), String> {
+    let failed = reference_failures(body, cell);
+    if failed.is_empty() { Ok(()) } else { Err(format!("the cell has failed samples: {}", failed.join("; "))) }
+}
+
+fn run_step(context: &Context, cell: &charz::Cell, step: Step, seeds: &[u64]) -> Result<serde_json::Value, String> {
+    let one = Context::new(&context.config_path, &context.build, context.corner_name())?.only(std::slice::from_ref(&cell.name))?;
+    let setup = &one.setup;
+    let corner = one.corner_name();
+    let value = |body: &dyn erased::Body| body.value();
+    match step {
+        Step::Nominal => {
+            crate::char::run_in(&one)?;
+            let char: CellChar = load(&one.file("char", &cell.name), "char")?;
+            value(&NominalBody::of(&char))
+        }
+        Step::Reference => {
+            crate::mc::run_in(&one, seeds.len() as u64)?;
+            crate::fit::run_in(&one, false)?;
+            let fits: Vec<EdgeFit> = load(&one.file("fit", "fits"), "fit")?;
+            let mc: McCell = load(&one.file("mc", &cell.name), "mc")?;
+            let char: CellChar = load(&one.file("char", &cell.name), "char")?;
+            let tables = crate::tables::table_set(&one.config, &one.build, &setup.corner, std::slice::from_ref(&cell.name))?;
+            let large = large_of(&one, &tables, cell, &char, &mc)?;
+            let pairs = mc
+                .points
+                .iter()
+                .enumerate()
+                .map(|(k, p)| {
+                    let h = pair_histogram(&mc.replays, &mc.samples, k);
+                    PairLine { label: p.label.clone(), worst: h.worst, worst_seed: h.worst_seed, misses: h.misses }
+                })
+                .collect();
+            let timing = mc.timing.clone().ok_or(format!("{}: the Monte Carlo file has no timing", cell.name))?;
+            let points: McPoints = load(&crate::mc::points_file(&one, &cell.name), "mc")?;
+            let mut held = Vec::new();
+            if seeds.len() as u64 > CI_SEEDS {
+                for (k, point) in mc.points.iter().enumerate() {
+                    held.extend(held_out(setup, point, k, &mc.samples)?);
+                }
+            }
+            value(&ReferenceBody {
+                section: points.section,
+                seeds: points.seeds,
+                points: points.points,
+                fits: fits.into_iter().filter(|f| f.cell == cell.name).collect(),
+                held_out: held,
+                pairs,
+                large: large.large,
+                ngspice_seconds: timing.ngspice_seconds,
+                draws_seconds: timing.draws_seconds,
+                replay_seconds: timing.replay_seconds,
+                large_seconds: large.draws_seconds + large.large_seconds,
+            })
+        }
+        Step::Grid => {
+            let char: CellChar = load(&one.file("char", &cell.name), "char")?;
+            let tables = crate::tables::table_set(&one.config, &one.build, &setup.corner, std::slice::from_ref(&cell.name))?;
+            let draws = charz::draws::record_draws(setup, cell, seeds)?;
+            let grid = grid_of(&one, &tables, cell, &char, &draws)?;
+            println!("release {corner} {}: grid of {} transients", cell.name, grid.transients);
+            value(&GridBody { seeds: seeds.to_vec(), transients: grid.transients, arcs: grid.arcs.iter().map(GridArc::of).collect() })
+        }
+        Step::Mean => {
+            let arcs = cell_points(corner, &cell.name)?;
+            let measured = sample_means(&one, &arcs, seeds)?;
+            value(&MeanBody { section: setup.corner.mismatch.clone(), seeds: seeds.to_vec(), arcs: measured })
+        }
+    }
+}
+
+/// Bodies as JSON values, so that one runner serves every step.
+mod erased {
+    pub trait Body {
+        fn value(&self) -> Result<serde_json::Value, String>;
+    }
+    impl<T: serde::Serialize> Body for T {
+        fn value(&self) -> Result<serde_json::Value, String> {
+            serde_json::to_value(self).map_err(|e| e.to_string())
+        }
+    }
+}
+
+/// One step file's state against the build.
+#[derive(Debug, Clone, PartialEq)]
+pub enum State {
+    Missing,
+    Current,
+    Stale,
+}
+
+/// The state of a cell's step file and the key the build computes for it; a step whose
+/// needed steps are missing has no key yet.
+pub fn state(context: &Context, folder: &Path, sources: &[(String, String)], step: Step, cell: &charz::Cell, seeds: &[u64]) -> Result<(State, Option<String>), String> {
+    let corner = context.corner_name();
+    let path = step_path(folder, corner, step, &cell.name);
+    let file: Option<StepFile<serde_json::Value>> = read_step(&path, step, &cell.name, corner)?;
+    let key = current_key(context, folder, sources, step, cell, seeds).ok();
+    Ok((judge(file.as_ref().map(|f| f.key.as_str()), key.as_deref()), key))
+}
+
+/// A file's state from its key and the one the build computes (none where a step it needs
+/// is missing): stale unless the two are the same.
+pub fn judge(file_key: Option<&str>, current: Option<&str>) -> State {
+    match (file_key, current) {
+        (None, _) => State::Missing,
+        (Some(f), Some(k)) if f == k => State::Current,
+        (Some(_), _) => State::Stale,
+    }
+}
+
+pub fn run(config: &Path, build: &Path, args: &ReleaseArgs) -> Result<(), String> {
+    let context = Context::new(config, build, args.corner)?;
+    let folder = steps_folder(&context)?;
+    let corner = context.corner_name().to_string();
+    let sources = source_digests(Path::new("."))?;
+    let seeds: Vec<u64> = (1..=args.samples).collect();
+    let names: Vec<String> = if args.cells.is_empty() { context.cells.iter().map(|c| c.name.clone()).collect() } else { args.cells.to_vec() };
+    let context = context.only(&names)?;
+    let all = Context::new(config, build, args.corner)?;
+    let steps: Vec<Step> = if args.steps.is_empty() { STEPS.to_vec() } else { args.steps.to_vec() };
+    let config_text = if context.config_path == Path::new(crate::context::DEFAULT_CONFIG) {
+        String::new()
+    } else {
+        format!(" --config {}", context.config_path.display())
+    };
+
+    if args.status {
+        for step in STEPS {
+            for cell in &context.cells {
+                let (found, _) = state(&all, &folder, &sources, step, cell, &seeds)?;
+                println!("release {corner} {} {}: {found:?}", step.name(), cell.name);
+            }
+        }
+        println!("release {corner}: the step files hold {} bytes", corner_bytes(&folder.join(&corner))?);
+        return write_report(&all, &folder, args);
+    }
+
+    for step in steps {
+        for cell in &context.cells {
+            materialise_nominal(&all, &folder)?;
+            let path = step_path(&folder, &corner, step, &cell.name);
+            if step == Step::Grid {
+                let Some(reference) = reference_of(&folder, &corner, &cell.name)? else {
+                    println!("release {corner} grid {}: no reference step, so no grid yet", cell.name);
+                    continue;
+                };
+                if let Err(why) = grid_allowed(&reference.body, &cell.name) {
+                    println!("release {corner} grid {}: not run, {why}", cell.name);
+                    continue;
+                }
+            }
+            if step == Step::Mean && cell_points(&corner, &cell.name)?.is_empty() {
+                println!("release {corner} mean {}: no check points in {}", cell.name, release_points_path(&corner).display());
+                continue;
+            }
+            let key = current_key(&all, &folder, &sources, step, cell, &seeds)?;
+            let was: Option<StepFile<serde_json::Value>> = read_step(&path, step, &cell.name, &corner)?;
+            match judge(was.as_ref().map(|f| f.key.as_str()), Some(&key)) {
+                State::Current => {
+                    println!("release {corner} {} {}: current, not run again", step.name(), cell.name);
+                    continue;
+                }
+                State::Stale => println!("release {corner} {} {}: stale, running again", step.name(), cell.name),
+                State::Missing => println!("release {corner} {} {}: running", step.name(), cell.name),
+            }
+            let begun = Instant::now();
+            let body = run_step(&all, cell, step, &seeds)?;
+            let file = StepFile {
+                format: FORMAT,
+                step: step.name().to_string(),
+                cell: cell.name.clone(),
+                corner: corner.clone(),
+                seeds: if step == Step::Nominal { "none".to_string() } else { seed_list_text(&seeds) },
+                key,
+                command: format!(
+                    "cumdelay{config_text} release --corner {corner} --step {} --cell {}{}",
+                    step.name(),
+                    cell.name,
+                    if step == Step::Nominal { String::new() } else { format!(" --samples {}", args.samples) }
+                ),
+                wall_seconds: begun.elapsed().as_secs_f64(),
+                threads: rayon::current_num_threads(),
+                body,
+            };
+            write_step(&path, &file)?;
+            println!("release {corner} {} {}: wrote {} in {:.0} s", step.name(), cell.name, path.display(), file.wall_seconds);
+        }
+    }
+    println!("release {corner}: the step files hold {} bytes", corner_bytes(&folder.join(&corner))?);
+    write_report(&all, &folder, args)
+}
+
+fn write_report(context: &Context, folder: &Path, args: &ReleaseArgs) -> Result<(), String> {
+    let Some(path) = args.report else { return Ok(()) };
+    let config = if context.config_path == Path::new(crate::context::DEFAULT_CONFIG) {
+        String::new()
+    } else {
+        format!(" --config {}", context.config_path.display())
+    };
+    let command = format!("cumdelay{config} release --corner {} --status --report {}", context.corner_name(), path.display());
+    ngspice::cache::write_atomic(path, &report_text(context, folder, &command)?).map_err(|e| e.to_string())?;
+    println!("release {}: wrote {}", context.corner_name(), path.display());
+    Ok(())
+}
+
+// ---------------------------------------------------------------------------
+// Report
+// ---------------------------------------------------------------------------
+
+/// The report of a corner's step files: each step's state and cost, the reference points
+/// with all four families and their failure counts, the CI fit against the later seeds, the
+/// grids and the mean steps' points.
+pub fn report_text(context: &Context, folder: &Path, command: &str) -> Result<String, String> {
+    let corner = context.corner_name();
+    let sources = source_digests(Path::new("."))?;
+    let bytes = corner_bytes(&folder.join(corner))?;
+    let mut w = String::new();
+    let _ = writeln!(w, "# Release run at {corner}\n");
+    let _ = writeln!(
+        w,
+        "This report was written by `{command}` from the step files under `{}` ({bytes} bytes against the limit of {STEP_BYTES_LIMIT}). \
+         Each step ran the command its file names; its state compares the file's key with the one this build computes. \
+         Times are wall seconds on the threads given, and core-hours are their product.\n",
+        folder.join(corner).display()
+    );
+
+    let _ = writeln!(w, "## 1. Steps\n");
+    let _ = writeln!(w, "| step | cell | state | seeds | wall s | threads | core-hours | command |");
+    let _ = writeln!(w, "|---|---|---|---|---|---|---|---|");
+    let mut total = 0.0;
+    for step in STEPS {
+        for cell in &context.cells {
+            let path = step_path(folder, corner, step, &cell.name);
+            let file: Option<StepFile<serde_json::Value>> = read_step(&path, step, &cell.name, corner)?;
+            let seeds: Vec<u64> = match &file {
+                Some(f) if step != Step::Nominal => crate::meancheck::parse_seed_list(&f.seeds)?,
+                _ => Vec::new(),
+            };
+            let (found, _) = state(context, folder, &sources, step, cell, &seeds)?;
+            match file {
+                None => {
+                    let _ = writeln!(w, "| {} | {} | missing | | | | | |", step.name(), cell.name);
+                }
+                Some(f) => {
+                    let hours = f.wall_seconds * f.threads as f64 / 3600.0;
+                    total += hours;
+                    let _ = writeln!(
+                        w,
+                        "| {} | {} | {} | {} | {:.0} | {} | {:.3} | `{}` |",
+                        step.name(),
+                        cell.name,
+                        format!("{found:?}").to_lowercase(),
+                        f.seeds,
+                        f.wall_seconds,
+                        f.threads,
+                        hours,
+                        f.command
+                    );
+                }
+            }
+        }
+    }
+    let _ = writeln!(w, "\nThe committed steps took {total:.2} core-hours in all.\n");
+
+    let _ = writeln!(w, "## 2. Reference points\n");
+    let _ = writeln!(
+        w,
+        "Every arc's reference point on ngspice, each family fitted to the ngspice samples and judged against them (average CDF \
+         deviation, failures as the defect), the shifted IG of the solver's replays of the same seeds judged against ngspice (the \
+         second fit, gated at 0.05), the shifted IG of the solver's {} recorded draws against its own samples, the paired replay's worst \
+         share of its bound, and the failed samples as k of n with the 95% Clopper-Pearson interval.\n",
+        crate::gridstats::LARGE_SEEDS
+    );
+    let _ = writeln!(w, "| cell | arc | output | n | failed | shifted IG | plain IG | lognormal | normal | second fit | large set | worst pair |");
+    let _ = writeln!(w, "|---|---|---|---|---|---|---|---|---|---|---|---|");
+    let mut held = Vec::new();
+    for cell in &context.cells {
+        let Some(file) = reference_of(folder, corner, &cell.name)? else { continue };
+        for f in &file.body.fits {
+            let second = f.second.as_ref().map_or("none".to_string(), |s| s.fits.shifted.average_text());
+            let large = file.body.large.iter().find(|l| l.label == f.label).map_or("none".to_string(), |l| {
+                let fit = if f.output_edge == "rise" { &l.rise } else { &l.fall };
+                format!("{} ({})", fit.own.shifted.average_text(), fit.failures.text())
+            });
+            let pair = file.body.pairs.iter().find(|p| p.label == f.label).map_or("none".to_string(), |p| format!("{:.3} (seed {})", p.worst, p.worst_seed));
+            let _ = writeln!(
+                w,
+                "| {} | {} | {} | {} | {} | {} | {} | {} | {} | {second} | {large} | {pair} |",
+                f.cell,
+                f.label,
+                f.output_edge,
+                f.n,
+                f.failures.text(),
+                f.fits.shifted.average_text(),
+                f.fits.plain.average_text(),
+                f.fits.lognormal.average_text(),
+                f.fits.normal.average_text()
+            );
+        }
+        held.extend(file.body.held_out.iter().map(|h| (cell.name.clone(), h.clone())));
+    }
+
+    let _ = writeln!(w, "\n## 3. The CI fit against the later seeds\n");
+    let _ = writeln!(
+        w,
+        "Each family fitted to the ngspice samples of seeds 1 to {CI_SEEDS}, as the CI flow fits them, and judged against the samples of \
+         the later seeds, which it never saw. A comparison; it gates nothing.\n"
+    );
+    let _ = writeln!(w, "| cell | arc | output | fitted to | judged against | shifted IG | plain IG | lognormal | normal |");
+    let _ = writeln!(w, "|---|---|---|---|---|---|---|---|---|");
+    for (cell, h) in &held {
+        let f = &h.fits;
+        let _ = writeln!(
+            w,
+            "| {cell} | {} | {} | {} | {} | {} | {} | {} | {} |",
+            h.label,
+            h.output_edge,
+            h.fitted,
+            h.judged,
+            f.shifted.average_text(),
+            f.plain.average_text(),
+            f.lognormal.average_text(),
+            f.normal.average_text()
+        );
+    }
+
+    let _ = writeln!(w, "\n## 4. Grid statistics\n");
+    let _ = writeln!(
+        w,
+        "The solver's shifted IG at every point of each arc's mean grid, judged against its own samples and gated at 0.05; a cell with a \
+         failed reference sample gets no grid.\n"
+    );
+    let _ = writeln!(w, "| cell | arc | grid | points above 0.05 | worst shifted IG average | slow edges | failed edges |");
+    let _ = writeln!(w, "|---|---|---|---|---|---|---|");
+    for cell in &context.cells {
+        let path = step_path(folder, corner, Step::Grid, &cell.name);
+        let Some(file) = read_step::<GridBody>(&path, Step::Grid, &cell.name, corner)? else {
+            let why = match reference_of(folder, corner, &cell.name)? {
+                None => "no reference step yet".to_string(),
+                Some(r) => match grid_allowed(&r.body, &cell.name) {
+                    Err(why) => format!("not run, {why}"),
+                    Ok(()) => "not built yet".to_string(),
+                },
+            };
+            let _ = writeln!(w, "| {} | every arc | | | {why} | | |", cell.name);
+            continue;
+        };
+        for arc in &file.body.arcs {
+            let edges: Vec<&GridEdge> = arc.points.iter().flatten().flat_map(|GridPoint(_, r, f)| [r, f]).collect();
+            let averages: Vec<f64> = edges.iter().map(|e| e.4.first().copied().unwrap_or(f64::NAN)).collect();
+            let above = averages.iter().filter(|a| !(a.is_finite() && stats::average_passes(**a))).count();
+            let worst = stats::worst_index(&averages).map_or(f64::NAN, |k| averages[k]);
+            let _ = writeln!(
+                w,
+                "| {} | {} | {} x {} | {above} of {} | {worst:.4} | {} | {} |",
+                cell.name,
+                arc.label,
+                arc.transitions.len(),
+                arc.loads.len(),
+                averages.len(),
+                edges.iter().filter(|e| e.1 > 0).count(),
+                edges.iter().filter(|e| e.2 > 0).count()
+            );
+        }
+    }
+
+    let _ = writeln!(w, "\n## 5. Mean steps\n");
+    let _ = writeln!(
+        w,
+        "ngspice's sample means at the release check points (`{}`), which `cumdelay lib` compares with the assembled mean library.\n",
+        release_points_path(corner).display()
+    );
+    let _ = writeln!(w, "| cell | arc | transition (us) | load (fF) | seeds | cell_rise (us) | cell_fall (us) | rise_transition (us) | fall_transition (us) |");
+    let _ = writeln!(w, "|---|---|---|---|---|---|---|---|---|");
+    for cell in &context.cells {
+        let path = step_path(folder, corner, Step::Mean, &cell.name);
+        let Some(file) = read_step::<MeanBody>(&path, Step::Mean, &cell.name, corner)? else { continue };
+        for arc in &file.body.arcs {
+            for p in &arc.points {
+                let means = match &p.mean {
+                    Some(m) => format!("{:.3} | {:.3} | {:.3} | {:.3}", m.rise.delay * 1e6, m.fall.delay * 1e6, m.rise.slew * 1e6, m.fall.slew * 1e6),
+                    None => format!("no mean: {} samples did not switch | | |", p.not_switched),
+                };
+                let _ = writeln!(w, "| {} | {} | {:.2} | {:.2} | {} | {means} |", cell.name, arc.label, p.transition * 1e6, p.load * 1e15, file.seeds);
+            }
+        }
+    }
+    Ok(w)
+}
+
+// ---------------------------------------------------------------------------
+// Assembly
+// ---------------------------------------------------------------------------
+
+/// Writes the build folder's results of every cell from its committed step files, as the
+/// steps' own commands write them: a step whose file is missing or stale writes nothing, so
+/// the libraries leave its cell out. Returns the cells with a nominal step, the stale steps'
+/// keys and the cells without a nominal step, each with its reason.
+pub fn materialise(context: &Context) -> Result<(Vec<String>, Vec<String>, Vec<(String, String)>), String> {
+    let folder = steps_folder(context)?;
+    let corner = context.corner_name();
+    let bytes = corner_bytes(&folder.join(corner))?;
+    println!("lib {corner}: assembling from the step files of {}, {bytes} bytes", folder.join(corner).display());
+    let sources = source_digests(Path::new("."))?;
+    for step in ["char", "mc", "fit", "stats"] {
+        let dir = context.build.join(step).join(corner);
+        if dir.exists() {
+            std::fs::remove_dir_all(&dir).map_err(|e| format!("{}: {e}", dir.display()))?;
+        }
+    }
+
+    let mut with_nominal = Vec::new();
+    let mut stale = Vec::new();
+    let mut without = Vec::new();
+    let mut fits: Vec<EdgeFit> = Vec::new();
+    for cell in &context.cells {
+        let read_current = |step: Step, seeds: &[u64], stale: &mut Vec<String>| -> Result<Option<serde_json::Value>, String> {
+            let path = step_path(&folder, corner, step, &cell.name);
+            let Some(file) = read_step::<serde_json::Value>(&path, step, &cell.name, corner)? else { return Ok(None) };
+            let key = current_key(context, &folder, &sources, step, cell, seeds).ok();
+            if judge(Some(&file.key), key.as_deref()) != State::Current {
+                println!("lib {corner}: refused {}: its key is not the one this build computes", path.display());
+                stale.push(stale_key(corner, step, &cell.name));
+                return Ok(None);
+            }
+            Ok(Some(file.body))
+        };
+        let Some(nominal) = read_current(Step::Nominal, &[], &mut stale)? else {
+            without.push((cell.full.clone(), "no current nominal step".to_string()));
+            continue;
+        };
+        let nominal: NominalBody = serde_json::from_value(nominal).map_err(|e| format!("{} nominal: {e}", cell.name))?;
+        let char = nominal.char(&cell.name);
+        save(&context.file("char", &cell.name), &char)?;
+        with_nominal.push(cell.name.clone());
+
+        // the reference step's seeds are the ones every later step of the cell ran
+        let path = step_path(&folder, corner, Step::Reference, &cell.name);
+        let Some(seeds) = read_step::<ReferenceBody>(&path, Step::Reference, &cell.name, corner)?.map(|f| f.body.seeds) else { continue };
+        let Some(reference) = read_current(Step::Reference, &seeds, &mut stale)? else { continue };
+        let reference: ReferenceBody = serde_json::from_value(reference).map_err(|e| format!("{} reference: {e}", cell.name))?;
+        let points = McPoints { cell: cell.name.clone(), section: reference.section.clone(), seeds: reference.seeds.clone(), points: reference.points.clone() };
+        save(&crate::mc::points_file(context, &cell.name), &points)?;
+        fits.extend(reference.fits.iter().cloned());
+
+        let Some(grid) = read_current(Step::Grid, &seeds, &mut stale)? else { continue };
+        let grid: GridBody = serde_json::from_value(grid).map_err(|e| format!("{} grid: {e}", cell.name))?;
+        let arcs = grid
+            .arcs
+            .iter()
+            .map(|arc| {
+                let table = char.arcs.iter().find(|a| a.label == arc.label).ok_or(format!("{}: no nominal arc {}", cell.name, arc.label))?;
+                arc.stats(table)
+            })
+            .collect::<Result<Vec<_>, String>>()?;
+        let stats = CellStats {
+            cell:          cell.name.clone(),
+            engine:        "solver".to_string(),
+            seeds:         grid.seeds.clone(),
+            transients:    grid.transients,
+            seconds:       0.0,
+            threads:       0,
+            arcs,
+            large:         reference.large.clone(),
+            draws_seconds: 0.0,
+            large_seconds: reference.large_seconds,
+        };
+        save(&context.file("stats", &cell.name), &stats)?;
+    }
+    save(&context.file("fit", "fits"), &fits)?;
+    Ok((with_nominal, stale, without))
+}
+
+/// The release libraries of a corner from the committed step files alone: the nominal
+/// library with LVF and its IG file, checked in OpenSTA against the shifted IG's quantiles,
+/// the mean library, checked against ngspice's means of the mean steps, and both read by
+/// OpenSTA and a 4-bit adder mapped onto the nominal one by Yosys.
+pub fn assemble_libraries(context: Context) -> Result<(), String> {
+    let corner = context.corner_name().to_string();
+    let pending = crate::pending::read_keys(Path::new("signoff/pending"))?;
+    let (with_nominal, stale, without) = materialise(&context)?;
+    let mut unlisted: Vec<String> = stale.iter().filter(|k| !pending.contains(k)).cloned().collect();
+    for (full, reason) in &without {
+        let key = crate::pending::present_key("NAME", full, &corner);
+        println!("lib {corner}: {full} left out ({key}): {reason}");
+        if !crate::pending::present_listed(&pending, full, &corner) {
+            unlisted.push(key);
+        }
+    }
+    if with_nominal.is_empty() {
+        return Err(format!("lib {corner}: no cell has a current nominal step, so there is no library to write"));
+    }
+    let context = context.only(&with_nominal)?;
+    let written = crate::write::run_in(&context);
+    let folder = steps_folder(&context)?;
+
+    // the mean library, and its gate against the committed ngspice means; a library written
+    // with cells left out that are not pending is still checked, and fails at the end
+    let first_mean = crate::write::write_mean(&context, &[]);
+    let mean_path = context.build.join("lib").join(format!("{}.lib", crate::write::mean_library_name(&context)));
+    let library = crate::meancheck::read_mean_library(&mean_path)?;
+    let in_mean: Vec<String> =
+        context.cells.iter().filter(|c| library.model.cells.iter().any(|m| m.name == c.full)).map(|c| c.name.clone()).collect();
+    let mean_context = Context::new(&context.config_path, &context.build, &corner)?.only(&in_mean)?;
+    let sources = source_digests(Path::new("."))?;
+    let mut measured = Vec::new();
+    let mut no_mean = Vec::new();
+    for cell in &mean_context.cells {
+        let path = step_path(&folder, &corner, Step::Mean, &cell.name);
+        let file: Option<StepFile<MeanBody>> = read_step(&path, Step::Mean, &cell.name, &corner)?;
+        let key = file.as_ref().and_then(|f| current_key(&mean_context, &folder, &sources, Step::Mean, cell, &f.body.seeds).ok());
+        match file {
+            Some(f) if key.as_deref() == Some(f.key.as_str()) => {
+                if f.body.seeds != library.seeds || f.body.section != library.section {
+                    return Err(format!("{}: means over seeds {} of {}, the mean library's over {} of {}", path.display(), seed_list_text(&f.body.seeds), f.body.section, seed_list_text(&library.seeds), library.section));
+                }
+                measured.extend(f.body.arcs);
+            }
+            Some(_) => {
+                unlisted.extend([stale_key(&corner, Step::Mean, &cell.name)].into_iter().filter(|k| !pending.contains(k)));
+                no_mean.push(cell.name.clone());
+            }
+            None => no_mean.push(cell.name.clone()),
+        }
+    }
+    let axes = crate::meancheck::library_axes(&mean_context, &library.model)?;
+    let checked: Vec<&crate::meancheck::ArcAxes> = axes.iter().filter(|a| !no_mean.contains(&a.cell)).collect();
+    let arcs: Vec<CheckArc> = measured
+        .iter()
+        .map(|m| CheckArc { cell: m.cell.clone(), label: m.label.clone(), points: m.points.iter().map(|p| [p.transition, p.load]).collect() })
+        .collect();
+    let owned: Vec<crate::meancheck::ArcAxes> = checked.into_iter().cloned().collect();
+    crate::meancheck::check_points_of(&arcs, &owned, 2).map_err(|e| format!("{}: {e}", release_points_path(&corner).display()))?;
+    let checks = crate::meancheck::compare(&mean_context, &library.model, &measured)?;
+    let mut left_out: Vec<(String, String, String)> = Vec::new();
+    for check in &checks {
+        println!("lib {corner}: mean check {} {}: {}", check.cell, check.label, if check.passed { "pass".to_string() } else { check.miss() });
+        if !check.passed {
+            left_out.push((check.cell.clone(), check.label.clone(), format!("the mean check against ngspice missed: {}", check.miss())));
+        }
+    }
+    for cell in &mean_context.cells {
+        if no_mean.contains(&cell.name) {
+            for arc in &cell.arcs {
+                left_out.push((cell.name.clone(), arc.label(), "no current mean step, so its means are not checked against ngspice".to_string()));
+            }
+        }
+    }
+    let missed = checks.iter().filter(|c| !c.passed).count();
+    let mean_written = if left_out.is_empty() { Ok(mean_path.clone()) } else { crate::write::write_mean(&context, &left_out) };
+
+    // both libraries as OpenSTA and Yosys read them
+    let nominal_path = context.build.join("lib").join(format!("{}.lib", context.library_name()));
+    let tools = tool_checks(&nominal_path, &mean_path, &context.build.join("release_tools"));
+
+    let mut faults = Vec::new();
+    if let Err(e) = written {
+        faults.push(e);
+    }
+    if let Err(e) = first_mean {
+        faults.push(e);
+    }
+    if let Err(e) = mean_written {
+        faults.push(e);
+    }
+    if missed > 0 {
+        faults.push(format!("the mean check missed {missed} arcs, left out of the mean library"));
+    }
+    if let Err(e) = tools {
+        faults.push(e);
+    }
+    if !unlisted.is_empty() {
+        faults.push(format!("left out but not on signoff/pending: {}", unlisted.join(", ")));
+    }
+    if !faults.is_empty() {
+        return Err(faults.join("; "));
+    }
+    println!("lib {corner}: assembled the release libraries from {}", folder.join(&corner).display());
+    Ok(())
+}
+
+/// Lines of a tool's output that warn or report an error.
+fn complaints(text: &str) -> Vec<&str> {
+    text.lines().filter(|l| l.contains("Warning") || l.contains("Error") || l.contains("ERROR")).collect()
+}
+
+fn tool(program: &str, args: &[&str], folder: &Path) -> Result<String, String> {
+    let output = std::process::Command::new(program)
+        .args(args)
+        .current_dir(folder)
+        .output()
+        .map_err(|e| format!("{program} could not be started from PATH: {e}"))?;
+    let text = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+    std::fs::write(folder.join(format!("{program}.log")), &text).map_err(|e| e.to_string())?;
+    if !output.status.success() {
+        return Err(format!("{program} in {} gave {}", folder.display(), output.status));
+    }
+    Ok(text)
+}
+
+/// OpenSTA reads the nominal library in POCV normal mode and the mean library without a
+/// warning, and Yosys maps the 4-bit adder of tests/cases/adder4.v onto the nominal library
+/// with abc, every mapped instance one of its cells.
+pub fn tool_checks(nominal: &Path, mean: &Path, folder: &Path) -> Result<(), String> {
+    std::fs::create_dir_all(folder).map_err(|e| format!("{}: {e}", folder.display()))?;
+    let folder = crate::lvfcheck::absolute(folder)?;
+    let (nominal, mean) = (crate::lvfcheck::absolute(nominal)?, crate::lvfcheck::absolute(mean)?);
+    let adder = crate::lvfcheck::absolute(Path::new("tests/cases/adder4.v"))?;
+    let mut faults = Vec::new();
+    for (path, pocv) in [(&nominal, true), (&mean, false)] {
+        let script = folder.join(if pocv { "read_nominal.tcl" } else { "read_mean.tcl" });
+        let body = format!(
+            "{}read_liberty {{{}}}\nputs \"cells [llength [get_lib_cells */*]]\"\n",
+            if pocv { "sta::set_pocv_mode normal\n" } else { "" },
+            path.display()
+        );
+        std::fs::write(&script, body).map_err(|e| e.to_string())?;
+        let text = tool("sta", &["-no_init", "-no_splash", "-exit", &script.display().to_string()], &folder)?;
+        let found = complaints(&text);
+        println!("lib: OpenSTA read {}{} with {} warnings", path.display(), if pocv { " in POCV normal mode" } else { "" }, found.len());
+        if !found.is_empty() {
+            faults.push(format!("OpenSTA warned on {}: {}", path.display(), found[0]));
+        }
+    }
+
+    let group = liberty::read_file(&nominal).map_err(|e| e.to_string())?;
+    let cells: Vec<String> = group.groups("cell").filter_map(|c| c.name().map(str::to_string)).collect();
+    let mapped = folder.join("adder4.json");
+    let script = format!(
+        "read_verilog {}; synth -flatten -top adder4; abc -liberty {}; opt_clean; write_json {}",
+        adder.display(),
+        nominal.display(),
+        mapped.display()
+    );
+    let text = tool("yosys", &["-q", "-p", &script], &folder)?;
+    let found = complaints(&text);
+    if !found.is_empty() {
+        faults.push(format!("Yosys warned on the adder mapping: {}", found[0]));
+    }
+    let json: serde_json::Value =
+        serde_json::from_str(&std::fs::read_to_string(&mapped).map_err(|e| format!("{}: {e}", mapped.display()))?).map_err(|e| e.to_string())?;
+    let instances = json["modules"]["adder4"]["cells"].as_object().ok_or(format!("{}: no module adder4 with cells", mapped.display()))?;
+    let foreign: Vec<String> = instances
+        .values()
+        .filter_map(|c| c["type"].as_str())
+        .filter(|t| !cells.iter().any(|c| c == t))
+        .map(str::to_string)
+        .collect();
+    println!("lib: Yosys mapped the 4-bit adder onto {} instances of {}", instances.len(), nominal.display());
+    if instances.is_empty() {
+        faults.push("Yosys mapped the 4-bit adder onto no instance".to_string());
+    }
+    if !foreign.is_empty() {
+        faults.push(format!("the mapped adder holds cells that are not in the library: {}", foreign.join(", ")));
+    }
+    if faults.is_empty() { Ok(()) } else { Err(faults.join("; ")) }
+}
+
+// ---------------------------------------------------------------------------
+// Tests
+// ---------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn parts() -> KeyParts {
+        KeyParts {
+            step:     "grid".into(),
+            settings: "cell inv_2".into(),
+            seeds:    "1-200".into(),
+            needs:    vec!["a".repeat(64)],
+            tables:   vec!["t1".into(), "t2".into()],
+            draws:    vec!["d1".into()],
+            inputs:   vec![],
+            sources:  vec![("crates/solver/src/lib.rs".into(), "s1".into())],
+        }
+    }
+
+    fn scratch(name: &str) -> PathBuf {
+        let dir = std::env::temp_dir().join(format!("cumdelay-release-{}", std::process::id())).join(name);
+        let _ = std::fs::remove_dir_all(&dir);
+        std::fs::create_dir_all(&dir).unwrap();
+        dir
+    }
+
+    fn file(key: &str) -> StepFile<GridBody> {
+        StepFile {
+            format:       FORMAT,
+            step:         "grid".into(),
+            cell:         "inv_2".into(),
+            corner:       "tt_025C_0v30".into(),
+            seeds:        "1-200".into(),
+            key:          key.into(),
+            command:      "cumdelay release".into(),
+            wall_seconds: 12.345678901,
+            threads:      2,
+            body:         GridBody { seeds: (1..=200).collect(), transients: 7, arcs: vec![] },
+        }
+    }
+
+    #[test]
+    fn numbers_keep_six_significant_digits_and_counts_stay_whole() {
+        let mut value = serde_json::json!({"x": 1.23456789e-4, "n": 200, "v": [0.1234564999, -98765.4321]});
+        round_numbers(&mut value);
+        assert_eq!(value["x"].as_f64(), Some(1.23457e-4));
+        assert_eq!(value["n"].as_u64(), Some(200));
+        assert_eq!(value["v"][0].as_f64(), Some(0.123456));
+        assert_eq!(value["v"][1].as_f64(), Some(-98765.4));
+    }
+
+    #[test]
+    fn a_written_step_reads_back_and_a_garbled_or_half_written_one_fails() {
+        let dir = scratch("files");
+        let path = step_path(&dir, "tt_025C_0v30", Step::Grid, "inv_2");
+        let key = "c".repeat(64);
+        write_step(&path, &file(&key)).unwrap();
+        let back: StepFile<GridBody> = read_step(&path, Step::Grid, "inv_2", "tt_025C_0v30").unwrap().unwrap();
+        assert_eq!((back.key, back.wall_seconds, back.body.transients), (key.clone(), 12.3457, 7));
+        assert!(!path.with_extension("json.part").exists(), "the temporary file is renamed");
+
+        // another step or cell, and a missing file, which is none
+        assert!(read_step::<GridBody>(&path, Step::Mean, "inv_2", "tt_025C_0v30").is_err());
+        assert!(read_step::<GridBody>(&path, Step::Grid, "nand2_1", "tt_025C_0v30").is_err());
+        assert!(read_step::<GridBody>(&dir.join("none.json"), Step::Grid, "inv_2", "tt_025C_0v30").unwrap().is_none());
+
+        // a file cut short, as a write that stopped half way would leave it, and a bad key
+        let text = std::fs::read_to_string(&path).unwrap();
+        std::fs::write(&path, &text[..text.len() / 2]).unwrap();
+        let error = read_step::<GridBody>(&path, Step::Grid, "inv_2", "tt_025C_0v30").unwrap_err();
+        assert!(error.contains("garbled step file"), "{error}");
+        write_step(&path, &file("not a key")).unwrap();
+        assert!(read_step::<GridBody>(&path, Step::Grid, "inv_2", "tt_025C_0v30").unwrap_err().contains("garbled key"));
+        let _ = std::fs::remove_dir_all(&dir);
+    }
+
+    #[test]
+    fn step_files_just_past_the_corner_limit_fail() {
+        let dir = scratch("size");
+        std::fs::write(dir.join("a.json"), vec![b' '; 1_000_000]).unwrap();
+        std::fs::write(dir.join("b.json"), vec![b' '; (STEP_BYTES_LIMIT - 1_000_000) as usize]).unwrap();
+        assert_eq!(corner_bytes(&dir).unwrap(), STEP_BYTES_LIMIT);
+        std::fs::write(dir.join("c.json"), b" ").unwrap();
+        assert!(corner_bytes(&dir).is_err());
+        assert_eq!(corner_bytes(&dir.join("none")).unwrap(), 0);
+        let _ = std::fs::remove_dir_all(&dir);
+    }
+
+    #[test]
+    fn source_digests_follow_the_step_sources_and_no_other_file() {
+        let root = scratch("sources");
+        for dir in SOURCE_DIRS {
+            std::fs::create_dir_all(root.join(dir)).unwrap();
+            std::fs::write(root.join(dir).join("lib.rs"), dir).unwrap();
+        }
+        for file in SOURCE_FILES {
+            std::fs::create_dir_all(root.join(file).parent().unwrap()).unwrap();
+            std::fs::write(root.join(file), file).unwrap();
+        }
+        let base = source_digests(&root).unwrap();
+        std::fs::create_dir_all(root.join("crates/liberty/src")).unwrap();
+        std::fs::write(root.join("crates/liberty/src/lib.rs"), "unrelated").unwrap();
+        std::fs::write(root.join("README.md"), "unrelated").unwrap();
+        std::fs::write(root.join("crates/cumdelay/src/write.rs"), "unrelated").unwrap();
+        assert_eq!(source_digests(&root).unwrap(), base);
+        std::fs::write(root.join("crates/solver/src/lib.rs"), "changed").unwrap();
+        assert_ne!(source_digests(&root).unwrap(), base);
+        std::fs::remove_file(root.join("crates/cumdelay/src/gridstats.rs")).unwrap();
+        assert!(source_digests(&root).is_err());
+        let _ = std::fs::remove_dir_all(&root);
+    }
+
+    #[test]
+    fn a_grid_edge_gives_back_its_quantiles_and_means() {
+        let delay = Shifted { gamma: 1e-5, mu: 2e-4, lambda: 2e-2, normal_limit: false, mean: 2.1e-4, sd: (8e-12f64 / 2e-2).sqrt() };
+        let slew = Shifted { gamma: 0.0, mu: 1e-4, lambda: 1e-2, normal_limit: false, mean: 1e-4, sd: (1e-12f64 / 1e-2).sqrt() };
+        let (early, late) = quantiles(&delay, 200).unwrap();
+        let edge = EdgeStats {
+            n: 200,
+            slow: 0,
+            failed: 0,
+            mean_delay: Some(delay.mean),
+            mean_slew: Some(slew.mean),
+            delay: delay.clone(),
+            figures: FamilyFigures { shifted: Some(PointFigures { average: 0.02, pointwise_max: 0.05, ks: 0.06 }), plain: None, lognormal: None, normal: None },
+            early,
+            late,
+            slew: slew.clone(),
+            slew_early: 0.0,
+            slew_late: 0.0,
+        };
+        let back = GridEdge::of(&edge).stats().unwrap();
+        assert!((back.early - stats::ig_quantile(LOW_TAIL, 2e-4, 2e-2).unwrap() - 1e-5).abs() < 1e-15);
+        assert!((back.late - late).abs() < 1e-15 && back.early < back.delay.mean && back.delay.mean < back.late);
+        assert_eq!((back.mean_delay, back.delay.mean), (Some(2.1e-4), 2.1e-4));
+        assert_eq!(back.figures.shifted.map(|f| f.ks), Some(0.06));
+
+        // with a failed sample no sample mean stands
+        let failed = GridEdge(200, 0, 1, shifted_values(&delay), vec![], shifted_values(&slew)).stats().unwrap();
+        assert_eq!((failed.mean_delay, failed.figures.shifted), (None, None));
+        // a normal limit keeps its mean and sd; a garbled parameter list fails
+        let normal = Shifted { gamma: -1.0, mu: 1.0, lambda: 1e9, normal_limit: true, mean: 3e-4, sd: 2e-5 };
+        let back = GridEdge(50, 0, 0, shifted_values(&normal), vec![], shifted_values(&slew)).stats().unwrap();
+        assert!(back.delay.normal_limit && (back.late - 3e-4 - 3.0 * 2e-5).abs() < 1e-9);
+        assert!(GridEdge(50, 0, 0, vec![1.0, 2.0], vec![], shifted_values(&slew)).stats().is_err());
+    }
+
+    fn reference(failed: usize) -> ReferenceBody {
+        use crate::write::placement_tests::edge_fit;
+        ReferenceBody {
+            section:         "tt_mm".into(),
+            seeds:           (1..=50).collect(),
+            points:          vec![],
+            fits:            vec![edge_fit("rise", failed), edge_fit("fall", 0)],
+            held_out:        vec![],
+            pairs:           vec![],
+            large:           vec![],
+            ngspice_seconds: 0.0,
+            draws_seconds:   0.0,
+            replay_seconds:  0.0,
+            large_seconds:   0.0,
+        }
+    }
+
+    #[test]
+    fn a_cell_with_one_failed_reference_sample_gets_no_grid_and_is_listed_with_its_count() {
+        let why = grid_allowed(&reference(1), "inv_2").unwrap_err();
+        assert!(why.contains("A rise: ngspice 1 of 50"), "{why}");
+        assert!(grid_allowed(&reference(0), "inv_2").is_ok());
+    }
+
+    #[test]
+    fn a_file_with_another_key_is_stale_and_one_without_its_needs_too() {
+        let (a, b) = ("a".repeat(64), "b".repeat(64));
+        assert_eq!(judge(Some(&a), Some(&a)), State::Current);
+        assert_eq!(judge(Some(&a), Some(&b)), State::Stale);
+        assert_eq!(judge(Some(&b), Some(&a)), State::Stale);
+        assert_eq!(judge(Some(&a), None), State::Stale);
+        assert_eq!(judge(None, Some(&a)), State::Missing);
+    }
+
+    #[test]
+    fn the_held_out_figure_judges_the_ci_fit_against_the_later_seeds_only() {
+        use charz::montecarlo::{ArcSample, EdgeSample};
+        let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
+        let build = scratch("held_out");
+        let context = Context::new(&root.join("config/cumdelay.toml"), &build, "tt_025C_0v30").unwrap();
+        let sample = |seed: u64, delay: f64| {
+            let edge = EdgeSample::Switched(Edge { delay, slew: 0.5 * delay });
+            Sample { section: "tt_mm".into(), seed, arcs: vec![ArcSample { rise: edge, fall: edge, window: 1e-2, dc: [0.0, 0.3] }], delvto: Default::default() }
+        };
+        let mut rng = stats::Rng::new(3);
+        let mut samples: Vec<Sample> = (1..=CI_SEEDS).map(|seed| sample(seed, rng.ig(1e-4, 2e-4).unwrap())).collect();
+        // five later seeds, far slower than the fitted ones
+        let later = [3.1e-4, 2.2e-4, 4.0e-4, 2.6e-4, 3.4e-4];
+        samples.extend(later.iter().enumerate().map(|(k, d)| sample(CI_SEEDS + 1 + k as u64, *d)));
+        let point = RefPoint {
+            output:     "Y".into(),
+            label:      "A".into(),
+            pin:        "A".into(),
+            when:       None,
+            transition: 5e-6,
+            load:       1.1e-14,
+            window:     1e-2,
+            table:      EdgePair { rise: Edge { delay: 1e-4, slew: 5e-5 }, fall: Edge { delay: 1e-4, slew: 5e-5 } },
+        };
+        let held = held_out(&context.setup, &point, 0, &samples).unwrap();
+        assert_eq!((held.len(), held[0].fitted.as_str(), held[0].judged.as_str()), (2, "1-50", "51-55"));
+
+        // by hand: the fitted shifted IG's CDF at the five sorted later delays against the
+        // empirical CDF's midpoints (i - 0.5)/5
+        let family = &held[0].fits.shifted;
+        let s = family.parameters().unwrap();
+        let mut sorted = later.to_vec();
+        sorted.sort_by(f64::total_cmp);
+        let hand: f64 = sorted
+            .iter()
+            .enumerate()
+            .map(|(i, x)| (stats::ig_cdf(x - s.gamma, s.mu, s.lambda) - (i as f64 + 0.5) / 5.0).abs())
+            .sum::<f64>()
+            / 5.0;
+        assert!(!s.normal_limit);
+        assert!((family.judged().unwrap().average - hand).abs() < 1e-12, "{} against {hand}", family.judged().unwrap().average);
+        assert!(hand > 0.3, "the later seeds lie far above the fitted ones: {hand}");
+
+        // without later seeds there is nothing to judge
+        assert!(held_out(&context.setup, &point, 0, &samples[..CI_SEEDS as usize]).is_err());
+        let _ = std::fs::remove_dir_all(&build);
+    }
+
+    #[test]
+    fn the_committed_step_files_of_every_corner_fit_their_limit() {
+        let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../lib/release");
+        let corners: Vec<PathBuf> = match std::fs::read_dir(&folder) {
+            Ok(entries) => entries.map(|e| e.unwrap().path()).filter(|p| p.is_dir()).collect(),
+            Err(_) => Vec::new(),
+        };
+        for corner in corners {
+            let bytes = corner_bytes(&corner).unwrap();
+            assert!(bytes <= STEP_BYTES_LIMIT, "{}: {bytes} bytes", corner.display());
+        }
+    }
+
+    #[test]
+    fn the_key_changes_with_the_seeds_a_table_key_or_a_source() {
+        let base = step_key(&parts());
+        assert_eq!(base, step_key(&parts()));
+        let mut p = parts();
+        p.seeds = "1-50".into();
+        assert_ne!(step_key(&p), base);
+        let mut p = parts();
+        p.tables[1] = "t3".into();
+        assert_ne!(step_key(&p), base);
+        let mut p = parts();
+        p.sources[0].1 = "s2".into();
+        assert_ne!(step_key(&p), base);
+        let mut p = parts();
+        p.needs[0] = "b".repeat(64);
+        assert_ne!(step_key(&p), base);
+    }
+}

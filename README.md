@@ -24,13 +24,32 @@ The 1.8 V library, whose starting axes are the index values of the kit's own
 tt_025C_1v80`. That corner has no Monte Carlo yet, so it gets no IG file.
 
 The default configuration, `config/cumdelay.toml`, holds the CI cells (inv_2 and
-nand2_1). The release run adds and2_4, maj3_1, xor3_1 and fa_2 through
-`config/release.toml`, which includes the default one:
+nand2_1). The release run adds and2_4, maj3_1, xor3_1, fa_2 and the kit's buffer buf_2
+(without a buffer Yosys's `abc -liberty` refuses the library) through `config/release.toml`,
+which includes the default one. It runs in steps that each commit their fitted results under
+`lib/release/CORNER/`, one file per step and cell, so that a new machine resumes from what is
+committed:
 
-    cargo run --release -p cumdelay -- --config config/release.toml flow --samples 200
+    cargo run --release -p cumdelay -- --config config/release.toml release --samples 200
+    cargo run --release -p cumdelay -- --config config/release.toml lib
 
-Its library is judged by `signoff run signoff/cumdelay_0v30_release.toml`. Each output's
-function is taken from the cell's transistors, and every arc is kept per side state.
+The steps are `nominal` (the nominal tables, pin capacitance and leakage), `reference` (the
+reference point of every arc at seeds 1 to 200 on both engines with the fits, the CI fit's
+figures against seeds 51 to 200, and the solver's 2,000 recorded draws), `grid` (the solver's
+statistics at every grid point, for a cell with no failed reference sample only) and `mean`
+(ngspice's means at the points of `tests/cases/mean/release_CORNER.toml`); `--step` and
+`--cell` pick some, and `--status` lists each file's state. Each file carries a key that
+hashes everything its step read: the cell and corner settings, the seed list, the step files
+it needs, the device table and draw record keys, and the source of the crates and decks that
+compute it. A step whose file carries the key the build computes is not run again.
+`cumdelay lib` on this configuration simulates nothing: it refuses a file with another key,
+which must then stand on `signoff/pending`, and writes the nominal library with LVF, its IG
+file and the mean library from the step files into the build folder, with the LVF check in
+OpenSTA, the mean check against the committed means, OpenSTA's read of both libraries and
+Yosys's mapping of a 4-bit adder. These are build outputs and are not committed; CI assembles
+them into `build/release/`. The library is judged by `signoff run
+signoff/cumdelay_0v30_release.toml`. Each output's function is taken from the cell's
+transistors, and every arc is kept per side state.
 
 Every Monte Carlo sample runs an operating point at each input vector of its arc beside
 its transient, on both engines. Each output edge is then switched, slow (right-censored at
@@ -67,6 +86,7 @@ The table-driven solver has its own subcommands, given in the table below.
 | `cumdelay delvto` | kit models | mismatch `delvto` statistics per device size |
 | `cumdelay table-4-4` | `build/char/` (inv_2's pin capacitance) | Monte Carlo and fits of the reference deliverable's Table 4-4 transitions of xor3_1 and maj3_1 |
 | `cumdelay chain` | kit models and netlists, device tables | chain Monte Carlo on ngspice and the solver, the paired replay, the plain IG at every stage output and the composed predictions, in `build/chain/CORNER/`; with `--report`, a markdown report and an SVG plot per chain and input edge in the folder of the same name |
+| `cumdelay release` | kit models and netlists, device tables, the committed step files | the release run's step files in `lib/release/CORNER/`, each step run only where its file is missing or stale |
 | `cumdelay paths` | the corner's library (or `--library`), kit models and netlists, `build/chain/` where the library has LVF | each chain's Verilog netlist timed in OpenSTA (`sta/chain_path.tcl`) against ngspice's nominal chain, and OpenSTA's POCV arrivals beside the chain Monte Carlo's and the composed IG's quantiles, in `build/paths/CORNER/` |
 
 The chains of the composition study are listed as `[[chain]]` entries of the configuration:
