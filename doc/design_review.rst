@@ -684,7 +684,13 @@ are listed below with the parts of the release run in committed steps that answe
      - ``held_out`` and
        ``the_held_out_figure_judges_the_ci_fit_against_the_later_seeds_only``
        (``crates/cumdelay/src/release.rs``, the figure by hand on five later samples);
-       section 2 of ``reports/distributions_0v30.md``.
+       section 2 of ``reports/distributions_0v30.md`` and section 3 of
+       ``reports/release_0v30.md``. Measured there: the shifted IG fitted to seeds 1 to 50
+       scored 0.0253 against its own samples and 0.0766 against seeds 51 to 200 on inv_2's
+       falling output, and 0.0276 against 0.0829 on nand2_1's B rising output; across the
+       release cells (seven cells less fa_2, whose reference step is not built) it exceeded
+       0.05 out of sample on 21 of 48 edges, the plain IG on 19, the lognormal on 14 and the
+       normal on 31.
    * - W0b
      - xor3_1's grid misses at 50 seeds are a sampling effect.
      - medium
@@ -706,7 +712,16 @@ are listed below with the parts of the release run in committed steps that answe
        ``source_digests_follow_the_step_sources_and_no_other_file``,
        ``a_file_with_another_key_is_stale_and_one_without_its_needs_too`` and
        ``a_written_step_reads_back_and_a_garbled_or_half_written_one_fails``
-       (``release.rs``); CI's ``release_0v30`` step, which checks every key.
+       (``release.rs``); CI's ``release_0v30`` step, which checks every key. A resume run:
+       in a fresh worktree and build folder, with inv_2's reference and mean steps removed,
+       ``cumdelay --config config/release.toml release --cell inv_2`` left the nominal and
+       grid steps as current, ran the two again under the same keys, and the libraries
+       assembled from them were byte-identical to those of the committed steps. The IG file
+       differed in one number, the second fit's gamma of inv_2's rising output (-1.73892e-6
+       against -1.73893e-6 s), because the solver's replays of the same draws, on
+       byte-identical device tables, differed in their last bits (about 1e-15 of each
+       delay) between the two runs; this stands pending as
+       ``cumdelay:release_steps:bitwise_replay``.
    * - W2
      - The 200-seed mean check had no cost line and no committed results.
      - high

@@ -415,10 +415,17 @@ fn report_text(context: &Context, args: &PathArgs, library: &Path, results: &[Pa
     let _ = writeln!(w, "# Timed paths at {corner}\n");
     let _ = writeln!(
         w,
-        "This report was written by `cumdelay paths --corner {corner}{}{}{}` against `{}`. Each chain's Verilog netlist (its \
+        "This report was written by `cumdelay{} paths --corner {corner}{}{}{}` against `{}`. Each chain's Verilog netlist (its \
          input on a port, its last stage output on another, the extra load stage inside) was timed in OpenSTA {version} by \
          `{SCRIPT}` with the input transition of the corner's reference ramp ({} {} 20 to 80%), against ngspice's nominal run of \
          the same chain with the same ramp and loads (`cumdelay chain`'s nominal deck). Times are in {}.\n",
+        [
+            (context.config_path != Path::new(crate::context::DEFAULT_CONFIG)).then(|| format!(" --config {}", context.config_path.display())),
+            (context.build != Path::new("build")).then(|| format!(" --build {}", context.build.display())),
+        ]
+        .into_iter()
+        .flatten()
+        .collect::<String>(),
         if args.chains.is_empty() { String::new() } else { format!(" --chain {}", args.chains.join(" --chain ")) },
         args.library.map(|l| format!(" --library {}", l.display())).unwrap_or_default(),
         args.report.map(|r| format!(" --report {}", r.display())).unwrap_or_default(),
@@ -510,12 +517,13 @@ fn report_text(context: &Context, args: &PathArgs, library: &Path, results: &[Pa
     let _ = writeln!(
         w,
         "\nOpenSTA's sigma of a path is the root-sum-of-squares of its stages' sigmas, each read from the stage's own table at \
-         the nominal slew and load, and split into an early and a late side by the library's early and late tables. The \
-         table gives the late and early sigma that OpenSTA's arrivals imply, the chain's own standard deviation over the \
-         solver's samples, and the root-sum-of-squares of the standard deviations of each stage's increment over the same \
-         samples. The last two differ by the covariance of the stages: mismatch is drawn per device, but a slow stage also \
-         hands a slower slew to the next, so adjacent increments correlate, and an inverter's rising and falling stages \
-         can offset each other.\n"
+         the nominal slew and load and split into an early and a late side by the library's early and late tables, and it \
+         centres both sides on the nominal arrival. The chain's own spread differs in two ways that the table below measures. \
+         First, the chain's standard deviation over the solver's samples against the root-sum-of-squares of the standard \
+         deviations of each stage's increment over the same samples: the two are equal only where the increments are \
+         uncorrelated, and a chain's sd above the stage RSS means that they covary positively (a slow stage hands a slower \
+         slew to the next). Second, the IG's skew puts the chain's mean and its Phi(3) quantile above a normal's about the \
+         nominal, which the early and late sigmas only partly carry.\n"
     );
     let _ = writeln!(w, "| chain | input | OpenSTA early sigma | OpenSTA late sigma | chain sd (solver) | stage RSS (solver) | ngspice sd (n) |");
     let _ = writeln!(w, "|---|---|---|---|---|---|---|");

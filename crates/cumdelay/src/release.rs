@@ -1016,7 +1016,8 @@ pub fn report_text(context: &Context, folder: &Path, command: &str) -> Result<St
         w,
         "This report was written by `{command}` from the step files under `{}` ({bytes} bytes against the limit of {STEP_BYTES_LIMIT}). \
          Each step ran the command its file names; its state compares the file's key with the one this build computes. \
-         Times are wall seconds on the threads given, and core-hours are their product.\n",
+         Times are wall seconds on the threads given, and core-hours are their product; a step whose decks the ngspice cache \
+         of its build folder already held, from an earlier run there, shows its own wall time only.\n",
         folder.join(corner).display()
     );
 

@@ -132,7 +132,8 @@ library is in no signoff configuration; its own checks are `cumdelay mean --chec
 OpenSTA and Yosys test of the committed sample. `.ci/run` runs the tests, the table check
 of the configured cells' device sizes, both flows (whose `lib` step runs the LVF check), the
 mean check, the solver proof, the 7 inv_2 chain at 0.3 V and 1.8 V, the timed paths at both
-corners, and signoff on both configurations.
+corners, the release libraries assembled from the committed step files (with the and2_4 chain
+timed on them), and signoff on both CI configurations.
 Only a run whose last line is SIGNOFF PASS is signed off. `signoff/pending` lists every
 figure, cell, corner, study and fault of the specification that is not met or not built
 yet, and CI prints it.

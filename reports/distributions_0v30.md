@@ -31,6 +31,23 @@ Each of the four families is fitted once to the ngspice delays and once to the s
 | nand2_1 | B | fall | 0 of 50 (0% to 7.1%) | ngspice | 0.0216 (0.0232) | 0.0208 (0.0262) | 0.0223 (0.0255) | 0.0622 (0.0255) | pass |
 | nand2_1 | B | fall | 0 of 50 (0% to 7.1%) | solver | 0.0215 (0.0232) | 0.0210 (0.0262) | 0.0225 (0.0255) | 0.0624 (0.0255) | pass |
 
+The table below gives each family fitted to the ngspice samples of seeds 1 to 50 and judged twice: against those samples (in-sample, as above) and against the release run's ngspice samples of the later seeds at the same point, which the fit never saw (out-of-sample). These come from the committed reference steps under `lib/release`; the comparison gates nothing.
+
+| cell | arc | output | judged against | seeds | shifted IG | plain IG | lognormal | normal |
+|---|---|---|---|---|---|---|---|---|
+| inv_2 | A | rise | its own samples | 1-50 | 0.0212 | 0.0273 | 0.0250 | 0.0350 |
+| inv_2 | A | rise | later seeds | 51-200 | 0.0207 | 0.0228 | 0.0213 | 0.0330 |
+| inv_2 | A | fall | its own samples | 1-50 | 0.0253 | 0.0315 | 0.0314 | 0.0783 |
+| inv_2 | A | fall | later seeds | 51-200 | 0.0766 | 0.0549 | 0.0578 | 0.0441 |
+| nand2_1 | A | rise | its own samples | 1-50 | 0.0178 | 0.0186 | 0.0168 | 0.0506 |
+| nand2_1 | A | rise | later seeds | 51-200 | 0.0164 | 0.0202 | 0.0172 | 0.0522 |
+| nand2_1 | A | fall | its own samples | 1-50 | 0.0227 | 0.0216 | 0.0230 | 0.0609 |
+| nand2_1 | A | fall | later seeds | 51-200 | 0.0342 | 0.0386 | 0.0407 | 0.0621 |
+| nand2_1 | B | rise | its own samples | 1-50 | 0.0276 | 0.0267 | 0.0256 | 0.0424 |
+| nand2_1 | B | rise | later seeds | 51-200 | 0.0829 | 0.0624 | 0.0674 | 0.1036 |
+| nand2_1 | B | fall | its own samples | 1-50 | 0.0216 | 0.0208 | 0.0223 | 0.0622 |
+| nand2_1 | B | fall | later seeds | 51-200 | 0.0319 | 0.0385 | 0.0408 | 0.0617 |
+
 ## 3. The solver's large set at the reference point
 
 The solver replays seeds 1 to 2000 at each reference point, the first 50 of them the seeds that ngspice ran. The four families fitted to them are judged against their own samples, and the shifted IG is gated at 0.05. Its figure against the 50 ngspice samples is printed beside its sampling floor at that sample size and gates nothing.
@@ -114,6 +131,6 @@ The table sets the solver's time per transient over the grid statistics beside n
 
 | cell | ngspice samples x arcs | decks simulated | ngspice ms each | draw record s | solver replay ms each | grid transients | grid ms each | ratio ngspice / grid | large-set draws ms per seed | large-set ms each |
 |---|---|---|---|---|---|---|---|---|---|---|
-| inv_2 | 50 | 2 of 2 | 790.6 | 16.9 | 8.3 | 34400 | 5.0 | 157.3 | 50.1 | 13.0 |
-| nand2_1 | 100 | 2 of 2 | 562.0 | 19.9 | 9.2 | 28610 | 5.1 | 110.6 | 49.7 | 10.4 |
+| inv_2 | 50 | 2 of 2 | 1191.7 | 36.9 | 8.6 | 34400 | 8.2 | 145.6 | 73.8 | 34.6 |
+| nand2_1 | 100 | 2 of 2 | 892.4 | 22.7 | 9.3 | 28610 | 7.5 | 119.5 | 42.1 | 18.7 |
 

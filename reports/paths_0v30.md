@@ -1,0 +1,28 @@
+# Timed paths at tt_025C_0v30
+
+This report was written by `cumdelay --build /tmp/ci-a/build paths --corner tt_025C_0v30 --chain inv_2x7 --report reports/paths_0v30.md` against `/tmp/ci-a/build/lib/cumdelay__tt_025C_0v30.lib`. Each chain's Verilog netlist (its input on a port, its last stage output on another, the extra load stage inside) was timed in OpenSTA 3.1.0 by `sta/chain_path.tcl` with the input transition of the corner's reference ramp (5.00 us 20 to 80%), against ngspice's nominal run of the same chain with the same ramp and loads (`cumdelay chain`'s nominal deck). Times are in microseconds.
+
+## 1. Nominal paths
+
+OpenSTA's arrival at the last output on the nominal tables against ngspice's delay there, from the input's 50% crossing. The path must agree within 10% on each input edge; this is an accuracy gate. A chain whose cells the library does not hold has no path to time and stands on `signoff/pending` under `cumdelay:timed_paths:CHAIN/tt_025C_0v30`.
+
+| chain | input | ngspice | OpenSTA | error | verdict |
+|---|---|---|---|---|---|
+| inv_2x7 | rise | 418.45 | 416.57 | -0.45% | pass |
+| inv_2x7 | fall | 484.13 | 486.20 | +0.43% | pass |
+
+## 2. Statistical paths
+
+OpenSTA in POCV normal mode (set before `read_liberty`) at quantile 3: its early and late arrivals at the last output, beside the chain Monte Carlo's quantiles at Phi(-3) and Phi(3) (the solver's samples of `cumdelay chain` from recorded draws, by linear interpolation between order statistics, so at 1,000 samples each rests on the two most extreme samples of its side) and the composed IG's quantiles (the deliverable's linear rule from the short chain, as gated in the chain report). Printed, not gated.
+
+| chain | input | OpenSTA early | Monte Carlo Phi(-3) | composed IG Phi(-3) | OpenSTA nominal | Monte Carlo mean (solver, n) | ngspice mean (n) | composed IG Phi(3) | Monte Carlo Phi(3) | OpenSTA late |
+|---|---|---|---|---|---|---|---|---|---|---|
+| inv_2x7 | rise | 322.40 | 260.11 | 232.11 | 416.57 | 412.83 (1000 of 1000) | 430.20 (50) | 700.96 | 665.09 | 539.13 |
+| inv_2x7 | fall | 382.77 | 323.45 | 282.50 | 486.20 | 478.01 (1000 of 1000) | 470.66 (50) | 776.91 | 692.88 | 618.63 |
+
+OpenSTA's sigma of a path is the root-sum-of-squares of its stages' sigmas, each read from the stage's own table at the nominal slew and load and split into an early and a late side by the library's early and late tables, and it centres both sides on the nominal arrival. The chain's own spread differs in two ways that the table below measures. First, the chain's standard deviation over the solver's samples against the root-sum-of-squares of the standard deviations of each stage's increment over the same samples: the two are equal only where the increments are uncorrelated, and a chain's sd above the stage RSS means that they covary positively (a slow stage hands a slower slew to the next). Second, the IG's skew puts the chain's mean and its Phi(3) quantile above a normal's about the nominal, which the early and late sigmas only partly carry.
+
+| chain | input | OpenSTA early sigma | OpenSTA late sigma | chain sd (solver) | stage RSS (solver) | ngspice sd (n) |
+|---|---|---|---|---|---|---|
+| inv_2x7 | rise | 31.39 | 40.86 | 62.63 | 44.02 | 61.05 (50) |
+| inv_2x7 | fall | 34.48 | 44.14 | 66.59 | 47.68 | 60.29 (50) |
