@@ -112,6 +112,9 @@ pub struct ReleaseCli {
     /// Markdown report of the step files to write
     #[arg(long)]
     report: Option<PathBuf>,
+    /// signoff's report.json of the assembled release library's sign-off, named in the report
+    #[arg(long)]
+    signoff: Option<PathBuf>,
 }
 
 #[derive(clap::Args, Clone)]
@@ -409,6 +412,7 @@ fn main() -> ExitCode {
                         samples: args.samples,
                         status:  args.status,
                         report:  args.report.as_deref(),
+                        signoff: args.signoff.as_deref(),
                     },
                 )
             }),

@@ -691,6 +691,8 @@ pub struct ReleaseArgs<'a> {
     pub status:  bool,
     /// Markdown report of the step files to write, after the steps.
     pub report:  Option<&'a Path>,
+    /// signoff's report.json of the assembled release library's sign-off, for the report.
+    pub signoff: Option<&'a Path>,
 }
 
 /// The steps folder that the configuration names.
@@ -993,8 +995,14 @@ fn write_report(context: &Context, folder: &Path, args: &ReleaseArgs) -> Result<
     } else {
         format!(" --config {}", context.config_path.display())
     };
-    let command = format!("cumdelay{config} release --corner {} --status --report {}", context.corner_name(), path.display());
-    ngspice::cache::write_atomic(path, &report_text(context, folder, &command)?).map_err(|e| e.to_string())?;
+    let signoff = args.signoff.map(|p| format!(" --signoff {}", p.display())).unwrap_or_default();
+    let command = format!("cumdelay{config} release --corner {} --status --report {}{signoff}", context.corner_name(), path.display());
+    let mut text = report_text(context, folder, &command)?;
+    if let Some(json) = args.signoff {
+        text.push('\n');
+        text.push_str(&crate::report::signoff_section_numbered(json, 6)?);
+    }
+    ngspice::cache::write_atomic(path, &text).map_err(|e| e.to_string())?;
     println!("release {}: wrote {}", context.corner_name(), path.display());
     Ok(())
 }

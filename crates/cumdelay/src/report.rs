@@ -51,14 +51,18 @@ impl TimeUnit {
 /// The sign-off section from signoff's report.json: the configuration, the verdict and each
 /// check's status; a file without them is an error.
 fn signoff_section(path: &Path) -> Result<String, String> {
+    signoff_section_numbered(path, 7)
+}
+
+/// As `signoff_section`, under section number `number`.
+pub fn signoff_section_numbered(path: &Path, number: usize) -> Result<String, String> {
     let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
     let report: serde_json::Value = serde_json::from_str(&text).map_err(|e| format!("{}: {e}", path.display()))?;
     let field = |name: &str| report[name].as_str().ok_or(format!("{}: no {name}", path.display()));
     let (name, verdict, version) = (field("name")?, field("verdict")?, field("version")?);
     let checks = report["checks"].as_object().ok_or(format!("{}: no checks", path.display()))?;
     let mut md = String::new();
-    let _ = writeln!(md, "## 7. Sign-off
-");
+    let _ = writeln!(md, "## {number}. Sign-off\n");
     let _ = writeln!(
         md,
         "The library was judged by `signoff run signoff/{name}.toml` (signoff {version}), whose last line was SIGNOFF {verdict}. \

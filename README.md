@@ -38,7 +38,10 @@ reference point of every arc at seeds 1 to 200 on both engines with the fits, th
 figures against seeds 51 to 200, and the solver's 2,000 recorded draws), `grid` (the solver's
 statistics at every grid point, for a cell with no failed reference sample only) and `mean`
 (ngspice's means at the points of `tests/cases/mean/release_CORNER.toml`); `--step` and
-`--cell` pick some, and `--status` lists each file's state. Each file carries a key that
+`--cell` pick some, `--status` lists each file's state, and `--report` writes the report of
+the step files (`reports/release_0v30.md`: each step's cost, the reference points with all four
+families and their failure counts, the CI fit against seeds 51 to 200, the grids and the mean
+steps). Each file carries a key that
 hashes everything its step read: the cell and corner settings, the seed list, the step files
 it needs, the device table and draw record keys, and the source of the crates and decks that
 compute it. A step whose file carries the key the build computes is not run again.
