@@ -1,6 +1,6 @@
 # Release run at tt_025C_0v30
 
-This report was written by `cumdelay --config config/release.toml release --corner tt_025C_0v30 --status --report reports/release_0v30.md` from the step files under `lib/release/tt_025C_0v30` (924635 bytes against the limit of 1500000). Each step ran the command its file names; its state compares the file's key with the one this build computes. Times are wall seconds on the threads given, and core-hours are their product; a step whose decks the ngspice cache of its build folder already held, from an earlier run there, shows its own wall time only.
+This report was written by `cumdelay --config config/release.toml release --corner tt_025C_0v30 --status --report reports/release_0v30.md --signoff /work/relsign2/build/signoff/cumdelay_0v30_release/report.json` from the step files under `lib/release/tt_025C_0v30` (924635 bytes against the limit of 1500000). Each step ran the command its file names; its state compares the file's key with the one this build computes. Times are wall seconds on the threads given, and core-hours are their product; a step whose decks the ngspice cache of its build folder already held, from an earlier run there, shows its own wall time only.
 
 ## 1. Steps
 
@@ -181,3 +181,27 @@ ngspice's sample means at the release check points (`tests/cases/mean/release_tt
 | and2_4 | B | 889.00 | 54.30 | 1-200 | 984.929 | 1017.670 | 583.467 | 154.929 |
 | buf_2 | A | 255.00 | 13.10 | 1-200 | 570.708 | 298.771 | 337.285 | 54.560 |
 | buf_2 | A | 889.00 | 54.30 | 1-200 | 1480.180 | 749.612 | 1205.880 | 155.490 |
+
+## 6. Sign-off
+
+The library was judged by `signoff run signoff/cumdelay_0v30_release.toml` (signoff 1.6c), whose last line was SIGNOFF OPEN. The table gives each check's status as signoff reported it.
+
+| check | status |
+|---|---|
+| arcs | pass |
+| faults | n/a |
+| goals | n/a |
+| liberty | open |
+| lock | pass |
+| logic | pass |
+| rebuilt | n/a |
+| reference | n/a |
+| spec | n/a |
+
+The items below failed and stand on `signoff/pending`, each with its reason there.
+
+| check | item | reason |
+|---|---|---|
+| liberty | sky130_fd_sc_hd__maj3_1/tt_025C_0v30/present | unmet: at seeds 1 to 200 of the release run, seed 13 fails logically at the input vector 010 (output at 0.298 V where it should be low) on ngspice and on the solver, so 1 of 200 samples failed on each edge of A_B1C0 and C_A0B1 (95% interval 0.01% to 2.8%), and 1 of 2,000 solver draws on the same edges (0.001% to 0.28%); the cell is left out of the release library and gets no 200-seed grid (reports/release_0v30.md) |
+| liberty | sky130_fd_sc_hd__xor3_1/tt_025C_0v30/present | not built yet: its grid at seeds 1 to 200 is the next issue, so the release library holds no xor3_1; at seeds 1 to 50 its shifted IG missed 0.05 at grid points of B_A0C1 and C_A0B0 (the two cumdelay:ig_grid:xor3_1 rows) |
+| liberty | sky130_fd_sc_hd__fa_2/tt_025C_0v30/present | not built yet: fa_2's reference step at seeds 1 to 200 is not committed (cumdelay:release_steps), so the release library holds no fa_2; at seeds 1 to 50 no sample failed, and a review probe found seed 188 wrong at the input vector 100, which the 200-seed reference step will count |
