@@ -49,8 +49,9 @@ compute it. A step whose file carries the key the build computes is not run agai
 which must then stand on `signoff/pending`, and writes the nominal library with LVF, its IG
 file and the mean library from the step files into the build folder, with the LVF check in
 OpenSTA, the mean check against the committed means, OpenSTA's read of both libraries and
-Yosys's mapping of a 4-bit adder. These are build outputs and are not committed; CI assembles
-them into `build/release/`. The library is judged by `signoff run
+Yosys's mapping of a 4-bit adder. These are build outputs and are not committed. The assembly
+replaces the build folder's `char`, `mc`, `fit` and `stats` results of the corner with those of
+the step files, so CI gives it a folder of its own, `build/release/`. The library is judged by `signoff run
 signoff/cumdelay_0v30_release.toml`. Each output's function is taken from the cell's
 transistors, and every arc is kept per side state.
 
