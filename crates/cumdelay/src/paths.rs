@@ -3,7 +3,7 @@
 // ---------------------------------------------------------------------------
 
 use crate::chain::{chains, edge_word, ChainRun};
-use crate::composition::{study_edge, EdgeStudy, Model};
+use crate::composition::{study_edge, switched_rows, EdgeStudy, Model};
 use crate::context::{load, save, Context};
 use crate::gridstats::QUANTILE;
 use crate::lvfcheck::{absolute, library_units, parse_tagged, relative_error, run_script, tcl_word, Arrivals, Quantiles};
@@ -234,14 +234,9 @@ pub struct Statistical {
     pub composed:      Result<Quantiles, String>,
 }
 
-/// The chain samples' switched rows of cumulative delays on one input edge.
-fn rows(samples: &[Sample], first_rises: &[bool], input_rises: bool) -> Vec<Vec<f64>> {
-    crate::composition::switched_rows(samples, first_rises, input_rises)
-}
-
 pub fn statistical(run: &ChainRun, study: &EdgeStudy, pocv: Quantiles, nominal: f64) -> Result<Statistical, String> {
     let p = [stats::normal_cdf(-QUANTILE), stats::normal_cdf(QUANTILE)];
-    let solver_rows = rows(&run.solver, &run.first_rises, study.input_rises);
+    let solver_rows = switched_rows(&run.solver, &run.first_rises, study.input_rises);
     let last: Vec<f64> = solver_rows.iter().map(|r| *r.last().expect("a row per output")).collect();
     if last.len() < 2 {
         return Err(format!("chain {}: fewer than two solver samples switched", run.chain));
@@ -253,7 +248,7 @@ pub fn statistical(run: &ChainRun, study: &EdgeStudy, pocv: Quantiles, nominal: 
     let stages = run.first_rises.len();
     let stage_rss = (0..stages).map(|k| sd(&increments.iter().map(|r| r[k]).collect::<Vec<_>>()).powi(2)).sum::<f64>().sqrt();
     let ngspice: Vec<f64> =
-        rows(&run.samples, &run.first_rises, study.input_rises).iter().map(|r| *r.last().expect("a row per output")).collect();
+        switched_rows(&run.samples, &run.first_rises, study.input_rises).iter().map(|r| *r.last().expect("a row per output")).collect();
     let composed = match &study.linear().model {
         Ok(model) => (|| Ok(Quantiles { early: model_quantile(model, p[0])?, late: model_quantile(model, p[1])? }))(),
         Err(e) => Err(e.clone()),

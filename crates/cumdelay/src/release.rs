@@ -804,12 +804,12 @@ fn run_step(context: &Context, cell: &charz::Cell, step: Step, seeds: &[u64]) ->
     let one = Context::new(&context.config_path, &context.build, context.corner_name())?.only(std::slice::from_ref(&cell.name))?;
     let setup = &one.setup;
     let corner = one.corner_name();
-    let value = |body: &dyn erased::Body| body.value();
+    let value = |body: serde_json::Result<serde_json::Value>| body.map_err(|e| format!("{} {}: {e}", cell.name, step.name()));
     match step {
         Step::Nominal => {
             crate::char::run_in(&one)?;
             let char: CellChar = load(&one.file("char", &cell.name), "char")?;
-            value(&NominalBody::of(&char))
+            value(serde_json::to_value(NominalBody::of(&char)))
         }
         Step::Reference => {
             crate::mc::run_in(&one, seeds.len() as u64)?;
@@ -836,7 +836,7 @@ fn run_step(context: &Context, cell: &charz::Cell, step: Step, seeds: &[u64]) ->
                     held.extend(held_out(setup, point, k, &mc.samples)?);
                 }
             }
-            value(&ReferenceBody {
+            value(serde_json::to_value(ReferenceBody {
                 section: points.section,
                 seeds: points.seeds,
                 points: points.points,
@@ -848,7 +848,7 @@ fn run_step(context: &Context, cell: &charz::Cell, step: Step, seeds: &[u64]) ->
                 draws_seconds: timing.draws_seconds,
                 replay_seconds: timing.replay_seconds,
                 large_seconds: large.draws_seconds + large.large_seconds,
-            })
+            }))
         }
         Step::Grid => {
             let char: CellChar = load(&one.file("char", &cell.name), "char")?;
@@ -856,24 +856,12 @@ fn run_step(context: &Context, cell: &charz::Cell, step: Step, seeds: &[u64]) ->
             let draws = charz::draws::record_draws(setup, cell, seeds)?;
             let grid = grid_of(&one, &tables, cell, &char, &draws)?;
             println!("release {corner} {}: grid of {} transients", cell.name, grid.transients);
-            value(&GridBody { seeds: seeds.to_vec(), transients: grid.transients, arcs: grid.arcs.iter().map(GridArc::of).collect() })
+            value(serde_json::to_value(GridBody { seeds: seeds.to_vec(), transients: grid.transients, arcs: grid.arcs.iter().map(GridArc::of).collect() }))
         }
         Step::Mean => {
             let arcs = cell_points(corner, &cell.name)?;
             let measured = sample_means(&one, &arcs, seeds)?;
-            value(&MeanBody { section: setup.corner.mismatch.clone(), seeds: seeds.to_vec(), arcs: measured })
-        }
-    }
-}
-
-/// Bodies as JSON values, so that one runner serves every step.
-mod erased {
-    pub trait Body {
-        fn value(&self) -> Result<serde_json::Value, String>;
-    }
-    impl<T: serde::Serialize> Body for T {
-        fn value(&self) -> Result<serde_json::Value, String> {
-            serde_json::to_value(self).map_err(|e| e.to_string())
+            value(serde_json::to_value(MeanBody { section: setup.corner.mismatch.clone(), seeds: seeds.to_vec(), arcs: measured }))
         }
     }
 }
