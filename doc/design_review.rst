@@ -747,6 +747,12 @@ are listed below with the parts of the release run in committed steps that answe
      - medium
      - Only step files are committed, every number that is not a count to six significant
        digits, the grid points as arrays of the gated family's parameters, counts and
-       figures; the libraries and the IG file are assembled from them.
-     - ``step_files_just_past_the_corner_limit_fail`` and
-       ``the_committed_step_files_of_every_corner_fit_their_limit`` (``release.rs``).
+       figures, each file gzip-compressed JSON (layout 2); the libraries and the IG file are
+       assembled from them. ``cumdelay release --repack`` rewrote the 21 plain files of
+       layout 1 at ``tt_025C_0v30`` (924,635 bytes) as 229,271 bytes with the same keys and
+       values, and the release libraries assembled from them were byte-identical to those
+       that CI's ``release_0v30`` step of dc81866 assembled from the plain files.
+     - ``step_files_just_past_the_corner_limit_fail``,
+       ``the_committed_step_files_of_every_corner_fit_their_limit`` and
+       ``a_plain_step_file_is_refused_until_repacked_with_its_values_and_key``
+       (``release.rs``).

@@ -115,6 +115,13 @@ pub struct ReleaseCli {
     /// signoff's report.json of the assembled release library's sign-off, named in the report
     #[arg(long)]
     signoff: Option<PathBuf>,
+    /// Run the grid step of one cell over these arcs only, as a part that is merged into the
+    /// cell's grid step once every arc's part is committed
+    #[arg(long = "arc")]
+    arcs: Vec<String>,
+    /// Rewrite the corner's step files of layout 1 (plain JSON) as layout 2 and run nothing
+    #[arg(long)]
+    repack: bool,
 }
 
 #[derive(clap::Args, Clone)]
@@ -413,6 +420,8 @@ fn main() -> ExitCode {
                         status:  args.status,
                         report:  args.report.as_deref(),
                         signoff: args.signoff.as_deref(),
+                        arcs:    &args.arcs,
+                        repack:  args.repack,
                     },
                 )
             }),

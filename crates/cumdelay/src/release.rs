@@ -2,8 +2,8 @@
 // release.rs : the release run in committed steps, and its libraries assembled from them
 // ---------------------------------------------------------------------------
 //
-// Each step of a cell writes lib/release/CORNER/STEP_CELL.json under a temporary name and
-// renames it when complete. The file carries a key that hashes everything the step read, so
+// Each step of a cell writes lib/release/CORNER/STEP_CELL.json.gz, gzip-compressed JSON,
+// under a temporary name and renames it when complete. The file carries a key that hashes everything the step read, so
 // a step whose file carries the key the current build computes is not run again, and a file
 // with another key is refused. `cumdelay lib` on a configuration that names a steps folder
 // assembles the libraries from these files alone.
@@ -22,15 +22,22 @@ use charz::nominal::{ArcTable, Midpoint};
 use charz::transient::{Edge, EdgePair};
 use serde::{de::DeserializeOwned, Deserialize, Serialize};
 use std::collections::BTreeMap;
+use flate2::{read::GzDecoder, write::GzEncoder, Compression};
 use std::fmt::Write as _;
+use std::io::{Read, Write as _};
 use std::path::{Path, PathBuf};
 use std::time::Instant;
 
 /// The steps folder of the release configuration.
 pub const DEFAULT_STEPS: &str = "lib/release";
 
-/// Version of the step files' layout; a file of another version is refused.
-pub const FORMAT: u32 = 1;
+/// Version of the step files' layout; a file of another version is refused. Layout 1 was
+/// plain JSON; layout 2 is the same JSON gzip-compressed, which `--repack` writes from it.
+pub const FORMAT: u32 = 2;
+
+/// Version of the step bodies' fields, which every key hashes: a body of other fields is
+/// another result. Compressing the files (layout 2) left the bodies as they were.
+pub const BODY_LAYOUT: u32 = 1;
 
 /// The step files of one corner may hold at most this many bytes.
 pub const STEP_BYTES_LIMIT: u64 = 1_500_000;
@@ -94,9 +101,22 @@ impl Step {
     }
 }
 
-/// lib/release/CORNER/STEP_CELL.json under the configuration's steps folder.
+/// lib/release/CORNER/STEP_CELL.json.gz under the configuration's steps folder.
 pub fn step_path(folder: &Path, corner: &str, step: Step, cell: &str) -> PathBuf {
-    folder.join(corner).join(format!("{}_{cell}.json", step.name()))
+    folder.join(corner).join(format!("{}_{cell}.json.gz", step.name()))
+}
+
+/// The file of a grid step run over some of a cell's arcs, committed until every arc's part
+/// is and the parts are merged into the cell's grid step: grid_CELL.LABEL+LABEL.json.gz.
+pub fn part_path(folder: &Path, corner: &str, cell: &str, labels: &[String]) -> PathBuf {
+    folder.join(corner).join(format!("grid_{cell}.{}.json.gz", labels.join("+")))
+}
+
+/// The same path with `suffix` added to its file name.
+fn with_suffix(path: &Path, suffix: &str) -> PathBuf {
+    let mut name = path.as_os_str().to_os_string();
+    name.push(suffix);
+    PathBuf::from(name)
 }
 
 /// Key of a committed step that no longer matches the build, or that is missing where a
@@ -141,27 +161,44 @@ pub fn round_numbers(value: &mut serde_json::Value) {
     }
 }
 
-/// Writes a step file under a temporary name and renames it, so that a half-written file
-/// is never read as complete.
+/// Writes a step file, its numbers rounded and its JSON gzip-compressed, under a temporary
+/// name and renames it, so that a half-written file is never read as complete.
 pub fn write_step<B: Serialize>(path: &Path, file: &StepFile<B>) -> Result<(), String> {
     let mut value = serde_json::to_value(file).map_err(|e| format!("{}: {e}", path.display()))?;
     round_numbers(&mut value);
     let text = serde_json::to_string(&value).map_err(|e| format!("{}: {e}", path.display()))? + "\n";
+    let mut encoder = GzEncoder::new(Vec::new(), Compression::best());
+    encoder.write_all(text.as_bytes()).map_err(|e| format!("{}: {e}", path.display()))?;
+    let bytes = encoder.finish().map_err(|e| format!("{}: {e}", path.display()))?;
     let folder = path.parent().ok_or(format!("{}: no folder", path.display()))?;
     std::fs::create_dir_all(folder).map_err(|e| format!("{}: {e}", folder.display()))?;
-    let temporary = path.with_extension("json.part");
-    std::fs::write(&temporary, text).map_err(|e| format!("{}: {e}", temporary.display()))?;
+    let temporary = with_suffix(path, ".tmp");
+    std::fs::write(&temporary, bytes).map_err(|e| format!("{}: {e}", temporary.display()))?;
     std::fs::rename(&temporary, path).map_err(|e| format!("{}: {e}", path.display()))
+}
+
+/// The JSON text of a step file.
+fn step_text(path: &Path) -> Result<Option<String>, String> {
+    let bytes = match std::fs::read(path) {
+        Ok(bytes) => bytes,
+        Err(e) if e.kind() == std::io::ErrorKind::NotFound => {
+            let plain = path.with_extension("");
+            if path.extension().is_some_and(|x| x == "gz") && plain.exists() {
+                return Err(format!("{}: a step file of layout 1, which `cumdelay release --repack` rewrites", plain.display()));
+            }
+            return Ok(None);
+        }
+        Err(e) => return Err(format!("{}: {e}", path.display())),
+    };
+    let mut text = String::new();
+    GzDecoder::new(&bytes[..]).read_to_string(&mut text).map_err(|e| format!("{}: garbled step file: {e}", path.display()))?;
+    Ok(Some(text))
 }
 
 /// Reads a step file: none where it is absent; a garbled file, one of another layout or
 /// one that names another step, cell or corner fails by name.
 pub fn read_step<B: DeserializeOwned>(path: &Path, step: Step, cell: &str, corner: &str) -> Result<Option<StepFile<B>>, String> {
-    let text = match std::fs::read_to_string(path) {
-        Ok(text) => text,
-        Err(e) if e.kind() == std::io::ErrorKind::NotFound => return Ok(None),
-        Err(e) => return Err(format!("{}: {e}", path.display())),
-    };
+    let Some(text) = step_text(path)? else { return Ok(None) };
     let file: StepFile<B> = serde_json::from_str(&text).map_err(|e| format!("{}: garbled step file: {e}", path.display()))?;
     if file.format != FORMAT {
         return Err(format!("{}: layout {} where this build reads {FORMAT}", path.display(), file.format));
@@ -200,6 +237,52 @@ pub fn corner_bytes(folder: &Path) -> Result<u64, String> {
     Ok(total)
 }
 
+/// Rewrites every step file of layout 1 (plain JSON) in a corner's folder as layout 2, with
+/// the same fields, key and numbers, checks that it reads back equal, and removes the plain
+/// file; returns the files written. A garbled file, one of another layout or one whose name
+/// does not fit its step and cell fails by name.
+pub fn repack(folder: &Path) -> Result<Vec<PathBuf>, String> {
+    let entries = match std::fs::read_dir(folder) {
+        Ok(entries) => entries,
+        Err(e) if e.kind() == std::io::ErrorKind::NotFound => return Ok(Vec::new()),
+        Err(e) => return Err(format!("{}: {e}", folder.display())),
+    };
+    let mut plain: Vec<PathBuf> = Vec::new();
+    for entry in entries {
+        let path = entry.map_err(|e| e.to_string())?.path();
+        if path.extension().is_some_and(|x| x == "json") {
+            plain.push(path);
+        }
+    }
+    plain.sort();
+    let mut written = Vec::new();
+    for path in plain {
+        let text = std::fs::read_to_string(&path).map_err(|e| format!("{}: {e}", path.display()))?;
+        let mut file: StepFile<serde_json::Value> = serde_json::from_str(&text).map_err(|e| format!("{}: garbled step file: {e}", path.display()))?;
+        if file.format != 1 {
+            return Err(format!("{}: layout {} is not the plain layout 1", path.display(), file.format));
+        }
+        let name = path.file_name().map(|n| n.to_string_lossy().to_string()).unwrap_or_default();
+        let fits = name == format!("{}_{}.json", file.step, file.cell) || (file.step == "grid" && name.starts_with(&format!("grid_{}.", file.cell)));
+        if !fits {
+            return Err(format!("{}: holds step {} of {}, which another file name would hold", path.display(), file.step, file.cell));
+        }
+        file.format = FORMAT;
+        let target = with_suffix(&path, ".gz");
+        write_step(&target, &file)?;
+        let step = Step::parse(&file.step)?;
+        let back: StepFile<serde_json::Value> = read_step(&target, step, &file.cell, &file.corner)?.ok_or(format!("{}: not written", target.display()))?;
+        let mut body = file.body.clone();
+        round_numbers(&mut body);
+        if back.key != file.key || back.body != body {
+            return Err(format!("{}: reads back other than {}", target.display(), path.display()));
+        }
+        std::fs::remove_file(&path).map_err(|e| format!("{}: {e}", path.display()))?;
+        written.push(target);
+    }
+    Ok(written)
+}
+
 // ---------------------------------------------------------------------------
 // Keys
 // ---------------------------------------------------------------------------
@@ -230,7 +313,7 @@ fn digest(text: &str) -> String {
 
 /// The key of a step: a digest of every part, each named.
 pub fn step_key(parts: &KeyParts) -> String {
-    let mut text = format!("cumdelay release step, layout {FORMAT}\nstep {}\nsettings {}\nseeds {}\n", parts.step, parts.settings, parts.seeds);
+    let mut text = format!("cumdelay release step, layout {BODY_LAYOUT}\nstep {}\nsettings {}\nseeds {}\n", parts.step, parts.settings, parts.seeds);
     for need in &parts.needs {
         let _ = writeln!(text, "needs {need}");
     }
@@ -693,6 +776,10 @@ pub struct ReleaseArgs<'a> {
     pub report:  Option<&'a Path>,
     /// signoff's report.json of the assembled release library's sign-off, for the report.
     pub signoff: Option<&'a Path>,
+    /// The arcs of a grid step run as one part, by label; every arc when empty.
+    pub arcs:    &'a [String],
+    /// Rewrite the corner's step files of layout 1 and run nothing.
+    pub repack:  bool,
 }
 
 /// The steps folder that the configuration names.
@@ -800,6 +887,27 @@ pub fn grid_allowed(body: &ReferenceBody, cell: &str) -> Result<(), String> {
     if failed.is_empty() { Ok(()) } else { Err(format!("the cell has failed samples: {}", failed.join("; "))) }
 }
 
+/// Each committed grid part of a cell with its state against the key of the cell's grid
+/// step as this build computes it (none where a step it needs is missing).
+fn part_states(folder: &Path, corner: &str, cell: &str, grid_key: Option<&str>) -> Result<Vec<(PathBuf, StepFile<GridBody>, State)>, String> {
+    Ok(parts_of(folder, corner, cell)?
+        .into_iter()
+        .map(|(path, file)| {
+            let labels: Vec<String> = file.body.arcs.iter().map(|a| a.label.clone()).collect();
+            let key = grid_key.map(|k| part_key(k, &labels));
+            let found = judge(Some(&file.key), key.as_deref());
+            (path, file, found)
+        })
+        .collect())
+}
+
+/// Whether a cell's grid step can run: its reference step is committed and none of its
+/// samples failed; otherwise the reason.
+fn grid_ready(folder: &Path, corner: &str, cell: &str) -> Result<Result<(), String>, String> {
+    let Some(reference) = reference_of(folder, corner, cell)? else { return Ok(Err("no reference step, so no grid yet".to_string())) };
+    Ok(grid_allowed(&reference.body, cell))
+}
+
 fn run_step(context: &Context, cell: &charz::Cell, step: Step, seeds: &[u64]) -> Result<serde_json::Value, String> {
     let one = Context::new(&context.config_path, &context.build, context.corner_name())?.only(std::slice::from_ref(&cell.name))?;
     let setup = &one.setup;
@@ -854,9 +962,9 @@ fn run_step(context: &Context, cell: &charz::Cell, step: Step, seeds: &[u64]) ->
             let char: CellChar = load(&one.file("char", &cell.name), "char")?;
             let tables = crate::tables::table_set(&one.config, &one.build, &setup.corner, std::slice::from_ref(&cell.name))?;
             let draws = charz::draws::record_draws(setup, cell, seeds)?;
-            let grid = grid_of(&one, &tables, cell, &char, &draws)?;
-            println!("release {corner} {}: grid of {} transients", cell.name, grid.transients);
-            value(serde_json::to_value(GridBody { seeds: seeds.to_vec(), transients: grid.transients, arcs: grid.arcs.iter().map(GridArc::of).collect() }))
+            let body = grid_body(&one, &tables, cell, &char, &draws, seeds)?;
+            println!("release {corner} {}: grid of {} transients", cell.name, body.transients);
+            value(serde_json::to_value(body))
         }
         Step::Mean => {
             let arcs = cell_points(corner, &cell.name)?;
@@ -864,6 +972,187 @@ fn run_step(context: &Context, cell: &charz::Cell, step: Step, seeds: &[u64]) ->
             value(serde_json::to_value(MeanBody { section: setup.corner.mismatch.clone(), seeds: seeds.to_vec(), arcs: measured }))
         }
     }
+}
+
+// ---------------------------------------------------------------------------
+// Grid parts
+// ---------------------------------------------------------------------------
+
+/// A cell's grid statistics over the arcs of `cell` and `char` from the recorded draws of
+/// `seeds`, as the grid step commits them.
+pub fn grid_body(
+    context: &Context,
+    tables: &solver::TableSet,
+    cell: &charz::Cell,
+    char: &CellChar,
+    draws: &charz::draws::RecordedDraws,
+    seeds: &[u64],
+) -> Result<GridBody, String> {
+    let grid = grid_of(context, tables, cell, char, draws)?;
+    Ok(GridBody { seeds: seeds.to_vec(), transients: grid.transients, arcs: grid.arcs.iter().map(GridArc::of).collect() })
+}
+
+/// The cell and its nominal tables restricted to the arcs named, kept in the cell's order; a
+/// label the cell lacks, one named twice or no label at all fails.
+pub fn arc_subset(cell: &charz::Cell, char: &CellChar, labels: &[String]) -> Result<(charz::Cell, CellChar), String> {
+    if char.arcs.len() != cell.arcs.len() {
+        return Err(format!("{}: {} nominal arcs for {} arcs", cell.name, char.arcs.len(), cell.arcs.len()));
+    }
+    if labels.is_empty() {
+        return Err(format!("{}: a grid part names no arc", cell.name));
+    }
+    for (k, label) in labels.iter().enumerate() {
+        if labels[..k].contains(label) {
+            return Err(format!("{}: arc {label} is named twice", cell.name));
+        }
+        if !char.arcs.iter().any(|a| &a.label == label) {
+            let all: Vec<&str> = char.arcs.iter().map(|a| a.label.as_str()).collect();
+            return Err(format!("{}: no arc {label}; its arcs are {}", cell.name, all.join(", ")));
+        }
+    }
+    let keep: Vec<bool> = char.arcs.iter().map(|a| labels.contains(&a.label)).collect();
+    let mut part_cell = cell.clone();
+    part_cell.arcs = cell.arcs.iter().zip(&keep).filter(|(_, k)| **k).map(|(a, _)| a.clone()).collect();
+    let mut part_char = char.clone();
+    part_char.arcs = char.arcs.iter().zip(&keep).filter(|(_, k)| **k).map(|(a, _)| a.clone()).collect();
+    Ok((part_cell, part_char))
+}
+
+/// The key of a grid part: the key of the cell's grid step, which hashes all it reads, and
+/// the part's arcs.
+pub fn part_key(grid_key: &str, labels: &[String]) -> String {
+    digest(&format!("grid part of {grid_key} over {}", labels.join(" ")))
+}
+
+/// Grid parts merged into the cell's grid body, its arcs in `order`: every arc of the cell in
+/// exactly one part, the same seeds in every part, the transients summed.
+pub fn merge_parts(order: &[String], parts: &[GridBody]) -> Result<GridBody, String> {
+    let first = parts.first().ok_or("no grid parts to merge")?;
+    if parts.iter().any(|p| p.seeds != first.seeds) {
+        return Err("the grid parts ran different seeds".to_string());
+    }
+    let mut arcs = Vec::new();
+    for label in order {
+        let found: Vec<&GridArc> = parts.iter().flat_map(|p| &p.arcs).filter(|a| &a.label == label).collect();
+        match found[..] {
+            [arc] => arcs.push(arc.clone()),
+            [] => return Err(format!("no grid part holds arc {label}")),
+            _ => return Err(format!("{} grid parts hold arc {label}", found.len())),
+        }
+    }
+    if let Some(extra) = parts.iter().flat_map(|p| &p.arcs).find(|a| !order.contains(&a.label)) {
+        return Err(format!("a grid part holds arc {}, which the cell lacks", extra.label));
+    }
+    Ok(GridBody { seeds: first.seeds.clone(), transients: parts.iter().map(|p| p.transients).sum(), arcs })
+}
+
+/// The committed grid parts of a cell.
+fn parts_of(folder: &Path, corner: &str, cell: &str) -> Result<Vec<(PathBuf, StepFile<GridBody>)>, String> {
+    let dir = folder.join(corner);
+    let entries = match std::fs::read_dir(&dir) {
+        Ok(entries) => entries,
+        Err(e) if e.kind() == std::io::ErrorKind::NotFound => return Ok(Vec::new()),
+        Err(e) => return Err(format!("{}: {e}", dir.display())),
+    };
+    let whole = format!("grid_{cell}.json.gz");
+    let prefix = format!("grid_{cell}.");
+    let mut paths: Vec<PathBuf> = Vec::new();
+    for entry in entries {
+        let path = entry.map_err(|e| e.to_string())?.path();
+        let name = path.file_name().map(|n| n.to_string_lossy().to_string()).unwrap_or_default();
+        if name != whole && name.starts_with(&prefix) && name.ends_with(".json.gz") {
+            paths.push(path);
+        }
+    }
+    paths.sort();
+    let mut parts = Vec::new();
+    for path in paths {
+        let file = read_step::<GridBody>(&path, Step::Grid, cell, corner)?.ok_or(format!("{}: vanished while read", path.display()))?;
+        parts.push((path, file));
+    }
+    Ok(parts)
+}
+
+/// Runs the grid step of `cell` over the arcs `labels` as one part and commits it, unless a
+/// part over the same arcs with the same key is committed; then merges the parts into the
+/// cell's grid step once every arc is in a current part.
+fn run_part(all: &Context, folder: &Path, sources: &[(String, String)], cell: &charz::Cell, labels: &[String], seeds: &[u64], command: &str) -> Result<(), String> {
+    let corner = all.corner_name();
+    let key = current_key(all, folder, sources, Step::Grid, cell, seeds)?;
+    let char: CellChar = load(&all.file("char", &cell.name), "char")?;
+    let (part_cell, part_char) = arc_subset(cell, &char, labels)?;
+    let order: Vec<String> = part_char.arcs.iter().map(|a| a.label.clone()).collect();
+    let key_of_part = part_key(&key, &order);
+    let path = part_path(folder, corner, &cell.name, &order);
+    let was: Option<StepFile<serde_json::Value>> = read_step(&path, Step::Grid, &cell.name, corner)?;
+    if was.is_some_and(|f| f.key == key_of_part) {
+        println!("release {corner} grid {} over {}: current, not run again", cell.name, order.join(", "));
+    } else {
+        println!("release {corner} grid {} over {}: running", cell.name, order.join(", "));
+        let begun = Instant::now();
+        let one = Context::new(&all.config_path, &all.build, corner)?.only(std::slice::from_ref(&cell.name))?;
+        let tables = crate::tables::table_set(&one.config, &one.build, &one.setup.corner, std::slice::from_ref(&cell.name))?;
+        let draws = charz::draws::record_draws(&one.setup, cell, seeds)?;
+        let body = grid_body(&one, &tables, &part_cell, &part_char, &draws, seeds)?;
+        let file = StepFile {
+            format: FORMAT,
+            step: Step::Grid.name().to_string(),
+            cell: cell.name.clone(),
+            corner: corner.to_string(),
+            seeds: seed_list_text(seeds),
+            key: key_of_part,
+            command: command.to_string(),
+            wall_seconds: begun.elapsed().as_secs_f64(),
+            threads: rayon::current_num_threads(),
+            body,
+        };
+        write_step(&path, &file)?;
+        println!("release {corner} grid {}: wrote {} in {:.0} s", cell.name, path.display(), file.wall_seconds);
+    }
+    merge_if_complete(corner, folder, cell, &key, &char)
+}
+
+/// Merges a cell's current grid parts into its grid step where they hold every arc, and
+/// removes them; stale parts are named and left.
+fn merge_if_complete(corner: &str, folder: &Path, cell: &charz::Cell, key: &str, char: &CellChar) -> Result<(), String> {
+    let order: Vec<String> = char.arcs.iter().map(|a| a.label.clone()).collect();
+    let mut current = Vec::new();
+    for (path, file) in parts_of(folder, corner, &cell.name)? {
+        let labels: Vec<String> = file.body.arcs.iter().map(|a| a.label.clone()).collect();
+        if file.key == part_key(key, &labels) {
+            current.push((path, file));
+        } else {
+            println!("release {corner} grid {}: {} is stale and is not merged", cell.name, path.display());
+        }
+    }
+    let held: Vec<&String> = order.iter().filter(|l| current.iter().any(|(_, f)| f.body.arcs.iter().any(|a| &a.label == *l))).collect();
+    if held.len() < order.len() {
+        println!("release {corner} grid {}: {} of {} arcs are in current parts", cell.name, held.len(), order.len());
+        return Ok(());
+    }
+    let bodies: Vec<GridBody> = current.iter().map(|(_, f)| f.body.clone()).collect();
+    let body = merge_parts(&order, &bodies)?;
+    let threads = current.iter().map(|(_, f)| f.threads).max().unwrap_or(1).max(1);
+    let core_seconds: f64 = current.iter().map(|(_, f)| f.wall_seconds * f.threads as f64).sum();
+    let file = StepFile {
+        format: FORMAT,
+        step: Step::Grid.name().to_string(),
+        cell: cell.name.clone(),
+        corner: corner.to_string(),
+        seeds: seed_list_text(&body.seeds),
+        key: key.to_string(),
+        command: current.iter().map(|(_, f)| f.command.clone()).collect::<Vec<_>>().join("; "),
+        wall_seconds: core_seconds / threads as f64,
+        threads,
+        body,
+    };
+    let path = step_path(folder, corner, Step::Grid, &cell.name);
+    write_step(&path, &file)?;
+    for (part, _) in &current {
+        std::fs::remove_file(part).map_err(|e| format!("{}: {e}", part.display()))?;
+    }
+    println!("release {corner} grid {}: merged {} parts into {}", cell.name, current.len(), path.display());
+    Ok(())
 }
 
 /// One step file's state against the build.
@@ -910,11 +1199,40 @@ pub fn run(config: &Path, build: &Path, args: &ReleaseArgs) -> Result<(), String
         format!(" --config {}", context.config_path.display())
     };
 
+    if args.repack {
+        for path in repack(&folder.join(&corner))? {
+            println!("release {corner}: rewrote {} in layout {FORMAT}", path.display());
+        }
+        return Ok(());
+    }
+
+    if !args.arcs.is_empty() {
+        let [cell] = &context.cells[..] else { return Err("--arc runs a part of one cell's grid step: name one --cell".to_string()) };
+        if steps != [Step::Grid] {
+            return Err("--arc runs a part of the grid step: give --step grid alone".to_string());
+        }
+        materialise_nominal(&all, &folder)?;
+        if let Err(why) = grid_ready(&folder, &corner, &cell.name)? {
+            println!("release {corner} grid {}: not run, {why}", cell.name);
+        } else {
+            let arcs: String = args.arcs.iter().map(|a| format!(" --arc {a}")).collect();
+            let command = format!("cumdelay{config_text} release --corner {corner} --step grid --cell {} --samples {}{arcs}", cell.name, args.samples);
+            run_part(&all, &folder, &sources, cell, args.arcs, &seeds, &command)?;
+        }
+        println!("release {corner}: the step files hold {} bytes", corner_bytes(&folder.join(&corner))?);
+        return write_report(&all, &folder, args);
+    }
+
     if args.status {
         for step in STEPS {
             for cell in &context.cells {
-                let (found, _) = state(&all, &folder, &sources, step, cell, &seeds)?;
+                let (found, key) = state(&all, &folder, &sources, step, cell, &seeds)?;
                 println!("release {corner} {} {}: {found:?}", step.name(), cell.name);
+                if step == Step::Grid {
+                    for (path, _, found) in part_states(&folder, &corner, &cell.name, key.as_deref())? {
+                        println!("release {corner} grid part {}: {found:?}", path.display());
+                    }
+                }
             }
         }
         println!("release {corner}: the step files hold {} bytes", corner_bytes(&folder.join(&corner))?);
@@ -926,11 +1244,7 @@ pub fn run(config: &Path, build: &Path, args: &ReleaseArgs) -> Result<(), String
             materialise_nominal(&all, &folder)?;
             let path = step_path(&folder, &corner, step, &cell.name);
             if step == Step::Grid {
-                let Some(reference) = reference_of(&folder, &corner, &cell.name)? else {
-                    println!("release {corner} grid {}: no reference step, so no grid yet", cell.name);
-                    continue;
-                };
-                if let Err(why) = grid_allowed(&reference.body, &cell.name) {
+                if let Err(why) = grid_ready(&folder, &corner, &cell.name)? {
                     println!("release {corner} grid {}: not run, {why}", cell.name);
                     continue;
                 }
@@ -970,6 +1284,13 @@ pub fn run(config: &Path, build: &Path, args: &ReleaseArgs) -> Result<(), String
             };
             write_step(&path, &file)?;
             println!("release {corner} {} {}: wrote {} in {:.0} s", step.name(), cell.name, path.display(), file.wall_seconds);
+            if step == Step::Grid {
+                // the whole grid step supersedes any part of it
+                for (part, _) in parts_of(&folder, &corner, &cell.name)? {
+                    std::fs::remove_file(&part).map_err(|e| format!("{}: {e}", part.display()))?;
+                    println!("release {corner} grid {}: removed the part {}", cell.name, part.display());
+                }
+            }
         }
     }
     println!("release {corner}: the step files hold {} bytes", corner_bytes(&folder.join(&corner))?);
@@ -1029,7 +1350,25 @@ pub fn report_text(context: &Context, folder: &Path, command: &str) -> Result<St
                 Some(f) if step != Step::Nominal => crate::meancheck::parse_seed_list(&f.seeds)?,
                 _ => Vec::new(),
             };
-            let (found, _) = state(context, folder, &sources, step, cell, &seeds)?;
+            let (found, key) = state(context, folder, &sources, step, cell, &seeds)?;
+            if step == Step::Grid {
+                for (_, part, found) in part_states(folder, corner, &cell.name, key.as_deref())? {
+                    let labels: Vec<&str> = part.body.arcs.iter().map(|a| a.label.as_str()).collect();
+                    let hours = part.wall_seconds * part.threads as f64 / 3600.0;
+                    total += hours;
+                    let _ = writeln!(
+                        w,
+                        "| grid part over {} | {} | {} | {} | {:.0} | {} | {hours:.3} | `{}` |",
+                        labels.join(", "),
+                        cell.name,
+                        format!("{found:?}").to_lowercase(),
+                        part.seeds,
+                        part.wall_seconds,
+                        part.threads,
+                        part.command
+                    );
+                }
+            }
             match file {
                 None => {
                     let _ = writeln!(w, "| {} | {} | missing | | | | | |", step.name(), cell.name);
@@ -1510,21 +1849,193 @@ mod tests {
         write_step(&path, &file(&key)).unwrap();
         let back: StepFile<GridBody> = read_step(&path, Step::Grid, "inv_2", "tt_025C_0v30").unwrap().unwrap();
         assert_eq!((back.key, back.wall_seconds, back.body.transients), (key.clone(), 12.3457, 7));
-        assert!(!path.with_extension("json.part").exists(), "the temporary file is renamed");
+        assert!(!with_suffix(&path, ".tmp").exists(), "the temporary file is renamed");
 
         // another step or cell, and a missing file, which is none
         assert!(read_step::<GridBody>(&path, Step::Mean, "inv_2", "tt_025C_0v30").is_err());
         assert!(read_step::<GridBody>(&path, Step::Grid, "nand2_1", "tt_025C_0v30").is_err());
-        assert!(read_step::<GridBody>(&dir.join("none.json"), Step::Grid, "inv_2", "tt_025C_0v30").unwrap().is_none());
+        assert!(read_step::<GridBody>(&dir.join("none.json.gz"), Step::Grid, "inv_2", "tt_025C_0v30").unwrap().is_none());
 
-        // a file cut short, as a write that stopped half way would leave it, and a bad key
-        let text = std::fs::read_to_string(&path).unwrap();
-        std::fs::write(&path, &text[..text.len() / 2]).unwrap();
+        // a file cut short, as a write that stopped half way would leave it, one whose JSON
+        // is cut short inside a whole gzip stream, plain JSON under the compressed name, and a
+        // bad key
+        let bytes = std::fs::read(&path).unwrap();
+        std::fs::write(&path, &bytes[..bytes.len() / 2]).unwrap();
+        let error = read_step::<GridBody>(&path, Step::Grid, "inv_2", "tt_025C_0v30").unwrap_err();
+        assert!(error.contains("garbled step file"), "{error}");
+        let text = serde_json::to_string(&file(&key)).unwrap();
+        let mut encoder = GzEncoder::new(Vec::new(), Compression::best());
+        encoder.write_all(text[..text.len() / 2].as_bytes()).unwrap();
+        std::fs::write(&path, encoder.finish().unwrap()).unwrap();
+        let error = read_step::<GridBody>(&path, Step::Grid, "inv_2", "tt_025C_0v30").unwrap_err();
+        assert!(error.contains("garbled step file"), "{error}");
+        std::fs::write(&path, &text).unwrap();
         let error = read_step::<GridBody>(&path, Step::Grid, "inv_2", "tt_025C_0v30").unwrap_err();
         assert!(error.contains("garbled step file"), "{error}");
         write_step(&path, &file("not a key")).unwrap();
         assert!(read_step::<GridBody>(&path, Step::Grid, "inv_2", "tt_025C_0v30").unwrap_err().contains("garbled key"));
         let _ = std::fs::remove_dir_all(&dir);
+    }
+
+    #[test]
+    fn a_plain_step_file_is_refused_until_repacked_with_its_values_and_key() {
+        let dir = scratch("repack");
+        let corner = dir.join("tt_025C_0v30");
+        std::fs::create_dir_all(&corner).unwrap();
+        let key = "d".repeat(64);
+        let mut plain = file(&key);
+        plain.format = 1;
+        let mut value = serde_json::to_value(&plain).unwrap();
+        round_numbers(&mut value);
+        std::fs::write(corner.join("grid_inv_2.json"), serde_json::to_string(&value).unwrap()).unwrap();
+        let path = step_path(&dir, "tt_025C_0v30", Step::Grid, "inv_2");
+        let error = read_step::<GridBody>(&path, Step::Grid, "inv_2", "tt_025C_0v30").unwrap_err();
+        assert!(error.contains("--repack"), "{error}");
+
+        assert_eq!(repack(&corner).unwrap(), vec![path.clone()]);
+        assert!(!corner.join("grid_inv_2.json").exists());
+        let back: StepFile<serde_json::Value> = read_step(&path, Step::Grid, "inv_2", "tt_025C_0v30").unwrap().unwrap();
+        assert_eq!((back.format, back.key.as_str(), &back.body), (FORMAT, key.as_str(), &value["body"]));
+        assert!(repack(&corner).unwrap().is_empty(), "nothing is left to repack");
+
+        // a plain file of another layout, a garbled one and one under another step's name fail
+        for (name, text) in [
+            ("grid_inv_2.json", serde_json::to_string(&file(&key)).unwrap()),
+            ("grid_inv_2.json", "{\"format\": 1".to_string()),
+            ("mean_inv_2.json", serde_json::to_string(&value).unwrap()),
+        ] {
+            let _ = std::fs::remove_file(&path);
+            std::fs::write(corner.join(name), text).unwrap();
+            assert!(repack(&corner).is_err(), "{name}");
+            std::fs::remove_file(corner.join(name)).unwrap();
+        }
+        let _ = std::fs::remove_dir_all(&dir);
+    }
+
+    /// A grid body of one arc whose every number differs from another arc's.
+    fn grid_arc(label: &str, scale: f64) -> GridArc {
+        let edge = GridEdge(200, 0, 0, vec![-1e-7 * scale, 3e-5 * scale, 5e-4 * scale], vec![0.02 * scale, 0.03, 0.04], vec![-2e-7, 4e-5 * scale, 6e-4]);
+        GridArc {
+            output:      "X".into(),
+            label:       label.into(),
+            transitions: vec![5e-6, 1e-5],
+            loads:       vec![1e-15, 2e-15],
+            rounds:      1,
+            midpoints:   2,
+            worst:       Midpoint { transition: 7.5e-6, load: 1.5e-15, quantity: "cell_rise".into(), error: 0.01 * scale, table: 1e-4, reference: 1.01e-4 },
+            misses:      vec![],
+            points:      vec![vec![GridPoint(1e-3 * scale, edge.clone(), edge.clone()); 2]; 2],
+        }
+    }
+
+    #[test]
+    fn grid_parts_merge_in_the_cells_order_only_when_each_arc_is_in_one_part() {
+        let order: Vec<String> = ["A_B0", "A_B1", "B_A0"].map(String::from).to_vec();
+        let body = |labels: &[(&str, f64)], transients: usize| GridBody {
+            seeds: (1..=200).collect(),
+            transients,
+            arcs: labels.iter().map(|(l, k)| grid_arc(l, *k)).collect(),
+        };
+        let whole = body(&[("A_B0", 1.0), ("A_B1", 2.0), ("B_A0", 3.0)], 60);
+        // parts in either order give the whole, arcs in the cell's order
+        for parts in [
+            vec![body(&[("B_A0", 3.0)], 25), body(&[("A_B0", 1.0), ("A_B1", 2.0)], 35)],
+            vec![body(&[("A_B0", 1.0), ("A_B1", 2.0)], 35), body(&[("B_A0", 3.0)], 25)],
+        ] {
+            let merged = merge_parts(&order, &parts).unwrap();
+            assert_eq!(serde_json::to_value(&merged).unwrap(), serde_json::to_value(&whole).unwrap());
+        }
+        // an arc in no part, in two parts, one the cell lacks, and parts of other seeds fail
+        assert!(merge_parts(&order, &[body(&[("A_B0", 1.0), ("A_B1", 2.0)], 35)]).unwrap_err().contains("B_A0"));
+        assert!(merge_parts(&order, &[body(&[("A_B0", 1.0), ("A_B1", 2.0)], 35), body(&[("B_A0", 3.0), ("A_B1", 2.0)], 25)]).is_err());
+        assert!(merge_parts(&order, &[body(&[("A_B0", 1.0), ("A_B1", 2.0), ("B_A0", 3.0), ("C_A0", 4.0)], 60)]).unwrap_err().contains("C_A0"));
+        let mut other = body(&[("B_A0", 3.0)], 25);
+        other.seeds = (1..=50).collect();
+        assert!(merge_parts(&order, &[body(&[("A_B0", 1.0), ("A_B1", 2.0)], 35), other]).is_err());
+        assert!(merge_parts(&order, &[]).is_err());
+
+        // a part's key follows its arcs and the cell's grid key
+        let key = "e".repeat(64);
+        let a = part_key(&key, &order[..2]);
+        assert_ne!(a, part_key(&key, &order[..1]));
+        assert_ne!(a, part_key(&"f".repeat(64), &order[..2]));
+        assert_eq!(a.len(), 64);
+    }
+
+    /// The committed nominal tables of a release cell, each arc's axes cut to the values at
+    /// `keep`, so that a small grid refines from them.
+    fn small_char(cell: &str, keep: &[usize]) -> CellChar {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
+        let path = step_path(&root.join("lib/release"), "tt_025C_0v30", Step::Nominal, cell);
+        let file: StepFile<NominalBody> = read_step(&path, Step::Nominal, cell, "tt_025C_0v30").unwrap().unwrap();
+        let mut char = file.body.char(cell);
+        fn pick<T: Clone>(values: &[T], keep: &[usize]) -> Vec<T> {
+            keep.iter().map(|&k| values[k].clone()).collect()
+        }
+        for arc in &mut char.arcs {
+            arc.transitions = pick(&arc.transitions, keep);
+            arc.loads = pick(&arc.loads, keep);
+            arc.values = pick(&arc.values, keep).iter().map(|row| pick(row, keep)).collect();
+            arc.windows = pick(&arc.windows, keep).iter().map(|row| pick(row, keep)).collect();
+        }
+        char
+    }
+
+    #[test]
+    fn a_grid_split_into_two_arc_groups_gives_the_unsplit_grid() {
+        // a second computation on a small configuration: nand2_1 at 0.3 V from 3 x 3 nominal
+        // axes (every third value, so that each arc refines over its own rounds) at seeds 1
+        // to 6, its two arcs run together and as two parts on the solver
+        let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
+        let build = scratch("grid_parts");
+        let mut context = Context::new(&root.join("config/cumdelay.toml"), &build, "tt_025C_0v30").unwrap().only(&["nand2_1".to_string()]).unwrap();
+        context.setup.decks = root.join("decks");
+        let cell = context.cells[0].clone();
+        let corner = context.setup.corner.clone();
+
+        // the device tables from the folder that the other crates' ngspice tests share,
+        // swept where it lacks them
+        let target = std::env::var_os("CARGO_TARGET_DIR").map_or(root.join("target"), PathBuf::from);
+        let folder = target.join("tmp").join("devtab-ngspice");
+        let runner = ngspice::Runner::new(folder.join("run"), folder.join("cache"));
+        let store = devtab::Store::new(&context.setup.models, &root.join("decks"), runner, &folder.join("tables"));
+        let tables = solver::TableSet {
+            tables: crate::tables::sizes_of(std::iter::once(&cell.subckt))
+                .into_iter()
+                .map(|device| {
+                    let spec = devtab::TableSpec { device, temp: corner.temp, section: corner.section.clone(), range: devtab::Range::for_supply(corner.vdd) };
+                    std::sync::Arc::new(store.table(&spec).unwrap().table)
+                })
+                .collect(),
+        };
+
+        let seeds: Vec<u64> = (1..=6).collect();
+        let char = small_char("nand2_1", &[0, 3, 6]);
+        let draws = charz::draws::record_draws(&context.setup, &cell, &seeds).unwrap();
+        let whole = grid_body(&context, &tables, &cell, &char, &draws, &seeds).unwrap();
+        let order: Vec<String> = char.arcs.iter().map(|a| a.label.clone()).collect();
+        assert_eq!(order, ["A", "B"]);
+
+        // the parts in the order B, A, each from the cell and tables cut to its arc
+        let mut parts = Vec::new();
+        for label in order.iter().rev() {
+            let (part_cell, part_char) = arc_subset(&cell, &char, std::slice::from_ref(label)).unwrap();
+            assert_eq!((part_cell.arcs.len(), part_char.arcs[0].label.as_str()), (1, label.as_str()));
+            parts.push(grid_body(&context, &tables, &part_cell, &part_char, &draws, &seeds).unwrap());
+        }
+        let merged = merge_parts(&order, &parts).unwrap();
+        let mut a = serde_json::to_value(&whole).unwrap();
+        let mut b = serde_json::to_value(&merged).unwrap();
+        round_numbers(&mut a);
+        round_numbers(&mut b);
+        assert!(whole.transients > 0 && whole.arcs.iter().all(|arc| arc.rounds > 1), "the axes refine");
+        assert_eq!(a, b, "the merged parts differ from the unsplit grid");
+
+        // a label the cell lacks, one named twice and none at all fail
+        assert!(arc_subset(&cell, &char, &["C".to_string()]).unwrap_err().contains("no arc C"));
+        assert!(arc_subset(&cell, &char, &["A".to_string(), "A".to_string()]).is_err());
+        assert!(arc_subset(&cell, &char, &[]).is_err());
+        let _ = std::fs::remove_dir_all(&build);
     }
 
     #[test]

@@ -3,7 +3,8 @@
 # release_points.py : the release run's mean check points of one corner
 # ----------------------------------------------------------------------------
 # Writes tests/cases/mean/release_CORNER.toml from the committed grid steps under
-# lib/release/CORNER/: two points per arc of every cell with a grid step, each off the
+# lib/release/CORNER/ (gzip-compressed JSON; a grid part, grid_CELL.ARCS.json.gz, is not a
+# grid step until it is merged): two points per arc of every cell with a grid step, each off the
 # arc's mean grid in both axes. The first lies at 0.37 of the middle transition interval
 # and 0.41 of the middle load interval, the second at 0.63 of the last transition interval
 # and 0.59 of the last load interval, each rounded to three significant digits.
@@ -11,6 +12,7 @@
 #     python3 tests/cases/mean/release_points.py tt_025C_0v30
 
 import glob
+import gzip
 import json
 import os
 import sys
@@ -32,11 +34,12 @@ def main():
         "",
         f'corner = "{corner}"',
     ]
-    files = sorted(glob.glob(os.path.join(root, "lib", "release", corner, "grid_*.json")))
+    files = sorted(glob.glob(os.path.join(root, "lib", "release", corner, "grid_*.json.gz")))
+    files = [f for f in files if "." not in os.path.basename(f)[: -len(".json.gz")]]
     if not files:
         sys.exit(f"no grid step under lib/release/{corner}")
     for path in files:
-        with open(path) as f:
+        with gzip.open(path, "rt") as f:
             step = json.load(f)
         for arc in step["body"]["arcs"]:
             t, c = arc["transitions"], arc["loads"]

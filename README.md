@@ -27,8 +27,8 @@ The default configuration, `config/cumdelay.toml`, holds the CI cells (inv_2 and
 nand2_1). The release run adds and2_4, maj3_1, xor3_1, fa_2 and the kit's buffer buf_2
 (without a buffer Yosys's `abc -liberty` refuses the library) through `config/release.toml`,
 which includes the default one. It runs in steps that each commit their fitted results under
-`lib/release/CORNER/`, one file per step and cell, so that a new machine resumes from what is
-committed:
+`lib/release/CORNER/`, one gzip-compressed JSON file per step and cell
+(`STEP_CELL.json.gz`), so that a new machine resumes from what is committed:
 
     cargo run --release -p cumdelay -- --config config/release.toml release --samples 200
     cargo run --release -p cumdelay -- --config config/release.toml lib
@@ -41,7 +41,11 @@ statistics at every grid point, for a cell with no failed reference sample only)
 `--cell` pick some, `--status` lists each file's state, and `--report` writes the report of
 the step files (`reports/release_0v30.md`: each step's cost, the reference points with all four
 families and their failure counts, the CI fit against seeds 51 to 200, the grids and the mean
-steps). Each file carries a key that
+steps). A grid step too long for one sitting runs in parts over some of a cell's arcs each,
+`--step grid --cell CELL --arc LABEL ...`; each part is committed as
+`grid_CELL.LABEL+LABEL.json.gz`, and when every arc is in a current part the parts are merged
+into the cell's grid step and removed. `--repack` rewrites step files of the first, plain
+JSON layout as compressed ones with the same fields and keys. Each file carries a key that
 hashes everything its step read: the cell and corner settings, the seed list, the step files
 it needs, the device table and draw record keys, and the source of the crates and decks that
 compute it. A step whose file carries the key the build computes is not run again.
