@@ -705,7 +705,8 @@ are listed below with the parts of the release run in committed steps that answe
        settings, the corner's settings and the kit's paths, the seed list, the keys of the
        step files it read, the device table and draw record keys, the check points it read,
        and every source file of the solver, devtab, charz, stats, spice and ngspice crates,
-       the decks and the program's files that compute a step. A step whose file carries the
+       the deck templates by name and the program's files that compute a step; a deck added
+       later that no step reads (the static failure table's) enters no key. A step whose file carries the
        key the build computes is not run again; ``cumdelay lib`` refuses another key, and
        the refused step must stand pending under ``cumdelay:release_steps:CORNER/STEP_CELL``.
      - ``the_key_changes_with_the_seeds_a_table_key_or_a_source``,

@@ -46,18 +46,21 @@ pub const STEP_BYTES_LIMIT: u64 = 1_500_000;
 pub const SIGNIFICANT_DIGITS: usize = 6;
 
 /// The folders whose source enters every key: the crates that compute the steps.
-pub const SOURCE_DIRS: [&str; 7] = [
+pub const SOURCE_DIRS: [&str; 6] = [
     "crates/solver/src",
     "crates/devtab/src",
     "crates/charz/src",
     "crates/stats/src",
     "crates/spice/src",
     "crates/ngspice/src",
-    "decks",
 ];
 
-/// The program's own files that compute a step.
-pub const SOURCE_FILES: [&str; 7] = [
+/// The program's own files that compute a step, and the deck templates by name: those of the
+/// nominal, Monte Carlo, draw and device-table runs that the steps read, with the chain,
+/// device-check and delvto-draw decks that lay beside them when the steps were first keyed,
+/// which stay so that the committed keys stand. A deck added later that no step reads, as the
+/// static failure table's, enters no key.
+pub const SOURCE_FILES: [&str; 16] = [
     "crates/cumdelay/src/char.rs",
     "crates/cumdelay/src/context.rs",
     "crates/cumdelay/src/fit.rs",
@@ -65,6 +68,15 @@ pub const SOURCE_FILES: [&str; 7] = [
     "crates/cumdelay/src/mc.rs",
     "crates/cumdelay/src/meancheck.rs",
     "crates/cumdelay/src/tables.rs",
+    "decks/chain.sp",
+    "decks/delvto_draws.sp",
+    "decks/device_check.sp",
+    "decks/device_sweep.sp",
+    "decks/draws.sp",
+    "decks/leakage.sp",
+    "decks/montecarlo.sp",
+    "decks/nominal.sp",
+    "decks/pincap.sp",
 ];
 
 // ---------------------------------------------------------------------------
@@ -2062,12 +2074,16 @@ mod tests {
             std::fs::write(root.join(file), file).unwrap();
         }
         let base = source_digests(&root).unwrap();
+        std::fs::write(root.join("decks/static.sp"), "a deck no step reads").unwrap();
         std::fs::create_dir_all(root.join("crates/liberty/src")).unwrap();
         std::fs::write(root.join("crates/liberty/src/lib.rs"), "unrelated").unwrap();
         std::fs::write(root.join("README.md"), "unrelated").unwrap();
         std::fs::write(root.join("crates/cumdelay/src/write.rs"), "unrelated").unwrap();
         assert_eq!(source_digests(&root).unwrap(), base);
         std::fs::write(root.join("crates/solver/src/lib.rs"), "changed").unwrap();
+        assert_ne!(source_digests(&root).unwrap(), base);
+        std::fs::write(root.join("crates/solver/src/lib.rs"), "crates/solver/src").unwrap();
+        std::fs::write(root.join("decks/montecarlo.sp"), "changed").unwrap();
         assert_ne!(source_digests(&root).unwrap(), base);
         std::fs::remove_file(root.join("crates/cumdelay/src/gridstats.rs")).unwrap();
         assert!(source_digests(&root).is_err());
