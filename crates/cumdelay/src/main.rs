@@ -22,6 +22,7 @@ mod proof;
 mod release;
 mod report;
 mod speed;
+mod statics;
 mod tables;
 mod write;
 
@@ -91,6 +92,24 @@ enum Command {
     Paths(PathsCli),
     /// The release run in committed steps under the configuration's release_steps folder
     Release(ReleaseCli),
+    /// The DC output of every input vector at the low-voltage corners, nominal and per seed
+    Static(StaticCli),
+}
+
+#[derive(clap::Args, Clone)]
+pub struct StaticCli {
+    /// Low-voltage corners to run (default: all nine)
+    #[arg(long = "corner")]
+    corners: Vec<String>,
+    /// Cells to run (default: every configured cell)
+    #[arg(long = "cell")]
+    cells: Vec<String>,
+    /// Seeds 1 to N of the mismatch section
+    #[arg(long, default_value_t = 200)]
+    samples: u64,
+    /// Markdown report to write
+    #[arg(long)]
+    report: Option<PathBuf>,
 }
 
 #[derive(clap::Args, Clone)]
@@ -432,6 +451,16 @@ fn main() -> ExitCode {
                 corner:  &args.corner.corner,
                 chains:  &args.chains,
                 library: args.library.as_deref(),
+                report:  args.report.as_deref(),
+            },
+        ),
+        Command::Static(args) => statics::run(
+            &cli.config,
+            &cli.build,
+            &statics::StaticArgs {
+                corners: &args.corners,
+                cells:   &args.cells,
+                samples: args.samples,
                 report:  args.report.as_deref(),
             },
         ),

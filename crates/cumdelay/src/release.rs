@@ -1476,6 +1476,21 @@ pub fn report_text(context: &Context, folder: &Path, command: &str) -> Result<St
     );
     let _ = writeln!(w, "| cell | arc | grid | points above 0.05 | worst shifted IG average | slow edges | failed edges |");
     let _ = writeln!(w, "|---|---|---|---|---|---|---|");
+    let arc_row = |w: &mut String, cell: &str, label: &str, arc: &GridArc| {
+        let edges: Vec<&GridEdge> = arc.points.iter().flatten().flat_map(|GridPoint(_, r, f)| [r, f]).collect();
+        let averages: Vec<f64> = edges.iter().map(|e| e.4.first().copied().unwrap_or(f64::NAN)).collect();
+        let above = averages.iter().filter(|a| !(a.is_finite() && stats::average_passes(**a))).count();
+        let worst = stats::worst_index(&averages).map_or(f64::NAN, |k| averages[k]);
+        let _ = writeln!(
+            w,
+            "| {cell} | {label} | {} x {} | {above} of {} | {worst:.4} | {} | {} |",
+            arc.transitions.len(),
+            arc.loads.len(),
+            averages.len(),
+            edges.iter().filter(|e| e.1 > 0).count(),
+            edges.iter().filter(|e| e.2 > 0).count()
+        );
+    };
     for cell in &context.cells {
         let path = step_path(folder, corner, Step::Grid, &cell.name);
         let Some(file) = read_step::<GridBody>(&path, Step::Grid, &cell.name, corner)? else {
@@ -1486,25 +1501,17 @@ pub fn report_text(context: &Context, folder: &Path, command: &str) -> Result<St
                     Ok(()) => "not built yet".to_string(),
                 },
             };
-            let _ = writeln!(w, "| {} | every arc | | | {why} | | |", cell.name);
+            let parts = parts_of(folder, corner, &cell.name)?;
+            let held: Vec<&GridArc> = parts.iter().flat_map(|(_, f)| &f.body.arcs).collect();
+            for arc in &held {
+                arc_row(&mut w, &cell.name, &format!("{} (a committed part)", arc.label), arc);
+            }
+            let label = if held.is_empty() { "every arc" } else { "the other arcs" };
+            let _ = writeln!(w, "| {} | {label} | | | {why} | | |", cell.name);
             continue;
         };
         for arc in &file.body.arcs {
-            let edges: Vec<&GridEdge> = arc.points.iter().flatten().flat_map(|GridPoint(_, r, f)| [r, f]).collect();
-            let averages: Vec<f64> = edges.iter().map(|e| e.4.first().copied().unwrap_or(f64::NAN)).collect();
-            let above = averages.iter().filter(|a| !(a.is_finite() && stats::average_passes(**a))).count();
-            let worst = stats::worst_index(&averages).map_or(f64::NAN, |k| averages[k]);
-            let _ = writeln!(
-                w,
-                "| {} | {} | {} x {} | {above} of {} | {worst:.4} | {} | {} |",
-                cell.name,
-                arc.label,
-                arc.transitions.len(),
-                arc.loads.len(),
-                averages.len(),
-                edges.iter().filter(|e| e.1 > 0).count(),
-                edges.iter().filter(|e| e.2 > 0).count()
-            );
+            arc_row(&mut w, &cell.name, &arc.label, arc);
         }
     }
 

@@ -96,6 +96,7 @@ The table-driven solver has its own subcommands, given in the table below.
 | `cumdelay chain` | kit models and netlists, device tables | chain Monte Carlo on ngspice and the solver, the paired replay, the plain IG at every stage output and the composed predictions, in `build/chain/CORNER/`; with `--report`, a markdown report and an SVG plot per chain and input edge in the folder of the same name |
 | `cumdelay release` | kit models and netlists, device tables, the committed step files | the release run's step files in `lib/release/CORNER/`, each step run only where its file is missing or stale |
 | `cumdelay paths` | the corner's library (or `--library`), kit models and netlists, `build/chain/` where the library has LVF | each chain's Verilog netlist timed in OpenSTA (`sta/chain_path.tcl`) against ngspice's nominal chain, and OpenSTA's POCV arrivals beside the chain Monte Carlo's and the composed IG's quantiles, in `build/paths/CORNER/` |
+| `cumdelay static` | kit models and netlists | the DC output of every input vector at the nine low-voltage corners, nominal and at seeds 1 to 200, in `build/static/static_failures.json`; with `--report`, the static failure table |
 
 The chains of the composition study are listed as `[[chain]]` entries of the configuration:
 7 inv_2, 5 and2_4 driven through A with B held high, and a 4-bit fa_2 ripple adder driven
@@ -119,6 +120,17 @@ gate). Where the library has LVF, OpenSTA runs again in POCV normal mode at quan
 its early and late arrivals are printed beside the chain Monte Carlo's quantiles at Phi(-3)
 and Phi(3) and the composed IG's. A chain whose cells the library does not hold has no path
 to time and stands on `signoff/pending`.
+
+`cumdelay static` starts the switching-probability study. At each of the nine low-voltage
+corners (0.25, 0.3 and 0.35 V at -40, 25 and 125 C, each with the settings of `tt_025C_0v30`)
+it takes one operating point of every input vector of every configured cell, under the
+nominal section and under the mismatch section at seeds 1 to N (`--samples`, 200 by default,
+100 seeds to a deck). An output on the wrong side of its slew threshold fails the seed, and a
+cell whose nominal output lies more than signoff's 10% of the supply from its rail is left
+out at that corner. The release configuration's run is committed as
+`reports/static_failures.md`:
+
+    cargo run --release -p cumdelay -- --config config/release.toml --jobs 2 static --report reports/static_failures.md
 
 `--corner` selects a corner of `config/cumdelay.toml`, `--samples` the seed count and
 `--jobs` the number of parallel ngspice runs. Every ngspice result is cached under
