@@ -688,9 +688,9 @@ are listed below with the parts of the release run in committed steps that answe
        ``reports/release_0v30.md``. Measured there: the shifted IG fitted to seeds 1 to 50
        scored 0.0253 against its own samples and 0.0766 against seeds 51 to 200 on inv_2's
        falling output, and 0.0276 against 0.0829 on nand2_1's B rising output; across the
-       release cells (seven cells less fa_2, whose reference step is not built) it exceeded
-       0.05 out of sample on 21 of 48 edges, the plain IG on 19, the lognormal on 14 and the
-       normal on 31.
+       seven release cells it exceeded 0.05 out of sample on 29 of 84 edges, the plain IG on
+       32, the lognormal on 31 and the normal on 54 (of these, fa_2's 36 edges gave 8, 13, 17
+       and 23).
    * - W0b
      - xor3_1's grid misses at 50 seeds are a sampling effect.
      - medium

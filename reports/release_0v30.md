@@ -1,6 +1,6 @@
 # Release run at tt_025C_0v30
 
-This report was written by `cumdelay --config config/release.toml release --corner tt_025C_0v30 --status --report reports/release_0v30.md --signoff /work/relsign2/build/signoff/cumdelay_0v30_release/report.json` from the step files under `lib/release/tt_025C_0v30` (924635 bytes against the limit of 1500000). Each step ran the command its file names; its state compares the file's key with the one this build computes. Times are wall seconds on the threads given, and core-hours are their product; a step whose decks the ngspice cache of its build folder already held, from an earlier run there, shows its own wall time only.
+This report was written by `cumdelay --config config/release.toml release --corner tt_025C_0v30 --status --report reports/release_0v30.md --signoff /work/relsign2/build/signoff/cumdelay_0v30_release/report.json` from the step files under `lib/release/tt_025C_0v30` (278147 bytes against the limit of 1500000). Each step ran the command its file names; its state compares the file's key with the one this build computes. Times are wall seconds on the threads given, and core-hours are their product; a step whose decks the ngspice cache of its build folder already held, from an earlier run there, shows its own wall time only.
 
 ## 1. Steps
 
@@ -18,7 +18,7 @@ This report was written by `cumdelay --config config/release.toml release --corn
 | reference | and2_4 | current | 1-200 | 413 | 2 | 0.229 | `cumdelay --config config/release.toml release --corner tt_025C_0v30 --step reference --cell and2_4 --samples 200` |
 | reference | maj3_1 | current | 1-200 | 1617 | 2 | 0.899 | `cumdelay --config config/release.toml release --corner tt_025C_0v30 --step reference --cell maj3_1 --samples 200` |
 | reference | xor3_1 | current | 1-200 | 1933 | 4 | 2.148 | `cumdelay --config config/release.toml release --corner tt_025C_0v30 --step reference --cell xor3_1 --samples 200` |
-| reference | fa_2 | missing | | | | | |
+| reference | fa_2 | current | 1-200 | 3712 | 8 | 8.249 | `cumdelay --config config/release.toml release --corner tt_025C_0v30 --step reference --cell fa_2 --samples 200` |
 | reference | buf_2 | current | 1-200 | 319 | 2 | 0.177 | `cumdelay --config config/release.toml release --corner tt_025C_0v30 --step reference --cell buf_2 --samples 200` |
 | grid | inv_2 | current | 1-200 | 422 | 2 | 0.234 | `cumdelay --config config/release.toml release --corner tt_025C_0v30 --step grid --cell inv_2 --samples 200` |
 | grid | nand2_1 | current | 1-200 | 445 | 2 | 0.247 | `cumdelay --config config/release.toml release --corner tt_025C_0v30 --step grid --cell nand2_1 --samples 200` |
@@ -35,7 +35,7 @@ This report was written by `cumdelay --config config/release.toml release --corn
 | mean | fa_2 | missing | | | | | |
 | mean | buf_2 | current | 1-200 | 207 | 2 | 0.115 | `cumdelay --config config/release.toml release --corner tt_025C_0v30 --step mean --cell buf_2 --samples 200` |
 
-The committed steps took 5.88 core-hours in all.
+The committed steps took 14.13 core-hours in all.
 
 ## 2. Reference points
 
@@ -89,6 +89,42 @@ Every arc's reference point on ngspice, each family fitted to the ngspice sample
 | xor3_1 | C_A1B0 | fall | 200 | 0 of 200 (0% to 1.8%) | 0.0125 | 0.0251 | 0.0250 | 0.0612 | 0.0125 | 0.0183 (0 of 2000 (0% to 0.18%)) | 0.047 (seed 69) |
 | xor3_1 | C_A1B1 | rise | 200 | 0 of 200 (0% to 1.8%) | 0.0148 | 0.0145 | 0.0142 | 0.0310 | 0.0148 | 0.0044 (0 of 2000 (0% to 0.18%)) | 0.048 (seed 19) |
 | xor3_1 | C_A1B1 | fall | 200 | 0 of 200 (0% to 1.8%) | 0.0110 | 0.0105 | 0.0103 | 0.0325 | 0.0110 | 0.0067 (0 of 2000 (0% to 0.18%)) | 0.048 (seed 19) |
+| fa_2 | COUT.A_B0CIN1 | rise | 200 | 0 of 200 (0% to 1.8%) | 0.0252 | 0.0312 | 0.0240 | 0.1255 | 0.0252 | 0.0166 (0 of 2000 (0% to 0.18%)) | 0.062 (seed 189) |
+| fa_2 | COUT.A_B0CIN1 | fall | 200 | 0 of 200 (0% to 1.8%) | 0.0143 | 0.0144 | 0.0146 | 0.0480 | 0.0143 | 0.0049 (0 of 2000 (0% to 0.18%)) | 0.062 (seed 189) |
+| fa_2 | COUT.A_B1CIN0 | rise | 200 | 0 of 200 (0% to 1.8%) | 0.0197 | 0.0418 | 0.0396 | 0.1213 | 0.0197 | 0.0230 (0 of 2000 (0% to 0.18%)) | 0.041 (seed 133) |
+| fa_2 | COUT.A_B1CIN0 | fall | 200 | 0 of 200 (0% to 1.8%) | 0.0111 | 0.0221 | 0.0206 | 0.0198 | 0.0110 | 0.0037 (0 of 2000 (0% to 0.18%)) | 0.041 (seed 133) |
+| fa_2 | COUT.B_A0CIN1 | rise | 200 | 0 of 200 (0% to 1.8%) | 0.0192 | 0.0389 | 0.0326 | 0.1228 | 0.0192 | 0.0141 (0 of 2000 (0% to 0.18%)) | 0.031 (seed 179) |
+| fa_2 | COUT.B_A0CIN1 | fall | 200 | 0 of 200 (0% to 1.8%) | 0.0140 | 0.0140 | 0.0142 | 0.0478 | 0.0140 | 0.0044 (0 of 2000 (0% to 0.18%)) | 0.031 (seed 179) |
+| fa_2 | COUT.B_A1CIN0 | rise | 200 | 0 of 200 (0% to 1.8%) | 0.0192 | 0.0418 | 0.0395 | 0.1215 | 0.0192 | 0.0229 (0 of 2000 (0% to 0.18%)) | 0.133 (seed 87) |
+| fa_2 | COUT.B_A1CIN0 | fall | 200 | 0 of 200 (0% to 1.8%) | 0.0116 | 0.0104 | 0.0098 | 0.0395 | 0.0117 | 0.0045 (0 of 2000 (0% to 0.18%)) | 0.133 (seed 87) |
+| fa_2 | COUT.CIN_A0B1 | rise | 200 | 0 of 200 (0% to 1.8%) | 0.0187 | 0.0378 | 0.0321 | 0.1209 | 0.0187 | 0.0138 (0 of 2000 (0% to 0.18%)) | 0.034 (seed 118) |
+| fa_2 | COUT.CIN_A0B1 | fall | 200 | 0 of 200 (0% to 1.8%) | 0.0110 | 0.0214 | 0.0200 | 0.0201 | 0.0109 | 0.0030 (0 of 2000 (0% to 0.18%)) | 0.034 (seed 118) |
+| fa_2 | COUT.CIN_A1B0 | rise | 200 | 0 of 200 (0% to 1.8%) | 0.0253 | 0.0310 | 0.0242 | 0.1242 | 0.0253 | 0.0169 (0 of 2000 (0% to 0.18%)) | 0.032 (seed 62) |
+| fa_2 | COUT.CIN_A1B0 | fall | 200 | 0 of 200 (0% to 1.8%) | 0.0116 | 0.0103 | 0.0098 | 0.0409 | 0.0116 | 0.0050 (0 of 2000 (0% to 0.18%)) | 0.032 (seed 62) |
+| fa_2 | SUM.A_B0CIN0 | rise | 200 | 1 of 200 (0.01% to 2.8%) | 0.0144 | 0.0278 | 0.0269 | 0.1010 | 0.0145 | 0.0223 (3 of 2000 (0.03% to 0.44%)) | 0.073 (seed 88) |
+| fa_2 | SUM.A_B0CIN0 | fall | 200 | 1 of 200 (0.01% to 2.8%) | 0.0114 | 0.0195 | 0.0196 | 0.0435 | 0.0115 | 0.0026 (3 of 2000 (0.03% to 0.44%)) | 0.073 (seed 88) |
+| fa_2 | SUM.A_B0CIN1 | rise | 200 | 0 of 200 (0% to 1.8%) | 0.0246 | 0.0381 | 0.0256 | 0.1357 | 0.0245 | 0.0308 (0 of 2000 (0% to 0.18%)) | 0.044 (seed 187) |
+| fa_2 | SUM.A_B0CIN1 | fall | 200 | 0 of 200 (0% to 1.8%) | 0.0419 | 0.0461 | 0.0389 | 0.1256 | 0.0419 | 0.0256 (0 of 2000 (0% to 0.18%)) | 0.044 (seed 187) |
+| fa_2 | SUM.A_B1CIN0 | rise | 200 | 0 of 200 (0% to 1.8%) | 0.0356 | 0.0787 | 0.0541 | 0.1789 | 0.0356 | 0.0323 (1 of 2000 (0.00% to 0.28%)) | 0.041 (seed 133) |
+| fa_2 | SUM.A_B1CIN0 | fall | 200 | 0 of 200 (0% to 1.8%) | 0.0210 | 0.0395 | 0.0398 | 0.1081 | 0.0210 | 0.0220 (1 of 2000 (0.00% to 0.28%)) | 0.041 (seed 133) |
+| fa_2 | SUM.A_B1CIN1 | rise | 200 | 0 of 200 (0% to 1.8%) | 0.0173 | 0.0378 | 0.0274 | 0.1378 | 0.0173 | 0.0153 (1 of 2000 (0.00% to 0.28%)) | 0.043 (seed 31) |
+| fa_2 | SUM.A_B1CIN1 | fall | 200 | 0 of 200 (0% to 1.8%) | 0.0102 | 0.0109 | 0.0111 | 0.0431 | 0.0102 | 0.0030 (1 of 2000 (0.00% to 0.28%)) | 0.043 (seed 31) |
+| fa_2 | SUM.B_A0CIN0 | rise | 200 | 0 of 200 (0% to 1.8%) | 0.0345 | 0.0668 | 0.0427 | 0.1828 | 0.0346 | 0.0271 (1 of 2000 (0.00% to 0.28%)) | 0.075 (seed 117) |
+| fa_2 | SUM.B_A0CIN0 | fall | 200 | 0 of 200 (0% to 1.8%) | 0.0127 | 0.0204 | 0.0206 | 0.0435 | 0.0129 | 0.0029 (1 of 2000 (0.00% to 0.28%)) | 0.075 (seed 117) |
+| fa_2 | SUM.B_A0CIN1 | rise | 200 | 0 of 200 (0% to 1.8%) | 0.0254 | 0.0376 | 0.0253 | 0.1349 | 0.0254 | 0.0297 (0 of 2000 (0% to 0.18%)) | 0.045 (seed 110) |
+| fa_2 | SUM.B_A0CIN1 | fall | 200 | 0 of 200 (0% to 1.8%) | 0.0310 | 0.0462 | 0.0417 | 0.1187 | 0.0310 | 0.0261 (0 of 2000 (0% to 0.18%)) | 0.045 (seed 110) |
+| fa_2 | SUM.B_A1CIN0 | rise | 200 | 1 of 200 (0.01% to 2.8%) | 0.0208 | 0.0385 | 0.0341 | 0.0914 | 0.0209 | 0.0348 (3 of 2000 (0.03% to 0.44%)) | 0.043 (seed 134) |
+| fa_2 | SUM.B_A1CIN0 | fall | 200 | 1 of 200 (0.01% to 2.8%) | 0.0197 | 0.0387 | 0.0390 | 0.1076 | 0.0197 | 0.0212 (3 of 2000 (0.03% to 0.44%)) | 0.043 (seed 134) |
+| fa_2 | SUM.B_A1CIN1 | rise | 200 | 0 of 200 (0% to 1.8%) | 0.0174 | 0.0377 | 0.0274 | 0.1376 | 0.0174 | 0.0152 (1 of 2000 (0.00% to 0.28%)) | 0.034 (seed 131) |
+| fa_2 | SUM.B_A1CIN1 | fall | 200 | 0 of 200 (0% to 1.8%) | 0.0219 | 0.0226 | 0.0214 | 0.0365 | 0.0219 | 0.0031 (1 of 2000 (0.00% to 0.28%)) | 0.034 (seed 131) |
+| fa_2 | SUM.CIN_A0B0 | rise | 200 | 0 of 200 (0% to 1.8%) | 0.0186 | 0.0406 | 0.0287 | 0.1431 | 0.0185 | 0.0241 (0 of 2000 (0% to 0.18%)) | 0.042 (seed 46) |
+| fa_2 | SUM.CIN_A0B0 | fall | 200 | 0 of 200 (0% to 1.8%) | 0.0130 | 0.0181 | 0.0185 | 0.0415 | 0.0131 | 0.0023 (0 of 2000 (0% to 0.18%)) | 0.042 (seed 46) |
+| fa_2 | SUM.CIN_A0B1 | rise | 200 | 0 of 200 (0% to 1.8%) | 0.0357 | 0.0782 | 0.0534 | 0.1790 | 0.0357 | 0.0318 (1 of 2000 (0.00% to 0.28%)) | 0.056 (seed 188) |
+| fa_2 | SUM.CIN_A0B1 | fall | 200 | 0 of 200 (0% to 1.8%) | 0.0295 | 0.0446 | 0.0404 | 0.1160 | 0.0295 | 0.0258 (1 of 2000 (0.00% to 0.28%)) | 0.056 (seed 188) |
+| fa_2 | SUM.CIN_A1B0 | rise | 200 | 1 of 200 (0.01% to 2.8%) | 0.0185 | 0.0358 | 0.0313 | 0.0894 | 0.0185 | 0.0354 (3 of 2000 (0.03% to 0.44%)) | 0.070 (seed 114) |
+| fa_2 | SUM.CIN_A1B0 | fall | 200 | 1 of 200 (0.01% to 2.8%) | 0.0405 | 0.0434 | 0.0367 | 0.1218 | 0.0405 | 0.0247 (3 of 2000 (0.03% to 0.44%)) | 0.070 (seed 114) |
+| fa_2 | SUM.CIN_A1B1 | rise | 200 | 0 of 200 (0% to 1.8%) | 0.0170 | 0.0376 | 0.0273 | 0.1382 | 0.0170 | 0.0150 (1 of 2000 (0.00% to 0.28%)) | 0.034 (seed 92) |
+| fa_2 | SUM.CIN_A1B1 | fall | 200 | 0 of 200 (0% to 1.8%) | 0.0135 | 0.0132 | 0.0135 | 0.0337 | 0.0135 | 0.0035 (1 of 2000 (0.00% to 0.28%)) | 0.034 (seed 92) |
 | buf_2 | A | rise | 200 | 0 of 200 (0% to 1.8%) | 0.0418 | 0.0615 | 0.0503 | 0.1422 | 0.0418 | 0.0392 (0 of 2000 (0% to 0.18%)) | 0.067 (seed 109) |
 | buf_2 | A | fall | 200 | 0 of 200 (0% to 1.8%) | 0.0106 | 0.0125 | 0.0120 | 0.0553 | 0.0106 | 0.0058 (0 of 2000 (0% to 0.18%)) | 0.067 (seed 109) |
 
@@ -144,6 +180,42 @@ Each family fitted to the ngspice samples of seeds 1 to 50, as the CI flow fits 
 | xor3_1 | C_A1B0 | fall | 1-50 | 51-200 | 0.0923 | 0.0776 | 0.0790 | 0.0653 |
 | xor3_1 | C_A1B1 | rise | 1-50 | 51-200 | 0.0200 | 0.0187 | 0.0193 | 0.0295 |
 | xor3_1 | C_A1B1 | fall | 1-50 | 51-200 | 0.0516 | 0.0435 | 0.0444 | 0.0533 |
+| fa_2 | COUT.A_B0CIN1 | rise | 1-50 | 51-200 | 0.0455 | 0.0655 | 0.0587 | 0.1635 |
+| fa_2 | COUT.A_B0CIN1 | fall | 1-50 | 51-200 | 0.0524 | 0.0362 | 0.0371 | 0.0264 |
+| fa_2 | COUT.A_B1CIN0 | rise | 1-50 | 51-200 | 0.0412 | 0.0608 | 0.0617 | 0.1015 |
+| fa_2 | COUT.A_B1CIN0 | fall | 1-50 | 51-200 | 0.0293 | 0.0153 | 0.0135 | 0.0306 |
+| fa_2 | COUT.B_A0CIN1 | rise | 1-50 | 51-200 | 0.0490 | 0.0828 | 0.0783 | 0.1454 |
+| fa_2 | COUT.B_A0CIN1 | fall | 1-50 | 51-200 | 0.0501 | 0.0334 | 0.0342 | 0.0238 |
+| fa_2 | COUT.B_A1CIN0 | rise | 1-50 | 51-200 | 0.0408 | 0.0604 | 0.0612 | 0.1018 |
+| fa_2 | COUT.B_A1CIN0 | fall | 1-50 | 51-200 | 0.0119 | 0.0118 | 0.0111 | 0.0427 |
+| fa_2 | COUT.CIN_A0B1 | rise | 1-50 | 51-200 | 0.0494 | 0.0819 | 0.0775 | 0.1444 |
+| fa_2 | COUT.CIN_A0B1 | fall | 1-50 | 51-200 | 0.0248 | 0.0156 | 0.0137 | 0.0281 |
+| fa_2 | COUT.CIN_A1B0 | rise | 1-50 | 51-200 | 0.0451 | 0.0653 | 0.0589 | 0.1622 |
+| fa_2 | COUT.CIN_A1B0 | fall | 1-50 | 51-200 | 0.0141 | 0.0118 | 0.0111 | 0.0410 |
+| fa_2 | SUM.A_B0CIN0 | rise | 1-50 | 51-200 | 0.0568 | 0.0434 | 0.0463 | 0.0677 |
+| fa_2 | SUM.A_B0CIN0 | fall | 1-50 | 51-200 | 0.0278 | 0.0288 | 0.0282 | 0.0325 |
+| fa_2 | SUM.A_B0CIN1 | rise | 1-50 | 51-200 | 0.0299 | 0.0123 | 0.0135 | 0.0498 |
+| fa_2 | SUM.A_B0CIN1 | fall | 1-50 | 51-200 | 0.0659 | 0.0741 | 0.0663 | 0.1569 |
+| fa_2 | SUM.A_B1CIN0 | rise | 1-50 | 51-200 | 0.0394 | 0.0774 | 0.0720 | 0.1267 |
+| fa_2 | SUM.A_B1CIN0 | fall | 1-50 | 51-200 | 0.0402 | 0.0469 | 0.0507 | 0.0905 |
+| fa_2 | SUM.A_B1CIN1 | rise | 1-50 | 51-200 | 0.0899 | 0.0486 | 0.0638 | 0.1206 |
+| fa_2 | SUM.A_B1CIN1 | fall | 1-50 | 51-200 | 0.0143 | 0.0163 | 0.0167 | 0.0420 |
+| fa_2 | SUM.B_A0CIN0 | rise | 1-50 | 51-200 | 0.0340 | 0.0722 | 0.0685 | 0.1444 |
+| fa_2 | SUM.B_A0CIN0 | fall | 1-50 | 51-200 | 0.0343 | 0.0356 | 0.0349 | 0.0328 |
+| fa_2 | SUM.B_A0CIN1 | rise | 1-50 | 51-200 | 0.0280 | 0.0116 | 0.0128 | 0.0510 |
+| fa_2 | SUM.B_A0CIN1 | fall | 1-50 | 51-200 | 0.0477 | 0.0741 | 0.0691 | 0.1399 |
+| fa_2 | SUM.B_A1CIN0 | rise | 1-50 | 51-200 | 0.0368 | 0.0270 | 0.0294 | 0.0548 |
+| fa_2 | SUM.B_A1CIN0 | fall | 1-50 | 51-200 | 0.0394 | 0.0461 | 0.0499 | 0.0894 |
+| fa_2 | SUM.B_A1CIN1 | rise | 1-50 | 51-200 | 0.0898 | 0.0491 | 0.0644 | 0.1197 |
+| fa_2 | SUM.B_A1CIN1 | fall | 1-50 | 51-200 | 0.0199 | 0.0243 | 0.0237 | 0.0252 |
+| fa_2 | SUM.CIN_A0B0 | rise | 1-50 | 51-200 | 0.0349 | 0.0231 | 0.0251 | 0.0832 |
+| fa_2 | SUM.CIN_A0B0 | fall | 1-50 | 51-200 | 0.0357 | 0.0367 | 0.0362 | 0.0296 |
+| fa_2 | SUM.CIN_A0B1 | rise | 1-50 | 51-200 | 0.0376 | 0.0735 | 0.0688 | 0.1223 |
+| fa_2 | SUM.CIN_A0B1 | fall | 1-50 | 51-200 | 0.0467 | 0.0723 | 0.0672 | 0.1383 |
+| fa_2 | SUM.CIN_A1B0 | rise | 1-50 | 51-200 | 0.0382 | 0.0268 | 0.0300 | 0.0543 |
+| fa_2 | SUM.CIN_A1B0 | fall | 1-50 | 51-200 | 0.0682 | 0.0751 | 0.0679 | 0.1574 |
+| fa_2 | SUM.CIN_A1B1 | rise | 1-50 | 51-200 | 0.0897 | 0.0492 | 0.0645 | 0.1192 |
+| fa_2 | SUM.CIN_A1B1 | fall | 1-50 | 51-200 | 0.0199 | 0.0203 | 0.0202 | 0.0482 |
 | buf_2 | A | rise | 1-50 | 51-200 | 0.0515 | 0.0497 | 0.0430 | 0.1248 |
 | buf_2 | A | fall | 1-50 | 51-200 | 0.0139 | 0.0150 | 0.0150 | 0.0543 |
 
@@ -160,7 +232,7 @@ The solver's shifted IG at every point of each arc's mean grid, judged against i
 | and2_4 | B | 10 x 11 | 0 of 220 | 0.0256 | 0 | 0 |
 | maj3_1 | every arc | | | not run, the cell has failed samples: A_B1C0 rise: ngspice 1 of 200 (0.01% to 2.8%); A_B1C0 rise: solver replay 1 of 200 (0.01% to 2.8%); A_B1C0 fall: ngspice 1 of 200 (0.01% to 2.8%); A_B1C0 fall: solver replay 1 of 200 (0.01% to 2.8%); C_A0B1 rise: ngspice 1 of 200 (0.01% to 2.8%); C_A0B1 rise: solver replay 1 of 200 (0.01% to 2.8%); C_A0B1 fall: ngspice 1 of 200 (0.01% to 2.8%); C_A0B1 fall: solver replay 1 of 200 (0.01% to 2.8%); A_B1C0 rise: solver large set 1 of 2000 (0.00% to 0.28%); A_B1C0 fall: solver large set 1 of 2000 (0.00% to 0.28%); C_A0B1 rise: solver large set 1 of 2000 (0.00% to 0.28%); C_A0B1 fall: solver large set 1 of 2000 (0.00% to 0.28%) | | |
 | xor3_1 | every arc | | | not built yet | | |
-| fa_2 | every arc | | | no reference step yet | | |
+| fa_2 | every arc | | | not run, the cell has failed samples: SUM.A_B0CIN0 rise: ngspice 1 of 200 (0.01% to 2.8%); SUM.A_B0CIN0 rise: solver replay 1 of 200 (0.01% to 2.8%); SUM.A_B0CIN0 fall: ngspice 1 of 200 (0.01% to 2.8%); SUM.A_B0CIN0 fall: solver replay 1 of 200 (0.01% to 2.8%); SUM.B_A1CIN0 rise: ngspice 1 of 200 (0.01% to 2.8%); SUM.B_A1CIN0 rise: solver replay 1 of 200 (0.01% to 2.8%); SUM.B_A1CIN0 fall: ngspice 1 of 200 (0.01% to 2.8%); SUM.B_A1CIN0 fall: solver replay 1 of 200 (0.01% to 2.8%); SUM.CIN_A1B0 rise: ngspice 1 of 200 (0.01% to 2.8%); SUM.CIN_A1B0 rise: solver replay 1 of 200 (0.01% to 2.8%); SUM.CIN_A1B0 fall: ngspice 1 of 200 (0.01% to 2.8%); SUM.CIN_A1B0 fall: solver replay 1 of 200 (0.01% to 2.8%); SUM.A_B0CIN0 rise: solver large set 3 of 2000 (0.03% to 0.44%); SUM.A_B0CIN0 fall: solver large set 3 of 2000 (0.03% to 0.44%); SUM.A_B1CIN0 rise: solver large set 1 of 2000 (0.00% to 0.28%); SUM.A_B1CIN0 fall: solver large set 1 of 2000 (0.00% to 0.28%); SUM.A_B1CIN1 rise: solver large set 1 of 2000 (0.00% to 0.28%); SUM.A_B1CIN1 fall: solver large set 1 of 2000 (0.00% to 0.28%); SUM.B_A0CIN0 rise: solver large set 1 of 2000 (0.00% to 0.28%); SUM.B_A0CIN0 fall: solver large set 1 of 2000 (0.00% to 0.28%); SUM.B_A1CIN0 rise: solver large set 3 of 2000 (0.03% to 0.44%); SUM.B_A1CIN0 fall: solver large set 3 of 2000 (0.03% to 0.44%); SUM.B_A1CIN1 rise: solver large set 1 of 2000 (0.00% to 0.28%); SUM.B_A1CIN1 fall: solver large set 1 of 2000 (0.00% to 0.28%); SUM.CIN_A0B1 rise: solver large set 1 of 2000 (0.00% to 0.28%); SUM.CIN_A0B1 fall: solver large set 1 of 2000 (0.00% to 0.28%); SUM.CIN_A1B0 rise: solver large set 3 of 2000 (0.03% to 0.44%); SUM.CIN_A1B0 fall: solver large set 3 of 2000 (0.03% to 0.44%); SUM.CIN_A1B1 rise: solver large set 1 of 2000 (0.00% to 0.28%); SUM.CIN_A1B1 fall: solver large set 1 of 2000 (0.00% to 0.28%) | | |
 | buf_2 | A | 11 x 11 | 2 of 242 | 0.0503 | 0 | 0 |
 
 ## 5. Mean steps
