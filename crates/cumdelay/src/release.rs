@@ -899,18 +899,18 @@ pub fn grid_allowed(body: &ReferenceBody, cell: &str) -> Result<(), String> {
     if failed.is_empty() { Ok(()) } else { Err(format!("the cell has failed samples: {}", failed.join("; "))) }
 }
 
-/// Each committed grid part of a cell with its state against the key of the cell's grid
-/// step as this build computes it (none where a step it needs is missing).
-fn part_states(folder: &Path, corner: &str, cell: &str, grid_key: Option<&str>) -> Result<Vec<(PathBuf, StepFile<GridBody>, State)>, String> {
-    Ok(parts_of(folder, corner, cell)?
-        .into_iter()
-        .map(|(path, file)| {
-            let labels: Vec<String> = file.body.arcs.iter().map(|a| a.label.clone()).collect();
-            let key = grid_key.map(|k| part_key(k, &labels));
-            let found = judge(Some(&file.key), key.as_deref());
-            (path, file, found)
-        })
-        .collect())
+/// Each committed grid part of a cell with its state against the key that this build
+/// computes for a part over its arcs and seeds (stale where a step it needs is missing).
+fn part_states(context: &Context, folder: &Path, sources: &[(String, String)], cell: &charz::Cell) -> Result<Vec<(PathBuf, StepFile<GridBody>, State)>, String> {
+    let mut states = Vec::new();
+    for (path, file) in parts_of(folder, context.corner_name(), &cell.name)? {
+        let labels: Vec<String> = file.body.arcs.iter().map(|a| a.label.clone()).collect();
+        let grid_key = current_key(context, folder, sources, Step::Grid, cell, &file.body.seeds).ok();
+        let key = grid_key.map(|k| part_key(&k, &labels));
+        let found = judge(Some(&file.key), key.as_deref());
+        states.push((path, file, found));
+    }
+    Ok(states)
 }
 
 /// Whether a cell's grid step can run: its reference step is committed and none of its
@@ -1238,10 +1238,10 @@ pub fn run(config: &Path, build: &Path, args: &ReleaseArgs) -> Result<(), String
     if args.status {
         for step in STEPS {
             for cell in &context.cells {
-                let (found, key) = state(&all, &folder, &sources, step, cell, &seeds)?;
+                let (found, _) = state(&all, &folder, &sources, step, cell, &seeds)?;
                 println!("release {corner} {} {}: {found:?}", step.name(), cell.name);
                 if step == Step::Grid {
-                    for (path, _, found) in part_states(&folder, &corner, &cell.name, key.as_deref())? {
+                    for (path, _, found) in part_states(&all, &folder, &sources, cell)? {
                         println!("release {corner} grid part {}: {found:?}", path.display());
                     }
                 }
@@ -1362,9 +1362,9 @@ pub fn report_text(context: &Context, folder: &Path, command: &str) -> Result<St
                 Some(f) if step != Step::Nominal => crate::meancheck::parse_seed_list(&f.seeds)?,
                 _ => Vec::new(),
             };
-            let (found, key) = state(context, folder, &sources, step, cell, &seeds)?;
+            let (found, _) = state(context, folder, &sources, step, cell, &seeds)?;
             if step == Step::Grid {
-                for (_, part, found) in part_states(folder, corner, &cell.name, key.as_deref())? {
+                for (_, part, found) in part_states(context, folder, &sources, cell)? {
                     let labels: Vec<&str> = part.body.arcs.iter().map(|a| a.label.as_str()).collect();
                     let hours = part.wall_seconds * part.threads as f64 / 3600.0;
                     total += hours;

@@ -24,7 +24,7 @@ This report was written by `cumdelay --config config/release.toml release --corn
 | grid | nand2_1 | current | 1-200 | 445 | 2 | 0.247 | `cumdelay --config config/release.toml release --corner tt_025C_0v30 --step grid --cell nand2_1 --samples 200` |
 | grid | and2_4 | current | 1-200 | 1162 | 2 | 0.645 | `cumdelay --config config/release.toml release --corner tt_025C_0v30 --step grid --cell and2_4 --samples 200` |
 | grid | maj3_1 | missing | | | | | |
-| grid part over A_B0C0, A_B0C1, A_B1C0, A_B1C1 | xor3_1 | stale | 1-200 | 3784 | 8 | 8.408 | `cumdelay --config config/release.toml release --corner tt_025C_0v30 --step grid --cell xor3_1 --samples 200 --arc A_B0C0 --arc A_B0C1 --arc A_B1C0 --arc A_B1C1` |
+| grid part over A_B0C0, A_B0C1, A_B1C0, A_B1C1 | xor3_1 | current | 1-200 | 3784 | 8 | 8.408 | `cumdelay --config config/release.toml release --corner tt_025C_0v30 --step grid --cell xor3_1 --samples 200 --arc A_B0C0 --arc A_B0C1 --arc A_B1C0 --arc A_B1C1` |
 | grid | xor3_1 | missing | | | | | |
 | grid | fa_2 | missing | | | | | |
 | grid | buf_2 | current | 1-200 | 352 | 2 | 0.196 | `cumdelay --config config/release.toml release --corner tt_025C_0v30 --step grid --cell buf_2 --samples 200` |
