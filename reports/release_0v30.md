@@ -1,6 +1,6 @@
 # Release run at tt_025C_0v30
 
-This report was written by `cumdelay --config config/release.toml release --corner tt_025C_0v30 --status --report reports/release_0v30.md --signoff /work/relsign2/build/signoff/cumdelay_0v30_release/report.json` from the step files under `lib/release/tt_025C_0v30` (316174 bytes against the limit of 1500000). Each step ran the command its file names; its state compares the file's key with the one this build computes. Times are wall seconds on the threads given, and core-hours are their product; a step whose decks the ngspice cache of its build folder already held, from an earlier run there, shows its own wall time only.
+This report was written by `cumdelay --config config/release.toml release --corner tt_025C_0v30 --status --report reports/release_0v30.md --signoff /work/relsign2/build/signoff/cumdelay_0v30_release/report.json` from the step files under `lib/release/tt_025C_0v30` (364112 bytes against the limit of 1500000). Each step ran the command its file names; its state compares the file's key with the one this build computes. Times are wall seconds on the threads given, and core-hours are their product; a step whose decks the ngspice cache of its build folder already held, from an earlier run there, shows its own wall time only.
 
 ## 1. Steps
 
@@ -25,6 +25,7 @@ This report was written by `cumdelay --config config/release.toml release --corn
 | grid | and2_4 | current | 1-200 | 1162 | 2 | 0.645 | `cumdelay --config config/release.toml release --corner tt_025C_0v30 --step grid --cell and2_4 --samples 200` |
 | grid | maj3_1 | missing | | | | | |
 | grid part over A_B0C0, A_B0C1, A_B1C0, A_B1C1 | xor3_1 | current | 1-200 | 3784 | 8 | 8.408 | `cumdelay --config config/release.toml release --corner tt_025C_0v30 --step grid --cell xor3_1 --samples 200 --arc A_B0C0 --arc A_B0C1 --arc A_B1C0 --arc A_B1C1` |
+| grid part over B_A0C0, B_A0C1, B_A1C0, B_A1C1 | xor3_1 | stale | 1-200 | 3038 | 8 | 6.751 | `cumdelay --config config/release.toml release --corner tt_025C_0v30 --step grid --cell xor3_1 --samples 200 --arc B_A0C0 --arc B_A0C1 --arc B_A1C0 --arc B_A1C1` |
 | grid | xor3_1 | missing | | | | | |
 | grid | fa_2 | missing | | | | | |
 | grid | buf_2 | current | 1-200 | 352 | 2 | 0.196 | `cumdelay --config config/release.toml release --corner tt_025C_0v30 --step grid --cell buf_2 --samples 200` |
@@ -36,7 +37,7 @@ This report was written by `cumdelay --config config/release.toml release --corn
 | mean | fa_2 | missing | | | | | |
 | mean | buf_2 | current | 1-200 | 207 | 2 | 0.115 | `cumdelay --config config/release.toml release --corner tt_025C_0v30 --step mean --cell buf_2 --samples 200` |
 
-The committed steps took 22.54 core-hours in all.
+The committed steps took 29.29 core-hours in all.
 
 ## 2. Reference points
 
@@ -236,6 +237,10 @@ The solver's shifted IG at every point of each arc's mean grid, judged against i
 | xor3_1 | A_B0C1 (a committed part) | 10 x 11 | 0 of 220 | 0.0318 | 0 | 0 |
 | xor3_1 | A_B1C0 (a committed part) | 10 x 11 | 0 of 220 | 0.0292 | 0 | 0 |
 | xor3_1 | A_B1C1 (a committed part) | 10 x 13 | 0 of 260 | 0.0284 | 0 | 0 |
+| xor3_1 | B_A0C0 (a committed part) | 10 x 15 | 0 of 300 | 0.0313 | 0 | 0 |
+| xor3_1 | B_A0C1 (a committed part) | 11 x 12 | 0 of 264 | 0.0378 | 0 | 0 |
+| xor3_1 | B_A1C0 (a committed part) | 13 x 13 | 0 of 338 | 0.0200 | 0 | 0 |
+| xor3_1 | B_A1C1 (a committed part) | 10 x 14 | 0 of 280 | 0.0309 | 0 | 0 |
 | xor3_1 | the other arcs | | | not built yet | | |
 | fa_2 | every arc | | | not run, the cell has failed samples: SUM.A_B0CIN0 rise: ngspice 1 of 200 (0.01% to 2.8%); SUM.A_B0CIN0 rise: solver replay 1 of 200 (0.01% to 2.8%); SUM.A_B0CIN0 fall: ngspice 1 of 200 (0.01% to 2.8%); SUM.A_B0CIN0 fall: solver replay 1 of 200 (0.01% to 2.8%); SUM.B_A1CIN0 rise: ngspice 1 of 200 (0.01% to 2.8%); SUM.B_A1CIN0 rise: solver replay 1 of 200 (0.01% to 2.8%); SUM.B_A1CIN0 fall: ngspice 1 of 200 (0.01% to 2.8%); SUM.B_A1CIN0 fall: solver replay 1 of 200 (0.01% to 2.8%); SUM.CIN_A1B0 rise: ngspice 1 of 200 (0.01% to 2.8%); SUM.CIN_A1B0 rise: solver replay 1 of 200 (0.01% to 2.8%); SUM.CIN_A1B0 fall: ngspice 1 of 200 (0.01% to 2.8%); SUM.CIN_A1B0 fall: solver replay 1 of 200 (0.01% to 2.8%); SUM.A_B0CIN0 rise: solver large set 3 of 2000 (0.03% to 0.44%); SUM.A_B0CIN0 fall: solver large set 3 of 2000 (0.03% to 0.44%); SUM.A_B1CIN0 rise: solver large set 1 of 2000 (0.00% to 0.28%); SUM.A_B1CIN0 fall: solver large set 1 of 2000 (0.00% to 0.28%); SUM.A_B1CIN1 rise: solver large set 1 of 2000 (0.00% to 0.28%); SUM.A_B1CIN1 fall: solver large set 1 of 2000 (0.00% to 0.28%); SUM.B_A0CIN0 rise: solver large set 1 of 2000 (0.00% to 0.28%); SUM.B_A0CIN0 fall: solver large set 1 of 2000 (0.00% to 0.28%); SUM.B_A1CIN0 rise: solver large set 3 of 2000 (0.03% to 0.44%); SUM.B_A1CIN0 fall: solver large set 3 of 2000 (0.03% to 0.44%); SUM.B_A1CIN1 rise: solver large set 1 of 2000 (0.00% to 0.28%); SUM.B_A1CIN1 fall: solver large set 1 of 2000 (0.00% to 0.28%); SUM.CIN_A0B1 rise: solver large set 1 of 2000 (0.00% to 0.28%); SUM.CIN_A0B1 fall: solver large set 1 of 2000 (0.00% to 0.28%); SUM.CIN_A1B0 rise: solver large set 3 of 2000 (0.03% to 0.44%); SUM.CIN_A1B0 fall: solver large set 3 of 2000 (0.03% to 0.44%); SUM.CIN_A1B1 rise: solver large set 1 of 2000 (0.00% to 0.28%); SUM.CIN_A1B1 fall: solver large set 1 of 2000 (0.00% to 0.28%) | | |
 | buf_2 | A | 11 x 11 | 2 of 242 | 0.0503 | 0 | 0 |
