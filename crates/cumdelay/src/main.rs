@@ -141,6 +141,10 @@ pub struct ReleaseCli {
     /// Rewrite the corner's step files of layout 1 (plain JSON) as layout 2 and run nothing
     #[arg(long)]
     repack: bool,
+    /// Rewrite with this build's key each step file keyed with every file of decks/ hashed,
+    /// where that is exactly the key it carries, and run nothing
+    #[arg(long)]
+    rekey: bool,
 }
 
 #[derive(clap::Args, Clone)]
@@ -441,6 +445,7 @@ fn main() -> ExitCode {
                         signoff: args.signoff.as_deref(),
                         arcs:    &args.arcs,
                         repack:  args.repack,
+                        rekey:   args.rekey,
                     },
                 )
             }),

@@ -792,6 +792,8 @@ pub struct ReleaseArgs<'a> {
     pub arcs:    &'a [String],
     /// Rewrite the corner's step files of layout 1 and run nothing.
     pub repack:  bool,
+    /// Rewrite the keys taken with every file of decks/ and run nothing.
+    pub rekey:   bool,
 }
 
 /// The steps folder that the configuration names.
@@ -911,6 +913,79 @@ fn part_states(context: &Context, folder: &Path, sources: &[(String, String)], c
         states.push((path, file, found));
     }
     Ok(states)
+}
+
+// ---------------------------------------------------------------------------
+// Keys of the folder of decks
+// ---------------------------------------------------------------------------
+
+/// The source digests as keys took them before the decks were named one by one, when every
+/// file in decks/ entered them.
+pub fn folder_deck_digests(root: &Path) -> Result<Vec<(String, String)>, String> {
+    let mut digests = source_digests(root)?;
+    let dir = root.join("decks");
+    for entry in std::fs::read_dir(&dir).map_err(|e| format!("{}: {e}", dir.display()))? {
+        let path = entry.map_err(|e| e.to_string())?.path();
+        if !path.is_file() {
+            return Err(format!("{}: the decks folder holds a folder", path.display()));
+        }
+        let name = path.strip_prefix(root).unwrap_or(&path).to_string_lossy().replace('\\', "/");
+        if !digests.iter().any(|(known, _)| *known == name) {
+            let text = std::fs::read_to_string(&path).map_err(|e| format!("{}: {e}", path.display()))?;
+            digests.push((name, digest(&text)));
+        }
+    }
+    digests.sort();
+    Ok(digests)
+}
+
+/// The key a file is rewritten with: this build's, where the file carries the key that this
+/// build computes with every deck of the folder hashed and not this build's own; none
+/// otherwise, and none where either key cannot be computed.
+pub fn rekeyed(file_key: &str, now: Option<&str>, before: Option<&str>) -> Option<String> {
+    match (now, before) {
+        (Some(now), Some(before)) if file_key != now && file_key == before => Some(now.to_string()),
+        _ => None,
+    }
+}
+
+/// Rewrites with this build's key every step file and grid part of the corner whose key is
+/// the one that this build computes with every file of decks/ hashed, as keys were taken
+/// before the decks were named one by one; inputs are then the same but for decks that the
+/// step never read. Steps go in their order, so a step's needs are rewritten before it.
+/// Returns the files rewritten; a file with any other key is left as it is.
+pub fn rekey(context: &Context, folder: &Path) -> Result<Vec<PathBuf>, String> {
+    let corner = context.corner_name();
+    let sources = source_digests(Path::new("."))?;
+    let before = folder_deck_digests(Path::new("."))?;
+    let mut written = Vec::new();
+    for step in STEPS {
+        for cell in &context.cells {
+            let path = step_path(folder, corner, step, &cell.name);
+            if let Some(mut file) = read_step::<serde_json::Value>(&path, step, &cell.name, corner)? {
+                let seeds = if step == Step::Nominal { Vec::new() } else { crate::meancheck::parse_seed_list(&file.seeds)? };
+                let now = current_key(context, folder, &sources, step, cell, &seeds).ok();
+                let then = current_key(context, folder, &before, step, cell, &seeds).ok();
+                if let Some(key) = rekeyed(&file.key, now.as_deref(), then.as_deref()) {
+                    file.key = key;
+                    write_step(&path, &file)?;
+                    written.push(path);
+                }
+            }
+            if step == Step::Grid {
+                for (path, mut file) in parts_of(folder, corner, &cell.name)? {
+                    let labels: Vec<String> = file.body.arcs.iter().map(|a| a.label.clone()).collect();
+                    let key_with = |digests: &[(String, String)]| current_key(context, folder, digests, step, cell, &file.body.seeds).ok().map(|k| part_key(&k, &labels));
+                    if let Some(key) = rekeyed(&file.key, key_with(&sources).as_deref(), key_with(&before).as_deref()) {
+                        file.key = key;
+                        write_step(&path, &file)?;
+                        written.push(path);
+                    }
+                }
+            }
+        }
+    }
+    Ok(written)
 }
 
 /// Whether a cell's grid step can run: its reference step is committed and none of its
@@ -1214,6 +1289,12 @@ pub fn run(config: &Path, build: &Path, args: &ReleaseArgs) -> Result<(), String
     if args.repack {
         for path in repack(&folder.join(&corner))? {
             println!("release {corner}: rewrote {} in layout {FORMAT}", path.display());
+        }
+        return Ok(());
+    }
+    if args.rekey {
+        for path in rekey(&all, &folder)? {
+            println!("release {corner}: rewrote {} with the key of the decks by name", path.display());
         }
         return Ok(());
     }
@@ -2055,6 +2136,37 @@ mod tests {
         assert!(arc_subset(&cell, &char, &["A".to_string(), "A".to_string()]).is_err());
         assert!(arc_subset(&cell, &char, &[]).is_err());
         let _ = std::fs::remove_dir_all(&build);
+    }
+
+    #[test]
+    fn a_key_taken_with_the_folder_of_decks_is_rewritten_only_where_it_is_that_key() {
+        let (now, before) = ("a".repeat(64), "b".repeat(64));
+        assert_eq!(rekeyed(&before, Some(&now), Some(&before)), Some(now.clone()));
+        // this build's own key, another key, and keys that cannot be computed stay
+        assert_eq!(rekeyed(&now, Some(&now), Some(&before)), None);
+        assert_eq!(rekeyed(&"c".repeat(64), Some(&now), Some(&before)), None);
+        assert_eq!(rekeyed(&before, None, Some(&before)), None);
+        assert_eq!(rekeyed(&before, Some(&now), None), None);
+
+        // the folder's digests hold a deck that no step names, and a folder in it fails
+        let root = scratch("deck_folder");
+        for file in SOURCE_FILES {
+            std::fs::create_dir_all(root.join(file).parent().unwrap()).unwrap();
+            std::fs::write(root.join(file), file).unwrap();
+        }
+        for dir in SOURCE_DIRS {
+            std::fs::create_dir_all(root.join(dir)).unwrap();
+        }
+        let named = source_digests(&root).unwrap();
+        assert_eq!(folder_deck_digests(&root).unwrap(), named);
+        std::fs::write(root.join("decks/static.sp"), "a deck no step reads").unwrap();
+        let folder = folder_deck_digests(&root).unwrap();
+        assert_eq!(folder.len(), named.len() + 1);
+        assert!(folder.iter().any(|(name, _)| name == "decks/static.sp"));
+        assert_eq!(source_digests(&root).unwrap(), named);
+        std::fs::create_dir_all(root.join("decks/more")).unwrap();
+        assert!(folder_deck_digests(&root).is_err());
+        let _ = std::fs::remove_dir_all(&root);
     }
 
     #[test]
