@@ -1,6 +1,6 @@
 # Release run at tt_025C_0v30
 
-This report was written by `cumdelay --config config/release.toml release --corner tt_025C_0v30 --status --report reports/release_0v30.md --signoff /work/relsign2/build/signoff/cumdelay_0v30_release/report.json` from the step files under `lib/release/tt_025C_0v30` (364112 bytes against the limit of 1500000). Each step ran the command its file names; its state compares the file's key with the one this build computes. Times are wall seconds on the threads given, and core-hours are their product; a step whose decks the ngspice cache of its build folder already held, from an earlier run there, shows its own wall time only.
+This report was written by `cumdelay --config config/release.toml release --corner tt_025C_0v30 --status --report reports/release_0v30.md --signoff /work/relsign2/build/signoff/cumdelay_0v30_release/report.json` from the step files under `lib/release/tt_025C_0v30` (364113 bytes against the limit of 1500000). Each step ran the command its file names; its state compares the file's key with the one this build computes. Times are wall seconds on the threads given, and core-hours are their product; a step whose decks the ngspice cache of its build folder already held, from an earlier run there, shows its own wall time only.
 
 ## 1. Steps
 
@@ -25,7 +25,7 @@ This report was written by `cumdelay --config config/release.toml release --corn
 | grid | and2_4 | current | 1-200 | 1162 | 2 | 0.645 | `cumdelay --config config/release.toml release --corner tt_025C_0v30 --step grid --cell and2_4 --samples 200` |
 | grid | maj3_1 | missing | | | | | |
 | grid part over A_B0C0, A_B0C1, A_B1C0, A_B1C1 | xor3_1 | current | 1-200 | 3784 | 8 | 8.408 | `cumdelay --config config/release.toml release --corner tt_025C_0v30 --step grid --cell xor3_1 --samples 200 --arc A_B0C0 --arc A_B0C1 --arc A_B1C0 --arc A_B1C1` |
-| grid part over B_A0C0, B_A0C1, B_A1C0, B_A1C1 | xor3_1 | stale | 1-200 | 3038 | 8 | 6.751 | `cumdelay --config config/release.toml release --corner tt_025C_0v30 --step grid --cell xor3_1 --samples 200 --arc B_A0C0 --arc B_A0C1 --arc B_A1C0 --arc B_A1C1` |
+| grid part over B_A0C0, B_A0C1, B_A1C0, B_A1C1 | xor3_1 | current | 1-200 | 3038 | 8 | 6.751 | `cumdelay --config config/release.toml release --corner tt_025C_0v30 --step grid --cell xor3_1 --samples 200 --arc B_A0C0 --arc B_A0C1 --arc B_A1C0 --arc B_A1C1` |
 | grid | xor3_1 | missing | | | | | |
 | grid | fa_2 | missing | | | | | |
 | grid | buf_2 | current | 1-200 | 352 | 2 | 0.196 | `cumdelay --config config/release.toml release --corner tt_025C_0v30 --step grid --cell buf_2 --samples 200` |
