@@ -706,13 +706,19 @@ are listed below with the parts of the release run in committed steps that answe
        step files it read, the device table and draw record keys, the check points it read,
        and every source file of the solver, devtab, charz, stats, spice and ngspice crates,
        the deck templates by name and the program's files that compute a step; a deck added
-       later that no step reads (the static failure table's) enters no key. A step whose file carries the
+       later that no step reads (the static failure table's) enters no key. Before the
+       decks were named, every file of the folder entered the keys, so xor3_1's B and C grid
+       parts, begun by a build of that time after the static deck was added, hashed it.
+       ``cumdelay release --rekey`` rewrites a file's key with this build's where the file
+       carries exactly the key that this build computes with every file of the folder
+       hashed, and leaves any other key alone. A step whose file carries the
        key the build computes is not run again; ``cumdelay lib`` refuses another key, and
        the refused step must stand pending under ``cumdelay:release_steps:CORNER/STEP_CELL``.
      - ``the_key_changes_with_the_seeds_a_table_key_or_a_source``,
        ``source_digests_follow_the_step_sources_and_no_other_file``,
        ``a_file_with_another_key_is_stale_and_one_without_its_needs_too`` and
-       ``a_written_step_reads_back_and_a_garbled_or_half_written_one_fails``
+       ``a_written_step_reads_back_and_a_garbled_or_half_written_one_fails`` and
+       ``a_key_taken_with_the_folder_of_decks_is_rewritten_only_where_it_is_that_key``
        (``release.rs``); CI's ``release_0v30`` step, which checks every key. A resume run:
        in a fresh worktree and build folder, with inv_2's reference and mean steps removed,
        ``cumdelay --config config/release.toml release --cell inv_2`` left the nominal and
