@@ -988,6 +988,29 @@ pub fn rekey(context: &Context, folder: &Path) -> Result<Vec<PathBuf>, String> {
     Ok(written)
 }
 
+/// Each arc and edge of a grid step whose shifted IG misses 0.05 at some point, or has no
+/// finite figure there, with the count of such points and the worst figure.
+pub fn grid_misses(grid: &GridBody) -> Vec<String> {
+    let mut lines = Vec::new();
+    for arc in &grid.arcs {
+        for (edge, pick) in [("rise", 0), ("fall", 1)] {
+            let figures: Vec<f64> = arc
+                .points
+                .iter()
+                .flatten()
+                .map(|GridPoint(_, rise, fall)| if pick == 0 { rise } else { fall })
+                .map(|e| e.4.first().copied().unwrap_or(f64::NAN))
+                .collect();
+            let missed = figures.iter().filter(|a| !(a.is_finite() && stats::average_passes(**a))).count();
+            if missed > 0 {
+                let worst = figures.iter().copied().fold(f64::NEG_INFINITY, |w, a| if a.is_nan() || a > w { a } else { w });
+                lines.push(format!("{} {edge} at {missed} of {} points, worst {worst:.4}", arc.label, figures.len()));
+            }
+        }
+    }
+    lines
+}
+
 /// Whether a cell's grid step can run: its reference step is committed and none of its
 /// samples failed; otherwise the reason.
 fn grid_ready(folder: &Path, corner: &str, cell: &str) -> Result<Result<(), String>, String> {
@@ -1677,6 +1700,17 @@ pub fn materialise(context: &Context) -> Result<(Vec<String>, Vec<String>, Vec<(
 
         let Some(grid) = read_current(Step::Grid, &seeds, &mut stale)? else { continue };
         let grid: GridBody = serde_json::from_value(grid).map_err(|e| format!("{} grid: {e}", cell.name))?;
+        let misses = grid_misses(&grid);
+        if !misses.is_empty() {
+            // a model that misses its gate is left out of both libraries, so no statistics
+            println!(
+                "lib {corner}: {} left out ({}): its shifted IG misses 0.05 at grid points, {}",
+                cell.full,
+                crate::pending::present_key("NAME", &cell.full, corner),
+                misses.join("; ")
+            );
+            continue;
+        }
         let arcs = grid
             .arcs
             .iter()
@@ -1798,8 +1832,13 @@ pub fn assemble_libraries(context: Context) -> Result<(), String> {
     if missed > 0 {
         faults.push(format!("the mean check missed {missed} arcs, left out of the mean library"));
     }
-    if let Err(e) = tools {
-        faults.push(e);
+    match tools {
+        // a library without a buffer stands pending by the mapping's key
+        Err(e) if e.ends_with(NO_BUFFER) && !e.contains("; ") && pending.contains(&map_key(&corner)) => {
+            println!("lib {corner}: not mapped by Yosys ({}): {e}", map_key(&corner));
+        }
+        Err(e) => faults.push(e),
+        Ok(()) => {}
     }
     if !unlisted.is_empty() {
         faults.push(format!("left out but not on signoff/pending: {}", unlisted.join(", ")));
@@ -1833,6 +1872,24 @@ fn tool(program: &str, args: &[&str], folder: &Path) -> Result<String, String> {
 /// OpenSTA reads the nominal library in POCV normal mode and the mean library without a
 /// warning, and Yosys maps the 4-bit adder of tests/cases/adder4.v onto the nominal library
 /// with abc, every mapped instance one of its cells.
+/// Why Yosys maps nothing onto a library: its `abc -liberty` fails on one without a buffer.
+pub const NO_BUFFER: &str = "no buffer, so Yosys's abc -liberty cannot map the 4-bit adder onto it";
+
+/// Pending key of the Yosys mapping of a corner's release library.
+pub fn map_key(corner: &str) -> String {
+    format!("cumdelay:release_map:{corner}")
+}
+
+/// Whether a library holds a buffer: a cell of one input whose output's function is that
+/// input.
+pub fn holds_buffer(library: &liberty::Group) -> bool {
+    let text = |pin: &liberty::Group, name: &str| pin.simple(name).map(|s| s.value.text.trim_matches(|c| c == '"' || c == '(' || c == ')' || c == ' ').to_string());
+    library.groups("cell").any(|cell| {
+        let inputs: Vec<&str> = cell.groups("pin").filter(|p| text(p, "direction").as_deref() == Some("input")).filter_map(|p| p.name()).collect();
+        inputs.len() == 1 && cell.groups("pin").any(|p| text(p, "function").as_deref() == Some(inputs[0]))
+    })
+}
+
 pub fn tool_checks(nominal: &Path, mean: &Path, folder: &Path) -> Result<(), String> {
     std::fs::create_dir_all(folder).map_err(|e| format!("{}: {e}", folder.display()))?;
     let folder = crate::lvfcheck::absolute(folder)?;
@@ -1857,6 +1914,10 @@ pub fn tool_checks(nominal: &Path, mean: &Path, folder: &Path) -> Result<(), Str
 
     let group = liberty::read_file(&nominal).map_err(|e| e.to_string())?;
     let cells: Vec<String> = group.groups("cell").filter_map(|c| c.name().map(str::to_string)).collect();
+    if !holds_buffer(&group) {
+        faults.push(format!("{}: {NO_BUFFER}", nominal.display()));
+        return Err(faults.join("; "));
+    }
     let mapped = folder.join("adder4.json");
     let script = format!(
         "read_verilog {}; synth -flatten -top adder4; abc -liberty {}; opt_clean; write_json {}",
@@ -2167,6 +2228,38 @@ mod tests {
         std::fs::create_dir_all(root.join("decks/more")).unwrap();
         assert!(folder_deck_digests(&root).is_err());
         let _ = std::fs::remove_dir_all(&root);
+    }
+
+    #[test]
+    fn a_grid_misses_where_a_point_passes_0_05_or_has_no_figure_on_either_edge() {
+        let body = |rise: f64, fall: f64| {
+            let mut arc = grid_arc("A", 1.0);
+            arc.points[1][0].1 .4[0] = rise;
+            arc.points[0][1].2 .4[0] = fall;
+            GridBody { seeds: (1..=200).collect(), transients: 8, arcs: vec![arc] }
+        };
+        assert!(grid_misses(&body(0.05, 0.0499)).is_empty());
+        assert_eq!(grid_misses(&body(0.0501, 0.02)), vec!["A rise at 1 of 4 points, worst 0.0501".to_string()]);
+        assert_eq!(grid_misses(&body(0.02, 0.0501)), vec!["A fall at 1 of 4 points, worst 0.0501".to_string()]);
+        assert_eq!(grid_misses(&body(f64::NAN, 0.02)), vec!["A rise at 1 of 4 points, worst NaN".to_string()]);
+        let mut empty = body(0.02, 0.02);
+        empty.arcs[0].points[1][1].1 .4.clear();
+        assert_eq!(grid_misses(&empty).len(), 1, "a point without figures misses");
+    }
+
+    #[test]
+    fn a_library_holds_a_buffer_only_where_an_output_repeats_its_one_input() {
+        let library = |cells: &str| liberty::parse_str(&format!("library (l) {{\n{cells}}}\n")).unwrap();
+        let cell = |name: &str, inputs: &[&str], function: &str| {
+            let pins: String = inputs.iter().map(|p| format!("pin ({p}) {{ direction : \"input\"; }}\n")).collect();
+            format!("cell ({name}) {{\n{pins}pin (X) {{ direction : \"output\"; function : \"{function}\"; }}\n}}\n")
+        };
+        assert!(holds_buffer(&library(&cell("buf", &["A"], "A"))));
+        assert!(holds_buffer(&library(&(cell("inv", &["A"], "!A") + &cell("buf", &["A"], "(A)")))));
+        assert!(!holds_buffer(&library(&cell("inv", &["A"], "!A"))));
+        assert!(!holds_buffer(&library(&cell("and2", &["A", "B"], "A"))), "two inputs");
+        assert!(!holds_buffer(&library(&cell("buf", &["A"], "B"))), "another pin");
+        assert!(!holds_buffer(&library("")));
     }
 
     #[test]
