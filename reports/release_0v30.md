@@ -1,6 +1,6 @@
 # Release run at tt_025C_0v30
 
-This report was written by `cumdelay --config config/release.toml release --corner tt_025C_0v30 --status --report reports/release_0v30.md --signoff /work/relsign2/build/signoff/cumdelay_0v30_release/report.json` from the step files under `lib/release/tt_025C_0v30` (364113 bytes against the limit of 1500000). Each step ran the command its file names; its state compares the file's key with the one this build computes. Times are wall seconds on the threads given, and core-hours are their product; a step whose decks the ngspice cache of its build folder already held, from an earlier run there, shows its own wall time only.
+This report was written by `cumdelay --config config/release.toml release --corner tt_025C_0v30 --status --report reports/release_0v30.md --signoff /work/relsign3/build/signoff/cumdelay_0v30_release/report.json` from the step files under `lib/release/tt_025C_0v30` (430761 bytes against the limit of 1500000). Each step ran the command its file names; its state compares the file's key with the one this build computes. Times are wall seconds on the threads given, and core-hours are their product; a step whose decks the ngspice cache of its build folder already held, from an earlier run there, shows its own wall time only.
 
 ## 1. Steps
 
@@ -24,9 +24,7 @@ This report was written by `cumdelay --config config/release.toml release --corn
 | grid | nand2_1 | current | 1-200 | 445 | 2 | 0.247 | `cumdelay --config config/release.toml release --corner tt_025C_0v30 --step grid --cell nand2_1 --samples 200` |
 | grid | and2_4 | current | 1-200 | 1162 | 2 | 0.645 | `cumdelay --config config/release.toml release --corner tt_025C_0v30 --step grid --cell and2_4 --samples 200` |
 | grid | maj3_1 | missing | | | | | |
-| grid part over A_B0C0, A_B0C1, A_B1C0, A_B1C1 | xor3_1 | current | 1-200 | 3784 | 8 | 8.408 | `cumdelay --config config/release.toml release --corner tt_025C_0v30 --step grid --cell xor3_1 --samples 200 --arc A_B0C0 --arc A_B0C1 --arc A_B1C0 --arc A_B1C1` |
-| grid part over B_A0C0, B_A0C1, B_A1C0, B_A1C1 | xor3_1 | current | 1-200 | 3038 | 8 | 6.751 | `cumdelay --config config/release.toml release --corner tt_025C_0v30 --step grid --cell xor3_1 --samples 200 --arc B_A0C0 --arc B_A0C1 --arc B_A1C0 --arc B_A1C1` |
-| grid | xor3_1 | missing | | | | | |
+| grid | xor3_1 | current | 1-200 | 9593 | 8 | 21.317 | `cumdelay --config config/release.toml release --corner tt_025C_0v30 --step grid --cell xor3_1 --samples 200 --arc A_B0C0 --arc A_B0C1 --arc A_B1C0 --arc A_B1C1; cumdelay --config config/release.toml release --corner tt_025C_0v30 --step grid --cell xor3_1 --samples 200 --arc B_A0C0 --arc B_A0C1 --arc B_A1C0 --arc B_A1C1; cumdelay --config config/release.toml release --corner tt_025C_0v30 --step grid --cell xor3_1 --samples 200 --arc C_A0B0 --arc C_A0B1 --arc C_A1B0 --arc C_A1B1` |
 | grid | fa_2 | missing | | | | | |
 | grid | buf_2 | current | 1-200 | 352 | 2 | 0.196 | `cumdelay --config config/release.toml release --corner tt_025C_0v30 --step grid --cell buf_2 --samples 200` |
 | mean | inv_2 | current | 1-200 | 112 | 2 | 0.062 | `cumdelay --config config/release.toml release --corner tt_025C_0v30 --step mean --cell inv_2 --samples 200` |
@@ -37,7 +35,7 @@ This report was written by `cumdelay --config config/release.toml release --corn
 | mean | fa_2 | missing | | | | | |
 | mean | buf_2 | current | 1-200 | 207 | 2 | 0.115 | `cumdelay --config config/release.toml release --corner tt_025C_0v30 --step mean --cell buf_2 --samples 200` |
 
-The committed steps took 29.29 core-hours in all.
+The committed steps took 35.44 core-hours in all.
 
 ## 2. Reference points
 
@@ -233,15 +231,18 @@ The solver's shifted IG at every point of each arc's mean grid, judged against i
 | and2_4 | A | 10 x 11 | 0 of 220 | 0.0225 | 0 | 0 |
 | and2_4 | B | 10 x 11 | 0 of 220 | 0.0256 | 0 | 0 |
 | maj3_1 | every arc | | | not run, the cell has failed samples: A_B1C0 rise: ngspice 1 of 200 (0.01% to 2.8%); A_B1C0 rise: solver replay 1 of 200 (0.01% to 2.8%); A_B1C0 fall: ngspice 1 of 200 (0.01% to 2.8%); A_B1C0 fall: solver replay 1 of 200 (0.01% to 2.8%); C_A0B1 rise: ngspice 1 of 200 (0.01% to 2.8%); C_A0B1 rise: solver replay 1 of 200 (0.01% to 2.8%); C_A0B1 fall: ngspice 1 of 200 (0.01% to 2.8%); C_A0B1 fall: solver replay 1 of 200 (0.01% to 2.8%); A_B1C0 rise: solver large set 1 of 2000 (0.00% to 0.28%); A_B1C0 fall: solver large set 1 of 2000 (0.00% to 0.28%); C_A0B1 rise: solver large set 1 of 2000 (0.00% to 0.28%); C_A0B1 fall: solver large set 1 of 2000 (0.00% to 0.28%) | | |
-| xor3_1 | A_B0C0 (a committed part) | 10 x 13 | 0 of 260 | 0.0265 | 0 | 0 |
-| xor3_1 | A_B0C1 (a committed part) | 10 x 11 | 0 of 220 | 0.0318 | 0 | 0 |
-| xor3_1 | A_B1C0 (a committed part) | 10 x 11 | 0 of 220 | 0.0292 | 0 | 0 |
-| xor3_1 | A_B1C1 (a committed part) | 10 x 13 | 0 of 260 | 0.0284 | 0 | 0 |
-| xor3_1 | B_A0C0 (a committed part) | 10 x 15 | 0 of 300 | 0.0313 | 0 | 0 |
-| xor3_1 | B_A0C1 (a committed part) | 11 x 12 | 0 of 264 | 0.0378 | 0 | 0 |
-| xor3_1 | B_A1C0 (a committed part) | 13 x 13 | 0 of 338 | 0.0200 | 0 | 0 |
-| xor3_1 | B_A1C1 (a committed part) | 10 x 14 | 0 of 280 | 0.0309 | 0 | 0 |
-| xor3_1 | the other arcs | | | not built yet | | |
+| xor3_1 | A_B0C0 | 10 x 13 | 0 of 260 | 0.0265 | 0 | 0 |
+| xor3_1 | A_B0C1 | 10 x 11 | 0 of 220 | 0.0318 | 0 | 0 |
+| xor3_1 | A_B1C0 | 10 x 11 | 0 of 220 | 0.0292 | 0 | 0 |
+| xor3_1 | A_B1C1 | 10 x 13 | 0 of 260 | 0.0284 | 0 | 0 |
+| xor3_1 | B_A0C0 | 10 x 15 | 0 of 300 | 0.0313 | 0 | 0 |
+| xor3_1 | B_A0C1 | 11 x 12 | 0 of 264 | 0.0378 | 0 | 0 |
+| xor3_1 | B_A1C0 | 13 x 13 | 0 of 338 | 0.0200 | 0 | 0 |
+| xor3_1 | B_A1C1 | 10 x 14 | 0 of 280 | 0.0309 | 0 | 0 |
+| xor3_1 | C_A0B0 | 15 x 18 | 25 of 540 | 0.0557 | 0 | 0 |
+| xor3_1 | C_A0B1 | 12 x 17 | 0 of 408 | 0.0278 | 0 | 0 |
+| xor3_1 | C_A1B0 | 13 x 19 | 0 of 494 | 0.0224 | 0 | 0 |
+| xor3_1 | C_A1B1 | 10 x 14 | 0 of 280 | 0.0263 | 0 | 0 |
 | fa_2 | every arc | | | not run, the cell has failed samples: SUM.A_B0CIN0 rise: ngspice 1 of 200 (0.01% to 2.8%); SUM.A_B0CIN0 rise: solver replay 1 of 200 (0.01% to 2.8%); SUM.A_B0CIN0 fall: ngspice 1 of 200 (0.01% to 2.8%); SUM.A_B0CIN0 fall: solver replay 1 of 200 (0.01% to 2.8%); SUM.B_A1CIN0 rise: ngspice 1 of 200 (0.01% to 2.8%); SUM.B_A1CIN0 rise: solver replay 1 of 200 (0.01% to 2.8%); SUM.B_A1CIN0 fall: ngspice 1 of 200 (0.01% to 2.8%); SUM.B_A1CIN0 fall: solver replay 1 of 200 (0.01% to 2.8%); SUM.CIN_A1B0 rise: ngspice 1 of 200 (0.01% to 2.8%); SUM.CIN_A1B0 rise: solver replay 1 of 200 (0.01% to 2.8%); SUM.CIN_A1B0 fall: ngspice 1 of 200 (0.01% to 2.8%); SUM.CIN_A1B0 fall: solver replay 1 of 200 (0.01% to 2.8%); SUM.A_B0CIN0 rise: solver large set 3 of 2000 (0.03% to 0.44%); SUM.A_B0CIN0 fall: solver large set 3 of 2000 (0.03% to 0.44%); SUM.A_B1CIN0 rise: solver large set 1 of 2000 (0.00% to 0.28%); SUM.A_B1CIN0 fall: solver large set 1 of 2000 (0.00% to 0.28%); SUM.A_B1CIN1 rise: solver large set 1 of 2000 (0.00% to 0.28%); SUM.A_B1CIN1 fall: solver large set 1 of 2000 (0.00% to 0.28%); SUM.B_A0CIN0 rise: solver large set 1 of 2000 (0.00% to 0.28%); SUM.B_A0CIN0 fall: solver large set 1 of 2000 (0.00% to 0.28%); SUM.B_A1CIN0 rise: solver large set 3 of 2000 (0.03% to 0.44%); SUM.B_A1CIN0 fall: solver large set 3 of 2000 (0.03% to 0.44%); SUM.B_A1CIN1 rise: solver large set 1 of 2000 (0.00% to 0.28%); SUM.B_A1CIN1 fall: solver large set 1 of 2000 (0.00% to 0.28%); SUM.CIN_A0B1 rise: solver large set 1 of 2000 (0.00% to 0.28%); SUM.CIN_A0B1 fall: solver large set 1 of 2000 (0.00% to 0.28%); SUM.CIN_A1B0 rise: solver large set 3 of 2000 (0.03% to 0.44%); SUM.CIN_A1B0 fall: solver large set 3 of 2000 (0.03% to 0.44%); SUM.CIN_A1B1 rise: solver large set 1 of 2000 (0.00% to 0.28%); SUM.CIN_A1B1 fall: solver large set 1 of 2000 (0.00% to 0.28%) | | |
 | buf_2 | A | 11 x 11 | 2 of 242 | 0.0503 | 0 | 0 |
 
@@ -285,5 +286,6 @@ The items below failed and stand on `signoff/pending`, each with its reason ther
 | check | item | reason |
 |---|---|---|
 | liberty | sky130_fd_sc_hd__maj3_1/tt_025C_0v30/present | unmet: at seeds 1 to 200 of the release run, seed 13 fails logically at the input vector 010 (output at 0.298 V where it should be low) on ngspice and on the solver, so 1 of 200 samples failed on each edge of A_B1C0 and C_A0B1 (95% interval 0.01% to 2.8%), and 1 of 2,000 solver draws on the same edges (0.001% to 0.28%); the cell is left out of the release library and gets no 200-seed grid (reports/release_0v30.md) |
-| liberty | sky130_fd_sc_hd__xor3_1/tt_025C_0v30/present | not built yet: its grid at seeds 1 to 200 is the next issue, so the release library holds no xor3_1; at seeds 1 to 50 its shifted IG missed 0.05 at grid points of B_A0C1 and C_A0B0 (the two cumdelay:ig_grid:xor3_1 rows) |
-| liberty | sky130_fd_sc_hd__fa_2/tt_025C_0v30/present | not built yet: fa_2's reference step at seeds 1 to 200 is not committed (cumdelay:release_steps), so the release library holds no fa_2; at seeds 1 to 50 no sample failed, and a review probe found seed 188 wrong at the input vector 100, which the 200-seed reference step will count |
+| liberty | sky130_fd_sc_hd__xor3_1/tt_025C_0v30/present | unmet: its grid at seeds 1 to 200 is committed, and the shifted IG misses 0.05 at 25 of 270 points of C_A0B0's rising output (worst 0.0557; cumdelay:ig_grid:xor3_1/C_A0B0/rise), so the cell is left out of the release libraries; its other eleven arcs pass at every point (worst 0.0378), and its mean step is not built yet (cumdelay:mc:release_200) |
+| liberty | sky130_fd_sc_hd__fa_2/tt_025C_0v30/present | unmet: at seeds 1 to 200 of the release run, seed 188 fails logically at the input vector 100 (SUM at 0.114 V where it should be high) on ngspice and on the solver, so 1 of 200 samples failed on each edge of SUM.A_B0CIN0, SUM.B_A1CIN0 and SUM.CIN_A1B0 (95% interval 0.01% to 2.8%), and of the solver's 2,000 draws 3 failed on each edge of those three arcs (0.03% to 0.44%) and 1 on each edge of six other SUM arcs (0.00% to 0.28%); the cell is left out of the release library and gets no 200-seed grid (reports/release_0v30.md) |
+| liberty | sky130_fd_sc_hd__buf_2/tt_025C_0v30/present | unmet: the shifted IG of its grid at seeds 1 to 200 misses 0.05 at 2 of 121 points of A's rising output (worst 0.0503; cumdelay:ig_grid:buf_2/A/rise), so the cell is left out of the release libraries, and with it the libraries' only buffer (cumdelay:release_map:tt_025C_0v30) |
