@@ -694,9 +694,18 @@ are listed below with the parts of the release run in committed steps that answe
    * - W0b
      - xor3_1's grid misses at 50 seeds are a sampling effect.
      - medium
-     - xor3_1 is a release cell whose grid runs at 200 seeds, in the issue after the
-       release steps; until then it stands pending as not built.
-     - ``cumdelay:ig_grid:xor3_1`` rows and ``cumdelay:mc:release_200``.
+     - xor3_1's grid ran at seeds 1 to 200 in three parts by input pin, each committed as
+       it completed (``cumdelay release --step grid --arc``) and merged into its grid step.
+       B_A0C1, which missed at 50 seeds (worst 0.0672), passes at every point (worst
+       0.0378); C_A0B0's rising output still misses at 25 of 270 points (worst 0.0557,
+       against 0.0846 at 50 seeds), so the release assembly leaves xor3_1 out, as it now
+       leaves out every cell whose grid misses 0.05, buf_2 at 0.0503 among them. The 50-seed
+       figures of the other arcs were not kept, so only these two arcs are compared.
+     - ``a_grid_split_into_two_arc_groups_gives_the_unsplit_grid`` (a second computation
+       on nand2_1), ``grid_parts_merge_in_the_cells_order_only_when_each_arc_is_in_one_part``
+       and ``a_grid_misses_where_a_point_passes_0_05_or_has_no_figure_on_either_edge``
+       (``release.rs``); section 4 of ``reports/release_0v30.md``; the
+       ``cumdelay:ig_grid:xor3_1/C_A0B0/rise`` row.
    * - W1
      - Step results keyed by the configuration alone go stale.
      - high

@@ -53,7 +53,10 @@ compute it. A step whose file carries the key the build computes is not run agai
 which must then stand on `signoff/pending`, and writes the nominal library with LVF, its IG
 file and the mean library from the step files into the build folder, with the LVF check in
 OpenSTA, the mean check against the committed means, OpenSTA's read of both libraries and
-Yosys's mapping of a 4-bit adder. These are build outputs and are not committed. The assembly
+Yosys's mapping of a 4-bit adder. A cell with a failed sample, or whose shifted IG misses 0.05
+at a grid point, is left out of both libraries and stands on `signoff/pending`; a library left
+without a buffer cannot be mapped by Yosys, and the mapping then stands there too. These are
+build outputs and are not committed. The assembly
 replaces the build folder's `char`, `mc`, `fit` and `stats` results of the corner with those of
 the step files, so CI gives it a folder of its own, `build/release/`. The library is judged by `signoff run
 signoff/cumdelay_0v30_release.toml`. Each output's function is taken from the cell's
