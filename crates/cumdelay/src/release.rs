@@ -2245,6 +2245,13 @@ mod tests {
         let mut empty = body(0.02, 0.02);
         empty.arcs[0].points[1][1].1 .4.clear();
         assert_eq!(grid_misses(&empty).len(), 1, "a point without figures misses");
+
+        // two misses on one edge give the larger, in either order
+        for (first, second) in [(0.061, 0.072), (0.072, 0.061)] {
+            let mut two = body(first, 0.02);
+            two.arcs[0].points[1][1].1 .4[0] = second;
+            assert_eq!(grid_misses(&two), vec!["A rise at 2 of 4 points, worst 0.0720".to_string()]);
+        }
     }
 
     #[test]
