@@ -1,69 +1,38 @@
 // ---------------------------------------------------------------------------
-// chain.rs : chain Monte Carlo on both engines
+// chain.rs : chain Monte Carlo, the chain verdict and its report
 // ---------------------------------------------------------------------------
 
-use crate::composition::{study_edge, EdgeStudy, Judged, Prediction};
+use crate::chainstep::{run_chain, BlockBody, ChainFiles, ChainRun, SolverBody, REFERENCE_SEEDS};
+use crate::composition::{verdict, Judged, Judgement, Role, Verdict, LINEAR, NGSPICE_LINEAR, SOLVER_IG, VARIANCE};
 use crate::context::{save, Context};
 use crate::mc::{pair_histogram_of, PairHistogram};
-use crate::pending::{composition_key, read_keys};
+use crate::pending::{chain_key, read_rows};
 use crate::plot::{cdf_plot, Curve};
+use crate::release::{chain_stale_key, source_digests, State, DEFAULT_STEPS};
 use crate::report::TimeUnit;
 use charz::chain::Chain;
-use charz::draws::record_draws_of;
-use charz::montecarlo::{EdgeSample, Sample, WINDOW_FACTOR};
+use charz::montecarlo::{EdgeSample, Sample};
 use charz::replay::shares_within;
-use charz::transient::Stimulus;
-use rayon::prelude::*;
-use serde::{Deserialize, Serialize};
-use solver::TableSet;
 use std::fmt::Write as _;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 use std::time::Instant;
 
 /// Each solver crossing time must lie within this share of ngspice's, pair by pair.
 pub const CHAIN_PAIR_BOUND: f64 = 0.10;
 
+/// Seeds of the ngspice samples that a chain run on both engines is judged against, beside
+/// the reference, and whose figures are printed for committed chains from the reference.
+pub const FIFTY: usize = 50;
+
 /// What `cumdelay chain` was asked for.
 pub struct ChainArgs<'a> {
     pub corner:         &'a str,
     pub chains:         &'a [String],
+    pub committed:      bool,
+    pub steps:          Option<&'a Path>,
     pub samples:        u64,
     pub solver_samples: u64,
     pub report:         Option<&'a Path>,
-}
-
-/// Wall and core times of one chain's steps.
-#[derive(Debug, Clone, Default, Serialize, Deserialize)]
-pub struct ChainTiming {
-    pub threads:              usize,
-    pub typical_seconds:      f64,
-    pub ngspice_seconds:      f64,
-    pub draws_seconds:        f64,
-    pub replay_seconds:       f64,
-    pub solver_seconds:       f64,
-    /// Sum over the solver's samples of each sample's own time on its thread.
-    pub solver_core_seconds:  f64,
-    /// ngspice decks simulated and decks served from the cache, over every step.
-    pub decks_simulated:      usize,
-    pub decks_cached:         usize,
-}
-
-/// One chain's samples: ngspice's, the solver's replay of them, and the solver's from the
-/// recorded draws of a longer seed list.
-#[derive(Debug, Clone, Serialize, Deserialize)]
-pub struct ChainRun {
-    pub chain:       String,
-    pub corner:      String,
-    pub section:     String,
-    pub transition:  f64,
-    pub window:      f64,
-    pub outputs:     Vec<String>,
-    pub first_rises: Vec<bool>,
-    pub typical:     Sample,
-    pub samples:     Vec<Sample>,
-    pub replays:     Vec<Sample>,
-    pub solver:      Vec<Sample>,
-    pub timing:      ChainTiming,
 }
 
 // ---------------------------------------------------------------------------
@@ -95,156 +64,191 @@ pub fn chain_pairs(replays: &[Sample], samples: &[Sample], stages: usize) -> Pai
     pair_histogram_of(replays, samples, &outputs, |solver, ngspice| shares_within(solver, ngspice, CHAIN_PAIR_BOUND).map(|s| vec![s[0]]))
 }
 
-/// ngspice's samples, the recorded draws, the paired replay and the solver's samples of one
-/// chain.
-pub fn run_chain(context: &Context, tables: &TableSet, chain: &Chain, samples: u64, solver_samples: u64) -> Result<ChainRun, String> {
+/// One chain as judged: its run on both engines where it ran here, the solver's committed
+/// or fresh body, the ngspice reference from its chain step and the verdict of each edge.
+pub struct ChainStudy {
+    pub chain:     Chain,
+    pub fresh:     Option<(ChainRun, PairHistogram)>,
+    pub solver:    Result<SolverBody, String>,
+    pub files:     ChainFiles,
+    pub reference: Result<(Vec<Sample>, BlockBody), String>,
+    pub verdicts:  Result<Vec<Verdict>, String>,
+}
+
+impl ChainStudy {
+    /// Why the chain step cannot decide: stale, incomplete or without its solver part.
+    pub fn step_problem(&self) -> Option<String> {
+        let mut problems = Vec::new();
+        if let Err(why) = &self.reference {
+            problems.push(why.clone());
+        }
+        if self.fresh.is_none() {
+            if let Err(why) = &self.solver {
+                problems.push(why.clone());
+            }
+        }
+        (!problems.is_empty()).then(|| problems.join("; "))
+    }
+}
+
+/// The steps folder of the chain steps.
+fn steps_folder(context: &Context, args: &ChainArgs) -> PathBuf {
+    args.steps.map(Path::to_path_buf).or(context.config.release_steps.as_ref().map(PathBuf::from)).unwrap_or(PathBuf::from(DEFAULT_STEPS))
+}
+
+/// Judges one chain: fresh where it ran here, else from its committed solver part.
+fn study(context: &Context, folder: &Path, chain: Chain, fresh: Option<(ChainRun, PairHistogram)>, sources: &[(String, String)], version: &str) -> Result<ChainStudy, String> {
     let setup = &context.setup;
-    let transition = setup.corner.reference_transition;
-    let mut timing = ChainTiming { threads: rayon::current_num_threads(), ..Default::default() };
-    let (cached, simulated) = setup.runner.counts();
-
-    // the nominal section settles the window, which each sample starts from widened
-    let begun = Instant::now();
-    let (typical, nominal) = chain.typical(setup, transition)?;
-    let stimulus = nominal.widened(WINDOW_FACTOR);
-    timing.typical_seconds = begun.elapsed().as_secs_f64();
-
-    let begun = Instant::now();
-    let seeds: Vec<u64> = (1..=samples).collect();
-    let list = chain.run_samples(setup, &stimulus, &seeds)?;
-    timing.ngspice_seconds = begun.elapsed().as_secs_f64();
-
-    let begun = Instant::now();
-    let drawn: Vec<u64> = (1..=samples.max(solver_samples)).collect();
-    let draws = record_draws_of(setup, &chain.draw_netlist(), &drawn)?;
-    timing.draws_seconds = begun.elapsed().as_secs_f64();
-    draws.check_printed(&list)?;
-
-    let begun = Instant::now();
-    let replays: Vec<Sample> = list
-        .par_iter()
-        .map(|sample| {
-            let at = Stimulus { window: sample.arcs[0].window, ..stimulus };
-            let shifts = draws.shifts_of(&chain.paths(), sample.seed)?;
-            let (arcs, _, _) = chain.solver_sample(setup, tables, &at, &shifts)?;
-            Ok(Sample { section: sample.section.clone(), seed: sample.seed, arcs, delvto: Default::default() })
-        })
-        .collect::<Result<_, String>>()?;
-    timing.replay_seconds = begun.elapsed().as_secs_f64();
-
-    let begun = Instant::now();
-    let solved: Vec<(Sample, f64)> = (1..=solver_samples)
-        .into_par_iter()
-        .map(|seed| {
-            let own = Instant::now();
-            let sample = chain.solver_seed(setup, tables, &stimulus, &draws, seed)?;
-            Ok((sample, own.elapsed().as_secs_f64()))
-        })
-        .collect::<Result<_, String>>()?;
-    timing.solver_seconds = begun.elapsed().as_secs_f64();
-    timing.solver_core_seconds = solved.iter().map(|(_, s)| s).sum();
-    let (cached_after, simulated_after) = setup.runner.counts();
-    timing.decks_cached = cached_after - cached;
-    timing.decks_simulated = simulated_after - simulated;
-
-    Ok(ChainRun {
-        chain:       chain.name.clone(),
-        corner:      setup.corner.name.clone(),
-        section:     setup.corner.mismatch.clone(),
-        transition,
-        window:      stimulus.window,
-        outputs:     chain.outputs.clone(),
-        first_rises: chain.first_rises.clone(),
-        typical,
-        samples:     list,
-        replays,
-        solver:      solved.into_iter().map(|(s, _)| s).collect(),
-        timing,
-    })
+    let files = ChainFiles::read(context, folder, &chain, sources, version)?;
+    let solver = match &fresh {
+        Some((run, _)) => SolverBody::of(context, run.window, &run.first_rises, &run.solver, &run.timing),
+        None => files.solver_body().cloned(),
+    };
+    let reference = files.reference()?.map(|(samples, first)| (samples, first.clone()));
+    let ramp = setup.ramp(setup.corner.reference_transition);
+    let half = setup.thresholds.delay * ramp;
+    let verdicts = match (&solver, &reference) {
+        (Ok(body), Ok((samples, _))) => {
+            let fifty: Vec<Sample> = match &fresh {
+                Some((run, _)) if !run.samples.is_empty() => run.samples.clone(),
+                Some(_) => Vec::new(),
+                None => samples.iter().take(FIFTY).cloned().collect(),
+            };
+            let fifty = (!fifty.is_empty()).then_some(&fifty[..]);
+            body.edges.iter().map(|edge| verdict(edge, samples, fifty, &chain.first_rises, ramp, half)).collect::<Result<Vec<_>, _>>()
+        }
+        (Err(why), _) | (_, Err(why)) => Err(why.clone()),
+    };
+    Ok(ChainStudy { chain, fresh, solver, files, reference, verdicts })
 }
 
 pub fn run(config: &Path, build: &Path, args: &ChainArgs) -> Result<(), String> {
     let context = Context::new(config, build, args.corner)?;
     let setup = &context.setup;
-    let chains = chains(&context, args.chains)?;
-    // the tables of the devices that the chains' circuits hold
-    let sizes = crate::tables::sizes_of(chains.iter().flat_map(|c| c.cells.iter().map(|cell| &cell.subckt)));
-    let tables = crate::tables::table_set_of(&context.config, build, &setup.corner, sizes)?;
+    let folder = steps_folder(&context, args);
+    let sources = source_digests(Path::new("."))?;
+    let version = crate::chainstep::ngspice_version()?;
+    let fresh_names: Vec<String> = if args.chains.is_empty() && !args.committed {
+        context.config.chain.iter().map(|c| c.name.clone()).collect()
+    } else {
+        args.chains.to_vec()
+    };
+    let fresh = chains(&context, &fresh_names)?;
+    let committed: Vec<Chain> =
+        if args.committed { chains(&context, &[])?.into_iter().filter(|c| !fresh_names.contains(&c.name)).collect() } else { Vec::new() };
 
     let mut studies = Vec::new();
-    for chain in &chains {
-        let run = run_chain(&context, &tables, chain, args.samples, args.solver_samples)?;
-        save(&context.file("chain", &chain.name), &run)?;
-        let ramp = setup.ramp(run.transition);
-        let half = setup.thresholds.delay * ramp;
-        let edges = [true, false]
-            .map(|rises| study_edge(&run.solver, &run.samples, &run.first_rises, rises, ramp, half).map_err(|e| format!("chain {}: {e}", chain.name)));
-        let [rise, fall] = edges;
-        let pairs = chain_pairs(&run.replays, &run.samples, chain.stages());
-        let t = &run.timing;
-        println!(
-            "chain {} {}: ngspice {} samples {:.1} s, draws {:.1} s, replay {:.1} s, solver {} samples {:.1} s on {} threads; pairs worst {:.3} of the bound at seed {}, {} misses",
-            args.corner, chain.name, run.samples.len(), t.ngspice_seconds, t.draws_seconds, t.replay_seconds, run.solver.len(),
-            t.solver_seconds, t.threads, pairs.worst, pairs.worst_seed, pairs.misses
-        );
-        studies.push(ChainStudy { chain: chain.clone(), run, pairs, edges: [rise?, fall?] });
+    if !fresh.is_empty() {
+        // the tables of the devices that the chains' circuits hold
+        let sizes = crate::tables::sizes_of(fresh.iter().flat_map(|c| c.cells.iter().map(|cell| &cell.subckt)));
+        let tables = crate::tables::table_set_of(&context.config, build, &setup.corner, sizes)?;
+        for chain in fresh {
+            let run = run_chain(&context, &tables, &chain, args.samples, args.solver_samples)?;
+            save(&context.file("chain", &chain.name), &run)?;
+            let pairs = chain_pairs(&run.replays, &run.samples, chain.stages());
+            let t = &run.timing;
+            println!(
+                "chain {} {}: ngspice {} samples {:.1} s, draws {:.1} s, replay {:.1} s, solver {} samples {:.1} s on {} threads; pairs worst {:.3} of the bound at seed {}, {} misses",
+                args.corner, chain.name, run.samples.len(), t.ngspice_seconds, t.draws_seconds, t.replay_seconds, run.solver.len(),
+                t.solver_seconds, t.threads, pairs.worst, pairs.worst_seed, pairs.misses
+            );
+            studies.push(study(&context, &folder, chain, Some((run, pairs)), &sources, &version)?);
+        }
+    }
+    for chain in committed {
+        studies.push(study(&context, &folder, chain, None, &sources, &version)?);
     }
 
     if let Some(path) = args.report {
         let plots = path.with_extension("");
-        let text = report_text(&context, args, &studies, &plots)?;
+        let text = report_text(&context, args, &folder, &studies, &plots)?;
         ngspice::cache::write_atomic(path, &text).map_err(|e| e.to_string())?;
         for study in &studies {
-            for edge in &study.edges {
-                let name = plot_name(&study.chain.name, edge.input_rises);
-                let svg = edge_plot(
-                    &study.chain.name,
-                    edge,
-                    &format!("cumdelay chain, from the run that {} names", path.display()),
-                    TimeUnit::of_vdd(setup.corner.vdd),
-                )?;
+            for found in study.verdicts.iter().flatten() {
+                let name = plot_name(&study.chain.name, found.input_rises);
+                let svg = edge_plot(study, found, &format!("cumdelay chain, from the run that {} names", path.display()), TimeUnit::of_vdd(setup.corner.vdd))?;
                 ngspice::cache::write_atomic(&plots.join(&name), &svg).map_err(|e| e.to_string())?;
             }
         }
         println!("chain: wrote {} and its plots in {}", path.display(), plots.display());
     }
 
-    // the pair gate fails the run; a composition that misses must stand pending, and one
-    // that passes may not
-    let misses: usize = studies.iter().map(|s| s.pairs.misses).sum();
-    if misses > 0 {
-        return Err(format!("the solver's chain replays miss the pair bound of {}% in {misses} crossing times", 100.0 * CHAIN_PAIR_BOUND));
+    let rows = read_rows(Path::new("signoff/pending"))?;
+    let wrong = gate_messages(args.corner, &studies, &rows);
+    for line in &wrong {
+        println!("chain {}: {line}", args.corner);
     }
-    let pending = read_keys(Path::new("signoff/pending"))?;
+    if !wrong.is_empty() {
+        return Err(format!("chains at {}: {}", args.corner, wrong.join("; ")));
+    }
+    Ok(())
+}
+
+/// Every gate that a chain study fails: pairs beyond the bound, the regression check of a
+/// chain run here, a stale or incomplete chain step that is not pending, and each edge
+/// whose verdict misses and is not pending with its figures, or passes and is pending.
+pub fn gate_messages(corner: &str, studies: &[ChainStudy], rows: &[(String, String)]) -> Vec<String> {
+    let reason = |key: &str| rows.iter().find(|(k, _)| k == key).map(|(_, r)| r.as_str());
     let mut wrong = Vec::new();
-    for study in &studies {
-        for edge in &study.edges {
-            let key = composition_key(&study.chain.name, args.corner, edge_word(edge.input_rises));
-            let listed = pending.contains(&key);
-            let passed = edge.linear().passed();
-            println!("chain {}: {key}: linear rule average deviation {:.4}, {}", args.corner, edge.linear().average(), if passed { "pass" } else { "miss" });
-            if passed == listed {
-                wrong.push(format!("{key} {}", if passed { "passes but stands on signoff/pending" } else { "misses and is not on signoff/pending" }));
+    for study in studies {
+        let name = &study.chain.name;
+        if let Some((run, pairs)) = &study.fresh {
+            if pairs.misses > 0 {
+                wrong.push(format!(
+                    "chain {name}: the solver's replays miss the pair bound of {}% in {} crossing times",
+                    100.0 * CHAIN_PAIR_BOUND,
+                    pairs.misses
+                ));
+            }
+            if let Ok(body) = &study.solver {
+                for edge in &body.edges {
+                    match edge.own_figure(LINEAR) {
+                        Ok(a) if stats::average_passes(a) => {}
+                        found => wrong.push(format!(
+                            "chain {name}: the solver's linear prediction misses its own {} samples on the {} input at {} (regression check)",
+                            run.solver.len(),
+                            edge_word(edge.input_rises),
+                            found.map_or_else(|e| format!("no figure ({e})"), |a| format!("{a:.4}"))
+                        )),
+                    }
+                }
+            }
+        }
+        let stale = chain_stale_key(corner, name);
+        match (study.step_problem(), reason(&stale)) {
+            (Some(why), None) => wrong.push(format!("{stale}: {why}, and it is not on signoff/pending")),
+            (None, Some(_)) => wrong.push(format!("{stale} is complete and current but stands on signoff/pending")),
+            _ => {}
+        }
+        for found in study.verdicts.iter().flatten() {
+            let key = chain_key(name, corner, edge_word(found.input_rises));
+            let missed: Vec<String> = found.gated().filter(|j| !j.passed()).map(|j| format!("{:.4}", j.average())).collect();
+            println!(
+                "chain {corner}: {key}: linear {:.4}, solver plain IG {:.4} against {} ngspice samples, {}",
+                found.rule(LINEAR).map_or(f64::NAN, Judgement::average),
+                found.rule(SOLVER_IG).map_or(f64::NAN, Judgement::average),
+                found.reference.n(),
+                if found.passed() { "pass" } else { "miss" }
+            );
+            match (found.passed(), reason(&key)) {
+                (true, Some(_)) => wrong.push(format!("{key} passes but stands on signoff/pending")),
+                (false, None) => wrong.push(format!("{key} misses at {} and is not on signoff/pending", missed.join(" and "))),
+                (false, Some(text)) => {
+                    let absent: Vec<&String> = missed.iter().filter(|m| !text.contains(m.as_str())).collect();
+                    if !absent.is_empty() {
+                        wrong.push(format!("{key} stands on signoff/pending without its figures {}", absent.iter().map(|s| s.as_str()).collect::<Vec<_>>().join(" and ")));
+                    }
+                }
+                (true, None) => {}
             }
         }
     }
-    if !wrong.is_empty() {
-        return Err(format!("chain compositions: {}", wrong.join("; ")));
-    }
-    Ok(())
+    wrong
 }
 
 // ---------------------------------------------------------------------------
 // Report
 // ---------------------------------------------------------------------------
-
-/// One chain's run, pairs and both input edges' studies.
-pub struct ChainStudy {
-    pub chain: Chain,
-    pub run:   ChainRun,
-    pub pairs: PairHistogram,
-    pub edges: [EdgeStudy; 2],
-}
 
 /// The reference deliverable's trend tables (Circuit Level Fault Models for Sub-powered CMOS
 /// Circuits, Tables 4-1 to 4-3 in section 4.3, 45 nm, in units of 1e-10 s): the chain's cell,
@@ -307,12 +311,13 @@ fn number(value: f64) -> String {
 
 /// Seconds per composed prediction: the linear rule on the short chain's fitted parameters
 /// and the predicted CDF at COST_POINTS points, timed over COST_REPETITIONS.
-fn composition_seconds(edge: &EdgeStudy) -> Option<f64> {
-    let parameters: Vec<[f64; 2]> = edge.fits[..edge.short].iter().map(|f| f.as_ref().ok().map(|f| [f.mu, f.lambda])).collect::<Option<_>>()?;
+fn composition_seconds(fits: &[crate::chainstep::PlainLine], edges: &[bool]) -> Option<f64> {
+    let short = stats::short_chain(edges.len());
+    let parameters: Vec<[f64; 2]> = fits.get(..short)?.iter().map(|f| f.fit.clone().ok()).collect::<Option<_>>()?;
     let begun = Instant::now();
     let mut sum = 0.0;
     for _ in 0..COST_REPETITIONS {
-        let model = stats::linear_ig(std::hint::black_box(&parameters), &edge.edges).ok()?;
+        let model = stats::linear_ig(std::hint::black_box(&parameters), edges).ok()?;
         for i in 0..COST_POINTS {
             sum += model.cdf(model.mu * (0.5 + i as f64 / COST_POINTS as f64));
         }
@@ -331,7 +336,26 @@ fn figure_text(judged: &Result<Judged, String>) -> String {
     }
 }
 
-fn report_text(context: &Context, args: &ChainArgs, studies: &[ChainStudy], plots: &Path) -> Result<String, String> {
+fn role_text(judgement: &Judgement) -> &'static str {
+    match (judgement.role, judgement.passed()) {
+        (Role::Gated, true) => "gated, pass",
+        (Role::Gated, false) => "gated, miss",
+        (Role::InSample, _) => "in sample",
+        (Role::Comparison, _) => "comparison",
+    }
+}
+
+/// Where a chain's solver samples came from, as the report names it.
+fn solver_source(study: &ChainStudy) -> String {
+    match (&study.fresh, &study.files.solver) {
+        (Some(_), _) => "this run".to_string(),
+        (None, Some((file, State::Current))) => format!("committed, `{}`", file.command),
+        (None, Some(_)) => "committed, stale".to_string(),
+        (None, None) => "none".to_string(),
+    }
+}
+
+fn report_text(context: &Context, args: &ChainArgs, folder: &Path, studies: &[ChainStudy], plots: &Path) -> Result<String, String> {
     let setup = &context.setup;
     let corner = args.corner;
     let mut w = String::new();
@@ -341,21 +365,35 @@ fn report_text(context: &Context, args: &ChainArgs, studies: &[ChainStudy], plot
         format!(" --config {}", context.config_path.display())
     };
     let path = args.report.map(|p| p.display().to_string()).unwrap_or_default();
-    let threads = studies.first().map_or(0, |s| s.run.timing.threads);
+    let fresh: Vec<&ChainStudy> = studies.iter().filter(|s| s.fresh.is_some()).collect();
+    let threads = rayon::current_num_threads();
     let unit = TimeUnit::of_vdd(setup.corner.vdd);
     let us = |seconds: f64| unit.text(seconds);
-    let _ = writeln!(w, "# Chains at {corner}
-");
+    let named: String = fresh.iter().map(|s| format!(" --chain {}", s.chain.name)).collect();
+    let steps = args.steps.map(|p| format!(" --steps {}", p.display())).unwrap_or_default();
+    let _ = writeln!(w, "# Chains at {corner}\n");
     let _ = writeln!(
         w,
-        "This report was written by `cumdelay{config} chain --corner {corner} --samples {} --solver-samples {} --report {path}` on {threads} threads. \
-         Each chain ran in ngspice 45 at seeds 1 to {} of section `{}` in batched decks, and on the table-driven solver at seeds 1 to {} from \
-         the kit's own draws, recorded by an ngspice operating-point deck of the whole chain. Times are in {}.\n",
+        "This report was written by `cumdelay{config} chain --corner {corner}{named}{}{steps} --samples {} --solver-samples {} --report {path}` \
+         on {threads} threads. Each chain is judged against its ngspice reference, seeds 1 to {REFERENCE_SEEDS} of section `{}`, whose \
+         crossing times and outcomes its chain step committed under `{}` (section 6 names each file and the command that ran it). \
+         {} Times are in {}.\n",
+        if args.committed { " --committed" } else { "" },
         args.samples,
         args.solver_samples,
-        args.samples,
         setup.corner.mismatch,
-        args.solver_samples,
+        folder.join(corner).display(),
+        if fresh.is_empty() {
+            "No chain ran here, so every solver figure is the committed solver part of the chain step, 1,000 samples from the kit's own draws.".to_string()
+        } else {
+            format!(
+                "{} ran here on both engines, ngspice at seeds 1 to {} in batched decks and the table-driven solver at seeds 1 to {} from the \
+                 kit's own draws, and its solver figures are this run's. Every other chain's solver figures are the committed solver part of its chain step.",
+                fresh.iter().map(|s| s.chain.name.as_str()).collect::<Vec<_>>().join(", "),
+                args.samples,
+                args.solver_samples
+            )
+        },
         unit.name
     );
 
@@ -365,8 +403,8 @@ fn report_text(context: &Context, args: &ChainArgs, studies: &[ChainStudy], plot
         w,
         "Each chain is built from the kit's cells. Every stage drives the next, and the last is loaded by one more stage of the same cell. \
          The input is a ramp of {} {} (20 to 80%), the corner's reference transition. The delay at a stage output is the time from the \
-         input's {}% crossing to that output's. The table gives each chain with its nominal delay at the last output and the window each \
-         sample starts from.\n",
+         input's {}% crossing to that output's. The table gives each chain with the nominal delay at its last output from the reference's \
+         nominal run and the window each sample starts from.\n",
         us(setup.corner.reference_transition),
         unit.symbol,
         100.0 * setup.thresholds.delay
@@ -377,15 +415,20 @@ fn report_text(context: &Context, args: &ChainArgs, studies: &[ChainStudy], plot
         let spec = context.config.chain.iter().find(|c| c.name == study.chain.name).ok_or("chain without its entry")?;
         let side: Vec<String> = spec.side.iter().map(|(p, v)| format!("{p}={}", *v as u8)).collect();
         let loads: Vec<String> = spec.loads.iter().map(|(p, c)| format!("{p}: {c}")).collect();
-        let last = study.run.typical.arcs.last().ok_or("a chain without outputs")?;
-        let rises = *study.run.first_rises.last().ok_or("a chain without outputs")?;
         let nominal = |edge: EdgeSample| match edge {
             EdgeSample::Switched(e) => us(e.delay),
             other => format!("{other:?}"),
         };
+        let (typical, window): (Vec<charz::montecarlo::ArcSample>, f64) = match (&study.fresh, &study.reference) {
+            (Some((run, _)), _) => (run.typical.arcs.clone(), run.window),
+            (None, Ok((_, block))) => (block.typical.clone(), block.window),
+            (None, Err(_)) => (Vec::new(), f64::NAN),
+        };
+        let rises = *study.chain.first_rises.last().ok_or("a chain without outputs")?;
+        let (rise, fall) = typical.last().map_or(("-".to_string(), "-".to_string()), |last| (nominal(last.edge(rises)), nominal(last.edge(!rises))));
         let _ = writeln!(
             w,
-            "| {} | {} | {}.{} to {} | {} | {} | {} | {} of {} | {} | {} | {} |",
+            "| {} | {} | {}.{} to {} | {} | {} | {} | {} of {} | {rise} | {fall} | {} |",
             study.chain.name,
             study.chain.stages(),
             spec.cell,
@@ -396,243 +439,301 @@ fn report_text(context: &Context, args: &ChainArgs, studies: &[ChainStudy], plot
             study.chain.paths().len(),
             stats::short_chain(study.chain.stages()),
             study.chain.stages(),
-            nominal(last.edge(rises)),
-            nominal(last.edge(!rises)),
-            us(study.run.window)
+            us(window)
         );
     }
 
-    // samples and pairs
-    let _ = writeln!(w, "\n## 2. Samples, outcomes and pairs\n");
+    // verdict
+    let _ = writeln!(w, "\n## 2. Verdict against {REFERENCE_SEEDS} ngspice samples\n");
     let _ = writeln!(
         w,
-        "Each sample runs an operating point with the input low and one with it high, then the transient. A stage output whose DC level \
-         lies on the wrong side of its slew threshold fails, and a chain sample with a failed stage is a failure of the chain, counted at \
-         every output and never a delay (k of n with the 95% Clopper-Pearson interval). A sample with an output that has not switched in its \
-         window runs again with the window doubled, up to {} times, and is then censored at its window. The solver replays each ngspice \
-         sample from its recorded draw in the window that sample ended with, and every stage output's crossing time on both edges must lie \
-         within {}% of ngspice's. The histogram counts pairs by their share of that bound in the bins {:?} and above; outcomes that differ \
-         are misses.\n",
-        charz::nominal::MAX_DOUBLINGS,
-        100.0 * CHAIN_PAIR_BOUND,
-        crate::mc::PAIR_BINS
-    );
-    let _ = writeln!(w, "| chain | input | ngspice n | ngspice failed | ngspice censored | solver n | solver failed | solver censored | pairs | worst share (seed) | histogram | gate |");
-    let _ = writeln!(w, "|---|---|---|---|---|---|---|---|---|---|---|---|");
-    for study in studies {
-        for edge in &study.edges {
-            let (solver, ngspice) = (edge.solver.last().expect("outputs"), edge.ngspice.last().expect("outputs"));
-            let pair_columns = if edge.input_rises {
-                let counts: Vec<String> = study.pairs.counts.iter().map(|c| c.to_string()).collect();
-                format!(
-                    "{} | {:.3} ({}) | {} | {}",
-                    study.pairs.counts.iter().sum::<usize>(),
-                    study.pairs.worst,
-                    study.pairs.worst_seed,
-                    counts.join(" "),
-                    if study.pairs.misses == 0 { "pass".to_string() } else { format!("{} MISS", study.pairs.misses) }
-                )
-            } else {
-                "both edges above | | | ".to_string()
-            };
-            let _ = writeln!(
-                w,
-                "| {} | {} | {} | {} | {} | {} | {} | {} | {pair_columns} |",
-                study.chain.name,
-                edge_word(edge.input_rises),
-                ngspice.n(),
-                edge.failures[1].text(),
-                ngspice.censored.len(),
-                solver.n(),
-                edge.failures[0].text(),
-                solver.censored.len()
-            );
-        }
-    }
-
-    // trends
-    let _ = writeln!(w, "\n## 3. Trends of mu and lambda\n");
-    let _ = writeln!(
-        w,
-        "The plain IG (location 0, the deliverable's form) is fitted to the cumulative delay at every stage output of the solver's \
-         samples, censored samples included. Each increment is the difference from the output before, kept apart for rising and falling \
-         outputs. The deliverable's values for the matching transition (45 nm, in units of 1e-10 s) are printed beside as comparisons.\n"
-    );
-    for study in studies {
-        for edge in &study.edges {
-            let theirs = deliverable(&study.chain.cells[0].name, edge.input_rises);
-            let _ = writeln!(
-                w,
-                "The table below gives {} with a {} input{}.\n",
-                study.chain.name,
-                if edge.input_rises { "rising" } else { "falling" },
-                theirs.map_or(String::new(), |(name, _)| format!(", beside the deliverable's {name}"))
-            );
-            let _ = writeln!(w, "| output | edge | mu | increment | lambda | increment | deliverable mu | increment | lambda | increment |");
-            let _ = writeln!(w, "|---|---|---|---|---|---|---|---|---|---|");
-            for (k, fit) in edge.fits.iter().enumerate() {
-                let ours = match fit {
-                    Ok(f) => {
-                        let before = if k == 0 { None } else { edge.fits[k - 1].as_ref().ok() };
-                        let step = |now: f64, was: Option<f64>| was.map_or("-".to_string(), |b| us(now - b));
-                        format!("{} | {} | {} | {}", us(f.mu), step(f.mu, before.map(|b| b.mu)), us(f.lambda), step(f.lambda, before.map(|b| b.lambda)))
-                    }
-                    Err(e) => format!("not defined ({e}) | | | "),
-                };
-                let row = theirs.and_then(|(_, rows)| rows.get(k));
-                let theirs_text = row.map_or(" | | | ".to_string(), |r| r.map(number).join(" | "));
-                let _ = writeln!(w, "| {} | {} | {ours} | {theirs_text} |", study.chain.outputs[k], if edge.edges[k] { "rise" } else { "fall" });
-            }
-            let _ = writeln!(w);
-        }
-    }
-
-    // predictions
-    let _ = writeln!(w, "## 4. Composed predictions\n");
-    let _ = writeln!(
-        w,
-        "The deliverable's linear rule extrapolates the short chain (its first k outputs, k = ceil(n/2) and at least 3) to the whole \
-         chain: each output past k adds the last increment of mu and lambda of its own edge within the short chain. Its predicted CDF at \
-         the last output is judged against the solver's samples of the whole chain by the average deviation, failures as the CDF's defect, \
-         and gated at {}. The variance-additive rule (stage means and variances summed, mu^3/lambda as the variance) and the linear rule on \
-         the shifted IG's gamma, mu and lambda are printed beside it and gate nothing. Each prediction is also judged against the ngspice \
-         samples, beside the median figure of its own CDF against as many of its own draws, the sampling floor of a CDF not fitted to the \
-         sample. On a chain whose outputs alternate, the linear rule with the rising and falling increments exchanged is printed last.\n",
+        "The deciding prediction is the deliverable's linear rule on the plain IG of the solver's short chain (its first k outputs, \
+         k = ceil(n/2) and at least 3): each output past k adds the last increment of mu and lambda of its own edge within the short chain. \
+         The second fit is the solver's own plain IG at the last output. Both are judged against the ngspice reference's last output by the \
+         average deviation, a failed sample counting as the CDF's defect, and each is gated at {}. The sampling floor, the median figure of \
+         the prediction's own CDF against as many of its own draws, is printed in parentheses. An edge passes when both figures do; one \
+         that misses stands on `signoff/pending` under the key given, with its figures.\n",
         stats::AVERAGE_DEVIATION_BOUND
     );
-    let _ = writeln!(w, "| chain | input | rule | gamma | mu | lambda | against solver samples | against ngspice samples (floor) | gate |");
-    let _ = writeln!(w, "|---|---|---|---|---|---|---|---|---|");
+    let _ = writeln!(w, "| chain | input | linear rule, solver increments (floor) | solver plain IG (floor) | ngspice failed | solver from | verdict | key |");
+    let _ = writeln!(w, "|---|---|---|---|---|---|---|---|");
+    let mut edges_judged = 0;
+    let mut edges_passed = 0;
     for study in studies {
-        for edge in &study.edges {
-            for (k, prediction) in edge.predictions.iter().chain(edge.exchanged.iter()).enumerate() {
-                let (columns, figures) = match &prediction.model {
-                    Ok(model) => (model.columns(us), [figure_text(&prediction.solver), figure_text(&prediction.ngspice)]),
-                    Err(e) => ([format!("not defined ({e})"), String::new(), String::new()], [String::new(), String::new()]),
+        match &study.verdicts {
+            Ok(verdicts) => {
+                for found in verdicts {
+                    edges_judged += 1;
+                    edges_passed += found.passed() as usize;
+                    let figure = |rule: &str| found.rule(rule).map_or("-".to_string(), |j| figure_text(&j.reference));
+                    let _ = writeln!(
+                        w,
+                        "| {} | {} | {} | {} | {} | {} | {} | `{}` |",
+                        study.chain.name,
+                        edge_word(found.input_rises),
+                        figure(LINEAR),
+                        figure(SOLVER_IG),
+                        found.failures[1].text(),
+                        solver_source(study),
+                        if found.passed() { "pass" } else { "miss" },
+                        chain_key(&study.chain.name, corner, edge_word(found.input_rises))
+                    );
+                }
+            }
+            Err(why) => {
+                let _ = writeln!(w, "| {} | both | not judged ({why}) | | | {} | open | `{}` |", study.chain.name, solver_source(study), chain_stale_key(corner, &study.chain.name));
+            }
+        }
+    }
+    let _ = writeln!(w, "\nCounted against ngspice, {edges_passed} of {edges_judged} chain edges pass.");
+
+    // every prediction
+    let _ = writeln!(w, "\n## 3. Every prediction\n");
+    let _ = writeln!(
+        w,
+        "The table below gives every prediction with its figures against the ngspice reference ({REFERENCE_SEEDS} samples), against the \
+         solver's own samples and against {FIFTY} ngspice samples. The linear rule on the ngspice reference's own increments is the \
+         deliverable's form. It is judged on the samples it was fitted to, so it flatters itself, gates nothing and has no floor. The \
+         variance-additive rule (stage means and variances summed, mu^3/lambda as the variance), the linear rule on the shifted IG's gamma, \
+         mu and lambda, and, on a chain whose outputs alternate, the linear rule with the rising and falling increments exchanged are \
+         comparisons. A figure against the solver's own samples of a committed chain is the one its chain step computed when it ran. The \
+         {FIFTY} ngspice samples are this run's for a chain run here, tied pair by pair to the solver, and seeds 1 to {FIFTY} of the reference \
+         otherwise, and their floor is printed beside each figure; they gate nothing.\n"
+    );
+    let _ = writeln!(w, "| chain | input | rule | gamma | mu | lambda | against {REFERENCE_SEEDS} ngspice (floor) | against solver samples | against {FIFTY} ngspice (floor) | role |");
+    let _ = writeln!(w, "|---|---|---|---|---|---|---|---|---|---|");
+    for study in studies {
+        for found in study.verdicts.iter().flatten() {
+            for j in &found.judgements {
+                let columns = match &j.model {
+                    Ok(model) => model.columns(us),
+                    Err(e) => [format!("not defined ({e})"), String::new(), String::new()],
                 };
-                let gate = match (k, prediction.passed()) {
-                    (0, true) => "pass",
-                    (0, false) => "miss",
-                    _ => "comparison",
+                let solver = match (&j.solver, j.role) {
+                    (_, Role::InSample) => "-".to_string(),
+                    (Ok(a), _) => format!("{a:.4}"),
+                    (Err(e), _) => format!("not defined ({e})"),
                 };
+                let fifty = j.fifty.as_ref().map_or("-".to_string(), figure_text);
                 let _ = writeln!(
                     w,
-                    "| {} | {} | {} | {} | {} | {} | {} | {} | {gate} |",
+                    "| {} | {} | {} | {} | {} | {} | {} | {solver} | {fifty} | {} |",
                     study.chain.name,
-                    edge_word(edge.input_rises),
-                    prediction.rule,
+                    edge_word(found.input_rises),
+                    j.rule,
                     columns[0],
                     columns[1],
                     columns[2],
-                    figures[0],
-                    figures[1]
+                    figure_text(&j.reference),
+                    role_text(j)
                 );
             }
         }
     }
 
-    let edges: Vec<(&ChainStudy, &EdgeStudy)> = studies.iter().flat_map(|s| s.edges.iter().map(move |e| (s, e))).collect();
-    let passed = edges.iter().filter(|(_, e)| e.linear().passed()).count();
-    let worst = edges.iter().max_by(|a, b| a.1.linear().average().total_cmp(&b.1.linear().average()));
-    if let Some((study, edge)) = worst {
-        let _ = writeln!(
-            w,
-            "\nThe linear rule passes on {passed} of {} chain edges, the worst at {:.4} ({}, {} input).",
-            edges.len(),
-            edge.linear().average(),
-            study.chain.name,
-            edge_word(edge.input_rises)
-        );
-    }
-    let exchanged: Vec<&Prediction> = edges.iter().filter_map(|(_, e)| e.exchanged.as_ref()).collect();
-    if !exchanged.is_empty() {
-        let _ = writeln!(
-            w,
-            "With the rising and falling increments exchanged it misses on {} of {} edges of the chains whose outputs alternate.",
-            exchanged.iter().filter(|p| !p.passed()).count(),
-            exchanged.len()
-        );
-    }
-
-    // cost
-    let _ = writeln!(w, "\n## 5. Cost\n");
+    // samples and pairs
+    let _ = writeln!(w, "\n## 4. Samples, outcomes, pairs and the regression check\n");
     let _ = writeln!(
         w,
-        "A composed prediction is the linear rule applied to the short chain's fitted mu and lambda and the predicted CDF evaluated at {COST_POINTS} \
-         points, timed over {COST_REPETITIONS} repetitions. It does not include the short chain's own Monte Carlo, which here is the first k \
-         outputs of the same chain Monte Carlo. The chain Monte Carlo's cost is the ngspice step's wall time times its threads, and the \
-         solver's summed time per sample. The deliverable claims a ratio of at least 10,000.\n"
+        "Each sample runs an operating point with the input low and one with it high, then the transient. A stage output whose DC level \
+         lies on the wrong side of its slew threshold fails, and a chain sample with a failed stage is a failure of the chain, counted at \
+         every output and never a delay (k of n with the 95% Clopper-Pearson interval). A sample with an output that has not switched in its \
+         window runs again with the window doubled, up to {} times, and is then censored at its window. The table gives the counts at the \
+         last output.\n",
+        charz::nominal::MAX_DOUBLINGS
     );
-    let _ = writeln!(w, "| chain | input | composed prediction (s) | ngspice Monte Carlo (core-s, n) | ratio | solver Monte Carlo (core-s, n) | ratio |");
-    let _ = writeln!(w, "|---|---|---|---|---|---|---|");
+    let _ = writeln!(w, "| chain | input | reference n | reference failed | reference censored | solver n | solver failed | solver censored |");
+    let _ = writeln!(w, "|---|---|---|---|---|---|---|---|");
     for study in studies {
-        let t = &study.run.timing;
-        let ngspice = t.ngspice_seconds * t.threads as f64;
-        for edge in &study.edges {
-            let ratio = |cost: f64, composed: Option<f64>| composed.map_or("not defined".to_string(), |c| format!("{:.3e}", cost / c));
-            let composed = composition_seconds(edge);
+        for found in study.verdicts.iter().flatten() {
+            let solver = found.solver.fits.last().ok_or("a chain without outputs")?;
             let _ = writeln!(
                 w,
-                "| {} | {} | {} | {:.1}, {} | {} | {:.1}, {} | {} |",
+                "| {} | {} | {} | {} | {} | {} | {} | {} |",
                 study.chain.name,
-                edge_word(edge.input_rises),
-                composed.map_or("not defined".to_string(), |c| format!("{c:.2e}")),
-                ngspice,
-                study.run.samples.len(),
-                ratio(ngspice, composed),
-                t.solver_core_seconds,
-                study.run.solver.len(),
-                ratio(t.solver_core_seconds, composed)
+                edge_word(found.input_rises),
+                found.reference.n(),
+                found.failures[1].text(),
+                found.reference.censored.len(),
+                solver.n,
+                found.failures[0].text(),
+                solver.censored
             );
+        }
+    }
+    if !fresh.is_empty() {
+        let _ = writeln!(
+            w,
+            "\nFor a chain run here, the solver replays each of the {} ngspice samples from its recorded draw in the window that sample ended \
+             with, and every stage output's crossing time on both edges must lie within {}% of ngspice's, an accuracy gate. The histogram \
+             counts pairs by their share of that bound in the bins {:?} and above, and outcomes that differ are misses. The regression check \
+             judges the solver's linear prediction against the solver's own samples and is gated at {}, so that a change to the composition \
+             shows even where the ngspice reference is unchanged.\n",
+            args.samples,
+            100.0 * CHAIN_PAIR_BOUND,
+            crate::mc::PAIR_BINS,
+            stats::AVERAGE_DEVIATION_BOUND
+        );
+        let _ = writeln!(w, "| chain | pairs | worst share (seed) | histogram | pair gate | regression, rising input | regression, falling input |");
+        let _ = writeln!(w, "|---|---|---|---|---|---|---|");
+        for study in &fresh {
+            let (_, pairs) = study.fresh.as_ref().expect("a chain run here");
+            let counts: Vec<String> = pairs.counts.iter().map(|c| c.to_string()).collect();
+            let regression = |rises: bool| match study.solver.as_ref().map_err(|e| e.clone()).and_then(|b| b.edge(rises).and_then(|e| e.own_figure(LINEAR))) {
+                Ok(a) => format!("{a:.4}, {}", if stats::average_passes(a) { "pass" } else { "miss" }),
+                Err(e) => format!("not defined ({e})"),
+            };
+            let _ = writeln!(
+                w,
+                "| {} | {} | {:.3} ({}) | {} | {} | {} | {} |",
+                study.chain.name,
+                pairs.counts.iter().sum::<usize>(),
+                pairs.worst,
+                pairs.worst_seed,
+                counts.join(" "),
+                if pairs.misses == 0 { "pass".to_string() } else { format!("{} MISS", pairs.misses) },
+                regression(true),
+                regression(false)
+            );
+        }
+    }
+
+    // trends
+    let _ = writeln!(w, "\n## 5. Trends of mu and lambda\n");
+    let _ = writeln!(
+        w,
+        "The plain IG (location 0, the deliverable's form) is fitted to the cumulative delay at every stage output, censored samples \
+         included, of the solver's samples and of the ngspice reference. Each increment is the difference from the output before, kept \
+         apart for rising and falling outputs. The deliverable's values for the matching transition (45 nm, in units of 1e-10 s) are printed \
+         beside as comparisons.\n"
+    );
+    for study in studies {
+        for found in study.verdicts.iter().flatten() {
+            let theirs = deliverable(&study.chain.cells[0].name, found.input_rises);
+            let _ = writeln!(
+                w,
+                "The table below gives {} with a {} input{}.\n",
+                study.chain.name,
+                if found.input_rises { "rising" } else { "falling" },
+                theirs.map_or(String::new(), |(name, _)| format!(", beside the deliverable's {name}"))
+            );
+            let _ = writeln!(w, "| output | edge | solver mu | increment | solver lambda | increment | ngspice mu | ngspice lambda | deliverable mu | increment | lambda | increment |");
+            let _ = writeln!(w, "|---|---|---|---|---|---|---|---|---|---|---|---|");
+            for (k, line) in found.solver.fits.iter().enumerate() {
+                let ours = match &line.fit {
+                    Ok([mu, lambda]) => {
+                        let before = if k == 0 { None } else { found.solver.fits[k - 1].fit.as_ref().ok() };
+                        let step = |now: f64, was: Option<f64>| was.map_or("-".to_string(), |b| us(now - b));
+                        format!("{} | {} | {} | {}", us(*mu), step(*mu, before.map(|b| b[0])), us(*lambda), step(*lambda, before.map(|b| b[1])))
+                    }
+                    Err(e) => format!("not defined ({e}) | | | "),
+                };
+                let reference = match found.ngspice_fits.get(k).map(|l| &l.fit) {
+                    Some(Ok([mu, lambda])) => format!("{} | {}", us(*mu), us(*lambda)),
+                    Some(Err(e)) => format!("not defined ({e}) | "),
+                    None => " | ".to_string(),
+                };
+                let row = theirs.and_then(|(_, rows)| rows.get(k));
+                let theirs_text = row.map_or(" | | | ".to_string(), |r| r.map(number).join(" | "));
+                let _ = writeln!(w, "| {} | {} | {ours} | {reference} | {theirs_text} |", study.chain.outputs[k], if found.edges[k] { "rise" } else { "fall" });
+            }
+            let _ = writeln!(w);
+        }
+    }
+
+    // steps and cost
+    let _ = writeln!(w, "## 6. Chain steps and cost\n");
+    let _ = writeln!(
+        w,
+        "The table below gives each file of the chain steps, its state against the key that this build computes, the command that ran it \
+         and its wall time. A block of ngspice samples is keyed by what ngspice read (the decks, the netlists, the kit's files, the ngspice \
+         version and the seeds), and the solver part as the other release steps are.\n"
+    );
+    let _ = writeln!(w, "| chain | file | state | command | wall seconds | threads |");
+    let _ = writeln!(w, "|---|---|---|---|---|---|");
+    for study in studies {
+        for (file_path, file, state) in &study.files.blocks {
+            let _ = writeln!(w, "| {} | `{}` | {state:?} | `{}` | {:.0} | {} |", study.chain.name, file_path.display(), file.command, file.wall_seconds, file.threads);
+        }
+        match &study.files.solver {
+            Some((file, state)) => {
+                let name = crate::release::chain_solver_path(folder, corner, &study.chain.name);
+                let _ = writeln!(w, "| {} | `{}` | {state:?} | `{}` | {:.0} | {} |", study.chain.name, name.display(), file.command, file.wall_seconds, file.threads);
+            }
+            None => {
+                let _ = writeln!(w, "| {} | no solver part | Missing | | | |", study.chain.name);
+            }
         }
     }
     let _ = writeln!(
         w,
-        "\nThe table below gives each chain's steps in wall seconds on {threads} threads. A deck served from the ngspice cache costs \
-         nothing, so a step whose decks all came from it has no cost of its own.\n"
+        "\nA composed prediction is the linear rule applied to the short chain's fitted mu and lambda and the predicted CDF evaluated at \
+         {COST_POINTS} points, timed over {COST_REPETITIONS} repetitions. It does not include the short chain's own Monte Carlo. The ngspice \
+         Monte Carlo's cost is the summed wall time of the reference's blocks times their threads, and the solver's the summed time per \
+         sample of the solver part. The deliverable claims a ratio of at least 10,000.\n"
     );
-    let _ = writeln!(w, "| chain | nominal | ngspice samples | draw record | replay | solver samples | decks simulated | decks from the cache |");
-    let _ = writeln!(w, "|---|---|---|---|---|---|---|---|");
+    let _ = writeln!(w, "| chain | input | composed prediction (s) | ngspice Monte Carlo (core-s, n) | ratio | solver Monte Carlo (core-s, n) | ratio |");
+    let _ = writeln!(w, "|---|---|---|---|---|---|---|");
     for study in studies {
-        let t = &study.run.timing;
-        let _ = writeln!(
-            w,
-            "| {} | {:.1} | {:.1} | {:.1} | {:.1} | {:.1} | {} | {} |",
-            study.chain.name, t.typical_seconds, t.ngspice_seconds, t.draws_seconds, t.replay_seconds, t.solver_seconds, t.decks_simulated, t.decks_cached
-        );
+        let ngspice: f64 = study.files.blocks.iter().map(|(_, f, _)| f.wall_seconds * f.threads as f64).sum();
+        let (solver_cost, solver_n) = study.solver.as_ref().map_or((f64::NAN, 0), |b| (b.solver_core_seconds, b.samples));
+        for found in study.verdicts.iter().flatten() {
+            let composed = composition_seconds(&found.solver.fits, &found.edges);
+            let ratio = |cost: f64| composed.map_or("not defined".to_string(), |c| format!("{:.3e}", cost / c));
+            let _ = writeln!(
+                w,
+                "| {} | {} | {} | {:.1}, {} | {} | {:.1}, {} | {} |",
+                study.chain.name,
+                edge_word(found.input_rises),
+                composed.map_or("not defined".to_string(), |c| format!("{c:.2e}")),
+                ngspice,
+                found.reference.n(),
+                ratio(ngspice),
+                solver_cost,
+                solver_n,
+                ratio(solver_cost)
+            );
+        }
     }
 
     // plots
-    let folder = plots.file_name().map(|f| f.to_string_lossy().to_string()).unwrap_or_default();
-    let _ = writeln!(w, "\n## 6. Plots\n");
+    let plot_folder = plots.file_name().map(|f| f.to_string_lossy().to_string()).unwrap_or_default();
+    let _ = writeln!(w, "\n## 7. Plots\n");
     let _ = writeln!(
         w,
-        "Each plot shows the empirical CDFs of the solver's and ngspice's samples of the last output and the three predictions, each \
-         scaled by the share of the solver's samples that switched. The table lists them.\n"
+        "Each plot shows the empirical CDF of the ngspice reference's last output, and of the solver's samples where the chain ran here, \
+         with the deciding prediction, the second fit, the ngspice-increment rule and the variance-additive rule, each scaled by the share \
+         of the reference that did not fail. The table lists them.\n"
     );
     let _ = writeln!(w, "| chain | input | plot |");
     let _ = writeln!(w, "|---|---|---|");
     for study in studies {
-        for edge in &study.edges {
-            let name = plot_name(&study.chain.name, edge.input_rises);
-            let _ = writeln!(w, "| {} | {} | [{folder}/{name}]({folder}/{name}) |", study.chain.name, edge_word(edge.input_rises));
+        for found in study.verdicts.iter().flatten() {
+            let name = plot_name(&study.chain.name, found.input_rises);
+            let _ = writeln!(w, "| {} | {} | [{plot_folder}/{name}]({plot_folder}/{name}) |", study.chain.name, edge_word(found.input_rises));
         }
     }
     Ok(w)
 }
 
 /// The SVG plot of one chain edge.
-fn edge_plot(chain: &str, edge: &EdgeStudy, generator: &str, unit: TimeUnit) -> Result<String, String> {
-    let solver = edge.solver.last().ok_or("a chain without outputs")?;
-    let ngspice = edge.ngspice.last().ok_or("a chain without outputs")?;
-    let share = 1.0 - solver.failed as f64 / solver.n() as f64;
-    let curves: Vec<Curve> = edge
-        .predictions
+fn edge_plot(study: &ChainStudy, found: &Verdict, generator: &str, unit: TimeUnit) -> Result<String, String> {
+    let share = 1.0 - found.reference.failed as f64 / found.reference.n().max(1) as f64;
+    let curves: Vec<Curve> = [LINEAR, SOLVER_IG, NGSPICE_LINEAR, VARIANCE]
         .iter()
-        .filter_map(|p| p.model.as_ref().ok().map(|m| (p.rule, *m)))
+        .filter_map(|rule| found.rule(rule))
+        .filter_map(|j| j.model.as_ref().ok().map(|m| (j.rule, *m)))
         .map(|(rule, model)| Curve { name: rule.to_string(), cdf: Box::new(move |x: f64| share * model.cdf(x)) })
         .collect();
-    let title = format!("{chain}, {} input", if edge.input_rises { "rising" } else { "falling" });
-    cdf_plot(&title, generator, solver, ngspice, &curves, unit)
+    let title = format!("{}, {} input", study.chain.name, if found.input_rises { "rising" } else { "falling" });
+    let label = format!("ngspice reference, {} samples", found.reference.n());
+    let mut sets = vec![(label.as_str(), &found.reference)];
+    let fresh_set;
+    if let Some((run, _)) = &study.fresh {
+        fresh_set = crate::chainstep::stage_samples(&run.solver, &run.first_rises, found.input_rises, 0.0, 0.0)?.pop().ok_or("a chain without outputs")?;
+        sets.push(("solver samples", &fresh_set));
+    }
+    cdf_plot(&title, generator, &sets, &curves, unit)
 }
 
 // ---------------------------------------------------------------------------

@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 
 mod chain;
+mod chainstep;
 mod char;
 mod compare;
 mod composition;
@@ -116,7 +117,7 @@ pub struct StaticCli {
 pub struct ReleaseCli {
     #[command(flatten)]
     corner: CornerArgs,
-    /// Steps to run: nominal, reference, grid, mean (default: all, in that order)
+    /// Steps to run: nominal, reference, grid, mean (default: all, in that order), or chain alone
     #[arg(long = "step")]
     steps: Vec<String>,
     /// Cells to run (default: every configured cell)
@@ -145,6 +146,13 @@ pub struct ReleaseCli {
     /// where that is exactly the key it carries, and run nothing
     #[arg(long)]
     rekey: bool,
+    /// Chains of the chain step (default: every configured chain)
+    #[arg(long = "chain")]
+    chains: Vec<String>,
+    /// One block of the chain step's ngspice seeds, FIRST-LAST (default: every seed that no
+    /// current block holds)
+    #[arg(long)]
+    block: Option<String>,
 }
 
 #[derive(clap::Args, Clone)]
@@ -166,10 +174,18 @@ pub struct PathsCli {
 pub struct ChainCli {
     #[command(flatten)]
     corner: CornerArgs,
-    /// Chains to run (default: every configured chain)
+    /// Chains to run on both engines (default: every configured chain, unless --committed)
     #[arg(long = "chain")]
     chains: Vec<String>,
-    /// ngspice seeds 1 to N
+    /// Judge every configured chain not named by --chain from its committed chain step alone,
+    /// simulating nothing
+    #[arg(long)]
+    committed: bool,
+    /// Folder of the committed chain steps (default: the configuration's release_steps, else
+    /// lib/release)
+    #[arg(long)]
+    steps: Option<PathBuf>,
+    /// ngspice seeds 1 to N of the chains run on both engines (0: none, the solver alone)
     #[arg(long, default_value_t = 50)]
     samples: u64,
     /// Solver seeds 1 to N, from recorded draws
@@ -421,6 +437,8 @@ fn main() -> ExitCode {
             &chain::ChainArgs {
                 corner:         &args.corner.corner,
                 chains:         &args.chains,
+                committed:      args.committed,
+                steps:          args.steps.as_deref(),
                 samples:        args.samples,
                 solver_samples: args.solver_samples,
                 report:         args.report.as_deref(),
@@ -431,7 +449,8 @@ fn main() -> ExitCode {
             .iter()
             .map(|s| release::Step::parse(s))
             .collect::<Result<Vec<_>, _>>()
-            .and_then(|steps| {
+            .and_then(|steps| Ok((steps, args.block.as_deref().map(chainstep::parse_block).transpose()?)))
+            .and_then(|(steps, block)| {
                 release::run(
                     &cli.config,
                     &cli.build,
@@ -446,6 +465,8 @@ fn main() -> ExitCode {
                         arcs:    &args.arcs,
                         repack:  args.repack,
                         rekey:   args.rekey,
+                        chains:  &args.chains,
+                        block,
                     },
                 )
             }),

@@ -2,8 +2,9 @@
 // paths.rs : chains timed as paths in OpenSTA against ngspice's nominal chain
 // ---------------------------------------------------------------------------
 
-use crate::chain::{chains, edge_word, ChainRun};
-use crate::composition::{study_edge, switched_rows, EdgeStudy, Model};
+use crate::chain::{chains, edge_word};
+use crate::chainstep::{output_edges, switched_rows, ChainRun, SolverEdge};
+use crate::composition::{linear_model, Model};
 use crate::context::{load, save, Context};
 use crate::gridstats::QUANTILE;
 use crate::lvfcheck::{absolute, library_units, parse_tagged, relative_error, run_script, tcl_word, Arrivals, Quantiles};
@@ -234,9 +235,9 @@ pub struct Statistical {
     pub composed:      Result<Quantiles, String>,
 }
 
-pub fn statistical(run: &ChainRun, study: &EdgeStudy, pocv: Quantiles, nominal: f64) -> Result<Statistical, String> {
+pub fn statistical(run: &ChainRun, input_rises: bool, composed: &Result<Model, String>, pocv: Quantiles, nominal: f64) -> Result<Statistical, String> {
     let p = [stats::normal_cdf(-QUANTILE), stats::normal_cdf(QUANTILE)];
-    let solver_rows = switched_rows(&run.solver, &run.first_rises, study.input_rises);
+    let solver_rows = switched_rows(&run.solver, &run.first_rises, input_rises);
     let last: Vec<f64> = solver_rows.iter().map(|r| *r.last().expect("a row per output")).collect();
     if last.len() < 2 {
         return Err(format!("chain {}: fewer than two solver samples switched", run.chain));
@@ -248,13 +249,13 @@ pub fn statistical(run: &ChainRun, study: &EdgeStudy, pocv: Quantiles, nominal: 
     let stages = run.first_rises.len();
     let stage_rss = (0..stages).map(|k| sd(&increments.iter().map(|r| r[k]).collect::<Vec<_>>()).powi(2)).sum::<f64>().sqrt();
     let ngspice: Vec<f64> =
-        switched_rows(&run.samples, &run.first_rises, study.input_rises).iter().map(|r| *r.last().expect("a row per output")).collect();
-    let composed = match &study.linear().model {
+        switched_rows(&run.samples, &run.first_rises, input_rises).iter().map(|r| *r.last().expect("a row per output")).collect();
+    let composed = match composed {
         Ok(model) => (|| Ok(Quantiles { early: model_quantile(model, p[0])?, late: model_quantile(model, p[1])? }))(),
         Err(e) => Err(e.clone()),
     };
     Ok(Statistical {
-        input_rises: study.input_rises,
+        input_rises,
         pocv,
         nominal,
         switched: last.len(),
@@ -355,8 +356,9 @@ pub fn run(config: &Path, build: &Path, args: &PathArgs) -> Result<(), String> {
             let run: ChainRun = load(&run_file, "chain")?;
             let ramp = setup.ramp(run.transition);
             for (k, input_rises) in [true, false].into_iter().enumerate() {
-                let study = study_edge(&run.solver, &run.samples, &run.first_rises, input_rises, ramp, setup.thresholds.delay * ramp)?;
-                result.statistical.push(statistical(&run, &study, pocv[k], result.edges[k].sta)?);
+                let edge = SolverEdge::of(&run.solver, &run.first_rises, input_rises, ramp, setup.thresholds.delay * ramp)?;
+                let composed = linear_model(&edge.fits, &output_edges(&run.first_rises, input_rises));
+                result.statistical.push(statistical(&run, input_rises, &composed, pocv[k], result.edges[k].sta)?);
             }
         } else {
             result.no_statistics = Some("the library has no LVF tables for the chain's cell".to_string());

@@ -6,8 +6,14 @@ use std::path::Path;
 
 /// The pending list's keys, in order; a row without a reason is an error.
 pub fn read_keys(path: &Path) -> Result<Vec<String>, String> {
+    Ok(read_rows(path)?.into_iter().map(|(key, _)| key).collect())
+}
+
+/// Every row of the pending list as its key and reason, in order; a row without a reason is
+/// an error.
+pub fn read_rows(path: &Path) -> Result<Vec<(String, String)>, String> {
     let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
-    let mut keys = Vec::new();
+    let mut rows = Vec::new();
     for (n, line) in text.lines().enumerate() {
         let line = line.trim();
         if line.is_empty() || line.starts_with('#') {
@@ -19,9 +25,9 @@ pub fn read_keys(path: &Path) -> Result<Vec<String>, String> {
         if reason.is_empty() {
             return Err(format!("{}:{}: row {key} has no reason", path.display(), n + 1));
         }
-        keys.push(key.to_string());
+        rows.push((key.to_string(), reason.to_string()));
     }
-    Ok(keys)
+    Ok(rows)
 }
 
 /// signoff's own key for a cell left out of a library, under the configuration `name`.
@@ -76,9 +82,9 @@ pub fn mean_key(library: &str, cell: &str, label: &str) -> String {
     format!("cumdelay:mean:{library}/{cell}/{label}")
 }
 
-/// Key of a chain whose composed prediction misses its bound on one input edge.
-pub fn composition_key(chain: &str, corner: &str, input_edge: &str) -> String {
-    format!("cumdelay:composition:{chain}/{corner}/input_{input_edge}")
+/// Key of a chain whose verdict against its ngspice reference misses on one input edge.
+pub fn chain_key(chain: &str, corner: &str, input_edge: &str) -> String {
+    format!("cumdelay:chains:{chain}/{corner}/{input_edge}")
 }
 
 /// Key of an NLDM arc left out of a library.

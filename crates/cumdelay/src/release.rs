@@ -94,8 +94,11 @@ pub enum Step {
     Grid,
     /// ngspice's means at the mean check's points.
     Mean,
+    /// A chain's ngspice samples in seed blocks and the solver's fits, one chain per step.
+    Chain,
 }
 
+/// The steps of a cell, in the order they run.
 pub const STEPS: [Step; 4] = [Step::Nominal, Step::Reference, Step::Grid, Step::Mean];
 
 impl Step {
@@ -105,11 +108,16 @@ impl Step {
             Step::Reference => "reference",
             Step::Grid => "grid",
             Step::Mean => "mean",
+            Step::Chain => "chain",
         }
     }
 
     pub fn parse(text: &str) -> Result<Step, String> {
-        STEPS.into_iter().find(|s| s.name() == text).ok_or(format!("no release step {text}; the steps are nominal, reference, grid and mean"))
+        STEPS
+            .into_iter()
+            .chain([Step::Chain])
+            .find(|s| s.name() == text)
+            .ok_or(format!("no release step {text}; the steps are nominal, reference, grid, mean and chain"))
     }
 }
 
@@ -122,6 +130,42 @@ pub fn step_path(folder: &Path, corner: &str, step: Step, cell: &str) -> PathBuf
 /// is and the parts are merged into the cell's grid step: grid_CELL.LABEL+LABEL.json.gz.
 pub fn part_path(folder: &Path, corner: &str, cell: &str, labels: &[String]) -> PathBuf {
     folder.join(corner).join(format!("grid_{cell}.{}.json.gz", labels.join("+")))
+}
+
+/// The solver part of a chain step: chain_CHAIN.json.gz.
+pub fn chain_solver_path(folder: &Path, corner: &str, chain: &str) -> PathBuf {
+    folder.join(corner).join(format!("chain_{chain}.json.gz"))
+}
+
+/// A block of a chain step's ngspice samples: chain_CHAIN.seeds_FIRST-LAST.json.gz.
+pub fn chain_block_path(folder: &Path, corner: &str, chain: &str, first: u64, last: u64) -> PathBuf {
+    folder.join(corner).join(format!("chain_{chain}.seeds_{first}-{last}.json.gz"))
+}
+
+/// Every committed block of a chain at a corner, in name order.
+pub fn chain_blocks_of(folder: &Path, corner: &str, chain: &str) -> Result<Vec<PathBuf>, String> {
+    let dir = folder.join(corner);
+    let entries = match std::fs::read_dir(&dir) {
+        Ok(entries) => entries,
+        Err(e) if e.kind() == std::io::ErrorKind::NotFound => return Ok(Vec::new()),
+        Err(e) => return Err(format!("{}: {e}", dir.display())),
+    };
+    let prefix = format!("chain_{chain}.seeds_");
+    let mut found = Vec::new();
+    for entry in entries {
+        let path = entry.map_err(|e| e.to_string())?.path();
+        let name = path.file_name().map(|n| n.to_string_lossy().to_string()).unwrap_or_default();
+        if name.starts_with(&prefix) && name.ends_with(".json.gz") {
+            found.push(path);
+        }
+    }
+    found.sort();
+    Ok(found)
+}
+
+/// Key of a chain step that is stale, or incomplete where a verdict needs it.
+pub fn chain_stale_key(corner: &str, chain: &str) -> String {
+    format!("cumdelay:release_steps:{corner}/chain_{chain}")
 }
 
 /// The same path with `suffix` added to its file name.
@@ -794,6 +838,11 @@ pub struct ReleaseArgs<'a> {
     pub repack:  bool,
     /// Rewrite the keys taken with every file of decks/ and run nothing.
     pub rekey:   bool,
+    /// The chains of a chain step, every configured chain when empty.
+    pub chains:  &'a [String],
+    /// The seeds of one block of a chain step's ngspice samples; every seed not in a current
+    /// block when none.
+    pub block:   Option<(u64, u64)>,
 }
 
 /// The steps folder that the configuration names.
@@ -851,6 +900,7 @@ pub fn current_key(context: &Context, folder: &Path, sources: &[(String, String)
             let points = cell_points(corner, &cell.name)?;
             parts.inputs = vec![("points".to_string(), digest(&format!("{points:?}")))];
         }
+        Step::Chain => return Err("a chain step is keyed by its chain, not by a cell".to_string()),
     }
     Ok(step_key(&parts))
 }
@@ -1081,6 +1131,7 @@ fn run_step(context: &Context, cell: &charz::Cell, step: Step, seeds: &[u64]) ->
             let measured = sample_means(&one, &arcs, seeds)?;
             value(serde_json::to_value(MeanBody { section: setup.corner.mismatch.clone(), seeds: seeds.to_vec(), arcs: measured }))
         }
+        Step::Chain => Err("a chain step runs by chain, with --chain".to_string()),
     }
 }
 
@@ -1266,7 +1317,7 @@ fn merge_if_complete(corner: &str, folder: &Path, cell: &charz::Cell, key: &str,
 }
 
 /// One step file's state against the build.
-#[derive(Debug, Clone, PartialEq)]
+#[derive(Debug, Clone, Copy, PartialEq)]
 pub enum State {
     Missing,
     Current,
@@ -1320,6 +1371,27 @@ pub fn run(config: &Path, build: &Path, args: &ReleaseArgs) -> Result<(), String
             println!("release {corner}: rewrote {} with the key of the decks by name", path.display());
         }
         return Ok(());
+    }
+
+    if steps.contains(&Step::Chain) {
+        if steps != [Step::Chain] || !args.arcs.is_empty() {
+            return Err("--step chain runs alone, without --arc".to_string());
+        }
+        let version = crate::chainstep::ngspice_version()?;
+        for chain in crate::chain::chains(&all, args.chains)? {
+            if args.status {
+                chain_status(&all, &folder, &chain, &sources, &version)?;
+                continue;
+            }
+            let command = format!("cumdelay{config_text} release --corner {corner} --step chain --chain {} --samples {}", chain.name, args.samples);
+            let step = crate::chainstep::ChainStepArgs { samples: args.samples, block: args.block, command: &command };
+            crate::chainstep::run_step(&all, &folder, &chain, &sources, &step)?;
+        }
+        println!("release {corner}: the step files hold {} bytes", corner_bytes(&folder.join(&corner))?);
+        return Ok(());
+    }
+    if args.chains.len() + args.block.iter().count() > 0 {
+        return Err("--chain and --block belong to --step chain".to_string());
     }
 
     if !args.arcs.is_empty() {
@@ -1411,6 +1483,22 @@ pub fn run(config: &Path, build: &Path, args: &ReleaseArgs) -> Result<(), String
     }
     println!("release {corner}: the step files hold {} bytes", corner_bytes(&folder.join(&corner))?);
     write_report(&all, &folder, args)
+}
+
+/// Prints the state of each file of a chain step.
+fn chain_status(context: &Context, folder: &Path, chain: &charz::chain::Chain, sources: &[(String, String)], version: &str) -> Result<(), String> {
+    let corner = context.corner_name();
+    let files = crate::chainstep::ChainFiles::read(context, folder, chain, sources, version)?;
+    for (path, _, found) in &files.blocks {
+        println!("release {corner} chain {}: {}: {found:?}", chain.name, path.display());
+    }
+    let solver = files.solver.as_ref().map_or(State::Missing, |(_, s)| *s);
+    println!("release {corner} chain {}: solver part: {solver:?}", chain.name);
+    match files.reference()? {
+        Ok(_) => println!("release {corner} chain {}: seeds 1 to {} complete", chain.name, crate::chainstep::REFERENCE_SEEDS),
+        Err(why) => println!("release {corner} chain {}: {why}", chain.name),
+    }
+    Ok(())
 }
 
 fn write_report(context: &Context, folder: &Path, args: &ReleaseArgs) -> Result<(), String> {
