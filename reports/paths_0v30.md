@@ -1,6 +1,6 @@
 # Timed paths at tt_025C_0v30
 
-This report was written by `cumdelay --build /tmp/ci-a/build paths --corner tt_025C_0v30 --chain inv_2x7 --report reports/paths_0v30.md` against `/tmp/ci-a/build/lib/cumdelay__tt_025C_0v30.lib`. Each chain's Verilog netlist (its input on a port, its last stage output on another, the extra load stage inside) was timed in OpenSTA 3.1.0 by `sta/chain_path.tcl` with the input transition of the corner's reference ramp (5.00 us 20 to 80%), against ngspice's nominal run of the same chain with the same ramp and loads (`cumdelay chain`'s nominal deck). Times are in microseconds.
+This report was written by `cumdelay paths --corner tt_025C_0v30 --chain inv_2x7 --report reports/paths_0v30.md` against `build/lib/cumdelay__tt_025C_0v30.lib`. Each chain's Verilog netlist (its input on a port, its last stage output on another, the extra load stage inside) was timed in OpenSTA 3.1.0 by `sta/chain_path.tcl` with the input transition of the corner's reference ramp (5.00 us 20 to 80%), against ngspice's nominal run of the same chain with the same ramp and loads (`cumdelay chain`'s nominal deck). Times are in microseconds.
 
 ## 1. Nominal paths
 

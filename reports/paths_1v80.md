@@ -1,6 +1,6 @@
 # Timed paths at tt_025C_1v80
 
-This report was written by `cumdelay --build /tmp/ci-a/build paths --corner tt_025C_1v80 --report reports/paths_1v80.md` against `/tmp/ci-a/build/lib/cumdelay__tt_025C_1v80.lib`. Each chain's Verilog netlist (its input on a port, its last stage output on another, the extra load stage inside) was timed in OpenSTA 3.1.0 by `sta/chain_path.tcl` with the input transition of the corner's reference ramp (50.00 ps 20 to 80%), against ngspice's nominal run of the same chain with the same ramp and loads (`cumdelay chain`'s nominal deck). Times are in picoseconds.
+This report was written by `cumdelay paths --corner tt_025C_1v80 --report reports/paths_1v80.md` against `build/lib/cumdelay__tt_025C_1v80.lib`. Each chain's Verilog netlist (its input on a port, its last stage output on another, the extra load stage inside) was timed in OpenSTA 3.1.0 by `sta/chain_path.tcl` with the input transition of the corner's reference ramp (50.00 ps 20 to 80%), against ngspice's nominal run of the same chain with the same ramp and loads (`cumdelay chain`'s nominal deck). Times are in picoseconds.
 
 ## 1. Nominal paths
 
@@ -10,8 +10,8 @@ OpenSTA's arrival at the last output on the nominal tables against ngspice's del
 |---|---|---|---|---|---|
 | inv_2x7 | rise | 184.54 | 188.55 | +2.17% | pass |
 | inv_2x7 | fall | 203.71 | 207.12 | +1.67% | pass |
-| and2_4x5 | both | | | | not timed: /tmp/ci-a/build/lib/cumdelay__tt_025C_1v80.lib holds no sky130_fd_sc_hd__and2_4 |
-| fa_2x4 | both | | | | not timed: /tmp/ci-a/build/lib/cumdelay__tt_025C_1v80.lib holds no sky130_fd_sc_hd__fa_2 |
+| and2_4x5 | both | | | | not timed: build/lib/cumdelay__tt_025C_1v80.lib holds no sky130_fd_sc_hd__and2_4 |
+| fa_2x4 | both | | | | not timed: build/lib/cumdelay__tt_025C_1v80.lib holds no sky130_fd_sc_hd__fa_2 |
 
 ## 2. Statistical paths
 

@@ -1,6 +1,6 @@
 # Timed paths at tt_025C_0v30
 
-This report was written by `cumdelay --config config/release.toml --build /tmp/asm2 paths --corner tt_025C_0v30 --chain and2_4x5 --chain fa_2x4 --library /tmp/asm2/lib/cumdelay__tt_025C_0v30.lib --report reports/paths_release_0v30.md` against `/tmp/asm2/lib/cumdelay__tt_025C_0v30.lib`. Each chain's Verilog netlist (its input on a port, its last stage output on another, the extra load stage inside) was timed in OpenSTA 3.1.0 by `sta/chain_path.tcl` with the input transition of the corner's reference ramp (5.00 us 20 to 80%), against ngspice's nominal run of the same chain with the same ramp and loads (`cumdelay chain`'s nominal deck). Times are in microseconds.
+This report was written by `cumdelay --config config/release.toml --build build/release paths --corner tt_025C_0v30 --chain and2_4x5 --chain fa_2x4 --library build/release/lib/cumdelay__tt_025C_0v30.lib --report reports/paths_release_0v30.md` against `build/release/lib/cumdelay__tt_025C_0v30.lib`. Each chain's Verilog netlist (its input on a port, its last stage output on another, the extra load stage inside) was timed in OpenSTA 3.1.0 by `sta/chain_path.tcl` with the input transition of the corner's reference ramp (5.00 us 20 to 80%), against ngspice's nominal run of the same chain with the same ramp and loads (`cumdelay chain`'s nominal deck). Times are in microseconds.
 
 ## 1. Nominal paths
 
@@ -10,7 +10,7 @@ OpenSTA's arrival at the last output on the nominal tables against ngspice's del
 |---|---|---|---|---|---|
 | and2_4x5 | rise | 823.51 | 813.55 | -1.21% | pass |
 | and2_4x5 | fall | 1527.96 | 1531.65 | +0.24% | pass |
-| fa_2x4 | both | | | | not timed: /tmp/asm2/lib/cumdelay__tt_025C_0v30.lib holds no sky130_fd_sc_hd__fa_2 |
+| fa_2x4 | both | | | | not timed: build/release/lib/cumdelay__tt_025C_0v30.lib holds no sky130_fd_sc_hd__fa_2 |
 
 ## 2. Statistical paths
 

@@ -1,6 +1,6 @@
 # Release run at tt_025C_0v30
 
-This report was written by `cumdelay --config config/release.toml release --corner tt_025C_0v30 --status --report reports/release_0v30.md --signoff /work/relsign3/build/signoff/cumdelay_0v30_release/report.json` from the step files under `lib/release/tt_025C_0v30` (430761 bytes against the limit of 1500000). Each step ran the command its file names; its state compares the file's key with the one this build computes. Times are wall seconds on the threads given, and core-hours are their product; a step whose decks the ngspice cache of its build folder already held, from an earlier run there, shows its own wall time only.
+This report was written by `cumdelay --config config/release.toml release --corner tt_025C_0v30 --status --report reports/release_0v30.md --signoff build/signoff/cumdelay_0v30_release/report.json` from the step files under `lib/release/tt_025C_0v30` (430761 bytes against the limit of 1500000). Each step ran the command its file names; its state compares the file's key with the one this build computes. Times are wall seconds on the threads given, and core-hours are their product; a step whose decks the ngspice cache of its build folder already held, from an earlier run there, shows its own wall time only.
 
 ## 1. Steps
 
