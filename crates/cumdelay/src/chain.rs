@@ -7,7 +7,7 @@ use crate::context::{save, Context};
 use crate::mc::{pair_histogram_of, PairHistogram};
 use crate::pending::{composition_key, read_keys};
 use crate::plot::{cdf_plot, Curve};
-use crate::report::TimeUnit;
+use crate::report::{report_path, TimeUnit};
 use charz::chain::Chain;
 use charz::draws::record_draws_of;
 use charz::montecarlo::{EdgeSample, Sample, WINDOW_FACTOR};
@@ -167,6 +167,8 @@ pub fn run(config: &Path, build: &Path, args: &ChainArgs) -> Result<(), String> 
     let context = Context::new(config, build, args.corner)?;
     let setup = &context.setup;
     let chains = chains(&context, args.chains)?;
+    // a report that would name a machine path fails before any chain runs
+    let names = report_names(&context, args)?;
     // the tables of the devices that the chains' circuits hold
     let sizes = crate::tables::sizes_of(chains.iter().flat_map(|c| c.cells.iter().map(|cell| &cell.subckt)));
     let tables = crate::tables::table_set_of(&context.config, build, &setup.corner, sizes)?;
@@ -192,7 +194,7 @@ pub fn run(config: &Path, build: &Path, args: &ChainArgs) -> Result<(), String> 
 
     if let Some(path) = args.report {
         let plots = path.with_extension("");
-        let text = report_text(&context, args, &studies, &plots)?;
+        let text = report_text(&context, args, &names, &studies, &plots)?;
         ngspice::cache::write_atomic(path, &text).map_err(|e| e.to_string())?;
         for study in &studies {
             for edge in &study.edges {
@@ -200,7 +202,7 @@ pub fn run(config: &Path, build: &Path, args: &ChainArgs) -> Result<(), String> 
                 let svg = edge_plot(
                     &study.chain.name,
                     edge,
-                    &format!("cumdelay chain, from the run that {} names", path.display()),
+                    &format!("cumdelay chain, from the run that {} names", names.report),
                     TimeUnit::of_vdd(setup.corner.vdd),
                 )?;
                 ngspice::cache::write_atomic(&plots.join(&name), &svg).map_err(|e| e.to_string())?;
@@ -331,16 +333,27 @@ fn figure_text(judged: &Result<Judged, String>) -> String {
     }
 }
 
-fn report_text(context: &Context, args: &ChainArgs, studies: &[ChainStudy], plots: &Path) -> Result<String, String> {
+/// The configuration and report as the report names them, from the project root; the
+/// default configuration goes unnamed.
+struct ReportNames {
+    config: String,
+    report: String,
+}
+
+fn report_names(context: &Context, args: &ChainArgs) -> Result<ReportNames, String> {
+    let Some(path) = args.report else { return Ok(ReportNames { config: String::new(), report: String::new() }) };
+    let config = report_path(&context.config_path, &context.build)?;
+    Ok(ReportNames {
+        config: if config == crate::context::DEFAULT_CONFIG { String::new() } else { format!(" --config {config}") },
+        report: report_path(path, &context.build)?,
+    })
+}
+
+fn report_text(context: &Context, args: &ChainArgs, names: &ReportNames, studies: &[ChainStudy], plots: &Path) -> Result<String, String> {
     let setup = &context.setup;
     let corner = args.corner;
     let mut w = String::new();
-    let config = if context.config_path == Path::new(crate::context::DEFAULT_CONFIG) {
-        String::new()
-    } else {
-        format!(" --config {}", context.config_path.display())
-    };
-    let path = args.report.map(|p| p.display().to_string()).unwrap_or_default();
+    let (config, path) = (&names.config, &names.report);
     let threads = studies.first().map_or(0, |s| s.run.timing.threads);
     let unit = TimeUnit::of_vdd(setup.corner.vdd);
     let us = |seconds: f64| unit.text(seconds);

@@ -6,7 +6,7 @@ use crate::context::{save, Context};
 use crate::fit::{fit_point, EdgeFit};
 use crate::mc::{reference_load, RefPoint};
 use crate::pending::{ig_key, read_keys};
-use crate::report::TABLE_4_4;
+use crate::report::{report_path, TABLE_4_4};
 use charz::montecarlo::{run_deck, run_samples, ArcPoint, Draws, WINDOW_FACTOR};
 use charz::nominal::simulate;
 use charz::transient::Stimulus;
@@ -25,6 +25,7 @@ fn nearest(axis: &[f64], target: f64) -> f64 {
 pub fn run(config_path: &Path, build: &Path, corner: &str, samples: u64, out: &Path) -> Result<(), String> {
     let context = Context::new(config_path, build, corner)?;
     let setup = &context.setup;
+    let out_name = report_path(out, build)?;
     let netlist = std::fs::read_to_string(&setup.netlist).map_err(|e| format!("{}: {e}", setup.netlist.display()))?;
     let (load_target, _) = reference_load(&context)?;
     let corner_axes = &setup.corner;
@@ -67,7 +68,7 @@ pub fn run(config_path: &Path, build: &Path, corner: &str, samples: u64, out: &P
          `{}` in batches, and four families were fitted to each transition's own samples. The deliverable's figures \
          are deviations at 1, 3, 5 and 7 ns and the average over 0 to 10 ns on another process, so the rows are a \
          comparison and judge nothing. The shifted IG's average deviation is gated at {} as for every arc.\n",
-        out.display(),
+        out_name,
         setup.corner.mismatch,
         stats::AVERAGE_DEVIATION_BOUND
     );

@@ -63,6 +63,7 @@ struct Plan {
 
 pub fn run(config_path: &Path, build: &Path, args: &DelvtoArgs) -> Result<(), String> {
     let started = Instant::now();
+    let command = command_line(build)?;
     let config = Config::read(config_path)?;
     let corner = config.corner(&args.corner)?;
     let cells: Vec<String> =
@@ -124,7 +125,7 @@ pub fn run(config_path: &Path, build: &Path, args: &DelvtoArgs) -> Result<(), St
     }
 
     let plan = Plan {
-        command: command_line(),
+        command,
         cells,
         corner: corner.name.clone(),
         temp: corner.temp,
@@ -138,13 +139,29 @@ pub fn run(config_path: &Path, build: &Path, args: &DelvtoArgs) -> Result<(), St
     Ok(())
 }
 
-/// This program's command line, named `cumdelay`, with arguments that hold spaces quoted.
-fn command_line() -> String {
+/// The options of the command line that take a path.
+const PATH_OPTIONS: [&str; 3] = ["--config", "--build", "--out"];
+
+/// This program's command line, named `cumdelay`, with arguments that hold spaces quoted
+/// and each path named from the project root.
+fn command_line(build: &Path) -> Result<String, String> {
+    command_words(std::env::args().skip(1), build)
+}
+
+fn command_words(args: impl Iterator<Item = String>, build: &Path) -> Result<String, String> {
+    let name = |word: &str| crate::report::report_path(Path::new(word), build);
     let mut words = vec!["cumdelay".to_string()];
-    for arg in std::env::args().skip(1) {
+    let mut path_next = false;
+    for arg in args {
+        let arg = match arg.split_once('=') {
+            _ if path_next => name(&arg)?,
+            Some((option, value)) if PATH_OPTIONS.contains(&option) => format!("{option}={}", name(value)?),
+            _ => arg,
+        };
+        path_next = PATH_OPTIONS.contains(&arg.as_str());
         words.push(if arg.contains(char::is_whitespace) { format!("'{arg}'") } else { arg });
     }
-    words.join(" ")
+    Ok(words.join(" "))
 }
 
 fn architecture(device: &DeviceSize) -> &'static str {
@@ -273,5 +290,30 @@ fn kit_sigma(device: &DeviceSize) -> Option<f64> {
         }
         "pfet_01v8_hvt 1/0.15" => Some(5.5e-3 / root),
         _ => None,
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Tests
+// ---------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::command_words;
+    use std::path::Path;
+
+    fn words(args: &[&str]) -> Result<String, String> {
+        command_words(args.iter().map(|a| a.to_string()), Path::new("build"))
+    }
+
+    #[test]
+    fn the_command_line_names_its_paths_from_the_project_root_or_fails() {
+        let root = std::env::current_dir().unwrap();
+        let out = root.join("reports/delvto.md").display().to_string();
+        assert_eq!(words(&["--build", "./build", "delvto", "--out", &out]).unwrap(), "cumdelay --build build delvto --out reports/delvto.md");
+        assert_eq!(words(&["delvto", &format!("--out={out}"), "--seeds", "2"]).unwrap(), "cumdelay delvto --out=reports/delvto.md --seeds 2");
+        let away = root.with_file_name("elsewhere").join("d.md").display().to_string();
+        assert!(words(&["delvto", "--out", &away]).unwrap_err().contains("machine path"));
+        assert!(words(&["--config", "../x.toml", "delvto"]).is_err());
     }
 }

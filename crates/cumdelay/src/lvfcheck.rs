@@ -6,6 +6,7 @@ use crate::context::{load, save, Context};
 use crate::gridstats::{CellStats, EdgeStats, PointStats, QUANTILE};
 use crate::mc::{McPoints, RefPoint};
 use crate::pending::{arc_key, lvf_key, present_key, read_keys};
+use crate::report::report_path;
 use liberty::Group;
 use serde::{Deserialize, Serialize};
 use std::fmt::Write;
@@ -479,6 +480,13 @@ pub fn run(config: &Path, build: &Path, corner: &str, report: Option<&Path>) -> 
     }
     let library: PathBuf = build.join("lib").join(format!("{}.lib", context.library_name()));
     let pending = read_keys(Path::new("signoff/pending"))?;
+    let command = match report {
+        Some(path) => {
+            let (folder, out) = (report_path(build, build)?, report_path(path, build)?);
+            format!("cumdelay --build {folder} lvf --corner {corner} --report {out}")
+        }
+        None => String::new(),
+    };
     let check = check_library(&context, &library, Path::new(SCRIPT))?;
     save(&context.file("lvf", "check"), &check)?;
 
@@ -520,7 +528,6 @@ pub fn run(config: &Path, build: &Path, corner: &str, report: Option<&Path>) -> 
     }
 
     if let Some(path) = report {
-        let command = format!("cumdelay --build {} lvf --corner {corner} --report {}", build.display(), path.display());
         let text = report_text(&check, corner, &command);
         ngspice::cache::write_atomic(path, &text).map_err(|e| e.to_string())?;
         println!("lvf {corner}: wrote {}", path.display());

@@ -8,7 +8,7 @@ use crate::context::{load, save, Context};
 use crate::gridstats::QUANTILE;
 use crate::lvfcheck::{absolute, library_units, parse_tagged, relative_error, run_script, tcl_word, Arrivals, Quantiles};
 use crate::pending::{listed, read_keys};
-use crate::report::TimeUnit;
+use crate::report::{report_path, TimeUnit};
 use charz::chain::{Chain, INPUT_NET};
 use charz::cell::SUPPLY_PORTS;
 use charz::montecarlo::{EdgeSample, Sample};
@@ -309,6 +309,15 @@ pub fn run(config: &Path, build: &Path, args: &PathArgs) -> Result<(), String> {
     let script = PathBuf::from(SCRIPT);
     let transition = setup.corner.reference_transition;
 
+    // a run that writes a report names its paths as the report does, and fails before any
+    // timing when one lies outside the project root
+    let name = |path: &Path| if args.report.is_some() { report_path(path, build) } else { Ok(path.display().to_string()) };
+    let command = match args.report {
+        Some(_) => command_text(&context, args)?,
+        None => String::new(),
+    };
+    let library_name = name(&library)?;
+
     let mut results = Vec::new();
     for chain in chains(&context, args.chains)? {
         let spec = context.config.chain.iter().find(|c| c.name == chain.name).ok_or("chain without its entry")?;
@@ -324,7 +333,7 @@ pub fn run(config: &Path, build: &Path, args: &PathArgs) -> Result<(), String> {
             no_statistics: None,
         };
         if !missing.is_empty() {
-            let why = format!("{} holds no {}", library.display(), missing.join(", "));
+            let why = format!("{library_name} holds no {}", missing.join(", "));
             println!("paths {corner} {}: not timed: {why}", chain.name);
             result.untimed = Some(why);
             results.push(result);
@@ -349,7 +358,7 @@ pub fn run(config: &Path, build: &Path, args: &PathArgs) -> Result<(), String> {
         let run_file = context.file("chain", &chain.name);
         if result.lvf && !run_file.exists() {
             // the POCV arrivals are printed beside the chain Monte Carlo, which this build lacks
-            result.no_statistics = Some(format!("no chain Monte Carlo in {} (cumdelay chain)", run_file.display()));
+            result.no_statistics = Some(format!("no chain Monte Carlo in {} (cumdelay chain)", name(&run_file)?));
         } else if result.lvf {
             let pocv = sta_arrivals(&chain, &library, &script, &folder.join("pocv"), transition, true)?;
             let run: ChainRun = load(&run_file, "chain")?;
@@ -366,7 +375,7 @@ pub fn run(config: &Path, build: &Path, args: &PathArgs) -> Result<(), String> {
     save(&build.join("paths").join(&corner).join("paths.json"), &results)?;
 
     if let Some(path) = args.report {
-        ngspice::cache::write_atomic(path, &report_text(&context, args, &library, &results)?).map_err(|e| e.to_string())?;
+        ngspice::cache::write_atomic(path, &report_text(&context, &command, &library_name, &results)?).map_err(|e| e.to_string())?;
         println!("paths: wrote {}", path.display());
     }
 
@@ -401,7 +410,26 @@ pub fn run(config: &Path, build: &Path, args: &PathArgs) -> Result<(), String> {
 // Report
 // ---------------------------------------------------------------------------
 
-fn report_text(context: &Context, args: &PathArgs, library: &Path, results: &[PathResult]) -> Result<String, String> {
+/// The command line as the report names it: the default configuration and build folder go
+/// unnamed, and every path is named from the project root.
+fn command_text(context: &Context, args: &PathArgs) -> Result<String, String> {
+    let build   = &context.build;
+    let config  = report_path(&context.config_path, build)?;
+    let folder  = report_path(build, build)?;
+    let chains  = args.chains.iter().map(|c| format!(" --chain {c}")).collect::<String>();
+    let library = args.library.map(|l| report_path(l, build)).transpose()?;
+    let report  = args.report.map(|r| report_path(r, build)).transpose()?;
+    Ok(format!(
+        "cumdelay{}{} paths --corner {}{chains}{}{}",
+        if config == crate::context::DEFAULT_CONFIG { String::new() } else { format!(" --config {config}") },
+        if folder == "build" { String::new() } else { format!(" --build {folder}") },
+        context.corner_name(),
+        library.map(|l| format!(" --library {l}")).unwrap_or_default(),
+        report.map(|r| format!(" --report {r}")).unwrap_or_default()
+    ))
+}
+
+fn report_text(context: &Context, command: &str, library: &str, results: &[PathResult]) -> Result<String, String> {
     let corner = context.corner_name();
     let unit = TimeUnit::of_vdd(context.setup.corner.vdd);
     let t = |s: f64| unit.text(s);
@@ -410,21 +438,10 @@ fn report_text(context: &Context, args: &PathArgs, library: &Path, results: &[Pa
     let _ = writeln!(w, "# Timed paths at {corner}\n");
     let _ = writeln!(
         w,
-        "This report was written by `cumdelay{} paths --corner {corner}{}{}{}` against `{}`. Each chain's Verilog netlist (its \
+        "This report was written by `{command}` against `{library}`. Each chain's Verilog netlist (its \
          input on a port, its last stage output on another, the extra load stage inside) was timed in OpenSTA {version} by \
          `{SCRIPT}` with the input transition of the corner's reference ramp ({} {} 20 to 80%), against ngspice's nominal run of \
          the same chain with the same ramp and loads (`cumdelay chain`'s nominal deck). Times are in {}.\n",
-        [
-            (context.config_path != Path::new(crate::context::DEFAULT_CONFIG)).then(|| format!(" --config {}", context.config_path.display())),
-            (context.build != Path::new("build")).then(|| format!(" --build {}", context.build.display())),
-        ]
-        .into_iter()
-        .flatten()
-        .collect::<String>(),
-        if args.chains.is_empty() { String::new() } else { format!(" --chain {}", args.chains.join(" --chain ")) },
-        args.library.map(|l| format!(" --library {}", l.display())).unwrap_or_default(),
-        args.report.map(|r| format!(" --report {}", r.display())).unwrap_or_default(),
-        library.display(),
         t(context.setup.corner.reference_transition),
         unit.symbol,
         unit.name

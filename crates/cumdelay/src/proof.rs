@@ -276,13 +276,14 @@ fn corner_text(proof: &CornerProof) -> String {
 }
 
 pub fn run(config: &Path, build: &Path, corners: &[String], report: Option<&Path>) -> Result<(), String> {
+    let report_name = report.map(|path| crate::report::report_path(path, build)).transpose()?;
     let mut proofs = Vec::new();
     for corner in corners {
         let proof = prove(config, build, corner)?;
         print!("{}", corner_text(&proof));
         proofs.push(proof);
     }
-    if let Some(path) = report {
+    if let (Some(path), Some(name)) = (report, report_name) {
         let mut text = String::from("# Solver proof\n\n");
         let _ = writeln!(
             text,
@@ -291,7 +292,7 @@ pub fn run(config: &Path, build: &Path, corners: &[String], report: Option<&Path
              the same cell, sources and load, and both edges' delay and slew are compared. The histogram columns \
              count points by error as a share of the allowed difference, in the bins {} and above.\n",
             corners.iter().map(|c| format!("--corner {c}")).collect::<Vec<_>>().join(" "),
-            path.display(),
+            name,
             BINS.iter().map(|b| b.to_string()).collect::<Vec<_>>().join(", ")
         );
         for (k, proof) in proofs.iter().enumerate() {

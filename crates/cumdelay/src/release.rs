@@ -1303,11 +1303,9 @@ pub fn run(config: &Path, build: &Path, args: &ReleaseArgs) -> Result<(), String
     let context = context.only(&names)?;
     let all = Context::new(config, build, args.corner)?;
     let steps: Vec<Step> = if args.steps.is_empty() { STEPS.to_vec() } else { args.steps.to_vec() };
-    let config_text = if context.config_path == Path::new(crate::context::DEFAULT_CONFIG) {
-        String::new()
-    } else {
-        format!(" --config {}", context.config_path.display())
-    };
+    let config_text = config_words(&context)?;
+    // a report that would name a machine path fails before any step runs
+    report_command(&all, args)?;
 
     if args.repack {
         for path in repack(&folder.join(&corner))? {
@@ -1413,15 +1411,24 @@ pub fn run(config: &Path, build: &Path, args: &ReleaseArgs) -> Result<(), String
     write_report(&all, &folder, args)
 }
 
+/// The configuration as the steps' commands and the report name it: the default goes
+/// unnamed, and another is named from the project root.
+fn config_words(context: &Context) -> Result<String, String> {
+    let config = crate::report::report_path(&context.config_path, &context.build)?;
+    Ok(if config == crate::context::DEFAULT_CONFIG { String::new() } else { format!(" --config {config}") })
+}
+
+/// The command line that writes the report, with its paths named from the project root;
+/// none without a report.
+fn report_command(context: &Context, args: &ReleaseArgs) -> Result<Option<String>, String> {
+    let Some(path) = args.report else { return Ok(None) };
+    let name = |p: &Path| crate::report::report_path(p, &context.build);
+    let signoff = args.signoff.map(|p| name(p).map(|n| format!(" --signoff {n}"))).transpose()?.unwrap_or_default();
+    Ok(Some(format!("cumdelay{} release --corner {} --status --report {}{signoff}", config_words(context)?, context.corner_name(), name(path)?)))
+}
+
 fn write_report(context: &Context, folder: &Path, args: &ReleaseArgs) -> Result<(), String> {
-    let Some(path) = args.report else { return Ok(()) };
-    let config = if context.config_path == Path::new(crate::context::DEFAULT_CONFIG) {
-        String::new()
-    } else {
-        format!(" --config {}", context.config_path.display())
-    };
-    let signoff = args.signoff.map(|p| format!(" --signoff {}", p.display())).unwrap_or_default();
-    let command = format!("cumdelay{config} release --corner {} --status --report {}{signoff}", context.corner_name(), path.display());
+    let (Some(path), Some(command)) = (args.report, report_command(context, args)?) else { return Ok(()) };
     let mut text = report_text(context, folder, &command)?;
     if let Some(json) = args.signoff {
         text.push('\n');
@@ -1443,6 +1450,7 @@ pub fn report_text(context: &Context, folder: &Path, command: &str) -> Result<St
     let corner = context.corner_name();
     let sources = source_digests(Path::new("."))?;
     let bytes = corner_bytes(&folder.join(corner))?;
+    let steps = crate::report::report_path(&folder.join(corner), &context.build)?;
     let mut w = String::new();
     let _ = writeln!(w, "# Release run at {corner}\n");
     let _ = writeln!(
@@ -1451,7 +1459,7 @@ pub fn report_text(context: &Context, folder: &Path, command: &str) -> Result<St
          Each step ran the command its file names; its state compares the file's key with the one this build computes. \
          Times are wall seconds on the threads given, and core-hours are their product; a step whose decks the ngspice cache \
          of its build folder already held, from an earlier run there, shows its own wall time only.\n",
-        folder.join(corner).display()
+        steps
     );
 
     let _ = writeln!(w, "## 1. Steps\n");

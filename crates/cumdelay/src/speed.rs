@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 
 use crate::context::Context;
+use crate::report::report_path;
 use crate::tables::table_set;
 use charz::draws::record_draws;
 use charz::engine::{solve, solve_shifted};
@@ -168,6 +169,8 @@ pub fn run(config: &Path, build: &Path, plan: &SpeedPlan, out: &Path) -> Result<
             plan.repetitions, plan.batch
         ));
     }
+    // the report names both paths from the project root, and one outside it fails at once
+    let names = (report_path(config, build)?, report_path(out, build)?);
     let mut rows = Vec::new();
     for (corner, cell) in plan.cases {
         let context = Context::new(config, build, corner)?;
@@ -257,7 +260,7 @@ pub fn run(config: &Path, build: &Path, plan: &SpeedPlan, out: &Path) -> Result<
         );
         rows.push(row);
     }
-    let text = report(&rows, plan, config, out);
+    let text = report(&rows, plan, &names.0, &names.1);
     ngspice::cache::write_atomic(out, &text).map_err(|e| e.to_string())?;
     println!("speed: wrote {}", out.display());
     Ok(())
@@ -293,7 +296,7 @@ fn read_batch(
     Ok(first.expect("a batch holds a transient"))
 }
 
-fn report(rows: &[Row], plan: &SpeedPlan, config: &Path, out: &Path) -> String {
+fn report(rows: &[Row], plan: &SpeedPlan, config: &str, out: &str) -> String {
     let cores = std::thread::available_parallelism().map_or(0, |n| n.get());
     let mut text = String::from("# Solver speed\n\n");
     let _ = writeln!(
@@ -307,8 +310,8 @@ fn report(rows: &[Row], plan: &SpeedPlan, config: &Path, out: &Path) -> String {
          ran {} times, the two in turn, one process at a time; the time per transient is the \
          batch's wall time over its count, and the median and the least and greatest over the \
          repetitions are given.\n",
-        config.display(),
-        out.display(),
+        config,
+        out,
         plan.seed,
         plan.batch,
         plan.batch,

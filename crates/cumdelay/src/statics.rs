@@ -4,6 +4,7 @@
 
 use crate::context::{save, Context, DEFAULT_CONFIG};
 use crate::fit::Failures;
+use crate::report::report_path;
 use charz::config::Corner;
 use charz::logic::Expr;
 use charz::montecarlo::{check_delvto, delvto_vector, seed_list_text, Draws, Levels};
@@ -410,11 +411,14 @@ pub struct StaticTable {
     pub results: Vec<CellCorner>,
 }
 
-/// The command line as a report names it; the default configuration goes unnamed.
-fn command_text(config_path: &Path, args: &StaticArgs, threads: usize) -> String {
+/// The command line as a report names it; the default configuration goes unnamed, and with
+/// a report every path is named from the project root.
+fn command_text(config_path: &Path, build: &Path, args: &StaticArgs, threads: usize) -> Result<String, String> {
+    let name = |path: &Path| if args.report.is_some() { report_path(path, build) } else { Ok(path.display().to_string()) };
     let mut text = "cumdelay".to_string();
-    if config_path != Path::new(DEFAULT_CONFIG) {
-        let _ = write!(text, " --config {}", config_path.display());
+    let config = name(config_path)?;
+    if config != DEFAULT_CONFIG {
+        let _ = write!(text, " --config {config}");
     }
     let _ = write!(text, " --jobs {threads} static");
     for corner in args.corners {
@@ -425,9 +429,9 @@ fn command_text(config_path: &Path, args: &StaticArgs, threads: usize) -> String
     }
     let _ = write!(text, " --samples {}", args.samples);
     if let Some(path) = args.report {
-        let _ = write!(text, " --report {}", path.display());
+        let _ = write!(text, " --report {}", name(path)?);
     }
-    text
+    Ok(text)
 }
 
 struct Job {
@@ -443,6 +447,8 @@ pub fn run(config_path: &Path, build: &Path, args: &StaticArgs) -> Result<(), St
     }
     let context = Context::new(config_path, build, BASE_CORNER)?;
     let context = if args.cells.is_empty() { context } else { context.only(args.cells)? };
+    let threads = rayon::current_num_threads();
+    let command = command_text(config_path, build, args, threads)?;
     let corners = select(low_voltage_corners(&context.setup.corner), args.corners)?;
     let version = ngspice_version(&context.setup.runner.program)?;
     let base    = &context.setup.corner;
@@ -536,9 +542,8 @@ pub fn run(config_path: &Path, build: &Path, args: &StaticArgs) -> Result<(), St
 
     // JSON and report
     let (served, simulated) = context.setup.runner.counts();
-    let threads = rayon::current_num_threads();
     let run = RunInfo {
-        command: command_text(config_path, args, threads),
+        command,
         version,
         base: base.name.clone(),
         section: base.section.clone(),
