@@ -1011,6 +1011,38 @@ pub fn grid_misses(grid: &GridBody) -> Vec<String> {
     lines
 }
 
+/// Why a cell whose grid misses is left out of both libraries: each arc whose shifted IG
+/// misses 0.05 at a point, or has no figure there, with the count over both output edges
+/// and the edge, figure and point of its worst; none where every point passes.
+pub fn grid_miss_reason(grid: &GridBody) -> Option<String> {
+    let mut clauses = Vec::new();
+    for arc in &grid.arcs {
+        let mut figures = Vec::new();
+        for (i, row) in arc.points.iter().enumerate() {
+            for (j, GridPoint(_, rise, fall)) in row.iter().enumerate() {
+                for (edge, found) in [("rise", rise), ("fall", fall)] {
+                    figures.push((found.4.first().copied().unwrap_or(f64::NAN), edge, i, j));
+                }
+            }
+        }
+        let missed: Vec<&(f64, &str, usize, usize)> = figures.iter().filter(|f| !stats::average_passes(f.0)).collect();
+        let averages: Vec<f64> = missed.iter().map(|f| f.0).collect();
+        if let Some(k) = stats::worst_index(&averages) {
+            let (average, edge, i, j) = *missed[k];
+            let axis = |values: &[f64], k: usize| values.get(k).copied().unwrap_or(f64::NAN);
+            clauses.push(format!(
+                "at {} of {} points ({} {edge}, worst {average:.4} at {:.3e} s and {:.3e} F)",
+                missed.len(),
+                figures.len(),
+                arc.label,
+                axis(&arc.transitions, i),
+                axis(&arc.loads, j)
+            ));
+        }
+    }
+    (!clauses.is_empty()).then(|| format!("the shifted IG of its grid misses {} {}", stats::AVERAGE_DEVIATION_BOUND, clauses.join(" and ")))
+}
+
 /// Whether a cell's grid step can run: its reference step is committed and none of its
 /// samples failed; otherwise the reason.
 fn grid_ready(folder: &Path, corner: &str, cell: &str) -> Result<Result<(), String>, String> {
@@ -1655,11 +1687,22 @@ pub fn report_text(context: &Context, folder: &Path, command: &str) -> Result<St
 // Assembly
 // ---------------------------------------------------------------------------
 
+/// What the assembly found in the committed step files.
+pub struct Materialised {
+    /// Cells with a current nominal step, by name.
+    pub with_nominal: Vec<String>,
+    /// Keys of the stale steps.
+    pub stale:        Vec<String>,
+    /// Cells without a current nominal step, by full name, with the reason.
+    pub without:      Vec<(String, String)>,
+    /// Cells whose grid misses, by name, with the reason; both libraries leave them out.
+    pub grid_missed:  Vec<(String, String)>,
+}
+
 /// Writes the build folder's results of every cell from its committed step files, as the
 /// steps' own commands write them: a step whose file is missing or stale writes nothing, so
-/// the libraries leave its cell out. Returns the cells with a nominal step, the stale steps'
-/// keys and the cells without a nominal step, each with its reason.
-pub fn materialise(context: &Context) -> Result<(Vec<String>, Vec<String>, Vec<(String, String)>), String> {
+/// the libraries leave its cell out. A cell whose grid misses writes no statistics either.
+pub fn materialise(context: &Context) -> Result<Materialised, String> {
     let folder = steps_folder(context)?;
     let corner = context.corner_name();
     let bytes = corner_bytes(&folder.join(corner))?;
@@ -1675,6 +1718,7 @@ pub fn materialise(context: &Context) -> Result<(Vec<String>, Vec<String>, Vec<(
     let mut with_nominal = Vec::new();
     let mut stale = Vec::new();
     let mut without = Vec::new();
+    let mut grid_missed = Vec::new();
     let mut fits: Vec<EdgeFit> = Vec::new();
     for cell in &context.cells {
         let read_current = |step: Step, seeds: &[u64], stale: &mut Vec<String>| -> Result<Option<serde_json::Value>, String> {
@@ -1708,15 +1752,10 @@ pub fn materialise(context: &Context) -> Result<(Vec<String>, Vec<String>, Vec<(
 
         let Some(grid) = read_current(Step::Grid, &seeds, &mut stale)? else { continue };
         let grid: GridBody = serde_json::from_value(grid).map_err(|e| format!("{} grid: {e}", cell.name))?;
-        let misses = grid_misses(&grid);
-        if !misses.is_empty() {
+        if let Some(reason) = grid_miss_reason(&grid) {
             // a model that misses its gate is left out of both libraries, so no statistics
-            println!(
-                "lib {corner}: {} left out ({}): its shifted IG misses 0.05 at grid points, {}",
-                cell.full,
-                crate::pending::present_key("NAME", &cell.full, corner),
-                misses.join("; ")
-            );
+            println!("lib {corner}: {}'s shifted IG misses 0.05 at grid points, {}", cell.full, grid_misses(&grid).join("; "));
+            grid_missed.push((cell.name.clone(), reason));
             continue;
         }
         let arcs = grid
@@ -1742,7 +1781,7 @@ pub fn materialise(context: &Context) -> Result<(Vec<String>, Vec<String>, Vec<(
         save(&context.file("stats", &cell.name), &stats)?;
     }
     save(&context.file("fit", "fits"), &fits)?;
-    Ok((with_nominal, stale, without))
+    Ok(Materialised { with_nominal, stale, without, grid_missed })
 }
 
 /// The release libraries of a corner from the committed step files alone: the nominal
@@ -1752,7 +1791,7 @@ pub fn materialise(context: &Context) -> Result<(Vec<String>, Vec<String>, Vec<(
 pub fn assemble_libraries(context: Context) -> Result<(), String> {
     let corner = context.corner_name().to_string();
     let pending = crate::pending::read_keys(Path::new("signoff/pending"))?;
-    let (with_nominal, stale, without) = materialise(&context)?;
+    let Materialised { with_nominal, stale, without, grid_missed } = materialise(&context)?;
     let mut unlisted: Vec<String> = stale.iter().filter(|k| !pending.contains(k)).cloned().collect();
     for (full, reason) in &without {
         let key = crate::pending::present_key("NAME", full, &corner);
@@ -1765,12 +1804,13 @@ pub fn assemble_libraries(context: Context) -> Result<(), String> {
         return Err(format!("lib {corner}: no cell has a current nominal step, so there is no library to write"));
     }
     let context = context.only(&with_nominal)?;
-    let written = crate::write::run_in(&context);
+    let no_lvf: Vec<(String, String)> = grid_missed.iter().map(|(cell, why)| (cell.clone(), format!("{why}, so no LVF"))).collect();
+    let written = crate::write::run_leaving(&context, &no_lvf);
     let folder = steps_folder(&context)?;
 
     // the mean library, and its gate against the committed ngspice means; a library written
     // with cells left out that are not pending is still checked, and fails at the end
-    let first_mean = crate::write::write_mean(&context, &[]);
+    let first_mean = crate::write::write_mean_leaving(&context, &grid_missed, &[]);
     let mean_path = context.build.join("lib").join(format!("{}.lib", crate::write::mean_library_name(&context)));
     let library = crate::meancheck::read_mean_library(&mean_path)?;
     let in_mean: Vec<String> =
@@ -1821,7 +1861,7 @@ pub fn assemble_libraries(context: Context) -> Result<(), String> {
         }
     }
     let missed = checks.iter().filter(|c| !c.passed).count();
-    let mean_written = if left_out.is_empty() { Ok(mean_path.clone()) } else { crate::write::write_mean(&context, &left_out) };
+    let mean_written = if left_out.is_empty() { Ok(mean_path.clone()) } else { crate::write::write_mean_leaving(&context, &grid_missed, &left_out) };
 
     // both libraries as OpenSTA and Yosys read them
     let nominal_path = context.build.join("lib").join(format!("{}.lib", context.library_name()));
@@ -2260,6 +2300,29 @@ mod tests {
             two.arcs[0].points[1][1].1 .4[0] = second;
             assert_eq!(grid_misses(&two), vec!["A rise at 2 of 4 points, worst 0.0720".to_string()]);
         }
+    }
+
+    #[test]
+    fn a_grid_just_past_0_05_gives_its_count_worst_figure_and_point_as_the_reason() {
+        let body = |rise: f64| {
+            let mut arc = grid_arc("A", 1.0);
+            arc.points[1][0].1 .4[0] = rise;
+            GridBody { seeds: (1..=200).collect(), transients: 8, arcs: vec![arc] }
+        };
+        assert_eq!(grid_miss_reason(&body(0.05)), None);
+        assert_eq!(grid_miss_reason(&body(0.0499)), None);
+        let past = "at 1 of 8 points (A rise, worst 0.0501 at 1.000e-5 s and 1.000e-15 F)";
+        assert_eq!(grid_miss_reason(&body(0.0501)).unwrap(), format!("the shifted IG of its grid misses 0.05 {past}"));
+
+        // a point without its figure misses, and each arc names its own worst
+        let mut two = body(0.0501);
+        let mut other = grid_arc("B", 1.0);
+        other.points[0][1].2 .4.clear();
+        two.arcs.push(other);
+        assert_eq!(
+            grid_miss_reason(&two).unwrap(),
+            format!("the shifted IG of its grid misses 0.05 {past} and at 1 of 8 points (B fall, worst NaN at 5.000e-6 s and 2.000e-15 F)")
+        );
     }
 
     #[test]

@@ -463,8 +463,13 @@ pub fn run(config: &Path, build: &Path, corner: &str) -> Result<(), String> {
 
 /// As `run`, from the build folder's results of the context's cells.
 pub fn run_in(context: &Context) -> Result<(), String> {
+    run_leaving(context, &[])
+}
+
+/// As `run_in`, without the cells of `leave` (cell, reason).
+pub fn run_leaving(context: &Context, leave: &[(String, String)]) -> Result<(), String> {
     let corner = context.corner_name();
-    let (path, mut unlisted) = write_nominal(context, &[])?;
+    let (path, mut unlisted) = write_nominal(context, leave)?;
     if context.setup.corner.monte_carlo {
         let check = crate::lvfcheck::check_library(context, &path, Path::new(crate::lvfcheck::SCRIPT))?;
         crate::context::save(&context.file("lvf", "check"), &check)?;
@@ -479,7 +484,7 @@ pub fn run_in(context: &Context) -> Result<(), String> {
             }
         }
         if !missed.is_empty() {
-            unlisted = write_nominal(context, &missed)?.1;
+            unlisted = write_nominal(context, &[leave, &missed].concat())?.1;
         }
     }
     if !unlisted.is_empty() {
@@ -666,6 +671,11 @@ pub fn mean_library_name(context: &Context) -> String {
 /// when its mean grid misses the midpoint rule, or when it is named in `left_out` with the
 /// reason given there; every arc left out must be pending.
 pub fn write_mean(context: &Context, left_out: &[(String, String, String)]) -> Result<std::path::PathBuf, String> {
+    write_mean_leaving(context, &[], left_out)
+}
+
+/// As `write_mean`, without the cells of `leave` (cell, reason) either.
+pub fn write_mean_leaving(context: &Context, leave: &[(String, String)], left_out: &[(String, String, String)]) -> Result<std::path::PathBuf, String> {
     let setup    = &context.setup;
     let corner   = context.corner_name().to_string();
     let name     = mean_library_name(context);
@@ -683,11 +693,8 @@ pub fn write_mean(context: &Context, left_out: &[(String, String, String)]) -> R
         // is left out, and stands pending under signoff's key for a missing cell
         let stats: Option<CellStats> = if stats_path.exists() { Some(load(&stats_path, "stats")?) } else { None };
         let failed = cell_failures(&fits, stats.as_ref(), &spec.name);
-        let reason = match &stats {
-            _ if !failed.is_empty() => Some(format!("failed samples on {} edges", failed.len())),
-            None => Some("no grid statistics".to_string()),
-            Some(_) => None,
-        };
+        let named = leave.iter().find(|(cell, _)| *cell == spec.name).map(|(_, why)| why.as_str());
+        let reason = mean_cell_reason(failed.len(), stats.is_some(), named);
         if let Some(reason) = reason {
             let key = present_key("NAME", &char.full, &corner);
             println!("mean {corner}: {} left out ({key}): {reason}", spec.name);
@@ -764,6 +771,17 @@ pub fn write_mean(context: &Context, left_out: &[(String, String, String)]) -> R
         return Err(format!("left out but not on signoff/pending: {}", unlisted.join(", ")));
     }
     Ok(path)
+}
+
+/// Why a cell is left out of the mean library, from its count of edges with a failed sample,
+/// whether it has grid statistics and the reason it was named with; none where it is kept.
+pub fn mean_cell_reason(failed: usize, has_statistics: bool, named: Option<&str>) -> Option<String> {
+    match (failed, named) {
+        (1.., _) => Some(format!("failed samples on {failed} edges")),
+        (0, Some(why)) => Some(why.to_string()),
+        (0, None) if !has_statistics => Some("no grid statistics".to_string()),
+        (0, None) => None,
+    }
 }
 
 /// The mean library of a corner, from the solver's grid statistics.
@@ -1170,6 +1188,15 @@ pub(crate) mod placement_tests {
             panic!("a cell with a failed grid sample was written");
         };
         assert!(reason.contains("A fall: solver grid"), "{reason}");
+    }
+
+    #[test]
+    fn the_mean_library_gives_a_cell_left_out_the_reason_it_was_named_with() {
+        let why = "the shifted IG of its grid misses 0.05 at 1 of 8 points (A rise, worst 0.0501 at 1.000e-5 s and 1.000e-15 F)";
+        assert_eq!(mean_cell_reason(0, false, Some(why)).as_deref(), Some(why));
+        assert_eq!(mean_cell_reason(0, false, None).as_deref(), Some("no grid statistics"));
+        assert_eq!(mean_cell_reason(2, false, Some(why)).as_deref(), Some("failed samples on 2 edges"));
+        assert_eq!(mean_cell_reason(0, true, None), None);
     }
 
     #[test]
