@@ -9,7 +9,7 @@ use crate::mc::{pair_histogram_of, PairHistogram};
 use crate::pending::{chain_key, read_rows};
 use crate::plot::{cdf_plot, Curve};
 use crate::release::{chain_stale_key, source_digests, State, DEFAULT_STEPS};
-use crate::report::TimeUnit;
+use crate::report::{report_path, TimeUnit};
 use charz::chain::Chain;
 use charz::montecarlo::{EdgeSample, Sample};
 use charz::replay::shares_within;
@@ -137,6 +137,9 @@ pub fn run(config: &Path, build: &Path, args: &ChainArgs) -> Result<(), String> 
     let committed: Vec<Chain> =
         if args.committed { chains(&context, &[])?.into_iter().filter(|c| !fresh_names.contains(&c.name)).collect() } else { Vec::new() };
 
+    // a report that would name a machine path fails before any chain runs
+    let names = report_names(&context, args)?;
+
     let mut studies = Vec::new();
     if !fresh.is_empty() {
         // the tables of the devices that the chains' circuits hold
@@ -166,7 +169,7 @@ pub fn run(config: &Path, build: &Path, args: &ChainArgs) -> Result<(), String> 
         for study in &studies {
             for found in study.verdicts.iter().flatten() {
                 let name = plot_name(&study.chain.name, found.input_rises);
-                let svg = edge_plot(study, found, &format!("cumdelay chain, from the run that {} names", path.display()), TimeUnit::of_vdd(setup.corner.vdd))?;
+                let svg = edge_plot(study, found, &format!("cumdelay chain, from the run that {} names", names.report), TimeUnit::of_vdd(setup.corner.vdd))?;
                 ngspice::cache::write_atomic(&plots.join(&name), &svg).map_err(|e| e.to_string())?;
             }
         }
@@ -355,22 +358,34 @@ fn solver_source(study: &ChainStudy) -> String {
     }
 }
 
+/// The configuration and report as the report names them, from the project root; the
+/// default configuration goes unnamed.
+struct ReportNames {
+    config: String,
+    report: String,
+}
+
+fn report_names(context: &Context, args: &ChainArgs) -> Result<ReportNames, String> {
+    let Some(path) = args.report else { return Ok(ReportNames { config: String::new(), report: String::new() }) };
+    let config = report_path(&context.config_path, &context.build)?;
+    Ok(ReportNames {
+        config: if config == crate::context::DEFAULT_CONFIG { String::new() } else { format!(" --config {config}") },
+        report: report_path(path, &context.build)?,
+    })
+}
+
 fn report_text(context: &Context, args: &ChainArgs, folder: &Path, studies: &[ChainStudy], plots: &Path) -> Result<String, String> {
     let setup = &context.setup;
     let corner = args.corner;
     let mut w = String::new();
-    let config = if context.config_path == Path::new(crate::context::DEFAULT_CONFIG) {
-        String::new()
-    } else {
-        format!(" --config {}", context.config_path.display())
-    };
-    let path = args.report.map(|p| p.display().to_string()).unwrap_or_default();
+    let names = report_names(context, args)?;
+    let (config, path) = (&names.config, &names.report);
     let fresh: Vec<&ChainStudy> = studies.iter().filter(|s| s.fresh.is_some()).collect();
     let threads = rayon::current_num_threads();
     let unit = TimeUnit::of_vdd(setup.corner.vdd);
     let us = |seconds: f64| unit.text(seconds);
     let named: String = fresh.iter().map(|s| format!(" --chain {}", s.chain.name)).collect();
-    let steps = args.steps.map(|p| format!(" --steps {}", p.display())).unwrap_or_default();
+    let steps = args.steps.map(|p| report_path(p, &context.build).map(|p| format!(" --steps {p}"))).transpose()?.unwrap_or_default();
     let _ = writeln!(w, "# Chains at {corner}\n");
     let _ = writeln!(
         w,
@@ -382,7 +397,7 @@ fn report_text(context: &Context, args: &ChainArgs, folder: &Path, studies: &[Ch
         args.samples,
         args.solver_samples,
         setup.corner.mismatch,
-        folder.join(corner).display(),
+        report_path(&folder.join(corner), &context.build)?,
         if fresh.is_empty() {
             "No chain ran here, so every solver figure is the committed solver part of the chain step, 1,000 samples from the kit's own draws.".to_string()
         } else {
@@ -653,12 +668,12 @@ fn report_text(context: &Context, args: &ChainArgs, folder: &Path, studies: &[Ch
     let _ = writeln!(w, "|---|---|---|---|---|---|");
     for study in studies {
         for (file_path, file, state) in &study.files.blocks {
-            let _ = writeln!(w, "| {} | `{}` | {state:?} | `{}` | {:.0} | {} |", study.chain.name, file_path.display(), file.command, file.wall_seconds, file.threads);
+            let _ = writeln!(w, "| {} | `{}` | {state:?} | `{}` | {:.0} | {} |", study.chain.name, report_path(file_path, &context.build)?, file.command, file.wall_seconds, file.threads);
         }
         match &study.files.solver {
             Some((file, state)) => {
                 let name = crate::release::chain_solver_path(folder, corner, &study.chain.name);
-                let _ = writeln!(w, "| {} | `{}` | {state:?} | `{}` | {:.0} | {} |", study.chain.name, name.display(), file.command, file.wall_seconds, file.threads);
+                let _ = writeln!(w, "| {} | `{}` | {state:?} | `{}` | {:.0} | {} |", study.chain.name, report_path(&name, &context.build)?, file.command, file.wall_seconds, file.threads);
             }
             None => {
                 let _ = writeln!(w, "| {} | no solver part | Missing | | | |", study.chain.name);
