@@ -11,8 +11,8 @@ cases met while building the libraries, the device tables, the solver, the distr
 and the chains (D1 to D22). For each it gives the failing case in brief, its severity, the
 fix or the reason for none, and the test or run that covers it, or the part of the work
 that will. Section 3 carries the findings of the review of the turn-2 changes (T1 to T6),
-section 7 those of the third review (V0a, V0b and V1 to V5), and section 8 those of the
-fourth review (W0a, W0b and W1 to W5).
+section 7 those of the third review (V0a, V0b and V1 to V5), section 8 those of the
+fourth review (W0a, W0b and W1 to W5), and section 9 those of the fifth review (X1 to X8).
 
 2. Findings
 ===========
@@ -772,3 +772,100 @@ are listed below with the parts of the release run in committed steps that answe
        ``the_committed_step_files_of_every_corner_fit_their_limit`` and
        ``a_plain_step_file_is_refused_until_repacked_with_its_values_and_key``
        (``release.rs``).
+
+9. Findings of the fifth review
+===============================
+
+The findings of the fifth review, and the review measurement before it (X1), are listed
+below with the chain step of the release run that answers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - X1
+     - The solver's chain samples hid a composition miss: on the 7 inv_2 chain with a
+       rising input at 0.3 V the linear rule from the solver's short chain scored 0.041
+       against the solver's 1,000 samples and 0.062 and 0.063 against two sets of 200
+       ngspice samples.
+     - high
+     - The chain step commits 200 ngspice samples of every chain (seeds 1 to 200), and the
+       deciding prediction and the solver's plain IG at the last output are gated against
+       them; the solver's own samples give comparisons only.
+     - ``a_prediction_fitted_to_solver_samples_ten_percent_wider_passes_them_and_fails_ngspice``
+       (``crates/cumdelay/src/composition.rs``); CI's ``chain_0v30`` and ``chain_1v80``
+       steps. Measured in ``reports/chains_0v30.md``: the linear rule on inv_2x7's rising
+       input scored 0.0408 against the solver's samples and 0.0621 against the
+       200 ngspice samples, and stands pending as
+       ``cumdelay:chains:inv_2x7/tt_025C_0v30/rise``.
+   * - X2
+     - A committed verdict goes stale when the code it judges changes, and CI then passes.
+     - high
+     - The ngspice blocks are keyed by what ngspice read alone, so a change to the fits or
+       the composition leaves them current, and every fit, prediction and figure is
+       recomputed from them on every run of ``cumdelay chain``. The 7 inv_2 chain at both
+       supplies runs with 1,000 fresh solver samples, and its regression check (the
+       solver's prediction against those samples) is gated at 0.05.
+     - The fault ``tests/faults/increments_exchanged.patch`` (``signoff/cumdelay_0v30.toml``),
+       which exchanges the increments in the composition code with every committed file
+       untouched. In a copy on 2 cores its command (the inverter chain's fresh solver samples and
+       the other chains from their committed steps, 37 s) missed on both inverter edges (0.0746
+       and 0.1109 against 0.0621 and 0.0347) and in the regression check (0.0935 and 0.1263), and
+       the committed steps stayed current; ``exchanged_increments_fail_an_inverter_chain_that_the_linear_rule_passes``
+       (``composition.rs``).
+   * - X3
+     - The ngspice-increment prediction is judged on the samples it was fitted to.
+     - high
+     - It is printed as the deliverable's form, marked in sample, with no floor, and gates
+       nothing; the solver-increment prediction decides.
+     - ``exchanged_increments_fail_an_inverter_chain_that_the_linear_rule_passes``
+       (its figure has no floor); section 3 of ``reports/chains_0v30.md``.
+   * - X4
+     - Seed blocks could not be merged from fitted parameters.
+     - high
+     - Each block commits its crossing times and outcomes; the blocks are merged into seeds 1
+       to 200 before any fit, and a missing, stale or overlapping block leaves the step
+       incomplete, which must stand on ``signoff/pending`` as
+       ``cumdelay:release_steps:CORNER/chain_NAME``.
+     - ``two_blocks_merged_give_the_figures_of_one_unsplit_step``,
+       ``blocks_merge_in_seed_order_and_a_missing_one_leaves_the_reference_incomplete`` and
+       ``a_stale_or_missing_block_leaves_no_reference_and_a_garbled_file_fails``
+       (``crates/cumdelay/src/chainstep.rs``), and
+       ``an_incomplete_or_stale_step_must_stand_pending_and_a_current_one_may_not``
+       (``chain.rs``); the 4-bit adder's reference at 0.3 V committed in two blocks.
+   * - X5
+     - The doubled-nfet fault would no longer reach the composition.
+     - high
+     - The fault's entry names the regression check, which the copy computes afresh from its
+       own solver samples; the copy's stale ngspice reference prints its own message, which
+       no entry accepts.
+     - ``a_stale_chain_step_prints_its_own_message_which_no_fault_entry_accepts``
+       (``chain.rs``); the entry of ``signoff/cumdelay_1v80.toml``. In a copy on 2 cores its command took 174 s
+       and the regression check missed at 0.4731 and 0.5000 (0.0323 and 0.0407 clean), beside
+       the stale reference's own message. It does not fit CI's signoff line, so it keeps
+       ``release = true`` and stands pending as ``cumdelay:faults:nfet_length_doubled``.
+   * - X6
+     - The CI budget added up to 60.5 minutes.
+     - low
+     - CI runs the 7 inv_2 chain at both supplies and judges the other chains from their
+       committed steps, simulating nothing for them.
+     - CI_FIGURES
+   * - X7
+     - Section 12 of the architecture still judged composition against 2,000 solver samples.
+     - low
+     - The composition check is the solver-increment prediction against 200 ngspice samples
+       of the chain step.
+     - ``gate_messages`` (``chain.rs``), which every ``cumdelay chain`` run applies.
+   * - X8
+     - The chain steps' costs left out the solver and the 16-bit transient length.
+     - low
+     - Each chain step records its wall time and threads per file, and the chain reports
+       print them with the ngspice and solver core-seconds.
+     - Section 6 of ``reports/chains_0v30.md``. On 8 threads the 4-bit adder's two blocks of
+       ngspice samples took 543 and 404 s, most of it in the slow samples' reruns, which run in
+       one deck per window; the solver part took 67 s with its draw record from the cache.

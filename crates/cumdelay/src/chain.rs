@@ -133,7 +133,7 @@ pub fn run(config: &Path, build: &Path, args: &ChainArgs) -> Result<(), String> 
     } else {
         args.chains.to_vec()
     };
-    let fresh = chains(&context, &fresh_names)?;
+    let fresh = if fresh_names.is_empty() { Vec::new() } else { chains(&context, &fresh_names)? };
     let committed: Vec<Chain> =
         if args.committed { chains(&context, &[])?.into_iter().filter(|c| !fresh_names.contains(&c.name)).collect() } else { Vec::new() };
 
@@ -217,12 +217,7 @@ pub fn gate_messages(corner: &str, studies: &[ChainStudy], rows: &[(String, Stri
                 }
             }
         }
-        let stale = chain_stale_key(corner, name);
-        match (study.step_problem(), reason(&stale)) {
-            (Some(why), None) => wrong.push(format!("{stale}: {why}, and it is not on signoff/pending")),
-            (None, Some(_)) => wrong.push(format!("{stale} is complete and current but stands on signoff/pending")),
-            _ => {}
-        }
+        wrong.extend(step_gate(corner, name, study.step_problem(), rows));
         for found in study.verdicts.iter().flatten() {
             let key = chain_key(name, corner, edge_word(found.input_rises));
             let missed: Vec<String> = found.gated().filter(|j| !j.passed()).map(|j| format!("{:.4}", j.average())).collect();
@@ -247,6 +242,18 @@ pub fn gate_messages(corner: &str, studies: &[ChainStudy], rows: &[(String, Stri
         }
     }
     wrong
+}
+
+/// The gate on a chain step's state: a stale or incomplete step must stand on the pending
+/// list under its key, and a complete, current one may not.
+pub fn step_gate(corner: &str, chain: &str, problem: Option<String>, rows: &[(String, String)]) -> Option<String> {
+    let key = chain_stale_key(corner, chain);
+    let listed = rows.iter().any(|(k, _)| *k == key);
+    match (problem, listed) {
+        (Some(why), false) => Some(format!("{key}: {why}, and it is not on signoff/pending")),
+        (None, true) => Some(format!("{key} is complete and current but stands on signoff/pending")),
+        _ => None,
+    }
 }
 
 // ---------------------------------------------------------------------------
@@ -788,6 +795,44 @@ mod tests {
         let (past, ngspice) = ([past[1].clone(), past[0].clone()], [ngspice[1].clone(), ngspice[0].clone()]);
         let found = chain_pairs(&past, &ngspice, 2);
         assert_eq!((found.misses, found.worst_seed), (2, 2));
+    }
+
+    #[test]
+    fn an_incomplete_or_stale_step_must_stand_pending_and_a_current_one_may_not() {
+        let key = "cumdelay:release_steps:tt_025C_0v30/chain_fa_2x16";
+        let listed = vec![(key.to_string(), "not built yet".to_string())];
+        let incomplete = Some("no block holds seeds 51 to 200".to_string());
+        let found = step_gate("tt_025C_0v30", "fa_2x16", incomplete.clone(), &[]).unwrap();
+        assert!(found.contains(key) && found.contains("51 to 200") && found.contains("not on signoff/pending"), "{found}");
+        assert!(step_gate("tt_025C_0v30", "fa_2x16", incomplete, &listed).is_none());
+        assert!(step_gate("tt_025C_0v30", "fa_2x16", None, &listed).unwrap().contains("stands on signoff/pending"));
+        assert!(step_gate("tt_025C_0v30", "fa_2x16", None, &[]).is_none());
+    }
+
+    /// Every `says` of a [[fault]] entry in the signoff configurations.
+    fn fault_messages() -> Vec<String> {
+        let mut says = Vec::new();
+        for entry in std::fs::read_dir("../../signoff").expect("the signoff folder") {
+            let path = entry.unwrap().path();
+            if path.extension().is_some_and(|x| x == "toml") {
+                let value: toml::Value = toml::from_str(&std::fs::read_to_string(&path).unwrap()).unwrap();
+                for fault in value.get("fault").and_then(|f| f.as_array()).into_iter().flatten() {
+                    says.extend(fault.get("says").and_then(|s| s.as_str()).map(str::to_string));
+                }
+            }
+        }
+        says
+    }
+
+    #[test]
+    fn a_stale_chain_step_prints_its_own_message_which_no_fault_entry_accepts() {
+        let says = fault_messages();
+        assert!(says.iter().any(|s| s.contains("misses its own")), "the doubled-nfet entry names the regression check: {says:?}");
+        let why = "stale chain step: the blocks lib/release/tt_025C_1v80/chain_inv_2x7.seeds_1-200.json.gz carry keys other than those this build computes";
+        let message = step_gate("tt_025C_1v80", "inv_2x7", Some(why.to_string()), &[]).unwrap();
+        for entry in &says {
+            assert!(!message.contains(entry.as_str()), "the stale message holds the fault message '{entry}': {message}");
+        }
     }
 
     #[test]

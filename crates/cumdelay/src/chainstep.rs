@@ -435,12 +435,7 @@ pub fn parse_block(text: &str) -> Result<(u64, u64), String> {
 
 /// The version line of the ngspice on PATH.
 pub fn ngspice_version() -> Result<String, String> {
-    let out = std::process::Command::new("ngspice").arg("--version").output().map_err(|e| format!("ngspice --version: {e}"))?;
-    let text = String::from_utf8_lossy(&out.stdout).to_string();
-    text.lines()
-        .find(|l| l.contains("ngspice-"))
-        .map(|l| l.trim_matches(|c: char| c == '*' || c.is_whitespace()).to_string())
-        .ok_or(format!("ngspice --version printed no version: {text}"))
+    crate::statics::ngspice_version("ngspice")
 }
 
 /// Every kit file that a section of the model library reads, by path and digest: the library
@@ -775,7 +770,7 @@ mod tests {
             outputs:         vec!["n1".into(), "n2".into()],
             first_rises:     vec![false, true],
             typical:         Vec::new(),
-            samples:         (first..=last).map(|s| BlockSample(s, sample(s, switched(10e-6 + s as f64 * 1e-7), switched(30e-6)).arcs)).collect(),
+            samples:         (first..=last).map(|s| BlockSample(s, sample(s, switched(10e-6 + (s % 17) as f64 * 1e-7), switched(30e-6 + (s % 13) as f64 * 3e-7)).arcs)).collect(),
             ngspice:         "ngspice-45".into(),
             ngspice_seconds: 1.0,
             decks_simulated: 1,
@@ -798,6 +793,66 @@ mod tests {
         let mut holed = block(1, 3);
         holed.samples.remove(1);
         assert!(merge_blocks(&[&holed, &two], 6).is_err(), "a block without one of its seeds");
+    }
+
+    fn block_file(body: BlockBody) -> StepFile<BlockBody> {
+        StepFile {
+            format:       FORMAT,
+            step:         "chain".into(),
+            cell:         "inv_2x2".into(),
+            corner:       "tt_025C_0v30".into(),
+            seeds:        format!("{}-{}", body.first, body.last),
+            key:          "0".repeat(64),
+            command:      "cumdelay release".into(),
+            wall_seconds: 1.0,
+            threads:      1,
+            body,
+        }
+    }
+
+    #[test]
+    fn a_stale_or_missing_block_leaves_no_reference_and_a_garbled_file_fails() {
+        let current = |first, last, state| (PathBuf::from(format!("b{first}")), block_file(block(first, last)), state);
+        let whole = ChainFiles { blocks: vec![current(1, 100, State::Current), current(101, 200, State::Current)], solver: None };
+        let (samples, first) = whole.reference().unwrap().unwrap();
+        assert_eq!((samples.len(), first.first), (200, 1));
+        assert!(whole.solver_body().unwrap_err().contains("no solver part"));
+
+        let stale = ChainFiles { blocks: vec![current(1, 100, State::Current), current(101, 200, State::Stale)], solver: None };
+        let why = stale.reference().unwrap().unwrap_err();
+        assert!(why.starts_with("stale chain step") && why.contains("b101"), "{why}");
+        let short = ChainFiles { blocks: vec![current(1, 100, State::Current)], solver: None };
+        assert!(short.reference().unwrap().unwrap_err().contains("101 to 200"));
+        let none = ChainFiles { blocks: Vec::new(), solver: None };
+        assert!(none.reference().unwrap().unwrap_err().contains("no block"));
+
+        let dir = std::env::temp_dir().join(format!("cumdelay-chainstep-{}", std::process::id()));
+        let path = crate::release::chain_block_path(&dir, "tt_025C_0v30", "inv_2x2", 1, 3);
+        std::fs::create_dir_all(path.parent().unwrap()).unwrap();
+        std::fs::write(&path, b"not gzip").unwrap();
+        let error = read_step::<BlockBody>(&path, Step::Chain, "inv_2x2", "tt_025C_0v30").unwrap_err();
+        assert!(error.contains("garbled"), "{error}");
+        write_step(&path, &block_file(block(1, 3))).unwrap();
+        let back: StepFile<BlockBody> = read_step(&path, Step::Chain, "inv_2x2", "tt_025C_0v30").unwrap().unwrap();
+        assert_eq!(back.body.samples.len(), 3);
+        assert!(read_step::<BlockBody>(&path, Step::Chain, "inv_2x7", "tt_025C_0v30").is_err(), "another chain's file");
+        assert!(read_step::<SolverBody>(&path, Step::Chain, "inv_2x2", "tt_025C_0v30").is_err(), "a block read as a solver part");
+    }
+
+    #[test]
+    fn two_blocks_merged_give_the_figures_of_one_unsplit_step() {
+        let first_rises = vec![false, true];
+        let solver: Vec<Sample> = block(1, 300).samples();
+        let edge = SolverEdge::of(&solver, &first_rises, true, 0.0, 0.0).unwrap();
+        let split = merge_blocks(&[&block(101, 200), &block(1, 100)], 200).unwrap().unwrap();
+        let whole = merge_blocks(&[&block(1, 200)], 200).unwrap().unwrap();
+        let judged = |samples: &[Sample]| {
+            let found = crate::composition::verdict(&edge, samples, None, &first_rises, 0.0, 0.0).unwrap();
+            found.judgements.iter().map(|j| format!("{} {:?}", j.rule, j.reference.as_ref().map(|r| r.figures.average))).collect::<Vec<String>>()
+        };
+        let figures = judged(&whole);
+        assert!(figures.iter().filter(|f| f.contains("Ok(")).count() >= 2, "{figures:?}");
+        assert_eq!(judged(&split), figures);
     }
 
     #[test]

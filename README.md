@@ -96,24 +96,49 @@ The table-driven solver has its own subcommands, given in the table below.
 | `cumdelay speed` | `build/char/`, device tables | one transient per engine on the same stimulus and draw, ngspice batched 20 to a deck, with the solver's time by part, in `reports/solver_speed.md` |
 | `cumdelay delvto` | kit models | mismatch `delvto` statistics per device size |
 | `cumdelay table-4-4` | `build/char/` (inv_2's pin capacitance) | Monte Carlo and fits of the reference deliverable's Table 4-4 transitions of xor3_1 and maj3_1 |
-| `cumdelay chain` | kit models and netlists, device tables | chain Monte Carlo on ngspice and the solver, the paired replay, the plain IG at every stage output and the composed predictions, in `build/chain/CORNER/`; with `--report`, a markdown report and an SVG plot per chain and input edge in the folder of the same name |
-| `cumdelay release` | kit models and netlists, device tables, the committed step files | the release run's step files in `lib/release/CORNER/`, each step run only where its file is missing or stale |
+| `cumdelay chain` | kit models and netlists, device tables, the committed chain steps | chain Monte Carlo on ngspice and the solver, the paired replay and the solver's fits, in `build/chain/CORNER/`, and each chain's verdict against its committed ngspice reference; with `--report`, a markdown report and an SVG plot per chain and input edge in the folder of the same name |
+| `cumdelay release` | kit models and netlists, device tables, the committed step files | the release run's step files in `lib/release/CORNER/`, each step run only where its file is missing or stale, the chain steps (`--step chain`) among them |
 | `cumdelay paths` | the corner's library (or `--library`), kit models and netlists, `build/chain/` where the library has LVF | each chain's Verilog netlist timed in OpenSTA (`sta/chain_path.tcl`) against ngspice's nominal chain, and OpenSTA's POCV arrivals beside the chain Monte Carlo's and the composed IG's quantiles, in `build/paths/CORNER/` |
 | `cumdelay static` | kit models and netlists | the DC output of every input vector at the nine low-voltage corners, nominal and at seeds 1 to 200, in `build/static/static_failures.json`; with `--report`, the static failure table |
 
 The chains of the composition study are listed as `[[chain]]` entries of the configuration:
 7 inv_2, 5 and2_4 driven through A with B held high, and a 4-bit fa_2 ripple adder driven
 through its carry with A = 1 and B = 0 at every bit and each SUM loaded by one inv_2. Each
-stage is loaded by the next and the last by one more stage of the same cell. `cumdelay chain`
-runs each at the corner's reference transition: 50 batched ngspice samples with their
-outcomes, a draw record of every instance, the solver's replay of the ngspice samples (each
-stage output's crossing time within 10% of ngspice's, an accuracy gate), 1,000 solver samples
-from the recorded draws, and the deliverable's linear rule extrapolating the plain IG of the
-short chain (ceil(n/2) and at least 3 outputs) to the whole chain, gated at an average CDF
-deviation of 0.05 against the solver's samples. CI runs the 7 inv_2 chain at 0.3 V and at
-1.8 V. All three chains at 0.3 V are run by
+stage is loaded by the next and the last by one more stage of the same cell.
 
-    cargo run --release -p cumdelay -- chain --report reports/chains_0v30.md
+Each chain's verdict is judged against 200 ngspice samples of the whole chain, which the
+release run's chain step commits for each chain and corner:
+
+    cargo run --release -p cumdelay -- --config config/release.toml release --corner tt_025C_0v30 --step chain --chain inv_2x7 --samples 200
+
+The step commits, under `lib/release/CORNER/`, the crossing time of every stage output on both
+input edges with each sample's outcome at seeds 1 to 200 (`chain_NAME.seeds_FIRST-LAST.json.gz`,
+keyed by what ngspice read: the decks, the netlists, the kit's files, the ngspice version and
+the seeds), and the plain IG at every output of 1,000 solver samples from the kit's recorded
+draws (`chain_NAME.json.gz`, keyed as the other steps). A long chain runs its ngspice samples
+in seed blocks, `--block FIRST-LAST` each, and the step is complete when every seed of 1 to
+200 lies in a current block. `--status` prints each file's state.
+
+`cumdelay chain` judges every chain it is given against that reference, recomputing every fit,
+prediction and figure from the committed files. The deciding prediction is the deliverable's
+linear rule on the increments of the solver's short chain (ceil(n/2) and at least 3 outputs),
+judged at the last output by the average CDF deviation, failures as the CDF's defect, and
+gated at 0.05. The solver's own plain IG at the last output is the second fit, gated at 0.05
+against the same samples. The same rule on the ngspice samples' own increments (the
+deliverable's form, judged in sample), the variance-additive and shifted-IG rules and every
+figure against the solver's samples are printed beside. A chain given by `--chain` runs here
+on both engines: 50 batched ngspice samples with their outcomes, the solver's replay of them
+(each stage output's crossing time within 10% of ngspice's, an accuracy gate), 1,000 fresh
+solver samples in place of the committed solver part, and a regression check, the solver's
+prediction against those samples gated at 0.05. `--committed` judges every other chain from
+its committed step alone, simulating nothing. A chain edge whose verdict misses must stand on
+`signoff/pending` as `cumdelay:chains:NAME/CORNER/EDGE` (EDGE the input's, `rise` or `fall`)
+with its figures, and a stale or incomplete chain step as
+`cumdelay:release_steps:CORNER/chain_NAME`. CI runs the 7 inv_2 chain at 0.3 V (with the other
+two chains from their committed steps) and at 1.8 V. The chain reports are written by
+
+    cargo run --release -p cumdelay -- chain --chain inv_2x7 --committed --report reports/chains_0v30.md
+    cargo run --release -p cumdelay -- chain --corner tt_025C_1v80 --chain inv_2x7 --report reports/chains_1v80.md
 
 `cumdelay paths` times each chain as a path in OpenSTA with the corner's nominal library: a
 Verilog netlist of the chain (its input and last stage output on ports, the extra load stage
@@ -154,7 +179,8 @@ written library and judges it. signoff re-simulates the nominal device only, so 
 library is in no signoff configuration; its own checks are `cumdelay mean --check` and an
 OpenSTA and Yosys test of the committed sample. `.ci/run` runs the tests, the table check
 of the configured cells' device sizes, both flows (whose `lib` step runs the LVF check), the
-mean check, the solver proof, the 7 inv_2 chain at 0.3 V and 1.8 V, the timed paths at both
+mean check, the solver proof, the 7 inv_2 chain at 0.3 V and 1.8 V with every chain's verdict
+recomputed from its committed chain step, the timed paths at both
 corners, the release libraries assembled from the committed step files (with the and2_4 chain
 timed on them), and signoff on both CI configurations.
 Only a run whose last line is SIGNOFF PASS is signed off. `signoff/pending` lists every
