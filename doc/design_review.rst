@@ -854,7 +854,9 @@ below with the chain step of the release run that answers them.
      - low
      - CI runs the 7 inv_2 chain at both supplies and judges the other chains from their
        committed steps, simulating nothing for them.
-     - CI_FIGURES
+     - The clean-clone CI run of a2f0901 on 2 cores took 1807 s in all, of which the
+       ``chain_0v30`` step took 123 s, ``chain_1v80`` 66 s and ``signoff_0v30``, with the
+       increments-exchanged fault, 253 s.
    * - X7
      - Section 12 of the architecture still judged composition against 2,000 solver samples.
      - low
