@@ -165,6 +165,9 @@ pub struct PathsCli {
     /// Library to time with (default: the build's library of the corner)
     #[arg(long)]
     library: Option<PathBuf>,
+    /// Input transitions to time beside the reference ramp, per chain (tests/cases/paths/)
+    #[arg(long)]
+    cases: Option<PathBuf>,
     /// Markdown report to write
     #[arg(long)]
     report: Option<PathBuf>,
@@ -478,6 +481,7 @@ fn main() -> ExitCode {
                 chains:  &args.chains,
                 library: args.library.as_deref(),
                 report:  args.report.as_deref(),
+                cases:   args.cases.as_deref(),
             },
         ),
         Command::Static(args) => statics::run(

@@ -37,6 +37,65 @@ pub struct PathArgs<'a> {
     pub chains:  &'a [String],
     pub library: Option<&'a Path>,
     pub report:  Option<&'a Path>,
+    /// Input transitions to time beside the reference ramp, per chain.
+    pub cases:   Option<&'a Path>,
+}
+
+// ---------------------------------------------------------------------------
+// Cases
+// ---------------------------------------------------------------------------
+
+/// Input transitions beside the corner's reference ramp at which chains are timed, read from
+/// a file of tests/cases/paths/.
+#[derive(Debug, Clone, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct PathCases {
+    #[serde(rename = "case")]
+    pub cases: Vec<PathCase>,
+}
+
+/// One chain's input transitions (20 to 80%), in seconds.
+#[derive(Debug, Clone, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct PathCase {
+    pub chain:       String,
+    pub transitions: Vec<f64>,
+}
+
+impl PathCases {
+    pub fn parse(text: &str, what: &str) -> Result<PathCases, String> {
+        let cases: PathCases = toml::from_str(text).map_err(|e| format!("{what}: {e}"))?;
+        if cases.cases.is_empty() {
+            return Err(format!("{what}: no [[case]]"));
+        }
+        for (k, case) in cases.cases.iter().enumerate() {
+            if cases.cases[..k].iter().any(|c| c.chain == case.chain) {
+                return Err(format!("{what}: chain {} has two cases", case.chain));
+            }
+            if case.transitions.is_empty() {
+                return Err(format!("{what}: chain {} has no transition", case.chain));
+            }
+            for (j, t) in case.transitions.iter().enumerate() {
+                if !(t.is_finite() && *t > 0.0) {
+                    return Err(format!("{what}: chain {} transition {t} is not a positive time", case.chain));
+                }
+                if case.transitions[..j].contains(t) {
+                    return Err(format!("{what}: chain {} lists transition {t:e} twice", case.chain));
+                }
+            }
+        }
+        Ok(cases)
+    }
+
+    pub fn read(path: &Path) -> Result<PathCases, String> {
+        let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
+        PathCases::parse(&text, &path.display().to_string())
+    }
+
+    /// The transitions of `chain`, none where the file has no case for it.
+    pub fn of(&self, chain: &str) -> &[f64] {
+        self.cases.iter().find(|c| c.chain == chain).map(|c| &c.transitions[..]).unwrap_or(&[])
+    }
 }
 
 // ---------------------------------------------------------------------------
@@ -152,6 +211,8 @@ pub fn path_has_lvf(library: &Group, chain: &Chain, pin: &str, output: &str) -> 
 /// delay at the last output.
 #[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
 pub struct PathEdge {
+    /// The input's 20 to 80% transition.
+    pub transition:  f64,
     pub input_rises: bool,
     pub ngspice:     f64,
     pub sta:         f64,
@@ -162,9 +223,9 @@ pub struct PathEdge {
 impl PathEdge {
     /// The gate: |sta - ngspice| / ngspice within PATH_BOUND; a figure that is not a number
     /// fails.
-    pub fn new(input_rises: bool, sta: f64, ngspice: f64) -> PathEdge {
+    pub fn new(transition: f64, input_rises: bool, sta: f64, ngspice: f64) -> PathEdge {
         let error = relative_error(sta, ngspice);
-        PathEdge { input_rises, ngspice, sta, error, passed: error <= PATH_BOUND }
+        PathEdge { transition, input_rises, ngspice, sta, error, passed: error <= PATH_BOUND }
     }
 }
 
@@ -318,9 +379,20 @@ pub fn run(config: &Path, build: &Path, args: &PathArgs) -> Result<(), String> {
         None => String::new(),
     };
     let library_name = name(&library)?;
+    let cases_name = args.cases.map(|c| name(c)).transpose()?;
+
+    let cases = args.cases.map(PathCases::read).transpose()?;
+    let timed = chains(&context, args.chains)?;
+    if let Some(cases) = &cases {
+        let unknown: Vec<&str> =
+            cases.cases.iter().filter(|c| !timed.iter().any(|t| t.name == c.chain)).map(|c| c.chain.as_str()).collect();
+        if !unknown.is_empty() {
+            return Err(format!("paths: the cases name {}, which this run does not time", unknown.join(", ")));
+        }
+    }
 
     let mut results = Vec::new();
-    for chain in chains(&context, args.chains)? {
+    for chain in timed {
         let spec = context.config.chain.iter().find(|c| c.name == chain.name).ok_or("chain without its entry")?;
         let missing = missing_cells(&group, &chain);
         let mut result = PathResult {
@@ -341,18 +413,27 @@ pub fn run(config: &Path, build: &Path, args: &PathArgs) -> Result<(), String> {
             continue;
         }
 
-        let (typical, _) = chain.typical(setup, transition)?;
         let folder = build.join("paths").join(&corner).join(&chain.name);
-        let nominal = sta_arrivals(&chain, &library, &script, &folder.join("nominal"), transition, false)?;
-        for (k, input_rises) in [true, false].into_iter().enumerate() {
-            let ngspice = last_delay(&typical, &chain.first_rises, input_rises)?;
-            let sta = nominal_arrival(&nominal[k])?;
-            let edge = PathEdge::new(input_rises, sta, ngspice);
-            println!(
-                "paths {corner} {} input {}: OpenSTA {:.4e} s, ngspice {:.4e} s, error {:.4}, {}",
-                chain.name, edge_word(input_rises), sta, ngspice, edge.error, if edge.passed { "pass" } else { "miss" }
-            );
-            result.edges.push(edge);
+        let extra = cases.as_ref().map(|c| c.of(&chain.name)).unwrap_or(&[]);
+        for (n, &at) in std::iter::once(&transition).chain(extra).enumerate() {
+            let (typical, _) = chain.typical(setup, at)?;
+            let run_folder = if n == 0 { folder.join("nominal") } else { folder.join(format!("nominal_{n}")) };
+            let nominal = sta_arrivals(&chain, &library, &script, &run_folder, at, false)?;
+            for (k, input_rises) in [true, false].into_iter().enumerate() {
+                let ngspice = last_delay(&typical, &chain.first_rises, input_rises)?;
+                let sta = nominal_arrival(&nominal[k])?;
+                let edge = PathEdge::new(at, input_rises, sta, ngspice);
+                println!(
+                    "paths {corner} {} transition {at:.4e} s input {}: OpenSTA {:.4e} s, ngspice {:.4e} s, error {:.4}, {}",
+                    chain.name,
+                    edge_word(input_rises),
+                    sta,
+                    ngspice,
+                    edge.error,
+                    if edge.passed { "pass" } else { "miss" }
+                );
+                result.edges.push(edge);
+            }
         }
 
         result.lvf = path_has_lvf(&group, &chain, &spec.pin, &spec.output);
@@ -367,6 +448,7 @@ pub fn run(config: &Path, build: &Path, args: &PathArgs) -> Result<(), String> {
             for (k, input_rises) in [true, false].into_iter().enumerate() {
                 let edge = SolverEdge::of(&run.solver, &run.first_rises, input_rises, ramp, setup.thresholds.delay * ramp)?;
                 let composed = linear_model(&edge.fits, &output_edges(&run.first_rises, input_rises));
+                // the first two edges are the reference ramp's, which the chain Monte Carlo shares
                 result.statistical.push(statistical(&run, input_rises, &composed, pocv[k], result.edges[k].sta)?);
             }
         } else {
@@ -377,7 +459,7 @@ pub fn run(config: &Path, build: &Path, args: &PathArgs) -> Result<(), String> {
     save(&build.join("paths").join(&corner).join("paths.json"), &results)?;
 
     if let Some(path) = args.report {
-        ngspice::cache::write_atomic(path, &report_text(&context, &command, &library_name, &results)?).map_err(|e| e.to_string())?;
+        ngspice::cache::write_atomic(path, &report_text(&context, &command, &library_name, cases_name.as_deref(), &results)?).map_err(|e| e.to_string())?;
         println!("paths: wrote {}", path.display());
     }
 
@@ -385,7 +467,12 @@ pub fn run(config: &Path, build: &Path, args: &PathArgs) -> Result<(), String> {
     // one that is timed may not
     let misses: Vec<String> = results
         .iter()
-        .flat_map(|r| r.edges.iter().filter(|e| !e.passed).map(move |e| format!("{} input {} ({:.4})", r.chain, edge_word(e.input_rises), e.error)))
+        .flat_map(|r| {
+            r.edges
+                .iter()
+                .filter(|e| !e.passed)
+                .map(move |e| format!("{} at {:.4e} s input {} ({:.4})", r.chain, e.transition, edge_word(e.input_rises), e.error))
+        })
         .collect();
     if !misses.is_empty() {
         return Err(format!("timed paths miss the bound of {}% against ngspice: {}", 100.0 * PATH_BOUND, misses.join(", ")));
@@ -421,17 +508,19 @@ fn command_text(context: &Context, args: &PathArgs) -> Result<String, String> {
     let chains  = args.chains.iter().map(|c| format!(" --chain {c}")).collect::<String>();
     let library = args.library.map(|l| report_path(l, build)).transpose()?;
     let report  = args.report.map(|r| report_path(r, build)).transpose()?;
+    let cases   = args.cases.map(|c| report_path(c, build)).transpose()?;
     Ok(format!(
-        "cumdelay{}{} paths --corner {}{chains}{}{}",
+        "cumdelay{}{} paths --corner {}{chains}{}{}{}",
         if config == crate::context::DEFAULT_CONFIG { String::new() } else { format!(" --config {config}") },
         if folder == "build" { String::new() } else { format!(" --build {folder}") },
         context.corner_name(),
         library.map(|l| format!(" --library {l}")).unwrap_or_default(),
+        cases.map(|c| format!(" --cases {c}")).unwrap_or_default(),
         report.map(|r| format!(" --report {r}")).unwrap_or_default()
     ))
 }
 
-fn report_text(context: &Context, command: &str, library: &str, results: &[PathResult]) -> Result<String, String> {
+fn report_text(context: &Context, command: &str, library: &str, cases: Option<&str>, results: &[PathResult]) -> Result<String, String> {
     let corner = context.corner_name();
     let unit = TimeUnit::of_vdd(context.setup.corner.vdd);
     let t = |s: f64| unit.text(s);
@@ -442,10 +531,11 @@ fn report_text(context: &Context, command: &str, library: &str, results: &[PathR
         w,
         "This report was written by `{command}` against `{library}`. Each chain's Verilog netlist (its \
          input on a port, its last stage output on another, the extra load stage inside) was timed in OpenSTA {version} by \
-         `{SCRIPT}` with the input transition of the corner's reference ramp ({} {} 20 to 80%), against ngspice's nominal run of \
+         `{SCRIPT}` with the input transition of the corner's reference ramp ({} {} 20 to 80%){}, against ngspice's nominal run of \
          the same chain with the same ramp and loads (`cumdelay chain`'s nominal deck). Times are in {}.\n",
         t(context.setup.corner.reference_transition),
         unit.symbol,
+        cases.map(|c| format!(" and with those that `{c}` lists for it")).unwrap_or_default(),
         unit.name
     );
 
@@ -458,18 +548,19 @@ fn report_text(context: &Context, command: &str, library: &str, results: &[PathR
         100.0 * PATH_BOUND,
         timed_key("CHAIN", corner)
     );
-    let _ = writeln!(w, "| chain | input | ngspice | OpenSTA | error | verdict |");
-    let _ = writeln!(w, "|---|---|---|---|---|---|");
+    let _ = writeln!(w, "| chain | input transition | input | ngspice | OpenSTA | error | verdict |");
+    let _ = writeln!(w, "|---|---|---|---|---|---|---|");
     for r in results {
         if let Some(why) = &r.untimed {
-            let _ = writeln!(w, "| {} | both | | | | not timed: {why} |", r.chain);
+            let _ = writeln!(w, "| {} | | both | | | | not timed: {why} |", r.chain);
             continue;
         }
         for e in &r.edges {
             let _ = writeln!(
                 w,
-                "| {} | {} | {} | {} | {:+.2}% | {} |",
+                "| {} | {} | {} | {} | {} | {:+.2}% | {} |",
                 r.chain,
+                t(e.transition),
                 edge_word(e.input_rises),
                 t(e.ngspice),
                 t(e.sta),
@@ -572,11 +663,40 @@ mod tests {
     fn a_path_just_past_ten_percent_fails_on_either_side() {
         let ngspice = 4.0e-4;
         for sign in [1.0, -1.0] {
-            assert!(PathEdge::new(true, ngspice * (1.0 + sign * 0.0999), ngspice).passed);
-            assert!(!PathEdge::new(true, ngspice * (1.0 + sign * 0.1001), ngspice).passed);
+            assert!(PathEdge::new(5e-6, true, ngspice * (1.0 + sign * 0.0999), ngspice).passed);
+            assert!(!PathEdge::new(5e-6, true, ngspice * (1.0 + sign * 0.1001), ngspice).passed);
         }
-        assert!(!PathEdge::new(false, f64::NAN, ngspice).passed);
-        assert!(!PathEdge::new(false, ngspice, 0.0).passed);
+        assert!(!PathEdge::new(5e-6, false, f64::NAN, ngspice).passed);
+        assert!(!PathEdge::new(5e-6, false, ngspice, 0.0).passed);
+    }
+
+    #[test]
+    fn path_cases_are_read_per_chain_and_a_garbled_file_fails() {
+        let text = "[[case]]\nchain = \"inv_2x7\"\ntransitions = [1.0e-9, 1.5e-9]\n";
+        let cases = PathCases::parse(text, "cases").unwrap();
+        assert_eq!(cases.of("inv_2x7"), &[1.0e-9, 1.5e-9]);
+        assert!(cases.of("and2_4x5").is_empty());
+        for bad in [
+            "",
+            "[[case]]\nchain = \"inv_2x7\"\ntransitions = []\n",
+            "[[case]]\nchain = \"inv_2x7\"\ntransitions = [0.0]\n",
+            "[[case]]\nchain = \"inv_2x7\"\ntransitions = [-1e-9]\n",
+            "[[case]]\nchain = \"inv_2x7\"\ntransitions = [1e-9, 1e-9]\n",
+            "[[case]]\nchain = \"inv_2x7\"\ntransitions = [1e-9]\n[[case]]\nchain = \"inv_2x7\"\ntransitions = [2e-9]\n",
+            "[[case]]\nchain = \"inv_2x7\"\ntransition = [1e-9]\n",
+            "[[case]]\nchain = \"inv_2x7\"\ntransitions = [1e-9\n",
+        ] {
+            assert!(PathCases::parse(bad, "cases").is_err(), "{bad}");
+        }
+        assert!(PathCases::read(Path::new("tests/cases/paths/nokit.toml")).is_err());
+    }
+
+    #[test]
+    fn the_committed_path_cases_parse() {
+        for corner in ["tt_025C_0v30", "tt_025C_1v80"] {
+            let cases = PathCases::read(&root().join(format!("tests/cases/paths/{corner}.toml"))).unwrap();
+            assert!(!cases.of("inv_2x7").is_empty(), "{corner}");
+        }
     }
 
     #[test]
