@@ -12,7 +12,8 @@ and the chains (D1 to D22). For each it gives the failing case in brief, its sev
 fix or the reason for none, and the test or run that covers it, or the part of the work
 that will. Section 3 carries the findings of the review of the turn-2 changes (T1 to T6),
 section 7 those of the third review (V0a, V0b and V1 to V5), section 8 those of the
-fourth review (W0a, W0b and W1 to W5), and section 9 those of the fifth review (X1 to X8).
+fourth review (W0a, W0b and W1 to W5), and section 9 those of the fifth review (X1 to X8)
+and one filed later (X9).
 
 2. Findings
 ===========
@@ -871,3 +872,9 @@ below with the chain step of the release run that answers them.
      - Section 6 of ``reports/chains_0v30.md``. On 8 threads the 4-bit adder's two blocks of
        ngspice samples took 543 and 404 s, most of it in the slow samples' reruns, which run in
        one deck per window; the solver part took 67 s with its draw record from the cache.
+   * - X9
+     - At a 1.5 ns input the 1.8 V inv_2 chain timed 10.5% slow: whole-swing charge
+       overstated the gate load before its output switched.
+     - medium
+     - Liberty takes each pin's charge until its own output crossing (``pins.rs``).
+     - ``tests/cases/paths/`` in CI.

@@ -18,6 +18,7 @@ mod meancheck;
 mod mc;
 mod paths;
 mod pending;
+mod pins;
 mod plot;
 mod proof;
 mod release;
@@ -54,6 +55,8 @@ struct Cli {
 enum Command {
     /// Nominal NLDM tables, pin capacitance and leakage from ngspice, or tables from the solver
     Char(CharArgs),
+    /// Input pin capacitance at each cell's own output crossing, for Liberty
+    Pins(CornerArgs),
     /// Mismatch samples at each arc's reference point
     Mc(McArgs),
     /// IG, normal and lognormal fits with their CDF figures
@@ -62,7 +65,7 @@ enum Command {
     Lib(CornerArgs),
     /// Short report of the reference-point statistics
     Report(ReportArgs),
-    /// char, mc, fit, lib and report in turn
+    /// char, pins, mc, fit, lib and report in turn
     Flow(McArgs),
     /// Our tables against the kit's, from signoff's reference CSV
     Compare(CompareArgs),
@@ -385,6 +388,7 @@ fn main() -> ExitCode {
     let result = match &cli.command {
         Command::Char(args) if args.engine == "solver" => char::run_solver(&cli.config, &cli.build, &args.corner.corner),
         Command::Char(args) => char::run(&cli.config, &cli.build, &args.corner.corner),
+        Command::Pins(args) => pins::run(&cli.config, &cli.build, &args.corner),
         Command::Mc(args) => mc::run(&cli.config, &cli.build, &args.corner.corner, args.samples),
         Command::Fit(args) => fit::run(&cli.config, &cli.build, &args.corner.corner, args.check),
         Command::Lib(args) => write::run(&cli.config, &cli.build, &args.corner),
@@ -526,6 +530,7 @@ fn flow(cli: &Cli, args: &McArgs) -> Result<(), String> {
     let corner = &args.corner.corner;
     let monte_carlo = charz::Config::read(&cli.config)?.corner(corner)?.monte_carlo;
     char::run(&cli.config, &cli.build, corner)?;
+    pins::run(&cli.config, &cli.build, corner)?;
     if !monte_carlo {
         println!("flow {corner}: the corner has monte_carlo = false, so mc, fit and report are not run");
         return write::run(&cli.config, &cli.build, corner);

@@ -88,6 +88,8 @@ pub const SOURCE_FILES: [&str; 16] = [
 pub enum Step {
     /// The nominal tables, pin capacitance and leakage from ngspice.
     Nominal,
+    /// The input pin capacitances at the cell's output crossing that Liberty takes (pins.rs).
+    Pins,
     /// The reference point of every arc on both engines, the fits and the large set.
     Reference,
     /// The grid statistics on the solver.
@@ -99,12 +101,13 @@ pub enum Step {
 }
 
 /// The steps of a cell, in the order they run.
-pub const STEPS: [Step; 4] = [Step::Nominal, Step::Reference, Step::Grid, Step::Mean];
+pub const STEPS: [Step; 5] = [Step::Nominal, Step::Pins, Step::Reference, Step::Grid, Step::Mean];
 
 impl Step {
     pub fn name(self) -> &'static str {
         match self {
             Step::Nominal => "nominal",
+            Step::Pins => "pins",
             Step::Reference => "reference",
             Step::Grid => "grid",
             Step::Mean => "mean",
@@ -117,7 +120,12 @@ impl Step {
             .into_iter()
             .chain([Step::Chain])
             .find(|s| s.name() == text)
-            .ok_or(format!("no release step {text}; the steps are nominal, reference, grid, mean and chain"))
+            .ok_or(format!("no release step {text}; the steps are nominal, pins, reference, grid, mean and chain"))
+    }
+
+    /// A step that runs no Monte Carlo, so its file names no seeds.
+    pub fn seedless(self) -> bool {
+        matches!(self, Step::Nominal | Step::Pins)
     }
 }
 
@@ -802,6 +810,13 @@ impl GridArc {
     }
 }
 
+/// The pins step of one cell: each input's capacitance at the output crossing.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct PinsBody {
+    pub pins: BTreeMap<String, PinCap>,
+}
+
 /// The mean step of one cell: ngspice's sample means at its check points.
 #[derive(Debug, Clone, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -878,12 +893,19 @@ pub fn current_key(context: &Context, folder: &Path, sources: &[(String, String)
     let mut parts = KeyParts {
         step: step.name().to_string(),
         settings: settings(context, cell),
-        seeds: if step == Step::Nominal { "none".to_string() } else { seed_list_text(seeds) },
+        seeds: if step.seedless() { "none".to_string() } else { seed_list_text(seeds) },
         sources: sources.to_vec(),
         ..Default::default()
     };
     match step {
         Step::Nominal => {}
+        Step::Pins => {
+            // its own source and deck beside the shared ones, which key every step
+            for path in crate::pins::SOURCES {
+                let text = std::fs::read_to_string(path).map_err(|e| format!("{path}: {e}"))?;
+                parts.sources.push((path.to_string(), digest(&text)));
+            }
+        }
         Step::Reference => {
             parts.needs = vec![need(Step::Nominal, &cell.name)?, need(Step::Nominal, FANOUT_CELL)?];
             parts.tables = tables()?;
@@ -1013,7 +1035,7 @@ pub fn rekey(context: &Context, folder: &Path) -> Result<Vec<PathBuf>, String> {
         for cell in &context.cells {
             let path = step_path(folder, corner, step, &cell.name);
             if let Some(mut file) = read_step::<serde_json::Value>(&path, step, &cell.name, corner)? {
-                let seeds = if step == Step::Nominal { Vec::new() } else { crate::meancheck::parse_seed_list(&file.seeds)? };
+                let seeds = if step.seedless() { Vec::new() } else { crate::meancheck::parse_seed_list(&file.seeds)? };
                 let now = current_key(context, folder, &sources, step, cell, &seeds).ok();
                 let then = current_key(context, folder, &before, step, cell, &seeds).ok();
                 if let Some(key) = rekeyed(&file.key, now.as_deref(), then.as_deref()) {
@@ -1110,6 +1132,11 @@ fn run_step(context: &Context, cell: &charz::Cell, step: Step, seeds: &[u64]) ->
             crate::char::run_in(&one)?;
             let char: CellChar = load(&one.file("char", &cell.name), "char")?;
             value(serde_json::to_value(NominalBody::of(&char)))
+        }
+        Step::Pins => {
+            crate::pins::run_in(&one)?;
+            let pins: crate::write::Pins = crate::write::pins_of(&one, &cell.name)?;
+            value(serde_json::to_value(PinsBody { pins }))
         }
         Step::Reference => {
             crate::mc::run_in(&one, seeds.len() as u64)?;
@@ -1488,13 +1515,13 @@ pub fn run(config: &Path, build: &Path, args: &ReleaseArgs) -> Result<(), String
                 step: step.name().to_string(),
                 cell: cell.name.clone(),
                 corner: corner.clone(),
-                seeds: if step == Step::Nominal { "none".to_string() } else { seed_list_text(&seeds) },
+                seeds: if step.seedless() { "none".to_string() } else { seed_list_text(&seeds) },
                 key,
                 command: format!(
                     "cumdelay{config_text} release --corner {corner} --step {} --cell {}{}",
                     step.name(),
                     cell.name,
-                    if step == Step::Nominal { String::new() } else { format!(" --samples {}", args.samples) }
+                    if step.seedless() { String::new() } else { format!(" --samples {}", args.samples) }
                 ),
                 wall_seconds: begun.elapsed().as_secs_f64(),
                 threads: rayon::current_num_threads(),
@@ -1591,7 +1618,7 @@ pub fn report_text(context: &Context, folder: &Path, command: &str) -> Result<St
             let path = step_path(folder, corner, step, &cell.name);
             let file: Option<StepFile<serde_json::Value>> = read_step(&path, step, &cell.name, corner)?;
             let seeds: Vec<u64> = match &file {
-                Some(f) if step != Step::Nominal => crate::meancheck::parse_seed_list(&f.seeds)?,
+                Some(f) if !step.seedless() => crate::meancheck::parse_seed_list(&f.seeds)?,
                 _ => Vec::new(),
             };
             let (found, _) = state(context, folder, &sources, step, cell, &seeds)?;
@@ -1796,7 +1823,7 @@ pub fn materialise(context: &Context) -> Result<Materialised, String> {
     let bytes = corner_bytes(&folder.join(corner))?;
     println!("lib {corner}: assembling from the step files of {}, {bytes} bytes", folder.join(corner).display());
     let sources = source_digests(Path::new("."))?;
-    for step in ["char", "mc", "fit", "stats"] {
+    for step in ["char", "pins", "mc", "fit", "stats"] {
         let dir = context.build.join(step).join(corner);
         if dir.exists() {
             std::fs::remove_dir_all(&dir).map_err(|e| format!("{}: {e}", dir.display()))?;
@@ -1827,6 +1854,12 @@ pub fn materialise(context: &Context) -> Result<Materialised, String> {
         let nominal: NominalBody = serde_json::from_value(nominal).map_err(|e| format!("{} nominal: {e}", cell.name))?;
         let char = nominal.char(&cell.name);
         save(&context.file("char", &cell.name), &char)?;
+        let Some(pins) = read_current(Step::Pins, &[], &mut stale)? else {
+            without.push((cell.full.clone(), "no current pins step".to_string()));
+            continue;
+        };
+        let pins: PinsBody = serde_json::from_value(pins).map_err(|e| format!("{} pins: {e}", cell.name))?;
+        save(&context.file("pins", &cell.name), &pins.pins)?;
         with_nominal.push(cell.name.clone());
 
         // the reference step's seeds are the ones every later step of the cell ran

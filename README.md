@@ -33,7 +33,8 @@ which includes the default one. It runs in steps that each commit their fitted r
     cargo run --release -p cumdelay -- --config config/release.toml release --samples 200
     cargo run --release -p cumdelay -- --config config/release.toml lib
 
-The steps are `nominal` (the nominal tables, pin capacitance and leakage), `reference` (the
+The steps are `nominal` (the nominal tables, pin capacitance over the whole swing and
+leakage), `pins` (the pin capacitances that Liberty takes, below), `reference` (the
 reference point of every arc at seeds 1 to 200 on both engines with the fits, the CI fit's
 figures against seeds 51 to 200, and the solver's 2,000 recorded draws), `grid` (the solver's
 statistics at every grid point, for a cell with no failed reference sample only) and `mean`
@@ -57,7 +58,7 @@ Yosys's mapping of a 4-bit adder. A cell with a failed sample, or whose shifted 
 at a grid point, is left out of both libraries and stands on `signoff/pending`; a library left
 without a buffer cannot be mapped by Yosys, and the mapping then stands there too. These are
 build outputs and are not committed. The assembly
-replaces the build folder's `char`, `mc`, `fit` and `stats` results of the corner with those of
+replaces the build folder's `char`, `pins`, `mc`, `fit` and `stats` results of the corner with those of
 the step files, so CI gives it a folder of its own, `build/release/`. The library is judged by `signoff run
 signoff/cumdelay_0v30_release.toml`. Each output's function is taken from the cell's
 transistors, and every arc is kept per side state.
@@ -75,11 +76,12 @@ The flow is split into subcommands, which read and write `build/`:
 
 | subcommand | reads | writes |
 |---|---|---|
-| `cumdelay char` | kit models and netlists | nominal tables, pin capacitance and leakage in `build/char/CORNER/` |
+| `cumdelay char` | kit models and netlists | nominal tables, pin capacitance over the whole swing (the reference load's measure) and leakage in `build/char/CORNER/` |
+| `cumdelay pins` | kit models and netlists | each input's rise and fall capacitance at its cell's output crossing, which Liberty takes, in `build/pins/CORNER/` |
 | `cumdelay mc` | `build/char/` | mismatch samples at each arc's reference point in `build/mc/CORNER/` |
 | `cumdelay fit` | `build/mc/` | shifted IG, plain IG, lognormal and normal fits with their CDF figures and failure counts in `build/fit/CORNER/` |
 | `cumdelay stats` | `build/char/`, `build/mc/`, device tables | the solver's shifted IG at every grid point from the recorded draws, the axes refined on the mean surface, and at each reference point on 2,000 recorded draws, in `build/stats/CORNER/` |
-| `cumdelay lib` | all of the above, the kit's hd Liberty header | `build/lib/cumdelay__CORNER.lib` with LVF, and `.ig.json` |
+| `cumdelay lib` | all of the above (pin capacitances from `build/pins/`), the kit's hd Liberty header | `build/lib/cumdelay__CORNER.lib` with LVF, and `.ig.json` |
 | `cumdelay mean` | `build/char/`, `build/stats/` | the mean library `build/lib/cumdelay__CORNER_mean.lib`; with `--check`, ngspice at `tests/cases/mean/` against it |
 | `cumdelay lvf` | the written library, `build/mc/`, `build/stats/` | OpenSTA's early and late delays (`sta/lvf_check.tcl`) against the shifted IG's quantiles, the check that `cumdelay lib` runs, again with a report |
 | `cumdelay report` | `build/fit/` | a markdown report |
@@ -98,7 +100,7 @@ The table-driven solver has its own subcommands, given in the table below.
 | `cumdelay table-4-4` | `build/char/` (inv_2's pin capacitance) | Monte Carlo and fits of the reference deliverable's Table 4-4 transitions of xor3_1 and maj3_1 |
 | `cumdelay chain` | kit models and netlists, device tables, the committed chain steps | chain Monte Carlo on ngspice and the solver, the paired replay and the solver's fits, in `build/chain/CORNER/`, and each chain's verdict against its committed ngspice reference; with `--report`, a markdown report and an SVG plot per chain and input edge in the folder of the same name |
 | `cumdelay release` | kit models and netlists, device tables, the committed step files | the release run's step files in `lib/release/CORNER/`, each step run only where its file is missing or stale, the chain steps (`--step chain`) among them |
-| `cumdelay paths` | the corner's library (or `--library`), kit models and netlists, `build/chain/` where the library has LVF | each chain's Verilog netlist timed in OpenSTA (`sta/chain_path.tcl`) against ngspice's nominal chain, and OpenSTA's POCV arrivals beside the chain Monte Carlo's and the composed IG's quantiles, in `build/paths/CORNER/` |
+| `cumdelay paths` | the corner's library (or `--library`), kit models and netlists, `build/chain/` where the library has LVF, with `--cases` a file of `tests/cases/paths/` | each chain's Verilog netlist timed in OpenSTA (`sta/chain_path.tcl`) against ngspice's nominal chain at the reference ramp and at each input transition of the cases, and OpenSTA's POCV arrivals beside the chain Monte Carlo's and the composed IG's quantiles, in `build/paths/CORNER/` |
 | `cumdelay static` | kit models and netlists | the DC output of every input vector at the nine low-voltage corners, nominal and at seeds 1 to 200, in `build/static/static_failures.json`; with `--report`, the static failure table |
 
 The chains of the composition study are listed as `[[chain]]` entries of the configuration:
@@ -142,12 +144,26 @@ two chains from their committed steps) and at 1.8 V. The chain reports are writt
 
 `cumdelay paths` times each chain as a path in OpenSTA with the corner's nominal library: a
 Verilog netlist of the chain (its input and last stage output on ports, the extra load stage
-inside), the input transition of the reference ramp, and the arrival at the last output on
-each input edge against ngspice's nominal run of the same chain, within 10% (an accuracy
-gate). Where the library has LVF, OpenSTA runs again in POCV normal mode at quantile 3, and
+inside), the input transition of the reference ramp and each one that `--cases` lists
+(`tests/cases/paths/CORNER.toml`, which CI passes: the rest of the transition axis, to 1 ms at
+0.3 V and to the 1.5 ns max_transition at 1.8 V), and the arrival at the last output on each
+input edge against ngspice's nominal run of the same chain, within 10% (an accuracy gate). Where the library has LVF, OpenSTA runs again in POCV normal mode at quantile 3, and
 its early and late arrivals are printed beside the chain Monte Carlo's quantiles at Phi(-3)
 and Phi(3) and the composed IG's. A chain whose cells the library does not hold has no path
 to time and stands on `signoff/pending`.
+
+Each input's capacitance in Liberty (`rise_capacitance` and `fall_capacitance`, with
+`capacitance` their mean) is the charge that the pin draws from the start of its edge until its
+cell's output crosses the delay threshold, over the voltage that the pin has moved by then
+(`cumdelay pins`, `crates/cumdelay/src/pins.rs`: a ramp of the reference transition, the output
+unloaded, side inputs sensitising). What a gate draws after its own output has crossed, the rest
+of its Miller charge, changes no arrival on a path, and before its driver's crossing it draws
+less than its charge over the whole swing. That whole-swing charge (`cumdelay char`) stays the
+measure of the reference load, four inv_2 inputs, and signoff compares the Liberty capacitance
+with it within its factor of 1.35. In `reports/paths_1v80.md` and `reports/paths_0v30.md` the
+7 inv_2 chain agrees with ngspice within -0.56% to +4.75% at 1.8 V (the worst at 1.5 ns) and
+-6.01% to +1.32% at 0.3 V (the worst at 1 us), over the reference ramp and every transition of
+the cases.
 
 `cumdelay static` starts the switching-probability study. At each of the nine low-voltage
 corners (0.25, 0.3 and 0.35 V at -40, 25 and 125 C, each with the settings of `tt_025C_0v30`)
@@ -181,7 +197,7 @@ OpenSTA and Yosys test of the committed sample. `.ci/run` runs the tests, the ta
 of the configured cells' device sizes, both flows (whose `lib` step runs the LVF check), the
 mean check, the solver proof, the 7 inv_2 chain at 0.3 V and 1.8 V with every chain's verdict
 recomputed from its committed chain step, the timed paths at both
-corners, the release libraries assembled from the committed step files (with the and2_4 chain
+corners at every input transition of `tests/cases/paths/`, the release libraries assembled from the committed step files (with the and2_4 chain
 timed on them), and signoff on both CI configurations.
 Only a run whose last line is SIGNOFF PASS is signed off. `signoff/pending` lists every
 figure, cell, corner, study and fault of the specification that is not met or not built
@@ -203,7 +219,7 @@ plotters with its SVG backend alone (the chain plots).
 | `crates/ngspice` | batch runner, output parser, deck-key cache |
 | `crates/devtab` | device sweeps, table files, cubic lookup, table check |
 | `crates/solver` | modified nodal analysis transient with trapezoidal charge integration |
-| `crates/charz` | measurements, arcs, grids, pin capacitance, leakage, Monte Carlo, both engines |
+| `crates/charz` | measurements, arcs, grids, pin capacitance over the swing, leakage, Monte Carlo, both engines |
 | `crates/stats` | shifted and plain IG, normal and lognormal fits, CDF figures, sampling floors, Clopper-Pearson intervals |
 | `crates/liberty` | Liberty reader and writer, IG file |
 | `crates/cumdelay` | the command-line program |
@@ -214,5 +230,5 @@ plotters with its SVG backend alone (the chain plots).
 | `reports/` | short reports, each naming its run |
 | `doc/` | `design_review.rst` |
 | `sta/` | OpenSTA scripts |
-| `tests/cases/` | inputs the project writes: table check points, proof points, mean check points |
+| `tests/cases/` | inputs the project writes: table check points, proof points, mean check points, the input transitions of the timed paths |
 | `tests/faults/` | deliberate test bug patches |
