@@ -192,6 +192,23 @@ mod tests {
     }
 
     #[test]
+    fn a_library_cell_without_its_pins_file_or_with_a_garbled_one_fails() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
+        let scratch = std::env::temp_dir().join(format!("cumdelay-pins-file-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&scratch);
+        let context = Context::new(&root.join("config/cumdelay.toml"), &scratch, "tt_025C_0v30").unwrap();
+        assert!(crate::write::pins_of(&context, "inv_2").is_err());
+        let path = context.file("pins", "inv_2");
+        std::fs::create_dir_all(path.parent().unwrap()).unwrap();
+        std::fs::write(&path, "{\"A\": {\"rise\": 2.5e-15}}").unwrap();
+        assert!(crate::write::pins_of(&context, "inv_2").is_err());
+        let cap = PinCap { rise: 2.5e-15, fall: 2.4e-15, transition: 5e-6, window: 1e-4 };
+        save(&path, &BTreeMap::from([("A".to_string(), cap)])).unwrap();
+        assert_eq!(crate::write::pins_of(&context, "inv_2").unwrap()["A"], cap);
+        let _ = std::fs::remove_dir_all(&scratch);
+    }
+
+    #[test]
     fn a_pin_that_has_barely_moved_or_drew_no_charge_fails() {
         // a tenth of the swing is the least; just below it fails
         assert!(capacitance_of(1e-15, 0.181, 1.8).is_ok());

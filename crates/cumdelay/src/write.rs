@@ -1178,6 +1178,10 @@ pub(crate) mod placement_tests {
             panic!("the cell was left out");
         };
         assert_eq!(grid.len(), 2);
+        // the pin takes the capacitances at the output crossing, each on its own edge, and not
+        // the charge over the swing that the characterisation holds
+        let a = &cell.inputs[0];
+        assert_eq!((a.rise_capacitance, a.fall_capacitance), (2.3e-15, 2.2e-15));
         let group = written(cell);
         assert!(liberty::carries_lvf(&group));
         assert_eq!(liberty::missing_sigma(&group), Vec::<String>::new());
