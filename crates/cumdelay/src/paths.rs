@@ -50,8 +50,10 @@ pub struct PathArgs<'a> {
 #[derive(Debug, Clone, PartialEq, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct PathCases {
+    /// The corner whose library and ngspice runs the transitions are for.
+    pub corner: String,
     #[serde(rename = "case")]
-    pub cases: Vec<PathCase>,
+    pub cases:  Vec<PathCase>,
 }
 
 /// One chain's input transitions (20 to 80%), in seconds.
@@ -90,6 +92,18 @@ impl PathCases {
     pub fn read(path: &Path) -> Result<PathCases, String> {
         let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
         PathCases::parse(&text, &path.display().to_string())
+    }
+
+    /// The cases must be for this run's corner and name only chains that it times.
+    pub fn fit(&self, corner: &str, chains: &[&str]) -> Result<(), String> {
+        if self.corner != corner {
+            return Err(format!("the cases are for {}, this run times {corner}", self.corner));
+        }
+        let unknown: Vec<&str> = self.cases.iter().filter(|c| !chains.contains(&c.chain.as_str())).map(|c| c.chain.as_str()).collect();
+        if !unknown.is_empty() {
+            return Err(format!("the cases name {}, which this run does not time", unknown.join(", ")));
+        }
+        Ok(())
     }
 
     /// The transitions of `chain`, none where the file has no case for it.
@@ -384,11 +398,8 @@ pub fn run(config: &Path, build: &Path, args: &PathArgs) -> Result<(), String> {
     let cases = args.cases.map(PathCases::read).transpose()?;
     let timed = chains(&context, args.chains)?;
     if let Some(cases) = &cases {
-        let unknown: Vec<&str> =
-            cases.cases.iter().filter(|c| !timed.iter().any(|t| t.name == c.chain)).map(|c| c.chain.as_str()).collect();
-        if !unknown.is_empty() {
-            return Err(format!("paths: the cases name {}, which this run does not time", unknown.join(", ")));
-        }
+        let names: Vec<&str> = timed.iter().map(|c| c.name.as_str()).collect();
+        cases.fit(&corner, &names).map_err(|e| format!("paths: {e}"))?;
     }
 
     let mut results = Vec::new();
@@ -672,19 +683,24 @@ mod tests {
 
     #[test]
     fn path_cases_are_read_per_chain_and_a_garbled_file_fails() {
-        let text = "[[case]]\nchain = \"inv_2x7\"\ntransitions = [1.0e-9, 1.5e-9]\n";
+        let text = "corner = \"tt_025C_1v80\"\n[[case]]\nchain = \"inv_2x7\"\ntransitions = [1.0e-9, 1.5e-9]\n";
         let cases = PathCases::parse(text, "cases").unwrap();
         assert_eq!(cases.of("inv_2x7"), &[1.0e-9, 1.5e-9]);
         assert!(cases.of("and2_4x5").is_empty());
+        assert_eq!(cases.corner, "tt_025C_1v80");
+        assert!(PathCases::parse(&text.replace("corner = \"tt_025C_1v80\"\n", ""), "cases").is_err());
+        assert!(cases.fit("tt_025C_1v80", &["inv_2x7", "and2_4x5"]).is_ok());
+        assert!(cases.fit("tt_025C_0v30", &["inv_2x7"]).is_err());
+        assert!(cases.fit("tt_025C_1v80", &["and2_4x5"]).is_err());
         for bad in [
             "",
-            "[[case]]\nchain = \"inv_2x7\"\ntransitions = []\n",
-            "[[case]]\nchain = \"inv_2x7\"\ntransitions = [0.0]\n",
-            "[[case]]\nchain = \"inv_2x7\"\ntransitions = [-1e-9]\n",
-            "[[case]]\nchain = \"inv_2x7\"\ntransitions = [1e-9, 1e-9]\n",
-            "[[case]]\nchain = \"inv_2x7\"\ntransitions = [1e-9]\n[[case]]\nchain = \"inv_2x7\"\ntransitions = [2e-9]\n",
-            "[[case]]\nchain = \"inv_2x7\"\ntransition = [1e-9]\n",
-            "[[case]]\nchain = \"inv_2x7\"\ntransitions = [1e-9\n",
+            "corner = \"tt_025C_1v80\"\n[[case]]\nchain = \"inv_2x7\"\ntransitions = []\n",
+            "corner = \"tt_025C_1v80\"\n[[case]]\nchain = \"inv_2x7\"\ntransitions = [0.0]\n",
+            "corner = \"tt_025C_1v80\"\n[[case]]\nchain = \"inv_2x7\"\ntransitions = [-1e-9]\n",
+            "corner = \"tt_025C_1v80\"\n[[case]]\nchain = \"inv_2x7\"\ntransitions = [1e-9, 1e-9]\n",
+            "corner = \"tt_025C_1v80\"\n[[case]]\nchain = \"inv_2x7\"\ntransitions = [1e-9]\n[[case]]\nchain = \"inv_2x7\"\ntransitions = [2e-9]\n",
+            "corner = \"tt_025C_1v80\"\n[[case]]\nchain = \"inv_2x7\"\ntransition = [1e-9]\n",
+            "corner = \"tt_025C_1v80\"\n[[case]]\nchain = \"inv_2x7\"\ntransitions = [1e-9\n",
         ] {
             assert!(PathCases::parse(bad, "cases").is_err(), "{bad}");
         }
@@ -696,6 +712,7 @@ mod tests {
         for corner in ["tt_025C_0v30", "tt_025C_1v80"] {
             let cases = PathCases::read(&root().join(format!("tests/cases/paths/{corner}.toml"))).unwrap();
             assert!(!cases.of("inv_2x7").is_empty(), "{corner}");
+            assert_eq!(cases.corner, corner);
         }
     }
 

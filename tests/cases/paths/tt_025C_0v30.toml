@@ -1,6 +1,8 @@
 # Input transitions (20 to 80%, seconds) at which `cumdelay paths --cases` times each chain at
 # tt_025C_0v30 beside the corner's reference ramp of 5 us, each gated as that one is: the rest
 # of the transition axis of config/cumdelay.toml, to its last value of 1 ms
+corner = "tt_025C_0v30"
+
 [[case]]
 chain       = "inv_2x7"
 transitions = [1e-6, 15e-6, 40e-6, 100e-6, 200e-6, 350e-6, 500e-6, 700e-6, 1e-3]

@@ -2,6 +2,8 @@
 # times each chain beside the corner's reference ramp of 50 ps, each gated as that one is: the
 # inv_2 transition axis of the 1.8 V library (the kit's index values, to the pin's max_transition
 # of 1.5 ns) and two points between them
+corner = "tt_025C_1v80"
+
 [[case]]
 chain       = "inv_2x7"
 transitions = [
