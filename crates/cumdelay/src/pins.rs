@@ -9,7 +9,7 @@
 // settles) changes no arrival on a path. The charge over the whole swing, which char.rs
 // measures, stays the reference load's measure and the one signoff compares with.
 
-use crate::context::{save, Context};
+use crate::context::{load, save, Context};
 use charz::cell::Cell;
 use charz::nominal::MAX_DOUBLINGS;
 use charz::pincap::PinCap;
@@ -19,6 +19,14 @@ use rayon::prelude::*;
 use std::collections::BTreeMap;
 use std::path::Path;
 use std::time::Instant;
+
+/// A cell's input pin capacitances at its output crossing, by pin.
+pub type Pins = BTreeMap<String, PinCap>;
+
+/// The pin capacitances that `cumdelay pins` wrote for `cell`.
+pub fn pins_of(context: &Context, cell: &str) -> Result<Pins, String> {
+    load(&context.file("pins", cell), "pins")
+}
 
 /// The deck template of this measurement, in decks/.
 pub const DECK: &str = "pins.sp";
@@ -94,6 +102,10 @@ pub fn crossing_capacitance(setup: &Setup, cell: &Cell, pin: &str) -> Result<Pin
             continue;
         }
         let get = |name: &str| out.get(name).map_err(|e| format!("{} pin {pin}: {e}", cell.name));
+        // a crossing that ngspice did not measure fails here, so that the deck's default time
+        // never stands in for it
+        get("pin_t1")?;
+        get("pin_t2")?;
         let what = |edge: &str, e: String| format!("{} pin {pin} {edge}: {e}", cell.name);
         let rise = capacitance_of(-get("pin_q1")?, get("pin_v1")?, vdd).map_err(|e| what("rise", e))?;
         let fall = capacitance_of(get("pin_q2")?, vdd - get("pin_v2")?, vdd).map_err(|e| what("fall", e))?;
@@ -115,7 +127,7 @@ pub fn run_in(context: &Context) -> Result<(), String> {
     let tasks: Vec<(usize, &String)> = context.cells.iter().enumerate().flat_map(|(c, cell)| cell.inputs.iter().map(move |p| (c, p))).collect();
     let done: Vec<Result<PinCap, String>> =
         tasks.par_iter().map(|&(c, pin)| crossing_capacitance(setup, &context.cells[c], pin)).collect();
-    let mut found: Vec<BTreeMap<String, PinCap>> = vec![BTreeMap::new(); context.cells.len()];
+    let mut found: Vec<Pins> = vec![Pins::new(); context.cells.len()];
     for (&(c, pin), cap) in tasks.iter().zip(done) {
         let cap = cap?;
         println!(
@@ -197,14 +209,14 @@ mod tests {
         let scratch = std::env::temp_dir().join(format!("cumdelay-pins-file-{}", std::process::id()));
         let _ = std::fs::remove_dir_all(&scratch);
         let context = Context::new(&root.join("config/cumdelay.toml"), &scratch, "tt_025C_0v30").unwrap();
-        assert!(crate::write::pins_of(&context, "inv_2").is_err());
+        assert!(pins_of(&context, "inv_2").is_err());
         let path = context.file("pins", "inv_2");
         std::fs::create_dir_all(path.parent().unwrap()).unwrap();
         std::fs::write(&path, "{\"A\": {\"rise\": 2.5e-15}}").unwrap();
-        assert!(crate::write::pins_of(&context, "inv_2").is_err());
+        assert!(pins_of(&context, "inv_2").is_err());
         let cap = PinCap { rise: 2.5e-15, fall: 2.4e-15, transition: 5e-6, window: 1e-4 };
         save(&path, &BTreeMap::from([("A".to_string(), cap)])).unwrap();
-        assert_eq!(crate::write::pins_of(&context, "inv_2").unwrap()["A"], cap);
+        assert_eq!(pins_of(&context, "inv_2").unwrap()["A"], cap);
         let _ = std::fs::remove_dir_all(&scratch);
     }
 

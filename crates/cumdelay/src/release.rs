@@ -1135,7 +1135,7 @@ fn run_step(context: &Context, cell: &charz::Cell, step: Step, seeds: &[u64]) ->
         }
         Step::Pins => {
             crate::pins::run_in(&one)?;
-            let pins: crate::write::Pins = crate::write::pins_of(&one, &cell.name)?;
+            let pins = crate::pins::pins_of(&one, &cell.name)?;
             value(serde_json::to_value(PinsBody { pins }))
         }
         Step::Reference => {

@@ -6,6 +6,7 @@ use crate::char::CellChar;
 use crate::context::{load, Context};
 use crate::fit::{EdgeFit, FourFits, Judged};
 use crate::mc::McPoints;
+use crate::pins::{pins_of, Pins};
 use crate::pending::{arc_key, grid_key, ig_key, large_key, mean_key, present_key, present_listed, read_keys, second_key};
 use charz::nominal::{max_capacitance, ArcTable, QUANTITIES};
 use crate::gridstats::{ArcStats, CellStats, EdgeStats, PointFigures, PointStats, QUANTILE};
@@ -13,7 +14,6 @@ use liberty::{
     Arc, Cell, Corner, EngineFit, Failures, Family, Figures, GridFigures, IgArc, IgFile, IgGrid, InputPin, Leakage, LeftOut,
     Library, Lognormal, Lvf, Normal, OutputPin, PlainIg, ShiftedIg, Table,
 };
-use std::collections::BTreeMap;
 use std::path::Path;
 
 fn table(arc: &ArcTable, k: usize) -> Table {
@@ -344,14 +344,6 @@ fn ig_file(
     };
     let text = liberty::write_ig_file(&ig).map_err(|e| e.to_string())?;
     Ok((run, text))
-}
-
-/// A cell's input pin capacitances at its output crossing, by pin (pins.rs).
-pub type Pins = BTreeMap<String, charz::pincap::PinCap>;
-
-/// The pin capacitances that `cumdelay pins` wrote for `cell`.
-pub fn pins_of(context: &Context, cell: &str) -> Result<Pins, String> {
-    load(&context.file("pins", cell), "pins")
 }
 
 /// One cell of a library: NLDM tables from `tables`, pin limits from the nominal tables, pin

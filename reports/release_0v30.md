@@ -1,6 +1,6 @@
 # Release run at tt_025C_0v30
 
-This report was written by `cumdelay --config config/release.toml release --corner tt_025C_0v30 --status --report reports/release_0v30.md --signoff build/signoff/cumdelay_0v30_release/report.json` from the step files under `lib/release/tt_025C_0v30` (526438 bytes against the limit of 1500000). Each step ran the command its file names; its state compares the file's key with the one this build computes. Times are wall seconds on the threads given, and core-hours are their product; a step whose decks the ngspice cache of its build folder already held, from an earlier run there, shows its own wall time only.
+This report was written by `cumdelay --config config/release.toml release --corner tt_025C_0v30 --status --report reports/release_0v30.md --signoff build/signoff/cumdelay_0v30_release/report.json` from the step files under `lib/release/tt_025C_0v30` (526447 bytes against the limit of 1500000). Each step ran the command its file names; its state compares the file's key with the one this build computes. Times are wall seconds on the threads given, and core-hours are their product; a step whose decks the ngspice cache of its build folder already held, from an earlier run there, shows its own wall time only.
 
 ## 1. Steps
 
@@ -13,13 +13,13 @@ This report was written by `cumdelay --config config/release.toml release --corn
 | nominal | xor3_1 | current | none | 1 | 6 | 0.001 | `cumdelay --config config/release.toml release --corner tt_025C_0v30 --step nominal --cell xor3_1` |
 | nominal | fa_2 | current | none | 1 | 6 | 0.001 | `cumdelay --config config/release.toml release --corner tt_025C_0v30 --step nominal --cell fa_2` |
 | nominal | buf_2 | current | none | 0 | 6 | 0.001 | `cumdelay --config config/release.toml release --corner tt_025C_0v30 --step nominal --cell buf_2` |
-| pins | inv_2 | current | none | 8 | 6 | 0.013 | `cumdelay --config config/release.toml release --corner tt_025C_0v30 --step pins --cell inv_2` |
-| pins | nand2_1 | current | none | 11 | 6 | 0.018 | `cumdelay --config config/release.toml release --corner tt_025C_0v30 --step pins --cell nand2_1` |
-| pins | and2_4 | current | none | 17 | 6 | 0.029 | `cumdelay --config config/release.toml release --corner tt_025C_0v30 --step pins --cell and2_4` |
-| pins | maj3_1 | current | none | 19 | 6 | 0.031 | `cumdelay --config config/release.toml release --corner tt_025C_0v30 --step pins --cell maj3_1` |
-| pins | xor3_1 | current | none | 20 | 6 | 0.033 | `cumdelay --config config/release.toml release --corner tt_025C_0v30 --step pins --cell xor3_1` |
-| pins | fa_2 | current | none | 18 | 6 | 0.031 | `cumdelay --config config/release.toml release --corner tt_025C_0v30 --step pins --cell fa_2` |
-| pins | buf_2 | current | none | 10 | 6 | 0.016 | `cumdelay --config config/release.toml release --corner tt_025C_0v30 --step pins --cell buf_2` |
+| pins | inv_2 | current | none | 9 | 8 | 0.021 | `cumdelay --config config/release.toml release --corner tt_025C_0v30 --step pins --cell inv_2` |
+| pins | nand2_1 | current | none | 15 | 8 | 0.033 | `cumdelay --config config/release.toml release --corner tt_025C_0v30 --step pins --cell nand2_1` |
+| pins | and2_4 | current | none | 37 | 8 | 0.081 | `cumdelay --config config/release.toml release --corner tt_025C_0v30 --step pins --cell and2_4` |
+| pins | maj3_1 | current | none | 31 | 8 | 0.068 | `cumdelay --config config/release.toml release --corner tt_025C_0v30 --step pins --cell maj3_1` |
+| pins | xor3_1 | current | none | 29 | 8 | 0.064 | `cumdelay --config config/release.toml release --corner tt_025C_0v30 --step pins --cell xor3_1` |
+| pins | fa_2 | current | none | 26 | 8 | 0.058 | `cumdelay --config config/release.toml release --corner tt_025C_0v30 --step pins --cell fa_2` |
+| pins | buf_2 | current | none | 18 | 8 | 0.039 | `cumdelay --config config/release.toml release --corner tt_025C_0v30 --step pins --cell buf_2` |
 | reference | inv_2 | current | 1-200 | 141 | 2 | 0.078 | `cumdelay --config config/release.toml release --corner tt_025C_0v30 --step reference --cell inv_2 --samples 200` |
 | reference | nand2_1 | current | 1-200 | 272 | 2 | 0.151 | `cumdelay --config config/release.toml release --corner tt_025C_0v30 --step reference --cell nand2_1 --samples 200` |
 | reference | and2_4 | current | 1-200 | 413 | 2 | 0.229 | `cumdelay --config config/release.toml release --corner tt_025C_0v30 --step reference --cell and2_4 --samples 200` |
@@ -42,7 +42,7 @@ This report was written by `cumdelay --config config/release.toml release --corn
 | mean | fa_2 | missing | | | | | |
 | mean | buf_2 | current | 1-200 | 207 | 2 | 0.115 | `cumdelay --config config/release.toml release --corner tt_025C_0v30 --step mean --cell buf_2 --samples 200` |
 
-The committed steps took 35.61 core-hours in all.
+The committed steps took 35.81 core-hours in all.
 
 ## 2. Reference points
 
