@@ -10,11 +10,12 @@ use crate::gridstats::QUANTILE;
 use crate::lvfcheck::{absolute, library_units, parse_tagged, relative_error, run_script, tcl_word, Arrivals, Quantiles};
 use crate::pending::{listed, read_keys};
 use crate::report::{report_path, TimeUnit};
-use charz::chain::{Chain, INPUT_NET};
+use charz::chain::{Chain, Placed, INPUT_NET};
 use charz::cell::SUPPLY_PORTS;
 use charz::montecarlo::{EdgeSample, Sample};
 use liberty::Group;
 use serde::{Deserialize, Serialize};
+use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
@@ -45,15 +46,144 @@ pub struct PathArgs<'a> {
 // Cases
 // ---------------------------------------------------------------------------
 
-/// Input transitions beside the corner's reference ramp at which chains are timed, read from
-/// a file of tests/cases/paths/.
+/// Input transitions beside the corner's reference ramp at which chains are timed, and paths
+/// of mixed cells timed beside them, read from a file of tests/cases/paths/.
 #[derive(Debug, Clone, PartialEq, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct PathCases {
     /// The corner whose library and ngspice runs the transitions are for.
     pub corner: String,
-    #[serde(rename = "case")]
+    #[serde(rename = "case", default)]
     pub cases:  Vec<PathCase>,
+    #[serde(rename = "path", default)]
+    pub paths:  Vec<CasePath>,
+}
+
+/// A path of single-output cells, each entered through one pin (`CELL.PIN`) with every other
+/// input tied to `side`. Stage k's output (1-based) also drives the inputs that `fanout`
+/// lists under "k", whose outputs are left open, and the last stage drives `load`.
+#[derive(Debug, Clone, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct CasePath {
+    pub name:        String,
+    pub stages:      Vec<String>,
+    pub side:        bool,
+    #[serde(default)]
+    pub fanout:      BTreeMap<String, Vec<String>>,
+    pub load:        String,
+    pub transitions: Vec<f64>,
+}
+
+/// A `CELL.PIN` entry of a case path, split.
+fn cell_pin(text: &str) -> Result<(&str, &str), String> {
+    match text.split_once('.') {
+        Some((cell, pin)) if !cell.is_empty() && !pin.is_empty() && !pin.contains('.') => Ok((cell, pin)),
+        _ => Err(format!("{text} is not CELL.PIN")),
+    }
+}
+
+impl CasePath {
+    fn check(&self, what: &str) -> Result<(), String> {
+        let named = |e: String| format!("{what}: path {}: {e}", self.name);
+        if self.stages.is_empty() {
+            return Err(named("no stage".into()));
+        }
+        for entry in self.stages.iter().chain(self.fanout.values().flatten()).chain(std::iter::once(&self.load)) {
+            cell_pin(entry).map_err(named)?;
+        }
+        for stage in self.fanout.keys() {
+            let k: usize = stage.parse().map_err(|_| named(format!("fanout stage {stage} is not a stage number")))?;
+            if k == 0 || k > self.stages.len() {
+                return Err(named(format!("fanout stage {k} is not one of stages 1 to {}", self.stages.len())));
+            }
+        }
+        check_transitions(&self.transitions, &format!("{what}: path {}", self.name))
+    }
+
+    /// The path as a chain: stage k drives n`k`, the fanout and load instances hang on the
+    /// stage outputs, and every side input sits at `side`.
+    pub fn chain(&self, config: &charz::Config, netlist_text: &str) -> Result<Chain, String> {
+        let mut cells: Vec<charz::Cell> = Vec::new();
+        let mut index_of = |name: &str| -> Result<usize, String> {
+            if let Some(k) = cells.iter().position(|c| c.name == name) {
+                return Ok(k);
+            }
+            cells.push(charz::Cell::new(config, &charz::config::CellConfig { name: name.to_string() }, netlist_text)?);
+            Ok(cells.len() - 1)
+        };
+        let mut entries: Vec<(String, usize, String, String)> = Vec::new();
+        for (k, stage) in self.stages.iter().enumerate() {
+            let (cell, pin) = cell_pin(stage)?;
+            entries.push((format!("x{}", k + 1), index_of(cell)?, pin.to_string(), format!("n{k}")));
+        }
+        for (stage, loads) in &self.fanout {
+            for (j, load) in loads.iter().enumerate() {
+                let (cell, pin) = cell_pin(load)?;
+                entries.push((format!("xf{stage}_{}", j + 1), index_of(cell)?, pin.to_string(), format!("n{stage}")));
+            }
+        }
+        let (cell, pin) = cell_pin(&self.load)?;
+        entries.push(("xload".to_string(), index_of(cell)?, pin.to_string(), format!("n{}", self.stages.len())));
+
+        let mut placed = Vec::new();
+        let mut first_rises = Vec::new();
+        let mut rises = true;
+        for (name, index, pin, input) in entries {
+            let cell = &cells[index];
+            let [output] = &cell.outputs[..] else {
+                return Err(format!("path {}: {} has more than one output", self.name, cell.name));
+            };
+            if !cell.inputs.contains(&pin) {
+                return Err(format!("path {}: {} has no input {pin}", self.name, cell.name));
+            }
+            let mut values: BTreeMap<String, bool> = cell.inputs.iter().map(|p| (p.clone(), self.side)).collect();
+            values.insert(pin.clone(), false);
+            let low = output.function.eval(&values)?;
+            values.insert(pin.clone(), true);
+            let high = output.function.eval(&values)?;
+            if low == high {
+                return Err(format!("path {}: side inputs at {} do not sensitise {}.{pin}", self.name, self.side as u8, cell.name));
+            }
+            let stage = name.strip_prefix('x').and_then(|k| k.parse::<usize>().ok());
+            let out_net = match stage {
+                Some(k) => format!("n{k}"),
+                None => format!("{name}_{}", output.name.to_ascii_lowercase()),
+            };
+            if stage.is_some() {
+                rises = if high { rises } else { !rises };
+                first_rises.push(rises);
+            }
+            let nets = cell
+                .subckt
+                .ports
+                .iter()
+                .map(|port| match SUPPLY_PORTS.iter().find(|(s, _)| s == port) {
+                    Some((_, supply)) => supply.to_string(),
+                    None if *port == pin => input.clone(),
+                    None if *port == output.name => out_net.clone(),
+                    None => (if self.side { "vpwr" } else { "vgnd" }).to_string(),
+                })
+                .collect();
+            placed.push(Placed { name, cell: index, nets });
+        }
+        let outputs = (1..=self.stages.len()).map(|k| format!("n{k}")).collect();
+        Ok(Chain { name: self.name.clone(), cells, placed, outputs, first_rises })
+    }
+}
+
+fn check_transitions(transitions: &[f64], what: &str) -> Result<(), String> {
+    if transitions.is_empty() {
+        return Err(format!("{what} has no transition"));
+    }
+    for (j, t) in transitions.iter().enumerate() {
+        if !(t.is_finite() && *t > 0.0) {
+            return Err(format!("{what} transition {t} is not a positive time"));
+        }
+        if transitions[..j].contains(t) {
+            return Err(format!("{what} lists transition {t:e} twice"));
+        }
+    }
+    Ok(())
 }
 
 /// One chain's input transitions (20 to 80%), in seconds.
@@ -67,24 +197,20 @@ pub struct PathCase {
 impl PathCases {
     pub fn parse(text: &str, what: &str) -> Result<PathCases, String> {
         let cases: PathCases = toml::from_str(text).map_err(|e| format!("{what}: {e}"))?;
-        if cases.cases.is_empty() {
-            return Err(format!("{what}: no [[case]]"));
+        if cases.cases.is_empty() && cases.paths.is_empty() {
+            return Err(format!("{what}: no [[case]] and no [[path]]"));
         }
         for (k, case) in cases.cases.iter().enumerate() {
             if cases.cases[..k].iter().any(|c| c.chain == case.chain) {
                 return Err(format!("{what}: chain {} has two cases", case.chain));
             }
-            if case.transitions.is_empty() {
-                return Err(format!("{what}: chain {} has no transition", case.chain));
+            check_transitions(&case.transitions, &format!("{what}: chain {}", case.chain))?;
+        }
+        for (k, path) in cases.paths.iter().enumerate() {
+            if cases.paths[..k].iter().any(|p| p.name == path.name) || cases.cases.iter().any(|c| c.chain == path.name) {
+                return Err(format!("{what}: {} is named twice", path.name));
             }
-            for (j, t) in case.transitions.iter().enumerate() {
-                if !(t.is_finite() && *t > 0.0) {
-                    return Err(format!("{what}: chain {} transition {t} is not a positive time", case.chain));
-                }
-                if case.transitions[..j].contains(t) {
-                    return Err(format!("{what}: chain {} lists transition {t:e} twice", case.chain));
-                }
-            }
+            path.check(what)?;
         }
         Ok(cases)
     }
@@ -103,12 +229,16 @@ impl PathCases {
         if !unknown.is_empty() {
             return Err(format!("the cases name {}, which this run does not time", unknown.join(", ")));
         }
+        if let Some(path) = self.paths.iter().find(|p| chains.contains(&p.name.as_str())) {
+            return Err(format!("the case path {} has the name of a chain", path.name));
+        }
         Ok(())
     }
 
-    /// The transitions of `chain`, none where the file has no case for it.
+    /// The transitions of `chain` or of a case path, none where the file has no case for it.
     pub fn of(&self, chain: &str) -> &[f64] {
-        self.cases.iter().find(|c| c.chain == chain).map(|c| &c.transitions[..]).unwrap_or(&[])
+        let path = self.paths.iter().find(|p| p.name == chain).map(|p| &p.transitions[..]);
+        self.cases.iter().find(|c| c.chain == chain).map(|c| &c.transitions[..]).or(path).unwrap_or(&[])
     }
 }
 
@@ -152,7 +282,7 @@ pub fn chain_verilog(chain: &Chain) -> Result<String, String> {
         lines.push(format!("  {} {} ({});", cell.full, placed.name, pins.join(", ")));
     }
     let mut text = String::new();
-    let _ = writeln!(text, "// {}: written by cumdelay paths from the chain's configuration entry", chain.name);
+    let _ = writeln!(text, "// {}: written by cumdelay paths from its configuration entry or case", chain.name);
     let _ = writeln!(text, "module {TOP} ({INPUT_NET}, {output});");
     let _ = writeln!(text, "  input {INPUT_NET};");
     let _ = writeln!(text, "  output {output};");
@@ -396,15 +526,20 @@ pub fn run(config: &Path, build: &Path, args: &PathArgs) -> Result<(), String> {
     let cases_name = args.cases.map(|c| name(c)).transpose()?;
 
     let cases = args.cases.map(PathCases::read).transpose()?;
-    let timed = chains(&context, args.chains)?;
+    let mut timed = chains(&context, args.chains)?;
     if let Some(cases) = &cases {
         let names: Vec<&str> = timed.iter().map(|c| c.name.as_str()).collect();
         cases.fit(&corner, &names).map_err(|e| format!("paths: {e}"))?;
+        let netlist = &context.setup.netlist;
+        let text = std::fs::read_to_string(netlist).map_err(|e| format!("{}: {e}", netlist.display()))?;
+        for path in &cases.paths {
+            timed.push(path.chain(&context.config, &text)?);
+        }
     }
 
     let mut results = Vec::new();
     for chain in timed {
-        let spec = context.config.chain.iter().find(|c| c.name == chain.name).ok_or("chain without its entry")?;
+        let spec = context.config.chain.iter().find(|c| c.name == chain.name);
         let missing = missing_cells(&group, &chain);
         let mut result = PathResult {
             chain:       chain.name.clone(),
@@ -447,6 +582,11 @@ pub fn run(config: &Path, build: &Path, args: &PathArgs) -> Result<(), String> {
             }
         }
 
+        let Some(spec) = spec else {
+            result.no_statistics = Some("a path of tests/cases/paths/ has no chain Monte Carlo".to_string());
+            results.push(result);
+            continue;
+        };
         result.lvf = path_has_lvf(&group, &chain, &spec.pin, &spec.output);
         let run_file = context.file("chain", &chain.name);
         if result.lvf && !run_file.exists() {
@@ -713,7 +853,67 @@ mod tests {
             let cases = PathCases::read(&root().join(format!("tests/cases/paths/{corner}.toml"))).unwrap();
             assert!(!cases.of("inv_2x7").is_empty(), "{corner}");
             assert_eq!(cases.corner, corner);
+            let config = charz::Config::read(&root().join("config/cumdelay.toml")).unwrap();
+            let netlist = std::fs::read_to_string(config.netlist().unwrap()).unwrap();
+            for path in &cases.paths {
+                path.chain(&config, &netlist).unwrap();
+            }
         }
+    }
+
+    const CASE_PATH: &str = "corner = \"tt_025C_0v30\"\n[[path]]\nname = \"p\"\n\
+        stages = [\"inv_2.A\", \"nand2_1.A\", \"inv_2.A\", \"nand2_1.B\"]\nside = true\n\
+        fanout = { 2 = [\"nand2_1.B\", \"inv_2.A\"] }\nload = \"nand2_1.B\"\ntransitions = [5e-6]\n";
+
+    #[test]
+    fn a_case_path_places_its_stages_fanout_and_load() {
+        let cases = PathCases::parse(CASE_PATH, "cases").unwrap();
+        assert_eq!(cases.of("p"), &[5e-6]);
+        assert!(cases.fit("tt_025C_0v30", &["inv_2x7"]).is_ok());
+        assert!(cases.fit("tt_025C_0v30", &["p"]).is_err());
+
+        let config = charz::Config::read(&root().join("config/cumdelay.toml")).unwrap();
+        let netlist = std::fs::read_to_string(config.netlist().unwrap()).unwrap();
+        let chain = cases.paths[0].chain(&config, &netlist).unwrap();
+        assert_eq!(chain.outputs, vec!["n1", "n2", "n3", "n4"]);
+        // inverting stages: a rising input makes n1 fall, n2 rise, n3 fall, n4 rise
+        assert_eq!(chain.first_rises, vec![false, true, false, true]);
+        let text = chain_verilog(&chain).unwrap();
+        assert!(text.contains("module chain_top (n0, n4);"), "{text}");
+        assert!(text.contains("sky130_fd_sc_hd__nand2_1 x2 (.A(n1), .B(1'b1), .Y(n2));"), "{text}");
+        assert!(text.contains("sky130_fd_sc_hd__nand2_1 x4 (.A(1'b1), .B(n3), .Y(n4));"), "{text}");
+        assert!(text.contains("sky130_fd_sc_hd__nand2_1 xf2_1 (.A(1'b1), .B(n2), .Y(xf2_1_y));"), "{text}");
+        assert!(text.contains("sky130_fd_sc_hd__inv_2 xf2_2 (.A(n2), .Y(xf2_2_y));"), "{text}");
+        assert!(text.contains("sky130_fd_sc_hd__nand2_1 xload (.A(1'b1), .B(n4), .Y(xload_y));"), "{text}");
+        assert_eq!(chain.placed.len(), 7);
+
+        // side inputs tied low leave a nand2_1 stuck high
+        let low = PathCases::parse(&CASE_PATH.replace("side = true", "side = false"), "cases").unwrap();
+        assert!(low.paths[0].chain(&config, &netlist).is_err());
+        let unknown_pin = PathCases::parse(&CASE_PATH.replace("\"nand2_1.A\"", "\"nand2_1.C\""), "cases").unwrap();
+        assert!(unknown_pin.paths[0].chain(&config, &netlist).is_err());
+    }
+
+    #[test]
+    fn a_garbled_case_path_fails() {
+        for (from, to) in [
+            ("stages = [\"inv_2.A\", \"nand2_1.A\", \"inv_2.A\", \"nand2_1.B\"]", "stages = []"),
+            ("\"inv_2.A\", \"nand2_1.A\"", "\"inv_2A\", \"nand2_1.A\""),
+            ("load = \"nand2_1.B\"", "load = \"nand2_1.\""),
+            ("{ 2 = [", "{ 5 = ["),
+            ("{ 2 = [", "{ 0 = ["),
+            ("{ 2 = [", "{ two = ["),
+            ("transitions = [5e-6]", "transitions = []"),
+            ("transitions = [5e-6]", "transitions = [5e-6, 5e-6]"),
+            ("side = true\n", ""),
+            ("load = \"nand2_1.B\"\n", ""),
+        ] {
+            let text = CASE_PATH.replace(from, to);
+            assert_ne!(text, CASE_PATH, "{from}");
+            assert!(PathCases::parse(&text, "cases").is_err(), "{text}");
+        }
+        let twice = format!("{CASE_PATH}{}", &CASE_PATH[CASE_PATH.find("[[path]]").unwrap()..]);
+        assert!(PathCases::parse(&twice, "cases").is_err());
     }
 
     #[test]
