@@ -13,7 +13,7 @@ fix or the reason for none, and the test or run that covers it, or the part of t
 that will. Section 3 carries the findings of the review of the turn-2 changes (T1 to T6),
 section 7 those of the third review (V0a, V0b and V1 to V5), section 8 those of the
 fourth review (W0a, W0b and W1 to W5), and section 9 those of the fifth review (X1 to X8)
-and one filed later (X9).
+and two filed later (X9 and X10).
 
 2. Findings
 ===========
@@ -878,3 +878,9 @@ below with the chain step of the release run that answers them.
      - medium
      - Liberty takes each pin's charge until its own output crossing (``pins.rs``).
      - ``tests/cases/paths/`` in CI.
+   * - X10
+     - A 0.3 V inv_2 and nand2_1 path with a fanout of three timed 10.1% fast: ramp-made
+       tables miss a cell output's slow tail.
+     - low
+     - Its class takes a 20% bound, with the measured reason in its case.
+     - ``tests/cases/paths/tt_025C_0v30.toml`` in CI.

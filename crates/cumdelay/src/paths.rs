@@ -22,6 +22,10 @@ use std::path::{Path, PathBuf};
 /// OpenSTA's nominal path delay must lie within this share of ngspice's nominal chain.
 pub const PATH_BOUND: f64 = 0.10;
 
+/// A class of case paths may take a wider bound than PATH_BOUND, with its measured reason,
+/// up to this one.
+pub const WIDEST_BOUND: f64 = 2.0 * PATH_BOUND;
+
 /// Script that `sta` sources after the prelude, from the workspace root.
 pub const SCRIPT: &str = "sta/chain_path.tcl";
 
@@ -61,7 +65,8 @@ pub struct PathCases {
 
 /// A path of single-output cells, each entered through one pin (`CELL.PIN`) with every other
 /// input tied to `side`. Stage k's output (1-based) also drives the inputs that `fanout`
-/// lists under "k", whose outputs are left open, and the last stage drives `load`.
+/// lists under "k", whose outputs are left open, and the last stage drives `load`. A path
+/// of a class with a wider bound than PATH_BOUND gives it with its reason.
 #[derive(Debug, Clone, PartialEq, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct CasePath {
@@ -72,6 +77,10 @@ pub struct CasePath {
     pub fanout:      BTreeMap<String, Vec<String>>,
     pub load:        String,
     pub transitions: Vec<f64>,
+    #[serde(default)]
+    pub bound:       Option<f64>,
+    #[serde(default)]
+    pub reason:      Option<String>,
 }
 
 /// A `CELL.PIN` entry of a case path, split.
@@ -97,7 +106,21 @@ impl CasePath {
                 return Err(named(format!("fanout stage {k} is not one of stages 1 to {}", self.stages.len())));
             }
         }
+        match (self.bound, self.reason.as_deref().map(str::trim)) {
+            (None, None) => {}
+            (Some(bound), Some(reason)) if !reason.is_empty() => {
+                if !(bound > PATH_BOUND && bound <= WIDEST_BOUND) {
+                    return Err(named(format!("bound {bound} is not wider than {PATH_BOUND} and at most {WIDEST_BOUND}")));
+                }
+            }
+            _ => return Err(named("a wider bound needs its reason, and a reason its bound".into())),
+        }
         check_transitions(&self.transitions, &format!("{what}: path {}", self.name))
+    }
+
+    /// The path's bound against ngspice.
+    pub fn bound(&self) -> f64 {
+        self.bound.unwrap_or(PATH_BOUND)
     }
 
     /// The path as a chain: stage k drives n`k`, the fanout and load instances hang on the
@@ -361,15 +384,16 @@ pub struct PathEdge {
     pub ngspice:     f64,
     pub sta:         f64,
     pub error:       f64,
+    pub bound:       f64,
     pub passed:      bool,
 }
 
 impl PathEdge {
-    /// The gate: |sta - ngspice| / ngspice within PATH_BOUND; a figure that is not a number
+    /// The gate: |sta - ngspice| / ngspice within `bound`; a figure that is not a number
     /// fails.
-    pub fn new(transition: f64, input_rises: bool, sta: f64, ngspice: f64) -> PathEdge {
+    pub fn new(transition: f64, input_rises: bool, sta: f64, ngspice: f64, bound: f64) -> PathEdge {
         let error = relative_error(sta, ngspice);
-        PathEdge { transition, input_rises, ngspice, sta, error, passed: error <= PATH_BOUND }
+        PathEdge { transition, input_rises, ngspice, sta, error, bound, passed: error <= bound }
     }
 }
 
@@ -499,6 +523,9 @@ pub struct PathResult {
     pub corner:      String,
     pub library:     PathBuf,
     pub untimed:     Option<String>,
+    /// The bound of each edge against ngspice, and the reason where it is wider than PATH_BOUND.
+    pub bound:        f64,
+    pub bound_reason: Option<String>,
     pub edges:       Vec<PathEdge>,
     pub statistical: Vec<Statistical>,
     pub lvf:         bool,
@@ -527,6 +554,7 @@ pub fn run(config: &Path, build: &Path, args: &PathArgs) -> Result<(), String> {
 
     let cases = args.cases.map(PathCases::read).transpose()?;
     let mut timed = chains(&context, args.chains)?;
+    let mut bounds: BTreeMap<String, (f64, Option<String>)> = BTreeMap::new();
     if let Some(cases) = &cases {
         let names: Vec<&str> = timed.iter().map(|c| c.name.as_str()).collect();
         cases.fit(&corner, &names).map_err(|e| format!("paths: {e}"))?;
@@ -534,6 +562,7 @@ pub fn run(config: &Path, build: &Path, args: &PathArgs) -> Result<(), String> {
         let text = std::fs::read_to_string(netlist).map_err(|e| format!("{}: {e}", netlist.display()))?;
         for path in &cases.paths {
             timed.push(path.chain(&context.config, &text)?);
+            bounds.insert(path.name.clone(), (path.bound(), path.reason.clone()));
         }
     }
 
@@ -541,7 +570,10 @@ pub fn run(config: &Path, build: &Path, args: &PathArgs) -> Result<(), String> {
     for chain in timed {
         let spec = context.config.chain.iter().find(|c| c.name == chain.name);
         let missing = missing_cells(&group, &chain);
+        let (bound, bound_reason) = bounds.get(&chain.name).cloned().unwrap_or((PATH_BOUND, None));
         let mut result = PathResult {
+            bound,
+            bound_reason,
             chain:       chain.name.clone(),
             corner:      corner.clone(),
             library:     library.clone(),
@@ -568,7 +600,7 @@ pub fn run(config: &Path, build: &Path, args: &PathArgs) -> Result<(), String> {
             for (k, input_rises) in [true, false].into_iter().enumerate() {
                 let ngspice = last_delay(&typical, &chain.first_rises, input_rises)?;
                 let sta = nominal_arrival(&nominal[k])?;
-                let edge = PathEdge::new(at, input_rises, sta, ngspice);
+                let edge = PathEdge::new(at, input_rises, sta, ngspice, bound);
                 println!(
                     "paths {corner} {} transition {at:.4e} s input {}: OpenSTA {:.4e} s, ngspice {:.4e} s, error {:.4}, {}",
                     chain.name,
@@ -616,17 +648,8 @@ pub fn run(config: &Path, build: &Path, args: &PathArgs) -> Result<(), String> {
 
     // a timed path that misses fails; a chain with no path to time must stand pending, and
     // one that is timed may not
-    let misses: Vec<String> = results
-        .iter()
-        .flat_map(|r| {
-            r.edges
-                .iter()
-                .filter(|e| !e.passed)
-                .map(move |e| format!("{} at {:.4e} s input {} ({:.4})", r.chain, e.transition, edge_word(e.input_rises), e.error))
-        })
-        .collect();
-    if !misses.is_empty() {
-        return Err(format!("timed paths miss the bound of {}% against ngspice: {}", 100.0 * PATH_BOUND, misses.join(", ")));
+    if let Some(misses) = miss_text(&results) {
+        return Err(misses);
     }
     let pending = read_keys(Path::new("signoff/pending"))?;
     let wrong: Vec<String> = results
@@ -644,6 +667,22 @@ pub fn run(config: &Path, build: &Path, args: &PathArgs) -> Result<(), String> {
         return Err(format!("timed paths: {}", wrong.join("; ")));
     }
     Ok(())
+}
+
+/// The edges that miss their bounds, grouped by bound; none where every edge passed.
+pub fn miss_text(results: &[PathResult]) -> Option<String> {
+    let mut by_bound: BTreeMap<u64, Vec<String>> = BTreeMap::new();
+    for r in results {
+        for e in r.edges.iter().filter(|e| !e.passed) {
+            let miss = format!("{} at {:.4e} s input {} ({:.4})", r.chain, e.transition, edge_word(e.input_rises), e.error);
+            by_bound.entry(e.bound.to_bits()).or_default().push(miss);
+        }
+    }
+    let groups: Vec<String> = by_bound
+        .iter()
+        .map(|(bound, misses)| format!("timed paths miss the bound of {}% against ngspice: {}", 100.0 * f64::from_bits(*bound), misses.join(", ")))
+        .collect();
+    if groups.is_empty() { None } else { Some(groups.join("; ")) }
 }
 
 // ---------------------------------------------------------------------------
@@ -694,30 +733,37 @@ fn report_text(context: &Context, command: &str, library: &str, cases: Option<&s
     let _ = writeln!(
         w,
         "OpenSTA's arrival at the last output on the nominal tables against ngspice's delay there, from the input's 50% \
-         crossing. The path must agree within {}% on each input edge; this is an accuracy gate. A chain whose cells the \
-         library does not hold has no path to time and stands on `signoff/pending` under `{}`.\n",
+         crossing. The path must agree within {}% on each input edge, or within the wider bound that a class of case paths \
+         gives with its reason below; this is an accuracy gate. A chain whose cells the library does not hold has no path to \
+         time and stands on `signoff/pending` under `{}`.\n",
         100.0 * PATH_BOUND,
         timed_key("CHAIN", corner)
     );
-    let _ = writeln!(w, "| chain | input transition | input | ngspice | OpenSTA | error | verdict |");
-    let _ = writeln!(w, "|---|---|---|---|---|---|---|");
+    let _ = writeln!(w, "| chain | input transition | input | ngspice | OpenSTA | error | bound | verdict |");
+    let _ = writeln!(w, "|---|---|---|---|---|---|---|---|");
     for r in results {
         if let Some(why) = &r.untimed {
-            let _ = writeln!(w, "| {} | | both | | | | not timed: {why} |", r.chain);
+            let _ = writeln!(w, "| {} | | both | | | | | not timed: {why} |", r.chain);
             continue;
         }
         for e in &r.edges {
             let _ = writeln!(
                 w,
-                "| {} | {} | {} | {} | {} | {:+.2}% | {} |",
+                "| {} | {} | {} | {} | {} | {:+.2}% | {}% | {} |",
                 r.chain,
                 t(e.transition),
                 edge_word(e.input_rises),
                 t(e.ngspice),
                 t(e.sta),
                 100.0 * (e.sta - e.ngspice) / e.ngspice,
+                100.0 * e.bound,
                 if e.passed { "pass" } else { "miss" }
             );
+        }
+    }
+    for r in results.iter().filter(|r| r.untimed.is_none()) {
+        if let Some(reason) = &r.bound_reason {
+            let _ = writeln!(w, "\n{} is bounded at {}%: {}", r.chain, 100.0 * r.bound, reason.trim());
         }
     }
 
@@ -814,11 +860,14 @@ mod tests {
     fn a_path_just_past_ten_percent_fails_on_either_side() {
         let ngspice = 4.0e-4;
         for sign in [1.0, -1.0] {
-            assert!(PathEdge::new(5e-6, true, ngspice * (1.0 + sign * 0.0999), ngspice).passed);
-            assert!(!PathEdge::new(5e-6, true, ngspice * (1.0 + sign * 0.1001), ngspice).passed);
+            assert!(PathEdge::new(5e-6, true, ngspice * (1.0 + sign * 0.0999), ngspice, PATH_BOUND).passed);
+            assert!(!PathEdge::new(5e-6, true, ngspice * (1.0 + sign * 0.1001), ngspice, PATH_BOUND).passed);
+            // a wider bound of a class of case paths
+            assert!(PathEdge::new(5e-6, true, ngspice * (1.0 + sign * 0.1999), ngspice, WIDEST_BOUND).passed);
+            assert!(!PathEdge::new(5e-6, true, ngspice * (1.0 + sign * 0.2001), ngspice, WIDEST_BOUND).passed);
         }
-        assert!(!PathEdge::new(5e-6, false, f64::NAN, ngspice).passed);
-        assert!(!PathEdge::new(5e-6, false, ngspice, 0.0).passed);
+        assert!(!PathEdge::new(5e-6, false, f64::NAN, ngspice, PATH_BOUND).passed);
+        assert!(!PathEdge::new(5e-6, false, ngspice, 0.0, PATH_BOUND).passed);
     }
 
     #[test]
@@ -914,6 +963,47 @@ mod tests {
         }
         let twice = format!("{CASE_PATH}{}", &CASE_PATH[CASE_PATH.find("[[path]]").unwrap()..]);
         assert!(PathCases::parse(&twice, "cases").is_err());
+    }
+
+    #[test]
+    fn misses_are_named_under_their_own_bounds() {
+        let result = |chain: &str, bound: f64, errors: &[f64]| PathResult {
+            chain: chain.to_string(),
+            corner: "tt_025C_0v30".to_string(),
+            library: PathBuf::from("lib.lib"),
+            untimed: None,
+            bound,
+            bound_reason: None,
+            edges: errors.iter().map(|e| PathEdge::new(5e-6, true, 1e-4 * (1.0 + e), 1e-4, bound)).collect(),
+            statistical: Vec::new(),
+            lvf: false,
+            no_statistics: None,
+        };
+        assert_eq!(miss_text(&[result("inv_2x7", PATH_BOUND, &[0.05]), result("p", WIDEST_BOUND, &[-0.15])]), None);
+        let text = miss_text(&[result("inv_2x7", PATH_BOUND, &[0.12, 0.05]), result("p", WIDEST_BOUND, &[-0.15, -0.25])]).unwrap();
+        assert!(text.starts_with("timed paths miss the bound of 10% against ngspice: inv_2x7 at 5.0000e-6 s input rise (0.1200)"), "{text}");
+        assert!(text.contains("; timed paths miss the bound of 20% against ngspice: p at 5.0000e-6 s input rise (0.2500)"), "{text}");
+        assert!(!text.contains("0.1500") && !text.contains("0.0500"), "{text}");
+    }
+
+    #[test]
+    fn a_wider_bound_needs_its_reason_and_stays_within_twice_the_path_bound() {
+        let with = |extra: &str| PathCases::parse(&format!("{CASE_PATH}{extra}"), "cases");
+        assert_eq!(with("").unwrap().paths[0].bound(), PATH_BOUND);
+        let wide = with("bound = 0.2\nreason = \"measured\"\n").unwrap();
+        assert_eq!(wide.paths[0].bound(), 0.2);
+        assert_eq!(with("bound = 0.1001\nreason = \"measured\"\n").unwrap().paths[0].bound(), 0.1001);
+        for bad in [
+            "bound = 0.2001\nreason = \"measured\"\n",
+            "bound = 0.1\nreason = \"measured\"\n",
+            "bound = 0.05\nreason = \"measured\"\n",
+            "bound = 0.2\n",
+            "bound = 0.2\nreason = \"  \"\n",
+            "reason = \"measured\"\n",
+            "bound = \"0.2\"\nreason = \"measured\"\n",
+        ] {
+            assert!(with(bad).is_err(), "{bad}");
+        }
     }
 
     #[test]

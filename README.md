@@ -152,6 +152,14 @@ its early and late arrivals are printed beside the chain Monte Carlo's quantiles
 and Phi(3) and the composed IG's. A chain whose cells the library does not hold has no path
 to time and stands on `signoff/pending`.
 
+A cases file also lists paths of mixed cells as `[[path]]` entries, timed in the same way at
+the reference ramp and at their own transitions. Each stage is a single-output cell entered
+through one pin (`stages`, as `CELL.PIN`) with its other inputs tied to `side`, `fanout` hangs
+further inputs with open outputs on a stage's output, and `load` is the input that the last
+stage drives. A class of such paths may take a wider bound than 10%, at most 20%, which its
+entry gives as `bound` with the measured `reason`, and the report prints both. The 0.3 V file
+holds the seven-stage inv_2 and nand2_1 path whose third stage drives a fanout of three.
+
 Each input's capacitance in Liberty (`rise_capacitance` and `fall_capacitance`, with
 `capacitance` their mean) is the charge that the pin draws from the start of its edge until its
 cell's output crosses the delay threshold, over the voltage that the pin has moved by then
