@@ -722,11 +722,17 @@ fn report_text(context: &Context, command: &str, library: &str, cases: Option<&s
         "This report was written by `{command}` against `{library}`. Each chain's Verilog netlist (its \
          input on a port, its last stage output on another, the extra load stage inside) was timed in OpenSTA {version} by \
          `{SCRIPT}` with the input transition of the corner's reference ramp ({} {} 20 to 80%){}, against ngspice's nominal run of \
-         the same chain with the same ramp and loads (`cumdelay chain`'s nominal deck). Times are in {}.\n",
+         the same chain with the same ramp and loads (`cumdelay chain`'s nominal deck). Times are in {}.{}\n",
         t(context.setup.corner.reference_transition),
         unit.symbol,
         cases.map(|c| format!(" and with those that `{c}` lists for it")).unwrap_or_default(),
-        unit.name
+        unit.name,
+        cases
+            .map(|c| format!(
+                " The paths of mixed cells that `{c}` lists are timed in the same way, each with its fanout and load inside \
+                 the netlist and in the deck."
+            ))
+            .unwrap_or_default()
     );
 
     let _ = writeln!(w, "## 1. Nominal paths\n");
