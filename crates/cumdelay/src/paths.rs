@@ -102,6 +102,9 @@ impl CasePath {
         }
         for stage in self.fanout.keys() {
             let k: usize = stage.parse().map_err(|_| named(format!("fanout stage {stage} is not a stage number")))?;
+            if k.to_string() != *stage {
+                return Err(named(format!("fanout stage {stage} is not written as {k}")));
+            }
             if k == 0 || k > self.stages.len() {
                 return Err(named(format!("fanout stage {k} is not one of stages 1 to {}", self.stages.len())));
             }
@@ -958,6 +961,7 @@ mod tests {
             ("{ 2 = [", "{ 5 = ["),
             ("{ 2 = [", "{ 0 = ["),
             ("{ 2 = [", "{ two = ["),
+            ("{ 2 = [", "{ 02 = ["),
             ("transitions = [5e-6]", "transitions = []"),
             ("transitions = [5e-6]", "transitions = [5e-6, 5e-6]"),
             ("side = true\n", ""),
