@@ -558,6 +558,7 @@ pub fn run(config: &Path, build: &Path, args: &PathArgs) -> Result<(), String> {
     let cases = args.cases.map(PathCases::read).transpose()?;
     let mut timed = chains(&context, args.chains)?;
     let mut bounds: BTreeMap<String, (f64, Option<String>)> = BTreeMap::new();
+    let case_paths = cases.as_ref().is_some_and(|c| !c.paths.is_empty());
     if let Some(cases) = &cases {
         let names: Vec<&str> = timed.iter().map(|c| c.name.as_str()).collect();
         cases.fit(&corner, &names).map_err(|e| format!("paths: {e}"))?;
@@ -645,7 +646,7 @@ pub fn run(config: &Path, build: &Path, args: &PathArgs) -> Result<(), String> {
     save(&build.join("paths").join(&corner).join("paths.json"), &results)?;
 
     if let Some(path) = args.report {
-        ngspice::cache::write_atomic(path, &report_text(&context, &command, &library_name, cases_name.as_deref(), &results)?).map_err(|e| e.to_string())?;
+        ngspice::cache::write_atomic(path, &report_text(&context, &command, &library_name, cases_name.as_deref(), case_paths, &results)?).map_err(|e| e.to_string())?;
         println!("paths: wrote {}", path.display());
     }
 
@@ -713,7 +714,8 @@ fn command_text(context: &Context, args: &PathArgs) -> Result<String, String> {
     ))
 }
 
-fn report_text(context: &Context, command: &str, library: &str, cases: Option<&str>, results: &[PathResult]) -> Result<String, String> {
+/// `case_paths` tells whether the cases file lists paths of mixed cells.
+fn report_text(context: &Context, command: &str, library: &str, cases: Option<&str>, case_paths: bool, results: &[PathResult]) -> Result<String, String> {
     let corner = context.corner_name();
     let unit = TimeUnit::of_vdd(context.setup.corner.vdd);
     let t = |s: f64| unit.text(s);
@@ -731,6 +733,7 @@ fn report_text(context: &Context, command: &str, library: &str, cases: Option<&s
         cases.map(|c| format!(" and with those that `{c}` lists for it")).unwrap_or_default(),
         unit.name,
         cases
+            .filter(|_| case_paths)
             .map(|c| format!(
                 " The paths of mixed cells that `{c}` lists are timed in the same way, each with its fanout and load inside \
                  the netlist and in the deck."
