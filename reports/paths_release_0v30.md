@@ -4,13 +4,13 @@ This report was written by `cumdelay --config config/release.toml --build build/
 
 ## 1. Nominal paths
 
-OpenSTA's arrival at the last output on the nominal tables against ngspice's delay there, from the input's 50% crossing. The path must agree within 10% on each input edge; this is an accuracy gate. A chain whose cells the library does not hold has no path to time and stands on `signoff/pending` under `cumdelay:timed_paths:CHAIN/tt_025C_0v30`.
+OpenSTA's arrival at the last output on the nominal tables against ngspice's delay there, from the input's 50% crossing. The path must agree within 10% on each input edge, or within the wider bound that a class of case paths gives with its reason below; this is an accuracy gate. A chain whose cells the library does not hold has no path to time and stands on `signoff/pending` under `cumdelay:timed_paths:CHAIN/tt_025C_0v30`.
 
-| chain | input transition | input | ngspice | OpenSTA | error | verdict |
-|---|---|---|---|---|---|---|
-| and2_4x5 | 5.00 | rise | 823.51 | 812.52 | -1.33% | pass |
-| and2_4x5 | 5.00 | fall | 1527.96 | 1525.44 | -0.16% | pass |
-| fa_2x4 | | both | | | | not timed: build/release/lib/cumdelay__tt_025C_0v30.lib holds no sky130_fd_sc_hd__fa_2 |
+| chain | input transition | input | ngspice | OpenSTA | error | bound | verdict |
+|---|---|---|---|---|---|---|---|
+| and2_4x5 | 5.00 | rise | 823.51 | 812.52 | -1.33% | 10% | pass |
+| and2_4x5 | 5.00 | fall | 1527.96 | 1525.44 | -0.16% | 10% | pass |
+| fa_2x4 | | both | | | | | not timed: build/release/lib/cumdelay__tt_025C_0v30.lib holds no sky130_fd_sc_hd__fa_2 |
 
 ## 2. Statistical paths
 
