@@ -137,24 +137,25 @@ impl CasePath {
             cells.push(charz::Cell::new(config, &charz::config::CellConfig { name: name.to_string() }, netlist_text)?);
             Ok(cells.len() - 1)
         };
-        let mut entries: Vec<(String, usize, String, String)> = Vec::new();
+        // instance, cell, pin, input net, and the stage number of a path stage
+        let mut entries: Vec<(String, usize, String, String, Option<usize>)> = Vec::new();
         for (k, stage) in self.stages.iter().enumerate() {
             let (cell, pin) = cell_pin(stage)?;
-            entries.push((format!("x{}", k + 1), index_of(cell)?, pin.to_string(), format!("n{k}")));
+            entries.push((format!("x{}", k + 1), index_of(cell)?, pin.to_string(), format!("n{k}"), Some(k + 1)));
         }
         for (stage, loads) in &self.fanout {
             for (j, load) in loads.iter().enumerate() {
                 let (cell, pin) = cell_pin(load)?;
-                entries.push((format!("xf{stage}_{}", j + 1), index_of(cell)?, pin.to_string(), format!("n{stage}")));
+                entries.push((format!("xf{stage}_{}", j + 1), index_of(cell)?, pin.to_string(), format!("n{stage}"), None));
             }
         }
         let (cell, pin) = cell_pin(&self.load)?;
-        entries.push(("xload".to_string(), index_of(cell)?, pin.to_string(), format!("n{}", self.stages.len())));
+        entries.push(("xload".to_string(), index_of(cell)?, pin.to_string(), format!("n{}", self.stages.len()), None));
 
         let mut placed = Vec::new();
         let mut first_rises = Vec::new();
         let mut rises = true;
-        for (name, index, pin, input) in entries {
+        for (name, index, pin, input, stage) in entries {
             let cell = &cells[index];
             let [output] = &cell.outputs[..] else {
                 return Err(format!("path {}: {} has more than one output", self.name, cell.name));
@@ -170,7 +171,6 @@ impl CasePath {
             if low == high {
                 return Err(format!("path {}: side inputs at {} do not sensitise {}.{pin}", self.name, self.side as u8, cell.name));
             }
-            let stage = name.strip_prefix('x').and_then(|k| k.parse::<usize>().ok());
             let out_net = match stage {
                 Some(k) => format!("n{k}"),
                 None => format!("{name}_{}", output.name.to_ascii_lowercase()),
